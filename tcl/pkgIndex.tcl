@@ -1,0 +1,4 @@
+# Tcl package index for ushertaper's own packages (one file per concern).
+package ifneeded ushertaper::units 1.0 [list source [file join $dir units.tcl]]
+package ifneeded ushertaper::model 1.0 [list source [file join $dir model.tcl]]
+package ifneeded ushertaper::tables 1.0 [list source [file join $dir tables.tcl]]
