@@ -2,3 +2,4 @@
 package ifneeded ushertaper::units 1.0 [list source [file join $dir units.tcl]]
 package ifneeded ushertaper::model 1.0 [list source [file join $dir model.tcl]]
 package ifneeded ushertaper::tables 1.0 [list source [file join $dir tables.tcl]]
+package ifneeded ushertaper::template 1.0 [list source [file join $dir template.tcl]]

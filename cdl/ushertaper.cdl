@@ -1,0 +1,28 @@
+* ushertaper leaf slices, SG13G2 -- hand-written schematic netlists (CDL, M-form).
+* Written from the circuit, not from the layout.  The NMOS sit in the isolated
+* p-well, bulk VBN; the PMOS in NWell, bulk VDD.  L = 0.13u; per finger
+* Wn = 0.74u, Wp = 1.12u.  The X-form for netgen is derived by scripts/cdl_xform.tcl.
+* Pin order: inputs, outputs, VDD, VSS, VBN.
+
+.SUBCKT ut_inv_1 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
+.SUBCKT ut_inv_2 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS
+
+* Body-bias tap: p+ tap of the isolated p-well to VBN, n+ tap of the NWell to VDD.
+.SUBCKT ut_tap VDD VSS VBN
+.ENDS
+
+* Isolation end caps: the NWell ring's sides over nBuLay.  No devices.
+.SUBCKT ut_capl VDD VSS VBN
+.ENDS
+
+.SUBCKT ut_capr VDD VSS VBN
+.ENDS

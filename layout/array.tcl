@@ -1,0 +1,73 @@
+# array.tcl -- Magic Tcl that tiles slices into rows: the abutment test
+# arrays (and, later, the tiler's macros).
+#
+# ::ut::place_rows NAME ROWS
+#   ROWS is a list of rows, bottom first; each row a list of cell names placed
+#   left to right by abutment.  Odd rows are mirrored about their VDD rail so
+#   that rows share rails (row 0 normal, row 1 flipped, ...).  Cell widths
+#   are read from each cell's boundary (its VDD rail on Metal1).
+
+namespace eval ::ut {}
+
+# Width of a placed slice [um]: the extent of its rails.
+proc ::ut::cell_width {cell} {
+    load $cell -silent
+    select top cell
+    set bb [box values]
+    # rails run the full width, wells and nBuLay do too: bbox x is the width
+    return [expr {[lindex $bb 2] - [lindex $bb 0]}]
+}
+
+proc ::ut::place_rows {name rows} {
+    set h [::ushertaper::template::get height]
+    set widths [dict create]
+    foreach row $rows { foreach c $row {
+        if {![dict exists $widths $c]} { dict set widths $c [cell_width $c] }
+    } }
+    load $name -silent
+    select top cell
+    erase *
+    set y 0.0
+    set i 0
+    foreach row $rows {
+        set x 0.0
+        foreach c $row {
+            set uid "${c}_r${i}_[format %.0f [expr {$x*1000}]]"
+            getcell $c child 0 0 parent ${x}um ${y}um
+            identify $uid
+            if {$i % 2} {
+                upsidedown
+            }
+            set x [expr {$x + [dict get $widths $c]}]
+        }
+        if {$i == 0} { set row0_w $x }
+        set y [expr {$y + $h}]
+        incr i
+    }
+    # top-level pins on row 0: rails at its left end, VBN in its last slice
+    set g ::ushertaper::template::get
+    set r [expr {[$g rail_w] / 2.0}]
+    set xl [expr {$row0_w - [dict get $widths [lindex $rows 0 end]]}]
+    # join the rows' VBN tracks with a Metal3 strap over the last slice of row 0
+    set nrows [llength $rows]
+    if {$nrows > 1} {
+        set xs [expr {$xl + [dict get $widths [lindex $rows 0 end]] / 2.0}]
+        set ys [list [$g vbn_m3_y0] [$g vbn_m3_y1] \
+                     [expr {($nrows - 1) * $h + (($nrows - 1) % 2 ? $h - [$g vbn_m3_y1] : [$g vbn_m3_y0])}] \
+                     [expr {($nrows - 1) * $h + (($nrows - 1) % 2 ? $h - [$g vbn_m3_y0] : [$g vbn_m3_y1])}]]
+        box values [expr {$xs - 0.2}]um [tcl::mathfunc::min {*}$ys]um [expr {$xs + 0.2}]um [tcl::mathfunc::max {*}$ys]um
+        paint m3
+    }
+    foreach {net layer x0 y0 y1 idx use} [list \
+            VDD m1 0.0 [expr {$h - $r}] [expr {$h + $r}] 1 power \
+            VSS m1 0.0 [expr {-$r}] $r 2 ground \
+            VBN m3 $xl [$g vbn_m3_y0] [$g vbn_m3_y1] 3 ground] {
+        box values ${x0}um ${y0}um [expr {$x0 + 0.2}]um ${y1}um
+        label $net c $layer
+        port make $idx
+        port use $use
+        port class inout
+    }
+    select clear
+    return $name
+}
