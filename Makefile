@@ -1,24 +1,113 @@
-# ushertaper top Makefile.  `make` builds the library; `make test` rebuilds
-# every cell from source and runs every check.  Build output goes to build/.
+# ushertaper top Makefile.
+#   make         builds the library (slices, views) and the reports
+#   make test    rebuilds every cell from source and runs every check
+# Build output goes to build/ (git-ignored); logs beside each artifact.
+# Every recipe sets PDK=ihp-sg13g2 (the shell's default PDK is another kit).
+
 export PDK := ihp-sg13g2
+SHELL := /bin/bash
 TOP   := $(CURDIR)
-BUILD := $(TOP)/build
+B     := $(TOP)/build
 TCLSH ?= tclsh
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT := klayout -b
 
-.PHONY: all test paper test-model clean
-all: paper
+# The library's leaf slices, and the test-only substrate tie.
+LIB_CELLS  := ut_inv_1 ut_tap ut_capl ut_capr
+TEST_CELLS := ut_sub
+ALL_CELLS  := $(LIB_CELLS) $(TEST_CELLS)
+CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 
+# Sign-off arrays: each library cell between taps, and the abutment array.
+ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
+CHECKS := drc lvs-klayout lvs-netgen
+RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
+DAMAGES := drc-spacing lvs-nbulay lvs-tapcont
+DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
+
+LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
+MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
+
+.PHONY: all test paper test-model cells arrays drc lvs signoff damage report check-env clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: check-env cells paper
+
+check-env:
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "ushertaper: error: PYTHON_EXE is not set (the Python that has klayout, for the kit's run_drc.py/run_lvs.py)"; exit 1; }
+
+# ---- the model ---------------------------------------------------------------
 paper: reports/paper.md
 reports/paper.md: scripts/paper_report.tcl tcl/model.tcl tcl/tables.tcl tcl/units.tcl params/paper_table3.par
 	$(TCLSH) scripts/paper_report.tcl params/paper_table3.par $@
 
-test-model: | $(BUILD)
-	sh tests/tcltest.sh tests/model/model.test $(BUILD)/test-model.log
+test-model: | $(B)
+	sh tests/tcltest.sh tests/model/model.test $(B)/test-model.log
 
-test: test-model
+# ---- 1. slices: Magic .mag drawn from layout/slices.tcl ---------------------
+cells: $(MAGS)
+$(B)/mag/%.mag: $(LAYOUT_SRC)
+	@mkdir -p $(@D)
+	@echo "[1 draw] $*"
+	@cd $(@D) && UT_MODE=draw UT_OUTDIR=$(@D) UT_CELLS=$* $(MAGIC) $(TOP)/layout/magic_batch.tcl > $*.draw.log 2>&1 \
+	  && test -f $@ || { cat $(@D)/$*.draw.log; exit 1; }
 
-$(BUILD):
+# ---- 2. arrays: placement rows, GDS, flat GDS, schematic ----------------------
+$(B)/arr/%/rows: tests/signoff/arrays.tcl Makefile
+	@mkdir -p $(@D)
+	$(TCLSH) tests/signoff/arrays.tcl $* $(LIB_CELLS) > $@.tmp && mv $@.tmp $@
+
+$(B)/arr/%/top.gds: $(B)/arr/%/rows $(MAGS)
+	@echo "[2 place] $*"
+	@cd $(@D) && UT_MODE=array UT_MAGDIR=$(B)/mag UT_NAME=$* UT_ROWS="$$(cat rows)" UT_GDS=$(@D)/top.gds \
+	  $(MAGIC) $(TOP)/layout/magic_batch.tcl > place.log 2>&1 && test -f $@ || { cat $(@D)/place.log; exit 1; }
+
+$(B)/arr/%/flat.gds: $(B)/arr/%/top.gds scripts/flatten.rb
+	$(KLAYOUT) -r scripts/flatten.rb -rd in=$< -rd out=$@ -rd top=$* > $(@D)/flatten.log 2>&1
+
+$(B)/arr/%/schematic.cdl: $(B)/arr/%/rows $(CELL_CDL) scripts/array_cdl.tcl
+	$(TCLSH) scripts/array_cdl.tcl $* "$$(cat $<)" $@ $(CELL_CDL)
+
+arrays: $(foreach a,$(ARRAYS),$(B)/arr/$(a)/top.gds)
+
+# ---- 3. checks: each writes a result line (PASS/FAIL); the summary judges --
+$(B)/arr/%/drc.result: $(B)/arr/%/top.gds scripts/check.tcl scripts/lyrdb_count.rb
+	@echo "[3 drc] $*"
+	@$(TCLSH) scripts/check.tcl drc $< $* $(@D)/drc > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+
+$(B)/arr/%/lvs-klayout.result: $(B)/arr/%/flat.gds $(B)/arr/%/schematic.cdl scripts/check.tcl scripts/lvsdb_report.rb
+	@echo "[3 lvs-klayout] $*"
+	@$(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/schematic.cdl $* $(@D)/lvs-klayout > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+
+$(B)/arr/%/lvs-netgen.result: $(B)/arr/%/top.gds $(B)/arr/%/schematic.cdl scripts/check.tcl scripts/cdl_xform.tcl
+	@echo "[3 lvs-netgen] $*"
+	@UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/schematic.cdl $* $(@D)/lvs-netgen > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+
+drc: $(filter %/drc.result,$(RESULTS))
+lvs: $(filter %/lvs-klayout.result %/lvs-netgen.result,$(RESULTS))
+signoff: $(RESULTS)
+
+# ---- 4. planted faults: each damaged copy must be caught ---------------------
+$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb $(MAGS) $(CELL_CDL)
+	@mkdir -p $(@D)
+	@echo "[4 damage] $*"
+	@$(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+
+damage: $(DAMAGE_RESULTS)
+
+# ---- 5. report and the test summary -----------------------------------------
+report: reports/signoff.md
+reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
+	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
+
+test: check-env test-model $(RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
+	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(DAMAGE_RESULTS)
+
+$(B):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(B)

@@ -40,29 +40,34 @@ proc ::ut::place_rows {name rows} {
             }
             set x [expr {$x + [dict get $widths $c]}]
         }
-        if {$i == 0} { set row0_w $x }
         set y [expr {$y + $h}]
         incr i
     }
-    # top-level pins on row 0: rails at its left end, VBN in its last slice
+    # top-level pins on row 0: rails at its left end, VBN over its first slice
     set g ::ushertaper::template::get
     set r [expr {[$g rail_w] / 2.0}]
-    set xl [expr {$row0_w - [dict get $widths [lindex $rows 0 end]]}]
-    # join the rows' VBN tracks with a Metal3 strap over the last slice of row 0
+    # Join the rows' VBN tracks with a Metal3 strap over the first slice of
+    # row 0 that is not the test substrate tie; every row starts alike.
     set nrows [llength $rows]
+    set xs 0.0
+    foreach c [lindex $rows 0] {
+        if {$c ne "ut_sub"} { set xl $xs; set wl [dict get $widths $c]; break }
+        set xs [expr {$xs + [dict get $widths $c]}]
+    }
     if {$nrows > 1} {
-        set xs [expr {$xl + [dict get $widths [lindex $rows 0 end]] / 2.0}]
+        set xs [expr {$xl + $wl / 2.0}]
+        set top [expr {$nrows - 1}]
         set ys [list [$g vbn_m3_y0] [$g vbn_m3_y1] \
-                     [expr {($nrows - 1) * $h + (($nrows - 1) % 2 ? $h - [$g vbn_m3_y1] : [$g vbn_m3_y0])}] \
-                     [expr {($nrows - 1) * $h + (($nrows - 1) % 2 ? $h - [$g vbn_m3_y0] : [$g vbn_m3_y1])}]]
-        box values [expr {$xs - 0.2}]um [tcl::mathfunc::min {*}$ys]um [expr {$xs + 0.2}]um [tcl::mathfunc::max {*}$ys]um
+                     [expr {$top * $h + ($top % 2 ? $h - [$g vbn_m3_y1] : [$g vbn_m3_y0])}] \
+                     [expr {$top * $h + ($top % 2 ? $h - [$g vbn_m3_y0] : [$g vbn_m3_y1])}]]
+        box values [expr {$xs - [$g via_pad] / 2.0}]um [tcl::mathfunc::min {*}$ys]um [expr {$xs + [$g via_pad] / 2.0}]um [tcl::mathfunc::max {*}$ys]um
         paint m3
     }
     foreach {net layer x0 y0 y1 idx use} [list \
             VDD m1 0.0 [expr {$h - $r}] [expr {$h + $r}] 1 power \
             VSS m1 0.0 [expr {-$r}] $r 2 ground \
             VBN m3 $xl [$g vbn_m3_y0] [$g vbn_m3_y1] 3 ground] {
-        box values ${x0}um ${y0}um [expr {$x0 + 0.2}]um ${y1}um
+        box values ${x0}um ${y0}um [expr {$x0 + [$g via_pad] / 2.0}]um ${y1}um
         label $net c $layer
         port make $idx
         port use $use

@@ -2,8 +2,7 @@
 # template (tcl/template.tcl).  Every rectangle is placed here by hand in
 # template units; no kit cell is used.
 #
-# Run inside Magic (batch):  magic -dnull -noconsole -rcfile $MAGICRC \
-#     layout/slices.tcl   with UT_OUTDIR=DIR UT_CELLS="CELL ..." in the environment
+# Sourced by layout/magic_batch.tcl (UT_MODE=draw).
 # Cells: ut_inv_N (N fingers), ut_tap, ut_capl, ut_capr, ut_sub (test tie).
 
 set ::ut_top [file normalize [file join [file dirname [info script]] ..]]
@@ -128,13 +127,13 @@ proc ::ut::draw_tap {} {
     set vh [expr {[T via] / 2.0}]
     set vy [expr {([T vbn_m3_y0] + [T vbn_m3_y1]) / 2.0}]
     draw_frame $w
-    rect psd [expr {$c - 0.30}] [T ndiff_y0] [expr {$c + 0.30}] [T ndiff_y1]
+    rect psd [expr {$c - [T tap_diff_w] / 2.0}] [T ndiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T ndiff_y1]
     rect psc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
     rect m1 [expr {$c - $dm}] [expr {[T ncont_y0] - $e}] [expr {$c + $dm}] [T vbn_m3_y1]
     rect via1 [expr {$c - $vh}] [expr {$vy - $vh}] [expr {$c + $vh}] [expr {$vy + $vh}]
-    rect m2 [expr {$c - 0.20}] [T vbn_m3_y0] [expr {$c + 0.20}] [T vbn_m3_y1]
+    rect m2 [expr {$c - [T via_pad] / 2.0}] [T vbn_m3_y0] [expr {$c + [T via_pad] / 2.0}] [T vbn_m3_y1]
     rect via2 [expr {$c - $vh}] [expr {$vy - $vh}] [expr {$c + $vh}] [expr {$vy + $vh}]
-    rect nsd [expr {$c - 0.30}] [T pdiff_y0] [expr {$c + 0.30}] [T pdiff_y1]
+    rect nsd [expr {$c - [T tap_diff_w] / 2.0}] [T pdiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T pdiff_y1]
     rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
     rect m1 [expr {$c - $c2}] [expr {[T pcont_y0] - $e}] [expr {$c + $c2}] $h
     return ut_tap
@@ -159,15 +158,16 @@ proc ::ut::draw_cap {side} {
 # missing nBuLay).  Not a library cell.
 proc ::ut::draw_sub {} {
     new_cell ut_sub
-    set w 1.92
+    set w [T sub_w]
     set r [expr {[T rail_w] / 2.0}]
     set h [T height]
     set c2 [expr {[T cont] / 2.0}]
     rect m1 0 [expr {-$r}] $w $r
     rect m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
-    rect psd 0.66 [T ndiff_y0] 1.26 [T ndiff_y1]
-    rect psc [expr {0.96 - $c2}] [T ncont_y0] [expr {0.96 + $c2}] [T ncont_y1]
-    rect m1 [expr {0.96 - $c2}] 0 [expr {0.96 + $c2}] [expr {[T ncont_y1] + [T m1_endcap]}]
+    set c [expr {$w / 2.0}]
+    rect psd [expr {$c - [T tap_diff_w] / 2.0}] [T ndiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T ndiff_y1]
+    rect psc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
+    rect m1 [expr {$c - $c2}] 0 [expr {$c + $c2}] [expr {[T ncont_y1] + [T m1_endcap]}]
     pin VDD m1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 inout power
     pin VSS m1 0 [expr {-$r}] $w $r 2 inout ground
     return ut_sub
@@ -182,20 +182,4 @@ proc ::ut::draw {cell} {
         ut_sub    { draw_sub }
         default   { error "unknown slice $cell" }
     }
-}
-
-# Batch entry: draw the cells named in $UT_CELLS into $UT_OUTDIR as .mag
-# files (Magic keeps its own command line in ::argv, so the environment
-# carries the arguments).
-if {[info exists ::env(UT_CELLS)]} {
-    drc off
-    snap internal
-    set outdir $::env(UT_OUTDIR)
-    foreach cell $::env(UT_CELLS) {
-        ::ut::draw $cell
-        select top cell
-        save [file join $outdir $cell]
-        puts "drew $cell"
-    }
-    quit -noprompt
 }

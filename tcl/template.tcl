@@ -9,6 +9,7 @@
 package provide ushertaper::template 1.0
 
 namespace eval ::ushertaper::template {
+    namespace export get inv_width diff_width col_pitch
     variable T [dict create \
         height        3.78 \
         pitch         0.48 \
@@ -46,6 +47,9 @@ namespace eval ::ushertaper::template {
         endcap_w      1.44 \
         endcap_nw_w   0.62 \
         tap_w         1.44 \
+        sub_w         1.92 \
+        tap_diff_w    0.60 \
+        via_pad       0.40 \
     ]
 }
 

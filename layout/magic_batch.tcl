@@ -1,0 +1,89 @@
+# magic_batch.tcl -- the one entry point of every Magic batch step.
+# Magic keeps its own command line in ::argv, so the step and its arguments
+# come in the environment:
+#   UT_MODE=draw     UT_OUTDIR UT_CELLS          draw slices into UT_OUTDIR/*.mag
+#   UT_MODE=array    UT_MAGDIR UT_NAME UT_ROWS UT_GDS
+#                                                place rows of slices, write .mag and GDS
+#   UT_MODE=extract  UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE [UT_DAMAGE]
+#                                                flatten a placed array, apply the Magic
+#                                                commands in UT_DAMAGE (planted faults),
+#                                                extract, write SPICE (subckt NAME_flat)
+#   UT_MODE=drc      UT_MAGDIR UT_CELLS          Magic's own DRC count per cell
+# Each step prints one line per artifact and exits non-zero on error.
+
+set ::ut_top [file normalize [file join [file dirname [info script]] ..]]
+source [file join $::ut_top layout slices.tcl]
+source [file join $::ut_top layout array.tcl]
+
+proc ::ut::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "environment variable $name is not set" }
+    return $::env($name)
+}
+
+proc ::ut::batch {} {
+    drc off
+    snap internal
+    switch -- [env UT_MODE] {
+        draw {
+            set outdir [env UT_OUTDIR]
+            foreach cell [env UT_CELLS] {
+                draw $cell
+                select top cell
+                save [file join $outdir $cell]
+                puts "drew $cell"
+            }
+        }
+        array {
+            addpath [env UT_MAGDIR]
+            set name [env UT_NAME]
+            # a .mag left by an earlier run would bring its old instances back
+            file delete -force $name.mag
+            place_rows $name [env UT_ROWS]
+            select top cell
+            set bb [box values]
+            save
+            gds write [env UT_GDS]
+            puts "placed $name: [llength [env UT_ROWS]] rows, bbox $bb um"
+        }
+        extract {
+            # Magic reads its own .mag: its GDS reader would take PMOS diffusion
+            # in a narrow NWell over nBuLay for a vertical PNP (a cifin heuristic)
+            addpath [env UT_MAGDIR]
+            addpath [env UT_ARRDIR]
+            set name [env UT_NAME]
+            load $name
+            flatten ${name}_flat
+            load ${name}_flat
+            select top cell
+            if {[info exists ::env(UT_DAMAGE)] && $::env(UT_DAMAGE) ne ""} {
+                eval $::env(UT_DAMAGE)
+                puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
+            }
+            extract no all
+            extract do local
+            extract all
+            ext2spice lvs
+            ext2spice -o [env UT_SPICE]
+            puts "extracted $name"
+        }
+        drc {
+            addpath [env UT_MAGDIR]
+            foreach cell [env UT_CELLS] {
+                load $cell
+                select top cell
+                drc on
+                drc check
+                drc catchup
+                puts "magic-drc $cell [drc list count total]"
+                drc off
+            }
+        }
+        default { error "unknown UT_MODE [env UT_MODE]" }
+    }
+}
+
+if {[catch {::ut::batch} msg]} {
+    puts stderr "magic_batch: error: $msg"
+    exit 1
+}
+quit -noprompt
