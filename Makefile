@@ -23,17 +23,17 @@ CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
 CHECKS := drc lvs-klayout lvs-netgen
 RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
-DAMAGES := drc-spacing lvs-nbulay lvs-tapcont
+DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper test-model cells arrays drc lvs signoff damage report check-env clean
+.PHONY: all test paper test-model cells arrays lef views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: check-env cells paper
+all: check-env cells lef paper
 
 check-env:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
@@ -73,6 +73,30 @@ $(B)/arr/%/schematic.cdl: $(B)/arr/%/rows $(CELL_CDL) scripts/array_cdl.tcl
 
 arrays: $(foreach a,$(ARRAYS),$(B)/arr/$(a)/top.gds)
 
+# ---- views: LEF abstracts written by Magic; committed copies must match ----
+$(B)/lef/%.lef: $(B)/mag/%.mag layout/magic_batch.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && UT_MODE=lef UT_MAGDIR=$(B)/mag UT_LEFDIR=$(@D) UT_CELLS=$* $(MAGIC) $(TOP)/layout/magic_batch.tcl > $*.lef.log 2>&1 \
+	  && test -f $@ || { cat $(@D)/$*.lef.log; exit 1; }
+$(B)/lef/ushertaper.lef: $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) scripts/lef_merge.tcl
+	$(TCLSH) scripts/lef_merge.tcl $@ $(filter %.lef,$^)
+lef: $(B)/lef/ushertaper.lef
+
+# the committed views: mag/*.mag (the drawn slices) and lef/ushertaper.lef
+VIEW_RESULTS := $(B)/views/lef.result $(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
+$(B)/views/lef.result: $(B)/lef/ushertaper.lef lef/ushertaper.lef scripts/same.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/same.tcl lef lef/ushertaper.lef $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/views/mag-%.result: $(B)/mag/%.mag mag/%.mag scripts/same.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/same.tcl mag-$* mag/$*.mag $< '^timestamp' > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+views: $(VIEW_RESULTS)
+# after a reviewed change of the drawing or the template: refresh the committed views
+views-update: $(B)/lef/ushertaper.lef $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag)
+	mkdir -p lef mag
+	cp $(B)/lef/ushertaper.lef lef/ushertaper.lef
+	cp $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag) mag/
+
 # ---- 3. checks: each writes a result line (PASS/FAIL); the summary judges --
 $(B)/arr/%/drc.result: $(B)/arr/%/top.gds scripts/check.tcl scripts/lyrdb_count.rb
 	@echo "[3 drc] $*"
@@ -91,7 +115,7 @@ lvs: $(filter %/lvs-klayout.result %/lvs-netgen.result,$(RESULTS))
 signoff: $(RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb $(MAGS) $(CELL_CDL)
+$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
@@ -103,8 +127,8 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-test: check-env test-model $(RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
-	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(DAMAGE_RESULTS)
+test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
+	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(DAMAGE_RESULTS)
 
 $(B):
 	mkdir -p $@

@@ -5,24 +5,18 @@
 #   ROWS is a list of rows, bottom first; each row a list of cell names placed
 #   left to right by abutment.  Odd rows are mirrored about their VDD rail so
 #   that rows share rails (row 0 normal, row 1 flipped, ...).  Cell widths
-#   are read from each cell's boundary (its VDD rail on Metal1).
+#   come from the template.
 
 namespace eval ::ut {}
 
-# Width of a placed slice [um]: the extent of its rails.
-proc ::ut::cell_width {cell} {
-    load $cell -silent
-    select top cell
-    set bb [box values]
-    # rails run the full width, wells and nBuLay do too: bbox x is the width
-    return [expr {[lindex $bb 2] - [lindex $bb 0]}]
-}
-
-proc ::ut::place_rows {name rows} {
+# PINS (optional): extra top-level port labels, each {net layer x0 y0 x1 y1}
+# with a Magic layer name and array coordinates [um] (a slice's pins, for
+# characterisation benches).
+proc ::ut::place_rows {name rows {pins {}}} {
     set h [::ushertaper::template::get height]
     set widths [dict create]
     foreach row $rows { foreach c $row {
-        if {![dict exists $widths $c]} { dict set widths $c [cell_width $c] }
+        if {![dict exists $widths $c]} { dict set widths $c [::ushertaper::template::slice_width $c] }
     } }
     load $name -silent
     select top cell
@@ -31,8 +25,11 @@ proc ::ut::place_rows {name rows} {
     set i 0
     foreach row $rows {
         set x 0.0
+        set j 0
         foreach c $row {
-            set uid "${c}_r${i}_[format %.0f [expr {$x*1000}]]"
+            # instance names as in the array's schematic (scripts/array_cdl.tcl)
+            set uid "${c}_r${i}_c$j"
+            incr j
             getcell $c child 0 0 parent ${x}um ${y}um
             identify $uid
             if {$i % 2} {
@@ -72,6 +69,15 @@ proc ::ut::place_rows {name rows} {
         port make $idx
         port use $use
         port class inout
+    }
+    set idx 4
+    foreach p $pins {
+        lassign $p net layer x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        label $net c $layer
+        port make $idx
+        port class inout
+        incr idx
     }
     select clear
     return $name

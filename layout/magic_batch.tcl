@@ -2,12 +2,14 @@
 # Magic keeps its own command line in ::argv, so the step and its arguments
 # come in the environment:
 #   UT_MODE=draw     UT_OUTDIR UT_CELLS          draw slices into UT_OUTDIR/*.mag
-#   UT_MODE=array    UT_MAGDIR UT_NAME UT_ROWS UT_GDS
+#   UT_MODE=array    UT_MAGDIR UT_NAME UT_ROWS UT_GDS [UT_PINS]
 #                                                place rows of slices, write .mag and GDS
 #   UT_MODE=extract  UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE [UT_DAMAGE]
 #                                                flatten a placed array, apply the Magic
 #                                                commands in UT_DAMAGE (planted faults),
 #                                                extract, write SPICE (subckt NAME_flat)
+#   UT_MODE=lef      UT_MAGDIR UT_CELLS UT_LEFDIR  LEF abstract per cell (pins as drawn,
+#                                                the rest hidden under OBS)
 #   UT_MODE=drc      UT_MAGDIR UT_CELLS          Magic's own DRC count per cell
 # Each step prints one line per artifact and exits non-zero on error.
 
@@ -38,7 +40,8 @@ proc ::ut::batch {} {
             set name [env UT_NAME]
             # a .mag left by an earlier run would bring its old instances back
             file delete -force $name.mag
-            place_rows $name [env UT_ROWS]
+            set pins [expr {[info exists ::env(UT_PINS)] ? $::env(UT_PINS) : {}}]
+            place_rows $name [env UT_ROWS] $pins
             select top cell
             set bb [box values]
             save
@@ -65,6 +68,15 @@ proc ::ut::batch {} {
             ext2spice lvs
             ext2spice -o [env UT_SPICE]
             puts "extracted $name"
+        }
+        lef {
+            addpath [env UT_MAGDIR]
+            foreach cell [env UT_CELLS] {
+                load $cell
+                select top cell
+                lef write [file join [env UT_LEFDIR] $cell.lef] -hide
+                puts "lef $cell"
+            }
         }
         drc {
             addpath [env UT_MAGDIR]

@@ -31,6 +31,22 @@ proc ::ut::new_cell {name} {
     erase *
 }
 
+# The abstract's frame: the cell boundary is the slice's width by the row
+# height (wells and nBuLay overhang it, as the neighbours share them), and
+# the LEF class, site and symmetry of a core slice.
+proc ::ut::finish_cell {name} {
+    set w [::ushertaper::template::slice_width $name]
+    set u [lindex [units] 0]
+    units internal
+    box values 0um 0um ${w}um [T height]um
+    property FIXED_BBOX [box values]
+    units $u
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+    return $name
+}
+
 # Rails, wells, nBuLay and the VBN track common to every slice of width w.
 proc ::ut::draw_frame {w {ports 1}} {
     set h [T height]
@@ -57,7 +73,7 @@ proc ::ut::draw_frame {w {ports 1}} {
 proc ::ut::draw_inv {n} {
     set name ut_inv_$n
     new_cell $name
-    set w  [::ushertaper::template::inv_width $n]
+    set w  [::ushertaper::template::slice_width $name]
     set dw [::ushertaper::template::diff_width $n]
     set cp [::ushertaper::template::col_pitch]
     set h  [T height]
@@ -111,14 +127,14 @@ proc ::ut::draw_inv {n} {
     set mi [T m2_inset]
     rect m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
     pin Y m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 5 output
-    return $name
+    return [finish_cell $name]
 }
 
 # Body-bias tap slice: p+ tap in the isolated p-well to VBN (Metal1, Via1,
 # Metal2, Via2, Metal3) and an n+ tap in the PMOS NWell to VDD.
 proc ::ut::draw_tap {} {
     new_cell ut_tap
-    set w [T tap_w]
+    set w [::ushertaper::template::slice_width ut_tap]
     set h [T height]
     set c [expr {$w / 2.0}]
     set c2 [expr {[T cont] / 2.0}]
@@ -136,14 +152,14 @@ proc ::ut::draw_tap {} {
     rect nsd [expr {$c - [T tap_diff_w] / 2.0}] [T pdiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T pdiff_y1]
     rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
     rect m1 [expr {$c - $c2}] [expr {[T pcont_y0] - $e}] [expr {$c + $c2}] $h
-    return ut_tap
+    return [finish_cell ut_tap]
 }
 
 # Isolation end caps: the NWell ring's vertical side, over nBuLay.
 proc ::ut::draw_cap {side} {
     set name [expr {$side eq "l" ? "ut_capl" : "ut_capr"}]
     new_cell $name
-    set w [T endcap_w]
+    set w [::ushertaper::template::slice_width $name]
     set nw [T endcap_nw_w]
     draw_frame $w
     if {$side eq "l"} {
@@ -151,14 +167,14 @@ proc ::ut::draw_cap {side} {
     } else {
         rect nwell [expr {$w - $nw}] [T nbl_y0] $w [T nbl_y1]
     }
-    return $name
+    return [finish_cell $name]
 }
 
 # Test-only substrate tie to VSS, outside any nBuLay (lets LVS see a
 # missing nBuLay).  Not a library cell.
 proc ::ut::draw_sub {} {
     new_cell ut_sub
-    set w [T sub_w]
+    set w [::ushertaper::template::slice_width ut_sub]
     set r [expr {[T rail_w] / 2.0}]
     set h [T height]
     set c2 [expr {[T cont] / 2.0}]
@@ -170,7 +186,7 @@ proc ::ut::draw_sub {} {
     rect m1 [expr {$c - $c2}] 0 [expr {$c + $c2}] [expr {[T ncont_y1] + [T m1_endcap]}]
     pin VDD m1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 inout power
     pin VSS m1 0 [expr {-$r}] $w $r 2 inout ground
-    return ut_sub
+    return [finish_cell ut_sub]
 }
 
 proc ::ut::draw {cell} {

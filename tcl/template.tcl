@@ -9,7 +9,7 @@
 package provide ushertaper::template 1.0
 
 namespace eval ::ushertaper::template {
-    namespace export get inv_width diff_width col_pitch
+    namespace export get inv_width diff_width col_pitch slice_width
     variable T [dict create \
         height        3.78 \
         pitch         0.48 \
@@ -41,8 +41,8 @@ namespace eval ::ushertaper::template {
         y_m2_y0       2.66 \
         y_m2_y1       2.90 \
         m2_inset      0.12 \
-        vbn_m3_y0     1.74 \
-        vbn_m3_y1     2.14 \
+        vbn_m3_y0     1.69 \
+        vbn_m3_y1     2.09 \
         via           0.20 \
         endcap_w      1.44 \
         endcap_nw_w   0.62 \
@@ -71,6 +71,17 @@ proc ::ushertaper::template::inv_width {n} {
 
 proc ::ushertaper::template::diff_width {n} {
     return [expr {2*[get cont_encl] + ($n+1)*[get cont] + $n*([get gate_l] + 2*[get cont_gate])}]
+}
+
+# Width of any slice by cell name [um].
+proc ::ushertaper::template::slice_width {cell} {
+    switch -regexp -matchvar m -- $cell {
+        {^ut_inv_(\d+)$} { return [inv_width [lindex $m 1]] }
+        {^ut_tap$}       { return [get tap_w] }
+        {^ut_cap[lr]$}   { return [get endcap_w] }
+        {^ut_sub$}       { return [get sub_w] }
+        default          { return -code error "no slice called \"$cell\"" }
+    }
 }
 
 # Column pitch of source/drain contacts (um).

@@ -6,6 +6,8 @@
 #                 the test array ties to VSS; both LVS paths must fail
 #   lvs-tapcont   the contacts of the only VBN tap removed: the p-well floats;
 #                 both LVS paths must fail
+#   lef-pin       a pin of the committed LEF moved off its shape: the
+#                 committed-equals-regenerated check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
 
 set top [file normalize [file join [file dirname [info script]] .. ..]]
@@ -60,6 +62,13 @@ proc check {args} {
     error "check could not run: $out"
 }
 
+proc check-same {what a b} {
+    catch {exec tclsh $::top/scripts/same.tcl $what $a $b} out
+    set last [lindex [split [string trim $out] \n] end]
+    say "  $last"
+    return [string match PASS* $last]
+}
+
 # An LVS fault: control passes both paths; the damaged copy fails both.
 # gds_op damages the flat GDS for KLayout (scripts/damage.rb); mag_cmds are
 # the same damage as Magic commands on the flattened array for netgen.
@@ -105,6 +114,20 @@ switch -- $kind {
         lvs_fault onetap drop:6/0:[join $box ,] \
             "box values [join [lmap v $box {set v ${v}um}]]; erase psc; paint psd; paint m1" \
             "the only VBN tap's contacts removed"
+    }
+    lef-pin {
+        # pin A of ut_inv_1 moved 0.48 um off its pad in a copy of the committed LEF
+        set lef [file join $top build lef ushertaper.lef]
+        set fh [open [file join $top lef ushertaper.lef]]; set t [read $fh]; close $fh
+        if {![regexp {(MACRO ut_inv_1\n.*?PIN A\n.*?RECT )([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+)} $t -> pre x0 y0 x1 y1]} {
+            result 0 "no pin A of ut_inv_1 in the committed LEF"
+        }
+        set moved [format "%.3f %.3f %.3f %.3f" [expr {$x0 + 0.48}] $y0 [expr {$x1 + 0.48}] $y1]
+        regsub {(MACRO ut_inv_1\n.*?PIN A\n.*?RECT )[-0-9.]+ [-0-9.]+ [-0-9.]+ [-0-9.]+} $t "\\1$moved" t
+        set fh [open $work/moved.lef w]; puts -nonewline $fh $t; close $fh
+        if {![check-same lef-control [file join $top lef ushertaper.lef] $lef]} { result 0 "control: committed LEF differs from regenerated" }
+        set caught [expr {![check-same lef-moved $work/moved.lef $lef]}]
+        result $caught [expr {$caught ? "LEF pin A moved off its shape caught" : "moved LEF pin NOT caught"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }
