@@ -29,11 +29,11 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper test-model cells arrays lef views views-update drc lvs signoff damage report check-env clean
+.PHONY: all test paper test-model cells arrays lef char verilog views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: check-env cells lef paper
+all: check-env cells lef verilog paper
 
 check-env:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
@@ -82,8 +82,28 @@ $(B)/lef/ushertaper.lef: $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) scripts/lef
 	$(TCLSH) scripts/lef_merge.tcl $@ $(filter %.lef,$^)
 lef: $(B)/lef/ushertaper.lef
 
-# the committed views: mag/*.mag (the drawn slices) and lef/ushertaper.lef
-VIEW_RESULTS := $(B)/views/lef.result $(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
+# ---- characterisation on the Magic R+C extraction (ngspice), per cell.corner
+CORNERS := tt ss
+CHARS := $(foreach c,$(LIB_CELLS),$(foreach k,$(CORNERS),$(B)/char/$(c).$(k).char))
+CHAR_SRC := scripts/char_cell.tcl tcl/char.tcl tcl/lef.tcl layout/magic_batch.tcl layout/array.tcl
+$(B)/char/%.char: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@echo "[5 char] $*"
+	@$(TCLSH) scripts/char_cell.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/mag $(B)/lef \
+	  $(B)/char/$(basename $*)/$(subst .,,$(suffix $*)) $@ > $(B)/char/$*.log 2>&1 || { cat $(B)/char/$*.log; exit 1; }
+char: $(CHARS)
+
+$(B)/views/ushertaper.v: $(filter %.tt.char,$(CHARS)) scripts/write_verilog.tcl tcl/views.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) scripts/write_verilog.tcl $@ $(filter %.char,$^)
+verilog: $(B)/views/ushertaper.v
+
+# the committed views: mag/*.mag (the drawn slices), lef/ushertaper.lef and
+# verilog/ushertaper.v
+VIEW_RESULTS := $(B)/views/lef.result $(B)/views/verilog.result $(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
+$(B)/views/verilog.result: $(B)/views/ushertaper.v verilog/ushertaper.v scripts/same.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/same.tcl verilog verilog/ushertaper.v $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 $(B)/views/lef.result: $(B)/lef/ushertaper.lef lef/ushertaper.lef scripts/same.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/same.tcl lef lef/ushertaper.lef $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
@@ -92,9 +112,10 @@ $(B)/views/mag-%.result: $(B)/mag/%.mag mag/%.mag scripts/same.tcl
 	@$(TCLSH) scripts/same.tcl mag-$* mag/$*.mag $< '^timestamp' > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 views: $(VIEW_RESULTS)
 # after a reviewed change of the drawing or the template: refresh the committed views
-views-update: $(B)/lef/ushertaper.lef $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag)
-	mkdir -p lef mag
+views-update: $(B)/lef/ushertaper.lef $(B)/views/ushertaper.v $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag)
+	mkdir -p lef mag verilog
 	cp $(B)/lef/ushertaper.lef lef/ushertaper.lef
+	cp $(B)/views/ushertaper.v verilog/ushertaper.v
 	cp $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag) mag/
 
 # ---- 3. checks: each writes a result line (PASS/FAIL); the summary judges --

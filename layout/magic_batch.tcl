@@ -8,6 +8,10 @@
 #                                                flatten a placed array, apply the Magic
 #                                                commands in UT_DAMAGE (planted faults),
 #                                                extract, write SPICE (subckt NAME_flat)
+#   UT_MODE=rcx      UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE
+#                                                flatten, extract with parasitic R and C
+#                                                (extresist), write SPICE whose subckt
+#                                                also brings out Magic's "sub" node
 #   UT_MODE=lef      UT_MAGDIR UT_CELLS UT_LEFDIR  LEF abstract per cell (pins as drawn,
 #                                                the rest hidden under OBS)
 #   UT_MODE=drc      UT_MAGDIR UT_CELLS          Magic's own DRC count per cell
@@ -68,6 +72,33 @@ proc ::ut::batch {} {
             ext2spice lvs
             ext2spice -o [env UT_SPICE]
             puts "extracted $name"
+        }
+        rcx {
+            addpath [env UT_MAGDIR]
+            addpath [env UT_ARRDIR]
+            set name [env UT_NAME]
+            load $name
+            flatten ${name}_flat
+            load ${name}_flat
+            select top cell
+            extract do resistance
+            extract do capacitance
+            extract do coupling
+            extract all
+            ext2sim labels on
+            ext2sim
+            extresist tolerance 10
+            extresist all
+            ext2spice lvs
+            ext2spice cthresh 0
+            ext2spice extresist on
+            ext2spice -o [env UT_SPICE].tmp
+            # capacitors to substrate land on the internal node "sub": make it a port
+            set fh [open [env UT_SPICE].tmp]; set t [read $fh]; close $fh
+            if {![regsub -line {^(\.subckt \S+ .*)$} $t {\1 sub} t]} { error "no .subckt line in the extraction" }
+            set fh [open [env UT_SPICE] w]; puts -nonewline $fh $t; close $fh
+            file delete [env UT_SPICE].tmp
+            puts "extracted R+C ${name}_flat"
         }
         lef {
             addpath [env UT_MAGDIR]

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797386917
+timestamp 1797387068
 << checkpaint >>
 rect -1000 -1031 1144 1409
 << dnwell >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386917
+timestamp 1797387068
 << checkpaint >>
 rect -2000 -2062 2288 2818
 << dnwell >>

@@ -1,0 +1,163 @@
+# char.tcl -- characterisation of slices on their Magic R+C extracted
+# netlists with ngspice.  Units: s, F, V, A, W internally; the Liberty writer
+# converts to ns and pF.
+#
+# A slice is characterised inside a bench array {ut_capl ut_tap CELL ut_tap ut_capr}
+# so that its isolated p-well is biased through real taps; its pins A and Y
+# are brought out as top-level ports at the shapes its LEF gives.
+
+package provide ushertaper::char 1.0
+package require ushertaper::template
+package require ushertaper::lef
+
+namespace eval ::ushertaper::char {
+    namespace export *
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    # corner name -> model section, supply [V], temperature [C]
+    variable corners {
+        tt {lib mos_tt vdd 1.20 temp 25}
+        ss {lib mos_ss vdd 1.08 temp 125}
+    }
+    # NLDM grid: input transition (20-80 %) [s] and output load [F]
+    variable slews {18.6e-12 96.6e-12 174e-12 329.4e-12 640.8e-12}
+    variable loads {1e-15 10e-15 23.4e-15 64.8e-15 180e-15}
+}
+
+proc ::ushertaper::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} { return -code error "unknown corner \"$name\" (tt, ss)" }
+    return [dict get $corners $name]
+}
+
+proc ::ushertaper::char::magic {env} {
+    variable top
+    foreach {k v} $env { set ::env($k) $v }
+    set ::env(PDK) ihp-sg13g2
+    set rc [catch {exec magic -dnull -noconsole \
+        -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+        $top/layout/magic_batch.tcl 2>@1} out]
+    foreach {k v} $env { unset ::env($k) }
+    if {$rc} { return -code error "magic failed: [lindex [split $out \n] end]" }
+    return $out
+}
+
+# Build the bench array of CELL in DIR and its R+C netlist; returns the
+# netlist path.  The subckt's ports: VDD VSS VBN A Y sub (order as Magic
+# writes them; read back by ports_of).
+proc ::ushertaper::char::extract {cell dir magdir lefdir} {
+    set g ::ushertaper::template::slice_width
+    file mkdir $dir
+    set name bench_$cell
+    set row [list ut_capl ut_tap $cell ut_tap ut_capr]
+    set x [expr {[$g ut_capl] + [$g ut_tap]}]
+    set pins {}
+    dict for {pin shapes} [::ushertaper::lef::pins [file join $lefdir $cell.lef] $cell] {
+        if {$pin in {VDD VSS VBN}} continue
+        lassign [lindex $shapes 0] layer x0 y0 x1 y1
+        set mlayer [dict get {Metal1 m1 Metal2 m2 Metal3 m3} $layer]
+        lappend pins [list $pin $mlayer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1]
+    }
+    set cwd [pwd]
+    cd $dir
+    try {
+        magic [list UT_MODE array UT_MAGDIR $magdir UT_NAME $name UT_ROWS [list $row] \
+                   UT_GDS $dir/$name.gds UT_PINS $pins]
+        magic [list UT_MODE rcx UT_MAGDIR $magdir UT_ARRDIR $dir UT_NAME $name \
+                   UT_SPICE $dir/$name.rc.spice]
+    } finally {
+        cd $cwd
+    }
+    return $dir/$name.rc.spice
+}
+
+# Port list of the first .subckt in a SPICE file -> {name ports}
+proc ::ushertaper::char::ports_of {spice} {
+    set fh [open $spice]; set t [read $fh]; close $fh
+    if {![regexp -line {^\.subckt (\S+) (.*)$} $t -> name ports]} {
+        return -code error "no .subckt in $spice"
+    }
+    return [list $name $ports]
+}
+
+# Write and run one ngspice deck; returns stdout.  DECK is the text; the
+# kit's .spiceinit is copied beside it.
+proc ::ushertaper::char::ngspice {dir deckname deck} {
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+    set f [file join $dir $deckname]
+    set fh [open $f w]; puts $fh $deck; close $fh
+    set cwd [pwd]
+    cd $dir
+    set ::env(PDK) ihp-sg13g2
+    set rc [catch {exec ngspice -b $deckname 2>@1} out]
+    cd $cwd
+    set fh [open $f.log w]; puts $fh $out; close $fh
+    return $out
+}
+
+# The instance line of the extracted bench, its ports joined to the bench's
+# nets of the same name (sub to ground).
+proc ::ushertaper::char::instance {spice} {
+    lassign [ports_of $spice] name ports
+    set nets [lmap p $ports { expr {$p eq "sub" ? "0" : [string tolower $p]} }]
+    return "Xdut $nets $name"
+}
+
+# Deck header: models of the corner, the extracted netlist, supplies
+# (VBN at 0 V) and the instance.  Parameters vdd, tr, cl.
+proc ::ushertaper::char::header {spice cornername} {
+    set c [corner $cornername]
+    set vdd [dict get $c vdd]
+    return [join [list \
+        "* [file tail $spice] at corner $cornername" \
+        ".lib cornerMOSlv.lib [dict get $c lib]" \
+        ".include [file normalize $spice]" \
+        ".temp [dict get $c temp]" \
+        ".param vdd=$vdd tr=100p cl=10f" \
+        ".option reltol=1e-4" \
+        "VDD vdd 0 \{vdd\}" \
+        "VSS vss 0 0" \
+        "VBN vbn 0 0" \
+        [instance $spice] ""] \n]
+}
+
+# Transient timing of an inverting slice at each (slew, load):
+# returns a list of {slew load cell_rise cell_fall rise_tr fall_tr} [s].
+# Input ramps are 0-100 % over slew/0.6 (slew is 20-80 %).
+proc ::ushertaper::char::timing {spice dir cornername {sl ""} {ld ""}} {
+    variable slews
+    variable loads
+    if {$sl eq ""} { set sl $slews }
+    if {$ld eq ""} { set ld $loads }
+    set c [corner $cornername]
+    set vdd [dict get $c vdd]
+    set deck [header $spice $cornername]
+    append deck "VA a 0 PWL(0 0 1n 0 {1n+tr} {vdd} 4n {vdd} {4n+tr} 0)\nCL y 0 {cl}\n"
+    append deck ".control\nset noaskquit\n"
+    set i 0
+    foreach s $sl {
+        foreach l $ld {
+            append deck "alterparam tr=[expr {$s / 0.6}]\nalterparam cl=$l\nreset\n"
+            append deck "tran 2p 8n\n"
+            append deck "meas tran tf trig v(a) val=[expr {$vdd/2}] rise=1 targ v(y) val=[expr {$vdd/2}] fall=1\n"
+            append deck "meas tran tr trig v(a) val=[expr {$vdd/2}] fall=1 targ v(y) val=[expr {$vdd/2}] rise=1\n"
+            append deck "meas tran sf trig v(y) val=[expr {0.8*$vdd}] fall=1 targ v(y) val=[expr {0.2*$vdd}] fall=1\n"
+            append deck "meas tran sr trig v(y) val=[expr {0.2*$vdd}] rise=1 targ v(y) val=[expr {0.8*$vdd}] rise=1\n"
+            append deck "echo POINT $i \$&tr \$&tf \$&sr \$&sf\n"
+            incr i
+        }
+    }
+    append deck "quit\n.endc\n.end\n"
+    set out [ngspice $dir timing_$cornername.spice $deck]
+    set res {}
+    set i 0
+    foreach s $sl {
+        foreach l $ld {
+            if {![regexp -line "^POINT $i (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> tr tf sr sf]} {
+                return -code error "ngspice gave no timing for point $i (slew $s, load $l); see $dir/timing_$cornername.spice.log"
+            }
+            lappend res [list $s $l $tr $tf $sr $sf]
+            incr i
+        }
+    }
+    return $res
+}
