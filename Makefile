@@ -14,7 +14,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT := klayout -b
 
 # The library's leaf slices, and the test-only substrate tie.
-LIB_CELLS  := ut_inv_1 ut_tap ut_capl ut_capr
+INV_CELLS  := $(addprefix ut_inv_,1 2 3 4 6 8 12 16)
+LIB_CELLS  := $(INV_CELLS) ut_tap ut_capl ut_capr
 TEST_CELLS := ut_sub
 ALL_CELLS  := $(LIB_CELLS) $(TEST_CELLS)
 CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl

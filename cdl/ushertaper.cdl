@@ -9,13 +9,41 @@ MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
+* n-finger inverter slices: n parallel fingers, written with the multiplier m.
 .SUBCKT ut_inv_2 A Y VDD VSS VBN
-MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MN1 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=2
 .ENDS
 
+.SUBCKT ut_inv_3 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=3
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=3
+.ENDS
+
+.SUBCKT ut_inv_4 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=4
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=4
+.ENDS
+
+.SUBCKT ut_inv_6 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=6
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=6
+.ENDS
+
+.SUBCKT ut_inv_8 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=8
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=8
+.ENDS
+
+.SUBCKT ut_inv_12 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=12
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=12
+.ENDS
+
+.SUBCKT ut_inv_16 A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=16
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=16
+.ENDS
 * Body-bias tap: p+ tap of the isolated p-well to VBN, n+ tap of the NWell to VDD.
 .SUBCKT ut_tap VDD VSS VBN
 .ENDS

@@ -33,6 +33,8 @@ proc ::ut::batch {} {
         draw {
             set outdir [env UT_OUTDIR]
             foreach cell [env UT_CELLS] {
+                # start from nothing: an old .mag would leave its DRC checkpoint
+                file delete -force [file join $outdir $cell.mag]
                 draw $cell
                 select top cell
                 save [file join $outdir $cell]

@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387068
+timestamp 1797387320
 << checkpaint >>
-rect -1000 -1031 1144 1409
+rect -1000 -1000 1000 1000
 << dnwell >>
 rect 0 -31 144 409
 << nwell >>

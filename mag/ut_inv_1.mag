@@ -1,9 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387068
+timestamp 1797387320
 << checkpaint >>
-rect -2000 -2062 2288 2818
+rect -2000 -2000 2001 2001
 << dnwell >>
 rect 0 -62 288 818
 << nwell >>

@@ -23,6 +23,139 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ut_inv_2 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0853, 0.0793);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_3 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0742, 0.0696);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_4 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0666, 0.0630);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_6 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0586, 0.0561);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_8 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0541, 0.0522);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_12 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0491, 0.0480);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_inv_16 (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.0465, 0.0458);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ut_tap (
 `ifdef USE_POWER_PINS
   VDD, VSS, VBN

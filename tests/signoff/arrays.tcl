@@ -6,36 +6,14 @@
 #                       devices whose bulk it must serve), closed by end caps, two rows
 #                       (normal and mirrored), substrate tie to VSS outside
 #                       the isolation ring;
-#   NAME = abut         every ordered pair of the given core cells side by side
-#                       (an Eulerian circuit of the complete digraph with loops),
-#                       once per row with each cell next to each end cap,
-#                       rows alternately normal and mirrored;
+#   NAME = abut         every ordered pair of the library's cells side by side,
+#                       each in a normal and in a mirrored row (see below);
 #   NAME = onetap       one row whose only VBN tap is one tap slice (for the
 #                       planted "tap contact removed" fault).
 # Prints the rows as a Tcl list.
 
 lassign $argv name
 set cells [lrange $argv 1 end]
-
-# Eulerian circuit over all ordered pairs (x,y) including x=y (Hierholzer).
-proc all_pairs_walk {cells} {
-    set out [dict create]
-    foreach c $cells { dict set out $c $cells }
-    set stack [list [lindex $cells 0]]
-    set walk {}
-    while {[llength $stack]} {
-        set v [lindex $stack end]
-        set nbrs [dict get $out $v]
-        if {[llength $nbrs]} {
-            dict set out $v [lrange $nbrs 1 end]
-            lappend stack [lindex $nbrs 0]
-        } else {
-            lappend walk $v
-            set stack [lrange $stack 0 end-1]
-        }
-    }
-    return [lreverse $walk]
-}
 
 switch -glob -- $name {
     chk_ut_tap {
@@ -58,22 +36,23 @@ switch -glob -- $name {
         set rows [list $row $row]
     }
     abut {
-        # the core cells: every library cell but the end caps
-        set core [lsearch -all -inline -not -regexp $cells {^ut_cap[lr]$}]
-        set walk [lrange [all_pairs_walk $core] 0 end-1] ;# cyclic, k^2 cells
+        # Inverters c (every one), taps t.  Row for c_i:
+        #   capl c_i [y t c_i] for every inverter y ... capr,
+        # which puts c_i beside every y (and itself), every y before a tap, a
+        # tap before c_i, and c_i next to both end caps; no device is more
+        # than two slices from a tap (LU.a, nmosi ties).  A last row holds
+        # t t between the caps.  Every row twice: normal, then mirrored.
+        set inv [lsearch -all -inline -regexp $cells {^ut_inv_}]
+        if {"ut_tap" ni $cells} { puts stderr "arrays: error: abut needs ut_tap"; exit 1 }
         set rows {}
-        for {set i 0} {$i < [llength $core]} {incr i} {
-            # rotate so that row i starts with core cell i ...
-            set at [lsearch -exact $walk [lindex $core $i]]
-            set rot [concat [lrange $walk $at end] [lrange $walk 0 [expr {$at - 1}]]]
-            # ... and closes the cycle, so the row holds every ordered pair
-            lappend rows [concat ut_sub ut_capl $rot [lindex $rot 0] ut_capr]
+        foreach c $inv {
+            set row [list ut_sub ut_capl]
+            foreach y $inv { lappend row $c $y ut_tap }
+            lappend row $c ut_capr
+            lappend rows $row $row
         }
-        # the walk needs taps no further apart than the slices allow; the
-        # core set always contains ut_tap
-        if {"ut_tap" ni $core} { puts stderr "arrays: error: abut needs ut_tap"; exit 1 }
-        # the mirrored copy of row 0 on top, so row 0 sees mirrored neighbours
-        lappend rows [lindex $rows 0]
+        set last {ut_sub ut_capl ut_tap ut_tap ut_capr}
+        lappend rows $last $last
     }
     onetap {
         set rows [list {ut_sub ut_capl ut_tap ut_inv_1 ut_capr}]

@@ -10,7 +10,14 @@ outside the isolation ring. Area is the array's bounding box incl. well overhang
 | array | DRC violations | LVS KLayout | LVS netgen | area um^2 | rows (bottom first) |
 |---|---|---|---|---|---|
 | chk_ut_inv_1 | 0 | match | match | 74.60 | ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr |
+| chk_ut_inv_2 | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr |
+| chk_ut_inv_3 | 0 | match | match | 82.45 | ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr |
+| chk_ut_inv_4 | 0 | match | match | 86.38 | ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr |
+| chk_ut_inv_6 | 0 | match | match | 94.23 | ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr |
+| chk_ut_inv_8 | 0 | match | match | 102.09 | ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr |
+| chk_ut_inv_12 | 0 | match | match | 117.79 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
+| chk_ut_inv_16 | 0 | match | match | 137.42 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
 | chk_ut_tap | 0 | match | match | 74.60 | ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr |
 | chk_ut_capl | 0 | match | match | 62.82 | ut_sub ut_capl ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_capr |
 | chk_ut_capr | 0 | match | match | 62.82 | ut_sub ut_capl ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_capr |
-| abut | 0 | match | match | 143.52 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_tap ut_inv_1 ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_tap ut_inv_1 ut_capr |
+| abut | 0 | match | match | 9030.16 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr |
