@@ -15,7 +15,7 @@ KLAYOUT := klayout -b
 
 # The library's leaf slices, and the test-only substrate tie.
 INV_CELLS  := $(addprefix ut_inv_,1 2 3 4 6 8 12 16)
-LIB_CELLS  := $(INV_CELLS) ut_tap ut_capl ut_capr
+LIB_CELLS  := $(INV_CELLS) ut_in ut_tap ut_capl ut_capr ut_fill ut_tie
 TEST_CELLS := ut_sub
 ALL_CELLS  := $(LIB_CELLS) $(TEST_CELLS)
 CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
@@ -30,11 +30,11 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper test-model cells arrays lef char verilog views views-update drc lvs signoff damage report check-env clean
+.PHONY: all test paper test-model cells arrays lef char verilog liberty views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: check-env cells lef verilog paper
+all: check-env cells lef verilog liberty paper
 
 check-env:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
@@ -99,9 +99,20 @@ $(B)/views/ushertaper.v: $(filter %.tt.char,$(CHARS)) scripts/write_verilog.tcl 
 	$(TCLSH) scripts/write_verilog.tcl $@ $(filter %.char,$^)
 verilog: $(B)/views/ushertaper.v
 
-# the committed views: mag/*.mag (the drawn slices), lef/ushertaper.lef and
-# verilog/ushertaper.v
-VIEW_RESULTS := $(B)/views/lef.result $(B)/views/verilog.result $(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
+LIB_NAMES := ushertaper_tt_1p20V_25C ushertaper_ss_1p08V_125C
+lib_corner = $(word 2,$(subst _, ,$(1)))
+$(B)/views/%.lib: $(CHARS) scripts/write_liberty.tcl tcl/views.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) scripts/write_liberty.tcl $(call lib_corner,$*) $@ $(filter %.$(call lib_corner,$*).char,$(CHARS))
+liberty: $(foreach l,$(LIB_NAMES),$(B)/views/$(l).lib)
+
+# the committed views: mag/*.mag (the drawn slices), lef/ushertaper.lef,
+# verilog/ushertaper.v and lib/*.lib
+VIEW_RESULTS := $(B)/views/lef.result $(B)/views/verilog.result \
+	$(foreach l,$(LIB_NAMES),$(B)/views/lib-$(l).result) \
+	$(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
+$(B)/views/lib-%.result: $(B)/views/%.lib lib/%.lib scripts/same.tcl
+	@$(TCLSH) scripts/same.tcl lib-$* lib/$*.lib $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 $(B)/views/verilog.result: $(B)/views/ushertaper.v verilog/ushertaper.v scripts/same.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/same.tcl verilog verilog/ushertaper.v $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
@@ -113,8 +124,10 @@ $(B)/views/mag-%.result: $(B)/mag/%.mag mag/%.mag scripts/same.tcl
 	@$(TCLSH) scripts/same.tcl mag-$* mag/$*.mag $< '^timestamp' > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 views: $(VIEW_RESULTS)
 # after a reviewed change of the drawing or the template: refresh the committed views
-views-update: $(B)/lef/ushertaper.lef $(B)/views/ushertaper.v $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag)
-	mkdir -p lef mag verilog
+views-update: $(B)/lef/ushertaper.lef $(B)/views/ushertaper.v $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag) \
+	      $(foreach l,$(LIB_NAMES),$(B)/views/$(l).lib)
+	mkdir -p lef mag verilog lib
+	cp $(foreach l,$(LIB_NAMES),$(B)/views/$(l).lib) lib/
 	cp $(B)/lef/ushertaper.lef lef/ushertaper.lef
 	cp $(B)/views/ushertaper.v verilog/ushertaper.v
 	cp $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag) mag/

@@ -9,6 +9,12 @@ MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS
 
+* Input stage: the buffer's first stage, one narrow finger (small input capacitance).
+.SUBCKT ut_in A Y VDD VSS VBN
+MN0 Y A VSS VBN sg13_lv_nmos w=0.37u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
+.ENDS
+
 * n-finger inverter slices: n parallel fingers, written with the multiplier m.
 .SUBCKT ut_inv_2 A Y VDD VSS VBN
 MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=2
@@ -53,4 +59,16 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=16
 .ENDS
 
 .SUBCKT ut_capr VDD VSS VBN
+.ENDS
+
+* Filler: rails, wells, nBuLay and the VBN track.  No devices.
+.SUBCKT ut_fill VDD VSS VBN
+.ENDS
+
+* Tie: HI and LO through transistors.  X is held low by the diode MN1 and
+* turns MP0 on (HI = VDD); HI turns MN0 on (LO = VSS).
+.SUBCKT ut_tie HI LO VDD VSS VBN
+MN1 X X VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN0 LO HI VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 HI X VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS

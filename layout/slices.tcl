@@ -3,7 +3,8 @@
 # template units; no kit cell is used.
 #
 # Sourced by layout/magic_batch.tcl (UT_MODE=draw).
-# Cells: ut_inv_N (N fingers), ut_tap, ut_capl, ut_capr, ut_sub (test tie).
+# Cells: ut_inv_N (N fingers), ut_in (input stage), ut_tap, ut_capl, ut_capr,
+# ut_fill, ut_tie, and ut_sub (test-only substrate tie).
 
 set ::ut_top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $::ut_top tcl template.tcl]
@@ -69,64 +70,167 @@ proc ::ut::draw_frame {w {ports 1}} {
     }
 }
 
-# n-finger inverter slice.
-proc ::ut::draw_inv {n} {
-    set name ut_inv_$n
+# Diffusion rows of the full-size fingers (ut_inv_N) and of the input stage
+# (ut_in, narrower fingers for a small input capacitance), from the template.
+proc ::ut::rows_of {variant} {
+    set keys {ndiff_y0 ndiff_y1 ncont_y0 ncont_y1 pdiff_y0 pdiff_y1 pcont_y0 pcont_y1}
+    set out {}
+    foreach k $keys {
+        dict set out $k [T [expr {$variant eq "in" ? "in_$k" : $k}]]
+    }
+    return $out
+}
+
+# An n-finger inverter: fingers share source/drain columns; sources strap
+# to the rails, drains join on a Metal1 column and a Via1 to the Metal2 Y
+# bus; a GatPoly strap with a contact over each source column joins the gates.
+proc ::ut::draw_inverter {name n rows} {
     new_cell $name
     set w  [::ushertaper::template::slice_width $name]
     set dw [::ushertaper::template::diff_width $n]
     set cp [::ushertaper::template::col_pitch]
     set h  [T height]
-    set r  [expr {[T rail_w] / 2.0}]
     set x0 [expr {round(($w - $dw) / 2.0 / 0.005) * 0.005}]
     set c2 [expr {[T cont] / 2.0}]
     set e  [T m1_endcap]
+    dict with rows {}
     draw_frame $w
-    rect ndiff $x0 [T ndiff_y0] [expr {$x0 + $dw}] [T ndiff_y1]
-    rect pdiff $x0 [T pdiff_y0] [expr {$x0 + $dw}] [T pdiff_y1]
+    rect ndiff $x0 $ndiff_y0 [expr {$x0 + $dw}] $ndiff_y1
+    rect pdiff $x0 $pdiff_y0 [expr {$x0 + $dw}] $pdiff_y1
     set gp [expr {[T gpad] / 2.0}]
     set dm [expr {[T drain_m1_w] / 2.0}]
     set vh [expr {[T via] / 2.0}]
     set ymid [expr {([T y_m2_y0] + [T y_m2_y1]) / 2.0}]
-    set gy0 [expr {([T strap_y0] + [T strap_y1]) / 2.0 - $c2}]
-    set first_pad 1
+    set gmid [expr {([T strap_y0] + [T strap_y1]) / 2.0}]
+    set gy0 [expr {$gmid - $c2}]
+    set pads {}
     for {set k 0} {$k <= $n} {incr k} {
         set c [expr {$x0 + [T cont_encl] + $c2 + $k * $cp}]
-        rect ndc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
-        rect pdc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
+        rect ndc [expr {$c - $c2}] $ncont_y0 [expr {$c + $c2}] $ncont_y1
+        rect pdc [expr {$c - $c2}] $pcont_y0 [expr {$c + $c2}] $pcont_y1
         if {$k % 2 == 0} {
             # source: straps to the rails, and a gate contact in the gap
-            rect m1 [expr {$c - $c2}] 0 [expr {$c + $c2}] [expr {[T ncont_y1] + $e}]
-            rect m1 [expr {$c - $c2}] [expr {[T pcont_y0] - $e}] [expr {$c + $c2}] $h
+            rect m1 [expr {$c - $c2}] 0 [expr {$c + $c2}] [expr {$ncont_y1 + $e}]
+            rect m1 [expr {$c - $c2}] [expr {$pcont_y0 - $e}] [expr {$c + $c2}] $h
             rect m1 [expr {$c - $gp}] [T strap_y0] [expr {$c + $gp}] [T strap_y1]
-            rect pc [expr {$c - $c2}] $gy0 [expr {$c + $c2}] [expr {$gy0 + [T cont]}]
-            if {$first_pad} {
-                pin A m1 [expr {$c - $gp}] [T strap_y0] [expr {$c + $gp}] [T strap_y1] 4 input
-                set first_pad 0
-            }
+            lappend pads $c
             if {$k == 0} { set strap_x0 [expr {$c - $c2 - [T poly_encl]}] }
             if {$k == $n} { set strap_x1 [expr {$c + $c2 + [T poly_encl]}] }
         } else {
             # drain: one Metal1 column from NMOS to PMOS, Via1 to the Y bus
-            rect m1 [expr {$c - $dm}] [expr {[T ncont_y0] - $e}] [expr {$c + $dm}] [expr {[T pcont_y1] + $e}]
+            rect m1 [expr {$c - $dm}] [expr {$ncont_y0 - $e}] [expr {$c + $dm}] [expr {$pcont_y1 + $e}]
             rect via1 [expr {$c - $vh}] [expr {$ymid - $vh}] [expr {$c + $vh}] [expr {$ymid + $vh}]
         }
         if {$k < $n} {
             set g [expr {$c + $c2 + [T cont_gate]}]
-            rect poly $g [expr {[T ndiff_y0] - [T poly_endcap]}] [expr {$g + [T gate_l]}] \
-                         [expr {[T pdiff_y1] + [T poly_endcap]}]
+            rect poly $g [expr {$ndiff_y0 - [T poly_endcap]}] [expr {$g + [T gate_l]}] \
+                         [expr {$pdiff_y1 + [T poly_endcap]}]
             set strap_x1 [expr {$g + [T gate_l]}]
         }
     }
     rect poly $strap_x0 [T strap_y0] $strap_x1 [T strap_y1]
-    # the gate contacts were painted before the strap: paint them again
-    for {set k 0} {$k <= $n} {incr k 2} {
-        set c [expr {$x0 + [T cont_encl] + $c2 + $k * $cp}]
+    # gate contacts go on after the strap (painting poly would cover them)
+    foreach c $pads {
         rect pc [expr {$c - $c2}] $gy0 [expr {$c + $c2}] [expr {$gy0 + [T cont]}]
     }
     set mi [T m2_inset]
     rect m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
     pin Y m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 5 output
+    return [list $name [lindex $pads 0] $gmid]
+}
+
+# n-finger inverter slice: pin A on the first gate pad (Metal1).
+proc ::ut::draw_inv {n} {
+    lassign [draw_inverter ut_inv_$n $n [rows_of inv]] name c
+    set gp [expr {[T gpad] / 2.0}]
+    pin A m1 [expr {$c - $gp}] [T strap_y0] [expr {$c + $gp}] [T strap_y1] 4 input
+    return [finish_cell $name]
+}
+
+# Input-stage slice: one narrow finger, its pin A lifted to a Metal2 pad
+# on the pin track (the gate pad's y), where a router's Via1 lands.
+proc ::ut::draw_in {} {
+    lassign [draw_inverter ut_in 1 [rows_of in]] name c gmid
+    set vh [expr {[T via] / 2.0}]
+    set ph [expr {[T in_a_pad] / 2.0}]
+    rect via1 [expr {$c - $vh}] [expr {$gmid - $vh}] [expr {$c + $vh}] [expr {$gmid + $vh}]
+    rect m2 [expr {$c - $ph}] [expr {$gmid - $ph}] [expr {$c + $ph}] [expr {$gmid + $ph}]
+    pin A m2 [expr {$c - $ph}] [expr {$gmid - $ph}] [expr {$c + $ph}] [expr {$gmid + $ph}] 4 input
+    return [finish_cell $name]
+}
+
+# Filler slice: rails, wells, nBuLay and the VBN track; no devices.
+proc ::ut::draw_fill {} {
+    new_cell ut_fill
+    draw_frame [::ushertaper::template::slice_width ut_fill]
+    return [finish_cell ut_fill]
+}
+
+# Tie slice: HI and LO held by transistors, no gate on a rail.
+#   MN1 (X, X, VSS)  diode: holds X low;   MP0 (HI, X, VDD) pulls HI up;
+#   MN0 (LO, HI, VSS) pulls LO down.
+# NMOS columns c0 = X, c1 = VSS, c2 = LO with gates g0 = X and g1 = HI;
+# PMOS columns c0 = HI, c1 = VDD with the gate g0 only.  HI reaches the g1
+# pad and the HI pin on Metal2; LO on a Metal2 pad over c2.
+proc ::ut::draw_tie {} {
+    set name ut_tie
+    new_cell $name
+    set w  [::ushertaper::template::slice_width $name]
+    set dw [::ushertaper::template::diff_width 2]
+    set cp [::ushertaper::template::col_pitch]
+    set h  [T height]
+    set x0 [expr {round(($w - $dw) / 2.0 / 0.005) * 0.005}]
+    set c2 [expr {[T cont] / 2.0}]
+    set e  [T m1_endcap]
+    set gp [expr {[T gpad] / 2.0}]
+    set dm [expr {[T drain_m1_w] / 2.0}]
+    set vh [expr {[T via] / 2.0}]
+    set ph [expr {[T via_pad] / 2.0}]
+    set pe [T poly_encl]
+    set gmid [expr {([T strap_y0] + [T strap_y1]) / 2.0}]
+    set ymid [expr {([T y_m2_y0] + [T y_m2_y1]) / 2.0}]
+    draw_frame $w
+    foreach k {0 1 2} { set cx$k [expr {$x0 + [T cont_encl] + $c2 + $k * $cp}] }
+    set g0 [expr {$cx0 + $c2 + [T cont_gate]}]
+    set g1 [expr {$cx1 + $c2 + [T cont_gate]}]
+    set gl [T gate_l]
+    # NMOS: three columns, two gates
+    rect ndiff $x0 [T ndiff_y0] [expr {$x0 + $dw}] [T ndiff_y1]
+    # PMOS: two columns, one gate
+    set pdx1 [expr {$cx1 + $c2 + [T cont_encl]}]
+    rect pdiff $x0 [T pdiff_y0] $pdx1 [T pdiff_y1]
+    foreach c [list $cx0 $cx1 $cx2] { rect ndc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1] }
+    foreach c [list $cx0 $cx1] { rect pdc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1] }
+    # g0 = X through both rows; g1 = HI over the NMOS only, ending in the gap
+    rect poly $g0 [expr {[T ndiff_y0] - [T poly_endcap]}] [expr {$g0 + $gl}] [expr {[T pdiff_y1] + [T poly_endcap]}]
+    rect poly $g1 [expr {[T ndiff_y0] - [T poly_endcap]}] [expr {$g1 + $gl}] [T strap_y1]
+    rect poly [expr {$cx0 - $c2 - $pe}] [T strap_y0] [expr {$g0 + $gl}] [T strap_y1]
+    rect poly $g1 [T strap_y0] [expr {$cx2 + $c2 + $pe}] [T strap_y1]
+    # X: c0 NMOS contacts up to the g0 pad (the diode)
+    rect m1 [expr {$cx0 - $c2}] [expr {[T ncont_y0] - $e}] [expr {$cx0 + $c2}] [T strap_y0]
+    rect m1 [expr {$cx0 - $gp}] [T strap_y0] [expr {$cx0 + $gp}] [T strap_y1]
+    # VSS: c1 NMOS down to the rail; VDD: c1 PMOS up to the rail
+    rect m1 [expr {$cx1 - $c2}] 0 [expr {$cx1 + $c2}] [expr {[T ncont_y1] + $e}]
+    rect m1 [expr {$cx1 - $c2}] [expr {[T pcont_y0] - $e}] [expr {$cx1 + $c2}] $h
+    # LO: c2 NMOS column, Via1 to its Metal2 pin pad
+    set ly [expr {([T ncont_y0] + [T ncont_y1]) / 2.0}]
+    rect m1 [expr {$cx2 - $dm}] [expr {[T ncont_y0] - $e}] [expr {$cx2 + $dm}] [expr {[T ncont_y1] + $e}]
+    rect via1 [expr {$cx2 - $vh}] [expr {$ly - $vh}] [expr {$cx2 + $vh}] [expr {$ly + $vh}]
+    rect m2 [expr {$cx2 - $ph}] [expr {$ly - $ph}] [expr {$cx2 + $ph}] [expr {$ly + $ph}]
+    pin LO m2 [expr {$cx2 - $ph}] [expr {$ly - $ph}] [expr {$cx2 + $ph}] [expr {$ly + $ph}] 5 output
+    # HI: c0 PMOS column, Via1 to a Metal2 bus that comes down to the g1 pad over c2
+    rect m1 [expr {$cx0 - $dm}] [expr {[T pcont_y0] - $e}] [expr {$cx0 + $dm}] [expr {[T pcont_y1] + $e}]
+    rect via1 [expr {$cx0 - $vh}] [expr {$ymid - $vh}] [expr {$cx0 + $vh}] [expr {$ymid + $vh}]
+    rect m1 [expr {$cx2 - $gp}] [T strap_y0] [expr {$cx2 + $gp}] [T strap_y1]
+    rect via1 [expr {$cx2 - $vh}] [expr {$gmid - $vh}] [expr {$cx2 + $vh}] [expr {$gmid + $vh}]
+    set mi [T m2_inset]
+    rect m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
+    rect m2 [expr {$cx2 - $ph}] [expr {$gmid - $ph}] [expr {$cx2 + $ph}] [T y_m2_y1]
+    pin HI m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 4 output
+    # gate contacts last
+    foreach c [list $cx0 $cx2] {
+        rect pc [expr {$c - $c2}] [expr {$gmid - $c2}] [expr {$c + $c2}] [expr {$gmid + $c2}]
+    }
     return [finish_cell $name]
 }
 
@@ -192,6 +296,9 @@ proc ::ut::draw_sub {} {
 proc ::ut::draw {cell} {
     switch -glob -- $cell {
         ut_inv_*  { draw_inv [string range $cell 7 end] }
+        ut_in     { draw_in }
+        ut_fill   { draw_fill }
+        ut_tie    { draw_tie }
         ut_tap    { draw_tap }
         ut_capl   { draw_cap l }
         ut_capr   { draw_cap r }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387329
+timestamp 1797387803
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -228,10 +228,10 @@ rlabel metal1 0 -44 768 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 768 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal1 48 358 108 418 0 A
-port 4 nsew signal input
 rlabel metal2 24 532 744 580 0 Y
 port 5 nsew signal output
+rlabel metal1 48 358 108 418 0 A
+port 4 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 768 756
 string LEFclass CORE

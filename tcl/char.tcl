@@ -120,10 +120,13 @@ proc ::ushertaper::char::header {spice cornername} {
         [instance $spice] ""] \n]
 }
 
-# Transient timing of an inverting slice at each (slew, load):
-# returns a list of {slew load cell_rise cell_fall rise_tr fall_tr} [s].
+# Transient timing of an inverting slice at each (slew, load): returns a
+# list of {slew load cell_rise cell_fall rise_tr fall_tr e_rise e_fall cin}
+# [s, F, J]: e_* is the energy drawn from VDD over the input edge that makes
+# the output rise (fall); cin the input capacitance from the input charge.
+# SIZE is the drive in fingers (it sizes the settling window only).
 # Input ramps are 0-100 % over slew/0.6 (slew is 20-80 %).
-proc ::ushertaper::char::timing {spice dir cornername {sl ""} {ld ""}} {
+proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""}} {
     variable slews
     variable loads
     if {$sl eq ""} { set sl $slews }
@@ -131,18 +134,30 @@ proc ::ushertaper::char::timing {spice dir cornername {sl ""} {ld ""}} {
     set c [corner $cornername]
     set vdd [dict get $c vdd]
     set deck [header $spice $cornername]
-    append deck "VA a 0 PWL(0 0 1n 0 {1n+tr} {vdd} 4n {vdd} {4n+tr} 0)\nCL y 0 {cl}\n"
+    # input: rises at 0.1 ns, falls w later; w (per point) covers the input
+    # ramp and the output settling, estimated from the load per finger
+    append deck ".param w=10n\n"
+    append deck "VA a 0 PWL(0 0 0.1n 0 {0.1n+tr} {vdd} {0.1n+w} {vdd} {0.1n+w+tr} 0)\nCL y 0 {cl}\n"
     append deck ".control\nset noaskquit\n"
     set i 0
     foreach s $sl {
         foreach l $ld {
-            append deck "alterparam tr=[expr {$s / 0.6}]\nalterparam cl=$l\nreset\n"
-            append deck "tran 2p 8n\n"
+            set ramp [expr {$s / 0.6}]
+            set w [expr {0.3e-9 + 2.0 * $ramp + 20e-12 * ($l / 1e-15) / $size}]
+            set t1 [expr {0.1e-9 + $w}]
+            set t2 [expr {0.1e-9 + 2.0 * $w}]
+            append deck "alterparam tr=$ramp\nalterparam cl=$l\nalterparam w=$w\nreset\n"
+            append deck "tran 2p $t2\n"
             append deck "meas tran tf trig v(a) val=[expr {$vdd/2}] rise=1 targ v(y) val=[expr {$vdd/2}] fall=1\n"
             append deck "meas tran tr trig v(a) val=[expr {$vdd/2}] fall=1 targ v(y) val=[expr {$vdd/2}] rise=1\n"
             append deck "meas tran sf trig v(y) val=[expr {0.8*$vdd}] fall=1 targ v(y) val=[expr {0.2*$vdd}] fall=1\n"
             append deck "meas tran sr trig v(y) val=[expr {0.2*$vdd}] rise=1 targ v(y) val=[expr {0.8*$vdd}] rise=1\n"
-            append deck "echo POINT $i \$&tr \$&tf \$&sr \$&sf\n"
+            # charge from VDD per edge and charge into A (both edges)
+            append deck "meas tran qdf integ i(vdd) from=0 to=$t1\n"
+            append deck "meas tran qdr integ i(vdd) from=$t1 to=$t2\n"
+            append deck "meas tran qar integ i(va) from=0 to=$t1\n"
+            append deck "meas tran qaf integ i(va) from=$t1 to=$t2\n"
+            append deck "echo POINT $i \$&tr \$&tf \$&sr \$&sf \$&qdr \$&qdf \$&qar \$&qaf\n"
             incr i
         }
     }
@@ -152,12 +167,42 @@ proc ::ushertaper::char::timing {spice dir cornername {sl ""} {ld ""}} {
     set i 0
     foreach s $sl {
         foreach l $ld {
-            if {![regexp -line "^POINT $i (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> tr tf sr sf]} {
+            if {![regexp -line "^POINT $i (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> tr tf sr sf qdr qdf qar qaf]} {
                 return -code error "ngspice gave no timing for point $i (slew $s, load $l); see $dir/timing_$cornername.spice.log"
             }
-            lappend res [list $s $l $tr $tf $sr $sf]
+            # supply energy per output edge [J]; input capacitance from the
+            # charge the input source delivers over a full swing [F]
+            set er [expr {-$qdr * $vdd}]
+            set ef [expr {-$qdf * $vdd}]
+            set cin [expr {(abs($qar) + abs($qaf)) / 2.0 / $vdd}]
+            lappend res [list $s $l $tr $tf $sr $sf $er $ef $cin]
             incr i
         }
     }
+    return $res
+}
+
+# DC operating point: INPUTS is a dict pin -> voltage (as a fraction of
+# VDD); returns a dict with v(<output>) for OUTPUTS and the currents drawn
+# from VDD and VBN [A] (positive = drawn from the supply).
+proc ::ushertaper::char::op {spice dir cornername inputs outputs {vbn 0}} {
+    set deck [header $spice $cornername]
+    set deck [string map [list "VBN vbn 0 0" "VBN vbn 0 $vbn"] $deck]
+    set vdd [dict get [corner $cornername] vdd]
+    dict for {pin frac} $inputs { append deck "V$pin [string tolower $pin] 0 [expr {$frac * $vdd}]\n" }
+    append deck ".control\nset noaskquit\nop\n"
+    set names {}
+    foreach o $outputs { append deck "echo OUT $o \$&v([string tolower $o])\n" }
+    append deck "echo SUPPLY \$&i(vdd) \$&i(vbn)\nquit\n.endc\n.end\n"
+    set tag [join [concat [dict values $inputs] $vbn] _]
+    set out [ngspice $dir op_${cornername}_$tag.spice $deck]
+    set res [dict create]
+    foreach o $outputs {
+        if {![regexp -line "^OUT $o (\\S+)" $out -> v]} { return -code error "ngspice gave no v($o); see $dir/op_${cornername}_$tag.spice.log" }
+        dict set res v($o) $v
+    }
+    if {![regexp -line {^SUPPLY (\S+) (\S+)} $out -> ivdd ivbn]} { return -code error "ngspice gave no supply currents" }
+    dict set res i_vdd [expr {-$ivdd}]
+    dict set res i_vbn [expr {-$ivbn}]
     return $res
 }

@@ -47,6 +47,17 @@ namespace eval ::ushertaper::template {
         endcap_w      1.44 \
         endcap_nw_w   0.62 \
         tap_w         1.44 \
+        fill_w        0.48 \
+        tie_w         1.92 \
+        in_ndiff_y0   0.93 \
+        in_ndiff_y1   1.30 \
+        in_ncont_y0   1.00 \
+        in_ncont_y1   1.23 \
+        in_pdiff_y0   2.93 \
+        in_pdiff_y1   3.49 \
+        in_pcont_y0   3.00 \
+        in_pcont_y1   3.32 \
+        in_a_pad      0.40 \
         sub_w         1.92 \
         tap_diff_w    0.60 \
         via_pad       0.40 \
@@ -78,6 +89,9 @@ proc ::ushertaper::template::slice_width {cell} {
     switch -regexp -matchvar m -- $cell {
         {^ut_inv_(\d+)$} { return [inv_width [lindex $m 1]] }
         {^ut_tap$}       { return [get tap_w] }
+        {^ut_in$}        { return [inv_width 1] }
+        {^ut_fill$}      { return [get fill_w] }
+        {^ut_tie$}       { return [get tie_w] }
         {^ut_cap[lr]$}   { return [get endcap_w] }
         {^ut_sub$}       { return [get sub_w] }
         default          { return -code error "no slice called \"$cell\"" }

@@ -44,6 +44,11 @@ proc ::ushertaper::views::verilog_module {char} {
             append v "    (A -=> Y) = ([ns $tr], [ns $tf]);\n"
             append v "  endspecify\nendmodule\n"
         }
+        tie {
+            append v "module $cell (HI, LO\n$pgports\n);\n  output HI, LO;\n$pg\n"
+            append v "  assign HI = 1'b1;\n  assign LO = 1'b0;\n"
+            append v "  // constant outputs: no timing arcs\n  specify\n  endspecify\nendmodule\n"
+        }
         nologic {
             append v "module $cell (\n`ifdef USE_POWER_PINS\n  VDD, VSS, VBN\n`endif\n);\n$pg\n"
             append v "  // no logic: rails, wells and the VBN track only\n  specify\n  endspecify\nendmodule\n"
@@ -51,4 +56,164 @@ proc ::ushertaper::views::verilog_module {char} {
     }
     append v "`endcelldefine\n"
     return $v
+}
+
+# ---- Liberty -------------------------------------------------------------
+
+proc ::ushertaper::views::pj {joules} { return [format %.6f [expr {$joules * 1e12}]] }
+proc ::ushertaper::views::pf {farads} { return [format %.6f [expr {$farads * 1e12}]] }
+
+# A 2-D table "values (...)" over slews (rows) and loads (columns) from
+# column COL of the timing points.  SCALE converts each value to its unit.
+proc ::ushertaper::views::table {char col fmt {transform ""}} {
+    set rows {}
+    foreach s [dict get $char slews] {
+        set row {}
+        foreach l [dict get $char loads] {
+            foreach p [dict get $char timing] {
+                if {abs([lindex $p 0] - $s) < 1e-15 && abs([lindex $p 1] - $l) < 1e-18} {
+                    set v [lindex $p $col]
+                    if {$transform ne ""} { set v [apply $transform $v $l] }
+                    lappend row [$fmt $v]
+                }
+            }
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    return "values ( \\\n            [join $rows ", \\\n            "] );"
+}
+
+# Input capacitance [F] of an inverter: at the smallest load, the second slew.
+proc ::ushertaper::views::cin {char} {
+    set s [lindex [dict get $char slews] 1]
+    set l [lindex [dict get $char loads] 0]
+    foreach p [dict get $char timing] {
+        if {abs([lindex $p 0] - $s) < 1e-15 && abs([lindex $p 1] - $l) < 1e-18} { return [lindex $p 8] }
+    }
+    return -code error "no input capacitance point"
+}
+
+proc ::ushertaper::views::pg_pins {} {
+    return "    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }\n"
+}
+
+proc ::ushertaper::views::related {} {
+    return "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      related_bias_pin : VBN;\n"
+}
+
+# Leakage [W] of a cell: mean over its DC states of VDD x I(VDD).
+proc ::ushertaper::views::leakage {char vdd} {
+    set sum 0.0; set n 0
+    dict for {state r} [dict get $char dc] {
+        set sum [expr {$sum + $vdd * abs([dict get $r i_vdd])}]
+        incr n
+    }
+    return [expr {$n ? $sum / $n : 0.0}]
+}
+
+proc ::ushertaper::views::pw {watts} { return [format %.4f [expr {$watts * 1e12}]] }
+
+# One cell's Liberty group.  AREA in um^2, VDD in V.
+proc ::ushertaper::views::liberty_cell {char area vdd} {
+    set cell [dict get $char cell]
+    set l "  cell ($cell) {\n    area : [format %.4f $area];\n"
+    append l [pg_pins]
+    append l "    cell_leakage_power : [pw [leakage $char $vdd]];\n"
+    switch -- [dict get $char kind] {
+        inverter {
+            foreach a {0 1} {
+                set i [dict get $char dc A=$a i_vdd]
+                append l "    leakage_power () { when : \"[expr {$a ? "A" : "!A"}]\"; value : [pw [expr {$vdd * abs($i)}]]; related_pg_pin : VDD; }\n"
+            }
+            set c [cin $char]
+            set maxc [lindex [dict get $char loads] end]
+            append l "    pin (A) {\n      direction : input;\n      capacitance : [pf $c];\n[related]    }\n"
+            append l "    pin (Y) {\n      direction : output;\n      function : \"!A\";\n      max_capacitance : [pf $maxc];\n[related]"
+            append l "      timing () {\n        related_pin : \"A\";\n        timing_sense : negative_unate;\n        timing_type : combinational;\n"
+            foreach {group col} {cell_rise 2 cell_fall 3 rise_transition 4 fall_transition 5} {
+                append l "        $group (ut_delay_5x5) {\n          [table $char $col ::ushertaper::views::ns]\n        }\n"
+            }
+            append l "      }\n"
+            append l "      internal_power () {\n        related_pin : \"A\";\n        related_pg_pin : VDD;\n"
+            # internal energy: supply energy less the load's C V^2 on the rising edge
+            set rise [list {e l} "expr {\$e - \$l * $vdd * $vdd}"]
+            append l "        rise_power (ut_power_5x5) {\n          [table $char 6 ::ushertaper::views::pj $rise]\n        }\n"
+            append l "        fall_power (ut_power_5x5) {\n          [table $char 7 ::ushertaper::views::pj]\n        }\n"
+            append l "      }\n    }\n"
+        }
+        tie {
+            foreach {pin f} {HI 1 LO 0} {
+                append l "    pin ($pin) {\n      direction : output;\n      function : \"$f\";\n[related]    }\n"
+            }
+        }
+        nologic {
+            append l "    dont_touch : true;\n    dont_use : true;\n"
+        }
+    }
+    append l "  }\n"
+    return $l
+}
+
+# The whole library file for one corner.  CHARS: list of char dicts; AREAS:
+# dict cell -> area [um^2]; C: corner dict (lib vdd temp); NAME: library name.
+proc ::ushertaper::views::liberty {name cornername c chars areas} {
+    set vdd [dict get $c vdd]
+    set temp [dict get $c temp]
+    set ref [lindex $chars 0]
+    foreach ch $chars { if {[dict get $ch kind] eq "inverter"} { set ref $ch; break } }
+    set idx1 [join [lmap s [dict get $ref slews] {ns $s}] ", "]
+    set idx2 [join [lmap x [dict get $ref loads] {pf $x}] ", "]
+    set l "/* ushertaper leaf slices, SG13G2, corner $cornername ([dict get $c lib], $vdd V, $temp C).
+   Written by make liberty from the project's own ngspice runs on the slices'
+   Magic R+C extractions (bench: end caps, taps, VBN = 0 V).  Do not edit. */
+library ($name) {
+  delay_model : table_lookup;
+  time_unit : \"1ns\";
+  voltage_unit : \"1V\";
+  current_unit : \"1mA\";
+  pulling_resistance_unit : \"1kohm\";
+  leakage_power_unit : \"1pW\";
+  capacitive_load_unit (1,pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : [ns [lindex [dict get $ref slews] end]];
+  nom_process : 1;
+  nom_voltage : $vdd;
+  nom_temperature : $temp;
+  operating_conditions (${cornername}_op) {
+    process : 1;
+    voltage : $vdd;
+    temperature : $temp;
+  }
+  default_operating_conditions : ${cornername}_op;
+  voltage_map (VDD, $vdd);
+  voltage_map (VSS, 0);
+  voltage_map (VBN, 0);
+  lu_table_template (ut_delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"$idx1\");
+    index_2 (\"$idx2\");
+  }
+  power_lut_template (ut_power_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 (\"$idx1\");
+    index_2 (\"$idx2\");
+  }
+"
+    foreach ch $chars {
+        append l [liberty_cell $ch [dict get $areas [dict get $ch cell]] $vdd]
+    }
+    append l "}\n"
+    return $l
 }

@@ -156,6 +156,25 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ut_in (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
+    (A -=> Y) = (0.1880, 0.1652);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ut_tap (
 `ifdef USE_POWER_PINS
   VDD, VSS, VBN
@@ -195,6 +214,39 @@ module ut_capr (
   inout VDD, VSS, VBN;
 `endif
   // no logic: rails, wells and the VBN track only
+  specify
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_fill (
+`ifdef USE_POWER_PINS
+  VDD, VSS, VBN
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  // no logic: rails, wells and the VBN track only
+  specify
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ut_tie (HI, LO
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output HI, LO;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+  // constant outputs: no timing arcs
   specify
   endspecify
 endmodule

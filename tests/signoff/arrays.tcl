@@ -21,6 +21,12 @@ switch -glob -- $name {
         set row {ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr}
         set rows [list $row $row]
     }
+    chk_ut_fill {
+        # the filler is the only link of the right inverter to the tap: rails,
+        # NWell, p-well and VBN must run through it
+        set row {ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr}
+        set rows [list $row $row]
+    }
     chk_ut_capl {
         # the end cap right next to an inverter's diffusion
         set row {ut_sub ut_capl ut_inv_1 ut_tap ut_capr}
@@ -42,7 +48,8 @@ switch -glob -- $name {
         # tap before c_i, and c_i next to both end caps; no device is more
         # than two slices from a tap (LU.a, nmosi ties).  A last row holds
         # t t between the caps.  Every row twice: normal, then mirrored.
-        set inv [lsearch -all -inline -regexp $cells {^ut_inv_}]
+        # every cell that sits inside a row (all but the end caps and the tap)
+        set inv [lsearch -all -inline -regexp $cells {^ut_(inv_\d+|in|fill|tie)$}]
         if {"ut_tap" ni $cells} { puts stderr "arrays: error: abut needs ut_tap"; exit 1 }
         set rows {}
         foreach c $inv {

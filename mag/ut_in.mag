@@ -1,0 +1,106 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797387803
+<< checkpaint >>
+rect -2000 -2000 2001 2001
+<< dnwell >>
+rect 0 -62 288 818
+<< nwell >>
+rect 0 412 288 818
+rect 0 -62 288 62
+<< nmos >>
+rect 131 186 157 260
+<< pmos >>
+rect 131 586 157 698
+<< ndiff >>
+rect 63 246 131 260
+rect 63 200 77 246
+rect 109 200 131 246
+rect 63 186 131 200
+rect 157 246 225 260
+rect 157 200 179 246
+rect 211 200 225 246
+rect 157 186 225 200
+<< pdiff >>
+rect 63 664 131 698
+rect 63 600 77 664
+rect 109 600 131 664
+rect 63 586 131 600
+rect 157 664 225 698
+rect 157 600 179 664
+rect 211 600 225 664
+rect 157 586 225 600
+<< ndiffc >>
+rect 77 200 109 246
+rect 179 200 211 246
+<< pdiffc >>
+rect 77 600 109 664
+rect 179 600 211 664
+<< poly >>
+rect 131 698 157 734
+rect 131 418 157 586
+rect 63 404 157 418
+rect 63 372 77 404
+rect 109 372 157 404
+rect 63 358 157 372
+rect 131 260 157 358
+rect 131 150 157 186
+<< polycont >>
+rect 77 372 109 404
+<< metal1 >>
+rect 0 712 288 800
+rect 77 664 109 712
+rect 77 590 109 600
+rect 174 664 216 674
+rect 174 600 179 664
+rect 211 600 216 664
+rect 174 576 216 600
+rect 174 536 175 576
+rect 215 536 216 576
+rect 63 408 123 418
+rect 63 368 73 408
+rect 113 368 123 408
+rect 63 358 123 368
+rect 77 246 109 256
+rect 77 44 109 200
+rect 174 246 216 536
+rect 174 200 179 246
+rect 211 200 216 246
+rect 174 190 216 200
+rect 0 -44 288 44
+<< via1 >>
+rect 175 536 215 576
+rect 73 404 113 408
+rect 73 372 77 404
+rect 77 372 109 404
+rect 109 372 113 404
+rect 73 368 113 372
+<< metal2 >>
+rect 24 576 264 580
+rect 24 536 175 576
+rect 215 536 264 576
+rect 24 532 264 536
+rect 53 408 133 428
+rect 53 368 73 408
+rect 113 368 133 408
+rect 53 348 133 368
+<< metal3 >>
+rect 0 338 288 418
+<< labels >>
+rlabel metal1 0 712 288 800 0 VDD
+port 1 nsew power bidirectional
+rlabel metal1 0 -44 288 44 0 VSS
+port 2 nsew ground bidirectional
+rlabel metal3 0 338 288 418 0 VBN
+port 3 nsew ground bidirectional
+rlabel metal2 24 532 264 580 0 Y
+port 5 nsew signal output
+rlabel metal2 53 348 133 428 0 A
+port 4 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 288 756
+string LEFclass CORE
+string LEFsite CoreSite
+string LEFsymmetry X Y
+<< end >>

@@ -17,7 +17,10 @@ outside the isolation ring. Area is the array's bounding box incl. well overhang
 | chk_ut_inv_8 | 0 | match | match | 102.09 | ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr |
 | chk_ut_inv_12 | 0 | match | match | 117.79 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
 | chk_ut_inv_16 | 0 | match | match | 137.42 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
+| chk_ut_in | 0 | match | match | 74.60 | ut_sub ut_capl ut_tap ut_in ut_tap ut_capr / ut_sub ut_capl ut_tap ut_in ut_tap ut_capr |
 | chk_ut_tap | 0 | match | match | 74.60 | ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr |
 | chk_ut_capl | 0 | match | match | 62.82 | ut_sub ut_capl ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_capr |
 | chk_ut_capr | 0 | match | match | 62.82 | ut_sub ut_capl ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_capr |
-| abut | 0 | match | match | 9030.16 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr |
+| chk_ut_fill | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr |
+| chk_ut_tie | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr |
+| abut | 0 | match | match | 15257.43 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr |
