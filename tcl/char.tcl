@@ -88,6 +88,8 @@ proc ::ushertaper::char::ngspice {dir deckname deck} {
     set cwd [pwd]
     cd $dir
     set ::env(PDK) ihp-sg13g2
+    # one thread: make runs benches side by side
+    set ::env(OMP_NUM_THREADS) 1
     set rc [catch {exec ngspice -b $deckname 2>@1} out]
     cd $cwd
     set fh [open $f.log w]; puts $fh $out; close $fh
