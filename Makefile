@@ -24,13 +24,13 @@ CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
 CHECKS := drc lvs-klayout lvs-netgen
 RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
-DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin
+DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper test-model cells arrays lef char verilog liberty views views-update drc lvs signoff damage report check-env clean
+.PHONY: all test paper test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -61,9 +61,12 @@ $(B)/arr/%/rows: tests/signoff/arrays.tcl Makefile
 	@mkdir -p $(@D)
 	$(TCLSH) tests/signoff/arrays.tcl $* $(LIB_CELLS) > $@.tmp && mv $@.tmp $@
 
-$(B)/arr/%/top.gds: $(B)/arr/%/rows $(MAGS)
+$(B)/arr/%/pins: $(B)/arr/%/rows $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/signoff/array_pins.tcl
+	$(TCLSH) tests/signoff/array_pins.tcl "$$(cat $<)" $(B)/lef > $@.tmp && mv $@.tmp $@
+
+$(B)/arr/%/top.gds: $(B)/arr/%/rows $(B)/arr/%/pins $(MAGS)
 	@echo "[2 place] $*"
-	@cd $(@D) && UT_MODE=array UT_MAGDIR=$(B)/mag UT_NAME=$* UT_ROWS="$$(cat rows)" UT_GDS=$(@D)/top.gds \
+	@cd $(@D) && UT_MODE=array UT_MAGDIR=$(B)/mag UT_NAME=$* UT_ROWS="$$(cat rows)" UT_PINS="$$(cat pins)" UT_GDS=$(@D)/top.gds \
 	  $(MAGIC) $(TOP)/layout/magic_batch.tcl > place.log 2>&1 && test -f $@ || { cat $(@D)/place.log; exit 1; }
 
 $(B)/arr/%/flat.gds: $(B)/arr/%/top.gds scripts/flatten.rb
@@ -149,8 +152,24 @@ drc: $(filter %/drc.result,$(RESULTS))
 lvs: $(filter %/lvs-klayout.result %/lvs-netgen.result,$(RESULTS))
 signoff: $(RESULTS)
 
+# ---- library checks: function after extraction, arc re-simulation, OpenSTA
+LIB_FILES := $(foreach l,$(LIB_NAMES),lib/$(l).lib)
+LIBCHECK_RESULTS := $(B)/libcheck/function.result $(B)/libcheck/arc-tt.result $(B)/libcheck/arc-ss.result $(B)/libcheck/sta.result
+$(B)/libcheck/function.result: $(CHARS) verilog/ushertaper.v tests/function/function.tcl
+	@mkdir -p $(@D)
+	@echo "[6 function]"
+	@$(TCLSH) tests/function/function.tcl verilog/ushertaper.v $(B)/libcheck/function $(CHARS) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/libcheck/arc-%.result: $(CHARS) $(LIB_FILES) tests/arc/arc.tcl tcl/char.tcl
+	@mkdir -p $(@D)
+	@echo "[6 arc] $*"
+	@$(TCLSH) tests/arc/arc.tcl $(filter lib/ushertaper_$*_%,$(LIB_FILES)) $* $(B)/char $(B)/libcheck/arc-$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/libcheck/sta.result: $(LIB_FILES) tests/sta/check.sh tests/sta/read_libs.tcl
+	@mkdir -p $(@D)
+	@sh tests/sta/check.sh $(B)/libcheck/sta.log $(LIB_FILES) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+libcheck: $(LIBCHECK_RESULTS)
+
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef
+$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES)
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
@@ -162,8 +181,8 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
-	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(DAMAGE_RESULTS)
+test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
+	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS)
 
 $(B):
 	mkdir -p $@

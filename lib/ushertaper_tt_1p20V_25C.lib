@@ -682,7 +682,7 @@ library (ushertaper_tt_1p20V_25C) {
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.024117, -0.022984, -0.021597, -0.018906, -0.016168", \
+            "-0.024117, -0.022983, -0.021597, -0.018906, -0.016168", \
             "-0.024625, -0.024536, -0.024323, -0.023433, -0.021046", \
             "-0.021417, -0.021718, -0.022000, -0.022260, -0.021546", \
             "-0.013101, -0.013931, -0.014886, -0.016698, -0.018547", \
@@ -777,7 +777,7 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 0.0043;
+    cell_leakage_power : 0.0000;
     dont_touch : true;
     dont_use : true;
   }

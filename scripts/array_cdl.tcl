@@ -4,7 +4,8 @@
 # Usage: tclsh scripts/array_cdl.tcl TOP ROWS OUT.cdl CELL.cdl ...
 #   ROWS: Tcl list of rows, each a list of cell names (as for place_rows).
 # Ports named VDD, VSS, VBN join the global nets; every other port of every
-# instance gets a net of its own, <port>_r<row>_c<col>.
+# instance gets a net of its own, <port>_r<row>_c<col>, which is also a port
+# of the array (the layout labels it: tests/signoff/array_pins.tcl).
 
 lassign $argv top rows out
 set libs [lrange $argv 3 end]
@@ -20,6 +21,7 @@ foreach f $libs {
     }
 }
 set body {}
+set pins {VDD VSS VBN}
 set r 0
 foreach row $rows {
     set c 0
@@ -27,7 +29,12 @@ foreach row $rows {
         if {![dict exists $ports $cell]} { puts stderr "array_cdl: error: no subcircuit $cell"; exit 1 }
         set nets {}
         foreach p [dict get $ports $cell] {
-            lappend nets [expr {$p in {VDD VSS VBN} ? $p : "${p}_r${r}_c${c}"}]
+            if {$p in {VDD VSS VBN}} {
+                lappend nets $p
+            } else {
+                lappend nets ${p}_r${r}_c${c}
+                lappend pins ${p}_r${r}_c${c}
+            }
         }
         lappend body "X${cell}_r${r}_c${c} [join $nets] $cell"
         incr c
@@ -36,6 +43,6 @@ foreach row $rows {
 }
 set fh [open $out.tmp w]
 puts $fh "* $top: generated from its placement list and the cell CDL\n$text"
-puts $fh ".SUBCKT $top VDD VSS VBN\n[join $body \n]\n.ENDS"
+puts $fh ".SUBCKT $top [join $pins]\n[join $body \n]\n.ENDS"
 close $fh
 file rename -force $out.tmp $out

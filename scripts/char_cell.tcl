@@ -15,8 +15,21 @@ switch -glob -- $cell {
     default          { set kind nologic }
 }
 set d [dict create cell $cell corner $corner kind $kind]
+# A cell with no logic is measured through an inverter that gets its rails,
+# wells or VBN through (or next to) it: the bench row and that inverter.
+set well_bench {
+    ut_tap  {{ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr} 1}
+    ut_fill {{ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr} 4}
+    ut_capl {{ut_capl ut_inv_1 ut_tap ut_capr} 1}
+    ut_capr {{ut_capl ut_tap ut_inv_1 ut_capr} 2}
+}
 puts "char $cell $corner: extracting"
-set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir]]
+if {$kind eq "nologic"} {
+    lassign [dict get $well_bench $cell] row dut
+    set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir] $row $dut]
+} else {
+    set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir]]
+}
 switch -- $kind {
     inverter {
         puts "char $cell $corner: [llength $::ushertaper::char::slews]x[llength $::ushertaper::char::loads] transient points"
@@ -34,7 +47,15 @@ switch -- $kind {
         dict set d dc none [::ushertaper::char::op $sp $work $corner {} {HI LO}]
     }
     nologic {
-        dict set d dc none [::ushertaper::char::op $sp $work $corner {} {}]
+        # the bench inverter: levels and leakage, and its switching threshold
+        # at VBN = 0 and -0.3 V (reverse bias raises the NMOS threshold)
+        foreach a {0 1} {
+            dict set d bench_dc A=$a [::ushertaper::char::op $sp $work $corner [dict create A $a] {Y}]
+        }
+        foreach vbn {0 -0.3} {
+            dict set d bench_vm $vbn [::ushertaper::char::switching_threshold $sp $work $corner $vbn]
+        }
+        dict set d dc none {i_vdd 0 i_vbn 0}
     }
 }
 set fh [open $out.tmp w]

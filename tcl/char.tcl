@@ -44,14 +44,18 @@ proc ::ushertaper::char::magic {env} {
 # Build the bench array of CELL in DIR and its R+C netlist; returns the
 # netlist path.  The subckt's ports: VDD VSS VBN A Y sub (order as Magic
 # writes them; read back by ports_of).
-proc ::ushertaper::char::extract {cell dir magdir lefdir} {
+#   ROW/DUT (optional): another bench row and the index in it of the slice
+#   whose pins come out (default {ut_capl ut_tap CELL ut_tap ut_capr}, 2).
+proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name ""}} {
     set g ::ushertaper::template::slice_width
     file mkdir $dir
-    set name bench_$cell
-    set row [list ut_capl ut_tap $cell ut_tap ut_capr]
-    set x [expr {[$g ut_capl] + [$g ut_tap]}]
+    if {$name eq ""} { set name bench_$cell }
+    if {$row eq ""} { set row [list ut_capl ut_tap $cell ut_tap ut_capr] }
+    set x 0.0
+    foreach c [lrange $row 0 [expr {$dut - 1}]] { set x [expr {$x + [$g $c]}] }
+    set pcell [lindex $row $dut]
     set pins {}
-    dict for {pin shapes} [::ushertaper::lef::pins [file join $lefdir $cell.lef] $cell] {
+    dict for {pin shapes} [::ushertaper::lef::pins [file join $lefdir $pcell.lef] $pcell] {
         if {$pin in {VDD VSS VBN}} continue
         lassign [lindex $shapes 0] layer x0 y0 x1 y1
         set mlayer [dict get {Metal1 m1 Metal2 m2 Metal3 m3} $layer]
@@ -82,14 +86,17 @@ proc ::ushertaper::char::ports_of {spice} {
 # Write and run one ngspice deck; returns stdout.  DECK is the text; the
 # kit's .spiceinit is copied beside it.
 proc ::ushertaper::char::ngspice {dir deckname deck} {
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+    file mkdir $dir
+    # the kit's .spiceinit, plus one OpenMP thread: ngspice otherwise starts a
+    # thread per core, and benches run side by side by make then spin against
+    # each other (two benches on two cores took 40 times as long)
+    set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]; set init [read $fh]; close $fh
+    set fh [open $dir/.spiceinit w]; puts $fh "$init\nset num_threads=1"; close $fh
     set f [file join $dir $deckname]
     set fh [open $f w]; puts $fh $deck; close $fh
     set cwd [pwd]
     cd $dir
     set ::env(PDK) ihp-sg13g2
-    # one thread: make runs benches side by side
-    set ::env(OMP_NUM_THREADS) 1
     set rc [catch {exec ngspice -b $deckname 2>@1} out]
     cd $cwd
     set fh [open $f.log w]; puts $fh $out; close $fh
@@ -207,4 +214,17 @@ proc ::ushertaper::char::op {spice dir cornername inputs outputs {vbn 0}} {
     dict set res i_vdd [expr {-$ivdd}]
     dict set res i_vbn [expr {-$ivbn}]
     return $res
+}
+
+# Switching threshold [V] of an inverter bench: the input voltage at which
+# the output crosses VDD/2 in a DC sweep, with VBN at VBN volts.
+proc ::ushertaper::char::switching_threshold {spice dir cornername vbn} {
+    set deck [header $spice $cornername]
+    set deck [string map [list "VBN vbn 0 0" "VBN vbn 0 $vbn"] $deck]
+    set vdd [dict get [corner $cornername] vdd]
+    append deck "VA a 0 0\n.control\nset noaskquit\ndc VA 0 $vdd 0.001\n"
+    append deck "meas dc vm when v(y)=[expr {$vdd / 2.0}]\necho VM \$&vm\nquit\n.endc\n.end\n"
+    set out [ngspice $dir vm_${cornername}_$vbn.spice $deck]
+    if {![regexp -line {^VM (\S+)} $out -> vm]} { return -code error "ngspice gave no switching threshold; see $dir/vm_${cornername}_$vbn.spice.log" }
+    return $vm
 }

@@ -6,6 +6,12 @@
 #                 the test array ties to VSS; both LVS paths must fail
 #   lvs-tapcont   the contacts of the only VBN tap removed: the p-well floats;
 #                 both LVS paths must fail
+#   cdl-fingers   one inverter's finger count changed (4 drawn, 3 in the
+#                 schematic): netgen (and KLayout) must flag it
+#   cdl-tie-swap  the tie slice's HI and LO swapped: both LVS paths must fail
+#   lib-halved    one cell_rise table halved in a copy of the Liberty: the
+#                 arc re-simulation must fail
+#   lib-syntax    a broken group in a copy of the Liberty: OpenSTA must complain
 #   lef-pin       a pin of the committed LEF moved off its shape: the
 #                 committed-equals-regenerated check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
@@ -38,6 +44,7 @@ proc build_array {name} {
     set ::env(UT_NAME) $name
     set ::env(UT_ROWS) $rows
     set ::env(UT_GDS) $d/top.gds
+    set ::env(UT_PINS) [exec tclsh $top/tests/signoff/array_pins.tcl $rows $top/build/lef]
     set cwd [pwd]; cd $d
     exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
         $top/layout/magic_batch.tcl >& $d/place.log
@@ -53,8 +60,11 @@ proc damage {in out op} {
 }
 
 # Run one check; returns 1 on PASS, 0 on FAIL, errors when it cannot run.
+# "arc" runs the arc re-simulation test, everything else scripts/check.tcl.
 proc check {args} {
-    set rc [catch {exec tclsh $::top/scripts/check.tcl {*}$args} out opts]
+    set script [expr {[lindex $args 0] eq "arc" ? "tests/arc/arc.tcl" : "scripts/check.tcl"}]
+    if {[lindex $args 0] eq "arc"} { set args [lrange $args 1 end] }
+    set rc [catch {exec tclsh $::top/$script {*}$args} out opts]
     set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
     say "  $last"
     if {[string match PASS* $last]} { return 1 }
@@ -87,6 +97,37 @@ proc lvs_fault {name gds_op mag_cmds what} {
         say "  lvs-netgen did not catch: $what"; set ok 0
     }
     result $ok [expr {$ok ? "$what caught by both LVS paths" : "$what NOT caught"}]
+}
+
+# A schematic fault: the cell CDL (WHERE = cells; the array's schematic is
+# rebuilt from the damaged copy) or the array's own schematic (WHERE = array)
+# changed by a regsub PATTERN -> REPL.  NEED lists the LVS paths that must
+# catch it.
+proc cdl_fault {name where pattern repl what need} {
+    global top
+    set d [build_array $name]
+    foreach tool {lvs-klayout lvs-netgen} {
+        set in [expr {$tool eq "lvs-klayout" ? "$d/flat.gds" : $d}]
+        if {![check $tool $in $d/schematic.cdl $name $d/ctl-$tool]} {
+            result 0 "control $name fails $tool; the fault test proves nothing"
+        }
+    }
+    set src [expr {$where eq "cells" ? "$top/cdl/ushertaper.cdl" : "$d/schematic.cdl"}]
+    set fh [open $src]; set t [read $fh]; close $fh
+    if {![regsub -line -all -- $pattern $t $repl t]} { result 0 "the damage pattern matched nothing" }
+    if {$where eq "cells"} {
+        set fh [open $d/damaged_cells.cdl w]; puts -nonewline $fh $t; close $fh
+        set rows [exec tclsh $top/tests/signoff/arrays.tcl $name ut_inv_1 ut_tap ut_capl ut_capr]
+        exec tclsh $top/scripts/array_cdl.tcl $name $rows $d/damaged.cdl $d/damaged_cells.cdl $top/tests/cases/ut_sub.cdl
+    } else {
+        set fh [open $d/damaged.cdl w]; puts -nonewline $fh $t; close $fh
+    }
+    set ok 1
+    foreach tool $need {
+        set in [expr {$tool eq "lvs-klayout" ? "$d/flat.gds" : $d}]
+        if {[check $tool $in $d/damaged.cdl $name $d/dmg-$tool]} { say "  $tool did not catch: $what"; set ok 0 }
+    }
+    result $ok [expr {$ok ? "$what caught by [join $need { and }]" : "$what NOT caught"}]
 }
 
 switch -- $kind {
@@ -128,6 +169,42 @@ switch -- $kind {
         if {![check-same lef-control [file join $top lef ushertaper.lef] $lef]} { result 0 "control: committed LEF differs from regenerated" }
         set caught [expr {![check-same lef-moved $work/moved.lef $lef]}]
         result $caught [expr {$caught ? "LEF pin A moved off its shape caught" : "moved LEF pin NOT caught"}]
+    }
+    cdl-fingers {
+        cdl_fault chk_ut_inv_4 cells {^(MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1) m=4$} {\1 m=3} \
+            "ut_inv_4 schematic with 3 NMOS fingers against 4 drawn" {lvs-netgen lvs-klayout}
+    }
+    cdl-tie-swap {
+        # the tie instances wired with HI and LO exchanged
+        cdl_fault chk_ut_tie array {^(Xut_tie_r\d_c\d) (HI_\S+) (LO_\S+) } {\1 \3 \2 } \
+            "ut_tie pins HI and LO swapped" {lvs-netgen lvs-klayout}
+    }
+    lib-halved {
+        # ut_inv_1's cell_rise table halved in a copy of the committed tt Liberty
+        set lib [file join $top lib ushertaper_tt_1p20V_25C.lib]
+        set chardir [file join $top build char]
+        set ctl [check arc $lib tt $chardir $work/ctl]
+        if {!$ctl} { result 0 "control: the committed Liberty fails the arc check" }
+        set fh [open $lib]; set t [read $fh]; close $fh
+        set at [string first "cell (ut_inv_1)" $t]
+        set a [string first "cell_rise (ut_delay_5x5)" $t $at]
+        set b [string first ");" $t $a]
+        set tab [string range $t $a $b]
+        set half [regsub -all {[0-9]+\.[0-9]+} $tab {[format %.4f [expr {\0 / 2.0}]]}]
+        set t [string replace $t $a $b [subst -novariables -nobackslashes $half]]
+        set fh [open $work/halved.lib w]; puts -nonewline $fh $t; close $fh
+        set caught [expr {![check arc $work/halved.lib tt $chardir $work/dmg]}]
+        result $caught [expr {$caught ? "halved cell_rise of ut_inv_1 caught by the arc re-simulation" : "halved delay NOT caught"}]
+    }
+    lib-syntax {
+        # a broken group in a copy of the Liberty: OpenSTA must complain
+        set lib [file join $top lib ushertaper_tt_1p20V_25C.lib]
+        set fh [open $lib]; set t [read $fh]; close $fh
+        set t [string map [list "  cell (ut_inv_1) \{" "  cell (ut_inv_1) \{\n    pin (A \{ direction : input; \}"] $t]
+        set fh [open $work/broken.lib w]; puts -nonewline $fh $t; close $fh
+        set rc [catch {exec sh $top/tests/sta/check.sh $work/sta.log $work/broken.lib} out]
+        set caught [string match "*FAIL sta*" $out]
+        result $caught [expr {$caught ? "broken Liberty group caught by OpenSTA" : "broken Liberty NOT caught"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }
