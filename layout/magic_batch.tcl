@@ -26,6 +26,35 @@ proc ::ut::env {name} {
     return $::env($name)
 }
 
+# Magic writes the parasitic R and C in hash order, which differs from run
+# to run, and ngspice's results then move in their fifth digit.  Put each
+# two-terminal element's nodes in order, sort the elements and number them
+# afresh, so that one layout gives one netlist.
+proc ::ut::canonical_rc {text} {
+    set head {}; set devs {}; set rc {}; set tail {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match .subckt* $line]} { lappend head $line; set in 1; continue }
+        if {[string match .ends* $line]} { lappend tail $line; set in 0; continue }
+        if {!$in} { if {[llength $tail]} { lappend tail $line } else { lappend head $line }; continue }
+        if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> k a b v]} {
+            lappend rc [list $k {*}[lsort [list $a $b]] $v]
+        } else {
+            lappend devs $line
+        }
+    }
+    set out $head
+    lappend out {*}$devs
+    set n 0
+    foreach e [lsort -dictionary $rc] {
+        lassign $e k a b v
+        lappend out "$k$n $a $b $v"
+        incr n
+    }
+    lappend out {*}$tail
+    return [join $out \n]
+}
+
 proc ::ut::batch {} {
     drc off
     snap internal
@@ -98,7 +127,7 @@ proc ::ut::batch {} {
             # capacitors to substrate land on the internal node "sub": make it a port
             set fh [open [env UT_SPICE].tmp]; set t [read $fh]; close $fh
             if {![regsub -line {^(\.subckt \S+ .*)$} $t {\1 sub} t]} { error "no .subckt line in the extraction" }
-            set fh [open [env UT_SPICE] w]; puts -nonewline $fh $t; close $fh
+            set fh [open [env UT_SPICE] w]; puts -nonewline $fh [::ut::canonical_rc $t]; close $fh
             file delete [env UT_SPICE].tmp
             puts "extracted R+C ${name}_flat"
         }

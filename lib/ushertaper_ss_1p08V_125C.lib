@@ -48,8 +48,8 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 301.8605;
-    leakage_power () { when : "!A"; value : 132.9588; related_pg_pin : VDD; }
+    cell_leakage_power : 301.8589;
+    leakage_power () { when : "!A"; value : 132.9556; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 470.7623; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -129,9 +129,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 603.5780;
-    leakage_power () { when : "!A"; value : 265.6541; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 941.5019; related_pg_pin : VDD; }
+    cell_leakage_power : 603.5704;
+    leakage_power () { when : "!A"; value : 265.6422; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 941.4986; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.008649;
@@ -210,8 +210,8 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 905.4439;
-    leakage_power () { when : "!A"; value : 398.6150; related_pg_pin : VDD; }
+    cell_leakage_power : 905.4407;
+    leakage_power () { when : "!A"; value : 398.6086; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 1412.2728; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -291,9 +291,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1207.1711;
-    leakage_power () { when : "!A"; value : 531.3190; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1883.0232; related_pg_pin : VDD; }
+    cell_leakage_power : 1207.1597;
+    leakage_power () { when : "!A"; value : 531.3071; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1883.0124; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.016895;
@@ -372,9 +372,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1810.7518;
+    cell_leakage_power : 1810.7572;
     leakage_power () { when : "!A"; value : 796.9687; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 2824.5348; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 2824.5456; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.025142;
@@ -453,9 +453,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 2414.3292;
+    cell_leakage_power : 2414.3346;
     leakage_power () { when : "!A"; value : 1062.6228; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 3766.0356; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 3766.0464; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.033384;
@@ -512,7 +512,7 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.031969, 0.032762, 0.033470, 0.034350, 0.034932", \
+            "0.031969, 0.032762, 0.033470, 0.034350, 0.034936", \
             "0.031109, 0.031355, 0.031694, 0.032539, 0.033728", \
             "0.031507, 0.031537, 0.031654, 0.032107, 0.033100", \
             "0.032860, 0.032625, 0.032449, 0.032346, 0.032726", \
@@ -534,8 +534,8 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 3621.4938;
-    leakage_power () { when : "!A"; value : 1593.9288; related_pg_pin : VDD; }
+    cell_leakage_power : 3621.4992;
+    leakage_power () { when : "!A"; value : 1593.9396; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 5649.0588; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -615,8 +615,8 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 4828.6692;
-    leakage_power () { when : "!A"; value : 2125.2564; related_pg_pin : VDD; }
+    cell_leakage_power : 4828.6638;
+    leakage_power () { when : "!A"; value : 2125.2456; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 7532.0820; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -696,9 +696,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 141.6394;
-    leakage_power () { when : "!A"; value : 51.9060; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 231.3727; related_pg_pin : VDD; }
+    cell_leakage_power : 141.6317;
+    leakage_power () { when : "!A"; value : 51.8983; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 231.3652; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.002915;
@@ -813,7 +813,7 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 10.2734;
+    cell_leakage_power : 10.2907;
     pin (HI) {
       direction : output;
       function : "1";

@@ -48,9 +48,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 47.3776;
+    cell_leakage_power : 47.3765;
     leakage_power () { when : "!A"; value : 40.6586; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 54.0965; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 54.0943; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.004525;
@@ -129,9 +129,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 94.7647;
-    leakage_power () { when : "!A"; value : 81.3280; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 108.2015; related_pg_pin : VDD; }
+    cell_leakage_power : 94.7488;
+    leakage_power () { when : "!A"; value : 81.3174; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 108.1801; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.009032;
@@ -210,9 +210,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 142.1424;
-    leakage_power () { when : "!A"; value : 121.9860; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 162.2988; related_pg_pin : VDD; }
+    cell_leakage_power : 142.1448;
+    leakage_power () { when : "!A"; value : 121.9896; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 162.3000; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.013155;
@@ -291,9 +291,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 189.5166;
-    leakage_power () { when : "!A"; value : 162.6432; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 216.3900; related_pg_pin : VDD; }
+    cell_leakage_power : 189.5034;
+    leakage_power () { when : "!A"; value : 162.6300; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 216.3768; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.017662;
@@ -372,9 +372,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 284.2668;
-    leakage_power () { when : "!A"; value : 243.9504; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 324.5832; related_pg_pin : VDD; }
+    cell_leakage_power : 284.2686;
+    leakage_power () { when : "!A"; value : 243.9624; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 324.5748; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.026293;
@@ -453,9 +453,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 379.0140;
-    leakage_power () { when : "!A"; value : 325.2696; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 432.7584; related_pg_pin : VDD; }
+    cell_leakage_power : 379.0230;
+    leakage_power () { when : "!A"; value : 325.2780; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 432.7680; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.034918;
@@ -512,7 +512,7 @@ library (ushertaper_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.040010, 0.040846, 0.041738, 0.043120, 0.044237", \
+            "0.040010, 0.040846, 0.041738, 0.043120, 0.044225", \
             "0.040309, 0.040325, 0.040442, 0.041008, 0.042307", \
             "0.042070, 0.041744, 0.041501, 0.041360, 0.041884", \
             "0.046394, 0.045603, 0.044839, 0.043663, 0.042793", \
@@ -534,9 +534,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 568.5150;
-    leakage_power () { when : "!A"; value : 487.8936; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 649.1364; related_pg_pin : VDD; }
+    cell_leakage_power : 568.5222;
+    leakage_power () { when : "!A"; value : 487.9044; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 649.1400; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.052173;
@@ -615,9 +615,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 758.0364;
+    cell_leakage_power : 758.0304;
     leakage_power () { when : "!A"; value : 650.5428; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 865.5300; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 865.5180; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.069413;
@@ -682,7 +682,7 @@ library (ushertaper_tt_1p20V_25C) {
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.024117, -0.022983, -0.021597, -0.018906, -0.016168", \
+            "-0.024117, -0.022984, -0.021597, -0.018906, -0.016168", \
             "-0.024625, -0.024536, -0.024323, -0.023433, -0.021046", \
             "-0.021417, -0.021718, -0.022000, -0.022260, -0.021546", \
             "-0.013101, -0.013931, -0.014886, -0.016698, -0.018547", \
@@ -696,9 +696,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 24.2312;
-    leakage_power () { when : "!A"; value : 17.6221; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 30.8404; related_pg_pin : VDD; }
+    cell_leakage_power : 24.2260;
+    leakage_power () { when : "!A"; value : 17.6201; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 30.8318; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.003012;
@@ -813,7 +813,7 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 42.1786;
+    cell_leakage_power : 42.2041;
     pin (HI) {
       direction : output;
       function : "1";

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387803
+timestamp 1797391301
 << checkpaint >>
 rect -1000 -1000 1000 1000
 << dnwell >>

@@ -42,10 +42,16 @@ switch -- $check {
     drc {
         lassign $argv - gds name work
         set gds [file normalize $gds]
-        file delete -force $work; file mkdir $work
-        run $work/drc.log $py $pdk/libs.tech/klayout/tech/drc/run_drc.py --path=$gds --topcell=$name \
-            --no_density --run_dir=$work
-        set rdbs [glob -nocomplain $work/*_full.lyrdb]
+        # KLayout's multi-threaded deep mode has crashed here (signal 11) under
+        # a full make -j; a run that leaves no report database is run again once
+        foreach attempt {1 2} {
+            file delete -force $work; file mkdir $work
+            run $work/drc.log $py $pdk/libs.tech/klayout/tech/drc/run_drc.py --path=$gds --topcell=$name \
+                --no_density --run_dir=$work
+            set rdbs [glob -nocomplain $work/*_full.lyrdb]
+            if {[llength $rdbs] == 1} break
+            puts "drc $name: run_drc.py left no report database (attempt $attempt)"
+        }
         if {[llength $rdbs] != 1} { puts "ERROR: no report database in $work (see $work/drc.log)"; exit 2 }
         run $work/count.log klayout -b -r $top/scripts/lyrdb_count.rb -rd rdb=[lindex $rdbs 0]
         set fh [open $work/count.log]; set t [read $fh]; close $fh

@@ -15,8 +15,8 @@ outside the isolation ring. Area is the array's bounding box incl. well overhang
 | chk_ut_inv_4 | 0 | match | match | 86.38 | ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr |
 | chk_ut_inv_6 | 0 | match | match | 94.23 | ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr |
 | chk_ut_inv_8 | 0 | match | match | 102.09 | ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr |
-| chk_ut_inv_12 | ERROR: no report database in /work/main/build/arr/chk_ut_inv_12/drc (see /work/main/build/arr/chk_ut_inv_12/drc/drc.log) | match | match | 117.79 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
-| chk_ut_inv_16 | ERROR: no report database in /work/main/build/arr/chk_ut_inv_16/drc (see /work/main/build/arr/chk_ut_inv_16/drc/drc.log) | match | match | 137.42 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
+| chk_ut_inv_12 | 0 | match | match | 117.79 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
+| chk_ut_inv_16 | 0 | match | match | 137.42 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
 | chk_ut_in | 0 | match | match | 74.60 | ut_sub ut_capl ut_tap ut_in ut_tap ut_capr / ut_sub ut_capl ut_tap ut_in ut_tap ut_capr |
 | chk_ut_tap | 0 | match | match | 74.60 | ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr |
 | chk_ut_capl | 0 | match | match | 62.82 | ut_sub ut_capl ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_capr |
