@@ -24,7 +24,7 @@ CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
 CHECKS := drc lvs-klayout lvs-netgen
 RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
-DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax
+DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax xor-copy
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
@@ -166,10 +166,16 @@ $(B)/libcheck/arc-%.result: $(CHARS) $(LIB_FILES) tests/arc/arc.tcl tcl/char.tcl
 $(B)/libcheck/sta.result: $(LIB_FILES) tests/sta/check.sh tests/sta/read_libs.tcl
 	@mkdir -p $(@D)
 	@sh tests/sta/check.sh $(B)/libcheck/sta.log $(LIB_FILES) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+# the abutment array holds every slice: XOR each against every kit cell
+$(B)/libcheck/xor.result: $(B)/arr/abut/top.gds tests/xor/kit_xor.rb
+	@mkdir -p $(@D)
+	@$(KLAYOUT) -r tests/xor/kit_xor.rb -rd ours=$< -rd kit=$(KIT_GDS) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+LIBCHECK_RESULTS += $(B)/libcheck/xor.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES)
+$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@

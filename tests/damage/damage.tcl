@@ -12,6 +12,7 @@
 #   lib-halved    one cell_rise table halved in a copy of the Liberty: the
 #                 arc re-simulation must fail
 #   lib-syntax    a broken group in a copy of the Liberty: OpenSTA must complain
+#   xor-copy      a kit cell copied in under our name: the XOR must find it
 #   lef-pin       a pin of the committed LEF moved off its shape: the
 #                 committed-equals-regenerated check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
@@ -205,6 +206,19 @@ switch -- $kind {
         set rc [catch {exec sh $top/tests/sta/check.sh $work/sta.log $work/broken.lib} out]
         set caught [string match "*FAIL sta*" $out]
         result $caught [expr {$caught ? "broken Liberty group caught by OpenSTA" : "broken Liberty NOT caught"}]
+    }
+    xor-copy {
+        # a copy of the kit's sg13g2_inv_1 planted under one of our names
+        set kitgds $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+        set ours [file join $top build arr abut top.gds]
+        exec klayout -b -r $top/tests/xor/plant_copy.rb -rd in=$ours -rd kit=$kitgds -rd cell=sg13g2_inv_1 -rd out=$work/planted.gds
+        catch {exec klayout -b -r $top/tests/xor/kit_xor.rb -rd ours=$ours -rd kit=$kitgds} ctl
+        catch {exec klayout -b -r $top/tests/xor/kit_xor.rb -rd ours=$work/planted.gds -rd kit=$kitgds} dmg
+        say "  [lindex [split $ctl \n] end]"
+        say "  [lindex [split $dmg \n] end]"
+        if {![string match "PASS*" [lindex [split $ctl \n] end]]} { result 0 "control: our cells fail the XOR check" }
+        set caught [string match "*ut_planted_copy = sg13g2_inv_1*" $dmg]
+        result $caught [expr {$caught ? "planted copy of sg13g2_inv_1 caught by the XOR" : "planted kit copy NOT caught"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }
