@@ -30,11 +30,11 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: all test paper nopt characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: check-env cells lef verilog liberty paper
+all: check-env cells lef verilog liberty paper nopt
 
 check-env:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
@@ -152,6 +152,24 @@ drc: $(filter %/drc.result,$(RESULTS))
 lvs: $(filter %/lvs-klayout.result %/lvs-netgen.result,$(RESULTS))
 signoff: $(RESULTS)
 
+# ---- the model's process constants from our own simulations ----------------
+PARAMS := params/sg13g2_tt.par params/sg13g2_ss.par
+$(B)/params/sg13g2_tt.par: $(filter $(B)/char/ut_inv_1.%,$(CHARS)) scripts/characterise.tcl tcl/fit.tcl
+	@mkdir -p $(@D)
+	@echo "[7 characterise]"
+	$(TCLSH) scripts/characterise.tcl $(@D) $(@D)/characterisation.md $(B)/fit $(B)/char > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
+$(B)/params/sg13g2_ss.par $(B)/params/characterisation.md: $(B)/params/sg13g2_tt.par
+characterise: $(B)/params/sg13g2_tt.par
+	cp $(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par params/
+	cp $(B)/params/characterisation.md reports/characterisation.md
+nopt: reports/nopt_sg13g2.md
+reports/nopt_sg13g2.md: $(PARAMS) scripts/nopt_report.tcl tcl/model.tcl tcl/tables.tcl
+	$(TCLSH) scripts/nopt_report.tcl $@ $(PARAMS)
+PARAM_RESULTS := $(foreach c,tt ss,$(B)/views/param-$(c).result)
+$(B)/views/param-%.result: $(B)/params/sg13g2_tt.par params/sg13g2_%.par scripts/same.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/same.tcl param-$* params/sg13g2_$*.par $(B)/params/sg13g2_$*.par > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+
 # ---- library checks: function after extraction, arc re-simulation, OpenSTA
 LIB_FILES := $(foreach l,$(LIB_NAMES),lib/$(l).lib)
 LIBCHECK_RESULTS := $(B)/libcheck/function.result $(B)/libcheck/arc-tt.result $(B)/libcheck/arc-ss.result $(B)/libcheck/sta.result
@@ -182,13 +200,24 @@ $(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/c
 
 damage: $(DAMAGE_RESULTS)
 
+# ---- library report and pictures ---------------------------------------------
+KIT_LIB_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+library-report: reports/library.md
+reports/library.md: $(CHARS) scripts/library_report.tcl tcl/views.tcl
+	$(TCLSH) scripts/library_report.tcl $@ $(B)/char $(KIT_LIB_TT) $(LIB_CELLS)
+PNGS := $(foreach a,$(ARRAYS),$(B)/png/$(a).png)
+$(B)/png/%.png: $(B)/arr/%/top.gds scripts/picture.rb
+	@mkdir -p $(@D)
+	klayout -zz -r scripts/picture.rb -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+pictures: $(PNGS)
+
 # ---- 5. report and the test summary -----------------------------------------
 report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
-	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS)
+test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
+	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS)
 
 $(B):
 	mkdir -p $@

@@ -6,3 +6,4 @@ package ifneeded ushertaper::template 1.0 [list source [file join $dir template.
 package ifneeded ushertaper::lef 1.0 [list source [file join $dir lef.tcl]]
 package ifneeded ushertaper::char 1.0 [list source [file join $dir char.tcl]]
 package ifneeded ushertaper::views 1.0 [list source [file join $dir views.tcl]]
+package ifneeded ushertaper::fit 1.0 [list source [file join $dir fit.tcl]]
