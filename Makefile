@@ -24,7 +24,7 @@ CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
 CHECKS := drc lvs-klayout lvs-netgen
 RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
-DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax xor-copy
+DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax xor-copy bodybias-tap
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
@@ -159,9 +159,10 @@ $(B)/params/sg13g2_tt.par: $(filter $(B)/char/ut_inv_1.%,$(CHARS)) scripts/chara
 	@echo "[7 characterise]"
 	$(TCLSH) scripts/characterise.tcl $(@D) $(@D)/characterisation.md $(B)/fit $(B)/char > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
 $(B)/params/sg13g2_ss.par $(B)/params/characterisation.md: $(B)/params/sg13g2_tt.par
-characterise: $(B)/params/sg13g2_tt.par
+characterise: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result
 	cp $(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par params/
 	cp $(B)/params/characterisation.md reports/characterisation.md
+	cp $(B)/bodybias/table.md reports/bodybias.md
 nopt: reports/nopt_sg13g2.md
 reports/nopt_sg13g2.md: $(PARAMS) scripts/nopt_report.tcl tcl/model.tcl tcl/tables.tcl
 	$(TCLSH) scripts/nopt_report.tcl $@ $(PARAMS)
@@ -190,6 +191,12 @@ $(B)/libcheck/xor.result: $(B)/arr/abut/top.gds tests/xor/kit_xor.rb
 	@mkdir -p $(@D)
 	@$(KLAYOUT) -r tests/xor/kit_xor.rb -rd ours=$< -rd kit=$(KIT_GDS) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 LIBCHECK_RESULTS += $(B)/libcheck/xor.result
+# body-bias DC test on the extracted tap bench (tt and ss)
+$(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@echo "[6 bodybias]"
+	@$(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias $(B)/bodybias/table.md > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------

@@ -8,7 +8,7 @@
 #                                                flatten a placed array, apply the Magic
 #                                                commands in UT_DAMAGE (planted faults),
 #                                                extract, write SPICE (subckt NAME_flat)
-#   UT_MODE=rcx      UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE
+#   UT_MODE=rcx      UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE [UT_DAMAGE]
 #                                                flatten, extract with parasitic R and C
 #                                                (extresist), write SPICE whose subckt
 #                                                also brings out Magic's "sub" node
@@ -112,6 +112,10 @@ proc ::ut::batch {} {
             flatten ${name}_flat
             load ${name}_flat
             select top cell
+            if {[info exists ::env(UT_DAMAGE)] && $::env(UT_DAMAGE) ne ""} {
+                eval $::env(UT_DAMAGE)
+                puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
+            }
             extract do resistance
             extract do capacitance
             extract do coupling

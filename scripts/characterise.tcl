@@ -71,6 +71,15 @@ foreach corner {tt ss} {
     file rename -force $f.tmp $f
 }
 lappend md "" "| corner | C_x fF | C_y fF |" "|---|---|---|" {*}$caps ""
+lappend md "## Body bias" ""
+lappend md "The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of"
+lappend md "ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well"
+lappend md "resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and +0.4 V at ss/125 C"
+lappend md "(9 nA at +0.4 V) and between +0.5 and +0.6 V at tt/25 C. Stated range: VBN from -1.2 V (reverse,"
+lappend md "-V_DD) to +0.3 V (forward), with |I(VBN)| <= 1 nA per bench. \`make test\` asserts it"
+lappend md "(tests/bodybias): the switching threshold falls strictly as VBN rises and moves by at least 20 mV"
+lappend md "over the range; the table is reports/bodybias.md. With the tap's contacts removed the test fails."
+lappend md ""
 set fh [open $report.tmp w]; puts $fh [join $md \n]; close $fh
 file rename -force $report.tmp $report
 puts "wrote [file join $pardir sg13g2_tt.par], sg13g2_ss.par, $report"

@@ -1,6 +1,9 @@
 # signoff_report.tcl -- reports/signoff.md: one line per sign-off array
 # (DRC count, LVS KLayout, LVS netgen, area).  Read from the result files.
 # Usage: tclsh scripts/signoff_report.tcl OUT.md ARRDIR ARRAY...
+set top [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $top tcl]
+package require ushertaper::template
 lassign $argv out dir
 set rows {}
 proc field {file pattern} {
@@ -21,7 +24,11 @@ foreach a [lrange $argv 2 end] {
     }
     set rowsfile $d/rows
     set what [expr {[file exists $rowsfile] ? [join [lmap r [exec cat $rowsfile] {join $r " "}] " / "] : ""}]
-    lappend rows "| $a | $drc | $lk | $ln | $area | $what |"
+    set carea ""
+    if {[regexp {^chk_(.*)$} $a -> cell]} {
+        set carea [format %.2f [expr {[::ushertaper::template::slice_width $cell] * [::ushertaper::template::get height]}]]
+    }
+    lappend rows "| $a | $carea | $drc | $lk | $ln | $area | $what |"
 }
 set fh [open $out.tmp w]
 puts $fh "# Sign-off of the leaf slices\n"
@@ -30,9 +37,9 @@ puts $fh "DRC: the kit's run_drc.py --no_density, items in its report database. 
 puts $fh "run_lvs.py --run_mode=deep, and Magic extraction with netgen, both against the hand-written"
 puts $fh "CDL (cdl/ushertaper.cdl). Each library cell is checked between tap slices (chk_<cell>),"
 puts $fh "closed by end caps, in a normal and a mirrored row, with a substrate tie to VSS (ut_sub)"
-puts $fh "outside the isolation ring. Area is the array's bounding box incl. well overhang (um^2).\n"
-puts $fh "| array | DRC violations | LVS KLayout | LVS netgen | area um^2 | rows (bottom first) |"
-puts $fh "|---|---|---|---|---|---|"
+puts $fh "outside the isolation ring. Cell area: the slice's width x 3.78 um; array area: the array's bounding box\nincluding the well overhang.\n"
+puts $fh "| array | cell area um^2 | DRC violations | LVS KLayout | LVS netgen | array area um^2 | rows (bottom first) |"
+puts $fh "|---|---|---|---|---|---|---|"
 puts $fh [join $rows \n]
 close $fh
 file rename -force $out.tmp $out

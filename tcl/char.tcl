@@ -46,7 +46,9 @@ proc ::ushertaper::char::magic {env} {
 # writes them; read back by ports_of).
 #   ROW/DUT (optional): another bench row and the index in it of the slice
 #   whose pins come out (default {ut_capl ut_tap CELL ut_tap ut_capr}, 2).
-proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name ""}} {
+#   DAMAGE (optional): Magic commands applied to the flattened bench before
+#   extraction (planted faults).
+proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name ""} {damage ""}} {
     set g ::ushertaper::template::slice_width
     file mkdir $dir
     if {$name eq ""} { set name bench_$cell }
@@ -67,7 +69,7 @@ proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name 
         magic [list UT_MODE array UT_MAGDIR $magdir UT_NAME $name UT_ROWS [list $row] \
                    UT_GDS $dir/$name.gds UT_PINS $pins]
         magic [list UT_MODE rcx UT_MAGDIR $magdir UT_ARRDIR $dir UT_NAME $name \
-                   UT_SPICE $dir/$name.rc.spice]
+                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage]
     } finally {
         cd $cwd
     }

@@ -13,6 +13,8 @@
 #                 arc re-simulation must fail
 #   lib-syntax    a broken group in a copy of the Liberty: OpenSTA must complain
 #   xor-copy      a kit cell copied in under our name: the XOR must find it
+#   bodybias-tap  the only VBN tap's contacts removed from the body-bias
+#                 bench: the body-bias test must fail
 #   lef-pin       a pin of the committed LEF moved off its shape: the
 #                 committed-equals-regenerated check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
@@ -219,6 +221,14 @@ switch -- $kind {
         if {![string match "PASS*" [lindex [split $ctl \n] end]]} { result 0 "control: our cells fail the XOR check" }
         set caught [string match "*ut_planted_copy = sg13g2_inv_1*" $dmg]
         result $caught [expr {$caught ? "planted copy of sg13g2_inv_1 caught by the XOR" : "planted kit copy NOT caught"}]
+    }
+    bodybias-tap {
+        # the tap slice's p+ contacts removed in the body-bias bench
+        catch {exec tclsh $top/tests/bodybias/bodybias.tcl $work/bench $work/table.md damaged} out
+        set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
+        say "  $last"
+        set caught [string match "FAIL bodybias*" $last]
+        result $caught [expr {$caught ? "tap contacts removed: the body-bias test fails as it must" : "tap contacts removed NOT caught by the body-bias test"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }

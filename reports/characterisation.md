@@ -40,3 +40,13 @@ loads 1 to 23.4 fF).
 | tt | 7.76 | 4.52 |
 | ss | 6.69 | 4.33 |
 
+## Body bias
+
+The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of
+ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well
+resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and +0.4 V at ss/125 C
+(9 nA at +0.4 V) and between +0.5 and +0.6 V at tt/25 C. Stated range: VBN from -1.2 V (reverse,
+-V_DD) to +0.3 V (forward), with |I(VBN)| <= 1 nA per bench. `make test` asserts it
+(tests/bodybias): the switching threshold falls strictly as VBN rises and moves by at least 20 mV
+over the range; the table is reports/bodybias.md. With the tap's contacts removed the test fails.
+
