@@ -30,7 +30,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper nopt characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -163,6 +163,9 @@ characterise: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result
 	cp $(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par params/
 	cp $(B)/params/characterisation.md reports/characterisation.md
 	cp $(B)/bodybias/table.md reports/bodybias.md
+# plots of the fits and of the body-bias sweep (gnuplot, Debian's gnuplot-nox)
+plots: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result scripts/plots.tcl
+	$(TCLSH) scripts/plots.tcl $(B)/fit $(B)/bodybias/table.md params $(B)/png
 nopt: reports/nopt_sg13g2.md
 reports/nopt_sg13g2.md: $(PARAMS) scripts/nopt_report.tcl tcl/model.tcl tcl/tables.tcl
 	$(TCLSH) scripts/nopt_report.tcl $@ $(PARAMS)
@@ -197,6 +200,11 @@ $(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).le
 	@echo "[6 bodybias]"
 	@$(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias $(B)/bodybias/table.md > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
 LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result
+# the fits reproduce the ngspice points within their stated errors (tcltest)
+$(B)/libcheck/fit.result: $(CHARS) $(PARAMS) tests/fit/fit.test tcl/fit.tcl tcl/char.tcl
+	@mkdir -p $(@D)
+	@sh tests/tcltest.sh tests/fit/fit.test $(B)/libcheck/fit.log > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------

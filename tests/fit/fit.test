@@ -1,0 +1,66 @@
+# fit.test -- tcltest: the fitted process constants reproduce what ngspice gives.
+# Run with the characterisation built (build/char); sweeps go to build/fit-test.
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+set top [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $top tcl]
+package require ushertaper::fit
+package require ushertaper::model
+set work [file join $top build fit-test]
+file mkdir $work
+
+# Stated errors (reports/characterisation.md): the alpha-power law within
+# 8 % of every Id-Vgs point from V_t + 0.15 V to V_DD, Sakurai and Newton's
+# linear region within 12 % of every Id-Vds point (relative to I_D0).
+foreach corner {tt ss} {
+    set vdd [dict get [::ushertaper::char::corner $corner] vdd]
+    foreach t {n p} {
+        set s [::ushertaper::fit::sweeps $t $corner $work/$corner]
+        set a [::ushertaper::fit::alpha_power [dict get $s idvg] $vdd]
+        set v [::ushertaper::fit::vd0 [dict get $s idvd] $vdd]
+        test alpha-$corner-$t "$corner $t: alpha-power fit within 8 % of the Id-Vgs points" {
+            set bad {}
+            foreach pt [dict get $s idvg] {
+                lassign $pt vgs id
+                if {$vgs < [dict get $a vt] + 0.15} continue
+                set m [expr {[dict get $a id0] * pow(($vgs - [dict get $a vt]) / ($vdd - [dict get $a vt]), [dict get $a alpha])}]
+                if {abs($m / $id - 1.0) > 0.08} { lappend bad $vgs }
+            }
+            set bad
+        } {}
+        test vd0-$corner-$t "$corner $t: linear-region fit within 12 % of I_D0 over the Id-Vds points" {
+            set bad {}
+            set id0 [lindex [dict get $s idvd] end 1]
+            set vd [dict get $v vd0]
+            foreach pt [dict get $s idvd] {
+                lassign $pt vds id
+                set m [expr {$vds < $vd ? $id0 * (2.0 - $vds/$vd) * $vds/$vd : $id0}]
+                if {abs($m - $id) / $id0 > 0.12} { lappend bad $vds }
+            }
+            set bad
+        } {}
+        test params-$corner-$t "$corner $t: the committed parameters are these fits" {
+            set p [::ushertaper::model::load_params [file join $top params sg13g2_$corner.par]]
+            list [format %.4f [dict get $p alpha_$t]] [format %.3f [dict get $p vd0_$t]]
+        } [list [format %.4f [dict get $a alpha]] [format %.3f [dict get $v vd0]]]
+    }
+}
+
+# C_y scales with finger count within 5 %; C_x within 25 % (wider slices
+# share drain columns, so their C_x per finger is smaller than the unit's).
+foreach corner {tt ss} {
+    set unit ""
+    foreach n {1 2 3 4 6 8 12 16} {
+        set fh [open [file join $top build char ut_inv_$n.$corner.char]]; set d [read $fh]; close $fh
+        set sc [::ushertaper::fit::split_caps $d]
+        if {$unit eq ""} { set unit $sc }
+        test cy-$corner-$n "$corner: C_y of ut_inv_$n is $n x the unit's within 5 %" {
+            expr {abs([dict get $sc cy] / ($n * [dict get $unit cy]) - 1.0) <= 0.05}
+        } 1
+        test cx-$corner-$n "$corner: C_x of ut_inv_$n is $n x the unit's within 25 %" {
+            expr {abs([dict get $sc cx] / ($n * [dict get $unit cx]) - 1.0) <= 0.25}
+        } 1
+    }
+}
+cleanupTests

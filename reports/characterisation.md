@@ -26,7 +26,10 @@ alpha depends strongly on this choice. I_D0 is the current at |Vgs| = |Vds| = V_
 Id-Vds curve at |Vgs| = V_DD with Sakurai and Newton's linear-region form. C_y is the input capacitance
 of ut_inv_1 (charge method: charge delivered by the input source over a full swing, 96.6 ps input, 1 fF load);
 C_x is its output capacitance from the delay-against-load intercept (t = b (C_x + C_L), fastest input,
-loads 1 to 23.4 fF).
+loads 1 to 23.4 fF). Stated errors, asserted by tests/fit/fit.test: the alpha-power law within 8 % of
+every Id-Vgs point from V_t + 0.15 V to V_DD; the linear-region form within 12 % of I_D0 over the Id-Vds
+curve; C_y of the n-finger slices n times the unit's within 5 %, C_x within 25 % (wider slices share
+drain columns, so C_x per finger falls from 7.8 fF for one finger to 6.3 fF for sixteen at tt).
 
 | corner | device | alpha | V_t V | I_D0 uA | V_D0 V | Id-Vgs fit rms / max | Id-Vds fit rms / max |
 |---|---|---|---|---|---|---|---|
@@ -49,4 +52,7 @@ resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and 
 -V_DD) to +0.3 V (forward), with |I(VBN)| <= 1 nA per bench. `make test` asserts it
 (tests/bodybias): the switching threshold falls strictly as VBN rises and moves by at least 20 mV
 over the range; the table is reports/bodybias.md. With the tap's contacts removed the test fails.
+
+Plots: `make plots` draws build/png/iv_fit_tt.png, iv_fit_ss.png (ngspice points and the fits) and
+bodybias.png (threshold against VBN) with gnuplot (Debian package gnuplot-nox).
 
