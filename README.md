@@ -9,8 +9,9 @@ ngspice, KLayout and the kit's own `run_drc.py` / `run_lvs.py`.
 ## Set-up on a fresh machine
 
 ```
-make          # draws the slices, writes their LEF, recomputes the paper's tables
-make test     # rebuilds every cell from source and runs every check (one summary line each)
+make          # draws the slices, writes their LEF, Verilog and Liberty, recomputes the model's tables
+make test     # rebuilds every cell from source and runs every check (one summary line each,
+              # ending "N passed, N failed"); about 8 minutes on 2 cores
 ```
 
 Needs on PATH: `tclsh` 8.6, `magic` 8.3, `netgen`, `klayout` 0.30, `ngspice`; the kit in
@@ -29,24 +30,33 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `mag/*.mag` | the drawn slices (committed; `make test` checks they equal a fresh drawing) |
 | `cdl/ushertaper.cdl` | hand-written schematics (M-form CDL for KLayout; netgen's X-form is derived) |
 | `lef/ushertaper.lef` | LEF abstracts written by Magic (committed; checked against a fresh one) |
-| `verilog/ushertaper.v` | Verilog models with `specify` blocks |
+| `verilog/ushertaper.v` | Verilog models with `specify` blocks (delays from our characterisation) |
+| `lib/ushertaper_{tt_1p20V_25C,ss_1p08V_125C}.lib` | Liberty (NLDM 5x5, leakage, internal power, `pg_pin` VDD/VSS/VBN with VBN as `pwell`) from ngspice on the Magic R+C extraction |
+| `tcl/char.tcl`, `scripts/char_cell.tcl` | characterisation benches (extract, transient grid, DC points, switching threshold) |
+| `tcl/fit.tcl`, `scripts/characterise.tcl`, `params/sg13g2_*.par` | alpha-power fits, C_x, C_y, A_OH, A_ctv: the model's constants for our slices |
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model (`bin/ushertaper --help`) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `model/` (tcltest), `signoff/` (test arrays), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
-| `reports/` | `signoff.md` (per cell and array), `paper.md` (the paper's tables recomputed), `template.md` |
+| `tests/` | `model/`, `fit/` (tcltest), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (VBN DC test), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md` |
 
-### Slices so far
-`ut_inv_1` (1-finger inverter), `ut_tap` (body-bias tap: p+ to VBN through a Metal3 via
-stack, n+ to VDD), `ut_capl` / `ut_capr` (isolation end caps). Pins: `A` (Metal1 pad), `Y`
-(Metal2), `VDD`/`VSS` (Metal1 rails), `VBN` (Metal3 track). `ut_sub` is a test-only
-substrate tie, never part of a macro.
+### Slices
+`ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
+Wp 1.12 um per finger), `ut_in` (input stage: one narrow finger, A on Metal2), `ut_tap` (body-bias
+tap: p+ to VBN through a Metal3 via stack, n+ to VDD), `ut_capl` / `ut_capr` (isolation end
+caps), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors). Pins: `A` (Metal1
+pad; Metal2 on `ut_in`), `Y`, `HI`, `LO` (Metal2), `VDD`/`VSS` (Metal1 rails), `VBN` (Metal3
+track). `ut_sub` is a test-only substrate tie, never part of a macro. Tapless slices need a
+`ut_tap` within two slices (LU.a); rows close with the end caps.
 
 ## Make targets
-`cells`, `lef`, `arrays` build; `drc`, `lvs`, `signoff`, `views`, `damage`, `test-model`
-check; `report` writes `reports/signoff.md`; `paper` writes `reports/paper.md`;
-`views-update` refreshes the committed `mag/` and `lef/` after a reviewed change.
-Logs sit beside each artifact under `build/`.
+`cells`, `lef`, `arrays`, `char`, `verilog`, `liberty` build; `drc`, `lvs`, `signoff`, `views`,
+`libcheck`, `damage`, `test-model` check; `report` writes `reports/signoff.md`,
+`library-report` `reports/library.md`, `characterise` the `params/` and
+`reports/characterisation.md`, `nopt` `reports/nopt_sg13g2.md`, `paper` `reports/paper.md`;
+`pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
+`gnuplot-nox`), both into `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
+`verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
 
 ## The model on the command line
 
@@ -59,4 +69,8 @@ bin/ushertaper table  --from 200f --to 10n --params params/paper_table3.par
 
 Values take SI prefixes and units (`3p`, `225fF`, `15n`, `300mW`, `25MHz`). Bad input gives
 one `ushertaper: error:` line and exit status 1. The SG13G2 parameter set
-(`params/sg13g2_tt.par`) comes from the characterisation flow.
+(`params/sg13g2_tt.par`, the default; `params/sg13g2_ss.par`) comes from `make characterise`.
+
+## Not yet here
+The tiler (C_L and N to a macro with LEF, Verilog and Liberty), the demonstrator block and the
+CI timing report are open issues.
