@@ -14,7 +14,6 @@
 #                                                also brings out Magic's "sub" node
 #   UT_MODE=lef      UT_MAGDIR UT_CELLS UT_LEFDIR  LEF abstract per cell (pins as drawn,
 #                                                the rest hidden under OBS)
-#   UT_MODE=drc      UT_MAGDIR UT_CELLS          Magic's own DRC count per cell
 # Each step prints one line per artifact and exits non-zero on error.
 
 set ::ut_top [file normalize [file join [file dirname [info script]] ..]]
@@ -55,6 +54,24 @@ proc ::ut::canonical_rc {text} {
     return [join $out \n]
 }
 
+# Load the placed array UT_NAME (from UT_ARRDIR, slices from UT_MAGDIR),
+# flatten it into NAME_flat and apply the Magic commands in UT_DAMAGE, if
+# any; returns NAME.  Leaves NAME_flat the edit cell.
+proc ::ut::flat_copy {} {
+    addpath [env UT_MAGDIR]
+    addpath [env UT_ARRDIR]
+    set name [env UT_NAME]
+    load $name
+    flatten ${name}_flat
+    load ${name}_flat
+    select top cell
+    if {[info exists ::env(UT_DAMAGE)] && $::env(UT_DAMAGE) ne ""} {
+        eval $::env(UT_DAMAGE)
+        puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
+    }
+    return $name
+}
+
 proc ::ut::batch {} {
     drc off
     snap internal
@@ -86,17 +103,7 @@ proc ::ut::batch {} {
         extract {
             # Magic reads its own .mag: its GDS reader would take PMOS diffusion
             # in a narrow NWell over nBuLay for a vertical PNP (a cifin heuristic)
-            addpath [env UT_MAGDIR]
-            addpath [env UT_ARRDIR]
-            set name [env UT_NAME]
-            load $name
-            flatten ${name}_flat
-            load ${name}_flat
-            select top cell
-            if {[info exists ::env(UT_DAMAGE)] && $::env(UT_DAMAGE) ne ""} {
-                eval $::env(UT_DAMAGE)
-                puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
-            }
+            set name [flat_copy]
             extract no all
             extract do local
             extract all
@@ -105,17 +112,7 @@ proc ::ut::batch {} {
             puts "extracted $name"
         }
         rcx {
-            addpath [env UT_MAGDIR]
-            addpath [env UT_ARRDIR]
-            set name [env UT_NAME]
-            load $name
-            flatten ${name}_flat
-            load ${name}_flat
-            select top cell
-            if {[info exists ::env(UT_DAMAGE)] && $::env(UT_DAMAGE) ne ""} {
-                eval $::env(UT_DAMAGE)
-                puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
-            }
+            set name [flat_copy]
             extract do resistance
             extract do capacitance
             extract do coupling
@@ -142,18 +139,6 @@ proc ::ut::batch {} {
                 select top cell
                 lef write [file join [env UT_LEFDIR] $cell.lef] -hide
                 puts "lef $cell"
-            }
-        }
-        drc {
-            addpath [env UT_MAGDIR]
-            foreach cell [env UT_CELLS] {
-                load $cell
-                select top cell
-                drc on
-                drc check
-                drc catchup
-                puts "magic-drc $cell [drc list count total]"
-                drc off
             }
         }
         default { error "unknown UT_MODE [env UT_MODE]" }

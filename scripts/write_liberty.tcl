@@ -13,7 +13,6 @@ foreach ch $chars {
     set cell [dict get $ch cell]
     dict set areas $cell [expr {[::ushertaper::template::slice_width $cell] * [::ushertaper::template::get height]}]
 }
-set name ushertaper_[file rootname [file tail $out]]
 set name [file rootname [file tail $out]]
 set fh [open $out.tmp w]
 puts -nonewline $fh [::ushertaper::views::liberty $name $corner $c $chars $areas]
