@@ -74,7 +74,26 @@ foreach corner {tt ss} {
     file rename -force $f.tmp $f
 }
 lappend md "" "| corner | C_x fF | C_y fF |" "|---|---|---|" {*}$caps ""
+lappend md "## C_x and C_y of every inverting slice" ""
+lappend md "C_y by the charge method, C_x by the delay-against-load intercept (as above), from each slice's bench." ""
+lappend md "| slice | tt C_x fF | tt C_y fF | ss C_x fF | ss C_y fF |" "|---|---|---|---|---|"
+foreach cell {ut_in ut_inv_1 ut_inv_2 ut_inv_3 ut_inv_4 ut_inv_6 ut_inv_8 ut_inv_12 ut_inv_16} {
+    set line "| $cell"
+    foreach corner {tt ss} {
+        set fh [open $chardir/$cell.$corner.char]; set ch [read $fh]; close $fh
+        set sc [::ushertaper::fit::split_caps $ch]
+        append line [format " | %.2f | %.2f" [expr {[dict get $sc cx]*1e15}] [expr {[dict get $sc cy]*1e15}]]
+    }
+    lappend md "$line |"
+}
+lappend md ""
 lappend md "## Body bias" ""
+lappend md "Threshold of one bare sg13_lv_nmos finger (constant current 100 nA x W/L at Vds = 50 mV) against VBN:" ""
+lappend md "| VBN V | tt V_t V | ss V_t V |" "|---|---|---|"
+foreach vbn {-1.2 -0.9 -0.6 -0.3 0 0.1 0.2 0.3} {
+    lappend md [format "| %+.1f | %.4f | %.4f |" $vbn [::ushertaper::fit::vt_nmos tt $work/vt $vbn] [::ushertaper::fit::vt_nmos ss $work/vt $vbn]]
+}
+lappend md ""
 lappend md "The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of"
 lappend md "ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well"
 lappend md "resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and +0.4 V at ss/125 C"

@@ -142,3 +142,18 @@ proc ::ushertaper::fit::split_caps {char} {
     }
     return [dict create cx [expr {$a / $b}] cy $cy]
 }
+
+# Constant-current threshold of one NMOS finger with its bulk at VBN [V]:
+# the Vgs at which Id = 100 nA x W/L, at Vds = 50 mV.
+proc ::ushertaper::fit::vt_nmos {cornername dir vbn} {
+    variable finger_w
+    set c [::ushertaper::char::corner $cornername]
+    set w [dict get $finger_w n]
+    set ic [expr {100e-9 * $w / 0.13}]
+    set deck "* sg13_lv_nmos threshold at VBN = $vbn, corner $cornername\n.lib cornerMOSlv.lib [dict get $c lib]\n.temp [dict get $c temp]\n"
+    append deck "VD d 0 0.05\nVG g 0 0\nVB b 0 $vbn\nXM1 d g 0 b sg13_lv_nmos w=${w}u l=0.13u ng=1 m=1\n"
+    append deck ".control\nset noaskquit\ndc VG 0 [dict get $c vdd] 0.001\nlet id = -i(VD)\nmeas dc vt when id=$ic\necho VT \$&vt\nquit\n.endc\n.end\n"
+    set out [::ushertaper::char::ngspice $dir vt_${cornername}_$vbn.spice $deck]
+    if {![regexp -line {^VT (\S+)} $out -> vt]} { return -code error "ngspice gave no threshold at VBN $vbn; see $dir" }
+    return $vt
+}

@@ -63,4 +63,17 @@ foreach corner {tt ss} {
         } 1
     }
 }
+# the bare NMOS threshold rises monotonically with reverse body bias
+foreach corner {tt ss} {
+    test vt-vbn-$corner "$corner: NMOS threshold falls strictly as VBN rises over -1.2..+0.3 V" {
+        set prev ""
+        set bad {}
+        foreach vbn {-1.2 -0.9 -0.6 -0.3 0 0.1 0.2 0.3} {
+            set vt [::ushertaper::fit::vt_nmos $corner $work/vt-$corner $vbn]
+            if {$prev ne "" && !($vt < $prev)} { lappend bad $vbn }
+            set prev $vt
+        }
+        set bad
+    } {}
+}
 cleanupTests

@@ -43,7 +43,36 @@ drain columns, so C_x per finger falls from 7.8 fF for one finger to 6.3 fF for 
 | tt | 7.76 | 4.52 |
 | ss | 6.69 | 4.33 |
 
+## C_x and C_y of every inverting slice
+
+C_y by the charge method, C_x by the delay-against-load intercept (as above), from each slice's bench.
+
+| slice | tt C_x fF | tt C_y fF | ss C_x fF | ss C_y fF |
+|---|---|---|---|---|
+| ut_in | 4.61 | 3.01 | 4.06 | 2.91 |
+| ut_inv_1 | 7.76 | 4.52 | 6.69 | 4.33 |
+| ut_inv_2 | 13.73 | 9.03 | 11.54 | 8.65 |
+| ut_inv_3 | 20.63 | 13.16 | 17.46 | 12.58 |
+| ut_inv_4 | 26.32 | 17.66 | 21.96 | 16.89 |
+| ut_inv_6 | 38.67 | 26.29 | 32.03 | 25.14 |
+| ut_inv_8 | 50.92 | 34.92 | 41.91 | 33.38 |
+| ut_inv_12 | 75.64 | 52.17 | 61.57 | 49.87 |
+| ut_inv_16 | 100.43 | 69.41 | 81.46 | 66.34 |
+
 ## Body bias
+
+Threshold of one bare sg13_lv_nmos finger (constant current 100 nA x W/L at Vds = 50 mV) against VBN:
+
+| VBN V | tt V_t V | ss V_t V |
+|---|---|---|
+| -1.2 | 0.5829 | 0.5842 |
+| -0.9 | 0.5562 | 0.5569 |
+| -0.6 | 0.5270 | 0.5268 |
+| -0.3 | 0.4943 | 0.4926 |
+| +0.0 | 0.4565 | 0.4523 |
+| +0.1 | 0.4422 | 0.4369 |
+| +0.2 | 0.4269 | 0.4200 |
+| +0.3 | 0.4101 | 0.4012 |
 
 The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of
 ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well
