@@ -133,29 +133,33 @@ proc ::ut::draw_inverter {name n rows} {
     foreach c $pads {
         rect pc [expr {$c - $c2}] $gy0 [expr {$c + $c2}] [expr {$gy0 + [T cont]}]
     }
+    # Pins on the Metal2 track: A at its left end, lifted from the first
+    # gate pad by a Via1 and a Metal2 riser; Y from the first drain column to
+    # the right end.  A tiler joins Y of one stage to A of the next with one
+    # Metal2 rectangle across their boundary.
     set mi [T m2_inset]
-    rect m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
-    pin Y m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 5 output
+    set c0 [lindex $pads 0]
+    set ve [T via_m2_end]
+    set ah [expr {[T a_m2_w] / 2.0}]
+    rect via1 [expr {$c0 - $vh}] [expr {$gmid - $vh}] [expr {$c0 + $vh}] [expr {$gmid + $vh}]
+    rect m2 [expr {$c0 - $ah}] [expr {$gmid - $vh - $ve}] [expr {$c0 + $ah}] [T y_m2_y1]
+    rect m2 $mi [T y_m2_y0] [expr {$c0 + $ah}] [T y_m2_y1]
+    pin A m2 $mi [T y_m2_y0] [expr {$c0 + $ah}] [T y_m2_y1] 4 input
+    set y0 [expr {$c0 + $cp - $vh - $ve}]
+    rect m2 $y0 [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
+    pin Y m2 $y0 [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 5 output
     return [list $name [lindex $pads 0] $gmid]
 }
 
-# n-finger inverter slice: pin A on the first gate pad (Metal1).
+# n-finger inverter slice.
 proc ::ut::draw_inv {n} {
-    lassign [draw_inverter ut_inv_$n $n [rows_of inv]] name c
-    set gp [expr {[T gpad] / 2.0}]
-    pin A m1 [expr {$c - $gp}] [T strap_y0] [expr {$c + $gp}] [T strap_y1] 4 input
+    lassign [draw_inverter ut_inv_$n $n [rows_of inv]] name
     return [finish_cell $name]
 }
 
-# Input-stage slice: one narrow finger, its pin A lifted to a Metal2 pad
-# on the pin track (the gate pad's y), where a router's Via1 lands.
+# Input-stage slice: one narrow finger for a small input capacitance.
 proc ::ut::draw_in {} {
-    lassign [draw_inverter ut_in 1 [rows_of in]] name c gmid
-    set vh [expr {[T via] / 2.0}]
-    set ph [expr {[T in_a_pad] / 2.0}]
-    rect via1 [expr {$c - $vh}] [expr {$gmid - $vh}] [expr {$c + $vh}] [expr {$gmid + $vh}]
-    rect m2 [expr {$c - $ph}] [expr {$gmid - $ph}] [expr {$c + $ph}] [expr {$gmid + $ph}]
-    pin A m2 [expr {$c - $ph}] [expr {$gmid - $ph}] [expr {$c + $ph}] [expr {$gmid + $ph}] 4 input
+    lassign [draw_inverter ut_in 1 [rows_of in]] name
     return [finish_cell $name]
 }
 

@@ -53,7 +53,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 470.7623; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004332;
+      capacitance : 0.004780;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -71,35 +71,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0323, 0.0727, 0.1310, 0.3104, 0.8089", \
-            "0.0634, 0.1071, 0.1658, 0.3457, 0.8445", \
-            "0.0835, 0.1421, 0.2009, 0.3808, 0.8798", \
-            "0.1103, 0.1977, 0.2717, 0.4517, 0.9508", \
-            "0.1438, 0.2742, 0.3864, 0.5944, 1.0934" );
+            "0.0326, 0.0731, 0.1315, 0.3109, 0.8094", \
+            "0.0638, 0.1075, 0.1662, 0.3461, 0.8449", \
+            "0.0839, 0.1424, 0.2012, 0.3813, 0.8803", \
+            "0.1107, 0.1981, 0.2721, 0.4521, 0.9512", \
+            "0.1442, 0.2747, 0.3868, 0.5948, 1.0938" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0299, 0.0643, 0.1139, 0.2666, 0.6910", \
-            "0.0611, 0.0997, 0.1498, 0.3029, 0.7274", \
-            "0.0818, 0.1351, 0.1858, 0.3389, 0.7636", \
-            "0.1108, 0.1905, 0.2579, 0.4117, 0.8365", \
-            "0.1494, 0.2694, 0.3719, 0.5587, 0.9827" );
+            "0.0302, 0.0647, 0.1143, 0.2670, 0.6914", \
+            "0.0614, 0.1001, 0.1501, 0.3033, 0.7279", \
+            "0.0821, 0.1354, 0.1861, 0.3393, 0.7641", \
+            "0.1111, 0.1908, 0.2583, 0.4121, 0.8368", \
+            "0.1498, 0.2697, 0.3722, 0.5590, 0.9831" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0238, 0.0795, 0.1626, 0.4193, 1.1337", \
-            "0.0373, 0.0808, 0.1626, 0.4193, 1.1337", \
-            "0.0549, 0.0930, 0.1645, 0.4193, 1.1337", \
-            "0.0835, 0.1321, 0.1874, 0.4195, 1.1337", \
-            "0.1282, 0.2020, 0.2647, 0.4493, 1.1337" );
+            "0.0237, 0.0795, 0.1626, 0.4193, 1.1336", \
+            "0.0372, 0.0807, 0.1626, 0.4193, 1.1336", \
+            "0.0547, 0.0929, 0.1644, 0.4193, 1.1336", \
+            "0.0834, 0.1320, 0.1873, 0.4194, 1.1336", \
+            "0.1281, 0.2019, 0.2646, 0.4492, 1.1336" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0189, 0.0634, 0.1298, 0.3348, 0.9054", \
-            "0.0320, 0.0653, 0.1298, 0.3348, 0.9054", \
-            "0.0485, 0.0783, 0.1327, 0.3348, 0.9054", \
-            "0.0760, 0.1165, 0.1576, 0.3358, 0.9054", \
-            "0.1199, 0.1827, 0.2344, 0.3710, 0.9054" );
+            "0.0188, 0.0634, 0.1298, 0.3348, 0.9053", \
+            "0.0319, 0.0652, 0.1298, 0.3348, 0.9053", \
+            "0.0483, 0.0781, 0.1326, 0.3348, 0.9053", \
+            "0.0758, 0.1163, 0.1574, 0.3358, 0.9053", \
+            "0.1198, 0.1825, 0.2342, 0.3709, 0.9053" );
         }
       }
       internal_power () {
@@ -107,19 +107,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.004675, 0.004868, 0.004919, 0.004920, 0.004725", \
-            "0.004485, 0.004659, 0.004778, 0.004876, 0.004775", \
-            "0.004499, 0.004594, 0.004700, 0.004830, 0.004800", \
-            "0.004622, 0.004601, 0.004650, 0.004769, 0.004821", \
-            "0.004985, 0.004794, 0.004733, 0.004749, 0.004827" );
+            "0.004818, 0.005024, 0.005078, 0.005079, 0.004886", \
+            "0.004619, 0.004803, 0.004928, 0.005032, 0.004933", \
+            "0.004630, 0.004732, 0.004845, 0.004983, 0.004957", \
+            "0.004752, 0.004736, 0.004789, 0.004917, 0.004977", \
+            "0.005114, 0.004926, 0.004869, 0.004891, 0.004978" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.000553, -0.000361, -0.000314, -0.000285, -0.000273", \
-            "-0.000801, -0.000583, -0.000457, -0.000351, -0.000300", \
-            "-0.000800, -0.000666, -0.000539, -0.000400, -0.000322", \
-            "-0.000677, -0.000676, -0.000603, -0.000463, -0.000355", \
-            "-0.000297, -0.000481, -0.000529, -0.000486, -0.000386" );
+            "-0.000668, -0.000464, -0.000414, -0.000384, -0.000372", \
+            "-0.000927, -0.000697, -0.000563, -0.000453, -0.000399", \
+            "-0.000928, -0.000785, -0.000651, -0.000504, -0.000422", \
+            "-0.000806, -0.000799, -0.000720, -0.000571, -0.000457", \
+            "-0.000427, -0.000607, -0.000651, -0.000600, -0.000492" );
         }
       }
     }
@@ -134,7 +134,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 941.4986; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.008649;
+      capacitance : 0.009088;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -152,35 +152,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0268, 0.0477, 0.0773, 0.1674, 0.4170", \
-            "0.0546, 0.0821, 0.1118, 0.2024, 0.4524", \
-            "0.0707, 0.1106, 0.1469, 0.2374, 0.4876", \
-            "0.0915, 0.1507, 0.2049, 0.3083, 0.5585", \
-            "0.1166, 0.2034, 0.2852, 0.4387, 0.7011" );
+            "0.0270, 0.0480, 0.0776, 0.1677, 0.4173", \
+            "0.0549, 0.0824, 0.1121, 0.2026, 0.4527", \
+            "0.0710, 0.1109, 0.1472, 0.2377, 0.4879", \
+            "0.0918, 0.1510, 0.2052, 0.3086, 0.5587", \
+            "0.1170, 0.2037, 0.2855, 0.4390, 0.7014" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0251, 0.0431, 0.0682, 0.1449, 0.3573", \
-            "0.0531, 0.0782, 0.1037, 0.1809, 0.3937", \
-            "0.0701, 0.1065, 0.1395, 0.2169, 0.4298", \
-            "0.0934, 0.1476, 0.1971, 0.2898, 0.5026", \
-            "0.1241, 0.2043, 0.2793, 0.4195, 0.6492" );
+            "0.0253, 0.0433, 0.0685, 0.1452, 0.3576", \
+            "0.0533, 0.0784, 0.1040, 0.1811, 0.3939", \
+            "0.0703, 0.1067, 0.1398, 0.2171, 0.4301", \
+            "0.0937, 0.1479, 0.1973, 0.2901, 0.5028", \
+            "0.1244, 0.2047, 0.2796, 0.4197, 0.6494" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0166, 0.0445, 0.0861, 0.2146, 0.5724", \
-            "0.0323, 0.0508, 0.0869, 0.2146, 0.5724", \
+            "0.0166, 0.0445, 0.0861, 0.2147, 0.5724", \
+            "0.0323, 0.0508, 0.0869, 0.2147, 0.5724", \
             "0.0478, 0.0702, 0.0980, 0.2147, 0.5724", \
-            "0.0728, 0.1058, 0.1364, 0.2293, 0.5724", \
-            "0.1117, 0.1627, 0.2080, 0.2963, 0.5842" );
+            "0.0728, 0.1058, 0.1363, 0.2293, 0.5724", \
+            "0.1118, 0.1627, 0.2080, 0.2962, 0.5841" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
             "0.0132, 0.0355, 0.0687, 0.1714, 0.4571", \
             "0.0279, 0.0424, 0.0701, 0.1714, 0.4571", \
-            "0.0426, 0.0612, 0.0820, 0.1718, 0.4571", \
-            "0.0669, 0.0948, 0.1200, 0.1890, 0.4571", \
-            "0.1055, 0.1497, 0.1878, 0.2593, 0.4739" );
+            "0.0426, 0.0612, 0.0820, 0.1719, 0.4571", \
+            "0.0669, 0.0948, 0.1199, 0.1890, 0.4571", \
+            "0.1055, 0.1497, 0.1877, 0.2593, 0.4739" );
         }
       }
       internal_power () {
@@ -188,19 +188,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.008278, 0.008686, 0.008848, 0.008954, 0.008880", \
-            "0.008002, 0.008221, 0.008441, 0.008727, 0.008847", \
-            "0.008077, 0.008160, 0.008303, 0.008581, 0.008797", \
-            "0.008382, 0.008289, 0.008302, 0.008457, 0.008706", \
-            "0.009197, 0.008847, 0.008663, 0.008547, 0.008644" );
+            "0.008423, 0.008845, 0.009012, 0.009122, 0.009047", \
+            "0.008141, 0.008367, 0.008593, 0.008887, 0.009013", \
+            "0.008215, 0.008302, 0.008450, 0.008737, 0.008960", \
+            "0.008519, 0.008429, 0.008445, 0.008607, 0.008865", \
+            "0.009333, 0.008985, 0.008803, 0.008692, 0.008798" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.001939, -0.001506, -0.001352, -0.001250, -0.001206", \
-            "-0.002333, -0.002042, -0.001780, -0.001480, -0.001304", \
-            "-0.002273, -0.002144, -0.001950, -0.001627, -0.001381", \
-            "-0.001960, -0.002032, -0.001986, -0.001768, -0.001487", \
-            "-0.001112, -0.001447, -0.001622, -0.001699, -0.001551" );
+            "-0.002057, -0.001611, -0.001452, -0.001347, -0.001302", \
+            "-0.002457, -0.002159, -0.001890, -0.001582, -0.001402", \
+            "-0.002398, -0.002265, -0.002065, -0.001733, -0.001480", \
+            "-0.002086, -0.002155, -0.002106, -0.001880, -0.001590", \
+            "-0.001239, -0.001573, -0.001745, -0.001816, -0.001660" );
         }
       }
     }
@@ -210,12 +210,12 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 905.4407;
-    leakage_power () { when : "!A"; value : 398.6086; related_pg_pin : VDD; }
+    cell_leakage_power : 905.4401;
+    leakage_power () { when : "!A"; value : 398.6075; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 1412.2728; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.012580;
+      capacitance : 0.013019;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -233,35 +233,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0267, 0.0410, 0.0610, 0.1214, 0.2882", \
-            "0.0546, 0.0747, 0.0953, 0.1561, 0.3234", \
-            "0.0705, 0.0997, 0.1286, 0.1911, 0.3585", \
-            "0.0913, 0.1344, 0.1775, 0.2613, 0.4294", \
-            "0.1163, 0.1790, 0.2436, 0.3706, 0.5720" );
+            "0.0270, 0.0412, 0.0613, 0.1217, 0.2885", \
+            "0.0548, 0.0749, 0.0956, 0.1564, 0.3237", \
+            "0.0709, 0.1000, 0.1288, 0.1914, 0.3588", \
+            "0.0916, 0.1347, 0.1778, 0.2616, 0.4296", \
+            "0.1168, 0.1794, 0.2439, 0.3709, 0.5723" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0252, 0.0374, 0.0545, 0.1059, 0.2480", \
-            "0.0531, 0.0714, 0.0898, 0.1417, 0.2843", \
-            "0.0701, 0.0967, 0.1229, 0.1777, 0.3203", \
-            "0.0934, 0.1329, 0.1722, 0.2486, 0.3931", \
-            "0.1240, 0.1821, 0.2415, 0.3576, 0.5400" );
+            "0.0254, 0.0376, 0.0547, 0.1062, 0.2483", \
+            "0.0534, 0.0717, 0.0900, 0.1419, 0.2845", \
+            "0.0704, 0.0969, 0.1232, 0.1779, 0.3206", \
+            "0.0937, 0.1332, 0.1725, 0.2489, 0.3933", \
+            "0.1244, 0.1825, 0.2418, 0.3579, 0.5402" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0166, 0.0352, 0.0629, 0.1487, 0.3875", \
-            "0.0323, 0.0441, 0.0660, 0.1487, 0.3875", \
+            "0.0166, 0.0353, 0.0630, 0.1488, 0.3875", \
+            "0.0323, 0.0441, 0.0660, 0.1488, 0.3875", \
             "0.0478, 0.0639, 0.0813, 0.1516, 0.3875", \
-            "0.0727, 0.0968, 0.1207, 0.1771, 0.3882", \
-            "0.1116, 0.1489, 0.1851, 0.2557, 0.4230" );
+            "0.0728, 0.0969, 0.1207, 0.1771, 0.3882", \
+            "0.1117, 0.1489, 0.1852, 0.2557, 0.4230" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0132, 0.0281, 0.0503, 0.1190, 0.3099", \
-            "0.0279, 0.0375, 0.0540, 0.1190, 0.3099", \
-            "0.0426, 0.0561, 0.0700, 0.1230, 0.3099", \
+            "0.0133, 0.0282, 0.0504, 0.1190, 0.3100", \
+            "0.0280, 0.0375, 0.0540, 0.1190, 0.3100", \
+            "0.0427, 0.0561, 0.0699, 0.1230, 0.3100", \
             "0.0669, 0.0874, 0.1073, 0.1502, 0.3120", \
-            "0.1055, 0.1380, 0.1688, 0.2273, 0.3517" );
+            "0.1056, 0.1380, 0.1688, 0.2273, 0.3517" );
         }
       }
       internal_power () {
@@ -269,19 +269,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.012603, 0.013100, 0.013365, 0.013582, 0.013610", \
-            "0.012193, 0.012422, 0.012688, 0.013125, 0.013447", \
-            "0.012305, 0.012380, 0.012528, 0.012889, 0.013299", \
-            "0.012766, 0.012642, 0.012619, 0.012753, 0.013109", \
-            "0.013991, 0.013579, 0.013305, 0.013044, 0.013063" );
+            "0.012758, 0.013266, 0.013537, 0.013758, 0.013789", \
+            "0.012340, 0.012574, 0.012846, 0.013291, 0.013620", \
+            "0.012451, 0.012529, 0.012681, 0.013050, 0.013469", \
+            "0.012911, 0.012790, 0.012769, 0.012909, 0.013273", \
+            "0.014136, 0.013726, 0.013452, 0.013195, 0.013221" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.002571, -0.002040, -0.001780, -0.001579, -0.001485", \
-            "-0.003156, -0.002850, -0.002515, -0.002033, -0.001693", \
-            "-0.003065, -0.002944, -0.002735, -0.002287, -0.001849", \
-            "-0.002595, -0.002696, -0.002687, -0.002466, -0.002043", \
-            "-0.001322, -0.001714, -0.001978, -0.002202, -0.002099" );
+            "-0.002687, -0.002145, -0.001879, -0.001674, -0.001579", \
+            "-0.003279, -0.002966, -0.002626, -0.002135, -0.001789", \
+            "-0.003189, -0.003065, -0.002851, -0.002394, -0.001948", \
+            "-0.002720, -0.002818, -0.002806, -0.002579, -0.002146", \
+            "-0.001448, -0.001838, -0.002101, -0.002320, -0.002209" );
         }
       }
     }
@@ -296,7 +296,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 1883.0124; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.016895;
+      capacitance : 0.017328;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -314,35 +314,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0254, 0.0362, 0.0515, 0.0970, 0.2222", \
-            "0.0521, 0.0688, 0.0858, 0.1316, 0.2573", \
-            "0.0669, 0.0912, 0.1160, 0.1666, 0.2924", \
-            "0.0859, 0.1216, 0.1587, 0.2324, 0.3633", \
-            "0.1087, 0.1602, 0.2153, 0.3267, 0.5045" );
+            "0.0256, 0.0365, 0.0518, 0.0973, 0.2225", \
+            "0.0524, 0.0691, 0.0861, 0.1319, 0.2576", \
+            "0.0672, 0.0915, 0.1163, 0.1669, 0.2927", \
+            "0.0863, 0.1220, 0.1590, 0.2326, 0.3635", \
+            "0.1092, 0.1606, 0.2156, 0.3270, 0.5047" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0240, 0.0334, 0.0464, 0.0851, 0.1918", \
-            "0.0509, 0.0661, 0.0817, 0.1208, 0.2279", \
-            "0.0667, 0.0888, 0.1115, 0.1568, 0.2639", \
-            "0.0885, 0.1212, 0.1550, 0.2222, 0.3367", \
-            "0.1169, 0.1647, 0.2154, 0.3175, 0.4796" );
+            "0.0242, 0.0336, 0.0466, 0.0854, 0.1921", \
+            "0.0511, 0.0663, 0.0819, 0.1210, 0.2282", \
+            "0.0671, 0.0891, 0.1118, 0.1570, 0.2642", \
+            "0.0889, 0.1215, 0.1554, 0.2225, 0.3370", \
+            "0.1173, 0.1651, 0.2158, 0.3178, 0.4799" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0148, 0.0288, 0.0496, 0.1139, 0.2930", \
-            "0.0308, 0.0400, 0.0548, 0.1139, 0.2930", \
-            "0.0457, 0.0591, 0.0731, 0.1207, 0.2930", \
-            "0.0696, 0.0897, 0.1102, 0.1531, 0.2986", \
-            "0.1068, 0.1379, 0.1694, 0.2310, 0.3497" );
+            "0.0149, 0.0289, 0.0497, 0.1140, 0.2931", \
+            "0.0309, 0.0400, 0.0549, 0.1140, 0.2931", \
+            "0.0458, 0.0591, 0.0731, 0.1208, 0.2931", \
+            "0.0697, 0.0898, 0.1102, 0.1532, 0.2986", \
+            "0.1070, 0.1380, 0.1694, 0.2310, 0.3497" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0118, 0.0230, 0.0397, 0.0911, 0.2343", \
-            "0.0268, 0.0346, 0.0455, 0.0913, 0.2343", \
-            "0.0410, 0.0522, 0.0639, 0.0993, 0.2343", \
-            "0.0643, 0.0815, 0.0986, 0.1332, 0.2423", \
-            "0.1013, 0.1286, 0.1555, 0.2070, 0.2973" );
+            "0.0119, 0.0231, 0.0398, 0.0912, 0.2344", \
+            "0.0268, 0.0347, 0.0455, 0.0913, 0.2344", \
+            "0.0410, 0.0522, 0.0639, 0.0993, 0.2344", \
+            "0.0644, 0.0815, 0.0986, 0.1332, 0.2423", \
+            "0.1015, 0.1287, 0.1556, 0.2070, 0.2973" );
         }
       }
       internal_power () {
@@ -350,19 +350,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.016175, 0.016791, 0.017186, 0.017524, 0.017659", \
-            "0.015705, 0.015942, 0.016242, 0.016808, 0.017328", \
-            "0.015884, 0.015945, 0.016088, 0.016500, 0.017077", \
-            "0.016535, 0.016370, 0.016306, 0.016398, 0.016809", \
-            "0.018223, 0.017730, 0.017362, 0.016949, 0.016844" );
+            "0.016336, 0.016962, 0.017362, 0.017708, 0.017846", \
+            "0.015860, 0.016100, 0.016405, 0.016979, 0.017507", \
+            "0.016037, 0.016101, 0.016248, 0.016666, 0.017252", \
+            "0.016688, 0.016524, 0.016462, 0.016559, 0.016979", \
+            "0.018375, 0.017883, 0.017517, 0.017106, 0.017007" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.003997, -0.003322, -0.002934, -0.002604, -0.002444", \
-            "-0.004690, -0.004371, -0.003983, -0.003329, -0.002797", \
-            "-0.004534, -0.004428, -0.004217, -0.003680, -0.003046", \
-            "-0.003868, -0.004009, -0.004041, -0.003852, -0.003326", \
-            "-0.002120, -0.002584, -0.002939, -0.003319, -0.003321" );
+            "-0.004111, -0.003427, -0.003032, -0.002697, -0.002535", \
+            "-0.004810, -0.004486, -0.004093, -0.003431, -0.002891", \
+            "-0.004655, -0.004546, -0.004331, -0.003787, -0.003144", \
+            "-0.003989, -0.004129, -0.004159, -0.003964, -0.003429", \
+            "-0.002242, -0.002706, -0.003059, -0.003436, -0.003431" );
         }
       }
     }
@@ -377,7 +377,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 2824.5456; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.025142;
+      capacitance : 0.025570;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -395,35 +395,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0249, 0.0323, 0.0427, 0.0735, 0.1572", \
-            "0.0512, 0.0634, 0.0767, 0.1079, 0.1921", \
-            "0.0656, 0.0832, 0.1026, 0.1428, 0.2271", \
-            "0.0841, 0.1098, 0.1386, 0.1987, 0.2980", \
-            "0.1061, 0.1430, 0.1852, 0.2755, 0.4247" );
+            "0.0252, 0.0327, 0.0431, 0.0738, 0.1576", \
+            "0.0516, 0.0637, 0.0770, 0.1082, 0.1924", \
+            "0.0660, 0.0836, 0.1029, 0.1431, 0.2274", \
+            "0.0846, 0.1103, 0.1390, 0.1990, 0.2983", \
+            "0.1067, 0.1435, 0.1856, 0.2759, 0.4250" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0236, 0.0301, 0.0390, 0.0652, 0.1366", \
-            "0.0502, 0.0612, 0.0734, 0.1006, 0.1725", \
-            "0.0657, 0.0817, 0.0994, 0.1360, 0.2085", \
-            "0.0869, 0.1105, 0.1368, 0.1916, 0.2814", \
-            "0.1146, 0.1489, 0.1879, 0.2708, 0.4071" );
+            "0.0239, 0.0304, 0.0393, 0.0655, 0.1369", \
+            "0.0506, 0.0615, 0.0737, 0.1009, 0.1728", \
+            "0.0662, 0.0821, 0.0997, 0.1363, 0.2087", \
+            "0.0874, 0.1110, 0.1372, 0.1920, 0.2817", \
+            "0.1152, 0.1494, 0.1884, 0.2712, 0.4074" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0143, 0.0236, 0.0374, 0.0803, 0.1998", \
-            "0.0304, 0.0372, 0.0457, 0.0816, 0.1998", \
-            "0.0451, 0.0547, 0.0655, 0.0937, 0.2001", \
-            "0.0686, 0.0832, 0.0991, 0.1327, 0.2170", \
-            "0.1052, 0.1276, 0.1523, 0.2027, 0.2872" );
+            "0.0144, 0.0237, 0.0375, 0.0805, 0.1999", \
+            "0.0305, 0.0373, 0.0457, 0.0817, 0.1999", \
+            "0.0452, 0.0547, 0.0656, 0.0937, 0.2002", \
+            "0.0687, 0.0833, 0.0992, 0.1327, 0.2170", \
+            "0.1054, 0.1278, 0.1525, 0.2028, 0.2872" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0115, 0.0190, 0.0301, 0.0644, 0.1600", \
-            "0.0265, 0.0322, 0.0388, 0.0662, 0.1600", \
-            "0.0405, 0.0486, 0.0576, 0.0790, 0.1609", \
-            "0.0635, 0.0761, 0.0895, 0.1172, 0.1801", \
-            "0.1000, 0.1199, 0.1412, 0.1837, 0.2529" );
+            "0.0116, 0.0191, 0.0302, 0.0645, 0.1601", \
+            "0.0266, 0.0322, 0.0388, 0.0663, 0.1601", \
+            "0.0406, 0.0487, 0.0576, 0.0791, 0.1610", \
+            "0.0636, 0.0762, 0.0896, 0.1173, 0.1801", \
+            "0.1003, 0.1201, 0.1413, 0.1838, 0.2530" );
         }
       }
       internal_power () {
@@ -431,19 +431,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.024080, 0.024806, 0.025357, 0.025982, 0.026330", \
-            "0.023410, 0.023651, 0.023978, 0.024716, 0.025593", \
-            "0.023695, 0.023740, 0.023869, 0.024319, 0.025146", \
-            "0.024696, 0.024489, 0.024362, 0.024357, 0.024785", \
-            "0.027263, 0.026690, 0.026191, 0.025509, 0.025113" );
+            "0.024251, 0.024984, 0.025544, 0.026177, 0.026530", \
+            "0.023577, 0.023821, 0.024151, 0.024897, 0.025784", \
+            "0.023862, 0.023907, 0.024039, 0.024495, 0.025330", \
+            "0.024862, 0.024656, 0.024530, 0.024528, 0.024964", \
+            "0.027429, 0.026857, 0.026359, 0.025678, 0.025286" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.006065, -0.005260, -0.004668, -0.004062, -0.003731", \
-            "-0.007047, -0.006722, -0.006286, -0.005385, -0.004455", \
-            "-0.006794, -0.006703, -0.006503, -0.005883, -0.004913", \
-            "-0.005773, -0.005951, -0.006044, -0.005946, -0.005328", \
-            "-0.003123, -0.003653, -0.004130, -0.004779, -0.005062" );
+            "-0.006174, -0.005362, -0.004764, -0.004151, -0.003815", \
+            "-0.007162, -0.006834, -0.006393, -0.005484, -0.004546", \
+            "-0.006909, -0.006817, -0.006615, -0.005988, -0.005008", \
+            "-0.005888, -0.006065, -0.006158, -0.006056, -0.005429", \
+            "-0.003237, -0.003768, -0.004244, -0.004892, -0.005170" );
         }
       }
     }
@@ -458,7 +458,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 3766.0464; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.033384;
+      capacitance : 0.033806;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -476,35 +476,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0248, 0.0304, 0.0383, 0.0617, 0.1247", \
-            "0.0508, 0.0604, 0.0714, 0.0960, 0.1595", \
-            "0.0650, 0.0789, 0.0949, 0.1293, 0.1945", \
-            "0.0832, 0.1034, 0.1271, 0.1784, 0.2649", \
-            "0.1049, 0.1337, 0.1681, 0.2449, 0.3758" );
+            "0.0251, 0.0308, 0.0387, 0.0621, 0.1251", \
+            "0.0512, 0.0608, 0.0718, 0.0963, 0.1598", \
+            "0.0655, 0.0793, 0.0953, 0.1297, 0.1948", \
+            "0.0838, 0.1039, 0.1275, 0.1789, 0.2653", \
+            "0.1056, 0.1343, 0.1686, 0.2453, 0.3762" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0235, 0.0284, 0.0353, 0.0552, 0.1090", \
-            "0.0499, 0.0586, 0.0686, 0.0905, 0.1447", \
-            "0.0653, 0.0779, 0.0924, 0.1238, 0.1807", \
-            "0.0863, 0.1048, 0.1264, 0.1733, 0.2521", \
-            "0.1136, 0.1404, 0.1723, 0.2429, 0.3626" );
+            "0.0239, 0.0288, 0.0357, 0.0556, 0.1093", \
+            "0.0504, 0.0590, 0.0690, 0.0909, 0.1451", \
+            "0.0658, 0.0784, 0.0929, 0.1241, 0.1811", \
+            "0.0869, 0.1053, 0.1269, 0.1737, 0.2524", \
+            "0.1143, 0.1410, 0.1729, 0.2434, 0.3630" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0140, 0.0209, 0.0314, 0.0636, 0.1532", \
-            "0.0301, 0.0355, 0.0416, 0.0665, 0.1532", \
-            "0.0447, 0.0523, 0.0611, 0.0818, 0.1557", \
-            "0.0680, 0.0796, 0.0927, 0.1211, 0.1804", \
-            "0.1044, 0.1220, 0.1424, 0.1858, 0.2587" );
+            "0.0142, 0.0211, 0.0315, 0.0637, 0.1533", \
+            "0.0303, 0.0356, 0.0417, 0.0666, 0.1533", \
+            "0.0449, 0.0524, 0.0612, 0.0818, 0.1558", \
+            "0.0683, 0.0797, 0.0928, 0.1212, 0.1805", \
+            "0.1047, 0.1223, 0.1426, 0.1859, 0.2588" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0114, 0.0170, 0.0254, 0.0512, 0.1229", \
-            "0.0264, 0.0308, 0.0359, 0.0547, 0.1229", \
-            "0.0404, 0.0467, 0.0541, 0.0705, 0.1265", \
-            "0.0632, 0.0731, 0.0843, 0.1079, 0.1530", \
-            "0.0995, 0.1152, 0.1329, 0.1697, 0.2300" );
+            "0.0115, 0.0172, 0.0255, 0.0513, 0.1230", \
+            "0.0265, 0.0309, 0.0360, 0.0548, 0.1230", \
+            "0.0405, 0.0469, 0.0542, 0.0705, 0.1266", \
+            "0.0634, 0.0733, 0.0844, 0.1080, 0.1530", \
+            "0.0998, 0.1154, 0.1331, 0.1698, 0.2300" );
         }
       }
       internal_power () {
@@ -512,19 +512,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.031969, 0.032762, 0.033470, 0.034350, 0.034936", \
-            "0.031109, 0.031355, 0.031694, 0.032539, 0.033728", \
-            "0.031507, 0.031537, 0.031654, 0.032107, 0.033100", \
-            "0.032860, 0.032625, 0.032449, 0.032346, 0.032726", \
-            "0.036313, 0.035688, 0.035091, 0.034173, 0.033469" );
+            "0.032151, 0.032950, 0.033656, 0.034556, 0.035149", \
+            "0.031289, 0.031536, 0.031878, 0.032730, 0.033929", \
+            "0.031686, 0.031718, 0.031836, 0.032293, 0.033295", \
+            "0.033041, 0.032805, 0.032630, 0.032529, 0.032914", \
+            "0.036496, 0.035870, 0.035271, 0.034354, 0.033653" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.008139, -0.007254, -0.006499, -0.005606, -0.005062", \
-            "-0.009404, -0.009078, -0.008620, -0.007554, -0.006244", \
-            "-0.009053, -0.008973, -0.008787, -0.008141, -0.006913", \
-            "-0.007676, -0.007877, -0.008017, -0.008016, -0.007399", \
-            "-0.004123, -0.004695, -0.005258, -0.006134, -0.006728" );
+            "-0.008244, -0.007354, -0.006593, -0.005692, -0.005141", \
+            "-0.009514, -0.009185, -0.008724, -0.007650, -0.006331", \
+            "-0.009162, -0.009081, -0.008894, -0.008242, -0.007006", \
+            "-0.007784, -0.007986, -0.008125, -0.008122, -0.007498", \
+            "-0.004229, -0.004802, -0.005366, -0.006242, -0.006833" );
         }
       }
     }
@@ -534,12 +534,12 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 3621.4992;
+    cell_leakage_power : 3621.4938;
     leakage_power () { when : "!A"; value : 1593.9396; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 5649.0588; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 5649.0480; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.049871;
+      capacitance : 0.050285;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -557,35 +557,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0247, 0.0285, 0.0340, 0.0498, 0.0923", \
-            "0.0505, 0.0573, 0.0655, 0.0842, 0.1268", \
-            "0.0646, 0.0743, 0.0862, 0.1134, 0.1618", \
-            "0.0825, 0.0966, 0.1142, 0.1546, 0.2259", \
-            "0.1039, 0.1239, 0.1492, 0.2089, 0.3166" );
+            "0.0252, 0.0290, 0.0345, 0.0504, 0.0928", \
+            "0.0511, 0.0578, 0.0660, 0.0846, 0.1273", \
+            "0.0652, 0.0749, 0.0868, 0.1139, 0.1623", \
+            "0.0833, 0.0973, 0.1148, 0.1552, 0.2264", \
+            "0.1049, 0.1248, 0.1500, 0.2096, 0.3172" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0235, 0.0268, 0.0315, 0.0452, 0.0814", \
-            "0.0498, 0.0560, 0.0634, 0.0805, 0.1170", \
-            "0.0652, 0.0740, 0.0848, 0.1095, 0.1530", \
-            "0.0859, 0.0989, 0.1149, 0.1519, 0.2168", \
-            "0.1130, 0.1317, 0.1552, 0.2103, 0.3089" );
+            "0.0240, 0.0273, 0.0321, 0.0457, 0.0820", \
+            "0.0504, 0.0565, 0.0639, 0.0809, 0.1175", \
+            "0.0658, 0.0746, 0.0854, 0.1100, 0.1535", \
+            "0.0867, 0.0996, 0.1156, 0.1524, 0.2173", \
+            "0.1139, 0.1326, 0.1560, 0.2110, 0.3094" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0137, 0.0184, 0.0253, 0.0469, 0.1067", \
-            "0.0300, 0.0337, 0.0382, 0.0527, 0.1067", \
-            "0.0445, 0.0497, 0.0563, 0.0717, 0.1146", \
-            "0.0676, 0.0757, 0.0855, 0.1078, 0.1486", \
-            "0.1038, 0.1160, 0.1312, 0.1657, 0.2253" );
+            "0.0140, 0.0186, 0.0256, 0.0471, 0.1068", \
+            "0.0301, 0.0339, 0.0383, 0.0528, 0.1069", \
+            "0.0447, 0.0499, 0.0564, 0.0718, 0.1147", \
+            "0.0679, 0.0760, 0.0858, 0.1080, 0.1487", \
+            "0.1042, 0.1164, 0.1315, 0.1659, 0.2255" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0112, 0.0151, 0.0207, 0.0381, 0.0860", \
-            "0.0265, 0.0295, 0.0334, 0.0443, 0.0863", \
-            "0.0404, 0.0449, 0.0503, 0.0630, 0.0952", \
-            "0.0632, 0.0702, 0.0786, 0.0972, 0.1305", \
-            "0.0994, 0.1104, 0.1237, 0.1532, 0.2029" );
+            "0.0115, 0.0153, 0.0210, 0.0383, 0.0862", \
+            "0.0266, 0.0297, 0.0335, 0.0445, 0.0865", \
+            "0.0406, 0.0451, 0.0505, 0.0631, 0.0953", \
+            "0.0635, 0.0704, 0.0788, 0.0974, 0.1306", \
+            "0.0998, 0.1107, 0.1240, 0.1534, 0.2031" );
         }
       }
       internal_power () {
@@ -593,19 +593,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.047719, 0.048594, 0.049518, 0.050887, 0.051985", \
-            "0.046510, 0.046755, 0.047107, 0.048071, 0.049745", \
-            "0.047132, 0.047148, 0.047237, 0.047665, 0.048839", \
-            "0.049210, 0.048934, 0.048683, 0.048401, 0.048606", \
-            "0.054455, 0.053761, 0.053016, 0.051704, 0.050397" );
+            "0.047923, 0.048800, 0.049722, 0.051108, 0.052218", \
+            "0.046714, 0.046959, 0.047312, 0.048281, 0.049965", \
+            "0.047337, 0.047352, 0.047442, 0.047872, 0.049053", \
+            "0.049420, 0.049142, 0.048889, 0.048606, 0.048815", \
+            "0.054672, 0.053974, 0.053226, 0.051910, 0.050602" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.012297, -0.011319, -0.010334, -0.008901, -0.007850", \
-            "-0.014120, -0.013794, -0.013319, -0.012064, -0.010108", \
-            "-0.013568, -0.013502, -0.013342, -0.012703, -0.011155", \
-            "-0.011477, -0.011707, -0.011912, -0.012082, -0.011596", \
-            "-0.006118, -0.006737, -0.007419, -0.008653, -0.009849" );
+            "-0.012397, -0.011416, -0.010426, -0.008982, -0.007920", \
+            "-0.014218, -0.013891, -0.013414, -0.012154, -0.010188", \
+            "-0.013664, -0.013599, -0.013438, -0.012797, -0.011241", \
+            "-0.011568, -0.011800, -0.012007, -0.012178, -0.011688", \
+            "-0.006203, -0.006824, -0.007509, -0.008747, -0.009945" );
         }
       }
     }
@@ -620,7 +620,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 7532.0820; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.066344;
+      capacitance : 0.066785;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -638,35 +638,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0249, 0.0277, 0.0319, 0.0440, 0.0761", \
-            "0.0505, 0.0557, 0.0624, 0.0780, 0.1105", \
-            "0.0645, 0.0720, 0.0816, 0.1042, 0.1455", \
-            "0.0824, 0.0932, 0.1072, 0.1408, 0.2024", \
-            "0.1039, 0.1191, 0.1391, 0.1883, 0.2809" );
+            "0.0255, 0.0284, 0.0325, 0.0447, 0.0768", \
+            "0.0512, 0.0564, 0.0630, 0.0786, 0.1111", \
+            "0.0653, 0.0727, 0.0823, 0.1049, 0.1461", \
+            "0.0833, 0.0941, 0.1080, 0.1415, 0.2031", \
+            "0.1049, 0.1202, 0.1401, 0.1891, 0.2817" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0235, 0.0261, 0.0297, 0.0402, 0.0677", \
-            "0.0500, 0.0547, 0.0607, 0.0749, 0.1033", \
-            "0.0653, 0.0722, 0.0808, 0.1014, 0.1389", \
-            "0.0862, 0.0962, 0.1089, 0.1396, 0.1957", \
-            "0.1133, 0.1277, 0.1463, 0.1918, 0.2767" );
+            "0.0241, 0.0267, 0.0303, 0.0408, 0.0684", \
+            "0.0507, 0.0554, 0.0613, 0.0755, 0.1039", \
+            "0.0661, 0.0729, 0.0816, 0.1021, 0.1395", \
+            "0.0871, 0.0970, 0.1098, 0.1404, 0.1964", \
+            "0.1144, 0.1287, 0.1473, 0.1926, 0.2774" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0136, 0.0172, 0.0224, 0.0385, 0.0835", \
-            "0.0299, 0.0328, 0.0365, 0.0465, 0.0845", \
-            "0.0444, 0.0485, 0.0537, 0.0663, 0.0961", \
-            "0.0675, 0.0738, 0.0816, 0.1002, 0.1348", \
-            "0.1037, 0.1131, 0.1252, 0.1539, 0.2056" );
+            "0.0140, 0.0174, 0.0227, 0.0388, 0.0837", \
+            "0.0302, 0.0330, 0.0367, 0.0466, 0.0847", \
+            "0.0447, 0.0487, 0.0539, 0.0665, 0.0962", \
+            "0.0679, 0.0741, 0.0819, 0.1004, 0.1349", \
+            "0.1042, 0.1135, 0.1255, 0.1542, 0.2058" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0112, 0.0141, 0.0184, 0.0316, 0.0679", \
-            "0.0267, 0.0290, 0.0321, 0.0399, 0.0694", \
-            "0.0407, 0.0442, 0.0485, 0.0589, 0.0816", \
-            "0.0636, 0.0690, 0.0757, 0.0913, 0.1197", \
-            "0.0999, 0.1084, 0.1190, 0.1438, 0.1871" );
+            "0.0115, 0.0144, 0.0187, 0.0319, 0.0681", \
+            "0.0269, 0.0292, 0.0323, 0.0401, 0.0696", \
+            "0.0410, 0.0444, 0.0487, 0.0591, 0.0817", \
+            "0.0640, 0.0693, 0.0760, 0.0916, 0.1198", \
+            "0.1004, 0.1088, 0.1194, 0.1441, 0.1873" );
         }
       }
       internal_power () {
@@ -674,19 +674,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.063580, 0.064497, 0.065530, 0.067321, 0.068961", \
-            "0.061978, 0.062223, 0.062580, 0.063606, 0.065616", \
-            "0.062836, 0.062839, 0.062906, 0.063294, 0.064536", \
-            "0.065660, 0.065352, 0.065041, 0.064602, 0.064599", \
-            "0.072741, 0.071993, 0.071137, 0.069496, 0.067618" );
+            "0.063770, 0.064689, 0.065713, 0.067528, 0.069191", \
+            "0.062182, 0.062426, 0.062783, 0.063813, 0.065835", \
+            "0.063045, 0.063046, 0.063112, 0.063501, 0.064747", \
+            "0.065881, 0.065568, 0.065253, 0.064810, 0.064806", \
+            "0.072978, 0.072225, 0.071363, 0.069710, 0.067824" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.016439, -0.015411, -0.014276, -0.012382, -0.010772", \
-            "-0.018815, -0.018490, -0.018010, -0.016661, -0.014219", \
-            "-0.018059, -0.018002, -0.017861, -0.017255, -0.015549", \
-            "-0.015253, -0.015500, -0.015748, -0.016056, -0.015760", \
-            "-0.008094, -0.008739, -0.009495, -0.010996, -0.012730" );
+            "-0.016562, -0.015532, -0.014393, -0.012485, -0.010854", \
+            "-0.018923, -0.018599, -0.018118, -0.016765, -0.014312", \
+            "-0.018161, -0.018106, -0.017967, -0.017360, -0.015648", \
+            "-0.015343, -0.015594, -0.015846, -0.016160, -0.015864", \
+            "-0.008169, -0.008818, -0.009580, -0.011092, -0.012835" );
         }
       }
     }
@@ -701,7 +701,7 @@ library (ushertaper_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 231.3652; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.002915;
+      capacitance : 0.003102;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -719,35 +719,35 @@ library (ushertaper_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_5x5) {
           values ( \
-            "0.0427, 0.1215, 0.2372, 0.5941, 1.5866", \
-            "0.0773, 0.1568, 0.2730, 0.6302, 1.6230", \
-            "0.1038, 0.1924, 0.3087, 0.6661, 1.6590", \
-            "0.1410, 0.2641, 0.3808, 0.7384, 1.7315", \
-            "0.1891, 0.3770, 0.5258, 0.8835, 1.8767" );
+            "0.0427, 0.1216, 0.2373, 0.5941, 1.5867", \
+            "0.0771, 0.1568, 0.2730, 0.6303, 1.6230", \
+            "0.1036, 0.1924, 0.3087, 0.6662, 1.6591", \
+            "0.1405, 0.2640, 0.3808, 0.7384, 1.7315", \
+            "0.1881, 0.3767, 0.5258, 0.8835, 1.8767" );
         }
         cell_fall (ut_delay_5x5) {
           values ( \
-            "0.0401, 0.1106, 0.2142, 0.5336, 1.4222", \
-            "0.0751, 0.1468, 0.2508, 0.5706, 1.4593", \
-            "0.1024, 0.1833, 0.2874, 0.6073, 1.4962", \
-            "0.1424, 0.2562, 0.3612, 0.6811, 1.5701", \
-            "0.1981, 0.3715, 0.5094, 0.8296, 1.7184" );
+            "0.0400, 0.1107, 0.2142, 0.5337, 1.4223", \
+            "0.0750, 0.1468, 0.2509, 0.5706, 1.4594", \
+            "0.1022, 0.1833, 0.2874, 0.6073, 1.4962", \
+            "0.1419, 0.2562, 0.3612, 0.6812, 1.5701", \
+            "0.1972, 0.3713, 0.5094, 0.8296, 1.7185" );
         }
         rise_transition (ut_delay_5x5) {
           values ( \
-            "0.0358, 0.1462, 0.3106, 0.8185, 2.2318", \
-            "0.0435, 0.1462, 0.3106, 0.8185, 2.2318", \
-            "0.0631, 0.1486, 0.3106, 0.8185, 2.2318", \
-            "0.0967, 0.1732, 0.3140, 0.8185, 2.2318", \
-            "0.1505, 0.2513, 0.3593, 0.8186, 2.2318" );
+            "0.0353, 0.1457, 0.3101, 0.8180, 2.2313", \
+            "0.0430, 0.1457, 0.3101, 0.8180, 2.2313", \
+            "0.0627, 0.1481, 0.3101, 0.8180, 2.2313", \
+            "0.0961, 0.1727, 0.3135, 0.8180, 2.2313", \
+            "0.1497, 0.2509, 0.3588, 0.8181, 2.2313" );
         }
         fall_transition (ut_delay_5x5) {
           values ( \
-            "0.0305, 0.1249, 0.2654, 0.6995, 1.9075", \
-            "0.0384, 0.1249, 0.2654, 0.6995, 1.9075", \
-            "0.0570, 0.1279, 0.2654, 0.6995, 1.9075", \
-            "0.0889, 0.1530, 0.2700, 0.6995, 1.9075", \
-            "0.1408, 0.2290, 0.3168, 0.7005, 1.9075" );
+            "0.0301, 0.1245, 0.2650, 0.6991, 1.9071", \
+            "0.0380, 0.1245, 0.2650, 0.6991, 1.9071", \
+            "0.0566, 0.1275, 0.2650, 0.6991, 1.9071", \
+            "0.0883, 0.1526, 0.2695, 0.6991, 1.9071", \
+            "0.1400, 0.2286, 0.3164, 0.7000, 1.9071" );
         }
       }
       internal_power () {
@@ -755,19 +755,19 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.003037, 0.003121, 0.003131, 0.003084, 0.002870", \
-            "0.002907, 0.003040, 0.003091, 0.003092, 0.002913", \
-            "0.002890, 0.002994, 0.003058, 0.003090, 0.002945", \
-            "0.002915, 0.002959, 0.003016, 0.003077, 0.002992", \
-            "0.003037, 0.002983, 0.002999, 0.003055, 0.003043" );
+            "0.003094, 0.003183, 0.003193, 0.003148, 0.002933", \
+            "0.002959, 0.003098, 0.003152, 0.003155, 0.002976", \
+            "0.002941, 0.003051, 0.003118, 0.003152, 0.003008", \
+            "0.002967, 0.003013, 0.003073, 0.003138, 0.003054", \
+            "0.003088, 0.003036, 0.003054, 0.003113, 0.003105" );
         }
         fall_power (ut_power_5x5) {
           values ( \
-            "-0.000235, -0.000152, -0.000137, -0.000129, -0.000125", \
-            "-0.000390, -0.000239, -0.000185, -0.000149, -0.000133", \
-            "-0.000418, -0.000289, -0.000220, -0.000165, -0.000139", \
-            "-0.000395, -0.000333, -0.000264, -0.000191, -0.000151", \
-            "-0.000270, -0.000315, -0.000288, -0.000220, -0.000166" );
+            "-0.000321, -0.000233, -0.000217, -0.000208, -0.000204", \
+            "-0.000482, -0.000323, -0.000266, -0.000229, -0.000213", \
+            "-0.000510, -0.000375, -0.000303, -0.000246, -0.000219", \
+            "-0.000488, -0.000421, -0.000350, -0.000273, -0.000231", \
+            "-0.000362, -0.000405, -0.000375, -0.000304, -0.000248" );
         }
       }
     }
@@ -813,7 +813,7 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 10.2907;
+    cell_leakage_power : 10.2945;
     pin (HI) {
       direction : output;
       function : "1";

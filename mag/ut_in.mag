@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -77,14 +77,15 @@ rect 77 372 109 404
 rect 109 372 113 404
 rect 73 368 113 372
 << metal2 >>
-rect 24 576 264 580
-rect 24 536 175 576
+rect 24 526 117 586
+rect 166 576 264 586
+rect 166 536 175 576
 rect 215 536 264 576
-rect 24 532 264 536
-rect 53 408 133 428
-rect 53 368 73 408
-rect 113 368 133 408
-rect 53 348 133 368
+rect 166 526 264 536
+rect 69 408 117 526
+rect 69 368 73 408
+rect 113 368 117 408
+rect 69 359 117 368
 << metal3 >>
 rect 0 338 288 418
 << labels >>
@@ -94,10 +95,10 @@ rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 288 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 264 580 0 Y
-port 5 nsew signal output
-rlabel metal2 53 348 133 428 0 A
+rlabel metal2 24 526 117 586 0 A
 port 4 nsew signal input
+rlabel metal2 166 526 264 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 756
 string LEFclass CORE

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -59,10 +59,10 @@ rect 174 536 175 576
 rect 215 536 216 576
 rect 174 488 179 536
 rect 211 488 216 536
-rect 63 404 123 418
-rect 63 372 77 404
-rect 109 372 123 404
-rect 63 358 123 372
+rect 63 408 123 418
+rect 63 368 73 408
+rect 113 368 123 408
+rect 63 358 123 368
 rect 77 300 109 310
 rect 77 44 109 200
 rect 174 300 216 488
@@ -74,11 +74,21 @@ rect 0 -44 288 44
 rect 175 536 179 576
 rect 179 536 211 576
 rect 211 536 215 576
+rect 73 404 113 408
+rect 73 372 77 404
+rect 77 372 109 404
+rect 109 372 113 404
+rect 73 368 113 372
 << metal2 >>
-rect 24 576 264 580
-rect 24 536 175 576
+rect 24 526 117 586
+rect 166 576 264 586
+rect 166 536 175 576
 rect 215 536 264 576
-rect 24 532 264 536
+rect 166 526 264 536
+rect 69 408 117 526
+rect 69 368 73 408
+rect 113 368 117 408
+rect 69 359 117 368
 << metal3 >>
 rect 0 338 288 418
 << labels >>
@@ -88,10 +98,10 @@ rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 288 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 264 580 0 Y
-port 5 nsew signal output
-rlabel metal1 63 358 123 418 0 A
+rlabel metal2 24 526 117 586 0 A
 port 4 nsew signal input
+rlabel metal2 166 526 264 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 756
 string LEFclass CORE

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -247,10 +247,10 @@ rect 141 536 142 576
 rect 182 536 183 576
 rect 141 488 146 536
 rect 178 488 183 536
-rect 30 404 90 418
-rect 30 372 44 404
-rect 76 372 90 404
-rect 30 358 90 372
+rect 30 408 90 418
+rect 30 368 40 408
+rect 80 368 90 408
+rect 30 358 90 368
 rect 44 300 76 310
 rect 44 44 76 200
 rect 141 300 183 488
@@ -365,6 +365,11 @@ rect 0 -44 1344 44
 rect 142 536 146 576
 rect 146 536 178 576
 rect 178 536 182 576
+rect 40 404 80 408
+rect 40 372 44 404
+rect 44 372 76 404
+rect 76 372 80 404
+rect 40 368 80 372
 rect 346 536 350 576
 rect 350 536 382 576
 rect 382 536 386 576
@@ -381,15 +386,20 @@ rect 1162 536 1166 576
 rect 1166 536 1198 576
 rect 1198 536 1202 576
 << metal2 >>
-rect 24 576 1320 580
-rect 24 536 142 576
+rect 24 526 84 586
+rect 133 576 1320 586
+rect 133 536 142 576
 rect 182 536 346 576
 rect 386 536 550 576
 rect 590 536 754 576
 rect 794 536 958 576
 rect 998 536 1162 576
 rect 1202 536 1320 576
-rect 24 532 1320 536
+rect 133 526 1320 536
+rect 36 408 84 526
+rect 36 368 40 408
+rect 80 368 84 408
+rect 36 359 84 368
 << metal3 >>
 rect 0 338 1344 418
 << labels >>
@@ -399,10 +409,10 @@ rlabel metal1 0 -44 1344 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 1344 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 1320 580 0 Y
-port 5 nsew signal output
-rlabel metal1 30 358 90 418 0 A
+rlabel metal2 24 526 84 586 0 A
 port 4 nsew signal input
+rlabel metal2 133 526 1320 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1344 756
 string LEFclass CORE

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -315,10 +315,10 @@ rect 177 536 178 576
 rect 218 536 219 576
 rect 177 488 182 536
 rect 214 488 219 536
-rect 66 404 126 418
-rect 66 372 80 404
-rect 112 372 126 404
-rect 66 358 126 372
+rect 66 408 126 418
+rect 66 368 76 408
+rect 116 368 126 408
+rect 66 358 126 368
 rect 80 300 112 310
 rect 80 44 112 200
 rect 177 300 219 488
@@ -471,6 +471,11 @@ rect 0 -44 1824 44
 rect 178 536 182 576
 rect 182 536 214 576
 rect 214 536 218 576
+rect 76 404 116 408
+rect 76 372 80 404
+rect 80 372 112 404
+rect 112 372 116 404
+rect 76 368 116 372
 rect 382 536 386 576
 rect 386 536 418 576
 rect 418 536 422 576
@@ -493,8 +498,9 @@ rect 1606 536 1610 576
 rect 1610 536 1642 576
 rect 1642 536 1646 576
 << metal2 >>
-rect 24 576 1800 580
-rect 24 536 178 576
+rect 24 526 120 586
+rect 169 576 1800 586
+rect 169 536 178 576
 rect 218 536 382 576
 rect 422 536 586 576
 rect 626 536 790 576
@@ -503,7 +509,11 @@ rect 1034 536 1198 576
 rect 1238 536 1402 576
 rect 1442 536 1606 576
 rect 1646 536 1800 576
-rect 24 532 1800 536
+rect 169 526 1800 536
+rect 72 408 120 526
+rect 72 368 76 408
+rect 116 368 120 408
+rect 72 359 120 368
 << metal3 >>
 rect 0 338 1824 418
 << labels >>
@@ -513,10 +523,10 @@ rlabel metal1 0 -44 1824 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 1824 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 1800 580 0 Y
-port 5 nsew signal output
-rlabel metal1 66 358 126 418 0 A
+rlabel metal2 24 526 120 586 0 A
 port 4 nsew signal input
+rlabel metal2 169 526 1800 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1824 756
 string LEFclass CORE

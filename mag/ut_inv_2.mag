@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -77,10 +77,10 @@ rect 171 536 172 576
 rect 212 536 213 576
 rect 171 488 176 536
 rect 208 488 213 536
-rect 60 404 120 418
-rect 60 372 74 404
-rect 106 372 120 404
-rect 60 358 120 372
+rect 60 408 120 418
+rect 60 368 70 408
+rect 110 368 120 408
+rect 60 358 120 368
 rect 74 300 106 310
 rect 74 44 106 200
 rect 171 300 213 488
@@ -100,11 +100,21 @@ rect 0 -44 384 44
 rect 172 536 176 576
 rect 176 536 208 576
 rect 208 536 212 576
+rect 70 404 110 408
+rect 70 372 74 404
+rect 74 372 106 404
+rect 106 372 110 404
+rect 70 368 110 372
 << metal2 >>
-rect 24 576 360 580
-rect 24 536 172 576
+rect 24 526 114 586
+rect 163 576 360 586
+rect 163 536 172 576
 rect 212 536 360 576
-rect 24 532 360 536
+rect 163 526 360 536
+rect 66 408 114 526
+rect 66 368 70 408
+rect 110 368 114 408
+rect 66 359 114 368
 << metal3 >>
 rect 0 338 384 418
 << labels >>
@@ -114,10 +124,10 @@ rlabel metal1 0 -44 384 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 384 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 360 580 0 Y
-port 5 nsew signal output
-rlabel metal1 60 358 120 418 0 A
+rlabel metal2 24 526 114 586 0 A
 port 4 nsew signal input
+rlabel metal2 163 526 360 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 756
 string LEFclass CORE

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -93,10 +93,10 @@ rect 168 536 169 576
 rect 209 536 210 576
 rect 168 488 173 536
 rect 205 488 210 536
-rect 57 404 117 418
-rect 57 372 71 404
-rect 103 372 117 404
-rect 57 358 117 372
+rect 57 408 117 418
+rect 57 368 67 408
+rect 107 368 117 408
+rect 57 358 117 368
 rect 71 300 103 310
 rect 71 44 103 200
 rect 168 300 210 488
@@ -127,15 +127,25 @@ rect 0 -44 480 44
 rect 169 536 173 576
 rect 173 536 205 576
 rect 205 536 209 576
+rect 67 404 107 408
+rect 67 372 71 404
+rect 71 372 103 404
+rect 103 372 107 404
+rect 67 368 107 372
 rect 373 536 377 576
 rect 377 536 409 576
 rect 409 536 413 576
 << metal2 >>
-rect 24 576 456 580
-rect 24 536 169 576
+rect 24 526 111 586
+rect 160 576 456 586
+rect 160 536 169 576
 rect 209 536 373 576
 rect 413 536 456 576
-rect 24 532 456 536
+rect 160 526 456 536
+rect 63 408 111 526
+rect 63 368 67 408
+rect 107 368 111 408
+rect 63 359 111 368
 << metal3 >>
 rect 0 338 480 418
 << labels >>
@@ -145,10 +155,10 @@ rlabel metal1 0 -44 480 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 480 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 456 580 0 Y
-port 5 nsew signal output
-rlabel metal1 57 358 117 418 0 A
+rlabel metal2 24 526 111 586 0 A
 port 4 nsew signal input
+rlabel metal2 160 526 456 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 756
 string LEFclass CORE

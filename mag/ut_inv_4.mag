@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -111,10 +111,10 @@ rect 165 536 166 576
 rect 206 536 207 576
 rect 165 488 170 536
 rect 202 488 207 536
-rect 54 404 114 418
-rect 54 372 68 404
-rect 100 372 114 404
-rect 54 358 114 372
+rect 54 408 114 418
+rect 54 368 64 408
+rect 104 368 114 408
+rect 54 358 114 368
 rect 68 300 100 310
 rect 68 44 100 200
 rect 165 300 207 488
@@ -153,15 +153,25 @@ rect 0 -44 576 44
 rect 166 536 170 576
 rect 170 536 202 576
 rect 202 536 206 576
+rect 64 404 104 408
+rect 64 372 68 404
+rect 68 372 100 404
+rect 100 372 104 404
+rect 64 368 104 372
 rect 370 536 374 576
 rect 374 536 406 576
 rect 406 536 410 576
 << metal2 >>
-rect 24 576 552 580
-rect 24 536 166 576
+rect 24 526 108 586
+rect 157 576 552 586
+rect 157 536 166 576
 rect 206 536 370 576
 rect 410 536 552 576
-rect 24 532 552 536
+rect 157 526 552 536
+rect 60 408 108 526
+rect 60 368 64 408
+rect 104 368 108 408
+rect 60 359 108 368
 << metal3 >>
 rect 0 338 576 418
 << labels >>
@@ -171,10 +181,10 @@ rlabel metal1 0 -44 576 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 576 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 552 580 0 Y
-port 5 nsew signal output
-rlabel metal1 54 358 114 418 0 A
+rlabel metal2 24 526 108 586 0 A
 port 4 nsew signal input
+rlabel metal2 157 526 552 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 576 756
 string LEFclass CORE

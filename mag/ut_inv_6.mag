@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -145,10 +145,10 @@ rect 159 536 160 576
 rect 200 536 201 576
 rect 159 488 164 536
 rect 196 488 201 536
-rect 48 404 108 418
-rect 48 372 62 404
-rect 94 372 108 404
-rect 48 358 108 372
+rect 48 408 108 418
+rect 48 368 58 408
+rect 98 368 108 408
+rect 48 358 108 368
 rect 62 300 94 310
 rect 62 44 94 200
 rect 159 300 201 488
@@ -206,6 +206,11 @@ rect 0 -44 768 44
 rect 160 536 164 576
 rect 164 536 196 576
 rect 196 536 200 576
+rect 58 404 98 408
+rect 58 372 62 404
+rect 62 372 94 404
+rect 94 372 98 404
+rect 58 368 98 372
 rect 364 536 368 576
 rect 368 536 400 576
 rect 400 536 404 576
@@ -213,12 +218,17 @@ rect 568 536 572 576
 rect 572 536 604 576
 rect 604 536 608 576
 << metal2 >>
-rect 24 576 744 580
-rect 24 536 160 576
+rect 24 526 102 586
+rect 151 576 744 586
+rect 151 536 160 576
 rect 200 536 364 576
 rect 404 536 568 576
 rect 608 536 744 576
-rect 24 532 744 536
+rect 151 526 744 536
+rect 54 408 102 526
+rect 54 368 58 408
+rect 98 368 102 408
+rect 54 359 102 368
 << metal3 >>
 rect 0 338 768 418
 << labels >>
@@ -228,10 +238,10 @@ rlabel metal1 0 -44 768 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 768 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 744 580 0 Y
-port 5 nsew signal output
-rlabel metal1 48 358 108 418 0 A
+rlabel metal2 24 526 102 586 0 A
 port 4 nsew signal input
+rlabel metal2 151 526 744 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 756
 string LEFclass CORE

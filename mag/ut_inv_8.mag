@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393115
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -179,10 +179,10 @@ rect 153 536 154 576
 rect 194 536 195 576
 rect 153 488 158 536
 rect 190 488 195 536
-rect 42 404 102 418
-rect 42 372 56 404
-rect 88 372 102 404
-rect 42 358 102 372
+rect 42 408 102 418
+rect 42 368 52 408
+rect 92 368 102 408
+rect 42 358 102 368
 rect 56 300 88 310
 rect 56 44 88 200
 rect 153 300 195 488
@@ -259,6 +259,11 @@ rect 0 -44 960 44
 rect 154 536 158 576
 rect 158 536 190 576
 rect 190 536 194 576
+rect 52 404 92 408
+rect 52 372 56 404
+rect 56 372 88 404
+rect 88 372 92 404
+rect 52 368 92 372
 rect 358 536 362 576
 rect 362 536 394 576
 rect 394 536 398 576
@@ -269,13 +274,18 @@ rect 766 536 770 576
 rect 770 536 802 576
 rect 802 536 806 576
 << metal2 >>
-rect 24 576 936 580
-rect 24 536 154 576
+rect 24 526 96 586
+rect 145 576 936 586
+rect 145 536 154 576
 rect 194 536 358 576
 rect 398 536 562 576
 rect 602 536 766 576
 rect 806 536 936 576
-rect 24 532 936 536
+rect 145 526 936 536
+rect 48 408 96 526
+rect 48 368 52 408
+rect 92 368 96 408
+rect 48 359 96 368
 << metal3 >>
 rect 0 338 960 418
 << labels >>
@@ -285,10 +295,10 @@ rlabel metal1 0 -44 960 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 338 960 418 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 532 936 580 0 Y
-port 5 nsew signal output
-rlabel metal1 42 358 102 418 0 A
+rlabel metal2 24 526 96 586 0 A
 port 4 nsew signal input
+rlabel metal2 145 526 936 586 0 Y
+port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 960 756
 string LEFclass CORE

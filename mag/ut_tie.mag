@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797393116
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -107,11 +107,11 @@ rect 274 230 278 270
 rect 278 230 310 270
 rect 310 230 314 270
 << metal2 >>
-rect 24 576 360 580
+rect 24 576 360 586
 rect 24 536 70 576
 rect 110 536 360 576
-rect 24 532 360 536
-rect 254 408 334 532
+rect 24 526 360 536
+rect 254 408 334 526
 rect 254 368 274 408
 rect 314 368 334 408
 rect 254 348 334 368
@@ -130,7 +130,7 @@ rlabel metal3 0 338 384 418 0 VBN
 port 3 nsew ground bidirectional
 rlabel metal2 254 210 334 290 0 LO
 port 5 nsew signal output
-rlabel metal2 24 532 360 580 0 HI
+rlabel metal2 24 526 360 586 0 HI
 port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 756

@@ -35,8 +35,8 @@ lappend md "of ut_inv_1 (charge method: charge delivered by the input source ove
 lappend md "C_x is its output capacitance from the delay-against-load intercept (t = b (C_x + C_L), fastest input,"
 lappend md "loads 1 to 23.4 fF). Stated errors, asserted by tests/fit/fit.test: the alpha-power law within 8 % of"
 lappend md "every Id-Vgs point from V_t + 0.15 V to V_DD; the linear-region form within 12 % of I_D0 over the Id-Vds"
-lappend md "curve; C_y of the n-finger slices n times the unit's within 5 %, C_x within 25 % (wider slices share"
-lappend md "drain columns, so C_x per finger falls from 7.8 fF for one finger to 6.3 fF for sixteen at tt)." ""
+lappend md "curve; C_x and C_y of the n-finger slices within 5 % of a straight line over n (slope per finger;"
+lappend md "intercept: the A pin's riser and the narrow slices' unshared drain column)." ""
 lappend md "| corner | device | alpha | V_t V | I_D0 uA | V_D0 V | Id-Vgs fit rms / max | Id-Vds fit rms / max |" "|---|---|---|---|---|---|---|---|"
 set caps {}
 foreach corner {tt ss} {

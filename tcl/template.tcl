@@ -38,8 +38,8 @@ namespace eval ::ushertaper::template {
         strap_y1      2.09 \
         gpad          0.30 \
         drain_m1_w    0.21 \
-        y_m2_y0       2.66 \
-        y_m2_y1       2.90 \
+        y_m2_y0       2.63 \
+        y_m2_y1       2.93 \
         m2_inset      0.12 \
         vbn_m3_y0     1.69 \
         vbn_m3_y1     2.09 \
@@ -57,7 +57,8 @@ namespace eval ::ushertaper::template {
         in_pdiff_y1   3.49 \
         in_pcont_y0   3.00 \
         in_pcont_y1   3.32 \
-        in_a_pad      0.40 \
+        a_m2_w        0.24 \
+        via_m2_end    0.045 \
         sub_w         1.92 \
         tap_diff_w    0.60 \
         via_pad       0.40 \

@@ -17,7 +17,7 @@ module ut_inv_1 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.1197, 0.1068);
+    (A -=> Y) = (0.1199, 0.1070);
   endspecify
 endmodule
 `endcelldefine
@@ -36,7 +36,7 @@ module ut_inv_2 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0853, 0.0793);
+    (A -=> Y) = (0.0855, 0.0794);
   endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module ut_inv_3 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0742, 0.0696);
+    (A -=> Y) = (0.0744, 0.0698);
   endspecify
 endmodule
 `endcelldefine
@@ -74,7 +74,7 @@ module ut_inv_4 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0666, 0.0630);
+    (A -=> Y) = (0.0669, 0.0633);
   endspecify
 endmodule
 `endcelldefine
@@ -93,7 +93,7 @@ module ut_inv_6 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0586, 0.0561);
+    (A -=> Y) = (0.0589, 0.0564);
   endspecify
 endmodule
 `endcelldefine
@@ -112,7 +112,7 @@ module ut_inv_8 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0541, 0.0522);
+    (A -=> Y) = (0.0545, 0.0526);
   endspecify
 endmodule
 `endcelldefine
@@ -131,7 +131,7 @@ module ut_inv_12 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0491, 0.0480);
+    (A -=> Y) = (0.0496, 0.0485);
   endspecify
 endmodule
 `endcelldefine
@@ -150,7 +150,7 @@ module ut_inv_16 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0465, 0.0458);
+    (A -=> Y) = (0.0472, 0.0465);
   endspecify
 endmodule
 `endcelldefine

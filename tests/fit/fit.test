@@ -47,22 +47,26 @@ foreach corner {tt ss} {
     }
 }
 
-# C_y scales with finger count within 5 %; C_x within 25 % (wider slices
-# share drain columns, so their C_x per finger is smaller than the unit's).
+# C_x and C_y scale with finger count: each within 5 % of the straight line
+# fitted over n (slope: per finger; intercept: the pin wiring and the
+# unshared drain column of the narrow slices).
 foreach corner {tt ss} {
-    set unit ""
+    set caps [dict create]
     foreach n {1 2 3 4 6 8 12 16} {
         set fh [open [file join $top build char ut_inv_$n.$corner.char]]; set d [read $fh]; close $fh
-        set sc [::ushertaper::fit::split_caps $d]
-        if {$unit eq ""} { set unit $sc }
-        test cy-$corner-$n "$corner: C_y of ut_inv_$n is $n x the unit's within 5 %" {
-            expr {abs([dict get $sc cy] / ($n * [dict get $unit cy]) - 1.0) <= 0.05}
-        } 1
-        test cx-$corner-$n "$corner: C_x of ut_inv_$n is $n x the unit's within 25 %" {
-            expr {abs([dict get $sc cx] / ($n * [dict get $unit cx]) - 1.0) <= 0.25}
-        } 1
+        dict set caps $n [::ushertaper::fit::split_caps $d]
+    }
+    foreach k {cx cy} {
+        set ns [dict keys $caps]
+        lassign [::ushertaper::fit::line $ns [lmap n $ns {dict get $caps $n $k}]] a b
+        foreach n $ns {
+            test $k-$corner-$n "$corner: $k of ut_inv_$n within 5 % of the line over finger count" {
+                expr {abs([dict get $caps $n $k] / ($a + $b * $n) - 1.0) <= 0.05}
+            } 1
+        }
     }
 }
+
 # the bare NMOS threshold rises monotonically with reverse body bias
 foreach corner {tt ss} {
     test vt-vbn-$corner "$corner: NMOS threshold falls strictly as VBN rises over -1.2..+0.3 V" {

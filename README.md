@@ -44,8 +44,9 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
 Wp 1.12 um per finger), `ut_in` (input stage: one narrow finger, A on Metal2), `ut_tap` (body-bias
 tap: p+ to VBN through a Metal3 via stack, n+ to VDD), `ut_capl` / `ut_capr` (isolation end
-caps), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors). Pins: `A` (Metal1
-pad; Metal2 on `ut_in`), `Y`, `HI`, `LO` (Metal2), `VDD`/`VSS` (Metal1 rails), `VBN` (Metal3
+caps), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors). Pins: `A` and `Y` at the
+left and right ends of one Metal2 track (a tiler joins Y to the next A with one Metal2
+rectangle), `HI`, `LO` (Metal2), `VDD`/`VSS` (Metal1 rails), `VBN` (Metal3
 track). `ut_sub` is a test-only substrate tie, never part of a macro. Tapless slices need a
 `ut_tap` within two slices (LU.a); rows close with the end caps.
 

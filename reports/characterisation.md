@@ -28,8 +28,8 @@ of ut_inv_1 (charge method: charge delivered by the input source over a full swi
 C_x is its output capacitance from the delay-against-load intercept (t = b (C_x + C_L), fastest input,
 loads 1 to 23.4 fF). Stated errors, asserted by tests/fit/fit.test: the alpha-power law within 8 % of
 every Id-Vgs point from V_t + 0.15 V to V_DD; the linear-region form within 12 % of I_D0 over the Id-Vds
-curve; C_y of the n-finger slices n times the unit's within 5 %, C_x within 25 % (wider slices share
-drain columns, so C_x per finger falls from 7.8 fF for one finger to 6.3 fF for sixteen at tt).
+curve; C_x and C_y of the n-finger slices within 5 % of a straight line over n (slope per finger;
+intercept: the A pin's riser and the narrow slices' unshared drain column).
 
 | corner | device | alpha | V_t V | I_D0 uA | V_D0 V | Id-Vgs fit rms / max | Id-Vds fit rms / max |
 |---|---|---|---|---|---|---|---|
@@ -40,8 +40,8 @@ drain columns, so C_x per finger falls from 7.8 fF for one finger to 6.3 fF for 
 
 | corner | C_x fF | C_y fF |
 |---|---|---|
-| tt | 7.76 | 4.52 |
-| ss | 6.69 | 4.33 |
+| tt | 7.83 | 4.97 |
+| ss | 6.77 | 4.78 |
 
 ## C_x and C_y of every inverting slice
 
@@ -49,15 +49,15 @@ C_y by the charge method, C_x by the delay-against-load intercept (as above), fr
 
 | slice | tt C_x fF | tt C_y fF | ss C_x fF | ss C_y fF |
 |---|---|---|---|---|
-| ut_in | 4.61 | 3.01 | 4.06 | 2.91 |
-| ut_inv_1 | 7.76 | 4.52 | 6.69 | 4.33 |
-| ut_inv_2 | 13.73 | 9.03 | 11.54 | 8.65 |
-| ut_inv_3 | 20.63 | 13.16 | 17.46 | 12.58 |
-| ut_inv_4 | 26.32 | 17.66 | 21.96 | 16.89 |
-| ut_inv_6 | 38.67 | 26.29 | 32.03 | 25.14 |
-| ut_inv_8 | 50.92 | 34.92 | 41.91 | 33.38 |
-| ut_inv_12 | 75.64 | 52.17 | 61.57 | 49.87 |
-| ut_inv_16 | 100.43 | 69.41 | 81.46 | 66.34 |
+| ut_in | 4.60 | 3.20 | 4.06 | 3.10 |
+| ut_inv_1 | 7.83 | 4.97 | 6.77 | 4.78 |
+| ut_inv_2 | 13.83 | 9.47 | 11.64 | 9.09 |
+| ut_inv_3 | 20.80 | 13.59 | 17.60 | 13.02 |
+| ut_inv_4 | 26.57 | 18.10 | 22.16 | 17.33 |
+| ut_inv_6 | 39.14 | 26.72 | 32.39 | 25.57 |
+| ut_inv_8 | 51.69 | 35.34 | 42.51 | 33.81 |
+| ut_inv_12 | 76.97 | 52.59 | 62.74 | 50.28 |
+| ut_inv_16 | 102.60 | 69.85 | 83.33 | 66.79 |
 
 ## Body bias
 

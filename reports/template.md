@@ -11,7 +11,7 @@ those of the kit's KLayout deck (`sg13g2_maximal.drc`) and layout rules.
 | `pitch` | 0.48 | the kit's `CoreSite` width; every slice width is a multiple of it. |
 | `rail_w` | 0.44 | VDD and VSS on Metal1, centred on the row boundaries (y = 0 and y = 3.78) as in the kit's cells; half of each rail belongs to the neighbouring mirrored row. |
 | VBN track | Metal3, y 1.69..2.09 (centre 1.89 = height/2) | its own Metal3 track, never on a rail. Centred on the row, so in mirrored rows it stays at 1.89 + k x 3.78: a fixed pitch of one row height. Width 0.40 (M3.a 0.20, room for a Via2 with M3.c1 end cap). |
-| pin tracks | A: Metal1 pad(s) 0.30 x 0.30 at y 1.79..2.09 over each source column; Y: Metal2 bus y 2.66..2.90 across the slice, 0.12 in from each side | Y on Metal2 leaves Metal1 to the devices; the 0.12 inset keeps neighbouring Y buses 0.24 apart (M2.b 0.21). The A pad is 0.30 square for M1.d (0.09 um^2). |
+| pin tracks | one Metal2 track y 2.63..2.93 for the signal pins: A at its left end (from 0.12 to the first source column + 0.12, fed by a Via1 on the first gate pad and a 0.24 Metal2 riser), Y from the first drain column (Via1 - 0.045, Magic's directional Via1 enclosure) to 0.12 before the right end | neighbouring slices' pins are 0.24 apart (M2.b 0.21), so a tiler joins Y of one stage to A of the next with one Metal2 rectangle across their boundary; the track is 0.30 tall so that the shortest Y (one finger, 0.49 um) meets M2.d 0.144 um^2. A and Y stay 0.245 apart inside a slice. |
 
 ## Vertical budget of the isolated p-well (y, bottom to top)
 | number | value | set by |
