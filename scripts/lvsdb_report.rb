@@ -13,21 +13,12 @@ xref.each_circuit_pair do |cp|
   puts "circuit #{a} / #{b}: #{st}"
   ok = false unless cp.status == RBA::NetlistCrossReference::Match || cp.status == RBA::NetlistCrossReference::MatchWithWarning
   next unless cp.first && cp.second
-  xref.each_net_pair(cp) do |np|
-    next if np.status == RBA::NetlistCrossReference::Match
-    puts "  net #{np.first ? np.first.expanded_name : '-'} / #{np.second ? np.second.expanded_name : '-'}: #{np.status}"
-  end
-  xref.each_pin_pair(cp) do |pp|
-    next if pp.status == RBA::NetlistCrossReference::Match
-    puts "  pin #{pp.first ? pp.first.expanded_name : '-'} / #{pp.second ? pp.second.expanded_name : '-'}: #{pp.status}"
-  end
-  xref.each_device_pair(cp) do |dp|
-    next if dp.status == RBA::NetlistCrossReference::Match
-    puts "  device #{dp.first ? dp.first.expanded_name : '-'} / #{dp.second ? dp.second.expanded_name : '-'}: #{dp.status}"
-  end
-  xref.each_subcircuit_pair(cp) do |sp|
-    next if sp.status == RBA::NetlistCrossReference::Match
-    puts "  subcircuit #{sp.first ? sp.first.expanded_name : '-'} / #{sp.second ? sp.second.expanded_name : '-'}: #{sp.status}"
+  # the unmatched nets, pins, devices and subcircuits of the pair
+  %w(net pin device subcircuit).each do |kind|
+    xref.send("each_#{kind}_pair", cp) do |p|
+      next if p.status == RBA::NetlistCrossReference::Match
+      puts "  #{kind} #{p.first ? p.first.expanded_name : '-'} / #{p.second ? p.second.expanded_name : '-'}: #{p.status}"
+    end
   end
 end
 puts(ok ? "LVSDB MATCH" : "LVSDB MISMATCH")
