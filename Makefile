@@ -154,7 +154,7 @@ signoff: $(RESULTS)
 
 # ---- the model's process constants from our own simulations ----------------
 PARAMS := params/sg13g2_tt.par params/sg13g2_ss.par
-$(B)/params/sg13g2_tt.par: $(filter $(B)/char/ut_inv_1.%,$(CHARS)) scripts/characterise.tcl tcl/fit.tcl
+$(B)/params/sg13g2_tt.par: $(CHARS) scripts/characterise.tcl tcl/fit.tcl
 	@mkdir -p $(@D)
 	@echo "[7 characterise]"
 	$(TCLSH) scripts/characterise.tcl $(@D) $(@D)/characterisation.md $(B)/fit $(B)/char > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
