@@ -82,3 +82,51 @@ proc ::ut::place_rows {name rows {pins {}}} {
     select clear
     return $name
 }
+
+# ::ut::place_macro PLAN -- tile a tapered-buffer macro from the tiler's plan
+# (tcl/tiler.tcl): rows of slices with odd rows turned by 180 degrees, the
+# joining shapes and the pin labels, all in um.  Returns the macro's name.
+proc ::ut::place_macro {plan} {
+    set name [dict get $plan name]
+    set w [dict get $plan width]
+    set h [::ushertaper::template::get height]
+    load $name -silent
+    select top cell
+    erase *
+    set i 0
+    foreach row [dict get $plan rows] {
+        set x 0.0
+        set j 0
+        foreach c $row {
+            set cw [::ushertaper::template::slice_width $c]
+            set px [expr {$i % 2 ? $w - $x - $cw : $x}]
+            getcell $c child 0 0 parent ${px}um [expr {$i * $h}]um
+            identify "${c}_r${i}_c$j"
+            if {$i % 2} { upsidedown; sideways }
+            set x [expr {$x + $cw}]
+            incr j
+        }
+        incr i
+    }
+    foreach s [dict get $plan shapes] {
+        lassign $s layer x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        paint $layer
+    }
+    foreach l [dict get $plan labels] {
+        lassign $l net layer x0 y0 x1 y1 idx use cls
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        label $net c $layer
+        port make $idx
+        port use $use
+        port class $cls
+    }
+    select clear
+    set u [lindex [units] 0]
+    units internal
+    box values 0um 0um ${w}um [dict get $plan height]um
+    property FIXED_BBOX [box values]
+    units $u
+    property LEFclass BLOCK
+    return $name
+}

@@ -12,6 +12,9 @@
 #                                                flatten, extract with parasitic R and C
 #                                                (extresist), write SPICE whose subckt
 #                                                also brings out Magic's "sub" node
+#   UT_MODE=macro    UT_MAGDIR UT_PLAN UT_OUTDIR   tile the tiler's plan (a Tcl dict file,
+#                                                tcl/tiler.tcl) into UT_OUTDIR/NAME.mag,
+#                                                NAME.gds and its LEF NAME.lef
 #   UT_MODE=lef      UT_MAGDIR UT_CELLS UT_LEFDIR  LEF abstract per cell (pins as drawn,
 #                                                the rest hidden under OBS)
 # Each step prints one line per artifact and exits non-zero on error.
@@ -99,6 +102,20 @@ proc ::ut::batch {} {
             save
             gds write [env UT_GDS]
             puts "placed $name: [llength [env UT_ROWS]] rows, bbox $bb um"
+        }
+        macro {
+            addpath [env UT_MAGDIR]
+            set fh [open [env UT_PLAN]]; set plan [read $fh]; close $fh
+            # save by plain name in the output folder (a path would become the cell's name)
+            cd [env UT_OUTDIR]
+            set name [dict get $plan name]
+            file delete -force $name.mag
+            place_macro $plan
+            select top cell
+            save $name
+            gds write $name.gds
+            lef write $name.lef
+            puts "tiled $name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
         }
         extract {
             # Magic reads its own .mag: its GDS reader would take PMOS diffusion

@@ -62,6 +62,17 @@ namespace eval ::ushertaper::template {
         sub_w         1.92 \
         tap_diff_w    0.60 \
         via_pad       0.40 \
+        abus_m3_y0    0.70 \
+        abus_m3_y1    1.00 \
+        turn_v1       0.30 \
+        turn_v2       0.78 \
+        turn_m2_w     0.24 \
+        strap_m4_w    0.40 \
+        strap_x1      0.40 \
+        strap_x2      1.04 \
+        tap_run_max  20.0 \
+        aspect_max    4.0 \
+        max_fingers 1024 \
     ]
 }
 
