@@ -124,7 +124,10 @@ proc ::ut::place_macro {plan} {
     select clear
     set u [lindex [units] 0]
     units internal
-    box values 0um 0um ${w}um [dict get $plan height]um
+    # the block's boundary takes in the rails and nBuLay that overhang the
+    # outer rows (so that nothing of the macro lies outside its abstract)
+    set nb [expr {-[::ushertaper::template::get nbl_y0]}]
+    box values 0um -${nb}um ${w}um [expr {[dict get $plan height] + $nb}]um
     property FIXED_BBOX [box values]
     units $u
     property LEFclass BLOCK

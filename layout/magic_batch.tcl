@@ -114,7 +114,8 @@ proc ::ut::batch {} {
             select top cell
             save $name
             gds write $name.gds
-            lef write $name.lef
+            # the abstract: pins as drawn, the rest one obstruction per layer
+            lef write $name.lef -hide
             puts "tiled $name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
         }
         extract {

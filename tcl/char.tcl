@@ -137,7 +137,10 @@ proc ::ushertaper::char::header {spice cornername} {
 # the output rise (fall); cin the input capacitance from the input charge.
 # SIZE is the drive in fingers (it sizes the settling window only).
 # Input ramps are 0-100 % over slew/0.6 (slew is 20-80 %).
-proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""}} {
+# SENSE negative (an inverting cell) or positive (a non-inverting one: the
+# output rises on the input's rise); EXTRA [s] widens the settling window
+# (the stages before the last of a buffer).
+proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sense negative} {extra 0.0} {step 2e-12}} {
     variable slews
     variable loads
     if {$sl eq ""} { set sl $slews }
@@ -154,13 +157,15 @@ proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""}} {
     foreach s $sl {
         foreach l $ld {
             set ramp [expr {$s / 0.6}]
-            set w [expr {0.3e-9 + 2.0 * $ramp + 20e-12 * ($l / 1e-15) / $size}]
+            set w [expr {0.3e-9 + $extra + 2.0 * $ramp + 20e-12 * ($l / 1e-15) / $size}]
             set t1 [expr {0.1e-9 + $w}]
             set t2 [expr {0.1e-9 + 2.0 * $w}]
             append deck "alterparam tr=$ramp\nalterparam cl=$l\nalterparam w=$w\nreset\n"
-            append deck "tran 2p $t2\n"
-            append deck "meas tran tf trig v(a) val=[expr {$vdd/2}] rise=1 targ v(y) val=[expr {$vdd/2}] fall=1\n"
-            append deck "meas tran tr trig v(a) val=[expr {$vdd/2}] fall=1 targ v(y) val=[expr {$vdd/2}] rise=1\n"
+            append deck "tran $step $t2\n"
+            set up [expr {$sense eq "positive" ? "rise" : "fall"}]
+            set dn [expr {$sense eq "positive" ? "fall" : "rise"}]
+            append deck "meas tran tf trig v(a) val=[expr {$vdd/2}] $dn=1 targ v(y) val=[expr {$vdd/2}] fall=1\n"
+            append deck "meas tran tr trig v(a) val=[expr {$vdd/2}] $up=1 targ v(y) val=[expr {$vdd/2}] rise=1\n"
             append deck "meas tran sf trig v(y) val=[expr {0.8*$vdd}] fall=1 targ v(y) val=[expr {0.2*$vdd}] fall=1\n"
             append deck "meas tran sr trig v(y) val=[expr {0.2*$vdd}] rise=1 targ v(y) val=[expr {0.8*$vdd}] rise=1\n"
             # charge from VDD per edge and charge into A (both edges)
@@ -183,6 +188,7 @@ proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""}} {
             }
             # supply energy per output edge [J]; input capacitance from the
             # charge the input source delivers over a full swing [F]
+            if {$sense eq "positive"} { lassign [list $qdf $qdr] qdr qdf }
             set er [expr {-$qdr * $vdd}]
             set ef [expr {-$qdf * $vdd}]
             set cin [expr {(abs($qar) + abs($qaf)) / 2.0 / $vdd}]
@@ -229,4 +235,19 @@ proc ::ushertaper::char::switching_threshold {spice dir cornername vbn} {
     set out [ngspice $dir vm_${cornername}_$vbn.spice $deck]
     if {![regexp -line {^VM (\S+)} $out -> vm]} { return -code error "ngspice gave no switching threshold; see $dir/vm_${cornername}_$vbn.spice.log" }
     return $vm
+}
+
+# The Magic R+C netlist of a tiled macro NAME (NAME.mag in DIR, slices from
+# MAGDIR), written to DIR/NAME.rc.spice; DAMAGE as for extract.  Ports as
+# Magic writes them, plus "sub".
+proc ::ushertaper::char::extract_macro {name dir magdir {damage ""}} {
+    set cwd [pwd]
+    cd $dir
+    try {
+        magic [list UT_MODE rcx UT_MAGDIR $magdir UT_ARRDIR $dir UT_NAME $name \
+                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage]
+    } finally {
+        cd $cwd
+    }
+    return $dir/$name.rc.spice
 }

@@ -341,6 +341,8 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef} {
             lappend rl [list Y m2 [lindex $y 0] $ty0 $w $ty1 2 signal output]
         }
         # the row's VBN track is a pin shape (reachable from both macro edges)
+        # (painted in the macro too, so that the abstract sees the whole track)
+        lappend rs [list m3 0 [T vbn_m3_y0] $w [T vbn_m3_y1]]
         lappend rl [list VBN m3 0 [T vbn_m3_y0] $w [T vbn_m3_y1] 5 ground inout]
         foreach s $rs {
             lassign $s layer x0 y0 x1 y1

@@ -115,6 +115,12 @@ proc ::ushertaper::views::leakage {char vdd} {
 
 proc ::ushertaper::views::pw {watts} { return [format %.4f [expr {$watts * 1e12}]] }
 
+# Names of the delay and power table templates of a characterisation grid.
+proc ::ushertaper::views::grid_names {char} {
+    set g [llength [dict get $char slews]]x[llength [dict get $char loads]]
+    return [list ut_delay_$g ut_power_$g]
+}
+
 # One cell's Liberty group.  AREA in um^2, VDD in V.
 proc ::ushertaper::views::liberty_cell {char area vdd} {
     set cell [dict get $char cell]
@@ -130,17 +136,20 @@ proc ::ushertaper::views::liberty_cell {char area vdd} {
             set c [cin $char]
             set maxc [lindex [dict get $char loads] end]
             append l "    pin (A) {\n      direction : input;\n      capacitance : [pf $c];\n[related]    }\n"
-            append l "    pin (Y) {\n      direction : output;\n      function : \"!A\";\n      max_capacitance : [pf $maxc];\n[related]"
-            append l "      timing () {\n        related_pin : \"A\";\n        timing_sense : negative_unate;\n        timing_type : combinational;\n"
+            # a buffer macro of an even stage count is non-inverting
+            set pos [expr {[dict exists $char sense] && [dict get $char sense] eq "positive"}]
+            lassign [grid_names $char] dname pname
+            append l "    pin (Y) {\n      direction : output;\n      function : \"[expr {$pos ? "A" : "!A"}]\";\n      max_capacitance : [pf $maxc];\n[related]"
+            append l "      timing () {\n        related_pin : \"A\";\n        timing_sense : [expr {$pos ? "positive_unate" : "negative_unate"}];\n        timing_type : combinational;\n"
             foreach {group col} {cell_rise 2 cell_fall 3 rise_transition 4 fall_transition 5} {
-                append l "        $group (ut_delay_5x5) {\n          [table $char $col ::ushertaper::views::ns]\n        }\n"
+                append l "        $group ($dname) {\n          [table $char $col ::ushertaper::views::ns]\n        }\n"
             }
             append l "      }\n"
             append l "      internal_power () {\n        related_pin : \"A\";\n        related_pg_pin : VDD;\n"
             # internal energy: supply energy less the load's C V^2 on the rising edge
             set rise [list {e l} "expr {\$e - \$l * $vdd * $vdd}"]
-            append l "        rise_power (ut_power_5x5) {\n          [table $char 6 ::ushertaper::views::pj $rise]\n        }\n"
-            append l "        fall_power (ut_power_5x5) {\n          [table $char 7 ::ushertaper::views::pj]\n        }\n"
+            append l "        rise_power ($pname) {\n          [table $char 6 ::ushertaper::views::pj $rise]\n        }\n"
+            append l "        fall_power ($pname) {\n          [table $char 7 ::ushertaper::views::pj]\n        }\n"
             append l "      }\n    }\n"
         }
         tie {
@@ -158,16 +167,16 @@ proc ::ushertaper::views::liberty_cell {char area vdd} {
 
 # The whole library file for one corner.  CHARS: list of char dicts; AREAS:
 # dict cell -> area [um^2]; C: corner dict (lib vdd temp); NAME: library name.
-proc ::ushertaper::views::liberty {name cornername c chars areas} {
+proc ::ushertaper::views::liberty {name cornername c chars areas {title "ushertaper leaf slices"} {how "by make liberty from the project's own ngspice runs on the slices'\n   Magic R+C extractions (bench: end caps, taps, VBN = 0 V)"}} {
     set vdd [dict get $c vdd]
     set temp [dict get $c temp]
     set ref [lindex $chars 0]
     foreach ch $chars { if {[dict get $ch kind] eq "inverter"} { set ref $ch; break } }
     set idx1 [join [lmap s [dict get $ref slews] {ns $s}] ", "]
     set idx2 [join [lmap x [dict get $ref loads] {pf $x}] ", "]
-    set l "/* ushertaper leaf slices, SG13G2, corner $cornername ([dict get $c lib], $vdd V, $temp C).
-   Written by make liberty from the project's own ngspice runs on the slices'
-   Magic R+C extractions (bench: end caps, taps, VBN = 0 V).  Do not edit. */
+    lassign [grid_names $ref] dname pname
+    set l "/* $title, SG13G2, corner $cornername ([dict get $c lib], $vdd V, $temp C).
+   Written $how.  Do not edit. */
 library ($name) {
   delay_model : table_lookup;
   time_unit : \"1ns\";
@@ -198,13 +207,13 @@ library ($name) {
   voltage_map (VDD, $vdd);
   voltage_map (VSS, 0);
   voltage_map (VBN, 0);
-  lu_table_template (ut_delay_5x5) {
+  lu_table_template ($dname) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 (\"$idx1\");
     index_2 (\"$idx2\");
   }
-  power_lut_template (ut_power_5x5) {
+  power_lut_template ($pname) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 (\"$idx1\");

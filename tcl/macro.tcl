@@ -1,0 +1,136 @@
+# macro.tcl -- one tapered-buffer macro from C_L and N, every view:
+#   plan (tiler) -> NAME.cdl, NAME.plan
+#   Magic tiling -> NAME.mag, NAME.gds, NAME.lef (CLASS BLOCK)
+#   Magic R+C extraction -> NAME.rc.spice
+#   ngspice at tt and ss -> NAME.<corner>.char (NLDM grid around C_L, DC levels)
+#   views -> NAME.v (specify at C_L, tt), NAME_<corner lib>.lib, NAME.stages.md
+# Every file goes through a temporary name; on an error the files this run
+# made are removed, so that no half-set of views is left behind.
+# Units: F, s internally; um for lengths.
+
+package provide ushertaper::macro 1.0
+package require ushertaper::tiler
+package require ushertaper::char
+package require ushertaper::views
+
+namespace eval ::ushertaper::macro {
+    namespace export *
+    variable top [file normalize [file join [file dirname [info script]] ..]]
+    # NLDM grid of a macro: input transitions (20-80 %) [s] and loads as
+    # multiples of the design load C_L
+    variable slews {18.6e-12 96.6e-12 329.4e-12}
+    variable load_factors {0.5 1.0 2.0}
+    # the Verilog specify and the reports use this input transition [s]
+    variable design_slew 96.6e-12
+    # transient step [s]: delays of buffers are hundreds of ps
+    variable step 10e-12
+    # Liberty file names of the corners (as the leaf library's)
+    variable lib_suffix {tt tt_1p20V_25C ss ss_1p08V_125C}
+}
+
+proc ::ushertaper::macro::say {msg} { puts "ushertaper macro: $msg"; flush stdout }
+
+# The polarity of an N-stage buffer as a timing sense.
+proc ::ushertaper::macro::sense {n} { return [expr {$n % 2 ? "negative" : "positive"}] }
+
+# Characterise the extracted macro at one corner: the grid around C_L and
+# the DC levels of Y for A low and high.  Returns the char dict.
+proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads ""}} {
+    variable step
+    if {$slews eq ""} { set slews $::ushertaper::macro::slews }
+    if {$loads eq ""} { set loads [lmap k $::ushertaper::macro::load_factors { expr {$k * [dict get $plan c_l]} }] }
+    set n [dict get $plan n]
+    set last [dict get [lindex [dict get $plan stages] end] fingers]
+    set d [dict create cell [dict get $plan name] corner $corner kind inverter sense [sense $n] \
+               slews $slews loads $loads]
+    # the stages before the last widen the settling window (0.3 ns each)
+    dict set d timing [::ushertaper::char::timing $spice $work/$corner $corner $last $slews $loads \
+                           [sense $n] [expr {0.3e-9 * ($n - 1)}] $step]
+    foreach a {0 1} {
+        dict set d dc A=$a [::ushertaper::char::op $spice $work/$corner $corner [dict create A $a] {Y}]
+    }
+    return $d
+}
+
+proc ::ushertaper::macro::write_dict {file d} {
+    set t ""
+    dict for {k v} $d { append t [list $k $v] \n }
+    ::ushertaper::tiler::write_file $file $t
+}
+
+# Stage list as a markdown table (the rounding error per stage).
+proc ::ushertaper::macro::stage_table {plan} {
+    set t "| stage | F^(i-1) | fingers | slices | rounding |\n|---|---|---|---|---|\n"
+    set i 0
+    foreach s [dict get $plan stages] {
+        incr i
+        append t [format "| %d | %.2f | %d | %s | %+.1f %% |\n" $i [dict get $s target] [dict get $s fingers] \
+                      [join [lmap k [dict get $s slices] {string cat ut_inv_ $k}] " + "] [expr {100 * [dict get $s error]}]]
+    }
+    return $t
+}
+
+# Build every view of macro NAME for C_L [F] and N into OUT.  P: the model's
+# process parameters (C_y); MAGDIR: the drawn slices; LEF, CDL: the library's
+# LEF and hand-written CDL.  CORNERS: the corners to characterise.
+proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}}} {
+    variable lib_suffix
+    variable design_slew
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
+    set plan [::ushertaper::tiler::plan $name $c_l [dict get $p cy] $n $lef]
+    foreach f [list $magdir $lef $cdl] {
+        if {![file exists $f]} { return -code error "missing $f (run make cells)" }
+    }
+    file mkdir $out
+    set out [file normalize $out]
+    set made {}
+    try {
+        say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
+        say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
+        lappend made $out/$name.plan $out/$name.cdl $out/$name.stages.md
+        write_dict $out/$name.plan $plan
+        ::ushertaper::tiler::write_file $out/$name.cdl [::ushertaper::tiler::cdl $plan $cdl]
+        ::ushertaper::tiler::write_file $out/$name.stages.md [stage_table $plan]
+        say "$name: \[1/4\] tiling in Magic"
+        lappend made $out/$name.mag $out/$name.gds $out/$name.lef
+        set cwd [pwd]
+        cd $out
+        try {
+            ::ushertaper::char::magic [list UT_MODE macro UT_MAGDIR [file normalize $magdir] UT_PLAN $out/$name.plan UT_OUTDIR $out]
+        } finally { cd $cwd }
+        say "$name: \[2/4\] R+C extraction"
+        lappend made $out/$name.rc.spice
+        set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
+        set chars {}
+        foreach corner $corners {
+            say "$name: \[3/4\] ngspice at $corner ([llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points)"
+            lappend made $out/$name.$corner.char
+            set ch [characterise $plan $sp $out/sim $corner]
+            write_dict $out/$name.$corner.char $ch
+            dict set chars $corner $ch
+        }
+        say "$name: \[4/4\] views"
+        # area: the block's LEF size
+        set fh [open $out/$name.lef]; set lt [read $fh]; close $fh
+        if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lt -> lw lh]} { return -code error "no SIZE in $out/$name.lef" }
+        dict for {corner ch} $chars {
+            set lib ${name}_[dict get $lib_suffix $corner]
+            lappend made $out/$lib.lib
+            ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \
+                [::ushertaper::char::corner $corner] [list $ch] [dict create $name [expr {$lw * $lh}]] \
+                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]])" \
+                "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
+        }
+        if {[dict exists $chars tt]} {
+            set tt [dict get $chars tt]
+            lappend made $out/$name.v
+            ::ushertaper::tiler::write_file $out/$name.v [::ushertaper::tiler::verilog $plan \
+                [::ushertaper::views::delay_at $tt $design_slew $c_l]]
+        }
+    } on error {msg opts} {
+        foreach f $made { file delete -force $f $f.tmp }
+        return -options $opts $msg
+    }
+    say "$name: done"
+    return $plan
+}
