@@ -30,11 +30,11 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: check-env cells lef verilog liberty paper nopt
+all: check-env cells lef verilog liberty paper nopt macros
 
 check-env:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)"; exit 1; }
@@ -215,6 +215,62 @@ $(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/c
 
 damage: $(DAMAGE_RESULTS)
 
+# ---- 8. the tiler: default macros, each with every view, and their checks --
+# N by the model (ushertaper select); every view from bin/ushertaper macro.
+MACROS := ut_buf_225f ut_buf_3p
+CL_ut_buf_225f := 225f
+CL_ut_buf_3p := 3p
+MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib
+MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
+TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl \
+	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl
+$(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
+	@mkdir -p $(@D)
+	@echo "[8 macro] $* (C_L $(CL_$*))"
+	@set -o pipefail; bin/ushertaper macro --cl $(CL_$*) --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
+	@touch $@
+macros: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
+$(B)/macro/%/flat.gds: $(B)/macro/%/views.done scripts/flatten.rb
+	$(KLAYOUT) -r scripts/flatten.rb -rd in=$(@D)/$*.gds -rd out=$@ -rd top=$* > $(@D)/flatten.log 2>&1
+$(B)/macro/%/drc.result: $(B)/macro/%/views.done scripts/check.tcl scripts/lyrdb_count.rb
+	@echo "[8 drc] $*"
+	@$(TCLSH) scripts/check.tcl drc $(@D)/$*.gds $* $(@D)/drc > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/macro/%/lvs-klayout.result: $(B)/macro/%/flat.gds scripts/check.tcl scripts/lvsdb_report.rb
+	@echo "[8 lvs-klayout] $*"
+	@$(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/$*.cdl $* $(@D)/lvs-klayout > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/macro/%/lvs-netgen.result: $(B)/macro/%/views.done scripts/check.tcl scripts/cdl_xform.tcl
+	@echo "[8 lvs-netgen] $*"
+	@UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/$*.cdl $* $(@D)/lvs-netgen > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/macro/%/function.result: $(B)/macro/%/views.done tests/macro/function.tcl
+	@$(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(@D)/$*.tt.char $(@D)/$*.ss.char > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+# the committed views of the default macros (macros/) equal the regenerated ones
+define MACRO_SAME
+$(B)/macro/same-$(2).result: $(B)/macro/$(1)/views.done macros/$(2) scripts/same.tcl
+	@$$(TCLSH) scripts/same.tcl macro-$(2) macros/$(2) $(B)/macro/$(1)/$(2) > $$@.tmp 2>&1; mv $$@.tmp $$@; tail -1 $$@
+endef
+$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(eval $(call MACRO_SAME,$(m),$(f)))))
+# the tiler's planted faults, on the small default macro
+MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity
+$(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage.tcl scripts/check.tcl scripts/damage.rb
+	@mkdir -p $(@D)
+	@echo "[8 damage] macro-$*"
+	@UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+$(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl lef/ushertaper.lef cdl/ushertaper.cdl
+	@mkdir -p $(@D)
+	@sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+MACRO_RESULTS := $(B)/tiler.result \
+	$(foreach m,$(MACROS),$(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(m)/$(c).result)) \
+	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
+	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
+macro-checks: $(MACRO_RESULTS)
+macros-update: macros
+	mkdir -p macros
+	cp $(foreach m,$(MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_FILES,$(m)))) macros/
+# model checks, rival N and the kit comparison (figures, printed by make test)
+macros-report: reports/macros.md
+reports/macros.md: macros scripts/macros_report.tcl tcl/model.tcl params/sg13g2_tt.par params/sg13g2_ss.par
+	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(foreach m,$(MACROS),$(B)/macro/$(m))
+
 # ---- library report and pictures ---------------------------------------------
 KIT_LIB_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 library-report: reports/library.md
@@ -231,8 +287,9 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) reports/signoff.md
-	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS)
+test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) reports/signoff.md reports/macros.md
+	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
+	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS)
 
 $(B):
 	mkdir -p $@

@@ -72,8 +72,10 @@ proc ::ushertaper::macro::stage_table {plan} {
 
 # Build every view of macro NAME for C_L [F] and N into OUT.  P: the model's
 # process parameters (C_y); MAGDIR: the drawn slices; LEF, CDL: the library's
-# LEF and hand-written CDL.  CORNERS: the corners to characterise.
-proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}}} {
+# LEF and hand-written CDL.  CORNERS: the corners to characterise.  GRID:
+# full (the NLDM grid) or design (the design point only: no Liberty, for
+# comparisons).
+proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}} {grid full}} {
     variable lib_suffix
     variable design_slew
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
@@ -103,9 +105,13 @@ proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss
         set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
         set chars {}
         foreach corner $corners {
-            say "$name: \[3/4\] ngspice at $corner ([llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points)"
+            say "$name: \[3/4\] ngspice at $corner ([expr {$grid eq "design" ? "design point" : "[llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points"}])"
             lappend made $out/$name.$corner.char
-            set ch [characterise $plan $sp $out/sim $corner]
+            if {$grid eq "design"} {
+                set ch [characterise $plan $sp $out/sim $corner [list $design_slew] [list $c_l]]
+            } else {
+                set ch [characterise $plan $sp $out/sim $corner]
+            }
             write_dict $out/$name.$corner.char $ch
             dict set chars $corner $ch
         }
@@ -114,6 +120,7 @@ proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss
         set fh [open $out/$name.lef]; set lt [read $fh]; close $fh
         if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lt -> lw lh]} { return -code error "no SIZE in $out/$name.lef" }
         dict for {corner ch} $chars {
+            if {$grid eq "design"} break
             set lib ${name}_[dict get $lib_suffix $corner]
             lappend made $out/$lib.lib
             ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \

@@ -130,10 +130,24 @@ proc ::ushertaper::tiler::fold {items r} {
     foreach row $rows { set wmax [expr {max($wmax, [row_width $row])}] }
     set fw [width ut_fill]
     set padded {}
+    set tw [width ut_tap]
+    set per_tap [expr {int(round($tw / $fw))}]
     foreach row $rows {
         set nfill [expr {int(round(($wmax - [row_width $row]) / $fw))}]
         set row [lrange $row 0 end-1]
-        for {set k 0} {$k < $nfill} {incr k} { lappend row [list ut_fill 0] }
+        # the run since the row's last tap
+        set run 0.0
+        foreach it $row {
+            set run [expr {[lindex $it 0] eq "ut_tap" ? 0.0 : $run + [width [lindex $it 0]]}]
+        }
+        # fill, with a tap in place of fill wherever the run would pass the limit
+        while {$nfill > 0} {
+            if {$run + $fw > [T tap_run_max] && $nfill >= $per_tap} {
+                lappend row [list ut_tap 0]; incr nfill -$per_tap; set run 0.0
+            } else {
+                lappend row [list ut_fill 0]; incr nfill -1; set run [expr {$run + $fw}]
+            }
+        }
         lappend row [list ut_tap 0]
         lappend padded $row
     }

@@ -1,0 +1,19 @@
+// ut_buf_3p: ushertaper tapered buffer, N = 3 stages, F = 8.450, C_L = 3000 fF, inverting
+`celldefine
+module ut_buf_3p (Y, A
+`ifdef USE_POWER_PINS
+  , VDD, VSS, VBN
+`endif
+);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDD, VSS, VBN;
+`endif
+  not (Y, A);
+  specify
+    // tt, at the design load (rise, fall) ns
+    (A -=> Y) = (0.5060, 0.4822);
+  endspecify
+endmodule
+`endcelldefine

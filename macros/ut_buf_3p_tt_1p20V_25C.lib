@@ -1,0 +1,115 @@
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.450), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+   Written by ushertaper macro from the project's own ngspice runs on the macro's
+   Magic R+C extraction (VBN = 0 V).  Do not edit. */
+library (ut_buf_3p_tt_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 0.3294;
+  nom_process : 1;
+  nom_voltage : 1.20;
+  nom_temperature : 25;
+  operating_conditions (tt_op) {
+    process : 1;
+    voltage : 1.20;
+    temperature : 25;
+  }
+  default_operating_conditions : tt_op;
+  voltage_map (VDD, 1.20);
+  voltage_map (VSS, 0);
+  voltage_map (VBN, 0);
+  lu_table_template (ut_delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("1.500000, 3.000000, 6.000000");
+  }
+  power_lut_template (ut_power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("1.500000, 3.000000, 6.000000");
+  }
+  cell (ut_buf_3p) {
+    area : 287.0400;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
+    cell_leakage_power : 4794.6900;
+    leakage_power () { when : "!A"; value : 3563.5080; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6025.8720; related_pg_pin : VDD; }
+    pin (A) {
+      direction : input;
+      capacitance : 0.005818;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VBN;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      max_capacitance : 6.000000;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      related_bias_pin : VBN;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (ut_delay_3x3) {
+          values ( \
+            "0.4091, 0.4724, 0.5917", \
+            "0.4427, 0.5060, 0.6253", \
+            "0.5424, 0.6057, 0.7250" );
+        }
+        cell_fall (ut_delay_3x3) {
+          values ( \
+            "0.3891, 0.4468, 0.5480", \
+            "0.4244, 0.4822, 0.5833", \
+            "0.5280, 0.5857, 0.6869" );
+        }
+        rise_transition (ut_delay_3x3) {
+          values ( \
+            "0.1261, 0.2038, 0.3693", \
+            "0.1262, 0.2038, 0.3693", \
+            "0.1262, 0.2038, 0.3692" );
+        }
+        fall_transition (ut_delay_3x3) {
+          values ( \
+            "0.1222, 0.1811, 0.3023", \
+            "0.1222, 0.1811, 0.3023", \
+            "0.1222, 0.1811, 0.3023" );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (ut_power_3x3) {
+          values ( \
+            "0.442740, 0.451176, 0.459228", \
+            "0.442332, 0.450744, 0.458868", \
+            "0.441288, 0.449556, 0.457656" );
+        }
+        fall_power (ut_power_3x3) {
+          values ( \
+            "0.427105, 0.436435, 0.444460", \
+            "0.426646, 0.435972, 0.443996", \
+            "0.425363, 0.434596, 0.442698" );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,112 @@
+# tiler.test -- tcltest suite of the tiler (tcl/tiler.tcl): tapering factor,
+# rounding to fingers, folding, taps, the CDL from the stage list, bad input.
+package require tcltest 2
+namespace import ::tcltest::*
+configure {*}$argv
+
+set top [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $top tcl]
+package require ushertaper::tiler
+namespace import ::ushertaper::tiler::*
+set lef [file join $top lef ushertaper.lef]
+set cdl [file join $top cdl ushertaper.cdl]
+set cy 4.9724e-15
+proc fingers_of {cell} { regsub {^ut_inv_} $cell {} }
+
+# --- the acceptance figures ---------------------------------------------------
+test taper-1 {F = 4.96 for C_L = 45 pF, C_y = 15 fF, N = 5} {
+    format %.2f [taper 45e-12 15e-15 5]
+} 4.96
+test taper-2 {F = 3.80 for N = 6} {
+    format %.2f [taper 45e-12 15e-15 6]
+} 3.80
+
+# --- rounding to fingers -------------------------------------------------------
+test decompose-1 {every count 1..200 is built exactly, at most two slices below 16} {
+    set bad {}
+    for {set k 1} {$k <= 200} {incr k} {
+        set s [decompose $k]
+        set sum 0; foreach x $s { incr sum $x }
+        set small [llength [lsearch -all -exact -not $s 16]]
+        if {$sum != $k || $small > 2} { lappend bad $k }
+    }
+    set bad
+} {}
+test decompose-2 {71 fingers: four 16s, a 6 and a 1} {
+    decompose 71
+} {16 16 16 16 6 1}
+test stages-1 {stage i is F^(i-1) rounded, first stage one finger} {
+    set st [stages 3e-12 $cy 3]
+    lmap s $st {dict get $s fingers}
+} {1 8 71}
+test stages-2 {rounding error within half a finger of the target} {
+    set bad {}
+    foreach n {1 2 3 4 5 6} {
+        foreach s [stages 3e-12 $cy $n] {
+            if {abs([dict get $s fingers] - [dict get $s target]) > 0.5 + 1e-9 && [dict get $s fingers] > 1} { lappend bad $n }
+        }
+    }
+    set bad
+} {}
+
+# --- plans ---------------------------------------------------------------------
+foreach {cl n} {225e-15 1 225e-15 2 225e-15 4 3e-12 2 3e-12 3 3e-12 5 45e-12 4} {
+    set p [plan t $cl $cy $n $lef]
+    test plan-aspect-$cl-$n "aspect ratio within 1:4..4:1 ($cl F, N = $n)" {
+        set a [expr {[dict get $p width] / [dict get $p height]}]
+        expr {$a <= 4.0 && $a >= 0.25}
+    } 1
+    test plan-rows-$cl-$n "rows of one width, end caps, tap next to each cap ($cl F, N = $n)" {
+        set bad {}
+        foreach row [dict get $p rows] {
+            set w 0.0; foreach c $row { set w [expr {$w + [::ushertaper::template::slice_width $c]}] }
+            if {abs($w - [dict get $p width]) > 1e-6} { lappend bad width }
+            if {[lindex $row 0] ne "ut_capl" || [lindex $row end] ne "ut_capr"} { lappend bad caps }
+            if {[lindex $row 1] ne "ut_tap" || [lindex $row end-1] ne "ut_tap"} { lappend bad taps }
+        }
+        set bad
+    } {}
+    test plan-taps-$cl-$n "no run of slices between taps longer than tap_run_max ($cl F, N = $n)" {
+        set worst 0.0
+        foreach row [dict get $p rows] {
+            set run 0.0
+            foreach c $row {
+                if {$c in {ut_tap ut_capl ut_capr}} { set run 0.0; continue }
+                set run [expr {$run + [::ushertaper::template::slice_width $c]}]
+                set worst [expr {max($worst, $run)}]
+            }
+        }
+        expr {$worst <= [::ushertaper::template::get tap_run_max]}
+    } 1
+    test plan-fingers-$cl-$n "the rows hold every finger of the stage list ($cl F, N = $n)" {
+        set placed 0
+        foreach row [dict get $p rows] { foreach c $row { if {[string match ut_inv_* $c]} { incr placed [fingers_of $c] } } }
+        set want 0
+        foreach s [dict get $p stages] { incr want [dict get $s fingers] }
+        expr {$placed == $want}
+    } 1
+    test plan-cdl-$cl-$n "CDL: one instance per slice, chain A -> n1 .. -> Y ($cl F, N = $n)" {
+        set t [cdl $p $cdl]
+        set inst [regexp -all -line {^Xs\d+_\d+ } $t]
+        set slices 0
+        foreach s [dict get $p stages] { incr slices [llength [dict get $s slices]] }
+        list [expr {$inst == $slices}] [regexp -line "^Xs${n}_0 \\S+ Y VDD VSS VBN " $t] [regexp -line {^Xs1_0 A } $t]
+    } {1 1 1}
+}
+test polarity-1 {odd N inverts, even N does not} {
+    list [polarity 1] [polarity 2] [polarity 5]
+} {inverting noninverting inverting}
+test verilog-1 {the Verilog model follows the polarity} {
+    set a [verilog [plan t 225e-15 $cy 2 $lef] {1e-10 1e-10}]
+    set b [verilog [plan t 225e-15 $cy 3 $lef] {1e-10 1e-10}]
+    list [regexp {buf \(Y, A\)} $a] [regexp {\(A \+=> Y\)} $a] [regexp {not \(Y, A\)} $b] [regexp {\(A -=> Y\)} $b]
+} {1 1 1 1}
+
+# --- bad input -------------------------------------------------------------------
+test bad-1 {C_L <= 0} -body { taper -1e-12 $cy 2 } -returnCodes error -match glob -result {C_L must be a positive*}
+test bad-2 {N = 0} -body { taper 1e-12 $cy 0 } -returnCodes error -match glob -result {N must be a positive*}
+test bad-3 {N not whole} -body { taper 1e-12 $cy 2.5 } -returnCodes error -match glob -result {N must be a positive*}
+test bad-4 {a stage beyond what the slices can build} -body { stages 1e-6 $cy 2 } -returnCodes error -match glob -result {stage 2 needs*}
+test bad-5 {C_L below C_y} -body { taper 1e-15 $cy 2 } -returnCodes error -match glob -result {*no buffer is needed}
+
+cleanupTests
