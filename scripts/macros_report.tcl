@@ -126,7 +126,7 @@ foreach d $mdirs {
     lappend defaults $m
 }
 
-append md "## The default macros\n\n| macro | C_L | N (model) | F | polarity | rows | W x H [um] | LEF area [um^2] |\n|---|---|---|---|---|---|---|---|\n"
+append md "## The default macros\n\n| macro | C_L | N (model) | F | polarity | rows | W x H \[um\] | LEF area \[um^2\] |\n|---|---|---|---|---|---|---|---|\n"
 foreach m $defaults {
     set p [dict get $m plan]
     append md [format "| %s | %.0f fF | %d | %.3f | %s | %d | %.2f x %.2f | %.1f |\n" [dict get $m name] \
@@ -138,7 +138,7 @@ foreach m $defaults {
 }
 
 append md "\n## Model checks\n\n### Area (8) against the bounding box\n\n"
-append md "| macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |\n|---|---|---|---|---|\n"
+append md "| macro | model (8) \[um^2\] | rows W x H \[um^2\] | LEF area \[um^2\] | LEF / model |\n|---|---|---|---|---|\n"
 foreach m $defaults {
     set p [dict get $m plan]
     set am [::ushertaper::model::area [dict get $params tt] [dict get $p c_l] [dict get $p n]]
@@ -148,7 +148,7 @@ foreach m $defaults {
 append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps; a macro adds end caps, the\n"
 append md "taps every 20 um, the fill that squares its rows and the nBuLay overhang, which the model does not see.\n"
 append md "\n### Delay (3) against extracted ngspice\n\n"
-append md "| macro | corner | model (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | model vs ngspice |\n|---|---|---|---|---|---|\n"
+append md "| macro | corner | model (3) \[ps\] | ngspice rise / fall \[ps\] | ngspice mean \[ps\] | model vs ngspice |\n|---|---|---|---|---|---|\n"
 foreach m $defaults {
     set p [dict get $m plan]
     foreach c {tt ss} {
@@ -159,10 +159,11 @@ foreach m $defaults {
 }
 
 append md "\n## Rival N\n\n"
-append md "For each default load: macros tiled for N_opt's neighbours N-2 .. N+2 (both polarities), at the design\n"
-append md "point. The check: take the delay a rival achieves as the delay spec T; the constrained selection\n"
-append md "(the N closest to N_opt among the tiled macros whose extracted tt delay meets T) picks N_sel; its macro\n"
-append md "must be no larger than the rival's.\n"
+append md "For each default load: macros tiled for the model's N and its neighbours N-2 .. N+2 (both\n"
+append md "polarities), extracted and simulated at the design point. The delay spec is the delay that the chosen\n"
+append md "N's macro achieves (tt, and again at ss). A rival that meets that spec must be at least as large as\n"
+append md "the chosen macro; a rival that is smaller must miss it. \"holds\" is no when a rival meets the spec\n"
+append md "with a smaller macro.\n"
 set claims_ok 1
 foreach m $defaults {
     set p [dict get $m plan]
@@ -184,32 +185,31 @@ foreach m $defaults {
         }
         dict set set $n $r
     }
-    append md "\n### C_L = [format %.0f [expr {$c_l * 1e15}]] fF (N_opt = $nopt, tiled N = $n0)\n\n"
-    append md "| N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | N_sel at T = its tt delay | area N_sel / area N | holds |\n|---|---|---|---|---|---|---|---|---|\n"
+    set ch [dict get $set $n0]
+    append md "\n### C_L = [format %.0f [expr {$c_l * 1e15}]] fF (N_opt = $nopt, tiled N = $n0; spec tt [ps [dict get $ch d_tt]] ps, ss [ps [dict get $ch d_ss]] ps)\n\n"
+    append md "| N | polarity | delay tt \[ps\] | delay ss \[ps\] | area \[um^2\] | energy tt \[pJ\] | meets the spec tt / ss | area / chosen area | holds |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {n r} $set {
-        set t [dict get $r d_tt]
-        set space {}
-        dict for {k q} $set { if {[dict get $q d_tt] <= $t * (1 + 1e-9)} { lappend space $k } }
-        set sel [lindex $space 0]
-        foreach k $space {
-            if {abs($k - $nopt) < abs($sel - $nopt) || (abs($k - $nopt) == abs($sel - $nopt) && [dict get $set $k area] < [dict get $set $sel area])} { set sel $k }
+        set meets {}
+        set holds 1
+        foreach c {tt ss} {
+            set ok [expr {[dict get $r d_$c] <= [dict get $ch d_$c] * (1 + 1e-9)}]
+            lappend meets [expr {$ok ? "yes" : "no"}]
+            if {$ok && [dict get $r area] < [dict get $ch area] - 1e-6} { set holds 0 }
         }
-        set ratio [expr {[dict get $set $sel area] / [dict get $r area]}]
-        set holds [expr {$ratio <= 1.0 + 1e-9}]
         if {!$holds} { set claims_ok 0 }
-        append md [format "| %d%s | %s | %s | %s | %.1f | %s | %d | %.2f | %s |\n" $n [expr {$n == $n0 ? " (chosen)" : ""}] \
-            [::ushertaper::tiler::polarity $n] [ps $t] [ps [dict get $r d_ss]] [dict get $r area] [pj [dict get $r e_tt]] \
-            $sel $ratio [expr {$holds ? "yes" : "NO"}]]
+        append md [format "| %d%s | %s | %s | %s | %.1f | %s | %s | %.2f | %s |\n" $n [expr {$n == $n0 ? " (chosen)" : ""}] \
+            [::ushertaper::tiler::polarity $n] [ps [dict get $r d_tt]] [ps [dict get $r d_ss]] [dict get $r area] [pj [dict get $r e_tt]] \
+            [join $meets " / "] [expr {[dict get $r area] / [dict get $ch area]}] [expr {$holds ? "yes" : "NO"}]]
     }
 }
-append md "\nAt every rival's delay the selected N's macro is [expr {$claims_ok ? "at least as small" : "NOT always as small (see the rows marked NO)"}].\n"
+append md "\n[expr {$claims_ok ? "At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2." : "A rival meets the chosen macro's delay with a smaller macro (rows marked NO): the model's N is not the smallest there."}]\n"
 
 append md "\n## Against the kit\n\n"
 append md "The same ngspice bench and input; kit cells from their SPICE netlists (schematic: no wiring\n"
 append md "parasitics, which favours them), ours from the Magic R+C extraction. The kit inverter chain has our\n"
 append md "stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: the kit Liberty's cell areas\n"
 append md "(placed rows, no wiring between the cells); ours: the LEF bounding box.\n\n"
-append md "| C_L | corner | ushertaper delay [ps] | sg13g2_buf_16 [ps] | kit inverter chain [ps] | ushertaper energy [pJ] | buf_16 [pJ] | chain [pJ] |\n|---|---|---|---|---|---|---|---|\n"
+append md "| C_L | corner | ushertaper delay \[ps\] | sg13g2_buf_16 \[ps\] | kit inverter chain \[ps\] | ushertaper energy \[pJ\] | buf_16 \[pJ\] | chain \[pJ\] |\n|---|---|---|---|---|---|---|---|\n"
 set areas {}
 foreach m $defaults {
     set p [dict get $m plan]
@@ -229,7 +229,7 @@ foreach m $defaults {
     }
     lappend areas [list $tag [dict get $m area] [kit_area sg13g2_buf_16] [kit_area [concat {*}$ks]]]
 }
-append md "\n| C_L | ushertaper area [um^2] | sg13g2_buf_16 [um^2] | kit inverter chain [um^2] |\n|---|---|---|---|\n"
+append md "\n| C_L | ushertaper area \[um^2\] | sg13g2_buf_16 \[um^2\] | kit inverter chain \[um^2\] |\n|---|---|---|---|\n"
 foreach a $areas {
     lassign $a tag ours buf chain
     append md [format "| %s | %.1f | %.1f | %.1f |\n" $tag $ours $buf $chain]

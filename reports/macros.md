@@ -1,0 +1,102 @@
+# Tapered-buffer macros: model checks, rival N, the kit
+
+Written by `make macros-report` (scripts/macros_report.tcl) from the macros that `make` tiles
+(bin/ushertaper macro) and their Magic R+C extractions simulated in ngspice. Delays are the mean
+of rise and fall (50 % to 50 %) at a 96.6 ps input transition and the design load; energy is
+the supply energy per output transition (mean of rise and fall); areas are the LEF SIZE (the
+block's bounding box, rails and nBuLay included). The model's parameters are params/sg13g2_{tt,ss}.par.
+These are figures printed each run, not pass marks.
+
+## The default macros
+
+| macro | C_L | N (model) | F | polarity | rows | W x H [um] | LEF area [um^2] |
+|---|---|---|---|---|---|---|---|
+| ut_buf_225f | 225 fF | 2 | 6.727 | noninverting | 1 | 12.48 x 3.78 | 54.9 |
+| ut_buf_3p | 3000 fF | 3 | 8.450 | inverting | 3 | 24.00 x 11.34 | 287.0 |
+
+ut_buf_225f stages:
+
+| stage | F^(i-1) | fingers | slices | rounding |
+|---|---|---|---|---|
+| 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
+| 2 | 6.73 | 7 | ut_inv_6 + ut_inv_1 | +4.1 % |
+
+ut_buf_3p stages:
+
+| stage | F^(i-1) | fingers | slices | rounding |
+|---|---|---|---|---|
+| 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
+| 2 | 8.45 | 8 | ut_inv_8 | -5.3 % |
+| 3 | 71.40 | 71 | ut_inv_16 + ut_inv_16 + ut_inv_16 + ut_inv_16 + ut_inv_6 + ut_inv_1 | -0.6 % |
+
+## Model checks
+
+### Area (8) against the bounding box
+
+| macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |
+|---|---|---|---|---|
+| ut_buf_225f | 21.3 | 47.2 | 54.9 | 2.58 |
+| ut_buf_3p | 163.8 | 272.2 | 287.0 | 1.75 |
+
+The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds end caps, the
+taps every 20 um, the fill that squares its rows and the nBuLay overhang, which the model does not see.
+
+### Delay (3) against extracted ngspice
+
+| macro | corner | model (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | model vs ngspice |
+|---|---|---|---|---|---|
+| ut_buf_225f | tt | 395.3 | 266.1 / 288.4 | 277.2 | +42.6 % |
+| ut_buf_225f | ss | 613.8 | 399.5 / 430.6 | 415.1 | +47.9 % |
+| ut_buf_3p | tt | 716.0 | 506.0 / 482.2 | 494.1 | +44.9 % |
+| ut_buf_3p | ss | 1110.0 | 767.5 / 737.6 | 752.5 | +47.5 % |
+
+## Rival N
+
+For each default load: macros tiled for the model's N and its neighbours N-2 .. N+2 (both
+polarities), extracted and simulated at the design point. The delay spec is the delay that the chosen
+N's macro achieves (tt, and again at ss). A rival that meets that spec must be at least as large as
+the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
+with a smaller macro.
+
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 277.2 ps, ss 415.1 ps)
+
+| N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
+|---|---|---|---|---|---|---|---|---|
+| 1 | inverting | 617.1 | 968.8 | 31.7 | 0.165 | no / no | 0.58 | yes |
+| 2 (chosen) | noninverting | 277.2 | 415.1 | 54.9 | 0.205 | yes / yes | 1.00 | yes |
+| 3 | inverting | 262.0 | 389.5 | 113.9 | 0.259 | yes / yes | 2.07 | yes |
+| 4 | noninverting | 279.5 | 416.6 | 133.5 | 0.314 | no / no | 2.43 | yes |
+
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 494.1 ps, ss 752.5 ps)
+
+| N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
+|---|---|---|---|---|---|---|---|---|
+| 1 | inverting | 7518.3 | 12081.9 | 31.7 | 2.163 | no / no | 0.11 | yes |
+| 2 | noninverting | 818.8 | 1267.8 | 133.5 | 2.308 | no / no | 0.47 | yes |
+| 3 (chosen) | inverting | 494.1 | 752.5 | 287.0 | 2.603 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 443.2 | 672.6 | 493.7 | 3.001 | yes / yes | 1.72 | yes |
+| 5 | inverting | 428.5 | 648.2 | 687.5 | 3.430 | yes / yes | 2.40 | yes |
+
+At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
+
+## Against the kit
+
+The same ngspice bench and input; kit cells from their SPICE netlists (schematic: no wiring
+parasitics, which favours them), ours from the Magic R+C extraction. The kit inverter chain has our
+stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: the kit Liberty's cell areas
+(placed rows, no wiring between the cells); ours: the LEF bounding box.
+
+| C_L | corner | ushertaper delay [ps] | sg13g2_buf_16 [ps] | kit inverter chain [ps] | ushertaper energy [pJ] | buf_16 [pJ] | chain [pJ] |
+|---|---|---|---|---|---|---|---|
+| 225 fF | tt | 277.2 | 122.2 | 227.9 | 0.205 | 0.224 | 0.191 |
+| 225 fF | ss | 415.1 | 170.7 | 335.7 | 0.165 | 0.180 | 0.154 |
+| 3000 fF | tt | 494.1 | 552.3 | 373.6 | 2.603 | 2.225 | 2.444 |
+| 3000 fF | ss | 752.5 | 864.3 | 559.9 | 2.099 | 1.800 | 1.969 |
+
+| C_L | ushertaper area [um^2] | sg13g2_buf_16 [um^2] | kit inverter chain [um^2] |
+|---|---|---|---|
+| 225f | 54.9 | 45.4 | 29.0 |
+| 3000f | 287.0 | 45.4 | 185.1 |
+
+Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
+the NWell ring, taps every 20 um, end caps). That costs area; the kit's cells tie the NMOS bulk to VSS.
