@@ -12,6 +12,10 @@ TCLSH ?= tclsh
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT := klayout -b
+# every check runs through timed.sh: result file, its last line, its seconds
+TIMED := sh $(TOP)/scripts/timed.sh
+# the start of this make run, for the summary's total time
+TEST_START := $(shell date +%s)
 
 # The library's leaf slices, and the test-only substrate tie.
 INV_CELLS  := $(addprefix ut_inv_,1 2 3 4 6 8 12 16)
@@ -30,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -45,8 +49,9 @@ paper: reports/paper.md
 reports/paper.md: scripts/paper_report.tcl tcl/model.tcl tcl/tables.tcl tcl/units.tcl params/paper_table3.par
 	$(TCLSH) scripts/paper_report.tcl params/paper_table3.par $@
 
-test-model: | $(B)
-	sh tests/tcltest.sh tests/model/model.test $(B)/test-model.log
+test-model: $(B)/model.result
+$(B)/model.result: tests/model/model.test tcl/model.tcl tcl/tables.tcl tcl/units.tcl params/paper_table3.par | $(B)
+	@$(TIMED) $@ sh tests/tcltest.sh tests/model/model.test $(B)/test-model.log
 
 # ---- 1. slices: Magic .mag drawn from layout/slices.tcl ---------------------
 cells: $(MAGS)
@@ -115,16 +120,16 @@ VIEW_RESULTS := $(B)/views/lef.result $(B)/views/verilog.result \
 	$(foreach l,$(LIB_NAMES),$(B)/views/lib-$(l).result) \
 	$(foreach c,$(LIB_CELLS),$(B)/views/mag-$(c).result)
 $(B)/views/lib-%.result: $(B)/views/%.lib lib/%.lib scripts/same.tcl
-	@$(TCLSH) scripts/same.tcl lib-$* lib/$*.lib $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl lib-$* lib/$*.lib $<
 $(B)/views/verilog.result: $(B)/views/ushertaper.v verilog/ushertaper.v scripts/same.tcl
 	@mkdir -p $(@D)
-	@$(TCLSH) scripts/same.tcl verilog verilog/ushertaper.v $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl verilog verilog/ushertaper.v $<
 $(B)/views/lef.result: $(B)/lef/ushertaper.lef lef/ushertaper.lef scripts/same.tcl
 	@mkdir -p $(@D)
-	@$(TCLSH) scripts/same.tcl lef lef/ushertaper.lef $< > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl lef lef/ushertaper.lef $<
 $(B)/views/mag-%.result: $(B)/mag/%.mag mag/%.mag scripts/same.tcl
 	@mkdir -p $(@D)
-	@$(TCLSH) scripts/same.tcl mag-$* mag/$*.mag $< '^timestamp' > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl mag-$* mag/$*.mag $< '^timestamp'
 views: $(VIEW_RESULTS)
 # after a reviewed change of the drawing or the template: refresh the committed views
 views-update: $(B)/lef/ushertaper.lef $(B)/views/ushertaper.v $(foreach c,$(LIB_CELLS),$(B)/mag/$(c).mag) \
@@ -138,15 +143,15 @@ views-update: $(B)/lef/ushertaper.lef $(B)/views/ushertaper.v $(foreach c,$(LIB_
 # ---- 3. checks: each writes a result line (PASS/FAIL); the summary judges --
 $(B)/arr/%/drc.result: $(B)/arr/%/top.gds scripts/check.tcl scripts/lyrdb_count.rb
 	@echo "[3 drc] $*"
-	@$(TCLSH) scripts/check.tcl drc $< $* $(@D)/drc > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $< $* $(@D)/drc
 
 $(B)/arr/%/lvs-klayout.result: $(B)/arr/%/flat.gds $(B)/arr/%/schematic.cdl scripts/check.tcl scripts/lvsdb_report.rb
 	@echo "[3 lvs-klayout] $*"
-	@$(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/schematic.cdl $* $(@D)/lvs-klayout > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/schematic.cdl $* $(@D)/lvs-klayout
 
 $(B)/arr/%/lvs-netgen.result: $(B)/arr/%/top.gds $(B)/arr/%/schematic.cdl scripts/check.tcl scripts/cdl_xform.tcl
 	@echo "[3 lvs-netgen] $*"
-	@UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/schematic.cdl $* $(@D)/lvs-netgen > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/schematic.cdl $* $(@D)/lvs-netgen
 
 drc: $(filter %/drc.result,$(RESULTS))
 lvs: $(filter %/lvs-klayout.result %/lvs-netgen.result,$(RESULTS))
@@ -172,7 +177,7 @@ reports/nopt_sg13g2.md: $(PARAMS) scripts/nopt_report.tcl tcl/model.tcl tcl/tabl
 PARAM_RESULTS := $(foreach c,tt ss,$(B)/views/param-$(c).result)
 $(B)/views/param-%.result: $(B)/params/sg13g2_tt.par params/sg13g2_%.par scripts/same.tcl
 	@mkdir -p $(@D)
-	@$(TCLSH) scripts/same.tcl param-$* params/sg13g2_$*.par $(B)/params/sg13g2_$*.par > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl param-$* params/sg13g2_$*.par $(B)/params/sg13g2_$*.par
 
 # ---- library checks: function after extraction, arc re-simulation, OpenSTA
 LIB_FILES := $(foreach l,$(LIB_NAMES),lib/$(l).lib)
@@ -180,30 +185,30 @@ LIBCHECK_RESULTS := $(B)/libcheck/function.result $(B)/libcheck/arc-tt.result $(
 $(B)/libcheck/function.result: $(CHARS) verilog/ushertaper.v tests/function/function.tcl
 	@mkdir -p $(@D)
 	@echo "[6 function]"
-	@$(TCLSH) tests/function/function.tcl verilog/ushertaper.v $(B)/libcheck/function $(CHARS) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) tests/function/function.tcl verilog/ushertaper.v $(B)/libcheck/function $(CHARS)
 $(B)/libcheck/arc-%.result: $(CHARS) $(LIB_FILES) tests/arc/arc.tcl tcl/char.tcl
 	@mkdir -p $(@D)
 	@echo "[6 arc] $*"
-	@$(TCLSH) tests/arc/arc.tcl $(filter lib/ushertaper_$*_%,$(LIB_FILES)) $* $(B)/char $(B)/libcheck/arc-$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) tests/arc/arc.tcl $(filter lib/ushertaper_$*_%,$(LIB_FILES)) $* $(B)/char $(B)/libcheck/arc-$*
 $(B)/libcheck/sta.result: $(LIB_FILES) tests/sta/check.sh tests/sta/read_libs.tcl
 	@mkdir -p $(@D)
-	@sh tests/sta/check.sh $(B)/libcheck/sta.log $(LIB_FILES) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ sh tests/sta/check.sh $(B)/libcheck/sta.log $(LIB_FILES)
 KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 # the abutment array holds every slice: XOR each against every kit cell
 $(B)/libcheck/xor.result: $(B)/arr/abut/top.gds tests/xor/kit_xor.rb
 	@mkdir -p $(@D)
-	@$(KLAYOUT) -r tests/xor/kit_xor.rb -rd ours=$< -rd kit=$(KIT_GDS) > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(KLAYOUT) -r tests/xor/kit_xor.rb -rd ours=$< -rd kit=$(KIT_GDS)
 LIBCHECK_RESULTS += $(B)/libcheck/xor.result
 # body-bias DC test on the extracted tap bench (tt and ss)
 $(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC)
 	@mkdir -p $(@D)
 	@echo "[6 bodybias]"
-	@$(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias $(B)/bodybias/table.md > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias $(B)/bodybias/table.md
 LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result
 # the fits reproduce the ngspice points within their stated errors (tcltest)
 $(B)/libcheck/fit.result: $(CHARS) $(PARAMS) tests/fit/fit.test tcl/fit.tcl tcl/char.tcl
 	@mkdir -p $(@D)
-	@sh tests/tcltest.sh tests/fit/fit.test $(B)/libcheck/fit.log > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ sh tests/tcltest.sh tests/fit/fit.test $(B)/libcheck/fit.log
 LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
@@ -211,7 +216,7 @@ libcheck: $(LIBCHECK_RESULTS)
 $(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
-	@$(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$*
 
 damage: $(DAMAGE_RESULTS)
 
@@ -226,27 +231,34 @@ TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.t
 	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl
 $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
-	@echo "[8 macro] $* (C_L $(CL_$*))"
-	@set -o pipefail; bin/ushertaper macro --cl $(CL_$*) --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
+	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
+	@set -o pipefail; bin/ushertaper macro --cl "$(or $(CL_$*),$(if $(filter $*,$(NAME)),$(CL)))" $(if $(and $(N),$(filter $*,$(NAME))),--n $(N)) --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
 	@touch $@
 macros: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
+# the test macro that holds one of every leaf slice (for the demonstrator block)
+$(B)/macro/ut_sampler/views.done: $(MAGS) $(TILER_SRC) scripts/sampler.tcl
+	@mkdir -p $(@D)
+	@echo "[8 macro] ut_sampler (one of every slice)"
+	@set -o pipefail; $(TCLSH) scripts/sampler.tcl $(@D) 2>&1 | tee $(B)/macro/ut_sampler.log
+	@touch $@
+sampler: $(B)/macro/ut_sampler/views.done
 $(B)/macro/%/flat.gds: $(B)/macro/%/views.done scripts/flatten.rb
 	$(KLAYOUT) -r scripts/flatten.rb -rd in=$(@D)/$*.gds -rd out=$@ -rd top=$* > $(@D)/flatten.log 2>&1
 $(B)/macro/%/drc.result: $(B)/macro/%/views.done scripts/check.tcl scripts/lyrdb_count.rb
 	@echo "[8 drc] $*"
-	@$(TCLSH) scripts/check.tcl drc $(@D)/$*.gds $* $(@D)/drc > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(@D)/$*.gds $* $(@D)/drc
 $(B)/macro/%/lvs-klayout.result: $(B)/macro/%/flat.gds scripts/check.tcl scripts/lvsdb_report.rb
 	@echo "[8 lvs-klayout] $*"
-	@$(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/$*.cdl $* $(@D)/lvs-klayout > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $< $(@D)/$*.cdl $* $(@D)/lvs-klayout
 $(B)/macro/%/lvs-netgen.result: $(B)/macro/%/views.done scripts/check.tcl scripts/cdl_xform.tcl
 	@echo "[8 lvs-netgen] $*"
-	@UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/$*.cdl $* $(@D)/lvs-netgen > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/$*.cdl $* $(@D)/lvs-netgen
 $(B)/macro/%/function.result: $(B)/macro/%/views.done tests/macro/function.tcl
-	@$(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(@D)/$*.tt.char $(@D)/$*.ss.char > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ $(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(@D)/$*.tt.char $(@D)/$*.ss.char
 # the committed views of the default macros (macros/) equal the regenerated ones
 define MACRO_SAME
 $(B)/macro/same-$(2).result: $(B)/macro/$(1)/views.done macros/$(2) scripts/same.tcl
-	@$$(TCLSH) scripts/same.tcl macro-$(2) macros/$(2) $(B)/macro/$(1)/$(2) > $$@.tmp 2>&1; mv $$@.tmp $$@; tail -1 $$@
+	@$$(TIMED) $$@ $$(TCLSH) scripts/same.tcl macro-$(2) macros/$(2) $(B)/macro/$(1)/$(2)
 endef
 $(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(eval $(call MACRO_SAME,$(m),$(f)))))
 # the tiler's planted faults, on the small default macro
@@ -254,15 +266,21 @@ MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity
 $(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage.tcl scripts/check.tcl scripts/damage.rb
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
-	@UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$* > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$*
 $(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl lef/ushertaper.lef cdl/ushertaper.cdl
 	@mkdir -p $(@D)
-	@sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log > $@.tmp 2>&1; mv $@.tmp $@; tail -1 $@
+	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
 MACRO_RESULTS := $(B)/tiler.result \
-	$(foreach m,$(MACROS),$(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(m)/$(c).result)) \
+	$(foreach m,$(MACROS) ut_sampler,$(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(m)/$(c).result)) \
 	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
 	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
 macro-checks: $(MACRO_RESULTS)
+# any macro from the command line, every view and its sign-off:
+#   make macro NAME=my_buf CL=500f [N=3]
+macro:
+	@test -n "$(NAME)" -a -n "$(CL)" || { echo "ushertaper: error: make macro needs NAME=... and CL=... (N=... optional)"; exit 1; }
+	@$(MAKE) --no-print-directory $(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(NAME)/$(c).result)
+	@$(TCLSH) scripts/summary.tcl $(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(NAME)/$(c).result)
 macros-update: macros
 	mkdir -p macros
 	cp $(foreach m,$(MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_FILES,$(m)))) macros/
@@ -287,9 +305,10 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
+ALL_RESULTS = $(B)/model.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS)
 test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) reports/signoff.md reports/macros.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
-	@$(TCLSH) scripts/summary.tcl $(B)/test-model.log $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS)
+	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" $(ALL_RESULTS)
 
 $(B):
 	mkdir -p $@

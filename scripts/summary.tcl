@@ -1,28 +1,63 @@
-# summary.tcl -- the test summary: one line per check (what, result), read
-# from the result files; a missing or unreadable result counts as failed.
-# Usage: tclsh scripts/summary.tcl MODEL_LOG RESULT...
+# summary.tcl -- the test summary: one line per check (what, count, result,
+# seconds), read from the result files (last line PASS/FAIL, seconds from
+# RESULT.sec written by scripts/timed.sh).  A missing result, or one with no
+# verdict, counts as failed: a skipped check is a failed check.
+# Usage: tclsh scripts/summary.tcl [-md FILE] [-start EPOCH] [-cores N] RESULT...
+#   -md FILE      also write the table as markdown (reports/ci.md)
+#   -start EPOCH  the make run's start, for the total wall time
 # Ends with "N passed, N failed" and exits non-zero when anything failed.
-set pass 0
-set fail 0
-set model [lindex $argv 0]
-set lines {}
-if {[file exists $model] && ![catch {exec grep -E {Total[[:space:]]+[0-9]+} $model} sum]
-        && [regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $sum -> t p s f]
-        && $t > 0 && $f == 0 && $s == 0} {
-    lappend lines "PASS model tcltest: $t tests"; incr pass
-} else {
-    lappend lines "FAIL model tcltest: see $model"; incr fail
+set md ""; set start ""; set cores ""
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv opt val]
+    switch -- $opt {
+        -md { set md $val }
+        -start { set start $val }
+        -cores { set cores $val }
+        default { puts stderr "summary: error: unknown option $opt"; exit 2 }
+    }
 }
-foreach r [lrange $argv 1 end] {
+set pass 0; set fail 0
+set rows {}
+foreach r $argv {
     set what [file join [file tail [file dirname $r]] [file rootname [file tail $r]]]
     set last ""
     if {[file exists $r]} {
         set fh [open $r]; set t [string trim [read $fh]]; close $fh
         set last [lindex [split $t \n] end]
     }
-    if {[string match PASS* $last]} { incr pass } else { incr fail; if {$last eq ""} { set last "FAIL $what: no result" } }
-    lappend lines $last
+    set sec ""
+    if {[file exists $r.sec]} { set fh [open $r.sec]; set sec [string trim [read $fh]]; close $fh }
+    if {![regexp {^(PASS|FAIL) ([^:]+): (.*)$} $last -> verdict name figure]} {
+        set verdict FAIL; set name $what; set figure "no result (skipped or did not run)"
+    }
+    if {$verdict eq "PASS"} { incr pass } else { incr fail }
+    set count [expr {[regexp {(\d+)} $figure -> c] ? $c : "-"}]
+    lappend rows [list $name $count $verdict $sec $figure]
 }
-puts [join $lines \n]
-puts "$pass passed, $fail failed"
+set w 10
+foreach row $rows { set w [expr {max($w, [string length [lindex $row 0]])}] }
+puts [format "%-${w}s %7s %-6s %8s  %s" check count result seconds figure]
+foreach row $rows {
+    lassign $row name count verdict sec figure
+    puts [format "%-${w}s %7s %-6s %8s  %s" $name $count $verdict $sec $figure]
+}
+set total [expr {$start ne "" ? [clock seconds] - $start : ""}]
+puts "$pass passed, $fail failed[expr {$total ne "" ? ", make test took $total s" : ""}][expr {$cores ne "" ? " on $cores cores" : ""}]"
+if {$md ne ""} {
+    set slow [lsort -real -decreasing -index 3 [lmap row $rows { lreplace $row 3 3 [expr {[lindex $row 3] eq "" ? 0 : [lindex $row 3]}] }]]
+    set t "# CI: the summary of the last `make test`\n\n"
+    append t "Written by scripts/summary.tcl at the end of `make test`"
+    append t [expr {$cores ne "" ? " (run with $cores cores available; the 2-core figure is measured with `taskset -c 0,1 make test`)" : ""}].\n\n
+    append t "- checks: [llength $rows]; passed: $pass; failed: $fail\n"
+    if {$total ne ""} { append t "- total wall time of the make run: $total s ([format %.1f [expr {$total / 60.0}]] min)\n" }
+    append t "- slowest checks: [join [lmap row [lrange $slow 0 4] {string cat [lindex $row 0] " (" [lindex $row 3] " s)"}] {, }]\n"
+    append t "- seconds are each check's own wall time; checks run side by side under make -j, so they add up to more than the total\n\n"
+    append t "| check | count | result | seconds | figure |\n|---|---|---|---|---|\n"
+    foreach row $rows {
+        lassign $row name count verdict sec figure
+        append t "| $name | $count | $verdict | $sec | [string map {| /} $figure] |\n"
+    }
+    set fh [open $md.tmp w]; puts -nonewline $fh $t; close $fh
+    file rename -force $md.tmp $md
+}
 exit [expr {$fail > 0}]

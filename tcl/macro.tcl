@@ -40,15 +40,21 @@ proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads
     if {$slews eq ""} { set slews $::ushertaper::macro::slews }
     if {$loads eq ""} { set loads [lmap k $::ushertaper::macro::load_factors { expr {$k * [dict get $plan c_l]} }] }
     set n [dict get $plan n]
-    set last [dict get [lindex [dict get $plan stages] end] fingers]
+    set last 0
+    foreach k [dict get [lindex [dict get $plan stages] end] slices] {
+        incr last [expr {[string is integer -strict $k] ? $k : 1}]
+    }
+    set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
     set d [dict create cell [dict get $plan name] corner $corner kind inverter sense [sense $n] \
                slews $slews loads $loads]
     # the stages before the last widen the settling window (0.3 ns each)
     dict set d timing [::ushertaper::char::timing $spice $work/$corner $corner $last $slews $loads \
                            [sense $n] [expr {0.3e-9 * ($n - 1)}] $step]
     foreach a {0 1} {
-        dict set d dc A=$a [::ushertaper::char::op $spice $work/$corner $corner [dict create A $a] {Y}]
+        dict set d dc A=$a [::ushertaper::char::op $spice $work/$corner $corner [dict create A $a] \
+                                [expr {$tie ? {Y HI LO} : {Y}}]]
     }
+    if {$tie} { dict set d ties 1 }
     return $d
 }
 
@@ -65,7 +71,7 @@ proc ::ushertaper::macro::stage_table {plan} {
     foreach s [dict get $plan stages] {
         incr i
         append t [format "| %d | %.2f | %d | %s | %+.1f %% |\n" $i [dict get $s target] [dict get $s fingers] \
-                      [join [lmap k [dict get $s slices] {string cat ut_inv_ $k}] " + "] [expr {100 * [dict get $s error]}]]
+                      [join [lmap k [dict get $s slices] {::ushertaper::tiler::slice_cell $k}] " + "] [expr {100 * [dict get $s error]}]]
     }
     return $t
 }
@@ -75,11 +81,12 @@ proc ::ushertaper::macro::stage_table {plan} {
 # LEF and hand-written CDL.  CORNERS: the corners to characterise.  GRID:
 # full (the NLDM grid) or design (the design point only: no Liberty, for
 # comparisons).
-proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}} {grid full}} {
+# PLANOPTS: options of ::ushertaper::tiler::plan (-stages, -rows, -tie, -apin).
+proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}} {grid full} {planopts {}}} {
     variable lib_suffix
     variable design_slew
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
-    set plan [::ushertaper::tiler::plan $name $c_l [dict get $p cy] $n $lef]
+    set plan [::ushertaper::tiler::plan $name $c_l [dict get $p cy] $n $lef {*}$planopts]
     foreach f [list $magdir $lef $cdl] {
         if {![file exists $f]} { return -code error "missing $f (run make cells)" }
     }

@@ -72,13 +72,18 @@ proc ::ushertaper::tiler::stages {c_l c_y n} {
 
 # ---- rows ---------------------------------------------------------------
 
+# A stage's slice: a finger count (ut_inv_<k>) or a slice's name.
+proc ::ushertaper::tiler::slice_cell {k} {
+    return [expr {[string is integer -strict $k] ? "ut_inv_$k" : $k}]
+}
+
 # The items of the chain in order: {cell stage}, stage 1..N.
 proc ::ushertaper::tiler::chain {stages} {
     set items {}
     set i 0
     foreach s $stages {
         incr i
-        foreach k [dict get $s slices] { lappend items [list ut_inv_$k $i] }
+        foreach k [dict get $s slices] { lappend items [list [slice_cell $k] $i] }
     }
     return $items
 }
@@ -225,12 +230,33 @@ proc ::ushertaper::tiler::rnd {v} { return [expr {round($v * 200.0) / 200.0}] }
 #   name c_l c_y n f stages rows (cells with end caps, row 0 first)
 #   width height (um), shapes: {layer x0 y0 x1 y1} (Magic layer names,
 #   macro coordinates), labels: {net layer x0 y0 x1 y1 index use}.
-proc ::ushertaper::tiler::plan {name c_l c_y n lef} {
-    set st [stages $c_l $c_y $n]
-    set f [taper $c_l $c_y $n]
+#   Options (the test macro that holds every slice, ut_sampler):
+#   -stages LIST  the stage list itself (dicts with slices: finger counts or
+#                 slice names); C_L and N then only name the plan
+#   -rows R       this many rows
+#   -tie 1        a ut_tie after row 0's first tap, HI out at the top edge and
+#                 LO at the bottom edge on Metal2 (one row only)
+#   -fill 1       a ut_fill after the last stage
+#   -apin bottom  pin A on Metal2 down to the bottom edge from stage 1's A
+#                 (instead of along the track to the left edge)
+proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
+    set o [dict merge {-stages "" -rows "" -tie 0 -apin edge -fill 0} $args]
+    if {[dict get $o -stages] eq ""} {
+        set st [stages $c_l $c_y $n]
+        set f [taper $c_l $c_y $n]
+    } else {
+        set st [dict get $o -stages]
+        set n [llength $st]
+        set f 0.0
+    }
     set items [chain $st]
-    set r [choose_rows $items]
+    if {[dict get $o -tie]} { set items [linsert $items 0 [list ut_tie 0]] }
+    if {[dict get $o -fill]} { lappend items [list ut_fill 0] }
+    set r [dict get $o -rows]
+    if {$r eq ""} { set r [choose_rows $items] }
     set rows [fold $items $r]
+    if {[dict get $o -tie] && [llength $rows] != 1} { return -code error "a plan with a tie must be one row" }
+    set nb [expr {-[T nbl_y0]}]
     set h [T height]
     set capw [width ut_capl]
     set w [expr {2 * $capw + [row_width [lindex $rows 0]]}]
@@ -344,10 +370,30 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef} {
         }
         # macro pins A (row 0 start) and Y (last row end), out to the macro edge
         set rl {}
-        if {$ri == 0} {
+        if {$ri == 0 && [dict get $o -apin] eq "bottom"} {
+            set a [dict get [lindex $its 0] a]
+            set cx [expr {[lindex $a 2] - $ah}]
+            lappend rs [list m2 [expr {$cx - $ah}] -$nb [expr {$cx + $ah}] $ty0]
+            lappend rl [list A m2 [expr {$cx - $ah}] -$nb [expr {$cx + $ah}] $ty0 1 signal input]
+        } elseif {$ri == 0} {
             set a [dict get [lindex $its 0] a]
             lappend rs [list m2 0 $ty0 [lindex $a 2] $ty1]
             lappend rl [list A m2 0 $ty0 [lindex $a 2] $ty1 1 signal input]
+        }
+        if {$ri == 0 && [dict get $o -tie]} {
+            # the tie's HI (on the track) up to the top edge, LO (a pad) down to the bottom edge
+            set x 0.0
+            foreach c [lindex $rows 0] { if {[lindex $c 0] eq "ut_tie"} break; set x [expr {$x + [width [lindex $c 0]]}] }
+            set x [expr {$x + $capw}]
+            set tp [::ushertaper::lef::pins $lef ut_tie]
+            lassign [lrange [lindex [dict get $tp HI] 0] 1 end] hx0 hy0 hx1 hy1
+            lassign [lrange [lindex [dict get $tp LO] 0] 1 end] lx0 ly0 lx1 ly1
+            set hx [expr {$x + $hx0 + $mh + 0.06}]
+            set lx [expr {$x + ($lx0 + $lx1) / 2.0}]
+            set hi [list [expr {$hx - $mh}] $hy0 [expr {$hx + $mh}] [expr {$h + $nb}]]
+            set lo [list [expr {$lx - $mh}] -$nb [expr {$lx + $mh}] $ly1]
+            lappend rs [list m2 {*}$hi] [list m2 {*}$lo]
+            lappend rl [list HI m2 {*}$hi 6 signal output] [list LO m2 {*}$lo 7 signal output]
         }
         if {$ri == $r - 1} {
             set y [dict get [lindex $its end] y]
@@ -402,7 +448,7 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef} {
         lappend labels [list $net m4 {*}$s [dict get {VDD 3 VSS 4 VBN 5} $net] [dict get {VDD power VSS ground VBN ground} $net] inout]
     }
     set cellrows [lmap row $rows { concat ut_capl [lmap it $row {lindex $it 0}] ut_capr }]
-    return [dict create name $name c_l $c_l c_y $c_y n $n f $f stages $st rows $cellrows \
+    return [dict create name $name c_l $c_l c_y $c_y n $n f $f stages $st rows $cellrows tie [dict get $o -tie] \
                 width [rnd $w] height [rnd [expr {$r * $h}]] shapes $shapes labels $labels]
 }
 
@@ -428,19 +474,26 @@ proc ::ushertaper::tiler::cdl {plan cellcdl} {
         incr i
         set j 0
         foreach k [dict get $s slices] {
-            dict set used ut_inv_$k 1
-            lappend body "Xs${i}_$j [net [expr {$i - 1}] $n] [net $i $n] VDD VSS VBN ut_inv_$k"
+            set c [slice_cell $k]
+            dict set used $c 1
+            lappend body "Xs${i}_$j [net [expr {$i - 1}] $n] [net $i $n] VDD VSS VBN $c"
             incr j
         }
     }
+    set ports "A Y VDD VSS VBN"
+    if {[dict exists $plan tie] && [dict get $plan tie]} {
+        dict set used ut_tie 1
+        lappend body "Xtie HI LO VDD VSS VBN ut_tie"
+        set ports "A Y HI LO VDD VSS VBN"
+    }
     set out "* $name: tapered buffer, N = $n, F = [format %.4f [dict get $plan f]], from the tiler's stage list\n"
     foreach cell [lsort -dictionary [dict keys $used]] {
-        if {![regexp "(\\.SUBCKT $cell A Y VDD VSS VBN\n.*?\\.ENDS\n)" $lib -> sub]} {
-            return -code error "no subcircuit $cell (ports A Y VDD VSS VBN) in $cellcdl"
+        if {![regexp "(\\.SUBCKT $cell .*?\\.ENDS\n)" $lib -> sub]} {
+            return -code error "no subcircuit $cell in $cellcdl"
         }
         append out $sub
     }
-    append out ".SUBCKT $name A Y VDD VSS VBN\n[join $body \n]\n.ENDS\n"
+    append out ".SUBCKT $name $ports\n[join $body \n]\n.ENDS\n"
     return $out
 }
 
@@ -450,12 +503,16 @@ proc ::ushertaper::tiler::polarity {n} { return [expr {$n % 2 ? "inverting" : "n
 proc ::ushertaper::tiler::verilog {plan delays} {
     set name [dict get $plan name]
     set n [dict get $plan n]
+    set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
     lassign $delays tr tf
     set inv [expr {$n % 2}]
-    set v "// $name: ushertaper tapered buffer, N = $n stages, F = [format %.3f [dict get $plan f]], C_L = [format %.4g [expr {[dict get $plan c_l] * 1e15}]] fF, [polarity $n]\n"
-    append v "`celldefine\nmodule $name (Y, A\n`ifdef USE_POWER_PINS\n  , VDD, VSS, VBN\n`endif\n);\n  output Y;\n  input A;\n"
+    set what [expr {[dict get $plan f] > 0 ? "F = [format %.3f [dict get $plan f]], C_L = [format %.4g [expr {[dict get $plan c_l] * 1e15}]] fF" : "one of every slice"}]
+    set v "// $name: ushertaper tapered buffer, N = $n stages, $what, [polarity $n]\n"
+    append v "`celldefine\nmodule $name (Y, A[expr {$tie ? ", HI, LO" : ""}]\n`ifdef USE_POWER_PINS\n  , VDD, VSS, VBN\n`endif\n);\n  output Y;\n  input A;\n"
+    if {$tie} { append v "  output HI, LO;\n" }
     append v "`ifdef USE_POWER_PINS\n  inout VDD, VSS, VBN;\n`endif\n"
     append v [expr {$inv ? "  not (Y, A);\n" : "  buf (Y, A);\n"}]
+    if {$tie} { append v "  assign HI = 1'b1;\n  assign LO = 1'b0;\n" }
     append v "  specify\n    // tt, at the design load (rise, fall) ns\n"
     append v "    (A [expr {$inv ? "-=>" : "+=>"}] Y) = ([format %.4f [expr {$tr * 1e9}]], [format %.4f [expr {$tf * 1e9}]]);\n"
     append v "  endspecify\nendmodule\n`endcelldefine\n"

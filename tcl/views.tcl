@@ -151,6 +151,12 @@ proc ::ushertaper::views::liberty_cell {char area vdd} {
             append l "        rise_power ($pname) {\n          [table $char 6 ::ushertaper::views::pj $rise]\n        }\n"
             append l "        fall_power ($pname) {\n          [table $char 7 ::ushertaper::views::pj]\n        }\n"
             append l "      }\n    }\n"
+            # a macro that also holds a tie slice
+            if {[dict exists $char ties]} {
+                foreach {pin f} {HI 1 LO 0} {
+                    append l "    pin ($pin) {\n      direction : output;\n      function : \"$f\";\n[related]    }\n"
+                }
+            }
         }
         tie {
             foreach {pin f} {HI 1 LO 0} {

@@ -29,6 +29,14 @@ foreach f $chars {
         set want [expr {($a ^ $inverting) ? $vdd : 0.0}]
         if {abs($y - $want) > 0.1 * $vdd} { lappend bad "$corner: A=$a gives Y=[format %.3f $y] V, the model says [format %.2f $want] V" }
         lappend figs "$corner A=$a Y=[format %.3f $y]"
+        # a macro that holds a tie: HI high and LO low whatever A is
+        if {[dict exists $d dc A=$a v(HI)]} {
+            foreach {pin want} [list HI $vdd LO 0.0] {
+                set lv [dict get $d dc A=$a v($pin)]
+                if {abs($lv - $want) > 0.1 * $vdd} { lappend bad "$corner: $pin = [format %.3f $lv] V, the model says [format %.2f $want] V" }
+            }
+            if {![regexp {assign HI = 1'b1;} $::v] || ![regexp {assign LO = 1'b0;} $::v]} { lappend bad "the model has no HI/LO" }
+        }
     }
     set sense [dict get $d sense]
     if {($sense eq "negative") != $inverting} { lappend bad "$corner: the extracted macro is [expr {$sense eq "negative" ? "inverting" : "non-inverting"}], the model [expr {$inverting ? "inverting" : "non-inverting"}]" }

@@ -9,9 +9,10 @@ ngspice, KLayout and the kit's own `run_drc.py` / `run_lvs.py`.
 ## Set-up on a fresh machine
 
 ```
-make          # draws the slices, writes their LEF, Verilog and Liberty, recomputes the model's tables
-make test     # rebuilds every cell from source and runs every check (one summary line each,
-              # ending "N passed, N failed"); about 8 minutes on 2 cores
+make          # draws the slices, writes their LEF, Verilog and Liberty, recomputes the model's
+              # tables, and tiles the two default macros (225 fF and 3 pF) with every view
+make test     # rebuilds every cell and macro from source and runs every check (a table:
+              # check, count, result, seconds; ending "N passed, N failed"; also reports/ci.md)
 ```
 
 Needs on PATH: `tclsh` 8.6, `magic` 8.3, `netgen`, `klayout` 0.30, `ngspice`; the kit in
@@ -35,10 +36,12 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/char.tcl`, `scripts/char_cell.tcl` | characterisation benches (extract, transient grid, DC points, switching threshold) |
 | `tcl/fit.tcl`, `scripts/characterise.tcl`, `params/sg13g2_*.par` | alpha-power fits, C_x, C_y, A_OH, A_ctv: the model's constants for our slices |
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
-| `bin/ushertaper` | command-line front end of the model (`bin/ushertaper --help`) |
+| `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
+| `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
+| `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `model/`, `fit/` (tcltest), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (VBN DC test), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
-| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md` |
+| `tests/` | `model/`, `fit/`, `tiler/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (VBN DC test), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, rival N, the kit's buffers), `ci.md` (the last `make test` summary) |
 
 ### Slices
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
@@ -55,9 +58,32 @@ track). `ut_sub` is a test-only substrate tie, never part of a macro. Tapless sl
 `libcheck`, `damage`, `test-model` check; `report` writes `reports/signoff.md`,
 `library-report` `reports/library.md`, `characterise` the `params/` and
 `reports/characterisation.md`, `nopt` `reports/nopt_sg13g2.md`, `paper` `reports/paper.md`;
-`pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
+`macros`, `macro-checks`, `macros-report` and `macros-update` do the same for the
+default macros (see Macros). `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
 `gnuplot-nox`), both into `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
 `verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
+
+## Macros
+
+```
+bin/ushertaper macro --cl 3p --n 3 --name my_buf          # N given
+bin/ushertaper macro --cl 500f --tmax 400p --polarity inverting   # N chosen by the model
+```
+
+writes `build/macro/NAME/` (or `--out DIR`): `NAME.mag`, `NAME.gds`, `NAME.lef` (`CLASS BLOCK`,
+pins `A` and `Y` on Metal2 at the macro's edge, `VBN` on the Metal3 track of every row, `VDD` and
+`VSS` on Metal4 straps, the rest one obstruction per layer), `NAME.cdl` (from the stage list,
+for LVS), `NAME.v` (buf or not by N, `specify` at the design load), `NAME_tt_1p20V_25C.lib` and
+`NAME_ss_1p08V_125C.lib` (3x3 NLDM around C_L from ngspice on the Magic R+C extraction) and
+`NAME.stages.md` (each stage's F^(i-1), fingers, slices and rounding error). Stage 1 is the
+unit inverter `ut_inv_1` (the model's C_y); stage i has F^(i-1) fingers rounded, more than 16 as
+slices in parallel (their inputs and outputs joined on Metal3). Rows are folded and turned (each
+odd row rotated by 180 degrees) for the least area within an aspect ratio of 1:4 to 4:1, with a
+`ut_tap` at each row end and at most 20 um of slices between taps. The default macros
+`ut_buf_225f` (N = 2) and `ut_buf_3p` (N = 3) are built by `make` (`make macros`); `make
+macro-checks` signs them off (kit DRC, both LVS paths, function at tt and ss, committed views,
+planted faults) and `make macros-report` writes `reports/macros.md`. `make macros-update`
+refreshes `macros/`. A small macro takes seconds, the 3 pF one under a minute.
 
 ## The model on the command line
 
@@ -73,5 +99,4 @@ one `ushertaper: error:` line and exit status 1. The SG13G2 parameter set
 (`params/sg13g2_tt.par`, the default; `params/sg13g2_ss.par`) comes from `make characterise`.
 
 ## Not yet here
-The tiler (C_L and N to a macro with LEF, Verilog and Liberty), the demonstrator block and the
-CI timing report are open issues.
+The demonstrator block (the macros placed and routed by OpenROAD) is an open issue.
