@@ -13,7 +13,7 @@ module ut_buf_225f (Y, A
   buf (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A +=> Y) = (0.2661, 0.2884);
+    (A +=> Y) = (0.2664, 0.2888);
   endspecify
 endmodule
 `endcelldefine

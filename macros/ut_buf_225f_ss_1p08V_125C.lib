@@ -48,12 +48,12 @@ library (ut_buf_225f_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 2430.6372;
-    leakage_power () { when : "!A"; value : 3460.5468; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1400.7276; related_pg_pin : VDD; }
+    cell_leakage_power : 2430.6264;
+    leakage_power () { when : "!A"; value : 3460.5360; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1400.7168; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005382;
+      capacitance : 0.005443;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -71,27 +71,27 @@ library (ut_buf_225f_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.2891, 0.3633, 0.5048", \
-            "0.3252, 0.3995, 0.5410", \
-            "0.4338, 0.5079, 0.6495" );
+            "0.2896, 0.3639, 0.5054", \
+            "0.3258, 0.4001, 0.5416", \
+            "0.4343, 0.5085, 0.6501" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3249, 0.3954, 0.5211", \
-            "0.3600, 0.4306, 0.5563", \
-            "0.4655, 0.5361, 0.6619" );
+            "0.3255, 0.3961, 0.5218", \
+            "0.3606, 0.4313, 0.5570", \
+            "0.4661, 0.5368, 0.6626" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1468, 0.2399, 0.4350", \
-            "0.1468, 0.2399, 0.4350", \
-            "0.1471, 0.2399, 0.4351" );
+            "0.1469, 0.2400, 0.4352", \
+            "0.1470, 0.2400, 0.4352", \
+            "0.1473, 0.2401, 0.4352" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1470, 0.2207, 0.3725", \
-            "0.1470, 0.2207, 0.3725", \
-            "0.1473, 0.2208, 0.3726" );
+            "0.1472, 0.2208, 0.3727", \
+            "0.1472, 0.2208, 0.3727", \
+            "0.1474, 0.2210, 0.3727" );
         }
       }
       internal_power () {
@@ -99,15 +99,15 @@ library (ut_buf_225f_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.030694, 0.031412, 0.031848", \
-            "0.030484, 0.031208, 0.031739", \
-            "0.029890, 0.030534, 0.031188" );
+            "0.030805, 0.031523, 0.031959", \
+            "0.030596, 0.031319, 0.031851", \
+            "0.030003, 0.030647, 0.031301" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.036134, 0.036950, 0.037596", \
-            "0.035957, 0.036742, 0.037379", \
-            "0.035397, 0.036134, 0.036838" );
+            "0.036239, 0.037055, 0.037702", \
+            "0.036063, 0.036847, 0.037485", \
+            "0.035505, 0.036241, 0.036945" );
         }
       }
     }

@@ -48,12 +48,12 @@ library (ut_buf_225f_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 468.0522;
-    leakage_power () { when : "!A"; value : 597.3840; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 338.7204; related_pg_pin : VDD; }
+    cell_leakage_power : 468.0348;
+    leakage_power () { when : "!A"; value : 597.3672; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 338.7024; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005574;
+      capacitance : 0.005635;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -71,27 +71,27 @@ library (ut_buf_225f_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1830, 0.2307, 0.3214", \
-            "0.2183, 0.2661, 0.3568", \
-            "0.3213, 0.3689, 0.4595" );
+            "0.1833, 0.2311, 0.3218", \
+            "0.2187, 0.2664, 0.3571", \
+            "0.3217, 0.3693, 0.4599" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2110, 0.2549, 0.3318", \
-            "0.2445, 0.2884, 0.3653", \
-            "0.3436, 0.3876, 0.4646" );
+            "0.2113, 0.2553, 0.3322", \
+            "0.2449, 0.2888, 0.3658", \
+            "0.3440, 0.3880, 0.4651" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0949, 0.1553, 0.2818", \
-            "0.0949, 0.1553, 0.2818", \
-            "0.0968, 0.1560, 0.2820" );
+            "0.0950, 0.1554, 0.2819", \
+            "0.0950, 0.1554, 0.2819", \
+            "0.0969, 0.1561, 0.2821" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0934, 0.1381, 0.2296", \
-            "0.0934, 0.1381, 0.2296", \
-            "0.0945, 0.1387, 0.2298" );
+            "0.0935, 0.1382, 0.2297", \
+            "0.0935, 0.1382, 0.2297", \
+            "0.0946, 0.1387, 0.2299" );
         }
       }
       internal_power () {
@@ -99,15 +99,15 @@ library (ut_buf_225f_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.038806, 0.039752, 0.040501", \
-            "0.038395, 0.039308, 0.040111", \
-            "0.037690, 0.038347, 0.039170" );
+            "0.038942, 0.039889, 0.040639", \
+            "0.038534, 0.039446, 0.040250", \
+            "0.037831, 0.038486, 0.039310" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.045659, 0.046692, 0.047476", \
-            "0.045290, 0.046273, 0.047089", \
-            "0.044696, 0.045492, 0.046409" );
+            "0.045789, 0.046822, 0.047606", \
+            "0.045421, 0.046404, 0.047220", \
+            "0.044828, 0.045624, 0.046540" );
         }
       }
     }

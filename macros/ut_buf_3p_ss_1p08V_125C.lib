@@ -48,12 +48,12 @@ library (ut_buf_3p_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 24325.7040;
-    leakage_power () { when : "!A"; value : 13366.9440; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 35284.4640; related_pg_pin : VDD; }
+    cell_leakage_power : 24325.8660;
+    leakage_power () { when : "!A"; value : 13367.0520; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 35284.6800; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005626;
+      capacitance : 0.005631;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -71,26 +71,26 @@ library (ut_buf_3p_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.6341, 0.7322, 0.9181", \
-            "0.6693, 0.7675, 0.9533", \
-            "0.7749, 0.8730, 1.0588" );
+            "0.6342, 0.7323, 0.9182", \
+            "0.6695, 0.7676, 0.9534", \
+            "0.7750, 0.8732, 1.0590" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.6088, 0.7013, 0.8664", \
-            "0.6451, 0.7376, 0.9026", \
-            "0.7536, 0.8461, 1.0111" );
+            "0.6090, 0.7015, 0.8665", \
+            "0.6452, 0.7377, 0.9028", \
+            "0.7537, 0.8462, 1.0113" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
             "0.1942, 0.3136, 0.5686", \
             "0.1942, 0.3136, 0.5686", \
-            "0.1942, 0.3136, 0.5686" );
+            "0.1942, 0.3137, 0.5686" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1917, 0.2881, 0.4884", \
-            "0.1917, 0.2881, 0.4884", \
+            "0.1917, 0.2882, 0.4884", \
+            "0.1917, 0.2882, 0.4884", \
             "0.1917, 0.2882, 0.4884" );
         }
       }
@@ -99,15 +99,15 @@ library (ut_buf_3p_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.347501, 0.353959, 0.357394", \
-            "0.347328, 0.354089, 0.358970", \
-            "0.346680, 0.353560, 0.359780" );
+            "0.347782, 0.354240, 0.357674", \
+            "0.347609, 0.354370, 0.359251", \
+            "0.346972, 0.353840, 0.360061" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.336438, 0.344022, 0.350303", \
-            "0.336252, 0.343817, 0.350098", \
-            "0.335529, 0.343075, 0.349368" );
+            "0.336564, 0.344145, 0.350428", \
+            "0.336377, 0.343941, 0.350222", \
+            "0.335653, 0.343198, 0.349492" );
         }
       }
     }

@@ -48,12 +48,12 @@ library (ut_buf_3p_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 4794.6900;
-    leakage_power () { when : "!A"; value : 3563.5080; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6025.8720; related_pg_pin : VDD; }
+    cell_leakage_power : 4794.9180;
+    leakage_power () { when : "!A"; value : 3563.7600; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6026.0760; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005818;
+      capacitance : 0.005823;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -71,15 +71,15 @@ library (ut_buf_3p_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4091, 0.4724, 0.5917", \
-            "0.4427, 0.5060, 0.6253", \
-            "0.5424, 0.6057, 0.7250" );
+            "0.4092, 0.4724, 0.5918", \
+            "0.4428, 0.5061, 0.6254", \
+            "0.5424, 0.6058, 0.7251" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3891, 0.4468, 0.5480", \
-            "0.4244, 0.4822, 0.5833", \
-            "0.5280, 0.5857, 0.6869" );
+            "0.3891, 0.4469, 0.5480", \
+            "0.4245, 0.4822, 0.5834", \
+            "0.5280, 0.5858, 0.6870" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
@@ -99,15 +99,15 @@ library (ut_buf_3p_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.442740, 0.451176, 0.459228", \
-            "0.442332, 0.450744, 0.458868", \
-            "0.441288, 0.449556, 0.457656" );
+            "0.442980, 0.451536, 0.459588", \
+            "0.442692, 0.451104, 0.459204", \
+            "0.441648, 0.449904, 0.458016" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.427105, 0.436435, 0.444460", \
-            "0.426646, 0.435972, 0.443996", \
-            "0.425363, 0.434596, 0.442698" );
+            "0.427260, 0.436589, 0.444611", \
+            "0.426800, 0.436124, 0.444150", \
+            "0.425518, 0.434748, 0.442850" );
         }
       }
     }

@@ -413,9 +413,9 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
             lappend labels [list $net $layer {*}[lmap v [to_macro $ri $w $x0 $y0 $x1 $y1] {rnd $v}] $idx $use $cls]
         }
     }
-    # power straps on Metal4 over the tap columns next to the end caps:
-    # VSS and VBN over the left one, VDD and VSS over the right one, with
-    # via stacks onto every rail (VDD, VSS) or VBN track
+    # power straps on Metal4 over the tap columns next to the end caps, the
+    # macro's full height: VSS and VBN over the left one, VDD and VSS over
+    # the right one, with via stacks onto every rail (VDD, VSS) or VBN track
     set tw [width ut_tap]
     set sw [expr {[T strap_m4_w] / 2.0}]
     set pad [expr {[T via_pad] / 2.0}]
@@ -441,8 +441,11 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
                 lappend shapes [list $l {*}[lmap v [list [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]] {rnd $v}]]
             }
         }
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - $pad}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + $pad}]
+        # each strap runs the block's full height, so that a grid above can
+        # cross it anywhere (in the bounding box, which takes in nBuLay)
+        set nbl [expr {-[T nbl_y0]}]
+        set y0 [expr {-$nbl}]
+        set y1 [expr {$r * $h + $nbl}]
         set s [lmap v [list [expr {$xc - $sw}] $y0 [expr {$xc + $sw}] $y1] {rnd $v}]
         lappend shapes [list m4 {*}$s]
         lappend labels [list $net m4 {*}$s [dict get {VDD 3 VSS 4 VBN 5} $net] [dict get {VDD power VSS ground VBN ground} $net] inout]
