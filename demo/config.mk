@@ -27,3 +27,4 @@ export POST_PDN_TCL        = $(UT_TOP)/demo/vbn.tcl
 # signal pins off the west edge, where the VBN pins are
 export PLACE_PINS_ARGS     = -exclude left:*
 export TMPDIR              = /tmp
+export DONT_USE_CELLS += ut_buf_225f ut_buf_3p ut_sampler

@@ -22,10 +22,12 @@ foreach inst [$block getInsts] {
     # the Metal3 pin shape that is lowest and reaches the macro's west edge
     set best ""
     set x0 [[$inst getBBox] xMin]
+    # getGeometries gives {layer rect} pairs in the chip's coordinates
     foreach geo [$it getGeometries] {
-        if {[$geo getTechLayer] ne $m3} continue
-        if {[$geo xMin] != $x0} continue
-        if {$best eq "" || [$geo yMin] < [$best yMin]} { set best $geo }
+        lassign $geo layer rect
+        if {[$layer getName] ne "Metal3"} continue
+        if {[$rect xMin] != $x0} continue
+        if {$best eq "" || [$rect yMin] < [$best yMin]} { set best $rect }
     }
     if {$best eq ""} { error "vbn: [$inst getName] has no Metal3 VBN pin on its west edge" }
     set y0 [$best yMin]; set y1 [$best yMax]

@@ -8,7 +8,7 @@
 #                                                flatten a placed array, apply the Magic
 #                                                commands in UT_DAMAGE (planted faults),
 #                                                extract, write SPICE (subckt NAME_flat)
-#   UT_MODE=rcx      UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE [UT_DAMAGE]
+#   UT_MODE=rcx      UT_MAGDIR UT_ARRDIR UT_NAME UT_SPICE [UT_DAMAGE] [UT_RC_IGNORE]
 #                                                flatten, extract with parasitic R and C
 #                                                (extresist), write SPICE whose subckt
 #                                                also brings out Magic's "sub" node
@@ -138,6 +138,11 @@ proc ::ut::batch {} {
             ext2sim labels on
             ext2sim
             extresist tolerance 10
+            # UT_RC_IGNORE: nets left without resistance (a macro's large supply
+            # nets, whose resistor networks Magic splits differently run to run)
+            if {[info exists ::env(UT_RC_IGNORE)] && $::env(UT_RC_IGNORE) ne ""} {
+                foreach net $::env(UT_RC_IGNORE) { extresist ignore $net }
+            }
             extresist all
             ext2spice lvs
             ext2spice cthresh 0

@@ -13,7 +13,7 @@ module ut_buf_225f (Y, A
   buf (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A +=> Y) = (0.2664, 0.2888);
+    (A +=> Y) = (0.2649, 0.2872);
   endspecify
 endmodule
 `endcelldefine

@@ -48,9 +48,11 @@ library (ut_buf_225f_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 2430.6264;
-    leakage_power () { when : "!A"; value : 3460.5360; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1400.7168; related_pg_pin : VDD; }
+    is_macro_cell : true;
+    dont_use : true;
+    cell_leakage_power : 2430.6102;
+    leakage_power () { when : "!A"; value : 3460.5252; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1400.6952; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005443;
@@ -71,27 +73,27 @@ library (ut_buf_225f_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.2896, 0.3639, 0.5054", \
-            "0.3258, 0.4001, 0.5416", \
-            "0.4343, 0.5085, 0.6501" );
+            "0.2883, 0.3622, 0.5031", \
+            "0.3245, 0.3985, 0.5394", \
+            "0.4331, 0.5070, 0.6479" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3255, 0.3961, 0.5218", \
-            "0.3606, 0.4313, 0.5570", \
-            "0.4661, 0.5368, 0.6626" );
+            "0.3241, 0.3943, 0.5192", \
+            "0.3592, 0.4295, 0.5544", \
+            "0.4648, 0.5350, 0.6601" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1469, 0.2400, 0.4352", \
-            "0.1470, 0.2400, 0.4352", \
-            "0.1473, 0.2401, 0.4352" );
+            "0.1464, 0.2391, 0.4334", \
+            "0.1464, 0.2391, 0.4334", \
+            "0.1467, 0.2391, 0.4335" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1472, 0.2208, 0.3727", \
-            "0.1472, 0.2208, 0.3727", \
-            "0.1474, 0.2210, 0.3727" );
+            "0.1459, 0.2191, 0.3697", \
+            "0.1459, 0.2191, 0.3697", \
+            "0.1462, 0.2192, 0.3698" );
         }
       }
       internal_power () {
@@ -99,15 +101,15 @@ library (ut_buf_225f_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.030805, 0.031523, 0.031959", \
-            "0.030596, 0.031319, 0.031851", \
-            "0.030003, 0.030647, 0.031301" );
+            "0.030801, 0.031515, 0.031954", \
+            "0.030591, 0.031310, 0.031842", \
+            "0.029999, 0.030639, 0.031289" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.036239, 0.037055, 0.037702", \
-            "0.036063, 0.036847, 0.037485", \
-            "0.035505, 0.036241, 0.036945" );
+            "0.036237, 0.037051, 0.037693", \
+            "0.036062, 0.036843, 0.037477", \
+            "0.035502, 0.036236, 0.036938" );
         }
       }
     }

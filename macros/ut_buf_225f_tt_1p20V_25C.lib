@@ -48,9 +48,11 @@ library (ut_buf_225f_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 468.0348;
-    leakage_power () { when : "!A"; value : 597.3672; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 338.7024; related_pg_pin : VDD; }
+    is_macro_cell : true;
+    dont_use : true;
+    cell_leakage_power : 468.0360;
+    leakage_power () { when : "!A"; value : 597.3624; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 338.7096; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005635;
@@ -71,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1833, 0.2311, 0.3218", \
-            "0.2187, 0.2664, 0.3571", \
-            "0.3217, 0.3693, 0.4599" );
+            "0.1821, 0.2295, 0.3196", \
+            "0.2175, 0.2649, 0.3550", \
+            "0.3206, 0.3679, 0.4579" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2113, 0.2553, 0.3322", \
-            "0.2449, 0.2888, 0.3658", \
-            "0.3440, 0.3880, 0.4651" );
+            "0.2100, 0.2536, 0.3297", \
+            "0.2436, 0.2872, 0.3633", \
+            "0.3428, 0.3864, 0.4627" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0950, 0.1554, 0.2819", \
-            "0.0950, 0.1554, 0.2819", \
-            "0.0969, 0.1561, 0.2821" );
+            "0.0944, 0.1544, 0.2803", \
+            "0.0944, 0.1545, 0.2803", \
+            "0.0963, 0.1552, 0.2805" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0935, 0.1382, 0.2297", \
-            "0.0935, 0.1382, 0.2297", \
-            "0.0946, 0.1387, 0.2299" );
+            "0.0923, 0.1365, 0.2269", \
+            "0.0923, 0.1365, 0.2269", \
+            "0.0935, 0.1371, 0.2272" );
         }
       }
       internal_power () {
@@ -99,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.038942, 0.039889, 0.040639", \
-            "0.038534, 0.039446, 0.040250", \
-            "0.037831, 0.038486, 0.039310" );
+            "0.038930, 0.039869, 0.040613", \
+            "0.038521, 0.039426, 0.040224", \
+            "0.037820, 0.038470, 0.039284" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.045789, 0.046822, 0.047606", \
-            "0.045421, 0.046404, 0.047220", \
-            "0.044828, 0.045624, 0.046540" );
+            "0.045783, 0.046811, 0.047592", \
+            "0.045414, 0.046393, 0.047205", \
+            "0.044821, 0.045614, 0.046526" );
         }
       }
     }

@@ -13,7 +13,7 @@ module ut_buf_3p (Y, A
   not (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A -=> Y) = (0.5061, 0.4822);
+    (A -=> Y) = (0.5019, 0.4776);
   endspecify
 endmodule
 `endcelldefine

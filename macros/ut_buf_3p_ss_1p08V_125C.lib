@@ -48,9 +48,11 @@ library (ut_buf_3p_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 24325.8660;
+    is_macro_cell : true;
+    dont_use : true;
+    cell_leakage_power : 24325.7580;
     leakage_power () { when : "!A"; value : 13367.0520; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 35284.6800; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 35284.4640; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005631;
@@ -71,27 +73,27 @@ library (ut_buf_3p_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.6342, 0.7323, 0.9182", \
-            "0.6695, 0.7676, 0.9534", \
-            "0.7750, 0.8732, 1.0590" );
+            "0.6302, 0.7275, 0.9123", \
+            "0.6654, 0.7629, 0.9475", \
+            "0.7710, 0.8685, 1.0532" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.6090, 0.7015, 0.8665", \
-            "0.6452, 0.7377, 0.9028", \
-            "0.7537, 0.8462, 1.0113" );
+            "0.6045, 0.6961, 0.8594", \
+            "0.6408, 0.7324, 0.8957", \
+            "0.7494, 0.8410, 1.0043" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1942, 0.3136, 0.5686", \
-            "0.1942, 0.3136, 0.5686", \
-            "0.1942, 0.3137, 0.5686" );
+            "0.1929, 0.3118, 0.5655", \
+            "0.1929, 0.3118, 0.5655", \
+            "0.1929, 0.3117, 0.5655" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1917, 0.2882, 0.4884", \
-            "0.1917, 0.2882, 0.4884", \
-            "0.1917, 0.2882, 0.4884" );
+            "0.1874, 0.2825, 0.4803", \
+            "0.1873, 0.2825, 0.4804", \
+            "0.1874, 0.2826, 0.4803" );
         }
       }
       internal_power () {
@@ -99,15 +101,15 @@ library (ut_buf_3p_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.347782, 0.354240, 0.357674", \
-            "0.347609, 0.354370, 0.359251", \
-            "0.346972, 0.353840, 0.360061" );
+            "0.347760, 0.354208, 0.357761", \
+            "0.347587, 0.354294, 0.359230", \
+            "0.346939, 0.353765, 0.359942" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.336564, 0.344145, 0.350428", \
-            "0.336377, 0.343941, 0.350222", \
-            "0.335653, 0.343198, 0.349492" );
+            "0.336582, 0.344144, 0.350397", \
+            "0.336393, 0.343939, 0.350191", \
+            "0.335669, 0.343198, 0.349462" );
         }
       }
     }

@@ -48,9 +48,11 @@ library (ut_buf_3p_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 4794.9180;
-    leakage_power () { when : "!A"; value : 3563.7600; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6026.0760; related_pg_pin : VDD; }
+    is_macro_cell : true;
+    dont_use : true;
+    cell_leakage_power : 4794.8040;
+    leakage_power () { when : "!A"; value : 3563.6880; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6025.9200; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005823;
@@ -71,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4092, 0.4724, 0.5918", \
-            "0.4428, 0.5061, 0.6254", \
-            "0.5424, 0.6058, 0.7251" );
+            "0.4056, 0.4682, 0.5865", \
+            "0.4392, 0.5019, 0.6201", \
+            "0.5389, 0.6016, 0.7198" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3891, 0.4469, 0.5480", \
-            "0.4245, 0.4822, 0.5834", \
-            "0.5280, 0.5858, 0.6870" );
+            "0.3853, 0.4422, 0.5417", \
+            "0.4207, 0.4776, 0.5771", \
+            "0.5243, 0.5812, 0.6808" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1261, 0.2038, 0.3693", \
-            "0.1262, 0.2038, 0.3693", \
-            "0.1262, 0.2038, 0.3692" );
+            "0.1250, 0.2020, 0.3663", \
+            "0.1250, 0.2020, 0.3663", \
+            "0.1249, 0.2021, 0.3663" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1222, 0.1811, 0.3023", \
-            "0.1222, 0.1811, 0.3023", \
-            "0.1222, 0.1811, 0.3023" );
+            "0.1187, 0.1763, 0.2951", \
+            "0.1187, 0.1763, 0.2951", \
+            "0.1187, 0.1763, 0.2951" );
         }
       }
       internal_power () {
@@ -99,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.442980, 0.451536, 0.459588", \
-            "0.442692, 0.451104, 0.459204", \
-            "0.441648, 0.449904, 0.458016" );
+            "0.442968, 0.451320, 0.459264", \
+            "0.442560, 0.450900, 0.458796", \
+            "0.441600, 0.449544, 0.457968" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.427260, 0.436589, 0.444611", \
-            "0.426800, 0.436124, 0.444150", \
-            "0.425518, 0.434748, 0.442850" );
+            "0.427164, 0.436488, 0.444488", \
+            "0.426704, 0.436025, 0.444026", \
+            "0.425422, 0.434648, 0.442728" );
         }
       }
     }

@@ -244,8 +244,9 @@ proc ::ushertaper::char::extract_macro {name dir magdir {damage ""}} {
     set cwd [pwd]
     cd $dir
     try {
+        # supply nets lumped (their R networks are not reproducible run to run)
         magic [list UT_MODE rcx UT_MAGDIR $magdir UT_ARRDIR $dir UT_NAME $name \
-                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage]
+                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage UT_RC_IGNORE "VDD VSS VBN"]
     } finally {
         cd $cwd
     }

@@ -45,7 +45,7 @@ proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads
         incr last [expr {[string is integer -strict $k] ? $k : 1}]
     }
     set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
-    set d [dict create cell [dict get $plan name] corner $corner kind inverter sense [sense $n] \
+    set d [dict create cell [dict get $plan name] corner $corner kind inverter macro 1 sense [sense $n] \
                slews $slews loads $loads]
     # the stages before the last widen the settling window (0.3 ns each)
     dict set d timing [::ushertaper::char::timing $spice $work/$corner $corner $last $slews $loads \

@@ -126,6 +126,8 @@ proc ::ushertaper::views::liberty_cell {char area vdd} {
     set cell [dict get $char cell]
     set l "  cell ($cell) {\n    area : [format %.4f $area];\n"
     append l [pg_pins]
+    # a tiled macro is placed by hand: the tools must not pick it as a buffer
+    if {[dict exists $char macro]} { append l "    is_macro_cell : true;\n    dont_use : true;\n" }
     append l "    cell_leakage_power : [pw [leakage $char $vdd]];\n"
     switch -- [dict get $char kind] {
         inverter {
