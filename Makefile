@@ -34,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -289,6 +289,58 @@ macros-report: reports/macros.md
 reports/macros.md: macros scripts/macros_report.tcl tcl/model.tcl params/sg13g2_tt.par params/sg13g2_ss.par
 	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(foreach m,$(MACROS),$(B)/macro/$(m))
 
+# ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
+DEMO_MACROS := ut_buf_225f ut_buf_3p ut_sampler
+DEMO := $(B)/demo
+DEMO_RES := $(DEMO)/results/ihp-sg13g2/ut_demo/base
+KIT_LIBDIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+ORFS_CDL := $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
+$(DEMO)/flow.done: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) $(wildcard demo/*)
+	@mkdir -p $(@D)
+	@echo "[9 demo] OpenROAD-flow-scripts on ut_demo (log $(DEMO)/flow.log)"
+	@rm -rf $(DEMO)/results $(DEMO)/logs $(DEMO)/objects $(DEMO)/reports $(DEMO)/flow.log
+	@cd $(DEMO) && for step in synth finish; do \
+	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP)/demo/config.mk WORK_HOME=$(DEMO) \
+	    UT_TOP=$(TOP) UT_BUILD=$(B) $$step >> $(DEMO)/flow.log 2>&1 || { tail -40 $(DEMO)/flow.log; exit 1; }; done
+	@grep -E "^(vbn|Total)" $(DEMO)/flow.log || true
+	@touch $@
+# LVS netlist: the flow's CDL (every instance with its supplies and VBN), the
+# kit's stdcell CDL and our macros' transistor-level CDL (each subcircuit once)
+$(DEMO)/ut_macros.cdl: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) cdl/ushertaper.cdl scripts/cdl_merge.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/cdl_merge.tcl $@ cdl/ushertaper.cdl $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m).cdl)
+$(DEMO)/lvs.cdl: $(DEMO)/flow.done $(DEMO)/ut_macros.cdl demo/write_cdl.tcl
+	@UT_ODB=$(DEMO_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(DEMO)/ut_macros.cdl" UT_OUT=$(DEMO)/block.cdl \
+	  openroad -no_init -exit demo/write_cdl.tcl > $(DEMO)/write_cdl.log 2>&1
+	@cat $(ORFS_CDL) $(DEMO)/ut_macros.cdl $(DEMO)/block.cdl > $@.tmp && mv $@.tmp $@
+$(DEMO)/lvs_flat.gds: $(DEMO)/flow.done scripts/flatten_macros.rb
+	@$(KLAYOUT) -r scripts/flatten_macros.rb -rd in=$(DEMO_RES)/6_final.gds -rd out=$@ -rd macros=$$(echo $(DEMO_MACROS) | tr ' ' ,)
+$(DEMO)/drc.result: $(DEMO)/flow.done scripts/check.tcl
+	@echo "[9 drc] ut_demo"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(DEMO_RES)/6_final.gds ut_demo $(DEMO)/drc
+$(DEMO)/lvs.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl scripts/check.tcl
+	@echo "[9 lvs-klayout] ut_demo"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl ut_demo $(DEMO)/lvs
+$(DEMO)/sta.result: $(DEMO)/flow.done tests/demo/sta.tcl tests/demo/sta_check.tcl
+	@$(TIMED) $@ $(TCLSH) tests/demo/sta_check.tcl $(DEMO_RES) $(DEMO)/sta \
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_tt_1p20V_25C.lib)" \
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_ss_1p08V_125C.lib)"
+$(DEMO)/pgrid.result: $(DEMO)/flow.done tests/demo/pgrid.tcl
+	@$(TIMED) $@ UT_ODB=$(DEMO_RES)/6_final.odb openroad -no_init -exit tests/demo/pgrid.tcl
+# planted fault: the 225 fF macro's A and Y swapped in its CDL: the block's LVS must fail
+$(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/swap.tcl scripts/check.tcl
+	@mkdir -p $(@D)
+	@echo "[9 damage] demo-swap"
+	@$(TIMED) $@ $(TCLSH) tests/demo/swap.tcl $(DEMO) $(B)/damage/demo-swap
+DEMO_RESULTS := $(DEMO)/drc.result $(DEMO)/lvs.result $(DEMO)/sta.result $(DEMO)/pgrid.result $(B)/damage/demo-swap.result
+demo: $(DEMO_RESULTS) reports/demo.md
+	@cat $(DEMO_RESULTS) | grep -E "^(PASS|FAIL)"
+reports/demo.md: $(DEMO_RESULTS) scripts/demo_report.tcl
+	@$(TCLSH) scripts/demo_report.tcl $@ $(DEMO) $(DEMO_RESULTS)
+demo-picture: $(DEMO)/flow.done scripts/picture.rb
+	@mkdir -p $(B)/png
+	klayout -zz -r scripts/picture.rb -rd gds=$(DEMO_RES)/6_final.gds -rd png=$(B)/png/ut_demo.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # ---- library report and pictures ---------------------------------------------
 KIT_LIB_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 library-report: reports/library.md
@@ -305,8 +357,8 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-ALL_RESULTS = $(B)/model.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS)
-test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) reports/signoff.md reports/macros.md
+ALL_RESULTS = $(B)/model.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
+test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" $(ALL_RESULTS)
 

@@ -1,6 +1,7 @@
 # ut_demo, after the power grid: VBN on Metal3 from each macro's first VBN
-# track (its west edge) straight to the die's west edge, where the strap is a
-# pin of the block pin VBN.  Each macro sits at its own height (macros.tcl).
+# track (its west edge) straight to the die's west edge, where the straps are
+# pins of the block pin VBN and a Metal3 trunk along the edge joins them
+# (one net).  Each macro sits at its own height (macros.tcl).
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set m3 [$tech findLayer Metal3]
@@ -39,3 +40,9 @@ foreach inst [$block getInsts] {
     puts "vbn: [$inst getName] VBN joined on Metal3 at y [expr {$y0 / 1000.0}]..[expr {$y1 / 1000.0}] um"
 }
 if {$n != 3} { error "vbn: expected 3 macros, found $n" }
+# the trunk: Metal3 along the west edge from the lowest strap to the highest
+set ys {}
+foreach b [$wire getWires] { lappend ys [$b yMin] [$b yMax] }
+set w [expr {[lindex [lsort -integer $ys] 1] - [lindex [lsort -integer $ys] 0]}]
+odb::dbSBox_create $wire $m3 [$die xMin] [tcl::mathfunc::min {*}$ys] [expr {[$die xMin] + $w}] [tcl::mathfunc::max {*}$ys] STRIPE
+puts "vbn: trunk on Metal3 at the west edge, y [expr {[tcl::mathfunc::min {*}$ys] / 1000.0}]..[expr {[tcl::mathfunc::max {*}$ys] / 1000.0}] um" 

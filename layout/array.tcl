@@ -100,7 +100,7 @@ proc ::ut::place_macro {plan} {
         foreach c $row {
             set cw [::ushertaper::template::slice_width $c]
             set px [expr {$i % 2 ? $w - $x - $cw : $x}]
-            getcell $c child 0 0 parent ${px}um [expr {$i * $h}]um
+            getcell $c child 0 0 parent ${px}um [expr {[dict get $plan origin_y] + $i * $h}]um
             identify "${c}_r${i}_c$j"
             if {$i % 2} { upsidedown; sideways }
             set x [expr {$x + $cw}]
@@ -125,9 +125,10 @@ proc ::ut::place_macro {plan} {
     set u [lindex [units] 0]
     units internal
     # the block's boundary takes in the rails and nBuLay that overhang the
-    # outer rows (so that nothing of the macro lies outside its abstract)
-    set nb [expr {-[::ushertaper::template::get nbl_y0]}]
-    box values 0um -${nb}um ${w}um [expr {[dict get $plan height] + $nb}]um
+    # outer rows (so that nothing of the macro lies outside its abstract);
+    # the rows start origin_y above it
+    set nb [dict get $plan origin_y]
+    box values 0um 0um ${w}um [expr {[dict get $plan height] + 2 * $nb}]um
     property FIXED_BBOX [box values]
     units $u
     property LEFclass BLOCK

@@ -50,9 +50,9 @@ library (ut_buf_225f_ss_1p08V_125C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 2430.6102;
+    cell_leakage_power : 2430.6156;
     leakage_power () { when : "!A"; value : 3460.5252; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1400.6952; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1400.7060; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005443;

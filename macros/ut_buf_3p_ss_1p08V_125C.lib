@@ -50,8 +50,8 @@ library (ut_buf_3p_ss_1p08V_125C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 24325.7580;
-    leakage_power () { when : "!A"; value : 13367.0520; related_pg_pin : VDD; }
+    cell_leakage_power : 24325.7040;
+    leakage_power () { when : "!A"; value : 13366.9440; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 35284.4640; related_pg_pin : VDD; }
     pin (A) {
       direction : input;

@@ -42,11 +42,13 @@ switch -- $check {
     drc {
         lassign $argv - gds name work
         set gds [file normalize $gds]
-        # KLayout's multi-threaded deep mode has crashed here (signal 11) under
-        # a full make -j; a run that leaves no report database is run again once
-        foreach attempt {1 2} {
+        # KLayout's multi-threaded deep mode has crashed here (signal 11) with
+        # the eight threads run_drc.py asks for by default; two threads (the
+        # machine's cores: --density_thr sets every table's threads), and a
+        # run that leaves no report database is run again, up to three times
+        foreach attempt {1 2 3} {
             file delete -force $work; file mkdir $work
-            run $work/drc.log $py $pdk/libs.tech/klayout/tech/drc/run_drc.py --path=$gds --topcell=$name \
+            run $work/drc.log $py $pdk/libs.tech/klayout/tech/drc/run_drc.py --path=$gds --topcell=$name --density_thr=2 \
                 --no_density --run_dir=$work
             set rdbs [glob -nocomplain $work/*_full.lyrdb]
             if {[llength $rdbs] == 1} break

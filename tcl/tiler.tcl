@@ -203,13 +203,18 @@ proc ::ushertaper::tiler::slice_pins {lef cell} {
 }
 
 # Map a rectangle in row R's own coordinates to the macro's.
+# The macro's origin is its bounding box's lower-left corner: row 0's VSS
+# rail centre lies nbl (the nBuLay overhang) above it (origin_y), so that the
+# LEF needs no ORIGIN offset and the GDS lines up with it when placed.
+proc ::ushertaper::tiler::origin_y {} { return [expr {-[T nbl_y0]}] }
 proc ::ushertaper::tiler::to_macro {r w x0 y0 x1 y1} {
     set h [T height]
+    set o [origin_y]
     if {$r % 2 == 0} {
-        set base [expr {$r * $h}]
+        set base [expr {$o + $r * $h}]
         return [list [expr {$x0}] [expr {$base + $y0}] [expr {$x1}] [expr {$base + $y1}]]
     }
-    set top [expr {($r + 1) * $h}]
+    set top [expr {$o + ($r + 1) * $h}]
     return [list [expr {$w - $x1}] [expr {$top - $y1}] [expr {$w - $x0}] [expr {$top - $y0}]]
 }
 
@@ -426,11 +431,11 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
                           VDD [expr {$w - $capw - $tw + [T strap_x1]}] VSS [expr {$w - $capw - $tw + [T strap_x2]}]] {
         set ys {}
         if {$net eq "VBN"} {
-            for {set i 0} {$i < $r} {incr i} { lappend ys [expr {$i % 2 ? ($i + 1) * $h - $vbm : $i * $h + $vbm}] }
+            for {set i 0} {$i < $r} {incr i} { lappend ys [expr {[origin_y] + ($i % 2 ? ($i + 1) * $h - $vbm : $i * $h + $vbm)}] }
             set stack {via3}
         } else {
             for {set i 0} {$i <= $r} {incr i} {
-                if {($i % 2 == 0) == ($net eq "VSS")} { lappend ys [expr {$i * $h}] }
+                if {($i % 2 == 0) == ($net eq "VSS")} { lappend ys [expr {[origin_y] + $i * $h}] }
             }
             set stack {via1 m2 via2 m3 via3}
         }
@@ -443,16 +448,15 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
         }
         # each strap runs the block's full height, so that a grid above can
         # cross it anywhere (in the bounding box, which takes in nBuLay)
-        set nbl [expr {-[T nbl_y0]}]
-        set y0 [expr {-$nbl}]
-        set y1 [expr {$r * $h + $nbl}]
+        set y0 0.0
+        set y1 [expr {$r * $h + 2 * [origin_y]}]
         set s [lmap v [list [expr {$xc - $sw}] $y0 [expr {$xc + $sw}] $y1] {rnd $v}]
         lappend shapes [list m4 {*}$s]
         lappend labels [list $net m4 {*}$s [dict get {VDD 3 VSS 4 VBN 5} $net] [dict get {VDD power VSS ground VBN ground} $net] inout]
     }
     set cellrows [lmap row $rows { concat ut_capl [lmap it $row {lindex $it 0}] ut_capr }]
     return [dict create name $name c_l $c_l c_y $c_y n $n f $f stages $st rows $cellrows tie [dict get $o -tie] \
-                width [rnd $w] height [rnd [expr {$r * $h}]] shapes $shapes labels $labels]
+                width [rnd $w] height [rnd [expr {$r * $h}]] origin_y [origin_y] shapes $shapes labels $labels]
 }
 
 # ---- views from the stage list ------------------------------------------

@@ -89,7 +89,7 @@ switch -- $kind {
         result $ok [expr {$ok ? "$what caught by netgen and KLayout" : "$what NOT caught"}]
     }
     macro-tapcont {
-        # row 0 (not turned): row coordinates are the macro's; the row starts with its end cap
+        # row 0 (not turned): row coordinates are the macro's but origin_y lower; the row starts with its end cap
         set x 0.0
         set ops {}; set mag {}
         set c [expr {[get cont] / 2.0}]
@@ -97,7 +97,8 @@ switch -- $kind {
             set w [::ushertaper::template::slice_width $cell]
             if {$cell eq "ut_tap"} {
                 set xc [expr {$x + $w / 2.0}]
-                set b [list [expr {$xc - $c}] [get ncont_y0] [expr {$xc + $c}] [get ncont_y1]]
+                set oy [dict get $plan origin_y]
+                set b [list [expr {$xc - $c}] [expr {$oy + [get ncont_y0]}] [expr {$xc + $c}] [expr {$oy + [get ncont_y1]}]]
                 lappend ops drop:6/0:[join $b ,]
                 lappend mag "[box_cmd $b]; erase psc; paint psd; paint m1"
             }
@@ -108,7 +109,7 @@ switch -- $kind {
     }
     macro-cut {
         # the join: the first Metal2 rectangle on the pin track narrower than 0.5 um
-        set ty0 [get y_m2_y0]; set ty1 [get y_m2_y1]
+        set ty0 [expr {[dict get $plan origin_y] + [get y_m2_y0]}]; set ty1 [expr {[dict get $plan origin_y] + [get y_m2_y1]}]
         set cut ""
         foreach s [dict get $plan shapes] {
             lassign $s layer x0 y0 x1 y1

@@ -1,0 +1,29 @@
+# Demonstrator block ut_demo
+
+OpenROAD-flow-scripts (platform ihp-sg13g2) places and routes `demo/ut_demo.v`: sg13g2_stdcell flops and
+gates driving `ut_buf_225f` (load: 5 x sg13g2_inv_16, 218 fF of input at tt), `ut_buf_3p` (69 x sg13g2_inv_16,
+3.0 pF) and `ut_sampler` (one of every leaf slice: ut_in, ut_inv_1 .. 16, tap, end caps, fill, tie). The
+macros' VDD/VSS join the grid through Metal5 over their Metal4 straps; VBN runs on Metal3 from every macro
+to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written by `make demo`;
+`make demo-picture` draws the block into build/png/ut_demo.png.
+
+| check | result |
+|---|---|
+| drc | PASS drc ut_demo: 0 violations (119.8 s) |
+| lvs | PASS lvs-klayout ut_demo: match (16.4 s) |
+| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.4 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.4 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (35.4 s) |
+
+## Timing (OpenSTA, the flow's SPEF)
+
+| corner | macro | arc on the path [ns] | setup slack [ns] |
+|---|---|---|---|
+| tt | u_buf225 | 0.2583 | 8.8586 |
+| tt | u_buf3p | 0.3807 | 7.8169 |
+| tt | u_sampler | 0.4268 | 8.8471 |
+| ss | u_buf225 | 0.4122 | 8.1985 |
+| ss | u_buf3p | 0.6125 | 6.7937 |
+| ss | u_sampler | 0.6763 | 8.1848 |
+
+Flow run time (ORFS's own total): 29 s, peak memory 635 MB.
