@@ -11,11 +11,13 @@ ngspice, KLayout and the kit's own `run_drc.py` / `run_lvs.py`.
 ```
 make          # draws the slices, writes their LEF, Verilog and Liberty, recomputes the model's
               # tables, and tiles the two default macros (225 fF and 3 pF) with every view
-make test     # rebuilds every cell and macro from source and runs every check (a table:
-              # check, count, result, seconds; ending "N passed, N failed"; also reports/ci.md)
+make test     # rebuilds every cell and macro from source, places and routes the demonstrator
+              # block and runs every check (a table: check, count, result, seconds; ending
+              # "N passed, N failed"; also reports/ci.md)
 ```
 
-Needs on PATH: `tclsh` 8.6, `magic` 8.3, `netgen`, `klayout` 0.30, `ngspice`; the kit in
+Needs on PATH: `tclsh` 8.6, `magic` 8.3, `netgen`, `klayout` 0.30, `ngspice`, `openroad`, `sta`,
+`yosys`; OpenROAD-flow-scripts in `$FLOW_HOME` (platform `ihp-sg13g2`); the kit in
 `$PDK_ROOT/ihp-sg13g2`; `$PYTHON_EXE`, a Python with the `klayout` module, for the kit's
 `run_drc.py` and `run_lvs.py`. The Makefile sets `PDK=ihp-sg13g2` itself. `make -j$(nproc)`
 is safe. CI (`.ci/run`) runs `make test` and nothing else.
@@ -98,5 +100,15 @@ Values take SI prefixes and units (`3p`, `225fF`, `15n`, `300mW`, `25MHz`). Bad 
 one `ushertaper: error:` line and exit status 1. The SG13G2 parameter set
 (`params/sg13g2_tt.par`, the default; `params/sg13g2_ss.par`) comes from `make characterise`.
 
-## Not yet here
-The demonstrator block (the macros placed and routed by OpenROAD) is an open issue.
+## Demonstrator block
+
+`make demo` runs OpenROAD-flow-scripts (`demo/config.mk`, platform `ihp-sg13g2`, work folder
+`build/demo`) on `demo/ut_demo.v`: kit flops and gates drive `ut_buf_225f` (load: 5 kit
+`sg13g2_inv_16`, 218 fF), `ut_buf_3p` (69 of them, 3.0 pF) and `ut_sampler` (a test macro with one of
+every leaf slice). The macros sit under the core grid's TopMetal1 stripes (`demo/macros.tcl`); a Metal5
+grid joins their Metal4 VDD/VSS straps (`demo/pdn.tcl`); VBN runs on Metal3 from each macro to the
+block pin VBN (`demo/vbn.tcl`), never on VSS. Then: the kit's DRC on the merged GDS, the kit's KLayout
+LVS against the flow's CDL with our macros' transistor-level CDL (macros flattened in a copy of the GDS),
+OpenSTA at tt and ss with the kit's and our Liberty, OpenROAD's power-grid check of VDD, VSS and VBN,
+and a planted fault (the 225 fF macro's A and Y swapped in its CDL). Figures: `reports/demo.md`.
+`make demo-picture` draws the block into `build/png/ut_demo.png`.

@@ -45,10 +45,10 @@ taps every 20 um, the fill that squares its rows and the nBuLay overhang, which 
 
 | macro | corner | model (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | model vs ngspice |
 |---|---|---|---|---|---|
-| ut_buf_225f | tt | 395.3 | 266.1 / 288.4 | 277.2 | +42.6 % |
-| ut_buf_225f | ss | 613.8 | 399.5 / 430.6 | 415.1 | +47.9 % |
-| ut_buf_3p | tt | 716.0 | 506.0 / 482.2 | 494.1 | +44.9 % |
-| ut_buf_3p | ss | 1110.0 | 767.5 / 737.6 | 752.5 | +47.5 % |
+| ut_buf_225f | tt | 395.3 | 264.9 / 287.2 | 276.0 | +43.2 % |
+| ut_buf_225f | ss | 613.8 | 398.5 / 429.5 | 414.0 | +48.3 % |
+| ut_buf_3p | tt | 716.0 | 501.9 / 477.6 | 489.7 | +46.2 % |
+| ut_buf_3p | ss | 1110.0 | 762.9 / 732.4 | 747.6 | +48.5 % |
 
 ## Rival N
 
@@ -58,24 +58,24 @@ N's macro achieves (tt, and again at ss). A rival that meets that spec must be a
 the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
 with a smaller macro.
 
-### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 277.2 ps, ss 415.1 ps)
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 276.0 ps, ss 414.0 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 617.1 | 968.8 | 31.7 | 0.165 | no / no | 0.58 | yes |
-| 2 (chosen) | noninverting | 277.2 | 415.1 | 54.9 | 0.205 | yes / yes | 1.00 | yes |
-| 3 | inverting | 262.0 | 389.5 | 113.9 | 0.259 | yes / yes | 2.07 | yes |
-| 4 | noninverting | 279.5 | 416.6 | 133.5 | 0.314 | no / no | 2.43 | yes |
+| 1 | inverting | 614.3 | 965.9 | 31.7 | 0.165 | no / no | 0.58 | yes |
+| 2 (chosen) | noninverting | 276.0 | 414.0 | 54.9 | 0.205 | yes / yes | 1.00 | yes |
+| 3 | inverting | 260.3 | 387.6 | 113.9 | 0.259 | yes / yes | 2.07 | yes |
+| 4 | noninverting | 277.2 | 414.0 | 133.5 | 0.314 | no / yes | 2.43 | yes |
 
-### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 494.1 ps, ss 752.5 ps)
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 489.7 ps, ss 747.6 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 7518.3 | 12081.9 | 31.7 | 2.163 | no / no | 0.11 | yes |
-| 2 | noninverting | 818.8 | 1267.8 | 133.5 | 2.308 | no / no | 0.47 | yes |
-| 3 (chosen) | inverting | 494.1 | 752.5 | 287.0 | 2.603 | yes / yes | 1.00 | yes |
-| 4 | noninverting | 443.2 | 672.6 | 493.7 | 3.001 | yes / yes | 1.72 | yes |
-| 5 | inverting | 428.5 | 648.2 | 687.5 | 3.430 | yes / yes | 2.40 | yes |
+| 1 | inverting | 7480.0 | 12041.1 | 31.7 | 2.163 | no / no | 0.11 | yes |
+| 2 | noninverting | 813.9 | 1263.1 | 133.5 | 2.308 | no / no | 0.47 | yes |
+| 3 (chosen) | inverting | 489.7 | 747.6 | 287.0 | 2.603 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 439.0 | 667.6 | 493.7 | 3.002 | yes / yes | 1.72 | yes |
+| 5 | inverting | 424.0 | 642.7 | 687.5 | 3.430 | yes / yes | 2.40 | yes |
 
 At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
 
@@ -88,10 +88,10 @@ stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: 
 
 | C_L | corner | ushertaper delay [ps] | sg13g2_buf_16 [ps] | kit inverter chain [ps] | ushertaper energy [pJ] | buf_16 [pJ] | chain [pJ] |
 |---|---|---|---|---|---|---|---|
-| 225 fF | tt | 277.2 | 122.2 | 227.9 | 0.205 | 0.224 | 0.191 |
-| 225 fF | ss | 415.1 | 170.7 | 335.7 | 0.165 | 0.180 | 0.154 |
-| 3000 fF | tt | 494.1 | 552.3 | 373.6 | 2.603 | 2.225 | 2.444 |
-| 3000 fF | ss | 752.5 | 864.3 | 559.9 | 2.099 | 1.800 | 1.969 |
+| 225 fF | tt | 276.0 | 122.2 | 227.9 | 0.205 | 0.224 | 0.191 |
+| 225 fF | ss | 414.0 | 170.7 | 335.7 | 0.165 | 0.180 | 0.154 |
+| 3000 fF | tt | 489.7 | 552.3 | 373.6 | 2.603 | 2.225 | 2.444 |
+| 3000 fF | ss | 747.6 | 864.3 | 559.9 | 2.099 | 1.800 | 1.969 |
 
 | C_L | ushertaper area [um^2] | sg13g2_buf_16 [um^2] | kit inverter chain [um^2] |
 |---|---|---|---|

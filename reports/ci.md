@@ -1,0 +1,124 @@
+# CI: the summary of the last `make test`
+
+Written by scripts/summary.tcl at the end of `make test` (run with 2 cores available; the 2-core figure is measured with `taskset -c 0,1 make test`).
+
+- checks: 113; passed: 113; failed: 0
+- total wall time of the make run: 785 s (13.1 min)
+- slowest checks: drc ut_demo (136.4 s), damage drc-spacing (46.2 s), drc chk_ut_inv_4 (41.4 s), damage demo-swap (41.1 s), drc chk_ut_inv_3 (39.2 s)
+- seconds are each check's own wall time; checks run side by side under make -j, so they add up to more than the total
+
+| check | count | result | seconds | figure |
+|---|---|---|---|---|
+| model.test | 46 | PASS | 0.4 | 46 tests |
+| drc chk_ut_inv_1 | 0 | PASS | 24.3 | 0 violations |
+| lvs-klayout chk_ut_inv_1 | - | PASS | 8.2 | match |
+| lvs-netgen chk_ut_inv_1 | - | PASS | 0.5 | match |
+| drc chk_ut_inv_2 | 0 | PASS | 23.8 | 0 violations |
+| lvs-klayout chk_ut_inv_2 | - | PASS | 7.7 | match |
+| lvs-netgen chk_ut_inv_2 | - | PASS | 0.5 | match |
+| drc chk_ut_inv_3 | 0 | PASS | 39.2 | 0 violations |
+| lvs-klayout chk_ut_inv_3 | - | PASS | 7.1 | match |
+| lvs-netgen chk_ut_inv_3 | - | PASS | 1.0 | match |
+| drc chk_ut_inv_4 | 0 | PASS | 41.4 | 0 violations |
+| lvs-klayout chk_ut_inv_4 | - | PASS | 7.6 | match |
+| lvs-netgen chk_ut_inv_4 | - | PASS | 0.5 | match |
+| drc chk_ut_inv_6 | 0 | PASS | 22.8 | 0 violations |
+| lvs-klayout chk_ut_inv_6 | - | PASS | 6.7 | match |
+| lvs-netgen chk_ut_inv_6 | - | PASS | 0.5 | match |
+| drc chk_ut_inv_8 | 0 | PASS | 20.2 | 0 violations |
+| lvs-klayout chk_ut_inv_8 | - | PASS | 7.3 | match |
+| lvs-netgen chk_ut_inv_8 | - | PASS | 0.4 | match |
+| drc chk_ut_inv_12 | 0 | PASS | 20.2 | 0 violations |
+| lvs-klayout chk_ut_inv_12 | - | PASS | 7.9 | match |
+| lvs-netgen chk_ut_inv_12 | - | PASS | 0.4 | match |
+| drc chk_ut_inv_16 | 0 | PASS | 19.3 | 0 violations |
+| lvs-klayout chk_ut_inv_16 | - | PASS | 7.9 | match |
+| lvs-netgen chk_ut_inv_16 | - | PASS | 0.4 | match |
+| drc chk_ut_in | 0 | PASS | 20.1 | 0 violations |
+| lvs-klayout chk_ut_in | - | PASS | 7.9 | match |
+| lvs-netgen chk_ut_in | - | PASS | 0.4 | match |
+| drc chk_ut_tap | 0 | PASS | 18.1 | 0 violations |
+| lvs-klayout chk_ut_tap | - | PASS | 7.4 | match |
+| lvs-netgen chk_ut_tap | - | PASS | 0.4 | match |
+| drc chk_ut_capl | 0 | PASS | 18.0 | 0 violations |
+| lvs-klayout chk_ut_capl | - | PASS | 8.0 | match |
+| lvs-netgen chk_ut_capl | - | PASS | 0.4 | match |
+| drc chk_ut_capr | 0 | PASS | 18.6 | 0 violations |
+| lvs-klayout chk_ut_capr | - | PASS | 7.8 | match |
+| lvs-netgen chk_ut_capr | - | PASS | 0.4 | match |
+| drc chk_ut_fill | 0 | PASS | 18.5 | 0 violations |
+| lvs-klayout chk_ut_fill | - | PASS | 8.0 | match |
+| lvs-netgen chk_ut_fill | - | PASS | 0.3 | match |
+| drc chk_ut_tie | 0 | PASS | 19.3 | 0 violations |
+| lvs-klayout chk_ut_tie | - | PASS | 8.4 | match |
+| lvs-netgen chk_ut_tie | - | PASS | 0.4 | match |
+| drc abut | 0 | PASS | 32.6 | 0 violations |
+| lvs-klayout abut | - | PASS | 13.3 | match |
+| lvs-netgen abut | - | PASS | 1.3 | match |
+| same lef | 739 | PASS | 0.0 | committed equals regenerated (739 lines) |
+| same verilog | 255 | PASS | 0.0 | committed equals regenerated (255 lines) |
+| same lib-ushertaper_tt_1p20V_25C | 833 | PASS | 0.0 | committed equals regenerated (833 lines) |
+| same lib-ushertaper_ss_1p08V_125C | 833 | PASS | 0.0 | committed equals regenerated (833 lines) |
+| same mag-ut_inv_1 | 110 | PASS | 0.0 | committed equals regenerated (110 lines) |
+| same mag-ut_inv_2 | 136 | PASS | 0.0 | committed equals regenerated (136 lines) |
+| same mag-ut_inv_3 | 167 | PASS | 0.0 | committed equals regenerated (167 lines) |
+| same mag-ut_inv_4 | 193 | PASS | 0.0 | committed equals regenerated (193 lines) |
+| same mag-ut_inv_6 | 250 | PASS | 0.0 | committed equals regenerated (250 lines) |
+| same mag-ut_inv_8 | 307 | PASS | 0.0 | committed equals regenerated (307 lines) |
+| same mag-ut_inv_12 | 421 | PASS | 0.0 | committed equals regenerated (421 lines) |
+| same mag-ut_inv_16 | 535 | PASS | 0.0 | committed equals regenerated (535 lines) |
+| same mag-ut_in | 107 | PASS | 0.0 | committed equals regenerated (107 lines) |
+| same mag-ut_tap | 64 | PASS | 0.0 | committed equals regenerated (64 lines) |
+| same mag-ut_capl | 29 | PASS | 0.0 | committed equals regenerated (29 lines) |
+| same mag-ut_capr | 29 | PASS | 0.0 | committed equals regenerated (29 lines) |
+| same mag-ut_fill | 28 | PASS | 0.0 | committed equals regenerated (28 lines) |
+| same mag-ut_tie | 140 | PASS | 0.0 | committed equals regenerated (140 lines) |
+| same param-tt | 17 | PASS | 0.0 | committed equals regenerated (17 lines) |
+| same param-ss | 17 | PASS | 0.0 | committed equals regenerated (17 lines) |
+| function | 28 | PASS | 0.4 | 28 cell corners agree (logic slices with Verilog, others by their DC test) |
+| arc tt | 9 | PASS | 3.6 | 9 cells, cell_rise and cell_fall within 10 % of the Liberty table at 135 ps, 44 fF |
+| arc ss | 9 | PASS | 3.6 | 9 cells, cell_rise and cell_fall within 10 % of the Liberty table at 135 ps, 44 fF |
+| sta | 2 | PASS | 0.1 | OpenSTA read 2 Liberty files without warnings (read ushertaper_tt_1p20V_25C: 14 cells;read ushertaper_ss_1p08V_125C: 14 cells;) |
+| xor | 15 | PASS | 2.9 | 15 cells of ours against 84 kit cells (Activ, GatPoly, Metal1): no copies |
+| bodybias | 1 | PASS | 12.9 | threshold falls monotonically with VBN over -1.2..+0.3 V at tt and ss, /I(VBN)/ <= 1 nA |
+| fit.test | 46 | PASS | 6.3 | 46 tests |
+| damage drc-spacing | 1 | PASS | 46.2 | M1.b spacing cut caught |
+| damage lvs-nbulay | - | PASS | 22.1 | nBuLay removed caught by both LVS paths |
+| damage lvs-tapcont | - | PASS | 20.2 | the only VBN tap's contacts removed caught by both LVS paths |
+| damage lef-pin | - | PASS | 0.0 | LEF pin A moved off its shape caught |
+| damage cdl-fingers | 4 | PASS | 18.8 | ut_inv_4 schematic with 3 NMOS fingers against 4 drawn caught by lvs-netgen and lvs-klayout |
+| damage cdl-tie-swap | - | PASS | 18.6 | ut_tie pins HI and LO swapped caught by lvs-netgen and lvs-klayout |
+| damage lib-halved | 1 | PASS | 7.4 | halved cell_rise of ut_inv_1 caught by the arc re-simulation |
+| damage lib-syntax | - | PASS | 0.1 | broken Liberty group caught by OpenSTA |
+| damage xor-copy | 13 | PASS | 8.4 | planted copy of sg13g2_inv_1 caught by the XOR |
+| damage bodybias-tap | - | PASS | 12.2 | tap contacts removed: the body-bias test fails as it must |
+| tiler.test | 48 | PASS | 3.5 | 48 tests |
+| drc ut_buf_225f | 0 | PASS | 20.7 | 0 violations |
+| lvs-klayout ut_buf_225f | - | PASS | 7.5 | match |
+| lvs-netgen ut_buf_225f | - | PASS | 0.5 | match |
+| function ut_buf_225f | 2 | PASS | 0.0 | buf at 2 corners, DC levels and timing sense agree |
+| drc ut_buf_3p | 0 | PASS | 22.5 | 0 violations |
+| lvs-klayout ut_buf_3p | - | PASS | 8.3 | match |
+| lvs-netgen ut_buf_3p | - | PASS | 0.5 | match |
+| function ut_buf_3p | 2 | PASS | 0.0 | not at 2 corners, DC levels and timing sense agree |
+| drc ut_sampler | 0 | PASS | 24.7 | 0 violations |
+| lvs-klayout ut_sampler | - | PASS | 8.2 | match |
+| lvs-netgen ut_sampler | - | PASS | 0.4 | match |
+| function ut_sampler | 2 | PASS | 0.0 | not at 2 corners, DC levels and timing sense agree |
+| same macro-ut_buf_225f.lef | 76 | PASS | 0.0 | committed equals regenerated (76 lines) |
+| same macro-ut_buf_225f.v | 20 | PASS | 0.0 | committed equals regenerated (20 lines) |
+| same macro-ut_buf_225f_tt_1p20V_25C.lib | 118 | PASS | 0.0 | committed equals regenerated (118 lines) |
+| same macro-ut_buf_225f_ss_1p08V_125C.lib | 118 | PASS | 0.0 | committed equals regenerated (118 lines) |
+| same macro-ut_buf_3p.lef | 88 | PASS | 0.0 | committed equals regenerated (88 lines) |
+| same macro-ut_buf_3p.v | 20 | PASS | 0.0 | committed equals regenerated (20 lines) |
+| same macro-ut_buf_3p_tt_1p20V_25C.lib | 118 | PASS | 0.0 | committed equals regenerated (118 lines) |
+| same macro-ut_buf_3p_ss_1p08V_125C.lib | 118 | PASS | 0.0 | committed equals regenerated (118 lines) |
+| damage macro-fingers | 2 | PASS | 19.3 | stage 2 slice 0 given 3 fingers in the CDL against 6 drawn caught by netgen and KLayout |
+| damage macro-tapcont | 0 | PASS | 20.9 | the p+ contacts of row 0's 2 VBN taps removed caught by both LVS paths |
+| damage macro-cut | 2 | PASS | 20.1 | the Metal2 join from stage 1 to stage 2 cut caught by both LVS paths |
+| damage macro-polarity | 3 | PASS | 1.9 | N = 3 tiled against the N = 2 model: polarity flip caught |
+| drc ut_demo | 0 | PASS | 136.4 | 0 violations |
+| lvs-klayout ut_demo | - | PASS | 20.4 | match |
+| sta-demo | 3 | PASS | 0.4 | tt and ss read and timed, 3 macro arcs on paths, no negative slack |
+| pgrid-demo | 3 | PASS | 0.4 | VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin |
+| damage demo-swap | 225 | PASS | 41.1 | ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS |
