@@ -109,4 +109,30 @@ test bad-3 {N not whole} -body { taper 1e-12 $cy 2.5 } -returnCodes error -match
 test bad-4 {a stage beyond what the slices can build} -body { stages 1e-6 $cy 2 } -returnCodes error -match glob -result {stage 2 needs*}
 test bad-5 {C_L below C_y} -body { taper 1e-15 $cy 2 } -returnCodes error -match glob -result {*no buffer is needed}
 
+# --- the command line: one error line, non-zero exit, no file written ------------
+set cli [file join $top bin ushertaper]
+set tmp [file join [pwd] tiler-test-out-[pid]]
+foreach {name args want} {
+    cl-negative   {--cl -3p --n 2}          {C_L must be a positive*}
+    n-zero        {--cl 225f --n 0}         {N must be a positive*}
+    stage-too-big {--cl 3u --n 2}           {stage 2 needs*}
+    unknown-opt   {--cl 225f --n 2 --bogus 1} {unknown option*}
+    unknown-unit  {--cl 225fX --n 2}        {unknown unit*}
+} {
+    test cli-$name "ushertaper macro $args: one error line, exit 1, no files" {
+        file delete -force $tmp
+        set rc [catch {exec tclsh $cli macro {*}$args --out $tmp} out opts]
+        set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+        set lines [split [string trim $out] \n]
+        list $code [llength $lines] [string match "ushertaper: error: $want" [lindex $lines 0]] [file exists $tmp]
+    } {1 1 1 0}
+}
+test cli-no-kit {a missing kit: one error line, exit 1, no files} {
+    file delete -force $tmp
+    set rc [catch {exec env PDK_ROOT=/nonexistent tclsh $cli macro --cl 225f --n 2 --out $tmp} out opts]
+    set lines [split [string trim $out] \n]
+    list $rc [llength $lines] [string match "ushertaper: error: the SG13G2 kit is missing*" [lindex $lines 0]] [file exists $tmp]
+} {1 1 1 0}
+file delete -force $tmp
+
 cleanupTests
