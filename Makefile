@@ -267,7 +267,7 @@ $(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
 	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$*
-$(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl lef/ushertaper.lef cdl/ushertaper.cdl
+$(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl tcl/macro.tcl tcl/units.tcl bin/ushertaper lef/ushertaper.lef cdl/ushertaper.cdl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
 MACRO_RESULTS := $(B)/tiler.result \
