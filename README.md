@@ -85,7 +85,8 @@ odd row rotated by 180 degrees) for the least area within an aspect ratio of 1:4
 `ut_buf_225f` (N = 2) and `ut_buf_3p` (N = 3) are built by `make` (`make macros`); `make
 macro-checks` signs them off (kit DRC, both LVS paths, function at tt and ss, committed views,
 planted faults) and `make macros-report` writes `reports/macros.md`. `make macros-update`
-refreshes `macros/`. A small macro takes seconds, the 3 pF one under a minute.
+refreshes `macros/`. `make macro NAME=my_buf CL=500f [N=3]` tiles any macro and signs it off (kit
+DRC, both LVS paths, function at tt and ss): a 3 pF, N = 4 macro took 71 s on two cores.
 
 ## The model on the command line
 
