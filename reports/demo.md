@@ -9,11 +9,11 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 
 | check | result |
 |---|---|
-| drc | PASS drc ut_demo: 0 violations (136.4 s) |
-| lvs | PASS lvs-klayout ut_demo: match (20.4 s) |
-| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.4 s) |
-| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.4 s) |
-| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (41.1 s) |
+| drc | PASS drc ut_demo: 0 violations (180.0 s) |
+| lvs | PASS lvs-klayout ut_demo: match (26.6 s) |
+| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.5 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.7 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (53.1 s) |
 
 ## Timing (OpenSTA, the flow's SPEF)
 
@@ -26,4 +26,4 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 | ss | u_buf3p | 0.6125 | 6.7937 |
 | ss | u_sampler | 0.6763 | 8.1848 |
 
-Flow run time (ORFS's own total): 90 s, peak memory 596 MB.
+Flow run time (ORFS's own total): 86 s, peak memory 592 MB.
