@@ -23,6 +23,9 @@ append md "\n## Timing (OpenSTA, the flow's SPEF)\n\n| corner | macro | arc on t
 foreach {- c i a s} [regexp -all -inline -line {^(tt|ss) (u_\S+) arc (\S+) ns slack (\S+) ns$} $sta] {
     append md "| $c | $i | $a | $s |\n"
 }
+append md "\nThe arc is the macro's delay to its own output pin as OpenSTA computes it on the routed RC network\n"
+append md "(an effective capacitance below the 3.66 pF total on y3p); the wire to the far load inverters\n"
+append md "appears in the next stage of the path. Logs: build/demo/sta/sta_{tt,ss}.log.\n"
 set flow [readf $demo/flow.log]
 # ORFS's own summary ends with "Total <seconds> <peak MB>": the last such line
 set tot [regexp -all -inline -line {^Total\s+(\d+)\s+(\d+)\s*$} $flow]
