@@ -32,13 +32,8 @@ proc lef_area {lef} {
 }
 # delay (mean of rise and fall) [s] and energy per transition [J] at (slew, load)
 proc point {char load} {
-    foreach p [dict get $char timing] {
-        lassign $p s l tr tf sr sf er ef
-        if {abs($s - $::slew) < 1e-15 && abs($l - $load) < 1e-18} {
-            return [list [expr {($tr + $tf) / 2.0}] [expr {($er + $ef) / 2.0}] $tr $tf]
-        }
-    }
-    error "no point at $load F in [dict get $char cell]"
+    lassign [::ushertaper::views::timing_point $char $::slew $load] s l tr tf sr sf er ef
+    return [list [expr {($tr + $tf) / 2.0}] [expr {($er + $ef) / 2.0}] $tr $tf]
 }
 proc ps {s} { format %.1f [expr {$s * 1e12}] }
 proc pj {j} { format %.3f [expr {$j * 1e12}] }

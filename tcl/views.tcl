@@ -15,13 +15,19 @@ proc ::ushertaper::views::read_char {file} {
     return $d
 }
 
-# delays {rise fall} [s] of a characterised inverter at (slew, load)
-proc ::ushertaper::views::delay_at {char slew load} {
+# The timing point of a characterised cell at (slew, load):
+# {slew load cell_rise cell_fall rise_tr fall_tr e_rise e_fall cin} [s, F, J]
+proc ::ushertaper::views::timing_point {char slew load} {
     foreach p [dict get $char timing] {
-        lassign $p s l tr tf
-        if {abs($s - $slew) < 1e-15 && abs($l - $load) < 1e-18} { return [list $tr $tf] }
+        lassign $p s l
+        if {abs($s - $slew) < 1e-15 && abs($l - $load) < 1e-18} { return $p }
     }
     return -code error "[dict get $char cell]: no timing point at slew $slew, load $load"
+}
+
+# delays {rise fall} [s] of a characterised inverter at (slew, load)
+proc ::ushertaper::views::delay_at {char slew load} {
+    return [lrange [timing_point $char $slew $load] 2 3]
 }
 
 proc ::ushertaper::views::ns {seconds} { return [format %.4f [expr {$seconds * 1e9}]] }
@@ -85,12 +91,7 @@ proc ::ushertaper::views::table {char col fmt {transform ""}} {
 
 # Input capacitance [F] of an inverter: at the smallest load, the second slew.
 proc ::ushertaper::views::cin {char} {
-    set s [lindex [dict get $char slews] 1]
-    set l [lindex [dict get $char loads] 0]
-    foreach p [dict get $char timing] {
-        if {abs([lindex $p 0] - $s) < 1e-15 && abs([lindex $p 1] - $l) < 1e-18} { return [lindex $p 8] }
-    }
-    return -code error "no input capacitance point"
+    return [lindex [timing_point $char [lindex [dict get $char slews] 1] [lindex [dict get $char loads] 0]] 8]
 }
 
 proc ::ushertaper::views::pg_pins {} {

@@ -31,10 +31,7 @@ set mag [file join $top build mag]
 set ::env(UT_MAGDIR) $mag
 
 proc say {args} { puts [join $args] }
-proc result {ok msg} {
-    puts "[expr {$ok ? "PASS" : "FAIL"}] damage $::kind: $msg"
-    exit [expr {$ok ? 0 : 1}]
-}
+source [file join $top tests verdict.tcl]
 
 # Place an array, flatten it and write its schematic; returns the array dir.
 proc build_array {name} {
@@ -65,14 +62,8 @@ proc damage {in out op} {
 # Run one check; returns 1 on PASS, 0 on FAIL, errors when it cannot run.
 # "arc" runs the arc re-simulation test, everything else scripts/check.tcl.
 proc check {args} {
-    set script [expr {[lindex $args 0] eq "arc" ? "tests/arc/arc.tcl" : "scripts/check.tcl"}]
-    if {[lindex $args 0] eq "arc"} { set args [lrange $args 1 end] }
-    set rc [catch {exec tclsh $::top/$script {*}$args} out opts]
-    set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
-    say "  $last"
-    if {[string match PASS* $last]} { return 1 }
-    if {[string match FAIL* $last]} { return 0 }
-    error "check could not run: $out"
+    if {[lindex $args 0] eq "arc"} { return [run_check tests/arc/arc.tcl {*}[lrange $args 1 end]] }
+    return [run_check scripts/check.tcl {*}$args]
 }
 
 proc check-same {what a b} {

@@ -27,26 +27,14 @@ if {![info exists ::env(UT_MAGDIR)]} { set ::env(UT_MAGDIR) [file join $top buil
 set fh [open $mdir/$name.plan]; set plan [read $fh]; close $fh
 
 proc say {args} { puts [join $args] }
-proc result {ok msg} {
-    puts "[expr {$ok ? "PASS" : "FAIL"}] damage $::kind: $msg"
-    exit [expr {$ok ? 0 : 1}]
-}
-# run a check script; 1 on PASS, 0 on FAIL, error if it could not run
-proc check {script args} {
-    catch {exec tclsh $::top/$script {*}$args} out
-    set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
-    say "  $last"
-    if {[string match PASS* $last]} { return 1 }
-    if {[string match FAIL* $last]} { return 0 }
-    error "check could not run: $out"
-}
+source [file join $top tests verdict.tcl]
 proc lvs {tool cdl tag {magdamage ""} {gds ""}} {
     global mdir name work
     if {$tool eq "lvs-klayout"} {
         if {$gds eq ""} { set gds $work/flat.gds }
-        return [check scripts/check.tcl lvs-klayout $gds $cdl $name $work/$tag-$tool]
+        return [run_check scripts/check.tcl lvs-klayout $gds $cdl $name $work/$tag-$tool]
     }
-    return [check scripts/check.tcl lvs-netgen $mdir $cdl $name $work/$tag-$tool $magdamage]
+    return [run_check scripts/check.tcl lvs-netgen $mdir $cdl $name $work/$tag-$tool $magdamage]
 }
 proc control {} {
     global work mdir name
@@ -123,11 +111,11 @@ switch -- $kind {
     macro-polarity {
         set n [dict get $plan n]
         set chars [glob $mdir/$name.*.char]
-        if {![check tests/macro/function.tcl $mdir/$name.v {*}$chars]} { result 0 "control: the macro fails its own function check" }
+        if {![run_check tests/macro/function.tcl $mdir/$name.v {*}$chars]} { result 0 "control: the macro fails its own function check" }
         # the same load tiled with one stage more, checked against the model of N
         set p [exec tclsh $top/bin/ushertaper macro --cl [dict get $plan c_l] --n [expr {$n + 1}] \
                    --name $name --out $work/np1 --corners tt --grid design]
-        set caught [expr {![check tests/macro/function.tcl $mdir/$name.v $work/np1/$name.tt.char]}]
+        set caught [expr {![run_check tests/macro/function.tcl $mdir/$name.v $work/np1/$name.tt.char]}]
         result $caught [expr {$caught ? "N = [expr {$n + 1}] tiled against the N = $n model: polarity flip caught" : "polarity flip NOT caught"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }

@@ -1,0 +1,20 @@
+# verdict.tcl -- shared by the planted-fault tests (tests/damage,
+# tests/macro, tests/demo): run a check script and read its verdict, and
+# end the test with its own one PASS/FAIL line.  Needs ::top (the project).
+
+# run_check SCRIPT ARG... -> 1 on PASS, 0 on FAIL (the script's last
+# PASS/FAIL line, printed indented); an error when it gave no verdict.
+proc run_check {script args} {
+    catch {exec tclsh $::top/$script {*}$args} out
+    set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
+    puts "  $last"
+    if {[string match PASS* $last]} { return 1 }
+    if {[string match FAIL* $last]} { return 0 }
+    error "check could not run: $out"
+}
+
+# result OK MSG: the fault test's line "PASS|FAIL damage KIND: MSG" and its exit status.
+proc result {ok msg} {
+    puts "[expr {$ok ? "PASS" : "FAIL"}] damage $::kind: $msg"
+    exit [expr {$ok ? 0 : 1}]
+}
