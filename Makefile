@@ -213,7 +213,7 @@ LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
+$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TIMED) $@ $(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$*
@@ -263,7 +263,7 @@ endef
 $(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(eval $(call MACRO_SAME,$(m),$(f)))))
 # the tiler's planted faults, on the small default macro
 MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity
-$(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage.tcl scripts/check.tcl scripts/damage.rb
+$(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage.tcl tests/verdict.tcl scripts/check.tcl scripts/damage.rb
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
 	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$*
@@ -286,7 +286,9 @@ macros-update: macros
 	cp $(foreach m,$(MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_FILES,$(m)))) macros/
 # model checks, rival N and the kit comparison (figures, printed by make test)
 macros-report: reports/macros.md
-reports/macros.md: macros scripts/macros_report.tcl tcl/model.tcl params/sg13g2_tt.par params/sg13g2_ss.par
+# (rebuilt with its rival macros whenever the default macros or the tiler change)
+reports/macros.md: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) $(TILER_SRC) scripts/macros_report.tcl params/sg13g2_ss.par
+	rm -rf $(B)/macro/report
 	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(foreach m,$(MACROS),$(B)/macro/$(m))
 
 # ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
@@ -328,7 +330,7 @@ $(DEMO)/sta.result: $(DEMO)/flow.done tests/demo/sta.tcl tests/demo/sta_check.tc
 $(DEMO)/pgrid.result: $(DEMO)/flow.done tests/demo/pgrid.tcl
 	@$(TIMED) $@ UT_ODB=$(DEMO_RES)/6_final.odb openroad -no_init -exit tests/demo/pgrid.tcl
 # planted fault: the 225 fF macro's A and Y swapped in its CDL: the block's LVS must fail
-$(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/swap.tcl scripts/check.tcl
+$(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/swap.tcl tests/verdict.tcl scripts/check.tcl
 	@mkdir -p $(@D)
 	@echo "[9 damage] demo-swap"
 	@$(TIMED) $@ $(TCLSH) tests/demo/swap.tcl $(DEMO) $(B)/damage/demo-swap
