@@ -34,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: release demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -167,14 +167,14 @@ $(B)/params/sg13g2_ss.par $(B)/params/characterisation.md: $(B)/params/sg13g2_tt
 characterise: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result
 	cp $(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par params/
 	cp $(B)/params/characterisation.md reports/characterisation.md
-	cp $(B)/bodybias/table.md reports/bodybias.md
+	cp $(B)/bodybias/vbn_range.par params/
 # plots of the fits and of the body-bias sweep (gnuplot, Debian's gnuplot-nox)
 plots: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result scripts/plots.tcl
-	$(TCLSH) scripts/plots.tcl $(B)/fit $(B)/bodybias/table.md params $(B)/png
+	$(TCLSH) scripts/plots.tcl $(B)/fit $(B)/bodybias/range.md params $(B)/png
 nopt: reports/nopt_sg13g2.md
 reports/nopt_sg13g2.md: $(PARAMS) scripts/nopt_report.tcl tcl/model.tcl tcl/tables.tcl
 	$(TCLSH) scripts/nopt_report.tcl $@ $(PARAMS)
-PARAM_RESULTS := $(foreach c,tt ss,$(B)/views/param-$(c).result)
+PARAM_RESULTS := $(foreach c,tt ss,$(B)/views/param-$(c).result) $(B)/views/param-vbn_range.result
 $(B)/views/param-%.result: $(B)/params/sg13g2_tt.par params/sg13g2_%.par scripts/same.tcl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ $(TCLSH) scripts/same.tcl param-$* params/sg13g2_$*.par $(B)/params/sg13g2_$*.par
@@ -199,12 +199,25 @@ $(B)/libcheck/xor.result: $(B)/arr/abut/top.gds tests/xor/kit_xor.rb
 	@mkdir -p $(@D)
 	@$(TIMED) $@ $(KLAYOUT) -r tests/xor/kit_xor.rb -rd ours=$< -rd kit=$(KIT_GDS)
 LIBCHECK_RESULTS += $(B)/libcheck/xor.result
-# body-bias DC test on the extracted tap bench (tt and ss)
-$(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC)
+# body-bias DC test (tt and ss) on the extracted tap bench and the default
+# macros: derives the VBN range ($(B)/bodybias/vbn_range.par; its committed
+# copy params/vbn_range.par must equal it) and checks it
+$(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC) \
+		scripts/wells.rb $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
 	@mkdir -p $(@D)
 	@echo "[6 bodybias]"
-	@$(TIMED) $@ $(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias $(B)/bodybias/table.md
-LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result
+	@$(TIMED) $@ $(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias/work $(B)/bodybias $(foreach m,$(MACROS),$(B)/macro/$(m))
+$(B)/bodybias/vbn_range.par $(B)/bodybias/range.md: $(B)/libcheck/bodybias.result
+$(B)/views/param-vbn_range.result: $(B)/bodybias/vbn_range.par params/vbn_range.par scripts/same.tcl
+	@$(TIMED) $@ $(TCLSH) scripts/same.tcl param-vbn_range params/vbn_range.par $<
+# the default macros' tt Liberty at both ends of the range against VBN = 0
+$(B)/libcheck/bias-liberty.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) tests/bodybias/bias_lib.tcl tests/sta/check.sh
+	@mkdir -p $(@D) $(B)/bodybias
+	@$(TIMED) $@ $(TCLSH) tests/bodybias/bias_lib.tcl $(B)/bodybias/liberty.md $(foreach m,$(MACROS),$(B)/macro/$(m))
+$(B)/bodybias/liberty.md: $(B)/libcheck/bias-liberty.result
+LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result $(B)/libcheck/bias-liberty.result
+reports/bodybias.md: $(B)/bodybias/range.md $(B)/bodybias/liberty.md
+	cat $^ > $@.tmp && mv $@.tmp $@
 # the fits reproduce the ngspice points within their stated errors (tcltest)
 $(B)/libcheck/fit.result: $(CHARS) $(PARAMS) tests/fit/fit.test tcl/fit.tcl tcl/char.tcl
 	@mkdir -p $(@D)
@@ -225,10 +238,13 @@ damage: $(DAMAGE_RESULTS)
 MACROS := ut_buf_225f ut_buf_3p
 CL_ut_buf_225f := 225f
 CL_ut_buf_3p := 3p
-MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib
+# the tt Liberty at the ends of the VBN range (params/vbn_range.par)
+BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
+MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib $(foreach t,$(BIAS_TAGS),$(1)_tt_1p20V_25C_$(t).lib)
 MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
 TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl \
-	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl
+	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
+	params/vbn_range.par scripts/wells.rb
 $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
@@ -287,9 +303,9 @@ macros-update: macros
 # model checks, rival N and the kit comparison (figures, printed by make test)
 macros-report: reports/macros.md
 # (rebuilt with its rival macros whenever the default macros or the tiler change)
-reports/macros.md: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) $(TILER_SRC) scripts/macros_report.tcl params/sg13g2_ss.par
+reports/macros.md: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) $(TILER_SRC) scripts/macros_report.tcl params/sg13g2_ss.par tcl/figures.tcl
 	rm -rf $(B)/macro/report
-	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(foreach m,$(MACROS),$(B)/macro/$(m))
+	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(FIGS) $(foreach m,$(MACROS),$(B)/macro/$(m))
 
 # ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
 DEMO_MACROS := ut_buf_225f ut_buf_3p ut_sampler
@@ -354,15 +370,27 @@ $(B)/png/%.png: $(B)/arr/%/top.gds scripts/picture.rb
 	klayout -zz -r scripts/picture.rb -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 pictures: $(PNGS)
 
+# ---- figures not yet met, and the release gate -------------------------------
+# Steps that measure a figure write it to $(FIGS)/ID.fig; the summary judges
+# them against reports/goals.md (reports/figures.md, reports/unmet.md).
+FIGS := $(B)/figures
+$(B)/unmet.result: tests/unmet/unmet.test tcl/figures.tcl scripts/unmet.tcl scripts/release.tcl reports/goals.md $(wildcard tests/cases/unmet/*) | $(B)
+	@$(TIMED) $@ sh tests/tcltest.sh tests/unmet/unmet.test $(B)/unmet.log
+# make release VERSION=v1.0: refuses while reports/unmet.md holds a row or a
+# goal is looser than at the last tag; else tags and writes build/release/
+release:
+	@test -n "$(VERSION)" || { echo "ushertaper: error: make release needs VERSION=vX.Y"; exit 1; }
+	@$(TCLSH) scripts/release.tcl $(VERSION) reports/unmet.md reports/goals.md $(B)/release
+
 # ---- 5. report and the test summary -----------------------------------------
 report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-ALL_RESULTS = $(B)/model.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
-test: check-env test-model $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md
+ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
-	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" $(ALL_RESULTS)
+	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 
 $(B):
 	mkdir -p $@

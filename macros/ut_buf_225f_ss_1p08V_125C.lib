@@ -50,9 +50,9 @@ library (ut_buf_225f_ss_1p08V_125C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 2430.6156;
-    leakage_power () { when : "!A"; value : 3460.5252; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1400.7060; related_pg_pin : VDD; }
+    cell_leakage_power : 2611.2834;
+    leakage_power () { when : "!A"; value : 3641.1984; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1581.3684; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005443;
@@ -102,14 +102,14 @@ library (ut_buf_225f_ss_1p08V_125C) {
         rise_power (ut_power_3x3) {
           values ( \
             "0.030801, 0.031515, 0.031954", \
-            "0.030591, 0.031310, 0.031842", \
-            "0.029999, 0.030639, 0.031289" );
+            "0.030592, 0.031310, 0.031842", \
+            "0.029999, 0.030639, 0.031290" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.036237, 0.037051, 0.037693", \
-            "0.036062, 0.036843, 0.037477", \
-            "0.035502, 0.036236, 0.036938" );
+            "0.036238, 0.037051, 0.037693", \
+            "0.036062, 0.036844, 0.037478", \
+            "0.035503, 0.036236, 0.036939" );
         }
       }
     }

@@ -50,9 +50,9 @@ library (ut_buf_225f_tt_1p20V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 468.0372;
-    leakage_power () { when : "!A"; value : 597.3636; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 338.7108; related_pg_pin : VDD; }
+    cell_leakage_power : 482.4348;
+    leakage_power () { when : "!A"; value : 611.7636; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 353.1060; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005635;

@@ -50,9 +50,9 @@ library (ut_buf_3p_ss_1p08V_125C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 24325.7040;
-    leakage_power () { when : "!A"; value : 13366.9440; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 35284.4640; related_pg_pin : VDD; }
+    cell_leakage_power : 24826.8780;
+    leakage_power () { when : "!A"; value : 13868.1720; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 35785.5840; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005631;
@@ -102,14 +102,14 @@ library (ut_buf_3p_ss_1p08V_125C) {
         rise_power (ut_power_3x3) {
           values ( \
             "0.347760, 0.354208, 0.357761", \
-            "0.347587, 0.354294, 0.359230", \
+            "0.347587, 0.354305, 0.359240", \
             "0.346939, 0.353765, 0.359942" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.336582, 0.344144, 0.350397", \
-            "0.336393, 0.343939, 0.350191", \
-            "0.335669, 0.343198, 0.349462" );
+            "0.336583, 0.344145, 0.350398", \
+            "0.336394, 0.343940, 0.350193", \
+            "0.335670, 0.343199, 0.349464" );
         }
       }
     }

@@ -50,9 +50,9 @@ library (ut_buf_3p_tt_1p20V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4794.7800;
-    leakage_power () { when : "!A"; value : 3563.6400; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6025.9200; related_pg_pin : VDD; }
+    cell_leakage_power : 4826.4840;
+    leakage_power () { when : "!A"; value : 3595.3560; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6057.6120; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005823;
@@ -101,13 +101,13 @@ library (ut_buf_3p_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.442836, 0.451320, 0.459264", \
-            "0.442560, 0.450900, 0.458784", \
-            "0.441600, 0.449664, 0.457968" );
+            "0.442968, 0.451320, 0.459264", \
+            "0.442560, 0.450900, 0.458796", \
+            "0.441600, 0.449544, 0.457968" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.427164, 0.436489, 0.444488", \
+            "0.427164, 0.436488, 0.444487", \
             "0.426704, 0.436025, 0.444026", \
             "0.425422, 0.434648, 0.442728" );
         }

@@ -94,13 +94,10 @@ foreach vbn {-1.2 -0.9 -0.6 -0.3 0 0.1 0.2 0.3} {
     lappend md [format "| %+.1f | %.4f | %.4f |" $vbn [::ushertaper::fit::vt_nmos tt $work/vt $vbn] [::ushertaper::fit::vt_nmos ss $work/vt $vbn]]
 }
 lappend md ""
-lappend md "The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of"
-lappend md "ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well"
-lappend md "resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and +0.4 V at ss/125 C"
-lappend md "(9 nA at +0.4 V) and between +0.5 and +0.6 V at tt/25 C. Stated range: VBN from -1.2 V (reverse,"
-lappend md "-V_DD) to +0.3 V (forward), with |I(VBN)| <= 1 nA per bench. \`make test\` asserts it"
-lappend md "(tests/bodybias): the switching threshold falls strictly as VBN rises and moves by at least 20 mV"
-lappend md "over the range; the table is reports/bodybias.md. With the tap's contacts removed the test fails."
+lappend md "The kit documents state no allowed range for VBN. Ours (params/vbn_range.par) is derived by"
+lappend md "tests/bodybias from the junction currents and the threshold on the slice bench and the default macros,"
+lappend md "with the wells' junctions as devices; reports/bodybias.md states it, the junction that limits each end"
+lappend md "and the currents per um^2 of p-well."
 lappend md "" "Plots: \`make plots\` draws build/png/iv_fit_tt.png, iv_fit_ss.png (ngspice points and the fits) and"
 lappend md "bodybias.png (threshold against VBN) with gnuplot (Debian package gnuplot-nox)."
 lappend md ""

@@ -12,9 +12,14 @@ package require ushertaper::model
 package require ushertaper::char
 package require ushertaper::tiler
 package require ushertaper::macro
+package require ushertaper::figures
 set ::env(PDK) ihp-sg13g2
-lassign $argv out work
-set mdirs [lrange $argv 2 end]
+# measured figures go to FIGDIR (reports/goals.md holds their goals)
+lassign $argv out work figdir
+set mdirs [lrange $argv 3 end]
+file mkdir $figdir
+foreach f [glob -nocomplain -directory $figdir model-delay-*.fig model-area-*.fig macro-area-*.fig kit-ratio-*.fig] { file delete $f }
+proc figure {id value} { ::ushertaper::figures::record $::figdir $id $value reports/macros.md }
 set work [file normalize $work]
 file mkdir $work
 set f_hz 100e6
@@ -45,7 +50,7 @@ proc rival {c_l n tag} {
     set d $::work/rival/$name
     if {![file exists $d/$name.ss.char]} {
         puts "macros report: tiling rival $name"
-        exec tclsh $::top/bin/ushertaper macro --cl $c_l --n $n --name $name --out $d --grid design >@ stdout
+        exec tclsh $::top/bin/ushertaper macro --cl [format %.6gf [expr {$c_l * 1e15}]] --n $n --name $name --out $d --grid design >@ stdout
     }
     set r [dict create n $n area [lef_area $d/$name.lef]]
     foreach c {tt ss} { dict set r $c [readf $d/$name.$c.char] }
@@ -139,6 +144,8 @@ foreach m $defaults {
     set am [::ushertaper::model::area [dict get $params tt] [dict get $p c_l] [dict get $p n]]
     set ar [expr {[dict get $p width] * [dict get $p height]}]
     append md [format "| %s | %.1f | %.1f | %.1f | %.2f |\n" [dict get $m name] $am $ar [dict get $m area] [expr {[dict get $m area] / $am}]]
+    figure model-area-[dict get $m name] [format %.1f [expr {100.0 * ($am - [dict get $m area]) / [dict get $m area]}]]
+    figure macro-area-[dict get $m name] [format %.1f [dict get $m area]]
 }
 append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps; a macro adds end caps, the\n"
 append md "taps every 20 um, the fill that squares its rows and the nBuLay overhang, which the model does not see.\n"
@@ -150,6 +157,7 @@ foreach m $defaults {
         set tm [::ushertaper::model::delay [dict get $params $c] [dict get $p c_l] [dict get $p n]]
         lassign [point [dict get $m $c] [dict get $p c_l]] t e tr tf
         append md "| [dict get $m name] | $c | [ps $tm] | [ps $tr] / [ps $tf] | [ps $t] | [pct $tm $t] % |\n"
+        figure model-delay-[dict get $m name]-$c [pct $tm $t]
     }
 }
 
@@ -206,6 +214,7 @@ append md "stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). 
 append md "(placed rows, no wiring between the cells); ours: the LEF bounding box.\n\n"
 append md "| C_L | corner | ushertaper delay \[ps\] | sg13g2_buf_16 \[ps\] | kit inverter chain \[ps\] | ushertaper energy \[pJ\] | buf_16 \[pJ\] | chain \[pJ\] |\n|---|---|---|---|---|---|---|---|\n"
 set areas {}
+set kitbest {}
 foreach m $defaults {
     set p [dict get $m plan]
     set c_l [dict get $p c_l]
@@ -221,6 +230,28 @@ foreach m $defaults {
         lassign [kit_point $buf $c $c_l positive 16] tb eb
         lassign [kit_point $chain $c $c_l [::ushertaper::macro::sense $n] $last] tc ec
         append md "| [format %.0f [expr {$c_l * 1e15}]] fF | $c | [ps $t] | [ps $tb] | [ps $tc] | [pj $e] | [pj $eb] | [pj $ec] |\n"
+        if {$c eq "tt"} {
+            # the smallest kit solution that meets our delay: buf_16, the
+            # chain, or any single kit inverter or buffer
+            set kits {}
+            if {$tb <= $t} { lappend kits [list [kit_area sg13g2_buf_16] sg13g2_buf_16] }
+            if {$tc <= $t} { lappend kits [list [kit_area [concat {*}$ks]] "kit chain"] }
+            foreach k {inv_1 inv_2 inv_4 inv_8 inv_16 buf_1 buf_2 buf_4 buf_8} {
+                set ka [kit_area sg13g2_$k]
+                if {[llength $kits] && $ka >= [lindex [lsort -real -index 0 $kits] 0 0]} continue
+                set kb [kit_bench kit_${k}_$tag [list [list sg13g2_$k]]]
+                lassign [kit_point $kb tt $c_l [expr {[string match buf* $k] ? "positive" : "negative"}] [string range $k 4 end]] tk
+                if {$tk <= $t} { lappend kits [list $ka sg13g2_$k] }
+            }
+            set best [lindex [lsort -real -index 0 $kits] 0]
+            if {[llength $kits]} {
+                lappend kitbest [list $tag [ps $t] [dict get $m area] {*}$best]
+                figure kit-ratio-$tag-tt [format %.2f [expr {[dict get $m area] / [lindex $best 0]}]]
+            } else {
+                lappend kitbest [list $tag [ps $t] [dict get $m area] - "none of the candidates"]
+                figure kit-ratio-$tag-tt 0.00
+            }
+        }
     }
     lappend areas [list $tag [dict get $m area] [kit_area sg13g2_buf_16] [kit_area [concat {*}$ks]]]
 }
@@ -228,6 +259,13 @@ append md "\n| C_L | ushertaper area \[um^2\] | sg13g2_buf_16 \[um^2\] | kit inv
 foreach a $areas {
     lassign $a tag ours buf chain
     append md [format "| %s | %.1f | %.1f | %.1f |\n" $tag $ours $buf $chain]
+}
+append md "\nThe kit's smallest solution at our tt delay (candidates: buf_16, the chain above, and each single kit\n"
+append md "inverter and buffer inv_1..16, buf_1..8, same bench): the ratio ours/kit is the figure kit-ratio-* of reports/goals.md.\n\n"
+append md "| C_L | our tt delay \[ps\] | our area \[um^2\] | kit's smallest that meets it | kit area \[um^2\] | ours / kit |\n|---|---|---|---|---|---|\n"
+foreach k $kitbest {
+    lassign $k tag t ours ka kc
+    append md "| $tag | $t | [format %.1f $ours] | $kc | [expr {$ka eq "-" ? "-" : [format %.1f $ka]}] | [expr {$ka eq "-" ? "-" : [format %.2f [expr {$ours / $ka}]]}] |\n"
 }
 append md "\nOur slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,\n"
 append md "the NWell ring, taps every 20 um, end caps). That costs area; the kit's cells tie the NMOS bulk to VSS.\n"

@@ -26,7 +26,7 @@ set fh [open $bbtable]; set t [read $fh]; close $fh
 foreach corner {tt ss} {
     set fh [open $out/bodybias_$corner.dat w]
     foreach line [split $t \n] {
-        if {[regexp "^\\| $corner \\| (\\S+) \\| (\\S+) \\|" $line -> v vm]} { puts $fh "$v $vm" }
+        if {[regexp "^\\| slice bench \[^|\]*\\| \[^|\]*\\| $corner \\| (\\S+) \\| (\\S+) \\|" $line -> v vm]} { puts $fh "$v $vm" }
     }
     close $fh
 }

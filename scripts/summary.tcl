@@ -5,14 +5,22 @@
 # Usage: tclsh scripts/summary.tcl [-md FILE] [-start EPOCH] [-cores N] RESULT...
 #   -md FILE      also write the table as markdown (reports/ci.md)
 #   -start EPOCH  the make run's start, for the total wall time
-# Ends with "N passed, N failed" and exits non-zero when anything failed.
-set md ""; set start ""; set cores ""
+#   -figures DIR  the measured figures (build/figures): the run's wall time
+#                 is recorded there as ci-time when it ran on 2 cores or fewer,
+#                 then scripts/unmet.tcl judges them against reports/goals.md,
+#                 rewrites reports/figures.md and reports/unmet.md and prints
+#                 the figures not yet met (last)
+# Ends with "N passed, N failed" (then the list of figures not yet met) and
+# exits non-zero when a check failed.
+set md ""; set start ""; set cores ""; set figdir ""
+set top [file normalize [file join [file dirname [info script]] ..]]
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv opt val]
     switch -- $opt {
         -md { set md $val }
         -start { set start $val }
         -cores { set cores $val }
+        -figures { set figdir $val }
         default { puts stderr "summary: error: unknown option $opt"; exit 2 }
     }
 }
@@ -59,5 +67,16 @@ if {$md ne ""} {
     }
     set fh [open $md.tmp w]; puts -nonewline $fh $t; close $fh
     file rename -force $md.tmp $md
+}
+if {$figdir ne ""} {
+    lappend auto_path [file join $top tcl]
+    package require ushertaper::figures
+    if {$total ne "" && $cores ne "" && $cores <= 2} {
+        ::ushertaper::figures::record $figdir ci-time [format %.1f [expr {$total / 60.0}]] \
+            "reports/ci.md (make test on $cores cores, [clock format [clock seconds] -format %Y-%m-%d])"
+    }
+    set r [file join $top reports]
+    puts [exec tclsh [file join $top scripts unmet.tcl] $r/goals.md $figdir $r/figures.md $r/unmet.md \
+              -carry ci-time $r/figures.md]
 }
 exit [expr {$fail > 0}]

@@ -21,6 +21,58 @@ namespace eval ::ushertaper::char {
     # NLDM grid: input transition (20-80 %) [s] and output load [F]
     variable slews {18.6e-12 96.6e-12 174e-12 329.4e-12 640.8e-12}
     variable loads {1e-15 10e-15 23.4e-15 64.8e-15 180e-15}
+    # diode model sections of the corners (cornerDIO.lib)
+    variable dio_lib {tt dio_tt ss dio_ss}
+}
+
+# The junctions that Magic's extraction has no device for, measured on the
+# layout by scripts/wells.rb into NAME.wells beside NAME.rc.spice: each
+# isolated p-well against its NWell ring and nBuLay (the kit's dpwdnw, anode
+# VBN, cathode VDD) and each nBuLay against the substrate (ddnwpsub, anode
+# the substrate at 0 V, cathode VDD).  The n+ source and drain junctions in
+# the p-well are in the MOSFET models (AS/AD/PS/PD from the extraction, bulk
+# terminal VBN).  Every deck of an extraction carries them.
+proc ::ushertaper::char::measure_wells {gds top out} {
+    if {[catch {exec klayout -b -r [file join $::ushertaper::char::top scripts wells.rb] -rd gds=$gds -rd top=$top -rd out=$out 2>@1} msg]} {
+        return -code error "wells.rb failed on $gds: [lindex [split $msg \n] end]"
+    }
+    return $out
+}
+proc ::ushertaper::char::wells_file {spice} {
+    if {![regsub {\.rc\.spice$} $spice .wells f]} { return "" }
+    return $f
+}
+proc ::ushertaper::char::read_wells {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set out {}
+    foreach line [split [string trim $t] \n] {
+        if {[llength $line] != 3 || [lindex $line 0] ni {pwell nbl}} { return -code error "$file: bad line \"$line\"" }
+        lappend out $line
+    }
+    return $out
+}
+
+# Deck lines of the junctions: the p-well diodes hang from VBN through
+# VJPW and the nBuLay diodes from VDD through VJNB, so that each junction's
+# current is read on its own (i(vjpw): from VBN into the p-well junctions).
+proc ::ushertaper::char::junction_lines {spice cornername} {
+    variable dio_lib
+    set f [wells_file $spice]
+    if {$f eq "" || ![file exists $f]} { return {} }
+    set wells [read_wells $f]
+    set l [list "* junctions of the isolated p-wells (scripts/wells.rb)" \
+               ".lib cornerDIO.lib [dict get $dio_lib $cornername]" "VJPW vbn vbn_pw 0" "VJNB vdd vdd_nb 0"]
+    set i 0
+    foreach w $wells {
+        lassign $w kind a p
+        if {$kind eq "pwell"} {
+            lappend l "XJPW$i vbn_pw vdd_nb dpwdnw aws=$a pws=$p"
+        } else {
+            lappend l "XJNB$i vdd_nb 0 ddnwpsub abus=$a pbs=$p"
+        }
+        incr i
+    }
+    return $l
 }
 
 proc ::ushertaper::char::corner {name} {
@@ -48,7 +100,10 @@ proc ::ushertaper::char::magic {env} {
 #   whose pins come out (default {ut_capl ut_tap CELL ut_tap ut_capr}, 2).
 #   DAMAGE (optional): Magic commands applied to the flattened bench before
 #   extraction (planted faults).
-proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name ""} {damage ""}} {
+#   WELLS: 1 to measure the bench's well junctions (NAME.wells, then in every
+#   deck); the slices' own characterisation leaves them out, since the
+#   bench's end caps and taps are not the slice's.
+proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name ""} {damage ""} {wells 0}} {
     set g ::ushertaper::template::slice_width
     file mkdir $dir
     if {$name eq ""} { set name bench_$cell }
@@ -73,6 +128,8 @@ proc ::ushertaper::char::extract {cell dir magdir lefdir {row ""} {dut 2} {name 
     } finally {
         cd $cwd
     }
+    file delete $dir/$name.wells
+    if {$wells} { measure_wells $dir/$name.gds $name $dir/$name.wells }
     return $dir/$name.rc.spice
 }
 
@@ -115,19 +172,20 @@ proc ::ushertaper::char::instance {spice} {
 
 # Deck header: models of the corner, the extracted netlist, supplies
 # (VBN at 0 V) and the instance.  Parameters vdd, tr, cl.
-proc ::ushertaper::char::header {spice cornername} {
+proc ::ushertaper::char::header {spice cornername {vbn 0}} {
     set c [corner $cornername]
     set vdd [dict get $c vdd]
     return [join [list \
         "* [file tail $spice] at corner $cornername" \
         ".lib cornerMOSlv.lib [dict get $c lib]" \
+        {*}[junction_lines $spice $cornername] \
         ".include [file normalize $spice]" \
         ".temp [dict get $c temp]" \
         ".param vdd=$vdd tr=100p cl=10f" \
         ".option reltol=1e-4" \
         "VDD vdd 0 \{vdd\}" \
         "VSS vss 0 0" \
-        "VBN vbn 0 0" \
+        "VBN vbn 0 $vbn" \
         [instance $spice] ""] \n]
 }
 
@@ -140,14 +198,14 @@ proc ::ushertaper::char::header {spice cornername} {
 # SENSE negative (an inverting cell) or positive (a non-inverting one: the
 # output rises on the input's rise); EXTRA [s] widens the settling window
 # (the stages before the last of a buffer).
-proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sense negative} {extra 0.0} {step 2e-12}} {
+proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sense negative} {extra 0.0} {step 2e-12} {vbn 0}} {
     variable slews
     variable loads
     if {$sl eq ""} { set sl $slews }
     if {$ld eq ""} { set ld $loads }
     set c [corner $cornername]
     set vdd [dict get $c vdd]
-    set deck [header $spice $cornername]
+    set deck [header $spice $cornername $vbn]
     # input: rises at 0.1 ns, falls w later; w (per point) covers the input
     # ramp and the output settling, estimated from the load per finger
     append deck ".param w=10n\n"
@@ -203,14 +261,15 @@ proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sens
 # VDD); returns a dict with v(<output>) for OUTPUTS and the currents drawn
 # from VDD and VBN [A] (positive = drawn from the supply).
 proc ::ushertaper::char::op {spice dir cornername inputs outputs {vbn 0}} {
-    set deck [header $spice $cornername]
-    set deck [string map [list "VBN vbn 0 0" "VBN vbn 0 $vbn"] $deck]
+    set deck [header $spice $cornername $vbn]
     set vdd [dict get [corner $cornername] vdd]
     dict for {pin frac} $inputs { append deck "V$pin [string tolower $pin] 0 [expr {$frac * $vdd}]\n" }
     append deck ".control\nset noaskquit\nop\n"
     set names {}
     foreach o $outputs { append deck "echo OUT $o \$&v([string tolower $o])\n" }
-    append deck "echo SUPPLY \$&i(vdd) \$&i(vbn)\nquit\n.endc\n.end\n"
+    append deck "echo SUPPLY \$&i(vdd) \$&i(vbn)\n"
+    if {[llength [junction_lines $spice $cornername]]} { append deck "echo JUNCTION \$&i(vjpw) \$&i(vjnb)\n" }
+    append deck "quit\n.endc\n.end\n"
     set tag [join [concat [dict values $inputs] $vbn] _]
     set out [ngspice $dir op_${cornername}_$tag.spice $deck]
     set res [dict create]
@@ -221,14 +280,19 @@ proc ::ushertaper::char::op {spice dir cornername inputs outputs {vbn 0}} {
     if {![regexp -line {^SUPPLY (\S+) (\S+)} $out -> ivdd ivbn]} { return -code error "ngspice gave no supply currents" }
     dict set res i_vdd [expr {-$ivdd}]
     dict set res i_vbn [expr {-$ivbn}]
+    # junction currents [A]: from VBN into the p-well/NWell junctions, and
+    # from VDD into the nBuLay/substrate junctions
+    if {[regexp -line {^JUNCTION (\S+) (\S+)} $out -> ijpw ijnb]} {
+        dict set res i_jpw $ijpw
+        dict set res i_jnb $ijnb
+    }
     return $res
 }
 
 # Switching threshold [V] of an inverter bench: the input voltage at which
 # the output crosses VDD/2 in a DC sweep, with VBN at VBN volts.
 proc ::ushertaper::char::switching_threshold {spice dir cornername vbn} {
-    set deck [header $spice $cornername]
-    set deck [string map [list "VBN vbn 0 0" "VBN vbn 0 $vbn"] $deck]
+    set deck [header $spice $cornername $vbn]
     set vdd [dict get [corner $cornername] vdd]
     append deck "VA a 0 0\n.control\nset noaskquit\ndc VA 0 $vdd 0.001\n"
     append deck "meas dc vm when v(y)=[expr {$vdd / 2.0}]\necho VM \$&vm\nquit\n.endc\n.end\n"
@@ -250,5 +314,52 @@ proc ::ushertaper::char::extract_macro {name dir magdir {damage ""}} {
     } finally {
         cd $cwd
     }
+    measure_wells $dir/$name.gds $name $dir/$name.wells
     return $dir/$name.rc.spice
+}
+
+# Body-bias sweep of an inverting bench or macro in one ngspice run: at each
+# VBN [V] of VBNS, the DC operating points with A low and A high and the
+# switching threshold (A where Y crosses VDD/2, first crossing).  Returns a
+# list of dicts {vbn vm i_vdd0 i_vdd1 i_vbn0 i_vbn1 i_jpw0 i_jpw1 i_jnb0
+# i_jnb1} [V, A]: i_vdd drawn from VDD, i_vbn drawn from VBN, i_jpw from VBN
+# into the p-well/NWell junctions, i_jnb from VDD into the nBuLay/substrate
+# junctions (0 when the extraction has no NAME.wells).  SENSE positive for a
+# non-inverting macro (Y then rises through VDD/2).
+proc ::ushertaper::char::bias_sweep {spice dir cornername vbns {sense negative}} {
+    set vdd [dict get [corner $cornername] vdd]
+    set deck [header $spice $cornername 0]
+    set j [expr {[llength [junction_lines $spice $cornername]] > 0}]
+    append deck "VA a 0 0\n.control\nset noaskquit\n"
+    append deck "foreach v [join $vbns { }]\n  alter vbn dc = \$v\n"
+    foreach a {0 1} {
+        append deck "  alter va dc = [expr {$a * $vdd}]\n  op\n"
+        append deck "  echo OP$a \$v \$&i(vdd) \$&i(vbn) [expr {$j ? "\$&i(vjpw) \$&i(vjnb)" : "0 0"}]\n"
+    }
+    set dir_ [expr {$sense eq "positive" ? "rise" : "fall"}]
+    # the threshold: a coarse sweep, then a fine one around its crossing
+    set half [expr {$vdd / 2.0}]
+    append deck "  dc VA 0 $vdd 0.01\n  meas dc vc when v(y)=$half $dir_=1\n"
+    append deck "  let lo = vc - 0.012\n  let hi = vc + 0.012\n  dc VA \$&lo \$&hi 0.0002\n"
+    append deck "  meas dc vm when v(y)=$half $dir_=1\n  echo VM \$v \$&vm\nend\nquit\n.endc\n.end\n"
+    set out [ngspice $dir bias_$cornername.spice $deck]
+    set res {}
+    foreach v $vbns {
+        set r [dict create vbn $v]
+        foreach a {0 1} {
+            if {![regexp -line "^OP$a [string map {+ \\+ . \\.} $v] (\\S+) (\\S+) (\\S+) (\\S+)" $out -> ivdd ivbn ijpw ijnb]} {
+                return -code error "ngspice gave no operating point at VBN $v; see $dir/bias_$cornername.spice.log"
+            }
+            dict set r i_vdd$a [expr {-$ivdd}]
+            dict set r i_vbn$a [expr {-$ivbn}]
+            dict set r i_jpw$a $ijpw
+            dict set r i_jnb$a $ijnb
+        }
+        if {![regexp -line "^VM [string map {+ \\+ . \\.} $v] (\\S+)" $out -> vm]} {
+            return -code error "ngspice gave no switching threshold at VBN $v; see $dir/bias_$cornername.spice.log"
+        }
+        dict set r vm $vm
+        lappend res $r
+    }
+    return $res
 }

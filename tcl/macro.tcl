@@ -26,6 +26,27 @@ namespace eval ::ushertaper::macro {
     variable step 10e-12
     # Liberty file names of the corners (as the leaf library's)
     variable lib_suffix {tt tt_1p20V_25C ss ss_1p08V_125C}
+    # the VBN range (tests/bodybias derives it): besides VBN = 0, the macro's
+    # tt Liberty is written at both ends, forward bias (speed) and reverse
+    # bias (leakage)
+    variable vbn_range [file join $top params vbn_range.par]
+}
+
+# The body-bias points of the range file: {vbn_max vbn_min} [V].
+proc ::ushertaper::macro::bias_points {} {
+    variable vbn_range
+    set fh [open $vbn_range]; set t [read $fh]; close $fh
+    foreach k {vbn_min vbn_max} {
+        if {![regexp -line "^$k (\\S+)\\s*$" $t -> v($k)] || ![string is double -strict $v($k)]} {
+            return -code error "$vbn_range: no $k"
+        }
+    }
+    return [list $v(vbn_max) $v(vbn_min)]
+}
+
+# A file-name tag of a bias point: vbnp0p20 (+0.2 V), vbnm0p80 (-0.8 V).
+proc ::ushertaper::macro::bias_tag {vbn} {
+    return vbn[expr {$vbn < 0 ? "m" : "p"}][string map {. p} [format %.2f [expr {abs($vbn)}]]]
 }
 
 proc ::ushertaper::macro::say {msg} { puts "ushertaper macro: $msg"; flush stdout }
@@ -35,7 +56,7 @@ proc ::ushertaper::macro::sense {n} { return [expr {$n % 2 ? "negative" : "posit
 
 # Characterise the extracted macro at one corner: the grid around C_L and
 # the DC levels of Y for A low and high.  Returns the char dict.
-proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads ""}} {
+proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads ""} {vbn 0}} {
     variable step
     if {$slews eq ""} { set slews $::ushertaper::macro::slews }
     if {$loads eq ""} { set loads [lmap k $::ushertaper::macro::load_factors { expr {$k * [dict get $plan c_l]} }] }
@@ -46,13 +67,13 @@ proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads
     }
     set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
     set d [dict create cell [dict get $plan name] corner $corner kind inverter macro 1 sense [sense $n] \
-               slews $slews loads $loads]
+               slews $slews loads $loads vbn $vbn]
     # the stages before the last widen the settling window (0.3 ns each)
     dict set d timing [::ushertaper::char::timing $spice $work/$corner $corner $last $slews $loads \
-                           [sense $n] [expr {0.3e-9 * ($n - 1)}] $step]
+                           [sense $n] [expr {0.3e-9 * ($n - 1)}] $step $vbn]
     foreach a {0 1} {
         dict set d dc A=$a [::ushertaper::char::op $spice $work/$corner $corner [dict create A $a] \
-                                [expr {$tie ? {Y HI LO} : {Y}}]]
+                                [expr {$tie ? {Y HI LO} : {Y}}] $vbn]
     }
     if {$tie} { dict set d ties 1 }
     return $d
@@ -82,69 +103,109 @@ proc ::ushertaper::macro::stage_table {plan} {
 # full (the NLDM grid) or design (the design point only: no Liberty, for
 # comparisons).
 # PLANOPTS: options of ::ushertaper::tiler::plan (-stages, -rows, -tie, -apin).
+# The macro is built in a temporary folder (work_dir) and renamed to OUT
+# only when every view is written: an interrupted run leaves no file in OUT.
 proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}} {grid full} {planopts {}}} {
-    variable lib_suffix
-    variable design_slew
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
+    set final [file normalize $out]
+    if {[file exists $final]} {
+        if {![file isdirectory $final]} { return -code error "--out $out is a file, not a folder" }
+        if {[llength [glob -nocomplain -directory $final *]] && ![file exists $final/$name.plan]} {
+            return -code error "--out $out holds files that are not macro $name's: give an empty or new folder"
+        }
+    }
     set plan [::ushertaper::tiler::plan $name $c_l [dict get $p cy] $n $lef {*}$planopts]
     foreach f [list $magdir $lef $cdl] {
         if {![file exists $f]} { return -code error "missing $f (run make cells)" }
     }
-    file mkdir $out
-    set out [file normalize $out]
-    set made {}
+    set work [work_dir $name]
     try {
-        say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
-        say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
-        lappend made $out/$name.plan $out/$name.cdl $out/$name.stages.md
-        write_dict $out/$name.plan $plan
-        ::ushertaper::tiler::write_file $out/$name.cdl [::ushertaper::tiler::cdl $plan $cdl]
-        ::ushertaper::tiler::write_file $out/$name.stages.md [stage_table $plan]
-        say "$name: \[1/4\] tiling in Magic"
-        lappend made $out/$name.mag $out/$name.gds $out/$name.lef
-        set cwd [pwd]
-        cd $out
-        try {
-            ::ushertaper::char::magic [list UT_MODE macro UT_MAGDIR [file normalize $magdir] UT_PLAN $out/$name.plan UT_OUTDIR $out]
-        } finally { cd $cwd }
-        say "$name: \[2/4\] R+C extraction"
-        lappend made $out/$name.rc.spice
-        set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
-        set chars {}
-        foreach corner $corners {
-            say "$name: \[3/4\] ngspice at $corner ([expr {$grid eq "design" ? "design point" : "[llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points"}])"
-            lappend made $out/$name.$corner.char
-            if {$grid eq "design"} {
-                set ch [characterise $plan $sp $out/sim $corner [list $design_slew] [list $c_l]]
-            } else {
-                set ch [characterise $plan $sp $out/sim $corner]
-            }
-            write_dict $out/$name.$corner.char $ch
-            dict set chars $corner $ch
-        }
-        say "$name: \[4/4\] views"
-        # area: the block's LEF size
-        set fh [open $out/$name.lef]; set lt [read $fh]; close $fh
-        if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lt -> lw lh]} { return -code error "no SIZE in $out/$name.lef" }
-        dict for {corner ch} $chars {
-            if {$grid eq "design"} break
-            set lib ${name}_[dict get $lib_suffix $corner]
-            lappend made $out/$lib.lib
-            ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \
-                [::ushertaper::char::corner $corner] [list $ch] [dict create $name [expr {$lw * $lh}]] \
-                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]])" \
-                "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
-        }
-        if {[dict exists $chars tt]} {
-            set tt [dict get $chars tt]
-            lappend made $out/$name.v
-            ::ushertaper::tiler::write_file $out/$name.v [::ushertaper::tiler::verilog $plan \
-                [::ushertaper::views::delay_at $tt $design_slew $c_l]]
-        }
+        build_in $plan $name $c_l $n $work $magdir $lef $cdl $corners $grid
+        # the finished set replaces OUT in one rename (same file system as
+        # TMPDIR on this machine; across file systems Tcl copies, then deletes)
+        file delete -force $final
+        file mkdir [file dirname $final]
+        file rename $work $final
     } on error {msg opts} {
-        foreach f $made { file delete -force $f $f.tmp }
+        file delete -force $work
         return -options $opts $msg
     }
-    say "$name: done"
+    say "$name: done ($final)"
     return $plan
+}
+
+# A fresh temporary folder for macro NAME under TMPDIR (or /tmp); folders of
+# earlier runs whose process is gone (killed) are removed first.
+proc ::ushertaper::macro::work_dir {name} {
+    set base [expr {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    foreach d [glob -nocomplain -directory $base -types d ushertaper-macro-*] {
+        if {[regexp {ushertaper-macro-.*-(\d+)$} $d -> pid] && $pid != [pid] && ![file exists /proc/$pid]} {
+            file delete -force $d
+        }
+    }
+    set d [file join $base ushertaper-macro-$name-[pid]]
+    file delete -force $d
+    file mkdir $d
+    return [file normalize $d]
+}
+
+# Every view of the planned macro into OUT (the temporary folder).
+proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners grid} {
+    variable lib_suffix
+    variable design_slew
+    say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
+    say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
+    write_dict $out/$name.plan $plan
+    ::ushertaper::tiler::write_file $out/$name.cdl [::ushertaper::tiler::cdl $plan $cdl]
+    ::ushertaper::tiler::write_file $out/$name.stages.md [stage_table $plan]
+    say "$name: \[1/4\] tiling in Magic"
+    set cwd [pwd]
+    cd $out
+    try {
+        ::ushertaper::char::magic [list UT_MODE macro UT_MAGDIR [file normalize $magdir] UT_PLAN $out/$name.plan UT_OUTDIR $out]
+    } finally { cd $cwd }
+    say "$name: \[2/4\] R+C extraction"
+    set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
+    set chars {}
+    foreach corner $corners {
+        say "$name: \[3/4\] ngspice at $corner ([expr {$grid eq "design" ? "design point" : "[llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points"}])"
+        if {$grid eq "design"} {
+            set ch [characterise $plan $sp $out/sim $corner [list $design_slew] [list $c_l]]
+        } else {
+            set ch [characterise $plan $sp $out/sim $corner]
+        }
+        write_dict $out/$name.$corner.char $ch
+        dict set chars $corner $ch
+    }
+    say "$name: \[4/4\] views"
+    # area: the block's LEF size
+    set fh [open $out/$name.lef]; set lt [read $fh]; close $fh
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lt -> lw lh]} { return -code error "no SIZE in $out/$name.lef" }
+    dict for {corner ch} $chars {
+        if {$grid eq "design"} break
+        set lib ${name}_[dict get $lib_suffix $corner]
+        ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \
+            [::ushertaper::char::corner $corner] [list $ch] [dict create $name [expr {$lw * $lh}]] \
+            "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]])" \
+            "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
+    }
+    # tt at the ends of the VBN range: forward bias (faster), reverse (less leakage)
+    if {$grid ne "design" && "tt" in $corners} {
+        foreach vbn [bias_points] {
+            set tag [bias_tag $vbn]
+            say "$name: \[4/4\] ngspice at tt, VBN = [format %+.2f $vbn] V"
+            set ch [characterise $plan $sp $out/sim_$tag tt "" "" $vbn]
+            write_dict $out/$name.tt_$tag.char $ch
+            set lib ${name}_[dict get $lib_suffix tt]_$tag
+            ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib tt \
+                [dict merge [::ushertaper::char::corner tt] [dict create vbn $vbn]] [list $ch] [dict create $name [expr {$lw * $lh}]] \
+                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]]) at VBN = [format %+.2f $vbn] V" \
+                "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = [format %+.2f $vbn] V, an end of params/vbn_range.par)"]
+        }
+    }
+    if {[dict exists $chars tt]} {
+        set tt [dict get $chars tt]
+        ::ushertaper::tiler::write_file $out/$name.v [::ushertaper::tiler::verilog $plan \
+            [::ushertaper::views::delay_at $tt $design_slew $c_l]]
+    }
 }

@@ -18,6 +18,7 @@
 # The load, frequency and N are arguments.
 
 package provide ushertaper::model 1.0
+package require ushertaper::units
 
 namespace eval ::ushertaper::model {
     namespace export *
@@ -28,12 +29,18 @@ namespace eval ::ushertaper::model {
     variable criteria {delay power area degradation}
 }
 
+# A value in the units a designer reads (ps, fF, pF, mW) for messages.
+proc ::ushertaper::model::fmt {v unit} {
+    if {![string is double -strict $v]} { return "\"$v\"" }
+    return [::ushertaper::units::format_value $v $unit]
+}
+
 proc ::ushertaper::model::check_load {p c_l} {
     if {![string is double -strict $c_l] || $c_l <= 0} {
-        return -code error "load capacitance C_L must be positive, got $c_l"
+        return -code error "load capacitance C_L must be positive, got [fmt $c_l F]"
     }
     if {$c_l < [dict get $p cy]} {
-        return -code error "load capacitance C_L ([format %.3g $c_l] F) is below the unit stage's input capacitance C_y ([format %.3g [dict get $p cy]] F): no buffer is needed"
+        return -code error "load capacitance C_L ([fmt $c_l F]) is below the unit stage's input capacitance C_y ([fmt [dict get $p cy] F]): no buffer is needed"
     }
 }
 
@@ -205,7 +212,7 @@ proc ::ushertaper::model::n_opt_pair {p product c_l f_hz} {
 proc ::ushertaper::model::n_pmax {p c_l f_hz p_max} {
     check_load $p $c_l
     if {![string is double -strict $p_max] || $p_max <= 0} {
-        return -code error "maximum power must be positive, got $p_max"
+        return -code error "maximum power must be positive, got [fmt $p_max W]"
     }
     set r   [expr {$c_l / [dict get $p cy]}]
     set kp  [k_p $p $f_hz]
@@ -225,7 +232,7 @@ proc ::ushertaper::model::n_delay_bounds {p c_l t_max} {
     variable n_search_max
     check_load $p $c_l
     if {![string is double -strict $t_max] || $t_max <= 0} {
-        return -code error "maximum delay must be positive, got $t_max"
+        return -code error "maximum delay must be positive, got [fmt $t_max s]"
     }
     set ok {}
     for {set n 1} {$n <= $n_search_max} {incr n} {
@@ -257,7 +264,7 @@ proc ::ushertaper::model::select {p c_l f_hz args} {
     if {[dict get $o -pmax] ne ""} {
         set npm [n_pmax $p $c_l $f_hz [dict get $o -pmax]]
         set hi [expr {min($hi, $npm)}]
-        if {$npm < 1} { lappend why "no N meets the power limit (P(N=1) = [format %.3g [power $p $c_l 1 $f_hz]] W)" }
+        if {$npm < 1} { lappend why "no N meets the power limit (P(N=1) = [fmt [power $p $c_l 1 $f_hz] W])" }
     }
     set db ""
     if {[dict get $o -tmax] ne ""} {
@@ -265,7 +272,7 @@ proc ::ushertaper::model::select {p c_l f_hz args} {
         if {$db eq ""} {
             set tmin [delay $p $c_l 1]
             for {set n 2} {$n <= $n_search_max} {incr n} { set tmin [expr {min($tmin, [delay $p $c_l $n])}] }
-            lappend why "no N meets the delay limit (fastest is [format %.3g $tmin] s)"
+            lappend why "no N meets the delay limit of [fmt [dict get $o -tmax] s] (the model's fastest is [fmt $tmin s])"
             set hi 0
         } else {
             set lo [expr {max($lo, [lindex $db 0])}]

@@ -17,11 +17,28 @@
 package provide ushertaper::tiler 1.0
 package require ushertaper::template
 package require ushertaper::lef
+package require ushertaper::units
 
 namespace eval ::ushertaper::tiler {
     namespace export *
     # slices of one stage, largest first
     variable sizes {16 12 8 6 4 3 2 1}
+    # the smallest tapering factor a plan may have: below F = 2 an added
+    # stage costs more delay (N (C_x + F C_y) grows) and area (one more stage
+    # of overhead) than its smaller step saves; (3) has its optimum at F of
+    # about 3 to 5 for our C_x/C_y, so F < 2 is never the right buffer
+    variable f_min 2.0
+    # the largest load a macro is built for [F]: above 1 uF the value is far
+    # more likely a unit slip (3 read as 3 F) than an on-chip load
+    variable c_l_max 1e-6
+}
+
+proc ::ushertaper::tiler::fmt {v unit} { return [::ushertaper::units::format_value $v $unit] }
+
+# The largest N that keeps F = (C_L/C_y)^(1/N) at or above f_min.
+proc ::ushertaper::tiler::n_max {c_l c_y} {
+    variable f_min
+    return [expr {max(1, int(floor(log($c_l / $c_y) / log($f_min) + 1e-9)))}]
 }
 
 proc ::ushertaper::tiler::T {key} { return [::ushertaper::template::get $key] }
@@ -30,10 +47,17 @@ proc ::ushertaper::tiler::T {key} { return [::ushertaper::template::get $key] }
 
 # Check the tiler's numeric inputs; an error names the bad value.
 proc ::ushertaper::tiler::check_inputs {c_l c_y n} {
+    variable f_min
+    variable c_l_max
     if {![string is double -strict $c_l] || $c_l <= 0} { return -code error "C_L must be a positive capacitance, got \"$c_l\"" }
     if {![string is double -strict $c_y] || $c_y <= 0} { return -code error "C_y must be a positive capacitance, got \"$c_y\"" }
     if {![string is integer -strict $n] || $n <= 0} { return -code error "N must be a positive whole number of stages, got \"$n\"" }
-    if {$c_l <= $c_y} { return -code error "C_L ([format %.3g $c_l] F) is not above the unit stage's input capacitance C_y ([format %.3g $c_y] F): no buffer is needed" }
+    if {$c_l > $c_l_max} { return -code error "C_L = [fmt $c_l F] is above [fmt $c_l_max F]: not an on-chip load (a value without its unit?)" }
+    if {$c_l <= $c_y} { return -code error "C_L ([fmt $c_l F]) is not above the unit stage's input capacitance C_y ([fmt $c_y F]): no buffer is needed" }
+    set nm [n_max $c_l $c_y]
+    if {$n > $nm} {
+        return -code error "N = $n gives F = [format %.2f [expr {pow($c_l / $c_y, 1.0 / $n)}]] for C_L = [fmt $c_l F]: below F = $f_min every added stage costs delay and area; use N <= $nm"
+    }
 }
 
 # (2) tapering factor F = (C_L/C_y)^(1/N)

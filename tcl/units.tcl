@@ -11,15 +11,20 @@ namespace eval ::ushertaper::units {
     variable prefix_exponent {a -18 f -15 p -12 n -9 u -6 m -3 "" 0 k 3 K 3 M 6 meg 6 G 9}
 }
 
-# parse_value text ?unit?
+# parse_value text ?unit? ?-strict?
 #   text : a number with an optional SI prefix and an optional unit symbol,
 #          e.g. "3p", "225fF", "25MHz", "1e-12", "0.3W".
 #   unit : the unit the caller expects (F, s, W, Hz, V, A); when the text ends
 #          in a unit symbol it must be this one.
+#   -strict : a bare number (no prefix, no unit) is refused: "3" as a load
+#          is far more likely 3 pF than 3 F.
 # Returns the value in SI base units.  Errors carry one clear line.
-proc ::ushertaper::units::parse_value {text {unit ""}} {
+proc ::ushertaper::units::parse_value {text {unit ""} {strict ""}} {
     variable prefix_exponent
     set t [string trim $text]
+    if {$strict eq "-strict" && [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $t]} {
+        return -code error "\"$text\" has no unit: give a prefix or a unit (e.g. ${t}p or ${t}p$unit)"
+    }
     if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $t -> mant suffix]} {
         return -code error "not a number with a unit: \"$text\""
     }

@@ -104,11 +104,13 @@ proc ::ushertaper::views::related {} {
     return "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      related_bias_pin : VBN;\n"
 }
 
-# Leakage [W] of a cell: mean over its DC states of VDD x I(VDD).
+# Leakage [W] of a cell: mean over its DC states of VDD x I(VDD), plus
+# VBN x I(VBN) when the cell was characterised at a body bias.
 proc ::ushertaper::views::leakage {char vdd} {
+    set vbn [expr {[dict exists $char vbn] ? [dict get $char vbn] : 0.0}]
     set sum 0.0; set n 0
     dict for {state r} [dict get $char dc] {
-        set sum [expr {$sum + $vdd * abs([dict get $r i_vdd])}]
+        set sum [expr {$sum + $vdd * abs([dict get $r i_vdd]) + abs($vbn * [dict get $r i_vbn])}]
         incr n
     }
     return [expr {$n ? $sum / $n : 0.0}]
@@ -215,7 +217,7 @@ library ($name) {
   default_operating_conditions : ${cornername}_op;
   voltage_map (VDD, $vdd);
   voltage_map (VSS, 0);
-  voltage_map (VBN, 0);
+  voltage_map (VBN, [expr {[dict exists $c vbn] ? [format %.2f [dict get $c vbn]] : 0}]);
   lu_table_template ($dname) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

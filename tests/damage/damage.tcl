@@ -215,7 +215,7 @@ switch -- $kind {
     }
     bodybias-tap {
         # the tap slice's p+ contacts removed in the body-bias bench
-        catch {exec tclsh $top/tests/bodybias/bodybias.tcl $work/bench $work/table.md damaged} out
+        catch {exec tclsh $top/tests/bodybias/bodybias.tcl $work/bench $work/out damaged} out
         set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
         say "  $last"
         set caught [string match "FAIL bodybias*" $last]

@@ -113,7 +113,7 @@ switch -- $kind {
         set chars [glob $mdir/$name.*.char]
         if {![run_check tests/macro/function.tcl $mdir/$name.v {*}$chars]} { result 0 "control: the macro fails its own function check" }
         # the same load tiled with one stage more, checked against the model of N
-        set p [exec tclsh $top/bin/ushertaper macro --cl [dict get $plan c_l] --n [expr {$n + 1}] \
+        set p [exec tclsh $top/bin/ushertaper macro --cl [format %.6gf [expr {[dict get $plan c_l] * 1e15}]] --n [expr {$n + 1}] \
                    --name $name --out $work/np1 --corners tt --grid design]
         set caught [expr {![run_check tests/macro/function.tcl $mdir/$name.v $work/np1/$name.tt.char]}]
         result $caught [expr {$caught ? "N = [expr {$n + 1}] tiled against the N = $n model: polarity flip caught" : "polarity flip NOT caught"}]

@@ -115,9 +115,13 @@ set tmp [file join [pwd] tiler-test-out-[pid]]
 foreach {name args want} {
     cl-negative   {--cl -3p --n 2}          {C_L must be a positive*}
     n-zero        {--cl 225f --n 0}         {N must be a positive*}
-    stage-too-big {--cl 3u --n 2}           {stage 2 needs*}
+    cl-no-unit    {--cl 3 --n 2}            {--cl: "3" has no unit*}
+    cl-above-1u   {--cl 2u --n 2}           {C_L = 2.00 uF is above 1.00 uF*}
+    n-too-many    {--cl 3p --n 60}          {N = 60 gives F = 1.11 for C_L = 3.00 pF: below F = 2.0*use N <= 9}
+    tmax-no-unit  {--cl 3p --tmax 500}      {--tmax: "500" has no unit*}
+    tmax-too-fast {--cl 3p --tmax 10p}      {empty design space: no N meets the delay limit of 10.0 ps (the model's fastest is * ps)}
     unknown-opt   {--cl 225f --n 2 --bogus 1} {unknown option*}
-    unknown-unit  {--cl 225fX --n 2}        {unknown unit*}
+    unknown-unit  {--cl 225fX --n 2}        {--cl: unknown unit*}
 } {
     test cli-$name "ushertaper macro $args: one error line, exit 1, no files" {
         file delete -force $tmp
@@ -133,6 +137,27 @@ test cli-no-kit {a missing kit: one error line, exit 1, no files} {
     set lines [split [string trim $out] \n]
     list $rc [llength $lines] [string match "ushertaper: error: the SG13G2 kit is missing*" [lindex $lines 0]] [file exists $tmp]
 } {1 1 1 0}
+test cli-n-bound {the largest N allowed keeps F >= 2} {
+    list [n_max 3e-12 $cy] [expr {pow(3e-12 / $cy, 1.0 / [n_max 3e-12 $cy]) >= 2.0}] \
+         [expr {pow(3e-12 / $cy, 1.0 / ([n_max 3e-12 $cy] + 1)) < 2.0}]
+} {9 1 1}
+test cli-killed {a macro run killed mid-ngspice leaves no file in its output folder} -constraints unix -body {
+    file delete -force $tmp
+    set log [file join [pwd] killed-[pid].log]
+    # its own process group, so that ngspice dies with it
+    set pid [exec setsid tclsh $cli macro --cl 3p --n 3 --name ut_killed --out $tmp > $log 2>@1 &]
+    set seen 0
+    for {set i 0} {$i < 600 && !$seen} {incr i} {
+        after 100
+        set fh [open $log]; set t [read $fh]; close $fh
+        if {[string match "*ngspice at*" $t] && ![catch {exec pgrep -g $pid ngspice}]} { set seen 1 }
+    }
+    exec kill -KILL -- -$pid
+    after 300
+    set left [expr {[file exists $tmp] ? [llength [glob -nocomplain -directory $tmp *]] : 0}]
+    file delete $log
+    list $seen [file exists $tmp] $left
+} -result {1 0 0}
 file delete -force $tmp
 
 cleanupTests

@@ -1,0 +1,49 @@
+# unmet.tcl -- judge the measured figures against reports/goals.md; write
+# the list of every figure (FIGURES.md) and of the unmet ones (UNMET.md);
+# print the unmet list (or "no figures outstanding").
+# Usage: tclsh scripts/unmet.tcl GOALS.md FIGDIR FIGURES.md UNMET.md [-carry ID OLD_FIGURES.md]...
+#   -carry ID OLD: when FIGDIR holds no ID.fig (the run could not measure
+#   it, e.g. the 2-core CI time on a larger machine), take ID's row from an
+#   earlier FIGURES.md, marked as carried.
+# Exit 0; the list itself is the verdict (make release reads UNMET.md).
+set top [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $top tcl]
+package require ushertaper::figures
+namespace import ::ushertaper::figures::*
+set argv [lassign $argv goalsf figdir figuresf unmetf]
+if {$unmetf eq ""} { puts stderr "usage: unmet.tcl GOALS.md FIGDIR FIGURES.md UNMET.md \[-carry ID OLD.md\]..."; exit 2 }
+set carry {}
+while {[llength $argv]} {
+    set argv [lassign $argv opt id old]
+    if {$opt ne "-carry" || $old eq ""} { puts stderr "unmet: error: unknown option $opt"; exit 2 }
+    lappend carry $id $old
+}
+set goals [read_goals $goalsf]
+set measured [read_measured $figdir]
+foreach {id old} $carry {
+    if {[dict exists $measured $id] || ![file exists $old]} continue
+    set fh [open $old]; set t [read $fh]; close $fh
+    foreach line [split $t \n] {
+        set c [::ushertaper::figures::cells $line]
+        if {[llength $c] == 6 && [lindex $c 0] eq $id && [lindex $c 3] ne "not measured"} {
+            set where [lindex $c 5]
+            if {![string match "*carried*" $where]} { set where "$where (carried from an earlier run: this run could not measure it)" }
+            dict set measured $id [list [lindex $c 3] $where]
+        }
+    }
+}
+set rows [judge $goals $measured]
+foreach {f text} [list $figuresf [figures_table $rows] $unmetf [unmet_table $rows]] {
+    set fh [open $f.tmp w]; puts -nonewline $fh $text; close $fh
+    file rename -force $f.tmp $f
+}
+set miss [lsearch -all -inline -index 5 -exact $rows 0]
+if {![llength $miss]} {
+    puts "figures: no figures outstanding ([llength $rows] measured, all met)"
+} else {
+    puts "figures not yet met ([llength $miss] of [llength $rows]; [file tail [file dirname $unmetf]]/[file tail $unmetf]):"
+    foreach r $miss {
+        lassign $r id figure goal value where
+        puts [format "  %-28s goal %-14s measured %-12s (%s)" $id $goal $value $where]
+    }
+}

@@ -12,9 +12,20 @@ ngspice, KLayout and the kit's own `run_drc.py` / `run_lvs.py`.
 make          # draws the slices, writes their LEF, Verilog and Liberty, recomputes the model's
               # tables, and tiles the two default macros (225 fF and 3 pF) with every view
 make test     # rebuilds every cell and macro from source, places and routes the demonstrator
-              # block and runs every check (a table: check, count, result, seconds; ending
-              # "N passed, N failed"; also reports/ci.md)
+              # block and runs every check (a table: check, count, result, seconds; then
+              # "N passed, N failed"; also reports/ci.md), and ends with the list of figures
+              # not yet met (reports/unmet.md)
 ```
+
+## Figures not yet met, and releases
+
+`reports/goals.md` holds every figure the project holds itself to (model error, area against the
+kit, macro area, CI time, ...) with its goal. The step that measures a figure writes it to
+`build/figures/`; `make test` judges them all (`reports/figures.md`) and prints the misses last
+(`reports/unmet.md`, the one list of figures not yet met; a goal nobody measured counts as
+unmet). `make release VERSION=v1.0` tags and writes `build/release/ushertaper-v1.0.tar.gz` only
+when that list is empty and no goal is looser than at the last tag (`tests/unmet` shows both
+refusals).
 
 Needs on PATH: `tclsh` 8.6, `magic` 8.3, `netgen`, `klayout` 0.30, `ngspice`, `openroad`, `sta`,
 `yosys`; OpenROAD-flow-scripts in `$FLOW_HOME` (platform `ihp-sg13g2`); the kit in
@@ -39,6 +50,7 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/fit.tcl`, `scripts/characterise.tcl`, `params/sg13g2_*.par` | alpha-power fits, C_x, C_y, A_OH, A_ctv: the model's constants for our slices |
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
+| `tcl/figures.tcl`, `scripts/unmet.tcl`, `scripts/release.tcl` | measured figures against `reports/goals.md`; the list of figures not yet met; the release gate |
 | `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
@@ -77,7 +89,12 @@ pins `A` and `Y` on Metal2 at the macro's edge, `VBN` on the Metal3 track of eve
 `VSS` on Metal4 straps, the rest one obstruction per layer), `NAME.cdl` (from the stage list,
 for LVS), `NAME.v` (buf or not by N, `specify` at the design load), `NAME_tt_1p20V_25C.lib` and
 `NAME_ss_1p08V_125C.lib` (3x3 NLDM around C_L from ngspice on the Magic R+C extraction) and
-`NAME.stages.md` (each stage's F^(i-1), fingers, slices and rounding error). Stage 1 is the
+`NAME.stages.md` (each stage's F^(i-1), fingers, slices and rounding error), and the tt Liberty
+again at both ends of the VBN range (`NAME_tt_1p20V_25C_vbnp0p20.lib`, forward bias, faster;
+`..._vbnm0p80.lib`, reverse bias, less leakage; reports/bodybias.md gives the amounts). Every
+view is written in a temporary folder under `$TMPDIR` that replaces DIR only when the macro is
+complete: a run that fails or is killed leaves no file in DIR. N is bounded so that F stays at
+or above 2 (a smaller step costs delay and area); C_L must carry a unit and stay at or below 1 uF. Stage 1 is the
 unit inverter `ut_inv_1` (the model's C_y); stage i has F^(i-1) fingers rounded, more than 16 as
 slices in parallel (their inputs and outputs joined on Metal3). Rows are folded and turned (each
 odd row rotated by 180 degrees) for the least area within an aspect ratio of 1:4 to 4:1, with a
@@ -97,9 +114,20 @@ bin/ushertaper select --cl 45p --f 25MHz --pmax 300m --tmax 15n --polarity inver
 bin/ushertaper table  --from 200f --to 10n --params params/paper_table3.par
 ```
 
-Values take SI prefixes and units (`3p`, `225fF`, `15n`, `300mW`, `25MHz`). Bad input gives
-one `ushertaper: error:` line and exit status 1. The SG13G2 parameter set
+Values take SI prefixes and units (`3p`, `225fF`, `15n`, `300mW`, `25MHz`); a bare number
+(`--cl 3`) is refused. Bad input gives one `ushertaper: error:` line, in ps, fF and pF, and exit
+status 1. The SG13G2 parameter set
 (`params/sg13g2_tt.par`, the default; `params/sg13g2_ss.par`) comes from `make characterise`.
+
+## Body bias (VBN)
+
+The kit states no range for VBN; ours is measured (`tests/bodybias`, `params/vbn_range.par`,
+reports/bodybias.md): **VBN from -0.8 V to +0.2 V**. The reverse end keeps the NMOS drain
+n+/p-well junction at or below 2.0 V reverse (VDD - VBN; the kit's lowest stated breakdown of an
+isolated LV NMOS); the forward end is where the forward-biased NMOS source junctions would draw
+more than 10 % of the buffer's own leakage at 125 C. The benches carry the wells' junctions
+measured on the layout (`scripts/wells.rb`: p-well/NWell-nBuLay as the kit's `dpwdnw`,
+nBuLay/substrate as `ddnwpsub`). Connect VBN to VSS when no bias is wanted.
 
 ## Demonstrator block
 

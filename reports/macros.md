@@ -98,5 +98,13 @@ stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: 
 | 225f | 54.9 | 45.4 | 29.0 |
 | 3000f | 287.0 | 45.4 | 185.1 |
 
+The kit's smallest solution at our tt delay (candidates: buf_16, the chain above, and each single kit
+inverter and buffer inv_1..16, buf_1..8, same bench): the ratio ours/kit is the figure kit-ratio-* of reports/goals.md.
+
+| C_L | our tt delay [ps] | our area [um^2] | kit's smallest that meets it | kit area [um^2] | ours / kit |
+|---|---|---|---|---|---|
+| 225f | 276.0 | 54.9 | sg13g2_inv_4 | 10.9 | 5.04 |
+| 3000f | 489.7 | 287.0 | kit chain | 185.1 | 1.55 |
+
 Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
 the NWell ring, taps every 20 um, end caps). That costs area; the kit's cells tie the NMOS bulk to VSS.

@@ -1,0 +1,18 @@
+# Goals of the measured figures
+
+The figures the project holds itself to, each with the goal its measured value must meet. The
+steps that measure a figure write it to build/figures/ID.fig; `make test` judges every figure
+against the first row whose id (a glob pattern) it matches, writes reports/figures.md (all of
+them) and reports/unmet.md (the misses, printed at the end of the summary). A goal with no
+measured figure counts as unmet. `make release` refuses while reports/unmet.md holds a row, and
+refuses a goal looser than (or dropped from) the one at the last release tag.
+
+| id | figure | goal | unit | source |
+|---|---|---|---|---|
+| model-delay-* | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 | % | reports/macros.md; issue 13 |
+| model-area-* | model (8) area against the macro's LEF bounding box, per macro | \|x\| <= 10 | % | reports/macros.md; requirements (model checks) |
+| kit-ratio-225f-* | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 | ratio | reports/macros.md; issue 13 |
+| kit-ratio-* | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 | ratio | reports/macros.md; issue 13 |
+| macro-area-ut_buf_3p | ut_buf_3p's area (LEF SIZE) | <= 200 | um^2 | reports/macros.md; issue 12 |
+| macro-area-ut_buf_225f | ut_buf_225f's area (LEF SIZE) | <= 40 | um^2 | reports/macros.md; issue 12 |
+| ci-time | `make test` wall time on 2 cores | <= 30 | min | reports/ci.md; issues 13, 15 |
