@@ -243,7 +243,7 @@ BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
 MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib $(foreach t,$(BIAS_TAGS),$(1)_tt_1p20V_25C_$(t).lib)
 MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
 TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl \
-	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
+	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
 	params/vbn_range.par scripts/wells.rb
 $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
@@ -269,6 +269,8 @@ $(B)/macro/%/lvs-klayout.result: $(B)/macro/%/flat.gds scripts/check.tcl scripts
 $(B)/macro/%/lvs-netgen.result: $(B)/macro/%/views.done scripts/check.tcl scripts/cdl_xform.tcl
 	@echo "[8 lvs-netgen] $*"
 	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) scripts/check.tcl lvs-netgen $(@D) $(@D)/$*.cdl $* $(@D)/lvs-netgen
+$(B)/macro/%/latchup.result: $(B)/macro/%/views.done scripts/latchup.rb
+	@$(TIMED) $@ $(KLAYOUT) -r scripts/latchup.rb -rd gds=$(@D)/$*.gds -rd top=$*
 $(B)/macro/%/function.result: $(B)/macro/%/views.done tests/macro/function.tcl
 	@$(TIMED) $@ $(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(@D)/$*.tt.char $(@D)/$*.ss.char
 # the committed views of the default macros (macros/) equal the regenerated ones
@@ -278,16 +280,18 @@ $(B)/macro/same-$(2).result: $(B)/macro/$(1)/views.done macros/$(2) scripts/same
 endef
 $(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(eval $(call MACRO_SAME,$(m),$(f)))))
 # the tiler's planted faults, on the small default macro
-MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity
-$(B)/damage/macro-%.result: $(B)/macro/ut_buf_225f/views.done tests/macro/damage.tcl tests/verdict.tcl scripts/check.tcl scripts/damage.rb
+MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity macro-latchup
+# (on the small default macro; the latch-up fault on the 3 pF one, which has a tap between its caps)
+DAMAGE_MACRO = $(if $(filter latchup,$(1)),ut_buf_3p,ut_buf_225f)
+$(B)/damage/macro-%.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) tests/macro/damage.tcl tests/verdict.tcl scripts/check.tcl scripts/damage.rb scripts/latchup.rb
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
-	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/ut_buf_225f $(B)/damage/macro-$*
+	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/$(call DAMAGE_MACRO,$*) $(B)/damage/macro-$*
 $(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl tcl/macro.tcl tcl/units.tcl bin/ushertaper lef/ushertaper.lef cdl/ushertaper.cdl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
 MACRO_RESULTS := $(B)/tiler.result \
-	$(foreach m,$(MACROS) ut_sampler,$(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(m)/$(c).result)) \
+	$(foreach m,$(MACROS) ut_sampler,$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
 	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
 	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
 macro-checks: $(MACRO_RESULTS)
@@ -295,8 +299,8 @@ macro-checks: $(MACRO_RESULTS)
 #   make macro NAME=my_buf CL=500f [N=3]
 macro:
 	@test -n "$(NAME)" -a -n "$(CL)" || { echo "ushertaper: error: make macro needs NAME=... and CL=... (N=... optional)"; exit 1; }
-	@$(MAKE) --no-print-directory $(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(NAME)/$(c).result)
-	@$(TCLSH) scripts/summary.tcl $(foreach c,drc lvs-klayout lvs-netgen function,$(B)/macro/$(NAME)/$(c).result)
+	@$(MAKE) --no-print-directory $(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(NAME)/$(c).result)
+	@$(TCLSH) scripts/summary.tcl $(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(NAME)/$(c).result)
 macros-update: macros
 	mkdir -p macros
 	cp $(foreach m,$(MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_FILES,$(m)))) macros/
@@ -362,8 +366,8 @@ demo-picture: $(DEMO)/flow.done scripts/picture.rb
 # ---- library report and pictures ---------------------------------------------
 KIT_LIB_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 library-report: reports/library.md
-reports/library.md: $(CHARS) scripts/library_report.tcl tcl/views.tcl
-	$(TCLSH) scripts/library_report.tcl $@ $(B)/char $(KIT_LIB_TT) $(LIB_CELLS)
+reports/library.md: $(CHARS) scripts/library_report.tcl tcl/views.tcl tcl/char.tcl layout/magic_batch.tcl
+	$(TCLSH) scripts/library_report.tcl $@ $(B)/char $(KIT_LIB_TT) $(B)/kit $(FIGS) $(LIB_CELLS)
 PNGS := $(foreach a,$(ARRAYS),$(B)/png/$(a).png)
 $(B)/png/%.png: $(B)/arr/%/top.gds scripts/picture.rb
 	@mkdir -p $(@D)
@@ -388,7 +392,7 @@ reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
 ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
-test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md reports/library.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 

@@ -1,5 +1,5 @@
 # Macro placement of ut_demo (um, lower-left corners).  The core grid's
-# TopMetal1 stripes are 2.2 um wide at x = 33.6 + 10 k (VSS for even k, VDD
+# TopMetal1 stripes are 2.2 um wide at x = 33.6 + 5 k (VSS for even k, VDD
 # for odd k); each macro spans one stripe of each net.  Each macro sits at
 # its own height, so that its VBN strap runs on Metal3 to the die's west
 # edge alone (demo/vbn.tcl).

@@ -1,7 +1,7 @@
 # ut_demo power grid.  The core grid is the kit platform's (ring, Metal1
 # follow-pins, TopMetal1/TopMetal2 stripes) but with TopMetal1 stripes every
-# 10 um (VSS, VDD, VSS, ...: pitch 20 um) so that every ushertaper macro
-# (12.5 um and wider) sits under one stripe of each net; a grid over each
+# 5 um (VSS, VDD, VSS, ...: pitch 10 um) so that every ushertaper macro
+# (8.6 um and wider) sits under one stripe of each net; a grid over each
 # macro (Metal5) joins its Metal4 VDD/VSS straps to those stripes.
 # VBN is a net of its own (never VSS): every macro's VBN pin joins it here;
 # demo/vbn.tcl carries it on Metal3 to the block pin.
@@ -22,7 +22,7 @@ add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings 
   -core_offsets {4.5} -connect_to_pads
 add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
   -extend_to_core_ring
-add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {20.0} -offset {13.600} \
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {10.0} -offset {13.600} \
   -extend_to_core_ring
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
   -extend_to_core_ring

@@ -51,13 +51,11 @@ proc ::ut::place_rows {name rows {pins {}}} {
         if {$c ne "ut_sub"} { set xl $xs; set wl [dict get $widths $c]; break }
         set xs [expr {$xs + [dict get $widths $c]}]
     }
-    if {$nrows > 1} {
+    # (the tracks lie on the VDD lines, one per pair of rows: y = h, 3h, ...)
+    if {$nrows > 2} {
         set xs [expr {$xl + $wl / 2.0}]
-        set top [expr {$nrows - 1}]
-        set ys [list [$g vbn_m3_y0] [$g vbn_m3_y1] \
-                     [expr {$top * $h + ($top % 2 ? $h - [$g vbn_m3_y1] : [$g vbn_m3_y0])}] \
-                     [expr {$top * $h + ($top % 2 ? $h - [$g vbn_m3_y0] : [$g vbn_m3_y1])}]]
-        box values [expr {$xs - [$g via_pad] / 2.0}]um [tcl::mathfunc::min {*}$ys]um [expr {$xs + [$g via_pad] / 2.0}]um [tcl::mathfunc::max {*}$ys]um
+        set last [expr {(($nrows - 1) / 2) * 2 + 1}]
+        box values [expr {$xs - [$g via_pad] / 2.0}]um [$g vbn_m3_y0]um [expr {$xs + [$g via_pad] / 2.0}]um [expr {($last - 1) * $h + [$g vbn_m3_y1]}]um
         paint m3
     }
     foreach {net layer x0 y0 y1 idx use} [list \
@@ -84,8 +82,11 @@ proc ::ut::place_rows {name rows {pins {}}} {
 }
 
 # ::ut::place_macro PLAN -- tile a tapered-buffer macro from the tiler's plan
-# (tcl/tiler.tcl): rows of slices with odd rows turned by 180 degrees, the
-# joining shapes and the pin labels, all in um.  Returns the macro's name.
+# (tcl/tiler.tcl): rows of slices left to right, odd rows mirrored about
+# their bottom (VDD) edge as in the test arrays, the joining shapes and the
+# pin labels, all in um.  The boundary is the rows' frame (rows x the row
+# height): the wells, nBuLay and rails that every slice carries past its
+# edges stay outside it, as in the kit's cells.  Returns the macro's name.
 proc ::ut::place_macro {plan} {
     set name [dict get $plan name]
     set w [dict get $plan width]
@@ -99,10 +100,9 @@ proc ::ut::place_macro {plan} {
         set j 0
         foreach c $row {
             set cw [::ushertaper::template::slice_width $c]
-            set px [expr {$i % 2 ? $w - $x - $cw : $x}]
-            getcell $c child 0 0 parent ${px}um [expr {[dict get $plan origin_y] + $i * $h}]um
+            getcell $c child 0 0 parent ${x}um [expr {$i * $h}]um
             identify "${c}_r${i}_c$j"
-            if {$i % 2} { upsidedown; sideways }
+            if {$i % 2} { upsidedown }
             set x [expr {$x + $cw}]
             incr j
         }
@@ -124,11 +124,7 @@ proc ::ut::place_macro {plan} {
     select clear
     set u [lindex [units] 0]
     units internal
-    # the block's boundary takes in the rails and nBuLay that overhang the
-    # outer rows (so that nothing of the macro lies outside its abstract);
-    # the rows start origin_y above it
-    set nb [dict get $plan origin_y]
-    box values 0um 0um ${w}um [expr {[dict get $plan height] + 2 * $nb}]um
+    box values 0um 0um ${w}um [dict get $plan height]um
     property FIXED_BBOX [box values]
     units $u
     property LEFclass BLOCK

@@ -12,6 +12,8 @@
 #                                                flatten, extract with parasitic R and C
 #                                                (extresist), write SPICE whose subckt
 #                                                also brings out Magic's "sub" node
+#   UT_MODE=kitrcx   UT_GDSIN UT_NAME UT_SPICE    the same R+C extraction of a kit cell
+#                                                read from the kit's GDS
 #   UT_MODE=macro    UT_MAGDIR UT_PLAN UT_OUTDIR   tile the tiler's plan (a Tcl dict file,
 #                                                tcl/tiler.tcl) into UT_OUTDIR/NAME.mag,
 #                                                NAME.gds and its LEF NAME.lef
@@ -57,6 +59,58 @@ proc ::ut::canonical_rc {text} {
     return [join $out \n]
 }
 
+# Magic's extresist (8.3) adds every coupling capacitance of a net it
+# splits into a resistor network to that network's nodes again, as
+# capacitance to the substrate (resis/ResReadExt.c, "coupling capacitors are
+# added twice"; magic issue #550), while ext2spice keeps the coupling
+# capacitors themselves: each coupling is counted twice.  The .res.ext lists
+# each network node with the capacitance it was given (rnode NAME R C x y,
+# C in aF), which on these layouts is exactly the sum of its net's coupling
+# capacitors.  Take it back off the node's capacitor to the substrate node
+# (SUBNODE, or the one the .ext names).  Returns {text removed_fF}.
+# (A network node named by an equivalent name of its net, "equiv" in the
+# .ext, is written under the net's name.)
+proc ::ut::undo_double_count {text ext resext subnode} {
+    set fh [open $ext]; set e [read $fh]; close $fh
+    # the substrate node: Magic's own ("sub!", written "sub") or the net a
+    # substrate tie names (a kit cell's VSS)
+    if {[regexp -line {^substrate "([^"]+)"} $e -> sn]} { set subnode [string trimright $sn !] }
+    set alias [dict create]
+    foreach line [split $e \n] {
+        if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} { dict set alias $b $a }
+    }
+    set fh [open $resext]; set r [read $fh]; close $fh
+    set extra [dict create]
+    foreach line [split $r \n] {
+        if {[regexp {^rnode "([^"]+)" \S+ (\S+) } $line -> node c]} {
+            while {[dict exists $alias $node]} { set node [dict get $alias $node] }
+            if {![dict exists $extra $node]} { dict set extra $node 0.0 }
+            dict set extra $node [expr {[dict get $extra $node] + $c * 1e-3}]
+        }
+    }
+    set out {}
+    set removed 0.0
+    foreach line [split $text \n] {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)f$} $line -> k a b v]} {
+            set node [expr {$b eq $subnode ? $a : ($a eq $subnode ? $b : "")}]
+            if {$node ne "" && [dict exists $extra $node]} {
+                set x [dict get $extra $node]
+                dict unset extra $node
+                set removed [expr {$removed + $x}]
+                set v [expr {$v - $x}]
+                if {$v <= 1e-6} continue
+                set line "$k $a $b [format %.6g $v]f"
+            }
+        }
+        lappend out $line
+    }
+    # every doubled node must have had its capacitor to the substrate
+    set left 0.0
+    dict for {n x} $extra { set left [expr {$left + $x}] }
+    if {$left > 1e-3} { error "undo_double_count: [dict size $extra] network nodes ([format %.3f $left] fF) have no capacitor to $subnode" }
+    return [list [join $out \n] $removed]
+}
+
 # Load the placed array UT_NAME (from UT_ARRDIR, slices from UT_MAGDIR),
 # flatten it into NAME_flat and apply the Magic commands in UT_DAMAGE, if
 # any; returns NAME.  Leaves NAME_flat the edit cell.
@@ -73,6 +127,36 @@ proc ::ut::flat_copy {} {
         puts "damaged ${name}_flat: $::env(UT_DAMAGE)"
     }
     return $name
+}
+
+# Extract the edit cell NAME_flat with parasitic R and C (extresist) and
+# write UT_SPICE, whose subckt also brings out Magic's "sub" node.
+proc ::ut::rcx_write {name} {
+    extract do resistance
+    extract do capacitance
+    extract do coupling
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    # UT_RC_IGNORE: nets left without resistance (a macro's large supply
+    # nets, whose resistor networks Magic splits differently run to run)
+    if {[info exists ::env(UT_RC_IGNORE)] && $::env(UT_RC_IGNORE) ne ""} {
+        foreach net $::env(UT_RC_IGNORE) { extresist ignore $net }
+    }
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o [env UT_SPICE].tmp
+    # capacitors to substrate land on the internal node "sub": make it a port
+    set fh [open [env UT_SPICE].tmp]; set t [read $fh]; close $fh
+    if {![regsub -line {^(\.subckt \S+ .*)$} $t {\1 sub} t]} { error "no .subckt line in the extraction" }
+    lassign [::ut::undo_double_count $t ${name}_flat.ext ${name}_flat.res.ext sub] t removed
+    set t "* extresist's doubled coupling capacitance taken off the substrate: [format %.3f $removed] fF\n$t"
+    set fh [open [env UT_SPICE] w]; puts -nonewline $fh [::ut::canonical_rc $t]; close $fh
+    file delete [env UT_SPICE].tmp
+    puts "extracted R+C ${name}_flat"
 }
 
 proc ::ut::batch {} {
@@ -131,29 +215,19 @@ proc ::ut::batch {} {
         }
         rcx {
             set name [flat_copy]
-            extract do resistance
-            extract do capacitance
-            extract do coupling
-            extract all
-            ext2sim labels on
-            ext2sim
-            extresist tolerance 10
-            # UT_RC_IGNORE: nets left without resistance (a macro's large supply
-            # nets, whose resistor networks Magic splits differently run to run)
-            if {[info exists ::env(UT_RC_IGNORE)] && $::env(UT_RC_IGNORE) ne ""} {
-                foreach net $::env(UT_RC_IGNORE) { extresist ignore $net }
-            }
-            extresist all
-            ext2spice lvs
-            ext2spice cthresh 0
-            ext2spice extresist on
-            ext2spice -o [env UT_SPICE].tmp
-            # capacitors to substrate land on the internal node "sub": make it a port
-            set fh [open [env UT_SPICE].tmp]; set t [read $fh]; close $fh
-            if {![regsub -line {^(\.subckt \S+ .*)$} $t {\1 sub} t]} { error "no .subckt line in the extraction" }
-            set fh [open [env UT_SPICE] w]; puts -nonewline $fh [::ut::canonical_rc $t]; close $fh
-            file delete [env UT_SPICE].tmp
-            puts "extracted R+C ${name}_flat"
+            rcx_write $name
+        }
+        kitrcx {
+            # a kit cell read from the kit's GDS (not copied into our
+            # library), flattened and extracted exactly as our benches
+            drc off
+            gds read [env UT_GDSIN]
+            set name [env UT_NAME]
+            load $name
+            flatten ${name}_flat
+            load ${name}_flat
+            select top cell
+            rcx_write $name
         }
         lef {
             addpath [env UT_MAGDIR]

@@ -49,18 +49,27 @@ proc ::ut::finish_cell {name} {
 }
 
 # Rails, wells, nBuLay and the VBN track common to every slice of width w.
-proc ::ut::draw_frame {w {ports 1}} {
+# The VBN track is centred on the VDD rail's line (the row's top edge): rows
+# mirror about it, so two rows share one track and the tracks keep a fixed
+# pitch of two rows; it runs over the rail, clear of the gates and the pins.
+# RING: l or r for an end cap, whose NWell-nBuLay ring side is centred on its
+# outer edge (like the ring's strip under VSS on the bottom edge).
+proc ::ut::draw_frame {w {ports 1} {ring ""}} {
     set h [T height]
     set r [expr {[T rail_w] / 2.0}]
     set nh [T nw_ring_half]
+    set xl [expr {$ring eq "l" ? -$nh : 0}]
+    set xr [expr {$ring eq "r" ? $w + $nh : $w}]
     # Metal1 rails centred on the row boundaries
     rect m1 0 [expr {-$r}] $w $r
     rect m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
     # NWell: the ring strip under VSS and the PMOS well under VDD
-    rect nwell 0 [expr {-$nh}] $w $nh
-    rect nwell 0 [T pnw_y0] $w [expr {$h + $nh}]
+    rect nwell $xl [expr {-$nh}] $xr $nh
+    rect nwell $xl [T pnw_y0] $xr [expr {$h + $nh}]
+    if {$ring eq "l"} { rect nwell -$nh [T nbl_y0] $nh [T nbl_y1] }
+    if {$ring eq "r"} { rect nwell [expr {$w - $nh}] [T nbl_y0] [expr {$w + $nh}] [T nbl_y1] }
     # nBuLay under the whole slice
-    rect dnwell 0 [T nbl_y0] $w [T nbl_y1]
+    rect dnwell $xl [T nbl_y0] $xr [T nbl_y1]
     # VBN track on Metal3
     rect m3 0 [T vbn_m3_y0] $w [T vbn_m3_y1]
     if {$ports} {
@@ -82,15 +91,16 @@ proc ::ut::rows_of {variant} {
 }
 
 # An n-finger inverter: fingers share source/drain columns; sources strap
-# to the rails, drains join on a Metal1 column and a Via1 to the Metal2 Y
-# bus; a GatPoly strap with a contact over each source column joins the gates.
+# to the rails, drains join on a Metal1 column that reaches down to the pin
+# track (below the NMOS, where no gate runs) and a Via1 to the Metal2 Y pin;
+# a GatPoly strap with a contact over each source column joins the gates.
 proc ::ut::draw_inverter {name n rows} {
     new_cell $name
     set w  [::ushertaper::template::slice_width $name]
     set dw [::ushertaper::template::diff_width $n]
-    set cp [::ushertaper::template::col_pitch]
+    set cols [::ushertaper::template::inv_columns $name $n]
+    set x0 [::ushertaper::template::inv_x0 $name $n]
     set h  [T height]
-    set x0 [expr {round(($w - $dw) / 2.0 / 0.005) * 0.005}]
     set c2 [expr {[T cont] / 2.0}]
     set e  [T m1_endcap]
     dict with rows {}
@@ -105,7 +115,7 @@ proc ::ut::draw_inverter {name n rows} {
     set gy0 [expr {$gmid - $c2}]
     set pads {}
     for {set k 0} {$k <= $n} {incr k} {
-        set c [expr {$x0 + [T cont_encl] + $c2 + $k * $cp}]
+        set c [lindex $cols $k]
         rect ndc [expr {$c - $c2}] $ncont_y0 [expr {$c + $c2}] $ncont_y1
         rect pdc [expr {$c - $c2}] $pcont_y0 [expr {$c + $c2}] $pcont_y1
         if {$k % 2 == 0} {
@@ -117,8 +127,8 @@ proc ::ut::draw_inverter {name n rows} {
             if {$k == 0} { set strap_x0 [expr {$c - $c2 - [T poly_encl]}] }
             if {$k == $n} { set strap_x1 [expr {$c + $c2 + [T poly_encl]}] }
         } else {
-            # drain: one Metal1 column from NMOS to PMOS, Via1 to the Y bus
-            rect m1 [expr {$c - $dm}] [expr {$ncont_y0 - $e}] [expr {$c + $dm}] [expr {$pcont_y1 + $e}]
+            # drain: one Metal1 column from the pin track to the PMOS, Via1 to Y
+            rect m1 [expr {$c - $dm}] [T y_m2_y0] [expr {$c + $dm}] [expr {$pcont_y1 + $e}]
             rect via1 [expr {$c - $vh}] [expr {$ymid - $vh}] [expr {$c + $vh}] [expr {$ymid + $vh}]
         }
         if {$k < $n} {
@@ -133,22 +143,20 @@ proc ::ut::draw_inverter {name n rows} {
     foreach c $pads {
         rect pc [expr {$c - $c2}] $gy0 [expr {$c + $c2}] [expr {$gy0 + [T cont]}]
     }
-    # Pins on the Metal2 track: A at its left end, lifted from the first
-    # gate pad by a Via1 and a Metal2 riser; Y from the first drain column to
-    # the right end.  A tiler joins Y of one stage to A of the next with one
-    # Metal2 rectangle across their boundary.
-    set mi [T m2_inset]
+    # Pins on the Metal2 track below the NMOS (no gate under it): A at its
+    # left end, brought down from the first gate pad by a Via1 and a Metal2
+    # riser; Y from the first drain column to the right end.  A tiler joins Y
+    # of one stage to A of the next with one Metal2 rectangle.
+    lassign [::ushertaper::template::inv_pins $name $n] - arect - yrect
     set c0 [lindex $pads 0]
-    set ve [T via_m2_end]
     set ah [expr {[T a_m2_w] / 2.0}]
     rect via1 [expr {$c0 - $vh}] [expr {$gmid - $vh}] [expr {$c0 + $vh}] [expr {$gmid + $vh}]
-    rect m2 [expr {$c0 - $ah}] [expr {$gmid - $vh - $ve}] [expr {$c0 + $ah}] [T y_m2_y1]
-    rect m2 $mi [T y_m2_y0] [expr {$c0 + $ah}] [T y_m2_y1]
-    pin A m2 $mi [T y_m2_y0] [expr {$c0 + $ah}] [T y_m2_y1] 4 input
-    set y0 [expr {$c0 + $cp - $vh - $ve}]
-    rect m2 $y0 [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
-    pin Y m2 $y0 [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 5 output
-    return [list $name [lindex $pads 0] $gmid]
+    rect m2 [expr {$c0 - $ah}] [T y_m2_y0] [expr {$c0 + $ah}] [expr {$gmid + $vh + [T via_m2_end]}]
+    rect m2 {*}$arect
+    pin A m2 {*}$arect 4 input
+    rect m2 {*}$yrect
+    pin Y m2 {*}$yrect 5 output
+    return [list $name $c0 $gmid]
 }
 
 # n-finger inverter slice.
@@ -174,8 +182,9 @@ proc ::ut::draw_fill {} {
 #   MN1 (X, X, VSS)  diode: holds X low;   MP0 (HI, X, VDD) pulls HI up;
 #   MN0 (LO, HI, VSS) pulls LO down.
 # NMOS columns c0 = X, c1 = VSS, c2 = LO with gates g0 = X and g1 = HI;
-# PMOS columns c0 = HI, c1 = VDD with the gate g0 only.  HI reaches the g1
-# pad and the HI pin on Metal2; LO on a Metal2 pad over c2.
+# PMOS columns c0 = HI, c1 = VDD with the gate g0 only.  HI runs on the
+# Metal2 pin track, with risers to the PMOS drain (c0) and to the g1 pad
+# (reached over c1); LO is the Metal1 column of c2 (an M1 pin).
 proc ::ut::draw_tie {} {
     set name ut_tie
     new_cell $name
@@ -183,13 +192,14 @@ proc ::ut::draw_tie {} {
     set dw [::ushertaper::template::diff_width 2]
     set cp [::ushertaper::template::col_pitch]
     set h  [T height]
-    set x0 [expr {round(($w - $dw) / 2.0 / 0.005) * 0.005}]
+    set x0 [::ushertaper::template::inv_x0 $name 2]
     set c2 [expr {[T cont] / 2.0}]
     set e  [T m1_endcap]
     set gp [expr {[T gpad] / 2.0}]
     set dm [expr {[T drain_m1_w] / 2.0}]
     set vh [expr {[T via] / 2.0}]
-    set ph [expr {[T via_pad] / 2.0}]
+    set ah [expr {[T a_m2_w] / 2.0}]
+    set ve [T via_m2_end]
     set pe [T poly_encl]
     set gmid [expr {([T strap_y0] + [T strap_y1]) / 2.0}]
     set ymid [expr {([T y_m2_y0] + [T y_m2_y1]) / 2.0}]
@@ -216,20 +226,23 @@ proc ::ut::draw_tie {} {
     # VSS: c1 NMOS down to the rail; VDD: c1 PMOS up to the rail
     rect m1 [expr {$cx1 - $c2}] 0 [expr {$cx1 + $c2}] [expr {[T ncont_y1] + $e}]
     rect m1 [expr {$cx1 - $c2}] [expr {[T pcont_y0] - $e}] [expr {$cx1 + $c2}] $h
-    # LO: c2 NMOS column, Via1 to its Metal2 pin pad
-    set ly [expr {([T ncont_y0] + [T ncont_y1]) / 2.0}]
-    rect m1 [expr {$cx2 - $dm}] [expr {[T ncont_y0] - $e}] [expr {$cx2 + $dm}] [expr {[T ncont_y1] + $e}]
-    rect via1 [expr {$cx2 - $vh}] [expr {$ly - $vh}] [expr {$cx2 + $vh}] [expr {$ly + $vh}]
-    rect m2 [expr {$cx2 - $ph}] [expr {$ly - $ph}] [expr {$cx2 + $ph}] [expr {$ly + $ph}]
-    pin LO m2 [expr {$cx2 - $ph}] [expr {$ly - $ph}] [expr {$cx2 + $ph}] [expr {$ly + $ph}] 5 output
-    # HI: c0 PMOS column, Via1 to a Metal2 bus that comes down to the g1 pad over c2
+    # LO: the c2 NMOS column, a Metal1 pin
+    set lo [list [expr {$cx2 - $dm}] [expr {[T ncont_y0] - $e}] [expr {$cx2 + $dm}] [expr {[T ncont_y1] + $e}]]
+    rect m1 {*}$lo
+    pin LO m1 {*}$lo 5 output
+    # HI: c0 PMOS column, Via1 to a Metal2 riser down to the pin track, and a
+    # riser from the track up to the g1 pad over c2
+    set hy [expr {[T pcont_y0] + 0.10}]
     rect m1 [expr {$cx0 - $dm}] [expr {[T pcont_y0] - $e}] [expr {$cx0 + $dm}] [expr {[T pcont_y1] + $e}]
-    rect via1 [expr {$cx0 - $vh}] [expr {$ymid - $vh}] [expr {$cx0 + $vh}] [expr {$ymid + $vh}]
-    rect m1 [expr {$cx2 - $gp}] [T strap_y0] [expr {$cx2 + $gp}] [T strap_y1]
-    rect via1 [expr {$cx2 - $vh}] [expr {$gmid - $vh}] [expr {$cx2 + $vh}] [expr {$gmid + $vh}]
+    rect via1 [expr {$cx0 - $vh}] [expr {$hy - $vh}] [expr {$cx0 + $vh}] [expr {$hy + $vh}]
+    rect m2 [expr {$cx0 - $ah}] [T y_m2_y0] [expr {$cx0 + $ah}] [expr {$hy + $vh + $ve}]
+    # the g1 pad's Metal1 reaches left over c1 (between c1's VSS and VDD
+    # straps), where HI's riser lands: c2 stays free for a Via1 on LO
+    rect m1 [expr {$cx1 - $gp}] [T strap_y0] [expr {$cx2 + $gp}] [T strap_y1]
+    rect via1 [expr {$cx1 - $vh}] [expr {$gmid - $vh}] [expr {$cx1 + $vh}] [expr {$gmid + $vh}]
+    rect m2 [expr {$cx1 - $ah}] [T y_m2_y0] [expr {$cx1 + $ah}] [expr {$gmid + $vh + $ve}]
     set mi [T m2_inset]
     rect m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1]
-    rect m2 [expr {$cx2 - $ph}] [expr {$gmid - $ph}] [expr {$cx2 + $ph}] [T y_m2_y1]
     pin HI m2 $mi [T y_m2_y0] [expr {$w - $mi}] [T y_m2_y1] 4 output
     # gate contacts last
     foreach c [list $cx0 $cx2] {
@@ -238,43 +251,55 @@ proc ::ut::draw_tie {} {
     return [finish_cell $name]
 }
 
-# Body-bias tap slice: p+ tap in the isolated p-well to VBN (Metal1, Via1,
-# Metal2, Via2, Metal3) and an n+ tap in the PMOS NWell to VDD.
+# The body ties of a tap or end cap at x0 (template tie_diff_w wide): a p+
+# tie in the isolated p-well whose Metal1 rises to a Via1 at riser_via_y and
+# over to the Metal2 riser at RX, which climbs to a Via2 on the VBN track;
+# and an n+ tie in the PMOS NWell, Metal1 (tie_m1_w, room for a Via1 of a
+# VDD strap) up to the VDD rail.
+proc ::ut::draw_ties {x0 rx} {
+    set h [T height]
+    set tw [T tie_diff_w]
+    set c [expr {$x0 + $tw / 2.0}]
+    set c2 [expr {[T cont] / 2.0}]
+    set e [T m1_endcap]
+    set mh [expr {[T tie_m1_w] / 2.0}]
+    set vh [expr {[T via] / 2.0}]
+    set rh [expr {[T riser_w] / 2.0}]
+    set vy [T riser_via_y]
+    rect psd $x0 [T ndiff_y0] [expr {$x0 + $tw}] [T ndiff_y1]
+    rect psc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
+    rect m1 [expr {$c - $mh}] [expr {[T ncont_y0] - $e}] [expr {$c + $mh}] [expr {$vy + $vh + $e}]
+    rect m1 [expr {min($c, $rx) - $mh}] [expr {$vy - $vh - $e}] [expr {max($c, $rx) + $mh}] [expr {$vy + $vh + $e}]
+    rect via1 [expr {$rx - $vh}] [expr {$vy - $vh}] [expr {$rx + $vh}] [expr {$vy + $vh}]
+    rect m2 [expr {$rx - $rh}] [expr {$vy - $vh - [T via_m2_end]}] [expr {$rx + $rh}] [expr {$h + $vh + [T via_m2_end]}]
+    rect via2 [expr {$rx - $vh}] [expr {$h - $vh}] [expr {$rx + $vh}] [expr {$h + $vh}]
+    rect nsd $x0 [T pdiff_y0] [expr {$x0 + $tw}] [T pdiff_y1]
+    rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
+    rect m1 [expr {$c - $mh}] [expr {[T pcont_y0] - $e}] [expr {$c + $mh}] $h
+}
+
+# Body-bias tap slice: the ties in the middle, the VBN riser over them.
 proc ::ut::draw_tap {} {
     new_cell ut_tap
     set w [::ushertaper::template::slice_width ut_tap]
-    set h [T height]
-    set c [expr {$w / 2.0}]
-    set c2 [expr {[T cont] / 2.0}]
-    set e [T m1_endcap]
-    set dm [expr {[T drain_m1_w] / 2.0}]
-    set vh [expr {[T via] / 2.0}]
-    set vy [expr {([T vbn_m3_y0] + [T vbn_m3_y1]) / 2.0}]
     draw_frame $w
-    rect psd [expr {$c - [T tap_diff_w] / 2.0}] [T ndiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T ndiff_y1]
-    rect psc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
-    rect m1 [expr {$c - $dm}] [expr {[T ncont_y0] - $e}] [expr {$c + $dm}] [T vbn_m3_y1]
-    rect via1 [expr {$c - $vh}] [expr {$vy - $vh}] [expr {$c + $vh}] [expr {$vy + $vh}]
-    rect m2 [expr {$c - [T via_pad] / 2.0}] [T vbn_m3_y0] [expr {$c + [T via_pad] / 2.0}] [T vbn_m3_y1]
-    rect via2 [expr {$c - $vh}] [expr {$vy - $vh}] [expr {$c + $vh}] [expr {$vy + $vh}]
-    rect nsd [expr {$c - [T tap_diff_w] / 2.0}] [T pdiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T pdiff_y1]
-    rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
-    rect m1 [expr {$c - $c2}] [expr {[T pcont_y0] - $e}] [expr {$c + $c2}] $h
+    lassign [lindex [::ushertaper::template::tie_x ut_tap] 0] x0 x1
+    draw_ties $x0 [expr {($x0 + $x1) / 2.0}]
     return [finish_cell ut_tap]
 }
 
-# Isolation end caps: the NWell ring's vertical side, over nBuLay.
+# Isolation end caps with a tap: the NWell-nBuLay ring's side centred on the
+# outer edge (shared with whatever abuts there, like the strip under VSS),
+# the body ties nmosi.b inside the nBuLay's edge, their VBN riser between the
+# ring and the ties (the ties' Metal1 stays free for a VDD strap's Via1).
 proc ::ut::draw_cap {side} {
     set name [expr {$side eq "l" ? "ut_capl" : "ut_capr"}]
     new_cell $name
     set w [::ushertaper::template::slice_width $name]
-    set nw [T endcap_nw_w]
-    draw_frame $w
-    if {$side eq "l"} {
-        rect nwell 0 [T nbl_y0] $nw [T nbl_y1]
-    } else {
-        rect nwell [expr {$w - $nw}] [T nbl_y0] $w [T nbl_y1]
-    }
+    draw_frame $w 1 $side
+    lassign [lindex [::ushertaper::template::tie_x $name] 0] x0 x1
+    set rx [expr {$side eq "l" ? [T cap_riser_x] : $w - [T cap_riser_x]}]
+    draw_ties $x0 $rx
     return [finish_cell $name]
 }
 
@@ -288,8 +313,9 @@ proc ::ut::draw_sub {} {
     set c2 [expr {[T cont] / 2.0}]
     rect m1 0 [expr {-$r}] $w $r
     rect m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
-    set c [expr {$w / 2.0}]
-    rect psd [expr {$c - [T tap_diff_w] / 2.0}] [T ndiff_y0] [expr {$c + [T tap_diff_w] / 2.0}] [T ndiff_y1]
+    set x0 [T sub_tie_x0]
+    set c [expr {$x0 + [T sub_tie_w] / 2.0}]
+    rect psd $x0 [T ndiff_y0] [expr {$x0 + [T sub_tie_w]}] [T ndiff_y1]
     rect psc [expr {$c - $c2}] [T ncont_y0] [expr {$c + $c2}] [T ncont_y1]
     rect m1 [expr {$c - $c2}] 0 [expr {$c + $c2}] [expr {[T ncont_y1] + [T m1_endcap]}]
     pin VDD m1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 inout power

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 6.727), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_225f_ss_1p08V_125C) {
@@ -44,18 +44,18 @@ library (ut_buf_225f_ss_1p08V_125C) {
     index_2 ("0.112500, 0.225000, 0.450000");
   }
   cell (ut_buf_225f) {
-    area : 54.9120;
+    area : 32.6592;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 2611.2834;
-    leakage_power () { when : "!A"; value : 3641.1984; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1581.3684; related_pg_pin : VDD; }
+    cell_leakage_power : 2576.7180;
+    leakage_power () { when : "!A"; value : 3606.6276; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1546.8084; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005443;
+      capacitance : 0.004642;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.2883, 0.3622, 0.5031", \
-            "0.3245, 0.3985, 0.5394", \
-            "0.4331, 0.5070, 0.6479" );
+            "0.2596, 0.3325, 0.4729", \
+            "0.2957, 0.3685, 0.5090", \
+            "0.4040, 0.4767, 0.6173" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3241, 0.3943, 0.5192", \
-            "0.3592, 0.4295, 0.5544", \
-            "0.4648, 0.5350, 0.6601" );
+            "0.2909, 0.3588, 0.4820", \
+            "0.3259, 0.3939, 0.5171", \
+            "0.4312, 0.4992, 0.6225" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1464, 0.2391, 0.4334", \
-            "0.1464, 0.2391, 0.4334", \
-            "0.1467, 0.2391, 0.4335" );
+            "0.1398, 0.2338, 0.4298", \
+            "0.1398, 0.2339, 0.4298", \
+            "0.1401, 0.2340, 0.4298" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1459, 0.2191, 0.3697", \
-            "0.1459, 0.2191, 0.3697", \
-            "0.1462, 0.2192, 0.3698" );
+            "0.1378, 0.2117, 0.3641", \
+            "0.1378, 0.2117, 0.3641", \
+            "0.1382, 0.2118, 0.3641" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.030801, 0.031515, 0.031954", \
-            "0.030592, 0.031310, 0.031842", \
-            "0.029999, 0.030639, 0.031290" );
+            "0.027470, 0.028164, 0.028567", \
+            "0.027206, 0.027909, 0.028404", \
+            "0.026506, 0.027156, 0.027796" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.036238, 0.037051, 0.037693", \
-            "0.036062, 0.036844, 0.037478", \
-            "0.035503, 0.036236, 0.036939" );
+            "0.031056, 0.031839, 0.032413", \
+            "0.030839, 0.031601, 0.032178", \
+            "0.030176, 0.030921, 0.031609" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 6.727), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C) {
@@ -44,18 +44,18 @@ library (ut_buf_225f_tt_1p20V_25C) {
     index_2 ("0.112500, 0.225000, 0.450000");
   }
   cell (ut_buf_225f) {
-    area : 54.9120;
+    area : 32.6592;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
     cell_leakage_power : 482.4348;
-    leakage_power () { when : "!A"; value : 611.7636; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 353.1060; related_pg_pin : VDD; }
+    leakage_power () { when : "!A"; value : 611.7624; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 353.1072; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005635;
+      capacitance : 0.004834;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1821, 0.2295, 0.3196", \
-            "0.2175, 0.2649, 0.3550", \
-            "0.3206, 0.3679, 0.4579" );
+            "0.1652, 0.2119, 0.3018", \
+            "0.2005, 0.2472, 0.3371", \
+            "0.3013, 0.3478, 0.4374" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2100, 0.2536, 0.3297", \
-            "0.2436, 0.2872, 0.3633", \
-            "0.3428, 0.3864, 0.4627" );
+            "0.1895, 0.2315, 0.3064", \
+            "0.2229, 0.2650, 0.3399", \
+            "0.3207, 0.3628, 0.4377" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0944, 0.1544, 0.2803", \
-            "0.0944, 0.1545, 0.2803", \
-            "0.0963, 0.1552, 0.2805" );
+            "0.0903, 0.1512, 0.2779", \
+            "0.0903, 0.1512, 0.2779", \
+            "0.0931, 0.1522, 0.2782" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0923, 0.1365, 0.2269", \
-            "0.0923, 0.1365, 0.2269", \
-            "0.0935, 0.1371, 0.2272" );
+            "0.0872, 0.1316, 0.2230", \
+            "0.0872, 0.1317, 0.2230", \
+            "0.0892, 0.1326, 0.2234" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.038930, 0.039869, 0.040613", \
-            "0.038521, 0.039426, 0.040224", \
-            "0.037820, 0.038470, 0.039284" );
+            "0.034783, 0.035744, 0.036425", \
+            "0.034292, 0.035222, 0.035994", \
+            "0.033522, 0.034195, 0.035010" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.045783, 0.046811, 0.047592", \
-            "0.045414, 0.046393, 0.047205", \
-            "0.044821, 0.045614, 0.046526" );
+            "0.039351, 0.040364, 0.041079", \
+            "0.038898, 0.039879, 0.040648", \
+            "0.038261, 0.039080, 0.039987" );
         }
       }
     }

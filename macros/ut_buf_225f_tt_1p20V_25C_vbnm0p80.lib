@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 6.727) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = -0.80 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
@@ -44,18 +44,18 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
     index_2 ("0.112500, 0.225000, 0.450000");
   }
   cell (ut_buf_225f) {
-    area : 54.9120;
+    area : 32.6592;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 427.9977;
-    leakage_power () { when : "!A"; value : 598.4184; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 238.3284; related_pg_pin : VDD; }
+    cell_leakage_power : 427.9994;
+    leakage_power () { when : "!A"; value : 598.4160; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 238.3344; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005596;
+      capacitance : 0.004795;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.2114, 0.2603, 0.3510", \
-            "0.2501, 0.2989, 0.3896", \
-            "0.3656, 0.4145, 0.5052" );
+            "0.1907, 0.2384, 0.3286", \
+            "0.2292, 0.2769, 0.3671", \
+            "0.3441, 0.3918, 0.4819" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2337, 0.2864, 0.3813", \
-            "0.2674, 0.3202, 0.4150", \
-            "0.3663, 0.4190, 0.5140" );
+            "0.2111, 0.2624, 0.3561", \
+            "0.2447, 0.2960, 0.3898", \
+            "0.3420, 0.3934, 0.4873" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1015, 0.1600, 0.2840", \
-            "0.1016, 0.1600, 0.2841", \
-            "0.1021, 0.1603, 0.2842" );
+            "0.0963, 0.1558, 0.2812", \
+            "0.0964, 0.1558, 0.2812", \
+            "0.0974, 0.1562, 0.2813" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1086, 0.1661, 0.2835", \
-            "0.1087, 0.1660, 0.2835", \
-            "0.1094, 0.1664, 0.2836" );
+            "0.1034, 0.1613, 0.2798", \
+            "0.1034, 0.1613, 0.2798", \
+            "0.1046, 0.1618, 0.2799" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.038948, 0.039802, 0.040429", \
-            "0.038550, 0.039396, 0.040072", \
-            "0.037664, 0.038414, 0.039200" );
+            "0.034816, 0.035633, 0.036192", \
+            "0.034339, 0.035164, 0.035791", \
+            "0.033324, 0.034079, 0.034853" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.045036, 0.046213, 0.047076", \
-            "0.044722, 0.045850, 0.046746", \
-            "0.043746, 0.044762, 0.045819" );
+            "0.038694, 0.039824, 0.040601", \
+            "0.038295, 0.039395, 0.040227", \
+            "0.037206, 0.038236, 0.039276" );
         }
       }
     }

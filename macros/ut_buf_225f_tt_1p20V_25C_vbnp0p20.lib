@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 6.727) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = +0.20 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
@@ -44,18 +44,18 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
     index_2 ("0.112500, 0.225000, 0.450000");
   }
   cell (ut_buf_225f) {
-    area : 54.9120;
+    area : 32.6592;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 596.5759;
-    leakage_power () { when : "!A"; value : 639.3120; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 551.4468; related_pg_pin : VDD; }
+    cell_leakage_power : 596.5755;
+    leakage_power () { when : "!A"; value : 639.3096; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 551.4480; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005648;
+      capacitance : 0.004850;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1749, 0.2220, 0.3120", \
-            "0.2091, 0.2562, 0.3463", \
-            "0.3071, 0.3541, 0.4439" );
+            "0.1589, 0.2055, 0.2952", \
+            "0.1931, 0.2396, 0.3294", \
+            "0.2881, 0.3344, 0.4239" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2035, 0.2449, 0.3166", \
-            "0.2370, 0.2784, 0.3502", \
-            "0.3365, 0.3779, 0.4498" );
+            "0.1836, 0.2234, 0.2938", \
+            "0.2171, 0.2569, 0.3273", \
+            "0.3150, 0.3549, 0.4254" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0928, 0.1532, 0.2794", \
-            "0.0928, 0.1532, 0.2794", \
-            "0.0954, 0.1541, 0.2797" );
+            "0.0889, 0.1500, 0.2772", \
+            "0.0890, 0.1501, 0.2772", \
+            "0.0926, 0.1514, 0.2775" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0884, 0.1293, 0.2134", \
-            "0.0885, 0.1294, 0.2134", \
-            "0.0896, 0.1303, 0.2137" );
+            "0.0833, 0.1246, 0.2094", \
+            "0.0833, 0.1246, 0.2094", \
+            "0.0856, 0.1257, 0.2099" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.038946, 0.039905, 0.040684", \
-            "0.038540, 0.039454, 0.040290", \
-            "0.038010, 0.038596, 0.039397" );
+            "0.034866, 0.035844, 0.036571", \
+            "0.034295, 0.035326, 0.036150", \
+            "0.033720, 0.034343, 0.035149" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.046089, 0.047047, 0.047785", \
-            "0.045708, 0.046616, 0.047385", \
-            "0.045324, 0.046008, 0.046848" );
+            "0.039616, 0.040571, 0.041255", \
+            "0.039154, 0.040076, 0.040814", \
+            "0.038755, 0.039470, 0.040310" );
         }
       }
     }

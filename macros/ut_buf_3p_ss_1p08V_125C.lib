@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.450), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_3p_ss_1p08V_125C) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_ss_1p08V_125C) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 287.0400;
+    area : 188.6976;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 24826.8780;
-    leakage_power () { when : "!A"; value : 13868.1720; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 35785.5840; related_pg_pin : VDD; }
+    cell_leakage_power : 26739.5040;
+    leakage_power () { when : "!A"; value : 15095.5920; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 38383.4160; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005631;
+      capacitance : 0.004645;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.6302, 0.7275, 0.9123", \
-            "0.6654, 0.7629, 0.9475", \
-            "0.7710, 0.8685, 1.0532" );
+            "0.5909, 0.6831, 0.8578", \
+            "0.6263, 0.7183, 0.8930", \
+            "0.7319, 0.8239, 0.9986" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.6045, 0.6961, 0.8594", \
-            "0.6408, 0.7324, 0.8957", \
-            "0.7494, 0.8410, 1.0043" );
+            "0.5585, 0.6440, 0.7974", \
+            "0.5947, 0.6802, 0.8337", \
+            "0.7034, 0.7888, 0.9423" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1929, 0.3118, 0.5655", \
-            "0.1929, 0.3118, 0.5655", \
-            "0.1929, 0.3117, 0.5655" );
+            "0.1815, 0.2967, 0.5412", \
+            "0.1816, 0.2967, 0.5412", \
+            "0.1816, 0.2967, 0.5412" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1874, 0.2825, 0.4803", \
-            "0.1873, 0.2825, 0.4804", \
-            "0.1874, 0.2826, 0.4803" );
+            "0.1736, 0.2655, 0.4561", \
+            "0.1736, 0.2655, 0.4561", \
+            "0.1736, 0.2655, 0.4561" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.347760, 0.354208, 0.357761", \
-            "0.347587, 0.354305, 0.359240", \
-            "0.346939, 0.353765, 0.359942" );
+            "0.327575, 0.333860, 0.335858", \
+            "0.327402, 0.334022, 0.337835", \
+            "0.326732, 0.333450, 0.339012" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.336583, 0.344145, 0.350398", \
-            "0.336394, 0.343940, 0.350193", \
-            "0.335670, 0.343199, 0.349464" );
+            "0.310726, 0.318274, 0.324184", \
+            "0.310516, 0.318063, 0.323974", \
+            "0.309766, 0.317298, 0.323230" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.450), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 287.0400;
+    area : 188.6976;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4826.4840;
-    leakage_power () { when : "!A"; value : 3595.3560; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6057.6120; related_pg_pin : VDD; }
+    cell_leakage_power : 5169.7560;
+    leakage_power () { when : "!A"; value : 3860.8920; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6478.6200; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005823;
+      capacitance : 0.004837;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4056, 0.4682, 0.5865", \
-            "0.4392, 0.5019, 0.6201", \
-            "0.5389, 0.6016, 0.7198" );
+            "0.3848, 0.4448, 0.5579", \
+            "0.4184, 0.4784, 0.5915", \
+            "0.5182, 0.5782, 0.6912" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3853, 0.4422, 0.5417", \
-            "0.4207, 0.4776, 0.5771", \
-            "0.5243, 0.5812, 0.6808" );
+            "0.3591, 0.4129, 0.5074", \
+            "0.3945, 0.4483, 0.5428", \
+            "0.4983, 0.5521, 0.6466" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1250, 0.2020, 0.3663", \
-            "0.1250, 0.2020, 0.3663", \
-            "0.1249, 0.2021, 0.3663" );
+            "0.1197, 0.1958, 0.3571", \
+            "0.1197, 0.1958, 0.3571", \
+            "0.1198, 0.1959, 0.3571" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1187, 0.1763, 0.2951", \
-            "0.1187, 0.1763, 0.2951", \
-            "0.1187, 0.1763, 0.2951" );
+            "0.1117, 0.1684, 0.2853", \
+            "0.1117, 0.1684, 0.2853", \
+            "0.1117, 0.1684, 0.2853" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.442968, 0.451320, 0.459264", \
-            "0.442560, 0.450900, 0.458796", \
-            "0.441600, 0.449544, 0.457968" );
+            "0.419172, 0.427248, 0.434388", \
+            "0.419136, 0.426840, 0.433992", \
+            "0.418188, 0.425784, 0.433080" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.427164, 0.436488, 0.444487", \
-            "0.426704, 0.436025, 0.444026", \
-            "0.425422, 0.434648, 0.442728" );
+            "0.396158, 0.405298, 0.412591", \
+            "0.395696, 0.404837, 0.412134", \
+            "0.394429, 0.403508, 0.410926" );
         }
       }
     }

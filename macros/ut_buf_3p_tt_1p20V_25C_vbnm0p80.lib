@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.450) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = -0.80 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 287.0400;
+    area : 188.6976;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4173.3784;
-    leakage_power () { when : "!A"; value : 2370.6720; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 5918.0040; related_pg_pin : VDD; }
+    cell_leakage_power : 4433.4595;
+    leakage_power () { when : "!A"; value : 2538.3240; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6308.8800; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005785;
+      capacitance : 0.004799;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4516, 0.5164, 0.6356", \
-            "0.4854, 0.5503, 0.6694", \
-            "0.5847, 0.6495, 0.7686" );
+            "0.4254, 0.4872, 0.6009", \
+            "0.4591, 0.5209, 0.6347", \
+            "0.5584, 0.6202, 0.7339" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.4497, 0.5186, 0.6427", \
-            "0.4883, 0.5573, 0.6814", \
-            "0.6040, 0.6730, 0.7971" );
+            "0.4208, 0.4859, 0.6035", \
+            "0.4594, 0.5246, 0.6422", \
+            "0.5752, 0.6403, 0.7579" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1350, 0.2099, 0.3714", \
-            "0.1350, 0.2099, 0.3714", \
-            "0.1350, 0.2098, 0.3714" );
+            "0.1283, 0.2025, 0.3614", \
+            "0.1282, 0.2025, 0.3614", \
+            "0.1281, 0.2024, 0.3614" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1399, 0.2147, 0.3690", \
-            "0.1400, 0.2148, 0.3690", \
-            "0.1401, 0.2148, 0.3690" );
+            "0.1320, 0.2048, 0.3545", \
+            "0.1319, 0.2048, 0.3545", \
+            "0.1320, 0.2048, 0.3545" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.441876, 0.450204, 0.457428", \
-            "0.441504, 0.449772, 0.457200", \
-            "0.440148, 0.448632, 0.455880" );
+            "0.417348, 0.425400, 0.432036", \
+            "0.417096, 0.425064, 0.431676", \
+            "0.415980, 0.423720, 0.430332" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.417632, 0.428933, 0.438356", \
-            "0.417228, 0.428526, 0.437950", \
-            "0.416083, 0.427338, 0.436793" );
+            "0.385732, 0.396618, 0.405178", \
+            "0.385327, 0.396214, 0.404776", \
+            "0.384144, 0.394999, 0.403610" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.450) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = +0.20 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 287.0400;
+    area : 188.6976;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 5969.8483;
-    leakage_power () { when : "!A"; value : 5646.4200; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6286.1400; related_pg_pin : VDD; }
+    cell_leakage_power : 6399.3808;
+    leakage_power () { when : "!A"; value : 6057.6000; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6738.8280; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005835;
+      capacitance : 0.004850;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.3935, 0.4556, 0.5738", \
-            "0.4271, 0.4893, 0.6073", \
-            "0.5271, 0.5893, 0.7074" );
+            "0.3741, 0.4338, 0.5467", \
+            "0.4077, 0.4673, 0.5802", \
+            "0.5078, 0.5674, 0.6803" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3687, 0.4227, 0.5164", \
-            "0.4029, 0.4570, 0.5507", \
-            "0.5017, 0.5557, 0.6494" );
+            "0.3434, 0.3944, 0.4834", \
+            "0.3776, 0.4286, 0.5176", \
+            "0.4766, 0.5276, 0.6166" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1225, 0.2003, 0.3651", \
-            "0.1226, 0.2003, 0.3652", \
-            "0.1225, 0.2003, 0.3652" );
+            "0.1178, 0.1943, 0.3561", \
+            "0.1177, 0.1943, 0.3561", \
+            "0.1178, 0.1944, 0.3561" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1135, 0.1670, 0.2774", \
-            "0.1134, 0.1671, 0.2774", \
-            "0.1135, 0.1671, 0.2774" );
+            "0.1066, 0.1597, 0.2687", \
+            "0.1067, 0.1598, 0.2687", \
+            "0.1066, 0.1597, 0.2688" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.444060, 0.451848, 0.460224", \
-            "0.443508, 0.451416, 0.459828", \
-            "0.442956, 0.450480, 0.458748" );
+            "0.420984, 0.428628, 0.435720", \
+            "0.420492, 0.428220, 0.435168", \
+            "0.419688, 0.427248, 0.434640" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.430960, 0.439348, 0.446723", \
-            "0.430488, 0.438870, 0.446249", \
-            "0.429222, 0.437504, 0.444983" );
+            "0.400278, 0.408614, 0.415390", \
+            "0.399809, 0.408143, 0.414925", \
+            "0.398618, 0.406876, 0.413802" );
         }
       }
     }

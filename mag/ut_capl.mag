@@ -1,28 +1,69 @@
 magic
 tech ihp-sg13g2
-timestamp 1797391301
+magscale 1 2
+timestamp 1797414885
 << checkpaint >>
-rect -1000 -1000 1000 1000
+rect -2000 -2000 2001 2001
 << dnwell >>
-rect 0 -31 144 409
+rect -62 -62 288 818
 << nwell >>
-rect 0 206 144 409
-rect 0 31 62 206
-rect 0 -31 144 31
+rect -62 412 288 818
+rect -62 62 62 412
+rect -62 -62 288 62
+<< psubdiff >>
+rect 186 300 258 334
+rect 186 200 206 300
+rect 238 200 258 300
+rect 186 186 258 200
+<< nsubdiff >>
+rect 186 664 258 698
+rect 186 488 206 664
+rect 238 488 258 664
+rect 186 474 258 488
+<< psubdiffcont >>
+rect 206 200 238 300
+<< nsubdiffcont >>
+rect 206 488 238 664
 << metal1 >>
-rect 0 356 144 400
-rect 0 -22 144 22
+rect 0 712 288 800
+rect 196 664 248 712
+rect 196 488 206 664
+rect 238 488 248 664
+rect 196 478 248 488
+rect 62 340 248 350
+rect 62 300 68 340
+rect 108 300 248 340
+rect 62 290 206 300
+rect 196 200 206 290
+rect 238 200 248 300
+rect 196 190 248 200
+rect 0 -44 288 44
+<< via1 >>
+rect 68 300 108 340
+<< metal2 >>
+rect 60 776 116 785
+rect 60 736 68 776
+rect 108 736 116 776
+rect 60 340 116 736
+rect 60 300 68 340
+rect 108 300 116 340
+rect 60 291 116 300
+<< via2 >>
+rect 68 736 108 776
 << metal3 >>
-rect 0 169 144 209
+rect 0 776 288 796
+rect 0 736 68 776
+rect 108 736 288 776
+rect 0 716 288 736
 << labels >>
-rlabel metal1 0 356 144 400 0 VDD
+rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -22 144 22 0 VSS
+rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 169 144 209 0 VBN
+rlabel metal3 0 716 288 796 0 VBN
 port 3 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 144 378
+string FIXED_BBOX 0 0 288 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

@@ -1,28 +1,69 @@
 magic
 tech ihp-sg13g2
-timestamp 1797391301
+magscale 1 2
+timestamp 1797414885
 << checkpaint >>
-rect -1000 -1000 1000 1000
+rect -2000 -2000 2001 2001
 << dnwell >>
-rect 0 -31 144 409
+rect 0 -62 350 818
 << nwell >>
-rect 0 206 144 409
-rect 82 31 144 206
-rect 0 -31 144 31
+rect 0 412 350 818
+rect 226 62 350 412
+rect 0 -62 350 62
+<< psubdiff >>
+rect 30 300 102 334
+rect 30 200 50 300
+rect 82 200 102 300
+rect 30 186 102 200
+<< nsubdiff >>
+rect 30 664 102 698
+rect 30 488 50 664
+rect 82 488 102 664
+rect 30 474 102 488
+<< psubdiffcont >>
+rect 50 200 82 300
+<< nsubdiffcont >>
+rect 50 488 82 664
 << metal1 >>
-rect 0 356 144 400
-rect 0 -22 144 22
+rect 0 712 288 800
+rect 40 664 92 712
+rect 40 488 50 664
+rect 82 488 92 664
+rect 40 478 92 488
+rect 40 340 226 350
+rect 40 300 180 340
+rect 220 300 226 340
+rect 40 200 50 300
+rect 82 290 226 300
+rect 82 200 92 290
+rect 40 190 92 200
+rect 0 -44 288 44
+<< via1 >>
+rect 180 300 220 340
+<< metal2 >>
+rect 172 776 228 785
+rect 172 736 180 776
+rect 220 736 228 776
+rect 172 340 228 736
+rect 172 300 180 340
+rect 220 300 228 340
+rect 172 291 228 300
+<< via2 >>
+rect 180 736 220 776
 << metal3 >>
-rect 0 169 144 209
+rect 0 776 288 796
+rect 0 736 180 776
+rect 220 736 288 776
+rect 0 716 288 736
 << labels >>
-rlabel metal1 0 356 144 400 0 VDD
+rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -22 144 22 0 VSS
+rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 169 144 209 0 VBN
+rlabel metal3 0 716 288 796 0 VBN
 port 3 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 144 378
+string FIXED_BBOX 0 0 288 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

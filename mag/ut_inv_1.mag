@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -53,12 +53,8 @@ rect 0 712 288 800
 rect 77 664 109 712
 rect 77 478 109 488
 rect 174 664 216 674
-rect 174 576 179 664
-rect 211 576 216 664
-rect 174 536 175 576
-rect 215 536 216 576
-rect 174 488 179 536
-rect 211 488 216 536
+rect 174 488 179 664
+rect 211 488 216 664
 rect 63 408 123 418
 rect 63 368 73 408
 rect 113 368 123 408
@@ -68,39 +64,40 @@ rect 77 44 109 200
 rect 174 300 216 488
 rect 174 200 179 300
 rect 211 200 216 300
-rect 174 190 216 200
+rect 174 140 216 200
+rect 174 100 175 140
+rect 215 100 216 140
+rect 174 90 216 100
 rect 0 -44 288 44
 << via1 >>
-rect 175 536 179 576
-rect 179 536 211 576
-rect 211 536 215 576
 rect 73 404 113 408
 rect 73 372 77 404
 rect 77 372 109 404
 rect 109 372 113 404
 rect 73 368 113 372
+rect 175 100 215 140
 << metal2 >>
-rect 24 526 117 586
-rect 166 576 264 586
-rect 166 536 175 576
-rect 215 536 264 576
-rect 166 526 264 536
-rect 69 408 117 526
+rect 69 408 117 417
 rect 69 368 73 408
 rect 113 368 117 408
-rect 69 359 117 368
+rect 69 150 117 368
+rect 24 90 117 150
+rect 166 140 264 150
+rect 166 100 175 140
+rect 215 100 264 140
+rect 166 90 264 100
 << metal3 >>
-rect 0 338 288 418
+rect 0 716 288 796
 << labels >>
 rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 288 418 0 VBN
+rlabel metal3 0 716 288 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 117 586 0 A
+rlabel metal2 24 90 117 150 0 A
 port 4 nsew signal input
-rlabel metal2 166 526 264 586 0 Y
+rlabel metal2 166 90 264 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 756

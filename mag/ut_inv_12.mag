@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414885
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -241,12 +241,8 @@ rect 0 712 1344 800
 rect 44 664 76 712
 rect 44 478 76 488
 rect 141 664 183 674
-rect 141 576 146 664
-rect 178 576 183 664
-rect 141 536 142 576
-rect 182 536 183 576
-rect 141 488 146 536
-rect 178 488 183 536
+rect 141 488 146 664
+rect 178 488 183 664
 rect 30 408 90 418
 rect 30 368 40 408
 rect 80 368 90 408
@@ -257,95 +253,90 @@ rect 141 300 183 488
 rect 248 664 280 712
 rect 248 478 280 488
 rect 345 664 387 674
-rect 345 576 350 664
-rect 382 576 387 664
-rect 345 536 346 576
-rect 386 536 387 576
-rect 345 488 350 536
-rect 382 488 387 536
+rect 345 488 350 664
+rect 382 488 387 664
 rect 234 404 294 418
 rect 234 372 248 404
 rect 280 372 294 404
 rect 234 358 294 372
 rect 141 200 146 300
 rect 178 200 183 300
-rect 141 190 183 200
+rect 141 140 183 200
+rect 141 100 142 140
+rect 182 100 183 140
+rect 141 90 183 100
 rect 248 300 280 310
 rect 248 44 280 200
 rect 345 300 387 488
 rect 452 664 484 712
 rect 452 478 484 488
 rect 549 664 591 674
-rect 549 576 554 664
-rect 586 576 591 664
-rect 549 536 550 576
-rect 590 536 591 576
-rect 549 488 554 536
-rect 586 488 591 536
+rect 549 488 554 664
+rect 586 488 591 664
 rect 438 404 498 418
 rect 438 372 452 404
 rect 484 372 498 404
 rect 438 358 498 372
 rect 345 200 350 300
 rect 382 200 387 300
-rect 345 190 387 200
+rect 345 140 387 200
+rect 345 100 346 140
+rect 386 100 387 140
+rect 345 90 387 100
 rect 452 300 484 310
 rect 452 44 484 200
 rect 549 300 591 488
 rect 656 664 688 712
 rect 656 478 688 488
 rect 753 664 795 674
-rect 753 576 758 664
-rect 790 576 795 664
-rect 753 536 754 576
-rect 794 536 795 576
-rect 753 488 758 536
-rect 790 488 795 536
+rect 753 488 758 664
+rect 790 488 795 664
 rect 642 404 702 418
 rect 642 372 656 404
 rect 688 372 702 404
 rect 642 358 702 372
 rect 549 200 554 300
 rect 586 200 591 300
-rect 549 190 591 200
+rect 549 140 591 200
+rect 549 100 550 140
+rect 590 100 591 140
+rect 549 90 591 100
 rect 656 300 688 310
 rect 656 44 688 200
 rect 753 300 795 488
 rect 860 664 892 712
 rect 860 478 892 488
 rect 957 664 999 674
-rect 957 576 962 664
-rect 994 576 999 664
-rect 957 536 958 576
-rect 998 536 999 576
-rect 957 488 962 536
-rect 994 488 999 536
+rect 957 488 962 664
+rect 994 488 999 664
 rect 846 404 906 418
 rect 846 372 860 404
 rect 892 372 906 404
 rect 846 358 906 372
 rect 753 200 758 300
 rect 790 200 795 300
-rect 753 190 795 200
+rect 753 140 795 200
+rect 753 100 754 140
+rect 794 100 795 140
+rect 753 90 795 100
 rect 860 300 892 310
 rect 860 44 892 200
 rect 957 300 999 488
 rect 1064 664 1096 712
 rect 1064 478 1096 488
 rect 1161 664 1203 674
-rect 1161 576 1166 664
-rect 1198 576 1203 664
-rect 1161 536 1162 576
-rect 1202 536 1203 576
-rect 1161 488 1166 536
-rect 1198 488 1203 536
+rect 1161 488 1166 664
+rect 1198 488 1203 664
 rect 1050 404 1110 418
 rect 1050 372 1064 404
 rect 1096 372 1110 404
 rect 1050 358 1110 372
 rect 957 200 962 300
 rect 994 200 999 300
-rect 957 190 999 200
+rect 957 140 999 200
+rect 957 100 958 140
+rect 998 100 999 140
+rect 957 90 999 100
 rect 1064 300 1096 310
 rect 1064 44 1096 200
 rect 1161 300 1203 488
@@ -357,61 +348,52 @@ rect 1300 372 1314 404
 rect 1254 358 1314 372
 rect 1161 200 1166 300
 rect 1198 200 1203 300
-rect 1161 190 1203 200
+rect 1161 140 1203 200
+rect 1161 100 1162 140
+rect 1202 100 1203 140
+rect 1161 90 1203 100
 rect 1268 300 1300 310
 rect 1268 44 1300 200
 rect 0 -44 1344 44
 << via1 >>
-rect 142 536 146 576
-rect 146 536 178 576
-rect 178 536 182 576
 rect 40 404 80 408
 rect 40 372 44 404
 rect 44 372 76 404
 rect 76 372 80 404
 rect 40 368 80 372
-rect 346 536 350 576
-rect 350 536 382 576
-rect 382 536 386 576
-rect 550 536 554 576
-rect 554 536 586 576
-rect 586 536 590 576
-rect 754 536 758 576
-rect 758 536 790 576
-rect 790 536 794 576
-rect 958 536 962 576
-rect 962 536 994 576
-rect 994 536 998 576
-rect 1162 536 1166 576
-rect 1166 536 1198 576
-rect 1198 536 1202 576
+rect 142 100 182 140
+rect 346 100 386 140
+rect 550 100 590 140
+rect 754 100 794 140
+rect 958 100 998 140
+rect 1162 100 1202 140
 << metal2 >>
-rect 24 526 84 586
-rect 133 576 1320 586
-rect 133 536 142 576
-rect 182 536 346 576
-rect 386 536 550 576
-rect 590 536 754 576
-rect 794 536 958 576
-rect 998 536 1162 576
-rect 1202 536 1320 576
-rect 133 526 1320 536
-rect 36 408 84 526
+rect 36 408 84 417
 rect 36 368 40 408
 rect 80 368 84 408
-rect 36 359 84 368
+rect 36 150 84 368
+rect 24 90 84 150
+rect 133 140 1320 150
+rect 133 100 142 140
+rect 182 100 346 140
+rect 386 100 550 140
+rect 590 100 754 140
+rect 794 100 958 140
+rect 998 100 1162 140
+rect 1202 100 1320 140
+rect 133 90 1320 100
 << metal3 >>
-rect 0 338 1344 418
+rect 0 716 1344 796
 << labels >>
 rlabel metal1 0 712 1344 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 1344 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 1344 418 0 VBN
+rlabel metal3 0 716 1344 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 84 586 0 A
+rlabel metal2 24 90 84 150 0 A
 port 4 nsew signal input
-rlabel metal2 133 526 1320 586 0 Y
+rlabel metal2 133 90 1320 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1344 756

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414885
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -309,12 +309,8 @@ rect 0 712 1824 800
 rect 80 664 112 712
 rect 80 478 112 488
 rect 177 664 219 674
-rect 177 576 182 664
-rect 214 576 219 664
-rect 177 536 178 576
-rect 218 536 219 576
-rect 177 488 182 536
-rect 214 488 219 536
+rect 177 488 182 664
+rect 214 488 219 664
 rect 66 408 126 418
 rect 66 368 76 408
 rect 116 368 126 408
@@ -325,133 +321,126 @@ rect 177 300 219 488
 rect 284 664 316 712
 rect 284 478 316 488
 rect 381 664 423 674
-rect 381 576 386 664
-rect 418 576 423 664
-rect 381 536 382 576
-rect 422 536 423 576
-rect 381 488 386 536
-rect 418 488 423 536
+rect 381 488 386 664
+rect 418 488 423 664
 rect 270 404 330 418
 rect 270 372 284 404
 rect 316 372 330 404
 rect 270 358 330 372
 rect 177 200 182 300
 rect 214 200 219 300
-rect 177 190 219 200
+rect 177 140 219 200
+rect 177 100 178 140
+rect 218 100 219 140
+rect 177 90 219 100
 rect 284 300 316 310
 rect 284 44 316 200
 rect 381 300 423 488
 rect 488 664 520 712
 rect 488 478 520 488
 rect 585 664 627 674
-rect 585 576 590 664
-rect 622 576 627 664
-rect 585 536 586 576
-rect 626 536 627 576
-rect 585 488 590 536
-rect 622 488 627 536
+rect 585 488 590 664
+rect 622 488 627 664
 rect 474 404 534 418
 rect 474 372 488 404
 rect 520 372 534 404
 rect 474 358 534 372
 rect 381 200 386 300
 rect 418 200 423 300
-rect 381 190 423 200
+rect 381 140 423 200
+rect 381 100 382 140
+rect 422 100 423 140
+rect 381 90 423 100
 rect 488 300 520 310
 rect 488 44 520 200
 rect 585 300 627 488
 rect 692 664 724 712
 rect 692 478 724 488
 rect 789 664 831 674
-rect 789 576 794 664
-rect 826 576 831 664
-rect 789 536 790 576
-rect 830 536 831 576
-rect 789 488 794 536
-rect 826 488 831 536
+rect 789 488 794 664
+rect 826 488 831 664
 rect 678 404 738 418
 rect 678 372 692 404
 rect 724 372 738 404
 rect 678 358 738 372
 rect 585 200 590 300
 rect 622 200 627 300
-rect 585 190 627 200
+rect 585 140 627 200
+rect 585 100 586 140
+rect 626 100 627 140
+rect 585 90 627 100
 rect 692 300 724 310
 rect 692 44 724 200
 rect 789 300 831 488
 rect 896 664 928 712
 rect 896 478 928 488
 rect 993 664 1035 674
-rect 993 576 998 664
-rect 1030 576 1035 664
-rect 993 536 994 576
-rect 1034 536 1035 576
-rect 993 488 998 536
-rect 1030 488 1035 536
+rect 993 488 998 664
+rect 1030 488 1035 664
 rect 882 404 942 418
 rect 882 372 896 404
 rect 928 372 942 404
 rect 882 358 942 372
 rect 789 200 794 300
 rect 826 200 831 300
-rect 789 190 831 200
+rect 789 140 831 200
+rect 789 100 790 140
+rect 830 100 831 140
+rect 789 90 831 100
 rect 896 300 928 310
 rect 896 44 928 200
 rect 993 300 1035 488
 rect 1100 664 1132 712
 rect 1100 478 1132 488
 rect 1197 664 1239 674
-rect 1197 576 1202 664
-rect 1234 576 1239 664
-rect 1197 536 1198 576
-rect 1238 536 1239 576
-rect 1197 488 1202 536
-rect 1234 488 1239 536
+rect 1197 488 1202 664
+rect 1234 488 1239 664
 rect 1086 404 1146 418
 rect 1086 372 1100 404
 rect 1132 372 1146 404
 rect 1086 358 1146 372
 rect 993 200 998 300
 rect 1030 200 1035 300
-rect 993 190 1035 200
+rect 993 140 1035 200
+rect 993 100 994 140
+rect 1034 100 1035 140
+rect 993 90 1035 100
 rect 1100 300 1132 310
 rect 1100 44 1132 200
 rect 1197 300 1239 488
 rect 1304 664 1336 712
 rect 1304 478 1336 488
 rect 1401 664 1443 674
-rect 1401 576 1406 664
-rect 1438 576 1443 664
-rect 1401 536 1402 576
-rect 1442 536 1443 576
-rect 1401 488 1406 536
-rect 1438 488 1443 536
+rect 1401 488 1406 664
+rect 1438 488 1443 664
 rect 1290 404 1350 418
 rect 1290 372 1304 404
 rect 1336 372 1350 404
 rect 1290 358 1350 372
 rect 1197 200 1202 300
 rect 1234 200 1239 300
-rect 1197 190 1239 200
+rect 1197 140 1239 200
+rect 1197 100 1198 140
+rect 1238 100 1239 140
+rect 1197 90 1239 100
 rect 1304 300 1336 310
 rect 1304 44 1336 200
 rect 1401 300 1443 488
 rect 1508 664 1540 712
 rect 1508 478 1540 488
 rect 1605 664 1647 674
-rect 1605 576 1610 664
-rect 1642 576 1647 664
-rect 1605 536 1606 576
-rect 1646 536 1647 576
-rect 1605 488 1610 536
-rect 1642 488 1647 536
+rect 1605 488 1610 664
+rect 1642 488 1647 664
 rect 1494 404 1554 418
 rect 1494 372 1508 404
 rect 1540 372 1554 404
 rect 1494 358 1554 372
 rect 1401 200 1406 300
 rect 1438 200 1443 300
-rect 1401 190 1443 200
+rect 1401 140 1443 200
+rect 1401 100 1402 140
+rect 1442 100 1443 140
+rect 1401 90 1443 100
 rect 1508 300 1540 310
 rect 1508 44 1540 200
 rect 1605 300 1647 488
@@ -463,69 +452,56 @@ rect 1744 372 1758 404
 rect 1698 358 1758 372
 rect 1605 200 1610 300
 rect 1642 200 1647 300
-rect 1605 190 1647 200
+rect 1605 140 1647 200
+rect 1605 100 1606 140
+rect 1646 100 1647 140
+rect 1605 90 1647 100
 rect 1712 300 1744 310
 rect 1712 44 1744 200
 rect 0 -44 1824 44
 << via1 >>
-rect 178 536 182 576
-rect 182 536 214 576
-rect 214 536 218 576
 rect 76 404 116 408
 rect 76 372 80 404
 rect 80 372 112 404
 rect 112 372 116 404
 rect 76 368 116 372
-rect 382 536 386 576
-rect 386 536 418 576
-rect 418 536 422 576
-rect 586 536 590 576
-rect 590 536 622 576
-rect 622 536 626 576
-rect 790 536 794 576
-rect 794 536 826 576
-rect 826 536 830 576
-rect 994 536 998 576
-rect 998 536 1030 576
-rect 1030 536 1034 576
-rect 1198 536 1202 576
-rect 1202 536 1234 576
-rect 1234 536 1238 576
-rect 1402 536 1406 576
-rect 1406 536 1438 576
-rect 1438 536 1442 576
-rect 1606 536 1610 576
-rect 1610 536 1642 576
-rect 1642 536 1646 576
+rect 178 100 218 140
+rect 382 100 422 140
+rect 586 100 626 140
+rect 790 100 830 140
+rect 994 100 1034 140
+rect 1198 100 1238 140
+rect 1402 100 1442 140
+rect 1606 100 1646 140
 << metal2 >>
-rect 24 526 120 586
-rect 169 576 1800 586
-rect 169 536 178 576
-rect 218 536 382 576
-rect 422 536 586 576
-rect 626 536 790 576
-rect 830 536 994 576
-rect 1034 536 1198 576
-rect 1238 536 1402 576
-rect 1442 536 1606 576
-rect 1646 536 1800 576
-rect 169 526 1800 536
-rect 72 408 120 526
+rect 72 408 120 417
 rect 72 368 76 408
 rect 116 368 120 408
-rect 72 359 120 368
+rect 72 150 120 368
+rect 24 90 120 150
+rect 169 140 1800 150
+rect 169 100 178 140
+rect 218 100 382 140
+rect 422 100 586 140
+rect 626 100 790 140
+rect 830 100 994 140
+rect 1034 100 1198 140
+rect 1238 100 1402 140
+rect 1442 100 1606 140
+rect 1646 100 1800 140
+rect 169 90 1800 100
 << metal3 >>
-rect 0 338 1824 418
+rect 0 716 1824 796
 << labels >>
 rlabel metal1 0 712 1824 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 1824 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 1824 418 0 VBN
+rlabel metal3 0 716 1824 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 120 586 0 A
+rlabel metal2 24 90 120 150 0 A
 port 4 nsew signal input
-rlabel metal2 169 526 1800 586 0 Y
+rlabel metal2 169 90 1800 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1824 756

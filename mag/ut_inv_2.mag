@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -71,12 +71,8 @@ rect 0 712 384 800
 rect 74 664 106 712
 rect 74 478 106 488
 rect 171 664 213 674
-rect 171 576 176 664
-rect 208 576 213 664
-rect 171 536 172 576
-rect 212 536 213 576
-rect 171 488 176 536
-rect 208 488 213 536
+rect 171 488 176 664
+rect 208 488 213 664
 rect 60 408 120 418
 rect 60 368 70 408
 rect 110 368 120 408
@@ -92,41 +88,42 @@ rect 310 372 324 404
 rect 264 358 324 372
 rect 171 200 176 300
 rect 208 200 213 300
-rect 171 190 213 200
+rect 171 140 213 200
+rect 171 100 172 140
+rect 212 100 213 140
+rect 171 90 213 100
 rect 278 300 310 310
 rect 278 44 310 200
 rect 0 -44 384 44
 << via1 >>
-rect 172 536 176 576
-rect 176 536 208 576
-rect 208 536 212 576
 rect 70 404 110 408
 rect 70 372 74 404
 rect 74 372 106 404
 rect 106 372 110 404
 rect 70 368 110 372
+rect 172 100 212 140
 << metal2 >>
-rect 24 526 114 586
-rect 163 576 360 586
-rect 163 536 172 576
-rect 212 536 360 576
-rect 163 526 360 536
-rect 66 408 114 526
+rect 66 408 114 417
 rect 66 368 70 408
 rect 110 368 114 408
-rect 66 359 114 368
+rect 66 150 114 368
+rect 24 90 114 150
+rect 163 140 360 150
+rect 163 100 172 140
+rect 212 100 360 140
+rect 163 90 360 100
 << metal3 >>
-rect 0 338 384 418
+rect 0 716 384 796
 << labels >>
 rlabel metal1 0 712 384 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 384 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 384 418 0 VBN
+rlabel metal3 0 716 384 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 114 586 0 A
+rlabel metal2 24 90 114 150 0 A
 port 4 nsew signal input
-rlabel metal2 163 526 360 586 0 Y
+rlabel metal2 163 90 360 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 756

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -87,12 +87,8 @@ rect 0 712 480 800
 rect 71 664 103 712
 rect 71 478 103 488
 rect 168 664 210 674
-rect 168 576 173 664
-rect 205 576 210 664
-rect 168 536 169 576
-rect 209 536 210 576
-rect 168 488 173 536
-rect 205 488 210 536
+rect 168 488 173 664
+rect 205 488 210 664
 rect 57 408 117 418
 rect 57 368 67 408
 rect 107 368 117 408
@@ -103,61 +99,59 @@ rect 168 300 210 488
 rect 275 664 307 712
 rect 275 478 307 488
 rect 372 664 414 674
-rect 372 576 377 664
-rect 409 576 414 664
-rect 372 536 373 576
-rect 413 536 414 576
-rect 372 488 377 536
-rect 409 488 414 536
+rect 372 488 377 664
+rect 409 488 414 664
 rect 261 404 321 418
 rect 261 372 275 404
 rect 307 372 321 404
 rect 261 358 321 372
 rect 168 200 173 300
 rect 205 200 210 300
-rect 168 190 210 200
+rect 168 140 210 200
+rect 168 100 169 140
+rect 209 100 210 140
+rect 168 90 210 100
 rect 275 300 307 310
 rect 275 44 307 200
 rect 372 300 414 488
 rect 372 200 377 300
 rect 409 200 414 300
-rect 372 190 414 200
+rect 372 140 414 200
+rect 372 100 373 140
+rect 413 100 414 140
+rect 372 90 414 100
 rect 0 -44 480 44
 << via1 >>
-rect 169 536 173 576
-rect 173 536 205 576
-rect 205 536 209 576
 rect 67 404 107 408
 rect 67 372 71 404
 rect 71 372 103 404
 rect 103 372 107 404
 rect 67 368 107 372
-rect 373 536 377 576
-rect 377 536 409 576
-rect 409 536 413 576
+rect 169 100 209 140
+rect 373 100 413 140
 << metal2 >>
-rect 24 526 111 586
-rect 160 576 456 586
-rect 160 536 169 576
-rect 209 536 373 576
-rect 413 536 456 576
-rect 160 526 456 536
-rect 63 408 111 526
+rect 63 408 111 417
 rect 63 368 67 408
 rect 107 368 111 408
-rect 63 359 111 368
+rect 63 150 111 368
+rect 24 90 111 150
+rect 160 140 456 150
+rect 160 100 169 140
+rect 209 100 373 140
+rect 413 100 456 140
+rect 160 90 456 100
 << metal3 >>
-rect 0 338 480 418
+rect 0 716 480 796
 << labels >>
 rlabel metal1 0 712 480 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 480 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 480 418 0 VBN
+rlabel metal3 0 716 480 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 111 586 0 A
+rlabel metal2 24 90 111 150 0 A
 port 4 nsew signal input
-rlabel metal2 160 526 456 586 0 Y
+rlabel metal2 160 90 456 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 756

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -105,12 +105,8 @@ rect 0 712 576 800
 rect 68 664 100 712
 rect 68 478 100 488
 rect 165 664 207 674
-rect 165 576 170 664
-rect 202 576 207 664
-rect 165 536 166 576
-rect 206 536 207 576
-rect 165 488 170 536
-rect 202 488 207 536
+rect 165 488 170 664
+rect 202 488 207 664
 rect 54 408 114 418
 rect 54 368 64 408
 rect 104 368 114 408
@@ -121,19 +117,18 @@ rect 165 300 207 488
 rect 272 664 304 712
 rect 272 478 304 488
 rect 369 664 411 674
-rect 369 576 374 664
-rect 406 576 411 664
-rect 369 536 370 576
-rect 410 536 411 576
-rect 369 488 374 536
-rect 406 488 411 536
+rect 369 488 374 664
+rect 406 488 411 664
 rect 258 404 318 418
 rect 258 372 272 404
 rect 304 372 318 404
 rect 258 358 318 372
 rect 165 200 170 300
 rect 202 200 207 300
-rect 165 190 207 200
+rect 165 140 207 200
+rect 165 100 166 140
+rect 206 100 207 140
+rect 165 90 207 100
 rect 272 300 304 310
 rect 272 44 304 200
 rect 369 300 411 488
@@ -145,45 +140,44 @@ rect 508 372 522 404
 rect 462 358 522 372
 rect 369 200 374 300
 rect 406 200 411 300
-rect 369 190 411 200
+rect 369 140 411 200
+rect 369 100 370 140
+rect 410 100 411 140
+rect 369 90 411 100
 rect 476 300 508 310
 rect 476 44 508 200
 rect 0 -44 576 44
 << via1 >>
-rect 166 536 170 576
-rect 170 536 202 576
-rect 202 536 206 576
 rect 64 404 104 408
 rect 64 372 68 404
 rect 68 372 100 404
 rect 100 372 104 404
 rect 64 368 104 372
-rect 370 536 374 576
-rect 374 536 406 576
-rect 406 536 410 576
+rect 166 100 206 140
+rect 370 100 410 140
 << metal2 >>
-rect 24 526 108 586
-rect 157 576 552 586
-rect 157 536 166 576
-rect 206 536 370 576
-rect 410 536 552 576
-rect 157 526 552 536
-rect 60 408 108 526
+rect 60 408 108 417
 rect 60 368 64 408
 rect 104 368 108 408
-rect 60 359 108 368
+rect 60 150 108 368
+rect 24 90 108 150
+rect 157 140 552 150
+rect 157 100 166 140
+rect 206 100 370 140
+rect 410 100 552 140
+rect 157 90 552 100
 << metal3 >>
-rect 0 338 576 418
+rect 0 716 576 796
 << labels >>
 rlabel metal1 0 712 576 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 576 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 576 418 0 VBN
+rlabel metal3 0 716 576 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 108 586 0 A
+rlabel metal2 24 90 108 150 0 A
 port 4 nsew signal input
-rlabel metal2 157 526 552 586 0 Y
+rlabel metal2 157 90 552 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 576 756

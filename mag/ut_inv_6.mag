@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -139,12 +139,8 @@ rect 0 712 768 800
 rect 62 664 94 712
 rect 62 478 94 488
 rect 159 664 201 674
-rect 159 576 164 664
-rect 196 576 201 664
-rect 159 536 160 576
-rect 200 536 201 576
-rect 159 488 164 536
-rect 196 488 201 536
+rect 159 488 164 664
+rect 196 488 201 664
 rect 48 408 108 418
 rect 48 368 58 408
 rect 98 368 108 408
@@ -155,38 +151,36 @@ rect 159 300 201 488
 rect 266 664 298 712
 rect 266 478 298 488
 rect 363 664 405 674
-rect 363 576 368 664
-rect 400 576 405 664
-rect 363 536 364 576
-rect 404 536 405 576
-rect 363 488 368 536
-rect 400 488 405 536
+rect 363 488 368 664
+rect 400 488 405 664
 rect 252 404 312 418
 rect 252 372 266 404
 rect 298 372 312 404
 rect 252 358 312 372
 rect 159 200 164 300
 rect 196 200 201 300
-rect 159 190 201 200
+rect 159 140 201 200
+rect 159 100 160 140
+rect 200 100 201 140
+rect 159 90 201 100
 rect 266 300 298 310
 rect 266 44 298 200
 rect 363 300 405 488
 rect 470 664 502 712
 rect 470 478 502 488
 rect 567 664 609 674
-rect 567 576 572 664
-rect 604 576 609 664
-rect 567 536 568 576
-rect 608 536 609 576
-rect 567 488 572 536
-rect 604 488 609 536
+rect 567 488 572 664
+rect 604 488 609 664
 rect 456 404 516 418
 rect 456 372 470 404
 rect 502 372 516 404
 rect 456 358 516 372
 rect 363 200 368 300
 rect 400 200 405 300
-rect 363 190 405 200
+rect 363 140 405 200
+rect 363 100 364 140
+rect 404 100 405 140
+rect 363 90 405 100
 rect 470 300 502 310
 rect 470 44 502 200
 rect 567 300 609 488
@@ -198,49 +192,46 @@ rect 706 372 720 404
 rect 660 358 720 372
 rect 567 200 572 300
 rect 604 200 609 300
-rect 567 190 609 200
+rect 567 140 609 200
+rect 567 100 568 140
+rect 608 100 609 140
+rect 567 90 609 100
 rect 674 300 706 310
 rect 674 44 706 200
 rect 0 -44 768 44
 << via1 >>
-rect 160 536 164 576
-rect 164 536 196 576
-rect 196 536 200 576
 rect 58 404 98 408
 rect 58 372 62 404
 rect 62 372 94 404
 rect 94 372 98 404
 rect 58 368 98 372
-rect 364 536 368 576
-rect 368 536 400 576
-rect 400 536 404 576
-rect 568 536 572 576
-rect 572 536 604 576
-rect 604 536 608 576
+rect 160 100 200 140
+rect 364 100 404 140
+rect 568 100 608 140
 << metal2 >>
-rect 24 526 102 586
-rect 151 576 744 586
-rect 151 536 160 576
-rect 200 536 364 576
-rect 404 536 568 576
-rect 608 536 744 576
-rect 151 526 744 536
-rect 54 408 102 526
+rect 54 408 102 417
 rect 54 368 58 408
 rect 98 368 102 408
-rect 54 359 102 368
+rect 54 150 102 368
+rect 24 90 102 150
+rect 151 140 744 150
+rect 151 100 160 140
+rect 200 100 364 140
+rect 404 100 568 140
+rect 608 100 744 140
+rect 151 90 744 100
 << metal3 >>
-rect 0 338 768 418
+rect 0 716 768 796
 << labels >>
 rlabel metal1 0 712 768 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 768 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 768 418 0 VBN
+rlabel metal3 0 716 768 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 102 586 0 A
+rlabel metal2 24 90 102 150 0 A
 port 4 nsew signal input
-rlabel metal2 151 526 744 586 0 Y
+rlabel metal2 151 90 744 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 756

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393115
+timestamp 1797414884
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -173,12 +173,8 @@ rect 0 712 960 800
 rect 56 664 88 712
 rect 56 478 88 488
 rect 153 664 195 674
-rect 153 576 158 664
-rect 190 576 195 664
-rect 153 536 154 576
-rect 194 536 195 576
-rect 153 488 158 536
-rect 190 488 195 536
+rect 153 488 158 664
+rect 190 488 195 664
 rect 42 408 102 418
 rect 42 368 52 408
 rect 92 368 102 408
@@ -189,57 +185,54 @@ rect 153 300 195 488
 rect 260 664 292 712
 rect 260 478 292 488
 rect 357 664 399 674
-rect 357 576 362 664
-rect 394 576 399 664
-rect 357 536 358 576
-rect 398 536 399 576
-rect 357 488 362 536
-rect 394 488 399 536
+rect 357 488 362 664
+rect 394 488 399 664
 rect 246 404 306 418
 rect 246 372 260 404
 rect 292 372 306 404
 rect 246 358 306 372
 rect 153 200 158 300
 rect 190 200 195 300
-rect 153 190 195 200
+rect 153 140 195 200
+rect 153 100 154 140
+rect 194 100 195 140
+rect 153 90 195 100
 rect 260 300 292 310
 rect 260 44 292 200
 rect 357 300 399 488
 rect 464 664 496 712
 rect 464 478 496 488
 rect 561 664 603 674
-rect 561 576 566 664
-rect 598 576 603 664
-rect 561 536 562 576
-rect 602 536 603 576
-rect 561 488 566 536
-rect 598 488 603 536
+rect 561 488 566 664
+rect 598 488 603 664
 rect 450 404 510 418
 rect 450 372 464 404
 rect 496 372 510 404
 rect 450 358 510 372
 rect 357 200 362 300
 rect 394 200 399 300
-rect 357 190 399 200
+rect 357 140 399 200
+rect 357 100 358 140
+rect 398 100 399 140
+rect 357 90 399 100
 rect 464 300 496 310
 rect 464 44 496 200
 rect 561 300 603 488
 rect 668 664 700 712
 rect 668 478 700 488
 rect 765 664 807 674
-rect 765 576 770 664
-rect 802 576 807 664
-rect 765 536 766 576
-rect 806 536 807 576
-rect 765 488 770 536
-rect 802 488 807 536
+rect 765 488 770 664
+rect 802 488 807 664
 rect 654 404 714 418
 rect 654 372 668 404
 rect 700 372 714 404
 rect 654 358 714 372
 rect 561 200 566 300
 rect 598 200 603 300
-rect 561 190 603 200
+rect 561 140 603 200
+rect 561 100 562 140
+rect 602 100 603 140
+rect 561 90 603 100
 rect 668 300 700 310
 rect 668 44 700 200
 rect 765 300 807 488
@@ -251,53 +244,48 @@ rect 904 372 918 404
 rect 858 358 918 372
 rect 765 200 770 300
 rect 802 200 807 300
-rect 765 190 807 200
+rect 765 140 807 200
+rect 765 100 766 140
+rect 806 100 807 140
+rect 765 90 807 100
 rect 872 300 904 310
 rect 872 44 904 200
 rect 0 -44 960 44
 << via1 >>
-rect 154 536 158 576
-rect 158 536 190 576
-rect 190 536 194 576
 rect 52 404 92 408
 rect 52 372 56 404
 rect 56 372 88 404
 rect 88 372 92 404
 rect 52 368 92 372
-rect 358 536 362 576
-rect 362 536 394 576
-rect 394 536 398 576
-rect 562 536 566 576
-rect 566 536 598 576
-rect 598 536 602 576
-rect 766 536 770 576
-rect 770 536 802 576
-rect 802 536 806 576
+rect 154 100 194 140
+rect 358 100 398 140
+rect 562 100 602 140
+rect 766 100 806 140
 << metal2 >>
-rect 24 526 96 586
-rect 145 576 936 586
-rect 145 536 154 576
-rect 194 536 358 576
-rect 398 536 562 576
-rect 602 536 766 576
-rect 806 536 936 576
-rect 145 526 936 536
-rect 48 408 96 526
+rect 48 408 96 417
 rect 48 368 52 408
 rect 92 368 96 408
-rect 48 359 96 368
+rect 48 150 96 368
+rect 24 90 96 150
+rect 145 140 936 150
+rect 145 100 154 140
+rect 194 100 358 140
+rect 398 100 562 140
+rect 602 100 766 140
+rect 806 100 936 140
+rect 145 90 936 100
 << metal3 >>
-rect 0 338 960 418
+rect 0 716 960 796
 << labels >>
 rlabel metal1 0 712 960 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 960 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 960 418 0 VBN
+rlabel metal3 0 716 960 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 24 526 96 586 0 A
+rlabel metal2 24 90 96 150 0 A
 port 4 nsew signal input
-rlabel metal2 145 526 936 586 0 Y
+rlabel metal2 145 90 936 150 0 Y
 port 5 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 960 756

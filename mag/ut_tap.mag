@@ -1,63 +1,67 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797391301
+timestamp 1797414885
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
-rect 0 -62 288 818
+rect 0 -62 192 818
 << nwell >>
-rect 0 412 288 818
-rect 0 -62 288 62
+rect 0 412 192 818
+rect 0 -62 192 62
 << psubdiff >>
-rect 84 300 204 334
-rect 84 200 128 300
-rect 160 200 204 300
-rect 84 186 204 200
+rect 60 300 132 334
+rect 60 200 80 300
+rect 112 200 132 300
+rect 60 186 132 200
 << nsubdiff >>
-rect 84 664 204 698
-rect 84 488 128 664
-rect 160 488 204 664
-rect 84 474 204 488
+rect 60 664 132 698
+rect 60 488 80 664
+rect 112 488 132 664
+rect 60 474 132 488
 << psubdiffcont >>
-rect 128 200 160 300
+rect 80 200 112 300
 << nsubdiffcont >>
-rect 128 488 160 664
+rect 80 488 112 664
 << metal1 >>
-rect 0 712 288 800
-rect 128 664 160 712
-rect 128 478 160 488
-rect 123 398 165 418
-rect 123 358 124 398
-rect 164 358 165 398
-rect 123 300 165 358
-rect 123 200 128 300
-rect 160 200 165 300
-rect 123 190 165 200
-rect 0 -44 288 44
+rect 0 712 192 800
+rect 70 664 122 712
+rect 70 488 80 664
+rect 112 488 122 664
+rect 70 478 122 488
+rect 70 340 122 350
+rect 70 300 76 340
+rect 116 300 122 340
+rect 70 200 80 300
+rect 112 200 122 300
+rect 70 190 122 200
+rect 0 -44 192 44
 << via1 >>
-rect 124 358 164 398
+rect 76 300 116 340
 << metal2 >>
-rect 104 398 184 418
-rect 104 358 124 398
-rect 164 358 184 398
-rect 104 338 184 358
+rect 68 776 124 785
+rect 68 736 76 776
+rect 116 736 124 776
+rect 68 340 124 736
+rect 68 300 76 340
+rect 116 300 124 340
+rect 68 291 124 300
 << via2 >>
-rect 124 358 164 398
+rect 76 736 116 776
 << metal3 >>
-rect 0 398 288 418
-rect 0 358 124 398
-rect 164 358 288 398
-rect 0 338 288 358
+rect 0 776 192 796
+rect 0 736 76 776
+rect 116 736 192 776
+rect 0 716 192 736
 << labels >>
-rlabel metal1 0 712 288 800 0 VDD
+rlabel metal1 0 712 192 800 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -44 288 44 0 VSS
+rlabel metal1 0 -44 192 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 288 418 0 VBN
+rlabel metal3 0 716 192 796 0 VBN
 port 3 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 288 756
+string FIXED_BBOX 0 0 192 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

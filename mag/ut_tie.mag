@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797393116
+timestamp 1797414885
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -64,12 +64,10 @@ rect 278 372 310 404
 << metal1 >>
 rect 0 712 384 800
 rect 69 664 111 674
-rect 69 576 74 664
-rect 106 576 111 664
-rect 69 536 70 576
-rect 110 536 111 576
-rect 69 488 74 536
-rect 106 488 111 536
+rect 69 528 74 664
+rect 106 528 111 664
+rect 69 488 70 528
+rect 110 488 111 528
 rect 69 478 111 488
 rect 176 664 208 712
 rect 176 478 208 488
@@ -77,60 +75,49 @@ rect 60 404 120 418
 rect 60 372 74 404
 rect 106 372 120 404
 rect 60 358 120 372
-rect 264 408 324 418
-rect 264 368 274 408
-rect 314 368 324 408
-rect 264 358 324 368
+rect 162 408 324 418
+rect 162 368 172 408
+rect 212 404 324 408
+rect 212 372 278 404
+rect 310 372 324 404
+rect 212 368 324 372
+rect 162 358 324 368
 rect 74 300 106 358
 rect 74 190 106 200
 rect 176 300 208 310
 rect 176 44 208 200
 rect 273 300 315 310
-rect 273 270 278 300
-rect 310 270 315 300
-rect 273 230 274 270
-rect 314 230 315 270
-rect 273 200 278 230
-rect 310 200 315 230
+rect 273 200 278 300
+rect 310 200 315 300
 rect 273 190 315 200
 rect 0 -44 384 44
 << via1 >>
-rect 70 536 74 576
-rect 74 536 106 576
-rect 106 536 110 576
-rect 274 404 314 408
-rect 274 372 278 404
-rect 278 372 310 404
-rect 310 372 314 404
-rect 274 368 314 372
-rect 274 230 278 270
-rect 278 230 310 270
-rect 310 230 314 270
+rect 70 488 74 528
+rect 74 488 106 528
+rect 106 488 110 528
+rect 172 368 212 408
 << metal2 >>
-rect 24 576 360 586
-rect 24 536 70 576
-rect 110 536 360 576
-rect 24 526 360 536
-rect 254 408 334 526
-rect 254 368 274 408
-rect 314 368 334 408
-rect 254 348 334 368
-rect 254 270 334 290
-rect 254 230 274 270
-rect 314 230 334 270
-rect 254 210 334 230
+rect 66 528 114 537
+rect 66 488 70 528
+rect 110 488 114 528
+rect 66 150 114 488
+rect 168 408 216 417
+rect 168 368 172 408
+rect 212 368 216 408
+rect 168 150 216 368
+rect 24 90 360 150
 << metal3 >>
-rect 0 338 384 418
+rect 0 716 384 796
 << labels >>
 rlabel metal1 0 712 384 800 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -44 384 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal3 0 338 384 418 0 VBN
+rlabel metal3 0 716 384 796 0 VBN
 port 3 nsew ground bidirectional
-rlabel metal2 254 210 334 290 0 LO
+rlabel metal1 273 190 315 310 0 LO
 port 5 nsew signal output
-rlabel metal2 24 526 360 586 0 HI
+rlabel metal2 24 90 360 150 0 HI
 port 4 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 384 756

@@ -6,7 +6,9 @@ lvs = RBA::LayoutVsSchematic.new
 lvs.read($lvsdb)
 xref = lvs.xref
 ok = true
+pairs = 0
 xref.each_circuit_pair do |cp|
+  pairs += 1
   a = cp.first ? cp.first.name : "(none)"
   b = cp.second ? cp.second.name : "(none)"
   st = cp.status.to_s
@@ -20,5 +22,10 @@ xref.each_circuit_pair do |cp|
       puts "  #{kind} #{p.first ? p.first.expanded_name : '-'} / #{p.second ? p.second.expanded_name : '-'}: #{p.status}"
     end
   end
+end
+# nothing compared (an empty layout or schematic) is no match
+if pairs == 0
+  puts "no circuits compared"
+  ok = false
 end
 puts(ok ? "LVSDB MATCH" : "LVSDB MISMATCH")

@@ -136,6 +136,26 @@ foreach m $defaults {
 foreach m $defaults {
     append md "\n[dict get $m name] stages:\n\n[::ushertaper::macro::stage_table [dict get $m plan]]"
 }
+append md "\n### Where the area goes\n\n"
+append md "The LEF SIZE is the rows' frame (rows x 3.78 um by the row width); each column of slices spans every row.\n"
+append md "Outside that frame, like the kit's wells, lie the halves of the edge rails and the isolation ring's\n"
+append md "NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own devices (NBL.d).\n\n"
+append md "| macro | transistor strips \[um^2\] | taps (between the caps) | end caps (ring side and tie) | fill | LEF area | ring outside the frame |\n|---|---|---|---|---|---|---|\n"
+set h [::ushertaper::template::get height]
+foreach m $defaults {
+    set p [dict get $m plan]
+    set parts [dict create strips 0.0 taps 0.0 caps 0.0 fill 0.0]
+    foreach row [dict get $p rows] {
+        foreach c $row {
+            set k [switch -glob -- $c { ut_inv_* - ut_in - ut_tie {format strips} ut_tap {format taps} ut_cap? {format caps} default {format fill} }]
+            dict set parts $k [expr {[dict get $parts $k] + [::ushertaper::template::slice_width $c] * $h}]
+        }
+    }
+    set nh [::ushertaper::template::get nw_ring_half]
+    set ring [expr {([dict get $p width] + 2 * $nh) * ([dict get $p height] + 2 * $nh) - [dict get $p width] * [dict get $p height]}]
+    append md [format "| %s | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f |\n" [dict get $m name] [dict get $parts strips] [dict get $parts taps] \
+        [dict get $parts caps] [dict get $parts fill] [dict get $m area] $ring]
+}
 
 append md "\n## Model checks\n\n### Area (8) against the bounding box\n\n"
 append md "| macro | model (8) \[um^2\] | rows W x H \[um^2\] | LEF area \[um^2\] | LEF / model |\n|---|---|---|---|---|\n"
@@ -147,8 +167,8 @@ foreach m $defaults {
     figure model-area-[dict get $m name] [format %.1f [expr {100.0 * ($am - [dict get $m area]) / [dict get $m area]}]]
     figure macro-area-[dict get $m name] [format %.1f [dict get $m area]]
 }
-append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps; a macro adds end caps, the\n"
-append md "taps every 20 um, the fill that squares its rows and the nBuLay overhang, which the model does not see.\n"
+append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the\n"
+append md "taps the latch-up rules need and the fill of its columns, which the model does not see.\n"
 append md "\n### Delay (3) against extracted ngspice\n\n"
 append md "| macro | corner | model (3) \[ps\] | ngspice rise / fall \[ps\] | ngspice mean \[ps\] | model vs ngspice |\n|---|---|---|---|---|---|\n"
 foreach m $defaults {
@@ -268,7 +288,7 @@ foreach k $kitbest {
     append md "| $tag | $t | [format %.1f $ours] | $kc | [expr {$ka eq "-" ? "-" : [format %.1f $ka]}] | [expr {$ka eq "-" ? "-" : [format %.2f [expr {$ours / $ka}]]}] |\n"
 }
 append md "\nOur slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,\n"
-append md "the NWell ring, taps every 20 um, end caps). That costs area; the kit's cells tie the NMOS bulk to VSS.\n"
+append md "the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.\n"
 
 ::ushertaper::tiler::write_file $out $md
 puts "macros report: wrote $out"

@@ -363,3 +363,34 @@ proc ::ushertaper::char::bias_sweep {spice dir cornername vbns {sense negative}}
     }
     return $res
 }
+
+# The extracted capacitance on NET [F]: every capacitor of the R+C netlist
+# with NET or one of its network nodes (NET.t0, NET.n1, ...) at one end;
+# NET's wiring capacitance as this extraction sees it (the devices' own
+# capacitances are in their models, not here).
+proc ::ushertaper::char::net_caps {spice net} {
+    set fh [open $spice]; set t [read $fh]; close $fh
+    set sum 0.0
+    set re "^[string map {. \\.} $net](\\..*)?\$"
+    foreach line [split $t \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f$} $line -> a b v]} {
+            if {[regexp $re $a] || [regexp $re $b]} { set sum [expr {$sum + $v * 1e-15}] }
+        }
+    }
+    return $sum
+}
+
+# The R+C netlist of a kit cell, read from the kit's GDS and extracted as
+# our benches are (layout/magic_batch.tcl kitrcx): DIR/CELL.rc.spice.
+proc ::ushertaper::char::extract_kit {cell dir} {
+    file mkdir $dir
+    set cwd [pwd]
+    cd $dir
+    try {
+        magic [list UT_MODE kitrcx UT_GDSIN $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+                   UT_NAME $cell UT_SPICE $dir/$cell.rc.spice]
+    } finally {
+        cd $cwd
+    }
+    return $dir/$cell.rc.spice
+}

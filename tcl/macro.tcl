@@ -61,10 +61,7 @@ proc ::ushertaper::macro::characterise {plan spice work corner {slews ""} {loads
     if {$slews eq ""} { set slews $::ushertaper::macro::slews }
     if {$loads eq ""} { set loads [lmap k $::ushertaper::macro::load_factors { expr {$k * [dict get $plan c_l]} }] }
     set n [dict get $plan n]
-    set last 0
-    foreach k [dict get [lindex [dict get $plan stages] end] slices] {
-        incr last [expr {[string is integer -strict $k] ? $k : 1}]
-    }
+    set last [dict get [lindex [dict get $plan stages] end] fingers]
     set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
     set d [dict create cell [dict get $plan name] corner $corner kind inverter macro 1 sense [sense $n] \
                slews $slews loads $loads vbn $vbn]
@@ -87,12 +84,13 @@ proc ::ushertaper::macro::write_dict {file d} {
 
 # Stage list as a markdown table (the rounding error per stage).
 proc ::ushertaper::macro::stage_table {plan} {
-    set t "| stage | F^(i-1) | fingers | slices | rounding |\n|---|---|---|---|---|\n"
+    set t "| stage | F^(i-1) | fingers | strips (one per row) | rounding |\n|---|---|---|---|---|\n"
     set i 0
-    foreach s [dict get $plan stages] {
+    set cols [lmap c [dict get $plan columns] { expr {[dict get $c kind] eq "stage" ? $c : [continue]} }]
+    foreach s [dict get $plan stages] c $cols {
         incr i
         append t [format "| %d | %.2f | %d | %s | %+.1f %% |\n" $i [dict get $s target] [dict get $s fingers] \
-                      [join [lmap k [dict get $s slices] {::ushertaper::tiler::slice_cell $k}] " + "] [expr {100 * [dict get $s error]}]]
+                      [join [lmap k [dict get $c parts] {::ushertaper::tiler::slice_cell $k}] " + "] [expr {100 * [dict get $s error]}]]
     }
     return $t
 }
@@ -158,6 +156,12 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
     write_dict $out/$name.plan $plan
     ::ushertaper::tiler::write_file $out/$name.cdl [::ushertaper::tiler::cdl $plan $cdl]
     ::ushertaper::tiler::write_file $out/$name.stages.md [stage_table $plan]
+    # strips the leaf library does not hold, drawn beside the macro
+    set new [lmap c [::ushertaper::tiler::strips $plan] { expr {[file exists $magdir/$c.mag] ? [continue] : $c} }]
+    if {[llength $new]} {
+        say "$name: drawing strips [join $new {, }]"
+        ::ushertaper::char::magic [list UT_MODE draw UT_OUTDIR $out UT_CELLS $new]
+    }
     say "$name: \[1/4\] tiling in Magic"
     set cwd [pwd]
     cd $out

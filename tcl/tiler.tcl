@@ -21,8 +21,6 @@ package require ushertaper::units
 
 namespace eval ::ushertaper::tiler {
     namespace export *
-    # slices of one stage, largest first
-    variable sizes {16 12 8 6 4 3 2 1}
     # the smallest tapering factor a plan may have: below F = 2 an added
     # stage costs more delay (N (C_x + F C_y) grows) and area (one more stage
     # of overhead) than its smaller step saves; (3) has its optimum at F of
@@ -66,20 +64,10 @@ proc ::ushertaper::tiler::taper {c_l c_y n} {
     return [expr {pow($c_l / $c_y, 1.0 / $n)}]
 }
 
-# An integer finger count as slices, largest first: 16-finger slices in
-# parallel, then at most two smaller ones (12 8 6 4 3 2 1 cover 1..15).
-proc ::ushertaper::tiler::decompose {k} {
-    variable sizes
-    set out {}
-    foreach s $sizes {
-        while {$k >= $s} { lappend out $s; incr k -$s }
-    }
-    return $out
-}
-
 # The stage list: a list of dicts {target fingers slices error}, stage 1
 # first.  target is F^(i-1) [unit inverters], fingers the rounded count,
-# error (fingers - target)/target.
+# slices the stage as one strip of that many fingers (any count: the drawing
+# makes a strip ut_inv_<k> for it), error (fingers - target)/target.
 proc ::ushertaper::tiler::stages {c_l c_y n} {
     set f [taper $c_l $c_y $n]
     set out {}
@@ -89,187 +77,253 @@ proc ::ushertaper::tiler::stages {c_l c_y n} {
         if {$k > [T max_fingers]} {
             return -code error "stage $i needs $k fingers, more than the [T max_fingers] that one macro's slices may build (C_L too large for N = $n)"
         }
-        lappend out [dict create target $t fingers $k slices [decompose $k] error [expr {($k - $t) / $t}]]
+        lappend out [dict create target $t fingers $k slices [list $k] error [expr {($k - $t) / $t}]]
     }
     return $out
 }
 
-# ---- rows ---------------------------------------------------------------
+# ---- columns ------------------------------------------------------------
+#
+# A macro is a row of columns, each spanning all R rows of the block:
+# the end caps (each with a body tie), stage columns, and taps.  A stage of k
+# fingers is split into r parallel strips, one per row (r <= R), left-aligned
+# in its column, so that all A pins of a stage sit at one x and all Y pins
+# near another; rows mirror about their shared rails, so every row runs A to
+# Y from left to right.  Stage i's output joins stage i+1's input on the
+# Metal2 pin track of each row, and the rows of one net meet on a Metal4
+# column (via stacks on the track).
 
 # A stage's slice: a finger count (ut_inv_<k>) or a slice's name.
 proc ::ushertaper::tiler::slice_cell {k} {
     return [expr {[string is integer -strict $k] ? "ut_inv_$k" : $k}]
 }
 
-# The items of the chain in order: {cell stage}, stage 1..N.
-proc ::ushertaper::tiler::chain {stages} {
-    set items {}
-    set i 0
-    foreach s $stages {
-        incr i
-        foreach k [dict get $s slices] { lappend items [list [slice_cell $k] $i] }
-    }
-    return $items
-}
-
 proc ::ushertaper::tiler::width {cell} { return [::ushertaper::template::slice_width $cell] }
 
-# Pack the chain into rows no wider than WMAX (content between the end
-# caps), with body-bias taps: one at each row end and one wherever the run
-# of slices since the last tap would pass tap_run_max (LU.a/LU.b; it also
-# keeps each isolated p-well within one contact per 50 um^2).  Returns rows
-# of {cell stage} items (taps stage 0), or an error if a slice cannot fit.
-proc ::ushertaper::tiler::pack {items wmax} {
-    set tw [width ut_tap]
-    set rows {}
-    set row [list [list ut_tap 0]]; set used $tw; set run 0.0; set n 0
-    foreach it $items {
-        set w [width [lindex $it 0]]
-        set extra [expr {$run + $w > [T tap_run_max] ? $tw : 0.0}]
-        if {$n && $used + $extra + $w + $tw > $wmax + 1e-6} {
-            lappend row [list ut_tap 0]
-            lappend rows $row
-            set row [list [list ut_tap 0]]; set used $tw; set run 0.0; set n 0; set extra 0.0
-        }
-        if {$used + $extra + $w + $tw > $wmax + 1e-6} { return -code error "[lindex $it 0] does not fit a row of $wmax um" }
-        if {$extra > 0} { lappend row [list ut_tap 0]; set run 0.0 }
-        lappend row $it
-        set used [expr {$used + $extra + $w}]
-        set run [expr {$run + $w}]
-        incr n
+# The column of one stage for R rows: {kind stage width W parts {cell ...}},
+# the parts in rows 0.. (fewer parts than rows leave fill).  A stage of k
+# fingers takes the number of strips (1..min(R, k)) that gives the narrowest
+# column, the fewest of those; its fingers are shared out as evenly as they go.
+proc ::ushertaper::tiler::stage_column {stage i rows} {
+    set sl [dict get $stage slices]
+    if {[llength $sl] != 1} { return -code error "stage $i: one strip per stage, got slices {$sl}" }
+    set k [lindex $sl 0]
+    if {![string is integer -strict $k]} {
+        return [dict create kind stage stage $i width [width $k] parts [list $k]]
     }
-    lappend row [list ut_tap 0]
-    lappend rows $row
-    return $rows
+    set best 0; set bw 0.0
+    for {set r 1} {$r <= min($rows, $k)} {incr r} {
+        set w [::ushertaper::template::inv_width [expr {($k + $r - 1) / $r}]]
+        if {!$best || $w < $bw - 1e-9} { set best $r; set bw $w }
+    }
+    set parts {}
+    for {set j 0} {$j < $best} {incr j} {
+        lappend parts ut_inv_[expr {$k / $best + ($j < $k % $best ? 1 : 0)}]
+    }
+    return [dict create kind stage stage $i width $bw parts $parts]
 }
 
-# Fold the chain into at most R rows of the least width that allows it
-# (searched on the slice pitch); every row is padded with fill to that
-# width, the fill going just before the row's last tap.
-proc ::ushertaper::tiler::fold {items r} {
-    set p [T pitch]
-    set total 0.0
-    foreach it $items { set total [expr {$total + [width [lindex $it 0]]}] }
-    set wc [expr {$p * floor($total / $r / $p)}]
-    while 1 {
-        if {![catch {pack $items $wc} rows] && [llength $rows] <= $r} break
-        set wc [expr {$wc + $p}]
-    }
-    set wmax 0.0
-    foreach row $rows { set wmax [expr {max($wmax, [row_width $row])}] }
-    set fw [width ut_fill]
-    set padded {}
-    set tw [width ut_tap]
-    set per_tap [expr {int(round($tw / $fw))}]
-    foreach row $rows {
-        set nfill [expr {int(round(($wmax - [row_width $row]) / $fw))}]
-        set row [lrange $row 0 end-1]
-        # the run since the row's last tap
-        set run 0.0
-        foreach it $row {
-            set run [expr {[lindex $it 0] eq "ut_tap" ? 0.0 : $run + [width [lindex $it 0]]}]
+# The x range of a column's transistor diffusions relative to its left
+# edge ({} for a column without devices).
+proc ::ushertaper::tiler::column_devices {col} {
+    set lo ""; set hi ""
+    foreach c [dict get $col parts] {
+        foreach d [::ushertaper::template::device_x [slice_cell $c]] {
+            lassign $d a b
+            if {$lo eq "" || $a < $lo} { set lo $a }
+            if {$hi eq "" || $b > $hi} { set hi $b }
         }
-        # fill, with a tap in place of fill wherever the run would pass the limit
-        while {$nfill > 0} {
-            if {$run + $fw > [T tap_run_max] && $nfill >= $per_tap} {
-                lappend row [list ut_tap 0]; incr nfill -$per_tap; set run 0.0
-            } else {
-                lappend row [list ut_fill 0]; incr nfill -1; set run [expr {$run + $fw}]
+    }
+    return [expr {$lo eq "" ? {} : [list $lo $hi]}]
+}
+
+# Place the columns between the end caps, with taps where the latch-up rules
+# need them: every transistor diffusion within tap_reach of a tie (LU.a, the
+# PMOS to an n+ NWell tie; LU.b, the NMOS to a p+ p-well tie; a tap or an end
+# cap holds both at one x), and a tap shared by its neighbours on both sides.
+# Returns {placed width}: placed is a list of columns with x added, caps and
+# taps included (kind cap or tap, cell).
+proc ::ushertaper::tiler::place_columns {cols reach} {
+    lassign [lindex [::ushertaper::template::tie_x ut_tap] 0] tt0 tt1
+    lassign [lindex [::ushertaper::template::tie_x ut_capl] 0] lt0 lt1
+    lassign [lindex [::ushertaper::template::tie_x ut_capr] 0] rt0 rt1
+    set tw [width ut_tap]
+    set placed [list [dict create kind cap cell ut_capl width [width ut_capl] parts {} x 0.0]]
+    set x [width ut_capl]
+    set tie $lt1
+    set pending ""
+    set last [expr {[llength $cols] - 1}]
+    set ci 0
+    foreach col $cols {
+        set w [dict get $col width]
+        set dev [column_devices $col]
+        # the nearest tie that can follow: a tap's, or the right cap's
+        set nt [expr {$ci == $last ? $rt0 : $tt0}]
+        incr ci
+        set u [uncovered $pending $dev $x $tie $reach]
+        if {$u ne "" && $x + $w + $nt - $u > $reach} {
+            # no tie after this column could reach back: a tap goes first
+            if {$pending ne "" && $x + $tt0 - $pending > $reach} {
+                return -code error "internal: diffusion at [rnd $pending] um left beyond the reach of a tie"
+            }
+            lappend placed [dict create kind tap cell ut_tap width $tw parts {} x $x]
+            set tie [expr {$x + $tt1}]
+            set x [expr {$x + $tw}]
+            set pending ""
+            set u [uncovered $pending $dev $x $tie $reach]
+            if {$u ne "" && $x + $w + $nt - $u > $reach} {
+                return -code error "a strip of [rnd $w] um is wider than two ties can serve (LU.a/LU.b, [expr {2 * $reach}] um)"
             }
         }
-        lappend row [list ut_tap 0]
-        lappend padded $row
+        lappend placed [dict merge $col [dict create x $x]]
+        set pending $u
+        set x [expr {$x + $w}]
     }
-    return $padded
+    if {$pending ne "" && $x + $rt0 - $pending > $reach} {
+        lappend placed [dict create kind tap cell ut_tap width $tw parts {} x $x]
+        set x [expr {$x + $tw}]
+    }
+    lappend placed [dict create kind cap cell ut_capr width [width ut_capr] parts {} x $x]
+    return [list $placed [rnd [expr {$x + [width ut_capr]}]]]
+}
+# The leftmost diffusion that no tie to its left reaches once a column with
+# diffusions DEV (relative) stands at x, the last tie ending at TIE: the
+# pending one from earlier columns, or this column's first point beyond reach.
+proc ::ushertaper::tiler::uncovered {pending dev x tie reach} {
+    if {$pending ne ""} { return $pending }
+    if {![llength $dev]} { return "" }
+    lassign $dev d0 d1
+    if {$x + $d1 > $tie + $reach} { return [expr {max($x + $d0, $tie + $reach)}] }
+    return ""
 }
 
-proc ::ushertaper::tiler::row_width {row} {
-    set w 0.0
-    foreach it $row { set w [expr {$w + [width [lindex $it 0]]}] }
-    return $w
+# The p-well contact density of a placed row: um^2 of isolated p-well per
+# p+ tie contact (two cuts per tie).
+proc ::ushertaper::tiler::pwell_per_contact {placed w} {
+    set ties 0
+    foreach c $placed { if {[dict get $c kind] in {cap tap}} { incr ties } }
+    set pw [expr {($w - 2 * [T nw_ring_half]) * ([T pnw_y0] - [T nw_ring_half])}]
+    return [expr {$pw / (2.0 * $ties)}]
 }
 
-# Number of rows: the one with the least bounding-box area among those
-# within the aspect ratio limits (1:aspect_max .. aspect_max:1); of equal
-# areas, the one closer to square.
-proc ::ushertaper::tiler::choose_rows {items} {
+# The layout of the items for R rows: {placed width area}, or an error.
+proc ::ushertaper::tiler::layout {items rows reach} {
+    set cols {}
+    foreach it $items {
+        if {[dict get $it kind] eq "stage"} {
+            lappend cols [stage_column $it [dict get $it stage] $rows]
+        } else {
+            lappend cols $it
+        }
+    }
+    lassign [place_columns $cols $reach] placed w
+    if {[pwell_per_contact $placed $w] > [T pwell_per_contact]} {
+        return -code error "p-well contact density: [format %.1f [pwell_per_contact $placed $w]] um^2 per contact"
+    }
+    return [list $placed $w [expr {$w * $rows * [T height]}]]
+}
+
+# Rows: the count with the least bounding box among those whose aspect ratio
+# (the longer side over the shorter) stays within ASPECT; of equal areas,
+# the squarer.
+proc ::ushertaper::tiler::choose_rows {items aspect reach} {
     set h [T height]
-    set caps [expr {[width ut_capl] + [width ut_capr]}]
     set best ""
-    set seen {}
-    for {set r 1} {$r <= [llength $items]} {incr r} {
-        set rows [fold $items $r]
-        set nr [llength $rows]
-        if {$nr in $seen} continue
-        lappend seen $nr
-        set w [expr {$caps + [row_width [lindex $rows 0]]}]
-        set a [expr {$w / ($nr * $h)}]
-        if {$a > [T aspect_max] || $a < 1.0 / [T aspect_max]} continue
-        set score [list [expr {round($w * $nr * $h * 100)}] [expr {abs(log($a))}]]
+    set most 1
+    foreach it $items {
+        if {[dict get $it kind] eq "stage"} {
+            set k [lindex [dict get $it slices] 0]
+            if {[string is integer -strict $k]} { set most [expr {max($most, $k)}] }
+        }
+    }
+    for {set r 1} {$r <= min($most, 64)} {incr r} {
+        if {[catch {layout $items $r $reach} lay]} continue
+        lassign $lay placed w a
+        set ratio [expr {max($w / ($r * $h), ($r * $h) / $w)}]
+        if {$ratio > $aspect + 1e-9} continue
+        set score [list [expr {round($a * 100)}] $ratio]
         if {$best eq "" || [lindex $score 0] < [lindex $best 1 0] ||
-            ([lindex $score 0] == [lindex $best 1 0] && [lindex $score 1] < [lindex $best 1 1])} {
-            set best [list $nr $score]
+            ([lindex $score 0] == [lindex $best 1 0] && $ratio < [lindex $best 1 1])} {
+            set best [list $r $score]
         }
     }
     if {$best eq ""} {
-        return -code error "no row count keeps the macro within 1:[T aspect_max] to [T aspect_max]:1"
+        return -code error "no row count keeps the macro within an aspect ratio of $aspect:1 (give a larger --aspect)"
     }
     return [lindex $best 0]
 }
 
 # ---- geometry -------------------------------------------------------------
 
-# Pin shapes of the inverter slices from the library LEF: A and Y rectangles
-# {x0 y0 x1 y1} in the slice's own coordinates.
-proc ::ushertaper::tiler::slice_pins {lef cell} {
-    set d [::ushertaper::lef::pins $lef $cell]
-    return [list [lrange [lindex [dict get $d A] 0] 1 end] [lrange [lindex [dict get $d Y] 0] 1 end]]
-}
-
-# Map a rectangle in row R's own coordinates to the macro's.
-# The macro's origin is its bounding box's lower-left corner: row 0's VSS
-# rail centre lies nbl (the nBuLay overhang) above it (origin_y), so that the
-# LEF needs no ORIGIN offset and the GDS lines up with it when placed.
-proc ::ushertaper::tiler::origin_y {} { return [expr {-[T nbl_y0]}] }
-proc ::ushertaper::tiler::to_macro {r w x0 y0 x1 y1} {
-    set h [T height]
-    set o [origin_y]
-    if {$r % 2 == 0} {
-        set base [expr {$o + $r * $h}]
-        return [list [expr {$x0}] [expr {$base + $y0}] [expr {$x1}] [expr {$base + $y1}]]
-    }
-    set top [expr {$o + ($r + 1) * $h}]
-    return [list [expr {$w - $x1}] [expr {$top - $y1}] [expr {$w - $x0}] [expr {$top - $y0}]]
-}
-
-# A turn column's Metal2 (row coordinates, centre XC) from a track y0..y1
-# to the boundary with the next row (OUT 1) or the previous one (OUT 0):
-# even rows have the next row across their top (VDD), odd rows across y = 0.
-proc ::ushertaper::tiler::turn_m2 {xc ri out y0 y1} {
-    set mh [expr {[T turn_m2_w] / 2.0}]
-    if {($ri % 2 == 0) == $out} {
-        return [list m2 [expr {$xc - $mh}] $y0 [expr {$xc + $mh}] [T height]]
-    }
-    return [list m2 [expr {$xc - $mh}] 0 [expr {$xc + $mh}] $y1]
-}
-
 proc ::ushertaper::tiler::rnd {v} { return [expr {round($v * 200.0) / 200.0}] }
 
+# The pin track of row R (macro y): {y0 y1}.  Even rows are as drawn, odd
+# rows mirrored about their bottom (VDD) edge.
+proc ::ushertaper::tiler::track {r} {
+    set h [T height]
+    if {$r % 2 == 0} { return [list [expr {$r * $h + [T y_m2_y0]}] [expr {$r * $h + [T y_m2_y1]}]] }
+    return [list [expr {($r + 1) * $h - [T y_m2_y1]}] [expr {($r + 1) * $h - [T y_m2_y0]}]]
+}
+# A row-local y (as drawn) in macro coordinates.
+proc ::ushertaper::tiler::row_y {r y} {
+    set h [T height]
+    return [expr {$r % 2 == 0 ? $r * $h + $y : ($r + 1) * $h - $y}]
+}
+
+# A via stack from the Metal2 track of row R up to Metal4 at x: Via2, a
+# Metal3 pad, Via3.
+proc ::ushertaper::tiler::track_stack {x r} {
+    lassign [track $r] y0 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    set vh [expr {[T via] / 2.0}]; set ph [expr {[T via_pad] / 2.0}]
+    return [list [list via2 [expr {$x - $vh}] [expr {$y - $vh}] [expr {$x + $vh}] [expr {$y + $vh}]] \
+                 [list m3 [expr {$x - $ph}] [expr {$y - $ph}] [expr {$x + $ph}] [expr {$y + $ph}]] \
+                 [list via3 [expr {$x - $vh}] [expr {$y - $vh}] [expr {$x + $vh}] [expr {$y + $vh}]]]
+}
+# A Metal4 column at x joining the stacks of rows 0..R-1.
+proc ::ushertaper::tiler::m4_join {x rows} {
+    set jh [expr {[T join_m4_w] / 2.0}]
+    set ph [expr {[T via_pad] / 2.0}]
+    lassign [track 0] a0 a1
+    lassign [track [expr {$rows - 1}]] b0 b1
+    set ya [expr {min(($a0 + $a1) / 2.0, ($b0 + $b1) / 2.0) - $ph}]
+    set yb [expr {max(($a0 + $a1) / 2.0, ($b0 + $b1) / 2.0) + $ph}]
+    return [list m4 [expr {$x - $jh}] $ya [expr {$x + $jh}] $yb]
+}
+
+# The A and Y pin rectangles of a part (macro coordinates, row R, column at x).
+proc ::ushertaper::tiler::part_pins {cell x r} {
+    set n [expr {[regexp {^ut_inv_(\d+)$} $cell -> k] ? $k : 1}]
+    lassign [::ushertaper::template::inv_pins $cell $n] - a - y
+    lassign [track $r] t0 t1
+    return [list [list [expr {$x + [lindex $a 0]}] $t0 [expr {$x + [lindex $a 2]}] $t1] \
+                 [list [expr {$x + [lindex $y 0]}] $t0 [expr {$x + [lindex $y 2]}] $t1]]
+}
+
 # Build the plan.  Returns a dict:
-#   name c_l c_y n f stages rows (cells with end caps, row 0 first)
-#   width height (um), shapes: {layer x0 y0 x1 y1} (Magic layer names,
-#   macro coordinates), labels: {net layer x0 y0 x1 y1 index use}.
-#   Options (the test macro that holds every slice, ut_sampler):
-#   -stages LIST  the stage list itself (dicts with slices: finger counts or
-#                 slice names); C_L and N then only name the plan
+#   name c_l c_y n f stages rows (cell names per row, row 0 first: end caps,
+#   taps, stage parts, fill) columns (the placed columns) width height (um,
+#   the block's boundary: rows x the row height) shapes {layer x0 y0 x1 y1}
+#   (Magic layers, macro coordinates) labels {net layer x0 y0 x1 y1 index
+#   use class}.
+#   Options:
+#   -stages LIST  the stage list itself (dicts with slices: one finger count or
+#                 one slice name); C_L and N then only name the plan
 #   -rows R       this many rows
-#   -tie 1        a ut_tie after row 0's first tap, HI out at the top edge and
-#                 LO at the bottom edge on Metal2 (one row only)
-#   -fill 1       a ut_fill after the last stage
+#   -aspect A     the largest aspect ratio when the rows are chosen (default
+#                 the template's aspect_max)
+#   -tie 1        a ut_tie column before stage 1, HI out at the bottom edge and
+#                 LO at the top edge on Metal2 (test macro; one row)
+#   -fill 1       a ut_fill column after the last stage
 #   -apin bottom  pin A on Metal2 down to the bottom edge from stage 1's A
 #                 (instead of along the track to the left edge)
+#   -reach UM     the tap reach (default tap_reach; the planted latch-up
+#                 fault places taps with a larger one)
 proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
-    set o [dict merge {-stages "" -rows "" -tie 0 -apin edge -fill 0} $args]
+    set o [dict merge [dict create -stages "" -rows "" -aspect [T aspect_max] -tie 0 -apin edge -fill 0 -reach [T tap_reach]] $args]
+    if {![string is double -strict [dict get $o -aspect]] || [dict get $o -aspect] < 1} {
+        return -code error "the aspect ratio limit must be a number >= 1, got \"[dict get $o -aspect]\""
+    }
     if {[dict get $o -stages] eq ""} {
         set st [stages $c_l $c_y $n]
         set f [taper $c_l $c_y $n]
@@ -278,209 +332,165 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
         set n [llength $st]
         set f 0.0
     }
-    set items [chain $st]
-    if {[dict get $o -tie]} { set items [linsert $items 0 [list ut_tie 0]] }
-    if {[dict get $o -fill]} { lappend items [list ut_fill 0] }
+    set items {}
+    if {[dict get $o -tie]} { lappend items [dict create kind tie width [width ut_tie] parts {ut_tie}] }
+    set i 0
+    foreach s $st { incr i; lappend items [dict merge $s [dict create kind stage stage $i]] }
+    if {[dict get $o -fill]} { lappend items [dict create kind fill width [width ut_fill] parts {ut_fill}] }
     set r [dict get $o -rows]
-    if {$r eq ""} { set r [choose_rows $items] }
-    set rows [fold $items $r]
-    if {[dict get $o -tie] && [llength $rows] != 1} { return -code error "a plan with a tie must be one row" }
-    set nb [expr {-[T nbl_y0]}]
+    if {$r eq ""} { set r [choose_rows $items [dict get $o -aspect] [dict get $o -reach]] }
+    if {[dict get $o -tie] && $r != 1} { return -code error "a plan with a tie must be one row" }
+    lassign [layout $items $r [dict get $o -reach]] placed w
     set h [T height]
-    set capw [width ut_capl]
-    set w [expr {2 * $capw + [row_width [lindex $rows 0]]}]
+    set fw [width ut_fill]
+    # rows of cells, left to right
+    set rows {}
+    for {set ri 0} {$ri < $r} {incr ri} {
+        set row {}
+        foreach c $placed {
+            set part [expr {$ri < [llength [dict get $c parts]] ? [slice_cell [lindex [dict get $c parts] $ri]] : ""}]
+            if {[dict get $c kind] in {cap tap}} { set part [dict get $c cell] }
+            set used 0.0
+            if {$part ne ""} { lappend row $part; set used [width $part] }
+            for {set k 0} {$k < int(round(([dict get $c width] - $used) / $fw))} {incr k} { lappend row ut_fill }
+        }
+        lappend rows $row
+    }
     set shapes {}
     set labels {}
-    # per row: item offsets (row coordinates) and pin shapes
-    set info {}
-    foreach row $rows {
-        set x $capw
-        set its {}
-        foreach it $row {
-            lassign $it cell s
-            if {$s > 0} {
-                lassign [slice_pins $lef $cell] a y
-                lassign $a ax0 ay0 ax1 ay1
-                lassign $y yx0 yy0 yx1 yy1
-                lappend its [dict create stage $s x $x a [list [expr {$x + $ax0}] $ay0 [expr {$x + $ax1}] $ay1] \
-                                 y [list [expr {$x + $yx0}] $yy0 [expr {$x + $yx1}] $yy1]]
-            }
-            set x [expr {$x + [width $cell]}]
-        }
-        lappend info $its
-    }
-    set ty0 [T y_m2_y0]; set ty1 [T y_m2_y1]
-    set by0 [T abus_m3_y0]; set by1 [T abus_m3_y1]
-    set bmid [expr {($by0 + $by1) / 2.0}]
-    set tmid [expr {($ty0 + $ty1) / 2.0}]
-    set vh [expr {[T via] / 2.0}]
     set ah [expr {[T a_m2_w] / 2.0}]
-    set mh [expr {[T turn_m2_w] / 2.0}]
-    # turn columns in row coordinates: at the end (outgoing), at the start (incoming)
-    set out_v1 [expr {$w - $capw + [T turn_v1]}]
-    set out_v2 [expr {$w - $capw + [T turn_v2]}]
-    set in_v1  [expr {$capw - [T turn_v1]}]
-    set in_v2  [expr {$capw - [T turn_v2]}]
-    for {set ri 0} {$ri < $r} {incr ri} {
-        set its [lindex $info $ri]
-        set rs {}
-        # stage groups in this row
-        set groups [dict create]
-        foreach it $its { dict lappend groups [dict get $it stage] $it }
-        # split stages: the first group continues the previous row's last stage,
-        # the last group continues into the next row
-        set first_s [dict get [lindex $its 0] stage]
-        set last_s [dict get [lindex $its end] stage]
-        set split_in [expr {$ri > 0 && [dict get [lindex $info $ri-1 end] stage] == $first_s}]
-        set split_out [expr {$ri < $r - 1 && [dict get [lindex $info $ri+1 0] stage] == $last_s}]
-        # stage-to-stage joins inside the row: Y of one to A of the next, on the track
-        for {set k 0} {$k < [llength $its] - 1} {incr k} {
-            set p [lindex $its $k]; set q [lindex $its $k+1]
-            if {[dict get $q stage] == [dict get $p stage] + 1} {
-                lappend rs [list m2 [lindex [dict get $p y] 2] $ty0 [lindex [dict get $q a] 0] $ty1]
+    set vh [expr {[T via] / 2.0}]
+    set ph [expr {[T via_pad] / 2.0}]
+    set stagecols [lmap c $placed { expr {[dict get $c kind] eq "stage" ? $c : [continue]} }]
+    # stage i's output to stage i+1's input, in every row that has either
+    for {set i 0} {$i < [llength $stagecols] - 1} {incr i} {
+        set p [lindex $stagecols $i]; set q [lindex $stagecols $i+1]
+        set pe [expr {[dict get $p x] + [dict get $p width]}]
+        set xj [rnd [expr {($pe + [dict get $q x]) / 2.0}]]
+        set nr [expr {max([llength [dict get $p parts]], [llength [dict get $q parts]])}]
+        for {set ri 0} {$ri < $nr} {incr ri} {
+            lassign [track $ri] t0 t1
+            set left [expr {$xj - $ph}]; set right [expr {$xj + $ph}]
+            if {$ri < [llength [dict get $p parts]]} {
+                set left [expr {min($left, [lindex [part_pins [slice_cell [lindex [dict get $p parts] $ri]] [dict get $p x] $ri] 1 2])}]
             }
-        }
-        # buses of parallel groups: Y on Metal3 over the track, A on the low Metal3 track
-        dict for {s g} $groups {
-            set ins [expr {$split_in && $s == $first_s}]
-            set outs [expr {$split_out && $s == $last_s}]
-            if {[llength $g] < 2 && !$ins && !$outs} continue
-            # Y bus: needed when the group has parallel slices or its output
-            # arrives from the previous row's turn (on Metal3 over the track)
-            set ybus [expr {[llength $g] > 1 || $ins}]
-            set yx {}; set ax {}
-            foreach it $g {
-                if {$ybus} {
-                    set yr [dict get $it y]
-                    set vx [expr {[lindex $yr 2] - 0.05 - $vh}]
-                    lappend rs [list via2 [expr {$vx - $vh}] [expr {$tmid - $vh}] [expr {$vx + $vh}] [expr {$tmid + $vh}]]
-                    lappend yx $vx
-                }
-                set ar [dict get $it a]
-                set cx [expr {[lindex $ar 2] - $ah}]
-                # Metal2 stub from the A riser down to the low track, Via2 there
-                lappend rs [list m2 [expr {$cx - $ah}] $by0 [expr {$cx + $ah}] $ty0]
-                lappend rs [list via2 [expr {$cx - $vh}] [expr {$bmid - $vh}] [expr {$cx + $vh}] [expr {$bmid + $vh}]]
-                lappend ax $cx
+            if {$ri < [llength [dict get $q parts]]} {
+                set right [expr {max($right, [lindex [part_pins [slice_cell [lindex [dict get $q parts] $ri]] [dict get $q x] $ri] 0 0])}]
             }
-            if {$ins} { lappend yx $in_v1; lappend ax $in_v2 }
-            if {$outs} { lappend ax $out_v2 }
-            set e [expr {$vh + 0.05}]
-            if {$ybus} {
-                lappend rs [list m3 [expr {[tcl::mathfunc::min {*}$yx] - $e}] $ty0 [expr {[tcl::mathfunc::max {*}$yx] + $e}] $ty1]
-            }
-            lappend rs [list m3 [expr {[tcl::mathfunc::min {*}$ax] - $e}] $by0 [expr {[tcl::mathfunc::max {*}$ax] + $e}] $by1]
+            lappend shapes [list m2 $left $t0 $right $t1]
+            if {$nr > 1} { lappend shapes {*}[track_stack $xj $ri] }
         }
-        # turn to the next row
-        if {$ri < $r - 1} {
-            set last [lindex $its end]
-            # Y net: along the track to the first turn column, then up
-            # the next row lies across this row's VDD rail (even rows) or VSS rail (odd)
-            lappend rs [list m2 [lindex [dict get $last y] 2] $ty0 [expr {$out_v1 + $mh}] $ty1]
-            lappend rs [turn_m2 $out_v1 $ri 1 $ty0 $ty1]
-            if {$split_out} {
-                # A net: from the low track through the second turn column
-                lappend rs [list via2 [expr {$out_v2 - $vh}] [expr {$bmid - $vh}] [expr {$out_v2 + $vh}] [expr {$bmid + $vh}]]
-                lappend rs [turn_m2 $out_v2 $ri 1 $by0 $by1]
-            }
-        }
-        if {$ri > 0} {
-            set fst [lindex $its 0]
-            lappend rs [turn_m2 $in_v1 $ri 0 $ty0 $ty1]
-            if {$split_in} {
-                # the turned nets land on the buses through Via2
-                lappend rs [list via2 [expr {$in_v1 - $vh}] [expr {$tmid - $vh}] [expr {$in_v1 + $vh}] [expr {$tmid + $vh}]]
-                lappend rs [turn_m2 $in_v2 $ri 0 $by0 $by1]
-                lappend rs [list via2 [expr {$in_v2 - $vh}] [expr {$bmid - $vh}] [expr {$in_v2 + $vh}] [expr {$bmid + $vh}]]
-            } else {
-                # the previous stage's output runs along the track to this row's first A
-                lappend rs [list m2 [expr {$in_v1 - $mh}] $ty0 [lindex [dict get $fst a] 0] $ty1]
-            }
-        }
-        # macro pins A (row 0 start) and Y (last row end), out to the macro edge
-        set rl {}
-        if {$ri == 0 && [dict get $o -apin] eq "bottom"} {
-            set a [dict get [lindex $its 0] a]
-            set cx [expr {[lindex $a 2] - $ah}]
-            lappend rs [list m2 [expr {$cx - $ah}] -$nb [expr {$cx + $ah}] $ty0]
-            lappend rl [list A m2 [expr {$cx - $ah}] -$nb [expr {$cx + $ah}] $ty0 1 signal input]
-        } elseif {$ri == 0} {
-            set a [dict get [lindex $its 0] a]
-            lappend rs [list m2 0 $ty0 [lindex $a 2] $ty1]
-            lappend rl [list A m2 0 $ty0 [lindex $a 2] $ty1 1 signal input]
-        }
-        if {$ri == 0 && [dict get $o -tie]} {
-            # the tie's HI (on the track) up to the top edge, LO (a pad) down to the bottom edge
-            set x 0.0
-            foreach c [lindex $rows 0] { if {[lindex $c 0] eq "ut_tie"} break; set x [expr {$x + [width [lindex $c 0]]}] }
-            set x [expr {$x + $capw}]
-            set tp [::ushertaper::lef::pins $lef ut_tie]
-            lassign [lrange [lindex [dict get $tp HI] 0] 1 end] hx0 hy0 hx1 hy1
-            lassign [lrange [lindex [dict get $tp LO] 0] 1 end] lx0 ly0 lx1 ly1
-            set hx [expr {$x + $hx0 + $mh + 0.06}]
-            set lx [expr {$x + ($lx0 + $lx1) / 2.0}]
-            set hi [list [expr {$hx - $mh}] $hy0 [expr {$hx + $mh}] [expr {$h + $nb}]]
-            set lo [list [expr {$lx - $mh}] -$nb [expr {$lx + $mh}] $ly1]
-            lappend rs [list m2 {*}$hi] [list m2 {*}$lo]
-            lappend rl [list HI m2 {*}$hi 6 signal output] [list LO m2 {*}$lo 7 signal output]
-        }
-        if {$ri == $r - 1} {
-            set y [dict get [lindex $its end] y]
-            lappend rs [list m2 [lindex $y 0] $ty0 $w $ty1]
-            lappend rl [list Y m2 [lindex $y 0] $ty0 $w $ty1 2 signal output]
-        }
-        # the row's VBN track is a pin shape (reachable from both macro edges)
-        # (painted in the macro too, so that the abstract sees the whole track)
-        lappend rs [list m3 0 [T vbn_m3_y0] $w [T vbn_m3_y1]]
-        lappend rl [list VBN m3 0 [T vbn_m3_y0] $w [T vbn_m3_y1] 5 ground inout]
-        foreach s $rs {
-            lassign $s layer x0 y0 x1 y1
-            lappend shapes [list $layer {*}[lmap v [to_macro $ri $w $x0 $y0 $x1 $y1] {rnd $v}]]
-        }
-        foreach l $rl {
-            lassign $l net layer x0 y0 x1 y1 idx use cls
-            lappend labels [list $net $layer {*}[lmap v [to_macro $ri $w $x0 $y0 $x1 $y1] {rnd $v}] $idx $use $cls]
-        }
+        if {$nr > 1} { lappend shapes [m4_join $xj $nr] }
     }
-    # power straps on Metal4 over the tap columns next to the end caps, the
-    # macro's full height: VSS and VBN over the left one, VDD and VSS over
-    # the right one, with via stacks onto every rail (VDD, VSS) or VBN track
-    set tw [width ut_tap]
-    set sw [expr {[T strap_m4_w] / 2.0}]
-    set pad [expr {[T via_pad] / 2.0}]
-    set rh [expr {[T rail_w] / 2.0}]
-    set vbm [expr {([T vbn_m3_y0] + [T vbn_m3_y1]) / 2.0}]
+    # macro pin A: stage 1's A in row 0, along the track to the left edge or
+    # down to the bottom edge
+    set s1 [lindex $stagecols 0]
+    lassign [part_pins [slice_cell [lindex [dict get $s1 parts] 0]] [dict get $s1 x] 0] a1 -
+    lassign [track 0] t0 t1
+    if {[dict get $o -apin] eq "bottom"} {
+        set cx [expr {[lindex $a1 2] - $ah}]
+        set rect [list [expr {$cx - $ah}] 0.0 [expr {$cx + $ah}] $t1]
+    } else {
+        set rect [list 0.0 $t0 [lindex $a1 2] $t1]
+    }
+    lappend shapes [list m2 {*}$rect]
+    lappend labels [list A m2 {*}$rect 1 signal input]
+    # macro pin Y: the last stage's parts joined on Metal4 inside every part's
+    # Y pin, row 0 along the track to the right edge
+    set sn [lindex $stagecols end]
+    set nr [llength [dict get $sn parts]]
+    set ymin ""
+    for {set ri 0} {$ri < $nr} {incr ri} {
+        lassign [part_pins [slice_cell [lindex [dict get $sn parts] $ri]] [dict get $sn x] $ri] - yr
+        if {$ymin eq "" || [lindex $yr 2] < $ymin} { set ymin [lindex $yr 2] }
+        if {$ri == 0} { set y0r $yr }
+    }
+    if {$nr > 1} {
+        set xy [rnd [expr {$ymin - $ph - 0.05}]]
+        for {set ri 0} {$ri < $nr} {incr ri} { lappend shapes {*}[track_stack $xy $ri] }
+        lappend shapes [m4_join $xy $nr]
+    }
+    set rect [list [lindex $y0r 0] $t0 $w $t1]
+    lappend shapes [list m2 {*}$rect]
+    lappend labels [list Y m2 {*}$rect 2 signal output]
+    # the tie (test macro): HI from its track down to the bottom edge, LO (its
+    # Metal1 column) up to the top edge on Metal2
+    if {[dict get $o -tie]} {
+        set tc [lindex $placed 1]
+        set tx [dict get $tc x]
+        set cols [::ushertaper::template::inv_columns ut_tie 2]
+        set cx2 [expr {$tx + [lindex $cols 2]}]
+        set hi [list [expr {$cx2 - $ah}] 0.0 [expr {$cx2 + $ah}] $t1]
+        set ly [expr {([T ncont_y0] + [T ncont_y1]) / 2.0}]
+        set lo [list [expr {$cx2 - $ah}] [expr {$ly - $vh - [T via_m2_end]}] [expr {$cx2 + $ah}] $h]
+        lappend shapes [list m2 {*}$hi] [list via1 [expr {$cx2 - $vh}] [expr {$ly - $vh}] [expr {$cx2 + $vh}] [expr {$ly + $vh}]] [list m2 {*}$lo]
+        lappend labels [list HI m2 {*}$hi 6 signal output] [list LO m2 {*}$lo 7 signal output]
+    }
+    # power straps on Metal4 the block's full height over the end caps: VBN
+    # (on the cap's VBN riser) and VSS over the left one, VDD (on the cap's
+    # n+ tie) and VSS over the right one.  VSS stacks sit on every VSS rail,
+    # inside the boundary (the rails on the edges are half outside it), VBN
+    # stacks on the riser of every row, VDD stacks on the n+ tie of every row.
     set top [expr {$r * $h}]
-    foreach {net xc} [list VSS [expr {$capw + [T strap_x1]}] VBN [expr {$capw + [T strap_x2]}] \
-                          VDD [expr {$w - $capw - $tw + [T strap_x1]}] VSS [expr {$w - $capw - $tw + [T strap_x2]}]] {
-        set ys {}
+    set capr_x [expr {$w - [width ut_capr]}]
+    lassign [lindex [::ushertaper::template::tie_x ut_capr] 0] rt0 rt1
+    set straps [list VBN [T cap_riser_x] VSS [T cap_vss_x] \
+                     VDD [expr {$capr_x + ($rt0 + $rt1) / 2.0}] VSS [expr {$capr_x + [width ut_capr] - [T cap_riser_x]}]]
+    set sw [expr {[T strap_m4_w] / 2.0}]
+    set pw [expr {[T rail_pad_w] / 2.0}]
+    set pad_h [T rail_pad_h]
+    foreach {net xc} $straps {
+        set xc [rnd $xc]
+        switch -- $net {
+            VSS {
+                # via1 and via2 within the rail's inner half, the pads 0.07 past
+                # the rail line, via3 0.05 inside the boundary
+                for {set k 0} {$k <= $r} {incr k 2} {
+                    set yc [expr {$k * $h}]
+                    set sg [expr {$k == $r ? -1 : 1}]
+                    set vc [expr {$yc + $sg * ([T rail_w] / 2.0 - 0.01 - $vh)}]
+                    set pc [expr {$yc + $sg * ($pad_h / 2.0 - 0.07)}]
+                    set v3 [expr {$yc + $sg * (0.05 + $vh)}]
+                    foreach {l c hx hy} [list via1 $vc $vh $vh m2 $pc $pw [expr {$pad_h / 2.0}] via2 $vc $vh $vh via3 $v3 $vh $vh] {
+                        lappend shapes [list $l [expr {$xc - $hx}] [expr {$c - $hy}] [expr {$xc + $hx}] [expr {$c + $hy}]]
+                    }
+                    # the Metal3 pad from the M2 pad's outer edge past via3 (V3.c1)
+                    set m3a [expr {$pc - $sg * $pad_h / 2.0}]
+                    set m3b [expr {$v3 + $sg * ($vh + 0.05)}]
+                    lappend shapes [list m3 [expr {$xc - $pw}] [expr {min($m3a, $m3b)}] [expr {$xc + $pw}] [expr {max($m3a, $m3b)}]]
+                }
+            }
+            VBN - VDD {
+                set layers [expr {$net eq "VBN" ? {via2 m3 via3} : {via1 m2 via2 m3 via3}}]
+                set yl [T [expr {$net eq "VBN" ? "vbn_stack_y" : "vdd_stack_y"}]]
+                for {set k 0} {$k < $r} {incr k} {
+                    set yc [row_y $k $yl]
+                    foreach l $layers {
+                        set e [expr {$l in {m2 m3} ? $ph : $vh}]
+                        lappend shapes [list $l [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]]
+                    }
+                }
+            }
+        }
         if {$net eq "VBN"} {
-            for {set i 0} {$i < $r} {incr i} { lappend ys [expr {[origin_y] + ($i % 2 ? ($i + 1) * $h - $vbm : $i * $h + $vbm)}] }
-            set stack {via3}
-        } else {
-            for {set i 0} {$i <= $r} {incr i} {
-                if {($i % 2 == 0) == ($net eq "VSS")} { lappend ys [expr {[origin_y] + $i * $h}] }
-            }
-            set stack {via1 m2 via2 m3 via3}
-        }
-        if {![llength $ys]} continue
-        foreach yc $ys {
-            foreach l $stack {
-                set e [expr {$l in {m2 m3} ? $pad : $vh}]
-                lappend shapes [list $l {*}[lmap v [list [expr {$xc - $e}] [expr {$yc - $e}] [expr {$xc + $e}] [expr {$yc + $e}]] {rnd $v}]]
+            # and on Metal3 from the west edge to each row's VBN stack (a
+            # bias route can reach it from the left without Metal4)
+            for {set k 0} {$k < $r} {incr k} {
+                set yc [row_y $k [T vbn_stack_y]]
+                set s [list 0.0 [expr {$yc - $ph}] [expr {$xc + $ph}] [expr {$yc + $ph}]]
+                lappend shapes [list m3 {*}$s]
+                lappend labels [list VBN m3 {*}$s 5 ground inout]
             }
         }
-        # each strap runs the block's full height, so that a grid above can
-        # cross it anywhere (in the bounding box, which takes in nBuLay)
-        set y0 0.0
-        set y1 [expr {$r * $h + 2 * [origin_y]}]
-        set s [lmap v [list [expr {$xc - $sw}] $y0 [expr {$xc + $sw}] $y1] {rnd $v}]
+        set s [list [expr {$xc - $sw}] 0.0 [expr {$xc + $sw}] $top]
         lappend shapes [list m4 {*}$s]
         lappend labels [list $net m4 {*}$s [dict get {VDD 3 VSS 4 VBN 5} $net] [dict get {VDD power VSS ground VBN ground} $net] inout]
     }
-    set cellrows [lmap row $rows { concat ut_capl [lmap it $row {lindex $it 0}] ut_capr }]
-    return [dict create name $name c_l $c_l c_y $c_y n $n f $f stages $st rows $cellrows tie [dict get $o -tie] \
-                width [rnd $w] height [rnd [expr {$r * $h}]] origin_y [origin_y] shapes $shapes labels $labels]
+    set shapes [lmap s $shapes { list [lindex $s 0] {*}[lmap v [lrange $s 1 end] {rnd $v}] }]
+    set labels [lmap l $labels { list [lindex $l 0] [lindex $l 1] {*}[lmap v [lrange $l 2 5] {rnd $v}] {*}[lrange $l 6 end] }]
+    return [dict create name $name c_l $c_l c_y $c_y n $n f $f stages $st rows $rows tie [dict get $o -tie] \
+                columns [lmap c $placed { dict remove $c target fingers slices error }] \
+                width [rnd $w] height [rnd $top] origin_y 0.0 shapes $shapes labels $labels]
 }
 
 # ---- views from the stage list ------------------------------------------
@@ -492,8 +502,19 @@ proc ::ushertaper::tiler::net {i n} {
     return n$i
 }
 
-# CDL (M-form cells, X-form instances) of the macro from its stage list and
-# the library's hand-written CDL.  Taps, caps and fill hold no devices.
+# The subcircuit of a strip of K fingers, derived mechanically from the
+# hand-written one-finger inverter: the same devices with the multiplier K.
+proc ::ushertaper::tiler::strip_cdl {lib k} {
+    if {![regexp {(\.SUBCKT ut_inv_1 .*?\.ENDS\n)} $lib -> one]} { return -code error "no subcircuit ut_inv_1 to derive strips from" }
+    set t [string map [list ".SUBCKT ut_inv_1 " ".SUBCKT ut_inv_$k "] $one]
+    if {[regsub -all { m=1\M} $t " m=$k" t] != 2} { return -code error "ut_inv_1 is not one NMOS and one PMOS with m=1" }
+    return "* strip of $k fingers, derived from ut_inv_1 (tcl/tiler.tcl strip_cdl)\n$t"
+}
+
+# CDL (M-form cells, X-form instances) of the macro from its plan (the
+# stage columns' parts) and the library's hand-written CDL; a strip that the
+# library does not hold gets its subcircuit from strip_cdl.  Taps, caps and
+# fill hold no devices.
 proc ::ushertaper::tiler::cdl {plan cellcdl} {
     set fh [open $cellcdl]; set lib [read $fh]; close $fh
     set n [dict get $plan n]
@@ -501,13 +522,14 @@ proc ::ushertaper::tiler::cdl {plan cellcdl} {
     set used [dict create]
     set body {}
     set i 0
-    foreach s [dict get $plan stages] {
+    foreach c [dict get $plan columns] {
+        if {[dict get $c kind] ne "stage"} continue
         incr i
         set j 0
-        foreach k [dict get $s slices] {
-            set c [slice_cell $k]
-            dict set used $c 1
-            lappend body "Xs${i}_$j [net [expr {$i - 1}] $n] [net $i $n] VDD VSS VBN $c"
+        foreach k [dict get $c parts] {
+            set cell [slice_cell $k]
+            dict set used $cell 1
+            lappend body "Xs${i}_$j [net [expr {$i - 1}] $n] [net $i $n] VDD VSS VBN $cell"
             incr j
         }
     }
@@ -519,13 +541,28 @@ proc ::ushertaper::tiler::cdl {plan cellcdl} {
     }
     set out "* $name: tapered buffer, N = $n, F = [format %.4f [dict get $plan f]], from the tiler's stage list\n"
     foreach cell [lsort -dictionary [dict keys $used]] {
-        if {![regexp "(\\.SUBCKT $cell .*?\\.ENDS\n)" $lib -> sub]} {
+        if {[regexp "(\\.SUBCKT $cell .*?\\.ENDS\n)" $lib -> sub]} {
+            append out $sub
+        } elseif {[regexp {^ut_inv_(\d+)$} $cell -> k]} {
+            append out [strip_cdl $lib $k]
+        } else {
             return -code error "no subcircuit $cell in $cellcdl"
         }
-        append out $sub
     }
     append out ".SUBCKT $name $ports\n[join $body \n]\n.ENDS\n"
     return $out
+}
+
+# The inverter strips of a plan (the macro builder draws those that the
+# leaf library does not hold).
+proc ::ushertaper::tiler::strips {plan} {
+    set out {}
+    foreach row [dict get $plan rows] {
+        foreach c $row {
+            if {[regexp {^ut_inv_\d+$} $c] && $c ni $out} { lappend out $c }
+        }
+    }
+    return [lsort -dictionary $out]
 }
 
 proc ::ushertaper::tiler::polarity {n} { return [expr {$n % 2 ? "inverting" : "noninverting"}] }

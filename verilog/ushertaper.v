@@ -17,7 +17,7 @@ module ut_inv_1 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.1199, 0.1070);
+    (A -=> Y) = (0.1188, 0.1061);
   endspecify
 endmodule
 `endcelldefine
@@ -36,7 +36,7 @@ module ut_inv_2 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0855, 0.0794);
+    (A -=> Y) = (0.0847, 0.0787);
   endspecify
 endmodule
 `endcelldefine
@@ -55,7 +55,7 @@ module ut_inv_3 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0744, 0.0698);
+    (A -=> Y) = (0.0734, 0.0689);
   endspecify
 endmodule
 `endcelldefine
@@ -74,7 +74,7 @@ module ut_inv_4 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0669, 0.0633);
+    (A -=> Y) = (0.0658, 0.0623);
   endspecify
 endmodule
 `endcelldefine
@@ -93,7 +93,7 @@ module ut_inv_6 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0589, 0.0564);
+    (A -=> Y) = (0.0577, 0.0553);
   endspecify
 endmodule
 `endcelldefine
@@ -112,7 +112,7 @@ module ut_inv_8 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0545, 0.0526);
+    (A -=> Y) = (0.0531, 0.0514);
   endspecify
 endmodule
 `endcelldefine
@@ -131,7 +131,7 @@ module ut_inv_12 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0496, 0.0485);
+    (A -=> Y) = (0.0481, 0.0472);
   endspecify
 endmodule
 `endcelldefine
@@ -150,7 +150,7 @@ module ut_inv_16 (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.0472, 0.0465);
+    (A -=> Y) = (0.0455, 0.0451);
   endspecify
 endmodule
 `endcelldefine
@@ -169,7 +169,7 @@ module ut_in (Y, A
   not (Y, A);
   specify
     // tt, input transition 96.6 ps, load 23.4 fF (rise, fall) ns
-    (A -=> Y) = (0.1880, 0.1652);
+    (A -=> Y) = (0.1860, 0.1636);
   endspecify
 endmodule
 `endcelldefine

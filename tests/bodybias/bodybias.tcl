@@ -29,9 +29,11 @@
 # Checks (each bench, each corner, over the range): the switching threshold
 # falls strictly as VBN rises, by at least 20 mV end to end; the p-well/NWell
 # and nBuLay/substrate junctions are reverse-biased at every point; the
-# n+/p-well junctions are reverse-biased for every VBN < 0; the range reaches
-# at least +0.1 V.  With "damaged", the tap's p+ contacts are removed from the
-# slice bench first (a planted fault the test must fail on).
+# n+/p-well junctions draw no forward current (above 10 fA, the resolution of
+# the printed currents) for any VBN < 0; the range reaches
+# at least +0.1 V.  With "damaged", the p+ contacts of the slice bench's
+# ties (end caps and tap) are removed first (a planted fault the test must
+# fail on).
 # One PASS/FAIL line.
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
@@ -52,14 +54,14 @@ set corners {tt ss}
 
 # ---- the benches ---------------------------------------------------------------
 set benches {}
-set damage ""
-if {$damaged} {
-    set g ::ushertaper::template::get
-    set x [expr {[::ushertaper::template::slice_width ut_capl] + [::ushertaper::template::slice_width ut_inv_1] + [$g tap_w] / 2.0}]
-    set c [expr {[$g cont] / 2.0}]
-    set damage "box values [expr {$x - $c}]um [$g ncont_y0]um [expr {$x + $c}]um [$g ncont_y1]um; erase psc; paint psd; paint m1"
-}
 set row {ut_capl ut_inv_1 ut_tap ut_capr}
+set damage {}
+if {$damaged} {
+    foreach box [::ushertaper::template::tie_contacts $row] {
+        lappend damage "box values [join [lmap v $box {set v ${v}um}]]; erase psc; paint psd; paint m1"
+    }
+}
+set damage [join $damage {; }]
 set sp [::ushertaper::char::extract ut_tap $work/slices $top/build/mag $top/build/lef $row 1 bb_tap $damage 1]
 lappend benches [list slices "slice bench (ut_inv_1, ut_tap)" $sp negative]
 foreach d $mdirs {
@@ -134,7 +136,8 @@ foreach b $benches {
                 if {[dict get $r i_jpw$a] > 0} { lappend fails "$key $corner VBN $v: the p-well/NWell junction is forward-biased ([dict get $r i_jpw$a] A)" }
                 if {[dict get $r i_jnb$a] < 0} { lappend fails "$key $corner VBN $v: the nBuLay/substrate junction is forward-biased ([dict get $r i_jnb$a] A)" }
             }
-            if {$v < 0 && [dict get $r i_mos] > 0} { lappend fails "$key $corner VBN $v: the n+/p-well junctions draw forward current ([dict get $r i_mos] A) under reverse bias" }
+            # (below 10 fA the difference of two printed currents is noise)
+            if {$v < 0 && [dict get $r i_mos] > 1e-14} { lappend fails "$key $corner VBN $v: the n+/p-well junctions draw forward current ([dict get $r i_mos] A) under reverse bias" }
         }
         set shift [expr {[dict get [pt $key $corner $vbn_min] vm] - [dict get [pt $key $corner $vbn_max] vm]}]
         if {$shift < 0.020} { lappend fails "$key $corner: threshold moved only [format %.1f [expr {$shift * 1e3}]] mV over $vbn_min..+$vbn_max V" }

@@ -4,8 +4,9 @@
 #                 the kit's DRC must report it
 #   lvs-nbulay    nBuLay removed: the NMOS bulk falls to the substrate, which
 #                 the test array ties to VSS; both LVS paths must fail
-#   lvs-tapcont   the contacts of the only VBN tap removed: the p-well floats;
-#                 both LVS paths must fail
+#   lvs-tapcont   the contacts of the row's VBN ties (end caps and tap: the
+#                 p-well's only contacts) removed: the p-well floats; both LVS
+#                 paths must fail
 #   cdl-fingers   one inverter's finger count changed (4 drawn, 3 in the
 #                 schematic): netgen (and KLayout) must flag it
 #   cdl-tie-swap  the tie slice's HI and LO swapped: both LVS paths must fail
@@ -13,8 +14,8 @@
 #                 arc re-simulation must fail
 #   lib-syntax    a broken group in a copy of the Liberty: OpenSTA must complain
 #   xor-copy      a kit cell copied in under our name: the XOR must find it
-#   bodybias-tap  the only VBN tap's contacts removed from the body-bias
-#                 bench: the body-bias test must fail
+#   bodybias-tap  the VBN tie contacts removed from the body-bias bench: the
+#                 body-bias test must fail
 #   lef-pin       a pin of the committed LEF moved off its shape: the
 #                 committed-equals-regenerated check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
@@ -141,14 +142,16 @@ switch -- $kind {
         lvs_fault chk_ut_inv_1 drop:32/0 {erase dnwell} "nBuLay removed"
     }
     lvs-tapcont {
-        # onetap row: ut_sub, ut_capl, then the tap slice; its p+ contacts
-        set x [expr {[get sub_w] + [get endcap_w] + [get tap_w] / 2.0}]
-        set c [expr {[get cont] / 2.0}]
-        set box [list [expr {$x - $c}] [get ncont_y0] [expr {$x + $c}] [get ncont_y1]]
-        # Magic: the contact becomes plain p+ diffusion under the Metal1
-        lvs_fault onetap drop:6/0:[join $box ,] \
-            "box values [join [lmap v $box {set v ${v}um}]]; erase psc; paint psd; paint m1" \
-            "the only VBN tap's contacts removed"
+        # onetap row: the p+ contacts of its ties (end caps and tap), the
+        # p-well's only contacts to VBN
+        set row [lindex [exec tclsh $top/tests/signoff/arrays.tcl onetap] 0]
+        set ops {}; set cmds {}
+        foreach box [::ushertaper::template::tie_contacts $row] {
+            lappend ops drop:6/0:[join $box ,]
+            # Magic: the contact becomes plain p+ diffusion under the Metal1
+            lappend cmds "box values [join [lmap v $box {set v ${v}um}]]; erase psc; paint psd; paint m1"
+        }
+        lvs_fault onetap [join $ops {;}] [join $cmds {; }] "the p-well's [llength $ops] VBN tie contacts (its only ones) removed"
     }
     lef-pin {
         # pin A of ut_inv_1 moved 0.48 um off its pad in a copy of the committed LEF
@@ -219,7 +222,7 @@ switch -- $kind {
         set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
         say "  $last"
         set caught [string match "FAIL bodybias*" $last]
-        result $caught [expr {$caught ? "tap contacts removed: the body-bias test fails as it must" : "tap contacts removed NOT caught by the body-bias test"}]
+        result $caught [expr {$caught ? "tie contacts removed: the body-bias test fails as it must" : "tie contacts removed NOT caught by the body-bias test"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }

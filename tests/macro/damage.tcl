@@ -3,10 +3,13 @@
 # Usage: tclsh tests/macro/damage.tcl KIND MACRODIR WORKDIR
 #   MACRODIR: build/macro/NAME as written by `ushertaper macro` (NAME.mag,
 #   NAME.gds, NAME.cdl, NAME.plan, NAME.v, NAME.<corner>.char)
-#   macro-fingers   one slice of the last stage given another finger count in
-#                   the tiler's CDL: netgen must flag it (KLayout too)
-#   macro-tapcont   the p+ contacts of the VBN taps of row 0 removed (row 0's
-#                   isolated p-well has no other contact): both LVS paths fail
+#   macro-fingers   the last stage's strip given one finger less in the tiler's
+#                   CDL: netgen must flag it (KLayout too)
+#   macro-tapcont   the p+ contacts of the VBN ties of row 0 removed (end caps
+#                   and taps: row 0's isolated p-well has no other contact):
+#                   both LVS paths fail
+#   macro-latchup   the macro tiled with its taps placed as if the latch-up
+#                   rules allowed 30 um: our LU.a/LU.b check must fail
 #   macro-cut       the Metal2 join between stage 1 and stage 2 cut: both
 #                   LVS paths fail
 #   macro-polarity  the macro tiled with N + 1 stages: ngspice on its
@@ -15,6 +18,7 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
 package require ushertaper::template
+package require ushertaper::tiler
 namespace import ::ushertaper::template::get
 set ::env(PDK) ihp-sg13g2
 lassign $argv kind mdir work
@@ -58,18 +62,17 @@ proc box_cmd {b} { return "box values [join [lmap v $b {set v ${v}um}]]" }
 
 switch -- $kind {
     macro-fingers {
+        # the last stage's first strip: its subcircuit's multiplier one less
         control
         set fh [open $mdir/$name.cdl]; set t [read $fh]; close $fh
         set n [dict get $plan n]
-        set k [lindex [dict get [lindex [dict get $plan stages] end] slices] 0]
-        set other [expr {$k > 1 ? $k / 2 : 2}]
-        # the cell of the other finger count, from the library CDL
-        set fh [open $top/cdl/ushertaper.cdl]; set lib [read $fh]; close $fh
-        regexp "(\\.SUBCKT ut_inv_$other A Y VDD VSS VBN\n.*?\\.ENDS\n)" $lib -> sub
-        if {![regsub -line "^(Xs${n}_0 .*) ut_inv_$k\$" $t "\\1 ut_inv_$other" t]} { result 0 "no first slice of stage $n in the CDL" }
-        if {![string match "*SUBCKT ut_inv_$other *" $t]} { set t "$sub$t" }
+        if {![regexp -line "^Xs${n}_0 .* ut_inv_(\\d+)\$" $t -> k]} { result 0 "no first strip of stage $n in the CDL" }
+        set other [expr {$k > 1 ? $k - 1 : 2}]
+        if {[regsub -all "(\\.SUBCKT ut_inv_$k .*?)m=$k\\M(.*?)m=$k\\M" $t "\\1m=$other\\2m=$other" t] != 1} {
+            result 0 "no subcircuit ut_inv_$k with m=$k in the CDL"
+        }
         set fh [open $work/damaged.cdl w]; puts -nonewline $fh $t; close $fh
-        set what "stage $n slice 0 given $other fingers in the CDL against $k drawn"
+        set what "stage $n's strip ut_inv_$k given $other fingers in the CDL against $k drawn"
         set ok 1
         foreach tool {lvs-netgen lvs-klayout} {
             if {[lvs $tool $work/damaged.cdl dmg]} { say "  $tool did not catch: $what"; set ok 0 }
@@ -77,36 +80,44 @@ switch -- $kind {
         result $ok [expr {$ok ? "$what caught by netgen and KLayout" : "$what NOT caught"}]
     }
     macro-tapcont {
-        # row 0 (not turned): row coordinates are the macro's but origin_y lower; the row starts with its end cap
-        set x 0.0
+        # row 0's p-well: the p+ contacts of every tie in it (end caps, taps)
         set ops {}; set mag {}
-        set c [expr {[get cont] / 2.0}]
-        foreach cell [lindex [dict get $plan rows] 0] {
-            set w [::ushertaper::template::slice_width $cell]
-            if {$cell eq "ut_tap"} {
-                set xc [expr {$x + $w / 2.0}]
-                set oy [dict get $plan origin_y]
-                set b [list [expr {$xc - $c}] [expr {$oy + [get ncont_y0]}] [expr {$xc + $c}] [expr {$oy + [get ncont_y1]}]]
-                lappend ops drop:6/0:[join $b ,]
-                lappend mag "[box_cmd $b]; erase psc; paint psd; paint m1"
-            }
-            set x [expr {$x + $w}]
+        foreach b [::ushertaper::template::tie_contacts [lindex [dict get $plan rows] 0]] {
+            lappend ops drop:6/0:[join $b ,]
+            lappend mag "[box_cmd $b]; erase psc; paint psd; paint m1"
         }
-        if {![llength $ops]} { result 0 "no tap in row 0" }
-        layout_fault [join $ops {;}] [join $mag {; }] "the p+ contacts of row 0's [llength $ops] VBN taps removed"
+        if {![llength $ops]} { result 0 "no tie in row 0" }
+        layout_fault [join $ops {;}] [join $mag {; }] "the p+ contacts of row 0's [llength $ops] VBN ties removed"
     }
     macro-cut {
-        # the join: the first Metal2 rectangle on the pin track narrower than 0.5 um
-        set ty0 [expr {[dict get $plan origin_y] + [get y_m2_y0]}]; set ty1 [expr {[dict get $plan origin_y] + [get y_m2_y1]}]
-        set cut ""
-        foreach s [dict get $plan shapes] {
-            lassign $s layer x0 y0 x1 y1
-            if {$layer eq "m2" && abs($y0 - $ty0) < 1e-6 && abs($y1 - $ty1) < 1e-6 && $x1 - $x0 < 0.5} { set cut $s; break }
-        }
-        if {$cut eq ""} { result 0 "no stage join in row 0 (is N = 1?)" }
-        lassign $cut - x0 y0 x1 y1
-        set b [list [expr {$x0 + 0.05}] $y0 [expr {$x1 - 0.05}] $y1]
+        # the Metal2 join from stage 1 to stage 2 on row 0's track, cut in its middle
+        set cols [lmap c [dict get $plan columns] { expr {[dict get $c kind] eq "stage" ? $c : [continue]} }]
+        if {[llength $cols] < 2} { result 0 "no stage join (is N = 1?)" }
+        set xe [expr {[dict get [lindex $cols 0] x] + [dict get [lindex $cols 0] width]}]
+        set xj [expr {($xe + [dict get [lindex $cols 1] x]) / 2.0}]
+        lassign [::ushertaper::tiler::track 0] ty0 ty1
+        set b [list [expr {$xj - 0.05}] $ty0 [expr {$xj + 0.05}] $ty1]
         layout_fault drop:10/0:[join $b ,] "[box_cmd $b]; erase m2" "the Metal2 join from stage 1 to stage 2 cut"
+    }
+    macro-latchup {
+        # the same macro tiled with taps placed as if LU.a/LU.b allowed 30 um:
+        # the latch-up checks (ours, and the kit's LU.b) must fail on it
+        package require ushertaper::macro
+        package require ushertaper::model
+        set p [::ushertaper::model::load_params $top/params/sg13g2_tt.par]
+        set ctl [exec klayout -b -r $top/scripts/latchup.rb -rd gds=$mdir/$name.gds -rd top=$name]
+        if {![string match "PASS*" [lindex [split $ctl \n] end]]} { result 0 "control: $name fails the latch-up check" }
+        set taps [llength [lsearch -all [lindex [dict get $plan rows] 0] ut_tap]]
+        ::ushertaper::macro::build $name [dict get $plan c_l] [dict get $plan n] $p $work/far $::env(UT_MAGDIR) \
+            $top/lef/ushertaper.lef $top/cdl/ushertaper.cdl {} design [list -reach 30.0 -rows [llength [dict get $plan rows]]]
+        set fh [open $work/far/$name.plan]; set fp [read $fh]; close $fh
+        set ftaps [llength [lsearch -all [lindex [dict get $fp rows] 0] ut_tap]]
+        if {$ftaps >= $taps} { result 0 "the 30 um tiling kept all $taps taps: nothing to catch" }
+        set ours [exec klayout -b -r $top/scripts/latchup.rb -rd gds=$work/far/$name.gds -rd top=$name]
+        say "  [lindex [split $ours \n] end]"
+        set kit [run_check scripts/check.tcl drc $work/far/$name.gds $name $work/far-drc]
+        set caught [expr {[string match "FAIL*" [lindex [split $ours \n] end]]}]
+        result $caught [expr {$caught ? "taps $taps -> $ftaps (30 um apart): caught by our LU.a/LU.b check[expr {$kit ? ", not by the kit's LU.b (per polygon)" : " and the kit's DRC"}]" : "taps beyond 20 um NOT caught"}]
     }
     macro-polarity {
         set n [dict get $plan n]

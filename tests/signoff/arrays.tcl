@@ -8,7 +8,7 @@
 #                       the isolation ring;
 #   NAME = abut         every ordered pair of the library's cells side by side,
 #                       each in a normal and in a mirrored row (see below);
-#   NAME = onetap       one row whose only VBN tap is one tap slice (for the
+#   NAME = onetap       one row whose VBN ties are its end caps and one tap (for the
 #                       planted "tap contact removed" fault).
 # Prints the rows as a Tcl list.
 

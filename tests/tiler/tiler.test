@@ -21,24 +21,11 @@ test taper-2 {F = 3.80 for N = 6} {
     format %.2f [taper 45e-12 15e-15 6]
 } 3.80
 
-# --- rounding to fingers -------------------------------------------------------
-test decompose-1 {every count 1..200 is built exactly, at most two slices below 16} {
-    set bad {}
-    for {set k 1} {$k <= 200} {incr k} {
-        set s [decompose $k]
-        set sum 0; foreach x $s { incr sum $x }
-        set small [llength [lsearch -all -exact -not $s 16]]
-        if {$sum != $k || $small > 2} { lappend bad $k }
-    }
-    set bad
-} {}
-test decompose-2 {71 fingers: four 16s, a 6 and a 1} {
-    decompose 71
-} {16 16 16 16 6 1}
-test stages-1 {stage i is F^(i-1) rounded, first stage one finger} {
+# --- stages and strips ---------------------------------------------------------
+test stages-1 {stage i is F^(i-1) rounded, first stage one finger, each one strip} {
     set st [stages 3e-12 $cy 3]
-    lmap s $st {dict get $s fingers}
-} {1 8 71}
+    list [lmap s $st {dict get $s fingers}] [lmap s $st {dict get $s slices}]
+} {{1 8 71} {1 8 71}}
 test stages-2 {rounding error within half a finger of the target} {
     set bad {}
     foreach n {1 2 3 4 5 6} {
@@ -48,35 +35,75 @@ test stages-2 {rounding error within half a finger of the target} {
     }
     set bad
 } {}
+test column-1 {a stage's strips: the narrowest column, its fingers shared out evenly} {
+    set c [stage_column [dict create slices 71] 3 3]
+    list [dict get $c parts] [dict get $c width]
+} {{ut_inv_24 ut_inv_24 ut_inv_23} 12.96}
+test column-2 {one row: one strip of any finger count (no seam of fixed slices)} {
+    dict get [stage_column [dict create slices 7] 2 1] parts
+} ut_inv_7
+test strip-cdl-1 {a strip's subcircuit is ut_inv_1's devices with the multiplier k} {
+    set fh [open $cdl]; set lib [read $fh]; close $fh
+    set t [strip_cdl $lib 71]
+    list [regexp -all {m=71} $t] [regexp {\.SUBCKT ut_inv_71 A Y VDD VSS VBN} $t]
+} {2 1}
+
+# --- the default macros' acceptance figures -------------------------------------
+test area-225f {ut_buf_225f's stage list (1, 7) in at most 40 um^2} {
+    set p [plan t 225e-15 $cy 2 $lef]
+    expr {[dict get $p width] * [dict get $p height] <= 40.0}
+} 1
+test area-3p {ut_buf_3p's stage list (1, 8, 71) in at most 200 um^2} {
+    set p [plan t 3e-12 $cy 3 $lef]
+    list [lmap s [dict get $p stages] {dict get $s fingers}] [expr {[dict get $p width] * [dict get $p height] <= 200.0}]
+} {{1 8 71} 1}
 
 # --- plans ---------------------------------------------------------------------
-foreach {cl n} {225e-15 1 225e-15 2 225e-15 4 3e-12 2 3e-12 3 3e-12 5 45e-12 4} {
+# every transistor diffusion within tap_reach of a tie, along the row
+proc lu_worst {p} {
+    set worst 0.0
+    foreach row [dict get $p rows] {
+        set ties {}; set devs {}
+        set x 0.0
+        foreach c $row {
+            foreach t [::ushertaper::template::tie_x $c] { lappend ties [list [expr {$x + [lindex $t 0]}] [expr {$x + [lindex $t 1]}]] }
+            foreach d [::ushertaper::template::device_x $c] { lappend devs [list [expr {$x + [lindex $d 0]}] [expr {$x + [lindex $d 1]}]] }
+            set x [expr {$x + [::ushertaper::template::slice_width $c]}]
+        }
+        foreach d $devs {
+            # the farthest point of the diffusion from its nearest tie (1 nm steps)
+            for {set px [lindex $d 0]} {$px <= [lindex $d 1] + 1e-9} {set px [expr {$px + 0.01}]} {
+                set near 1e9
+                foreach t $ties {
+                    set dist [expr {$px < [lindex $t 0] ? [lindex $t 0] - $px : ($px > [lindex $t 1] ? $px - [lindex $t 1] : 0.0)}]
+                    set near [expr {min($near, $dist)}]
+                }
+                set worst [expr {max($worst, $near)}]
+            }
+        }
+    }
+    return $worst
+}
+foreach {cl n} {225e-15 1 225e-15 2 225e-15 4 3e-12 2 3e-12 3 3e-12 5 10e-12 3 45e-12 4} {
     set p [plan t $cl $cy $n $lef]
-    test plan-aspect-$cl-$n "aspect ratio within 1:4..4:1 ($cl F, N = $n)" {
+    test plan-aspect-$cl-$n "aspect ratio within the default limit ($cl F, N = $n)" {
         set a [expr {[dict get $p width] / [dict get $p height]}]
-        expr {$a <= 4.0 && $a >= 0.25}
+        set lim [::ushertaper::template::get aspect_max]
+        expr {$a <= $lim && $a >= 1.0 / $lim}
     } 1
-    test plan-rows-$cl-$n "rows of one width, end caps, tap next to each cap ($cl F, N = $n)" {
+    test plan-rows-$cl-$n "rows of one width on the row grid, end caps at both ends ($cl F, N = $n)" {
         set bad {}
         foreach row [dict get $p rows] {
             set w 0.0; foreach c $row { set w [expr {$w + [::ushertaper::template::slice_width $c]}] }
             if {abs($w - [dict get $p width]) > 1e-6} { lappend bad width }
             if {[lindex $row 0] ne "ut_capl" || [lindex $row end] ne "ut_capr"} { lappend bad caps }
-            if {[lindex $row 1] ne "ut_tap" || [lindex $row end-1] ne "ut_tap"} { lappend bad taps }
         }
+        set h [::ushertaper::template::get height]
+        if {abs([dict get $p height] - [llength [dict get $p rows]] * $h) > 1e-6} { lappend bad height }
         set bad
     } {}
-    test plan-taps-$cl-$n "no run of slices between taps longer than tap_run_max ($cl F, N = $n)" {
-        set worst 0.0
-        foreach row [dict get $p rows] {
-            set run 0.0
-            foreach c $row {
-                if {$c in {ut_tap ut_capl ut_capr}} { set run 0.0; continue }
-                set run [expr {$run + [::ushertaper::template::slice_width $c]}]
-                set worst [expr {max($worst, $run)}]
-            }
-        }
-        expr {$worst <= [::ushertaper::template::get tap_run_max]}
+    test plan-latchup-$cl-$n "every diffusion within tap_reach of a tie, LU.a/LU.b ($cl F, N = $n)" {
+        expr {[lu_worst $p] <= [::ushertaper::template::get tap_reach]}
     } 1
     test plan-fingers-$cl-$n "the rows hold every finger of the stage list ($cl F, N = $n)" {
         set placed 0
@@ -85,14 +112,24 @@ foreach {cl n} {225e-15 1 225e-15 2 225e-15 4 3e-12 2 3e-12 3 3e-12 5 45e-12 4} 
         foreach s [dict get $p stages] { incr want [dict get $s fingers] }
         expr {$placed == $want}
     } 1
-    test plan-cdl-$cl-$n "CDL: one instance per slice, chain A -> n1 .. -> Y ($cl F, N = $n)" {
+    test plan-cdl-$cl-$n "CDL: one instance per strip, chain A -> n1 .. -> Y ($cl F, N = $n)" {
         set t [cdl $p $cdl]
         set inst [regexp -all -line {^Xs\d+_\d+ } $t]
-        set slices 0
-        foreach s [dict get $p stages] { incr slices [llength [dict get $s slices]] }
-        list [expr {$inst == $slices}] [regexp -line "^Xs${n}_0 \\S+ Y VDD VSS VBN " $t] [regexp -line {^Xs1_0 A } $t]
+        set strips 0
+        foreach c [dict get $p columns] { if {[dict get $c kind] eq "stage"} { incr strips [llength [dict get $c parts]] } }
+        list [expr {$inst == $strips}] [regexp -line "^Xs${n}_0 \\S+ Y VDD VSS VBN " $t] [regexp -line {^Xs1_0 A } $t]
     } {1 1 1}
 }
+test plan-taps-shared {a tap serves both neighbours: the 3 pF macro needs one between its end caps} {
+    llength [lsearch -all [lindex [dict get [plan t 3e-12 $cy 3 $lef] rows] 0] ut_tap]
+} 1
+test plan-aspect-option {the aspect limit is an option: 4:1 folds the 3 pF macro} {
+    set p [plan t 3e-12 $cy 3 $lef -aspect 4]
+    expr {[llength [dict get $p rows]] > 1 && [dict get $p width] / [dict get $p height] <= 4.0}
+} 1
+test plan-reach {a larger reach places fewer taps (the planted latch-up fault)} {
+    llength [lsearch -all [lindex [dict get [plan t 3e-12 $cy 3 $lef -reach 30.0] rows] 0] ut_tap]
+} 0
 test polarity-1 {odd N inverts, even N does not} {
     list [polarity 1] [polarity 2] [polarity 5]
 } {inverting noninverting inverting}

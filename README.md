@@ -51,7 +51,7 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
 | `tcl/figures.tcl`, `scripts/unmet.tcl`, `scripts/release.tcl` | measured figures against `reports/goals.md`; the list of figures not yet met; the release gate |
-| `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
+| `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
 | `tests/` | `model/`, `fit/`, `tiler/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (VBN DC test), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
@@ -59,13 +59,16 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 
 ### Slices
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
-Wp 1.12 um per finger), `ut_in` (input stage: one narrow finger, A on Metal2), `ut_tap` (body-bias
-tap: p+ to VBN through a Metal3 via stack, n+ to VDD), `ut_capl` / `ut_capr` (isolation end
-caps), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors). Pins: `A` and `Y` at the
-left and right ends of one Metal2 track (a tiler joins Y to the next A with one Metal2
-rectangle), `HI`, `LO` (Metal2), `VDD`/`VSS` (Metal1 rails), `VBN` (Metal3
-track). `ut_sub` is a test-only substrate tie, never part of a macro. Tapless slices need a
-`ut_tap` within two slices (LU.a); rows close with the end caps.
+Wp 1.12 um per finger; the tiler draws a strip of any other n the same way), `ut_in` (input
+stage: one narrow finger), `ut_tap` (0.96 um body-bias tap: p+ to VBN through a riser to the
+Metal3 track, n+ to VDD), `ut_capl` / `ut_capr` (isolation end caps: the ring's side and a
+body tie), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors). Pins: `A` and
+`Y` at the left and right ends of one Metal2 track below the NMOS, clear of the gates (a tiler
+joins Y to the next A with one Metal2 rectangle), `HI` (Metal2), `LO` (Metal1), `VDD`/`VSS`
+(Metal1 rails), `VBN` (Metal3 track on the VDD line, shared by the two rows that meet there).
+`ut_sub` is a test-only substrate tie, never part of a macro. Every transistor diffusion needs a
+tie within 20 um (LU.a, LU.b): a row closes with the end caps, and a `ut_tap` goes wherever the
+caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diffusion).
 
 ## Make targets
 `cells`, `lef`, `arrays`, `char`, `verilog`, `liberty` build; `drc`, `lvs`, `signoff`, `views`,
@@ -85,25 +88,30 @@ bin/ushertaper macro --cl 500f --tmax 400p --polarity inverting   # N chosen by 
 ```
 
 writes `build/macro/NAME/` (or `--out DIR`): `NAME.mag`, `NAME.gds`, `NAME.lef` (`CLASS BLOCK`,
-pins `A` and `Y` on Metal2 at the macro's edge, `VBN` on the Metal3 track of every row, `VDD` and
-`VSS` on Metal4 straps, the rest one obstruction per layer), `NAME.cdl` (from the stage list,
-for LVS), `NAME.v` (buf or not by N, `specify` at the design load), `NAME_tt_1p20V_25C.lib` and
-`NAME_ss_1p08V_125C.lib` (3x3 NLDM around C_L from ngspice on the Magic R+C extraction) and
-`NAME.stages.md` (each stage's F^(i-1), fingers, slices and rounding error), and the tt Liberty
-again at both ends of the VBN range (`NAME_tt_1p20V_25C_vbnp0p20.lib`, forward bias, faster;
-`..._vbnm0p80.lib`, reverse bias, less leakage; reports/bodybias.md gives the amounts). Every
-view is written in a temporary folder under `$TMPDIR` that replaces DIR only when the macro is
-complete: a run that fails or is killed leaves no file in DIR. N is bounded so that F stays at
-or above 2 (a smaller step costs delay and area); C_L must carry a unit and stay at or below 1 uF. Stage 1 is the
-unit inverter `ut_inv_1` (the model's C_y); stage i has F^(i-1) fingers rounded, more than 16 as
-slices in parallel (their inputs and outputs joined on Metal3). Rows are folded and turned (each
-odd row rotated by 180 degrees) for the least area within an aspect ratio of 1:4 to 4:1, with a
-`ut_tap` at each row end and at most 20 um of slices between taps. The default macros
-`ut_buf_225f` (N = 2) and `ut_buf_3p` (N = 3) are built by `make` (`make macros`); `make
-macro-checks` signs them off (kit DRC, both LVS paths, function at tt and ss, committed views,
-planted faults) and `make macros-report` writes `reports/macros.md`. `make macros-update`
-refreshes `macros/`. `make macro NAME=my_buf CL=500f [N=3]` tiles any macro and signs it off (kit
-DRC, both LVS paths, function at tt and ss): a 3 pF, N = 4 macro took 71 s on two cores.
+SIZE the rows' frame on the 0.48 x 3.78 grid, pin `A` on Metal2 at the west edge, `Y` on Metal2 at
+the east edge, `VDD` and `VSS` on Metal4 straps the block's full height, `VBN` on a Metal4 strap
+and on Metal3 at the west edge of every row, the rest one obstruction per layer), `NAME.cdl`
+(from the stage list, for LVS), `NAME.v` (buf or not by N, `specify` at the design load),
+`NAME_tt_1p20V_25C.lib` and `NAME_ss_1p08V_125C.lib` (3x3 NLDM around C_L from ngspice on the
+Magic R+C extraction, with the wells' junctions) and `NAME.stages.md` (each stage's F^(i-1),
+fingers, strips and rounding error), and the tt Liberty again at both ends of the VBN range
+(`NAME_tt_1p20V_25C_vbnp0p20.lib`, forward bias, faster; `..._vbnm0p80.lib`, reverse bias, less
+leakage; reports/bodybias.md gives the amounts). Every view is written in a temporary folder
+under `$TMPDIR` that replaces DIR only when the macro is complete: a run that fails or is killed
+leaves no file in DIR. N is bounded so that F stays at or above 2 (a smaller step costs delay and
+area); C_L must carry a unit and stay at or below 1 uF.
+
+Stage 1 is the unit inverter `ut_inv_1` (the model's C_y); stage i has F^(i-1) fingers rounded,
+drawn as one strip. The macro is a row of columns spanning all its rows: the left end cap, the
+stages, taps where the latch-up rules need them, the right end cap. A stage may be split into one
+strip per row (all its A pins at one x, its Y pins joined on Metal4); rows mirror about their
+rails. The row count is the one with the least area whose longer side is at most `--aspect`
+(default 16) times the shorter (reports/template.md says why 16). The default macros
+`ut_buf_225f` (N = 2, 8.64 x 3.78 um) and `ut_buf_3p` (N = 3, 49.92 x 3.78 um) are built by
+`make` (`make macros`); `make macro-checks` signs them off (kit DRC, both LVS paths, function at
+tt and ss, our latch-up check, committed views, planted faults) and `make macros-report` writes
+`reports/macros.md` (with each macro's area by part). `make macros-update` refreshes `macros/`.
+`make macro NAME=my_buf CL=500f [N=3]` tiles any macro and signs it off.
 
 ## The model on the command line
 

@@ -14,11 +14,11 @@ VSS), inside the MOSFET models with the extracted AS/AD/PS/PD, bulk VBN. The kit
   figure of an isolated LV NMOS (BVDSSNI013, min 2.0 V, SG13G2 process spec 2.3), at the highest supply
   characterised (1.2 V): VBN >= 1.2 - 2.0 = -0.8 V. (At the kit's 1.32 V fast supply the same rule
   gives -0.68 V.) There the junction current is still tiny (table below), and reverse bias
-  past the end buys little: from -0.8 V to -1.6 V the leakage falls by only -0.1 % (ut_buf_225f, tt), 1.5 % (ut_buf_225f, ss), 0.9 % (ut_buf_3p, tt), 1.8 % (ut_buf_3p, ss).
+  past the end buys little: from -0.8 V to -1.6 V the leakage falls by only -0.1 % (ut_buf_225f, tt), 1.5 % (ut_buf_225f, ss), 1.1 % (ut_buf_3p, tt), 1.8 % (ut_buf_3p, ss).
 - **Forward end, +0.2 V: the NMOS source n+/p-well junction.** For VBN > 0 every NMOS source
   (n+ at VSS) is forward-biased by VBN. The end is the largest VBN at which that junction's current stays within
   10 % of the bench's own leakage at VBN = 0, on every bench and at both corners.
-  The next step, +0.3 V, fails on slices at ss: 290.34 pA against 379.99 pA of leakage.
+  The next step, +0.3 V, fails on slices at ss: 290.34 pA against 381.38 pA of leakage.
 - **Forward-biased junctions inside the range:** only the NMOS source junctions, for VBN > 0, by VBN volts, with
   the currents below. The p-well/NWell junction (reverse-biased by VDD - VBN) and the nBuLay/substrate junction
   (by VDD) are reverse-biased at every point; for VBN < 0 every n+/p-well junction is reverse-biased too.
@@ -31,42 +31,42 @@ high; per um^2 is per um^2 of isolated p-well. tt: 1.20 V, 25 C; ss: 1.08 V, 125
 
 | bench | p-well [um^2] | corner | VBN [V] | threshold [V] | leakage [nA] | I(n+) [pA] | I(n+) [pA/um^2] | I(p-well) [pA] | I(p-well) [pA/um^2] | n+ source junction |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | -0.8 | 0.6485 | 0.049 | -0.00 | -0.0001 | -12.00 | -1.5171 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | -0.4 | 0.6294 | 0.048 | -0.00 | -0.0001 | -9.60 | -1.2137 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | +0.0 | 0.6059 | 0.051 | 0.00 | 0.0000 | -7.20 | -0.9102 | 0 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | +0.1 | 0.5991 | 0.055 | 0.00 | 0.0001 | -6.60 | -0.8344 | forward by 0.1 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | +0.2 | 0.5916 | 0.062 | 0.01 | 0.0007 | -6.00 | -0.7585 | forward by 0.2 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | tt | +0.3 | 0.5835 | 0.076 | 0.05 | 0.0059 | -5.40 | -0.6827 | forward by 0.3 V (outside the range) |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | -0.8 | 0.5872 | 0.332 | -0.75 | -0.0943 | -11.68 | -1.4768 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | -0.4 | 0.5685 | 0.340 | -0.45 | -0.0569 | -9.27 | -1.1716 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | +0.0 | 0.5453 | 0.380 | 0.00 | 0.0000 | -6.85 | -0.8666 | 0 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | +0.1 | 0.5384 | 0.410 | 1.16 | 0.1467 | -6.25 | -0.7903 | forward by 0.1 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | +0.2 | 0.5309 | 0.463 | 17.22 | 2.1767 | -5.65 | -0.7141 | forward by 0.2 V |
-| slice bench (ut_inv_1, ut_tap) | 7.9 | ss | +0.3 | 0.5226 | 0.567 | 290.34 | 36.7052 | -5.05 | -0.6379 | forward by 0.3 V (outside the range) |
-| ut_buf_225f | 19.7 | tt | -0.8 | 0.6454 | 0.349 | -0.01 | -0.0007 | -12.00 | -0.6101 | reverse |
-| ut_buf_225f | 19.7 | tt | -0.4 | 0.6276 | 0.356 | -0.01 | -0.0004 | -9.60 | -0.4881 | reverse |
-| ut_buf_225f | 19.7 | tt | +0.0 | 0.6056 | 0.402 | -0.00 | -0.0002 | -7.20 | -0.3660 | 0 V |
-| ut_buf_225f | 19.7 | tt | +0.1 | 0.5991 | 0.436 | 0.00 | 0.0001 | -6.60 | -0.3355 | forward by 0.1 V |
-| ut_buf_225f | 19.7 | tt | +0.2 | 0.5921 | 0.496 | 0.03 | 0.0017 | -6.00 | -0.3050 | forward by 0.2 V |
-| ut_buf_225f | 19.7 | tt | +0.3 | 0.5844 | 0.612 | 0.30 | 0.0150 | -5.40 | -0.2745 | forward by 0.3 V (outside the range) |
-| ut_buf_225f | 19.7 | ss | -0.8 | 0.5838 | 2.000 | -5.27 | -0.2679 | -12.18 | -0.6190 | reverse |
-| ut_buf_225f | 19.7 | ss | -0.4 | 0.5666 | 2.077 | -3.24 | -0.1648 | -9.75 | -0.4955 | reverse |
-| ut_buf_225f | 19.7 | ss | +0.0 | 0.5450 | 2.418 | -0.47 | -0.0237 | -7.32 | -0.3721 | 0 V |
-| ut_buf_225f | 19.7 | ss | +0.1 | 0.5385 | 2.659 | 4.98 | 0.2532 | -6.71 | -0.3413 | forward by 0.1 V |
-| ut_buf_225f | 19.7 | ss | +0.2 | 0.5314 | 3.091 | 74.43 | 3.7839 | -6.11 | -0.3105 | forward by 0.2 V |
-| ut_buf_225f | 19.7 | ss | +0.3 | 0.5236 | 3.927 | 1226.91 | 62.3747 | -5.50 | -0.2797 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 119.5 | tt | -0.8 | 0.6456 | 3.454 | -0.12 | -0.0010 | -36.00 | -0.3013 | reverse |
-| ut_buf_3p | 119.5 | tt | -0.4 | 0.6277 | 3.549 | -0.08 | -0.0006 | -28.80 | -0.2410 | reverse |
-| ut_buf_3p | 119.5 | tt | +0.0 | 0.6056 | 4.022 | -0.03 | -0.0002 | -21.60 | -0.1808 | 0 V |
-| ut_buf_3p | 119.5 | tt | +0.1 | 0.5991 | 4.365 | 0.02 | 0.0002 | -19.80 | -0.1657 | forward by 0.1 V |
-| ut_buf_3p | 119.5 | tt | +0.2 | 0.5921 | 4.972 | 0.32 | 0.0027 | -18.00 | -0.1506 | forward by 0.2 V |
-| ut_buf_3p | 119.5 | tt | +0.3 | 0.5844 | 6.137 | 2.81 | 0.0236 | -16.20 | -0.1356 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 119.5 | ss | -0.8 | 0.5841 | 18.779 | -47.09 | -0.3941 | -39.07 | -0.3270 | reverse |
-| ut_buf_3p | 119.5 | ss | -0.4 | 0.5667 | 19.565 | -27.96 | -0.2340 | -31.70 | -0.2653 | reverse |
-| ut_buf_3p | 119.5 | ss | +0.0 | 0.5450 | 22.988 | -2.78 | -0.0233 | -24.35 | -0.2038 | 0 V |
-| ut_buf_3p | 119.5 | ss | +0.1 | 0.5385 | 25.406 | 40.91 | 0.3424 | -22.51 | -0.1884 | forward by 0.1 V |
-| ut_buf_3p | 119.5 | ss | +0.2 | 0.5314 | 29.724 | 567.67 | 4.7508 | -20.68 | -0.1731 | forward by 0.2 V |
-| ut_buf_3p | 119.5 | ss | +0.3 | 0.5235 | 38.088 | 9139.84 | 76.4904 | -18.85 | -0.1577 | forward by 0.3 V (outside the range) |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.8 | 0.6485 | 0.049 | 0.00 | 0.0001 | -12.00 | -1.4715 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.4 | 0.6294 | 0.048 | 0.00 | 0.0002 | -9.60 | -1.1772 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.0 | 0.6059 | 0.051 | 0.00 | 0.0000 | -7.20 | -0.8829 | 0 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.1 | 0.5991 | 0.055 | 0.00 | 0.0001 | -6.60 | -0.8093 | forward by 0.1 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.2 | 0.5916 | 0.062 | 0.01 | 0.0006 | -6.00 | -0.7358 | forward by 0.2 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.3 | 0.5835 | 0.076 | 0.05 | 0.0057 | -5.40 | -0.6622 | forward by 0.3 V (outside the range) |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.8 | 0.5872 | 0.333 | -0.74 | -0.0911 | -11.69 | -1.4337 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.4 | 0.5685 | 0.341 | -0.45 | -0.0551 | -9.28 | -1.1376 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.0 | 0.5453 | 0.381 | 0.00 | 0.0000 | -6.86 | -0.8417 | 0 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.1 | 0.5384 | 0.411 | 1.16 | 0.1422 | -6.26 | -0.7678 | forward by 0.1 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.2 | 0.5309 | 0.464 | 17.22 | 2.1112 | -5.66 | -0.6938 | forward by 0.2 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.3 | 0.5226 | 0.568 | 290.34 | 35.6027 | -5.06 | -0.6199 | forward by 0.3 V (outside the range) |
+| ut_buf_225f | 14.0 | tt | -0.8 | 0.6454 | 0.349 | -0.01 | -0.0010 | -12.00 | -0.8550 | reverse |
+| ut_buf_225f | 14.0 | tt | -0.4 | 0.6276 | 0.356 | -0.01 | -0.0006 | -9.60 | -0.6840 | reverse |
+| ut_buf_225f | 14.0 | tt | +0.0 | 0.6056 | 0.402 | -0.00 | -0.0002 | -7.20 | -0.5130 | 0 V |
+| ut_buf_225f | 14.0 | tt | +0.1 | 0.5991 | 0.436 | 0.00 | 0.0001 | -6.60 | -0.4703 | forward by 0.1 V |
+| ut_buf_225f | 14.0 | tt | +0.2 | 0.5921 | 0.496 | 0.03 | 0.0023 | -6.00 | -0.4275 | forward by 0.2 V |
+| ut_buf_225f | 14.0 | tt | +0.3 | 0.5844 | 0.612 | 0.28 | 0.0203 | -5.40 | -0.3848 | forward by 0.3 V (outside the range) |
+| ut_buf_225f | 14.0 | ss | -0.8 | 0.5838 | 1.968 | -5.06 | -0.3608 | -11.94 | -0.8507 | reverse |
+| ut_buf_225f | 14.0 | ss | -0.4 | 0.5666 | 2.045 | -3.10 | -0.2206 | -9.52 | -0.6781 | reverse |
+| ut_buf_225f | 14.0 | ss | +0.0 | 0.5450 | 2.386 | -0.47 | -0.0332 | -7.10 | -0.5056 | 0 V |
+| ut_buf_225f | 14.0 | ss | +0.1 | 0.5385 | 2.627 | 4.32 | 0.3081 | -6.49 | -0.4626 | forward by 0.1 V |
+| ut_buf_225f | 14.0 | ss | +0.2 | 0.5314 | 3.059 | 63.57 | 4.5293 | -5.89 | -0.4195 | forward by 0.2 V |
+| ut_buf_225f | 14.0 | ss | +0.3 | 0.5236 | 3.895 | 1036.84 | 73.8755 | -5.28 | -0.3764 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 95.3 | tt | -0.8 | 0.6456 | 3.698 | -0.13 | -0.0014 | -24.00 | -0.2519 | reverse |
+| ut_buf_3p | 95.3 | tt | -0.4 | 0.6277 | 3.804 | -0.08 | -0.0009 | -19.20 | -0.2015 | reverse |
+| ut_buf_3p | 95.3 | tt | +0.0 | 0.6056 | 4.315 | -0.03 | -0.0003 | -14.40 | -0.1512 | 0 V |
+| ut_buf_3p | 95.3 | tt | +0.1 | 0.5991 | 4.685 | 0.02 | 0.0002 | -13.20 | -0.1386 | forward by 0.1 V |
+| ut_buf_3p | 95.3 | tt | +0.2 | 0.5921 | 5.338 | 0.34 | 0.0036 | -12.00 | -0.1260 | forward by 0.2 V |
+| ut_buf_3p | 95.3 | tt | +0.3 | 0.5844 | 6.591 | 2.97 | 0.0312 | -10.80 | -0.1134 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 95.3 | ss | -0.8 | 0.5841 | 20.111 | -50.05 | -0.5253 | -26.70 | -0.2803 | reverse |
+| ut_buf_3p | 95.3 | ss | -0.4 | 0.5667 | 20.959 | -29.72 | -0.3120 | -21.77 | -0.2285 | reverse |
+| ut_buf_3p | 95.3 | ss | +0.0 | 0.5450 | 24.641 | -3.25 | -0.0341 | -16.85 | -0.1769 | 0 V |
+| ut_buf_3p | 95.3 | ss | +0.1 | 0.5385 | 27.241 | 40.94 | 0.4298 | -15.62 | -0.1640 | forward by 0.1 V |
+| ut_buf_3p | 95.3 | ss | +0.2 | 0.5314 | 31.884 | 564.22 | 5.9223 | -14.40 | -0.1511 | forward by 0.2 V |
+| ut_buf_3p | 95.3 | ss | +0.3 | 0.5235 | 40.876 | 9025.80 | 94.7391 | -13.17 | -0.1382 | forward by 0.3 V (outside the range) |
 
 The whole sweep (-1.6 to 0.6 V) is in build/bodybias/.
 

@@ -40,8 +40,8 @@ intercept: the A pin's riser and the narrow slices' unshared drain column).
 
 | corner | C_x fF | C_y fF |
 |---|---|---|
-| tt | 7.83 | 4.97 |
-| ss | 6.77 | 4.78 |
+| tt | 7.39 | 4.50 |
+| ss | 6.33 | 4.31 |
 
 ## C_x and C_y of every inverting slice
 
@@ -49,15 +49,15 @@ C_y by the charge method, C_x by the delay-against-load intercept (as above), fr
 
 | slice | tt C_x fF | tt C_y fF | ss C_x fF | ss C_y fF |
 |---|---|---|---|---|
-| ut_in | 4.60 | 3.20 | 4.06 | 3.10 |
-| ut_inv_1 | 7.83 | 4.97 | 6.77 | 4.78 |
-| ut_inv_2 | 13.83 | 9.47 | 11.64 | 9.09 |
-| ut_inv_3 | 20.80 | 13.59 | 17.60 | 13.02 |
-| ut_inv_4 | 26.57 | 18.10 | 22.16 | 17.33 |
-| ut_inv_6 | 39.14 | 26.72 | 32.39 | 25.57 |
-| ut_inv_8 | 51.69 | 35.34 | 42.51 | 33.81 |
-| ut_inv_12 | 76.97 | 52.59 | 62.74 | 50.28 |
-| ut_inv_16 | 102.60 | 69.85 | 83.33 | 66.79 |
+| ut_in | 4.22 | 2.69 | 3.68 | 2.59 |
+| ut_inv_1 | 7.39 | 4.50 | 6.33 | 4.31 |
+| ut_inv_2 | 13.16 | 8.67 | 10.95 | 8.28 |
+| ut_inv_3 | 19.76 | 12.64 | 16.52 | 12.07 |
+| ut_inv_4 | 25.26 | 16.81 | 20.82 | 16.04 |
+| ut_inv_6 | 37.18 | 24.96 | 30.37 | 23.81 |
+| ut_inv_8 | 49.02 | 33.10 | 39.76 | 31.56 |
+| ut_inv_12 | 72.75 | 49.39 | 58.42 | 47.08 |
+| ut_inv_16 | 95.99 | 65.67 | 77.19 | 62.60 |
 
 ## Body bias
 
@@ -74,13 +74,10 @@ Threshold of one bare sg13_lv_nmos finger (constant current 100 nA x W/L at Vds 
 | +0.2 | 0.4269 | 0.4200 |
 | +0.3 | 0.4101 | 0.4012 |
 
-The kit documents state no allowed range for VBN. Measured on the Magic R+C extraction of
-ut_capl, ut_inv_1, ut_tap, ut_inv_1, ut_capr (the p-well biased only through the tap and the p-well
-resistance), the p-well to n+ junction current grows past 1 nA between +0.3 and +0.4 V at ss/125 C
-(9 nA at +0.4 V) and between +0.5 and +0.6 V at tt/25 C. Stated range: VBN from -1.2 V (reverse,
--V_DD) to +0.3 V (forward), with |I(VBN)| <= 1 nA per bench. `make test` asserts it
-(tests/bodybias): the switching threshold falls strictly as VBN rises and moves by at least 20 mV
-over the range; the table is reports/bodybias.md. With the tap's contacts removed the test fails.
+The kit documents state no allowed range for VBN. Ours (params/vbn_range.par) is derived by
+tests/bodybias from the junction currents and the threshold on the slice bench and the default macros,
+with the wells' junctions as devices; reports/bodybias.md states it, the junction that limits each end
+and the currents per um^2 of p-well.
 
 Plots: `make plots` draws build/png/iv_fit_tt.png, iv_fit_ss.png (ngspice points and the fits) and
 bodybias.png (threshold against VBN) with gnuplot (Debian package gnuplot-nox).

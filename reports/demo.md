@@ -9,25 +9,25 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 
 | check | result |
 |---|---|
-| drc | PASS drc ut_demo: 0 violations (151.7 s) |
-| lvs | PASS lvs-klayout ut_demo: match (22.4 s) |
+| drc | PASS drc ut_demo: 0 violations (160.7 s) |
+| lvs | PASS lvs-klayout ut_demo: match (26.7 s) |
 | sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.5 s) |
-| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.6 s) |
-| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (45.9 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.7 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (52.6 s) |
 
 ## Timing (OpenSTA, the flow's SPEF)
 
 | corner | macro | arc on the path [ns] | setup slack [ns] |
 |---|---|---|---|
-| tt | u_buf225 | 0.2583 | 8.8586 |
-| tt | u_buf3p | 0.3807 | 7.8169 |
-| tt | u_sampler | 0.4268 | 8.8471 |
-| ss | u_buf225 | 0.4122 | 8.1985 |
-| ss | u_buf3p | 0.6125 | 6.7937 |
-| ss | u_sampler | 0.6763 | 8.1848 |
+| tt | u_buf225 | 0.2398 | 8.8899 |
+| tt | u_buf3p | 0.3542 | 7.4809 |
+| tt | u_sampler | 0.3824 | 8.9235 |
+| ss | u_buf225 | 0.3769 | 8.2476 |
+| ss | u_buf3p | 0.5555 | 6.4934 |
+| ss | u_sampler | 0.601 | 8.3090 |
 
 The arc is the macro's delay to its own output pin as OpenSTA computes it on the routed RC network
 (an effective capacitance below the 3.66 pF total on y3p); the wire to the far load inverters
 appears in the next stage of the path. Logs: build/demo/sta/sta_{tt,ss}.log.
 
-Flow run time (ORFS's own total): 62 s, peak memory 646 MB.
+Flow run time (ORFS's own total): 74 s, peak memory 657 MB.

@@ -15,4 +15,5 @@ refuses a goal looser than (or dropped from) the one at the last release tag.
 | kit-ratio-* | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 | ratio | reports/macros.md; issue 13 |
 | macro-area-ut_buf_3p | ut_buf_3p's area (LEF SIZE) | <= 200 | um^2 | reports/macros.md; issue 12 |
 | macro-area-ut_buf_225f | ut_buf_225f's area (LEF SIZE) | <= 40 | um^2 | reports/macros.md; issue 12 |
+| wire-cap-a-ut_inv_16 | ut_inv_16's input-net wiring capacitance per finger (Magic R+C, as the kit's cells) | <= 0.35 | fF | reports/library.md; issue 12 |
 | ci-time | `make test` wall time on 2 cores | <= 30 | min | reports/ci.md; issues 13, 15 |

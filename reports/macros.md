@@ -11,23 +11,34 @@ These are figures printed each run, not pass marks.
 
 | macro | C_L | N (model) | F | polarity | rows | W x H [um] | LEF area [um^2] |
 |---|---|---|---|---|---|---|---|
-| ut_buf_225f | 225 fF | 2 | 6.727 | noninverting | 1 | 12.48 x 3.78 | 54.9 |
-| ut_buf_3p | 3000 fF | 3 | 8.450 | inverting | 3 | 24.00 x 11.34 | 287.0 |
+| ut_buf_225f | 225 fF | 2 | 7.071 | noninverting | 1 | 8.64 x 3.78 | 32.7 |
+| ut_buf_3p | 3000 fF | 3 | 8.735 | inverting | 1 | 49.92 x 3.78 | 188.7 |
 
 ut_buf_225f stages:
 
-| stage | F^(i-1) | fingers | slices | rounding |
+| stage | F^(i-1) | fingers | strips (one per row) | rounding |
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
-| 2 | 6.73 | 7 | ut_inv_6 + ut_inv_1 | +4.1 % |
+| 2 | 7.07 | 7 | ut_inv_7 | -1.0 % |
 
 ut_buf_3p stages:
 
-| stage | F^(i-1) | fingers | slices | rounding |
+| stage | F^(i-1) | fingers | strips (one per row) | rounding |
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
-| 2 | 8.45 | 8 | ut_inv_8 | -5.3 % |
-| 3 | 71.40 | 71 | ut_inv_16 + ut_inv_16 + ut_inv_16 + ut_inv_16 + ut_inv_6 + ut_inv_1 | -0.6 % |
+| 2 | 8.74 | 9 | ut_inv_9 | +3.0 % |
+| 3 | 76.31 | 76 | ut_inv_76 | -0.4 % |
+
+### Where the area goes
+
+The LEF SIZE is the rows' frame (rows x 3.78 um by the row width); each column of slices spans every row.
+Outside that frame, like the kit's wells, lie the halves of the edge rails and the isolation ring's
+NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own devices (NBL.d).
+
+| macro | transistor strips [um^2] | taps (between the caps) | end caps (ring side and tie) | fill | LEF area | ring outside the frame |
+|---|---|---|---|---|---|---|
+| ut_buf_225f | 21.8 | 0.0 | 10.9 | 0.0 | 32.7 | 8.1 |
+| ut_buf_3p | 174.2 | 3.6 | 10.9 | 0.0 | 188.7 | 33.7 |
 
 ## Model checks
 
@@ -35,20 +46,20 @@ ut_buf_3p stages:
 
 | macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |
 |---|---|---|---|---|
-| ut_buf_225f | 21.3 | 47.2 | 54.9 | 2.58 |
-| ut_buf_3p | 163.8 | 272.2 | 287.0 | 1.75 |
+| ut_buf_225f | 21.9 | 32.7 | 32.7 | 1.49 |
+| ut_buf_3p | 173.7 | 188.7 | 188.7 | 1.09 |
 
-The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds end caps, the
-taps every 20 um, the fill that squares its rows and the nBuLay overhang, which the model does not see.
+The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the
+taps the latch-up rules need and the fill of its columns, which the model does not see.
 
 ### Delay (3) against extracted ngspice
 
 | macro | corner | model (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | model vs ngspice |
 |---|---|---|---|---|---|
-| ut_buf_225f | tt | 395.3 | 264.9 / 287.2 | 276.0 | +43.2 % |
-| ut_buf_225f | ss | 613.8 | 398.5 / 429.5 | 414.0 | +48.3 % |
-| ut_buf_3p | tt | 716.0 | 501.9 / 477.6 | 489.7 | +46.2 % |
-| ut_buf_3p | ss | 1110.0 | 762.9 / 732.4 | 747.6 | +48.5 % |
+| ut_buf_225f | tt | 375.5 | 247.2 / 265.0 | 256.1 | +46.6 % |
+| ut_buf_225f | ss | 581.2 | 368.5 / 393.9 | 381.2 | +52.5 % |
+| ut_buf_3p | tt | 670.8 | 478.4 / 448.3 | 463.3 | +44.8 % |
+| ut_buf_3p | ss | 1036.0 | 718.3 / 680.2 | 699.2 | +48.2 % |
 
 ## Rival N
 
@@ -58,24 +69,24 @@ N's macro achieves (tt, and again at ss). A rival that meets that spec must be a
 the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
 with a smaller macro.
 
-### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 276.0 ps, ss 414.0 ps)
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.1 ps, ss 381.2 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 614.3 | 965.9 | 31.7 | 0.165 | no / no | 0.58 | yes |
-| 2 (chosen) | noninverting | 276.0 | 414.0 | 54.9 | 0.205 | yes / yes | 1.00 | yes |
-| 3 | inverting | 260.3 | 387.6 | 113.9 | 0.259 | yes / yes | 2.07 | yes |
-| 4 | noninverting | 277.2 | 414.0 | 133.5 | 0.314 | no / yes | 2.43 | yes |
+| 1 | inverting | 612.5 | 963.0 | 16.3 | 0.165 | no / no | 0.50 | yes |
+| 2 (chosen) | noninverting | 256.1 | 381.2 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
+| 3 | inverting | 241.6 | 356.8 | 56.2 | 0.252 | yes / yes | 1.72 | yes |
+| 4 | noninverting | 254.9 | 377.3 | 81.6 | 0.305 | yes / yes | 2.50 | yes |
 
-### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 489.7 ps, ss 747.6 ps)
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 463.3 ps, ss 699.2 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 7480.0 | 12041.1 | 31.7 | 2.163 | no / no | 0.11 | yes |
-| 2 | noninverting | 813.9 | 1263.1 | 133.5 | 2.308 | no / no | 0.47 | yes |
-| 3 (chosen) | inverting | 489.7 | 747.6 | 287.0 | 2.603 | yes / yes | 1.00 | yes |
-| 4 | noninverting | 439.0 | 667.6 | 493.7 | 3.002 | yes / yes | 1.72 | yes |
-| 5 | inverting | 424.0 | 642.7 | 687.5 | 3.430 | yes / yes | 2.40 | yes |
+| 1 | inverting | 7478.4 | 12038.3 | 16.3 | 2.163 | no / no | 0.09 | yes |
+| 2 | noninverting | 752.2 | 1160.1 | 68.9 | 2.293 | no / no | 0.37 | yes |
+| 3 (chosen) | inverting | 463.3 | 699.2 | 188.7 | 2.576 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 408.2 | 614.0 | 373.8 | 2.946 | yes / yes | 1.98 | yes |
+| 5 | inverting | 400.0 | 601.3 | 587.9 | 3.357 | yes / yes | 3.12 | yes |
 
 At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
 
@@ -88,23 +99,23 @@ stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: 
 
 | C_L | corner | ushertaper delay [ps] | sg13g2_buf_16 [ps] | kit inverter chain [ps] | ushertaper energy [pJ] | buf_16 [pJ] | chain [pJ] |
 |---|---|---|---|---|---|---|---|
-| 225 fF | tt | 276.0 | 122.2 | 227.9 | 0.205 | 0.224 | 0.191 |
-| 225 fF | ss | 414.0 | 170.7 | 335.7 | 0.165 | 0.180 | 0.154 |
-| 3000 fF | tt | 489.7 | 552.3 | 373.6 | 2.603 | 2.225 | 2.444 |
-| 3000 fF | ss | 747.6 | 864.3 | 559.9 | 2.099 | 1.800 | 1.969 |
+| 225 fF | tt | 256.1 | 122.2 | 227.9 | 0.200 | 0.224 | 0.191 |
+| 225 fF | ss | 381.2 | 170.7 | 335.7 | 0.161 | 0.180 | 0.154 |
+| 3000 fF | tt | 463.3 | 552.3 | 375.7 | 2.576 | 2.225 | 2.463 |
+| 3000 fF | ss | 699.2 | 864.3 | 562.9 | 2.076 | 1.800 | 1.984 |
 
 | C_L | ushertaper area [um^2] | sg13g2_buf_16 [um^2] | kit inverter chain [um^2] |
 |---|---|---|---|
-| 225f | 54.9 | 45.4 | 29.0 |
-| 3000f | 287.0 | 45.4 | 185.1 |
+| 225f | 32.7 | 45.4 | 29.0 |
+| 3000f | 188.7 | 45.4 | 196.0 |
 
 The kit's smallest solution at our tt delay (candidates: buf_16, the chain above, and each single kit
 inverter and buffer inv_1..16, buf_1..8, same bench): the ratio ours/kit is the figure kit-ratio-* of reports/goals.md.
 
 | C_L | our tt delay [ps] | our area [um^2] | kit's smallest that meets it | kit area [um^2] | ours / kit |
 |---|---|---|---|---|---|
-| 225f | 276.0 | 54.9 | sg13g2_inv_4 | 10.9 | 5.04 |
-| 3000f | 489.7 | 287.0 | kit chain | 185.1 | 1.55 |
+| 225f | 256.1 | 32.7 | sg13g2_inv_4 | 10.9 | 3.0 |
+| 3000f | 463.3 | 188.7 | kit chain | 196.0 | 0.96 |
 
 Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
-the NWell ring, taps every 20 um, end caps). That costs area; the kit's cells tie the NMOS bulk to VSS.
+the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.

@@ -5,7 +5,7 @@ Each entry is the pair (best inverting N, best non-inverting N) of the product o
 swept at 200 points per decade from 200 fF to 10 nF. The frequency scales power and degradation
 alike for every N, so it does not move N_opt.
 
-## Corner tt (C_x = 7.83 fF, C_y = 4.97 fF, A_OH = 3.2721 um^2, A_ctv = 1.9042 um^2)
+## Corner tt (C_x = 7.39 fF, C_y = 4.50 fF, A_OH = 3.2721 um^2, A_ctv = 1.9042 um^2)
 
 ### delay-area
 
@@ -23,13 +23,13 @@ alike for every N, so it does not move N_opt.
 
 | C_L | N_opt (inverting, non-inverting sorted) |
 |---|---|
-| 200 fF -> 3.17 pF | (2, 3) |
-| 3.17 pF -> 46.3 pF | (3, 4) |
-| 46.3 pF -> 563 pF | (4, 5) |
-| 563 pF -> 6.46 nF | (5, 6) |
-| 6.46 nF -> 10.0 nF | (6, 7) |
+| 200 fF -> 3.03 pF | (2, 3) |
+| 3.03 pF -> 45.2 pF | (3, 4) |
+| 45.2 pF -> 556 pF | (4, 5) |
+| 556 pF -> 6.53 nF | (5, 6) |
+| 6.53 nF -> 10.0 nF | (6, 7) |
 
-## Corner ss (C_x = 6.77 fF, C_y = 4.78 fF, A_OH = 3.2721 um^2, A_ctv = 1.9042 um^2)
+## Corner ss (C_x = 6.33 fF, C_y = 4.31 fF, A_OH = 3.2721 um^2, A_ctv = 1.9042 um^2)
 
 ### delay-area
 
@@ -47,9 +47,9 @@ alike for every N, so it does not move N_opt.
 
 | C_L | N_opt (inverting, non-inverting sorted) |
 |---|---|
-| 200 fF -> 2.64 pF | (2, 3) |
-| 2.64 pF -> 37.2 pF | (3, 4) |
-| 37.2 pF -> 427 pF | (4, 5) |
-| 427 pF -> 4.68 nF | (5, 6) |
+| 200 fF -> 2.49 pF | (2, 3) |
+| 2.49 pF -> 35.5 pF | (3, 4) |
+| 35.5 pF -> 417 pF | (4, 5) |
+| 417 pF -> 4.68 nF | (5, 6) |
 | 4.68 nF -> 10.0 nF | (6, 7) |
 

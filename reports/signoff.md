@@ -10,18 +10,18 @@ including the well overhang.
 
 | array | cell area um^2 | DRC violations | LVS KLayout | LVS netgen | array area um^2 | rows (bottom first) |
 |---|---|---|---|---|---|---|
-| chk_ut_inv_1 | 5.44 | 0 | match | match | 74.60 | ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr |
-| chk_ut_inv_2 | 7.26 | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr |
-| chk_ut_inv_3 | 9.07 | 0 | match | match | 82.45 | ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr |
-| chk_ut_inv_4 | 10.89 | 0 | match | match | 86.38 | ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr |
-| chk_ut_inv_6 | 14.52 | 0 | match | match | 94.23 | ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr |
-| chk_ut_inv_8 | 18.14 | 0 | match | match | 102.09 | ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr |
-| chk_ut_inv_12 | 25.40 | 0 | match | match | 117.79 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
-| chk_ut_inv_16 | 34.47 | 0 | match | match | 137.42 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
-| chk_ut_in | 5.44 | 0 | match | match | 74.60 | ut_sub ut_capl ut_tap ut_in ut_tap ut_capr / ut_sub ut_capl ut_tap ut_in ut_tap ut_capr |
-| chk_ut_tap | 5.44 | 0 | match | match | 74.60 | ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr |
-| chk_ut_capl | 5.44 | 0 | match | match | 62.82 | ut_sub ut_capl ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_capr |
-| chk_ut_capr | 5.44 | 0 | match | match | 62.82 | ut_sub ut_capl ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_capr |
-| chk_ut_fill | 1.81 | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr |
-| chk_ut_tie | 7.26 | 0 | match | match | 78.53 | ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr |
-| abut |  | 0 | match | match | 15257.43 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr |
+| chk_ut_inv_1 | 5.44 | 0 | match | match | 69.28 | ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_tap ut_capr |
+| chk_ut_inv_2 | 7.26 | 0 | match | match | 73.21 | ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_2 ut_tap ut_capr |
+| chk_ut_inv_3 | 9.07 | 0 | match | match | 77.14 | ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_3 ut_tap ut_capr |
+| chk_ut_inv_4 | 10.89 | 0 | match | match | 81.06 | ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_4 ut_tap ut_capr |
+| chk_ut_inv_6 | 14.52 | 0 | match | match | 88.92 | ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_6 ut_tap ut_capr |
+| chk_ut_inv_8 | 18.14 | 0 | match | match | 96.77 | ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_8 ut_tap ut_capr |
+| chk_ut_inv_12 | 25.40 | 0 | match | match | 112.47 | ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_12 ut_tap ut_capr |
+| chk_ut_inv_16 | 34.47 | 0 | match | match | 132.11 | ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr / ut_sub ut_capl ut_tap ut_inv_16 ut_tap ut_capr |
+| chk_ut_in | 5.44 | 0 | match | match | 69.28 | ut_sub ut_capl ut_tap ut_in ut_tap ut_capr / ut_sub ut_capl ut_tap ut_in ut_tap ut_capr |
+| chk_ut_tap | 3.63 | 0 | match | match | 73.21 | ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_inv_1 ut_capr |
+| chk_ut_capl | 5.44 | 0 | match | match | 61.43 | ut_sub ut_capl ut_inv_1 ut_tap ut_capr / ut_sub ut_capl ut_inv_1 ut_tap ut_capr |
+| chk_ut_capr | 5.44 | 0 | match | match | 61.43 | ut_sub ut_capl ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_capr |
+| chk_ut_fill | 1.81 | 0 | match | match | 77.14 | ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr / ut_sub ut_capl ut_tap ut_inv_1 ut_fill ut_inv_1 ut_capr |
+| chk_ut_tie | 7.26 | 0 | match | match | 73.21 | ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tie ut_tap ut_capr |
+| abut |  | 0 | match | match | 14803.47 | ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_1 ut_inv_1 ut_tap ut_inv_1 ut_inv_2 ut_tap ut_inv_1 ut_inv_3 ut_tap ut_inv_1 ut_inv_4 ut_tap ut_inv_1 ut_inv_6 ut_tap ut_inv_1 ut_inv_8 ut_tap ut_inv_1 ut_inv_12 ut_tap ut_inv_1 ut_inv_16 ut_tap ut_inv_1 ut_in ut_tap ut_inv_1 ut_fill ut_tap ut_inv_1 ut_tie ut_tap ut_inv_1 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_2 ut_inv_1 ut_tap ut_inv_2 ut_inv_2 ut_tap ut_inv_2 ut_inv_3 ut_tap ut_inv_2 ut_inv_4 ut_tap ut_inv_2 ut_inv_6 ut_tap ut_inv_2 ut_inv_8 ut_tap ut_inv_2 ut_inv_12 ut_tap ut_inv_2 ut_inv_16 ut_tap ut_inv_2 ut_in ut_tap ut_inv_2 ut_fill ut_tap ut_inv_2 ut_tie ut_tap ut_inv_2 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_3 ut_inv_1 ut_tap ut_inv_3 ut_inv_2 ut_tap ut_inv_3 ut_inv_3 ut_tap ut_inv_3 ut_inv_4 ut_tap ut_inv_3 ut_inv_6 ut_tap ut_inv_3 ut_inv_8 ut_tap ut_inv_3 ut_inv_12 ut_tap ut_inv_3 ut_inv_16 ut_tap ut_inv_3 ut_in ut_tap ut_inv_3 ut_fill ut_tap ut_inv_3 ut_tie ut_tap ut_inv_3 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_4 ut_inv_1 ut_tap ut_inv_4 ut_inv_2 ut_tap ut_inv_4 ut_inv_3 ut_tap ut_inv_4 ut_inv_4 ut_tap ut_inv_4 ut_inv_6 ut_tap ut_inv_4 ut_inv_8 ut_tap ut_inv_4 ut_inv_12 ut_tap ut_inv_4 ut_inv_16 ut_tap ut_inv_4 ut_in ut_tap ut_inv_4 ut_fill ut_tap ut_inv_4 ut_tie ut_tap ut_inv_4 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_6 ut_inv_1 ut_tap ut_inv_6 ut_inv_2 ut_tap ut_inv_6 ut_inv_3 ut_tap ut_inv_6 ut_inv_4 ut_tap ut_inv_6 ut_inv_6 ut_tap ut_inv_6 ut_inv_8 ut_tap ut_inv_6 ut_inv_12 ut_tap ut_inv_6 ut_inv_16 ut_tap ut_inv_6 ut_in ut_tap ut_inv_6 ut_fill ut_tap ut_inv_6 ut_tie ut_tap ut_inv_6 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_8 ut_inv_1 ut_tap ut_inv_8 ut_inv_2 ut_tap ut_inv_8 ut_inv_3 ut_tap ut_inv_8 ut_inv_4 ut_tap ut_inv_8 ut_inv_6 ut_tap ut_inv_8 ut_inv_8 ut_tap ut_inv_8 ut_inv_12 ut_tap ut_inv_8 ut_inv_16 ut_tap ut_inv_8 ut_in ut_tap ut_inv_8 ut_fill ut_tap ut_inv_8 ut_tie ut_tap ut_inv_8 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_12 ut_inv_1 ut_tap ut_inv_12 ut_inv_2 ut_tap ut_inv_12 ut_inv_3 ut_tap ut_inv_12 ut_inv_4 ut_tap ut_inv_12 ut_inv_6 ut_tap ut_inv_12 ut_inv_8 ut_tap ut_inv_12 ut_inv_12 ut_tap ut_inv_12 ut_inv_16 ut_tap ut_inv_12 ut_in ut_tap ut_inv_12 ut_fill ut_tap ut_inv_12 ut_tie ut_tap ut_inv_12 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_inv_16 ut_inv_1 ut_tap ut_inv_16 ut_inv_2 ut_tap ut_inv_16 ut_inv_3 ut_tap ut_inv_16 ut_inv_4 ut_tap ut_inv_16 ut_inv_6 ut_tap ut_inv_16 ut_inv_8 ut_tap ut_inv_16 ut_inv_12 ut_tap ut_inv_16 ut_inv_16 ut_tap ut_inv_16 ut_in ut_tap ut_inv_16 ut_fill ut_tap ut_inv_16 ut_tie ut_tap ut_inv_16 ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_in ut_inv_1 ut_tap ut_in ut_inv_2 ut_tap ut_in ut_inv_3 ut_tap ut_in ut_inv_4 ut_tap ut_in ut_inv_6 ut_tap ut_in ut_inv_8 ut_tap ut_in ut_inv_12 ut_tap ut_in ut_inv_16 ut_tap ut_in ut_in ut_tap ut_in ut_fill ut_tap ut_in ut_tie ut_tap ut_in ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_fill ut_inv_1 ut_tap ut_fill ut_inv_2 ut_tap ut_fill ut_inv_3 ut_tap ut_fill ut_inv_4 ut_tap ut_fill ut_inv_6 ut_tap ut_fill ut_inv_8 ut_tap ut_fill ut_inv_12 ut_tap ut_fill ut_inv_16 ut_tap ut_fill ut_in ut_tap ut_fill ut_fill ut_tap ut_fill ut_tie ut_tap ut_fill ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tie ut_inv_1 ut_tap ut_tie ut_inv_2 ut_tap ut_tie ut_inv_3 ut_tap ut_tie ut_inv_4 ut_tap ut_tie ut_inv_6 ut_tap ut_tie ut_inv_8 ut_tap ut_tie ut_inv_12 ut_tap ut_tie ut_inv_16 ut_tap ut_tie ut_in ut_tap ut_tie ut_fill ut_tap ut_tie ut_tie ut_tap ut_tie ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr / ut_sub ut_capl ut_tap ut_tap ut_capr |

@@ -1,8 +1,9 @@
 # The slice template: why each number is what it is
 
 Every number lives in `tcl/template.tcl` (um); the drawing (`layout/slices.tcl`), the
-array tiler (`layout/array.tcl`), the LEF and the tests read it from there. Rule names are
-those of the kit's KLayout deck (`sg13g2_maximal.drc`) and layout rules.
+array tiler (`layout/array.tcl`), the macro tiler (`tcl/tiler.tcl`), the LEF and the tests read
+it from there. Rule names are those of the kit's KLayout deck (`sg13g2_maximal.drc`) and layout
+rules.
 
 ## Frame
 | number | value | set by |
@@ -10,13 +11,13 @@ those of the kit's KLayout deck (`sg13g2_maximal.drc`) and layout rules.
 | `height` | 3.78 | the kit's `CoreSite` row height: a slice row sits beside `sg13g2_stdcell` rows. The isolated p-well fits in one row height (budget below), so no double row is needed. |
 | `pitch` | 0.48 | the kit's `CoreSite` width; every slice width is a multiple of it. |
 | `rail_w` | 0.44 | VDD and VSS on Metal1, centred on the row boundaries (y = 0 and y = 3.78) as in the kit's cells; half of each rail belongs to the neighbouring mirrored row. |
-| VBN track | Metal3, y 1.69..2.09 (centre 1.89 = height/2) | its own Metal3 track, never on a rail. Centred on the row, so in mirrored rows it stays at 1.89 + k x 3.78: a fixed pitch of one row height. Width 0.40 (M3.a 0.20, room for a Via2 with M3.c1 end cap). |
-| pin tracks | one Metal2 track y 2.63..2.93 for the signal pins: A at its left end (from 0.12 to the first source column + 0.12, fed by a Via1 on the first gate pad and a 0.24 Metal2 riser), Y from the first drain column (Via1 - 0.045, Magic's directional Via1 enclosure) to 0.12 before the right end | neighbouring slices' pins are 0.24 apart (M2.b 0.21), so a tiler joins Y of one stage to A of the next with one Metal2 rectangle across their boundary; the track is 0.30 tall so that the shortest Y (one finger, 0.49 um) meets M2.d 0.144 um^2. A and Y stay 0.245 apart inside a slice. |
+| `vbn_m3_y0..y1` | 3.58..3.98 | the VBN track on Metal3, 0.40 wide, centred on the VDD line. Rows mirror about their rails, so two rows share one track and the tracks keep a fixed pitch of two rows (7.56 um). It is its own net on its own layer, over the VDD rail (Metal1), clear of the gates: the earlier track ran over the poly strap at the row's middle. |
+| `y_m2_y0..y1` | 0.45..0.75 | the Metal2 pin track, below the NMOS diffusion (0.93) and the gates' end caps (0.75): nothing of A or Y crosses a gate. A at its left end (from `m2_inset` to the first source column, fed by a Via1 on the first gate pad and a 0.24 Metal2 riser), Y from the first drain column's Via1 to `m2_inset` before the right end; 0.30 tall for M2.d with the shortest Y; the drain's Metal1 column reaches down to it, 0.23 above the VSS rail (M1.b 0.18). Neighbouring slices' pins are 0.24 apart (M2.b 0.21), so a tiler joins Y of one stage to A of the next with one Metal2 rectangle. |
 
 ## Vertical budget of the isolated p-well (y, bottom to top)
 | number | value | set by |
 |---|---|---|
-| `nw_ring_half` | 0.31 | the NWell ring strip under VSS is y -0.31..0.31: NW.a 0.62 wide, shared by a mirrored neighbour. |
+| `nw_ring_half` | 0.31 | the NWell ring strip under VSS is y -0.31..0.31: NW.a 0.62 wide, shared by a mirrored neighbour. The end caps' ring sides are centred on their outer edges the same way. |
 | `nbl_y0`, `nbl_y1` | -0.31, 4.09 | nBuLay (Magic `dnwell`) under the whole slice, its edges on the NWell's outer edges, so NWell AND nBuLay forms the unbroken ring of nmosi.d (>= 0.62) with the PMOS NWell above. |
 | `ndiff_y0` | 0.93 | nmosi.b: nBuLay encloses the iso-p-well Activ by 1.24 (0.93 + 0.31); this also gives NWell space 0.62 > nmosi.c 0.39. |
 | `ndiff_y1` | 1.67 | NMOS finger width 0.74 (the kit's `sg13g2_inv_1` NMOS width). |
@@ -34,21 +35,33 @@ those of the kit's KLayout deck (`sg13g2_maximal.drc`) and layout rules.
 | `gate_l` | 0.13 | the minimum channel length of `sg13_lv_nmos`/`sg13_lv_pmos`. |
 | `cont`, `cont_gate`, `cont_encl`, `poly_encl` | 0.16, 0.11, 0.07, 0.07 | Cnt.a, Cnt.f, Cnt.c, Cnt.d. A source/drain column pitch is 0.16 + 0.13 + 2 x 0.11 = 0.51. |
 | `diff_margin` | 0.105 | half of Act.b (0.21): diffusions of abutted slices stay 0.21 apart. |
-| slice width | ceil((0.51 n + 0.51 + 0.21) / 0.48) x 0.48 | n fingers: 1.44 for n = 1 (the kit's `sg13g2_inv_1` is 1.44 too). |
+| slice width | ceil((0.51 n + 0.51 + 0.21) / 0.48) x 0.48 | n fingers: 1.44 for n = 1 (the kit's `sg13g2_inv_1` is 1.44 too). A strip of any n is drawn the same way (the tiler makes one per stage). |
 | `drain_m1_w` | 0.21 | a Via1 (0.19) on the drain column with V1.c enclosure. |
 | `m1_endcap` | 0.05 | M1.c1. |
-| `via` | 0.20 | Magic's drawn Via1/Via2 (0.19 cut plus M2.c). |
-| `via_pad` | 0.40 | Metal2/Metal3 landing of the VBN via stack, 0.16 um^2 > M2.d/M3.d 0.144. |
-| `endcap_w`, `endcap_nw_w` | 1.44, 0.62 | the end cap's NWell side of the ring is NW.a wide; the nearest iso-p-well Activ (in the next slice) is 1.545 from the nBuLay edge (nmosi.b 1.24) and 0.925 from the NWell (nmosi.c 0.39). |
-| `tap_w`, `tap_diff_w` | 1.44, 0.60 | the p+ tap is 0.60 x 0.74 = 0.44 um^2 of pSD (pSD.k 0.25); its Metal1 rises to the VBN via stack (Via1, Metal2, Via2) at the track. The same slice holds the NWell's n+ tap to VDD. |
-| `sub_w` | 1.92 | the test-only substrate tie (`ut_sub`), outside nBuLay (NBL.f 0.5 to its p+), so that LVS sees a missing nBuLay. Not a library cell. |
+| `via` | 0.20 | Magic's drawn Via1/Via2/Via3 (0.19 cut plus enclosure). |
+| `via_pad` | 0.40 | Metal2/Metal3 landings of via stacks, 0.16 um^2 > M2.d/M3.d 0.144. |
+| `endcap_w`, `cap_tie_x0` | 1.44, 0.93 | an end cap is the ring's side (0.62 NWell-nBuLay centred on its outer edge) and a body tie: its p+ and n+ tie diffusions begin 0.93 from the edge (nmosi.b 1.24 from the nBuLay edge at -0.31, nmosi.c 0.62 from the ring) and end 0.255 before the next slice's diffusion (Act.b 0.21). The tie merged into the cap saves the 1.44 um tap each row end used to need. |
+| `tap_w`, `tie_diff_w` | 0.96, 0.36 | the tap between caps: p+ (VBN) and n+ (VDD) ties 0.36 wide (0.36 x 0.74 = 0.27 um^2 of pSD, pSD.k 0.25), 0.30 from both edges. |
+| `tie_m1_w`, `riser_w`, `riser_via_y`, `cap_riser_x` | 0.26, 0.28, 1.60, 0.44 | the p+ tie's Metal1 rises to a Via1 at 1.60 and a 0.28 Metal2 riser climbs to a Via2 on the VBN track (over the tie in a tap, 0.44 from the outer edge in a cap, so that the cap's n+ tie Metal1, 0.26 wide, takes a VDD strap's Via1). |
+| `vdd_stack_y`, `vbn_stack_y`, `cap_vss_x` | 2.90, 2.60, 1.10 | where a macro's Metal4 straps land: VDD on the right cap's n+ tie, VBN on the left cap's riser, VSS on the rails 1.10 from the cap's outer edge (their stacks inside the boundary: `rail_pad_w` 0.48 x `rail_pad_h` 0.30 pads, V3.c1 and M4.c1 met at the block's edge). |
+| `sub_w`, `sub_tie_x0`, `sub_tie_w` | 1.92, 0.36, 0.60 | the test-only substrate tie (`ut_sub`), outside nBuLay: its p+ ends 0.65 before the next end cap's nBuLay (NBL.f 0.5), so that LVS sees a missing nBuLay. Not a library cell. |
+
+## Macro numbers
+| number | value | set by |
+|---|---|---|
+| `tap_reach` | 19.95 | LU.a (P+ Activ in NWell to an n+ NWell tie) and LU.b (N+ Activ in PWell to a p+ PWell tie): at most 20.00 from any portion of a diffusion. A tap or end cap holds both ties at one x, so one tap serves the diffusions up to 19.95 on either side of it (0.05 below the rule for rounding). `scripts/latchup.rb` checks every portion (the kit's deck checks LU.b per diffusion polygon). |
+| `pwell_per_contact` | 50 | the rule manual's recommendation for isolated p-wells (nmosi note 4): at least one p-well contact per 50 um^2; every tie has two contacts. |
+| `aspect_max` | 16 | the tiler's default limit on the longer side over the shorter. Rows cost area only when a stage must be split (its strips share a column, and the shorter stages' columns get fill in the rows they do not use), so the least area is usually one row. At 16:1 a one-row macro may be up to 60 um long, which holds every default-load stage list in one row (3 pF, N = 3: 49.9 x 3.78 um); a 4:1 limit would fold it into two rows with fill (210 um^2 against 189). A longer macro is then folded; `--aspect` sets another limit. |
+| `join_m4_w`, `strap_m4_w` | 0.30, 0.40 | the Metal4 columns that join a stage's strips in several rows (Via3 with M4 enclosure), and the power straps. |
 
 ## The ring across a row
 Each slice carries the bottom NWell strip, the PMOS NWell and nBuLay from edge to edge, so
 abutted slices continue them; the end caps `ut_capl`/`ut_capr` close the ring with a 0.62
-NWell side over nBuLay. Rows mirror about their rails and share the NWell strips, so a stack
-of rows is one nBuLay with one NWell hole (one isolated p-well) per row. Tapless slices
-(inverters) get their p-well bias only from `ut_tap`; they are signed off between taps.
+NWell-nBuLay side centred on their outer edge and hold a body tie. Rows mirror about their rails
+and share the NWell strips, so a stack of rows is one nBuLay with one NWell hole (one isolated
+p-well) per row. A macro's LEF SIZE is its rows' frame (a multiple of 3.78 by a multiple of
+0.48): the half rails, the VBN track's half and the ring's 0.31 um lie outside it, as the kit's
+cells' wells do.
 
 ## What Magic's GDS reader gets wrong here
 Magic's cifin marks P+ Activ inside a narrow (< 2.28 um) NWell-over-nBuLay region as a
