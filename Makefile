@@ -34,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: release demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: sizing-report release demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -159,7 +159,7 @@ signoff: $(RESULTS)
 
 # ---- the model's process constants from our own simulations ----------------
 PARAMS := params/sg13g2_tt.par params/sg13g2_ss.par
-$(B)/params/sg13g2_tt.par: $(CHARS) scripts/characterise.tcl tcl/fit.tcl
+$(B)/params/sg13g2_tt.par: $(CHARS) scripts/characterise.tcl scripts/calibrate.tcl tcl/fit.tcl tcl/model.tcl $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[7 characterise]"
 	$(TCLSH) scripts/characterise.tcl $(@D) $(@D)/characterisation.md $(B)/fit $(B)/char > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
@@ -238,17 +238,28 @@ damage: $(DAMAGE_RESULTS)
 MACROS := ut_buf_225f ut_buf_3p
 CL_ut_buf_225f := 225f
 CL_ut_buf_3p := 3p
+# the sizer's answers to two specs (issue 13), signed off in make test
+SIZED := ut_sz_3p_500p ut_sz_1p_400p
+CL_ut_sz_3p_500p := 3p
+TMAX_ut_sz_3p_500p := 500p
+CORNER_ut_sz_3p_500p := tt
+CL_ut_sz_1p_400p := 1p
+TMAX_ut_sz_1p_400p := 400p
+CORNER_ut_sz_1p_400p := tt
+SIZING_ROWS := $(B)/sizing/row-3p.result $(B)/sizing/row-225f.result
 # the tt Liberty at the ends of the VBN range (params/vbn_range.par)
 BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
 MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib $(foreach t,$(BIAS_TAGS),$(1)_tt_1p20V_25C_$(t).lib)
 MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
-TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl \
+TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl \
 	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
-	params/vbn_range.par scripts/wells.rb
+	params/vbn_range.par params/sg13g2_ss.par scripts/wells.rb
 $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
-	@set -o pipefail; bin/ushertaper macro --cl "$(or $(CL_$*),$(if $(filter $*,$(NAME)),$(CL)))" $(if $(and $(N),$(filter $*,$(NAME))),--n $(N)) --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
+	@set -o pipefail; bin/ushertaper macro --cl "$(or $(CL_$*),$(if $(filter $*,$(NAME)),$(CL)))" $(if $(and $(N),$(filter $*,$(NAME))),--n $(N)) \
+	  $(if $(TMAX_$*),--tmax $(TMAX_$*) --corner $(CORNER_$*),$(if $(and $(TMAX),$(filter $*,$(NAME))),--tmax $(TMAX) $(if $(CORNER),--corner $(CORNER)) $(if $(POLARITY),--polarity $(POLARITY)))) \
+	  --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
 	@touch $@
 macros: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
 # the test macro that holds one of every leaf slice (for the demonstrator block)
@@ -287,18 +298,22 @@ $(B)/damage/macro-%.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) te
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
 	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/$(call DAMAGE_MACRO,$*) $(B)/damage/macro-$*
+$(B)/sizer.result: tests/sizer/sizer.test $(TILER_SRC) $(MAGS)
+	@mkdir -p $(@D)
+	@$(TIMED) $@ sh tests/tcltest.sh tests/sizer/sizer.test $(B)/sizer.log
 $(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl tcl/macro.tcl tcl/units.tcl bin/ushertaper lef/ushertaper.lef cdl/ushertaper.cdl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
-MACRO_RESULTS := $(B)/tiler.result \
-	$(foreach m,$(MACROS) ut_sampler,$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
+MACRO_RESULTS := $(B)/tiler.result $(B)/sizer.result \
+	$(foreach m,$(MACROS) ut_sampler $(SIZED),$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
+	$(SIZING_ROWS) \
 	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
 	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
 macro-checks: $(MACRO_RESULTS)
 # any macro from the command line, every view and its sign-off:
 #   make macro NAME=my_buf CL=500f [N=3]
 macro:
-	@test -n "$(NAME)" -a -n "$(CL)" || { echo "ushertaper: error: make macro needs NAME=... and CL=... (N=... optional)"; exit 1; }
+	@test -n "$(NAME)" -a -n "$(CL)" || { echo "ushertaper: error: make macro needs NAME=... and CL=... (N=... or TMAX=... [CORNER=tt|ss] [POLARITY=...] optional)"; exit 1; }
 	@$(MAKE) --no-print-directory $(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(NAME)/$(c).result)
 	@$(TCLSH) scripts/summary.tcl $(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(NAME)/$(c).result)
 macros-update: macros
@@ -310,6 +325,24 @@ macros-report: reports/macros.md
 reports/macros.md: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) $(TILER_SRC) scripts/macros_report.tcl params/sg13g2_ss.par tcl/figures.tcl
 	rm -rf $(B)/macro/report
 	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(FIGS) $(foreach m,$(MACROS),$(B)/macro/$(m))
+
+# ---- the sizer: two rows of reports/sizing.md re-run by make test; the whole
+# report by make sizing-report (one load a job: make -j runs them side by side)
+$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
+	@mkdir -p $(@D)
+	@echo "[8 sizing] 3 pF at 500 ps, tt"
+	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 3p 500p tt $(FIGS)
+$(B)/sizing/row-225f.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md
+	@mkdir -p $(@D)
+	@echo "[8 sizing] 225 fF at its tightest spec, tt"
+	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 225f tightest tt $(FIGS)
+SIZING_LOADS := 225f 1p 3p 10p
+$(B)/sizing/part-%.rows: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
+	@mkdir -p $(@D)
+	@echo "[8 sizing] C_L = $* (log $(@D)/part-$*.log)"
+	@$(TCLSH) scripts/sizing_report.tcl part $* $@ > $(@D)/part-$*.log 2>&1 || { tail -20 $(@D)/part-$*.log; exit 1; }
+sizing-report: $(foreach l,$(SIZING_LOADS),$(B)/sizing/part-$(l).rows)
+	$(TCLSH) scripts/sizing_report.tcl merge reports/sizing.md reports/sizing.figs $^
 
 # ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
 DEMO_MACROS := ut_buf_225f ut_buf_3p ut_sampler

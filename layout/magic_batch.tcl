@@ -97,9 +97,11 @@ proc ::ut::undo_double_count {text ext resext subnode} {
                 set x [dict get $extra $node]
                 dict unset extra $node
                 set removed [expr {$removed + $x}]
-                set v [expr {$v - $x}]
-                if {$v <= 1e-6} continue
-                set line "$k $a $b [format %.6g $v]f"
+                # (Magic writes 10 zF steps: the difference is one of them, or
+                # nothing, never a rounding residue that differs run to run)
+                set v [expr {round(($v - $x) * 1e5) / 1e5}]
+                if {$v <= 0.0} continue
+                set line "$k $a $b [format %.5f $v]f"
             }
         }
         lappend out $line

@@ -129,9 +129,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 603.5855;
+    cell_leakage_power : 603.5877;
     leakage_power () { when : "!A"; value : 265.6573; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 941.5138; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 941.5181; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.008282;
@@ -210,8 +210,8 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 905.4418;
-    leakage_power () { when : "!A"; value : 398.6107; related_pg_pin : VDD; }
+    cell_leakage_power : 905.4401;
+    leakage_power () { when : "!A"; value : 398.6075; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 1412.2728; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -534,9 +534,9 @@ library (ushertaper_ss_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 3621.4992;
-    leakage_power () { when : "!A"; value : 1593.9396; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 5649.0588; related_pg_pin : VDD; }
+    cell_leakage_power : 3621.5100;
+    leakage_power () { when : "!A"; value : 1593.9504; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 5649.0696; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.047084;
@@ -595,7 +595,7 @@ library (ushertaper_ss_1p08V_125C) {
           values ( \
             "0.044090, 0.045066, 0.046088, 0.047583, 0.048746", \
             "0.043170, 0.043415, 0.043772, 0.044757, 0.046476", \
-            "0.043886, 0.043879, 0.043956, 0.044377, 0.045566", \
+            "0.043885, 0.043879, 0.043956, 0.044377, 0.045566", \
             "0.046081, 0.045758, 0.045471, 0.045153, 0.045344", \
             "0.051491, 0.050718, 0.049907, 0.048515, 0.047158" );
         }
@@ -674,7 +674,7 @@ library (ushertaper_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.058671, 0.059695, 0.060845, 0.062810, 0.064567", \
+            "0.058670, 0.059695, 0.060845, 0.062810, 0.064567", \
             "0.057474, 0.057716, 0.058076, 0.059119, 0.061181", \
             "0.058466, 0.058440, 0.058487, 0.058858, 0.060107", \
             "0.061458, 0.061093, 0.060733, 0.060233, 0.060196", \

@@ -129,9 +129,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 94.7552;
-    leakage_power () { when : "!A"; value : 81.3259; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 108.1844; related_pg_pin : VDD; }
+    cell_leakage_power : 94.7573;
+    leakage_power () { when : "!A"; value : 81.3216; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 108.1930; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.008665;
@@ -210,9 +210,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 142.1418;
-    leakage_power () { when : "!A"; value : 121.9872; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 162.2964; related_pg_pin : VDD; }
+    cell_leakage_power : 142.1412;
+    leakage_power () { when : "!A"; value : 121.9824; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 162.3000; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.012644;
@@ -291,9 +291,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 189.5016;
+    cell_leakage_power : 189.4974;
     leakage_power () { when : "!A"; value : 162.6300; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 216.3732; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 216.3648; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.016811;
@@ -350,9 +350,9 @@ library (ushertaper_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_5x5) {
           values ( \
-            "0.018769, 0.019538, 0.020163, 0.020806, 0.021188", \
+            "0.018769, 0.019538, 0.020162, 0.020806, 0.021188", \
             "0.018973, 0.019019, 0.019192, 0.019741, 0.020512", \
-            "0.019860, 0.019605, 0.019506, 0.019633, 0.020200", \
+            "0.019860, 0.019605, 0.019506, 0.019633, 0.020198", \
             "0.022032, 0.021355, 0.020862, 0.020324, 0.020232", \
             "0.026942, 0.025661, 0.024562, 0.022968, 0.021588" );
         }
@@ -372,9 +372,9 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 284.2812;
+    cell_leakage_power : 284.2770;
     leakage_power () { when : "!A"; value : 243.9708; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 324.5916; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 324.5832; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.024957;
@@ -615,8 +615,8 @@ library (ushertaper_tt_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 758.0208;
-    leakage_power () { when : "!A"; value : 650.5320; related_pg_pin : VDD; }
+    cell_leakage_power : 758.0220;
+    leakage_power () { when : "!A"; value : 650.5344; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 865.5096; related_pg_pin : VDD; }
     pin (A) {
       direction : input;

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.118), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_225f_ss_1p08V_125C) {
@@ -55,7 +55,7 @@ library (ut_buf_225f_ss_1p08V_125C) {
     leakage_power () { when : "A"; value : 1546.8084; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004642;
+      capacitance : 0.004660;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.2596, 0.3325, 0.4729", \
-            "0.2957, 0.3685, 0.5090", \
-            "0.4040, 0.4767, 0.6173" );
+            "0.2604, 0.3332, 0.4737", \
+            "0.2964, 0.3693, 0.5098", \
+            "0.4047, 0.4775, 0.6181" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2909, 0.3588, 0.4820", \
-            "0.3259, 0.3939, 0.5171", \
-            "0.4312, 0.4992, 0.6225" );
+            "0.2918, 0.3597, 0.4829", \
+            "0.3268, 0.3948, 0.5180", \
+            "0.4321, 0.5001, 0.6235" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1398, 0.2338, 0.4298", \
-            "0.1398, 0.2339, 0.4298", \
-            "0.1401, 0.2340, 0.4298" );
+            "0.1401, 0.2342, 0.4301", \
+            "0.1401, 0.2342, 0.4301", \
+            "0.1404, 0.2343, 0.4301" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1378, 0.2117, 0.3641", \
-            "0.1378, 0.2117, 0.3641", \
-            "0.1382, 0.2118, 0.3641" );
+            "0.1382, 0.2120, 0.3644", \
+            "0.1382, 0.2120, 0.3644", \
+            "0.1386, 0.2122, 0.3644" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.027470, 0.028164, 0.028567", \
-            "0.027206, 0.027909, 0.028404", \
-            "0.026506, 0.027156, 0.027796" );
+            "0.027740, 0.028436, 0.028841", \
+            "0.027476, 0.028182, 0.028678", \
+            "0.026774, 0.027424, 0.028068" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.031056, 0.031839, 0.032413", \
-            "0.030839, 0.031601, 0.032178", \
-            "0.030176, 0.030921, 0.031609" );
+            "0.031205, 0.031991, 0.032567", \
+            "0.030987, 0.031752, 0.032331", \
+            "0.030322, 0.031069, 0.031760" );
         }
       }
     }

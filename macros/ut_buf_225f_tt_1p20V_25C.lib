@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.118), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C) {
@@ -50,12 +50,12 @@ library (ut_buf_225f_tt_1p20V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 482.4348;
+    cell_leakage_power : 482.4378;
     leakage_power () { when : "!A"; value : 611.7624; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 353.1072; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 353.1132; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004834;
+      capacitance : 0.004852;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1652, 0.2119, 0.3018", \
-            "0.2005, 0.2472, 0.3371", \
-            "0.3013, 0.3478, 0.4374" );
+            "0.1657, 0.2124, 0.3022", \
+            "0.2010, 0.2477, 0.3376", \
+            "0.3018, 0.3483, 0.4380" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.1895, 0.2315, 0.3064", \
-            "0.2229, 0.2650, 0.3399", \
-            "0.3207, 0.3628, 0.4377" );
+            "0.1900, 0.2321, 0.3069", \
+            "0.2235, 0.2655, 0.3405", \
+            "0.3212, 0.3634, 0.4383" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0903, 0.1512, 0.2779", \
-            "0.0903, 0.1512, 0.2779", \
-            "0.0931, 0.1522, 0.2782" );
+            "0.0905, 0.1514, 0.2781", \
+            "0.0906, 0.1514, 0.2781", \
+            "0.0933, 0.1524, 0.2784" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0872, 0.1316, 0.2230", \
-            "0.0872, 0.1317, 0.2230", \
-            "0.0892, 0.1326, 0.2234" );
+            "0.0875, 0.1318, 0.2233", \
+            "0.0875, 0.1319, 0.2233", \
+            "0.0894, 0.1329, 0.2236" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.034783, 0.035744, 0.036425", \
-            "0.034292, 0.035222, 0.035994", \
-            "0.033522, 0.034195, 0.035010" );
+            "0.035116, 0.036082, 0.036764", \
+            "0.034624, 0.035536, 0.036331", \
+            "0.033848, 0.034524, 0.035341" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.039351, 0.040364, 0.041079", \
-            "0.038898, 0.039879, 0.040648", \
-            "0.038261, 0.039080, 0.039987" );
+            "0.039534, 0.040550, 0.041269", \
+            "0.039081, 0.040064, 0.040836", \
+            "0.038438, 0.039259, 0.040170" );
         }
       }
     }

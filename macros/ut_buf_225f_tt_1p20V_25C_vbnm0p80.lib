@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.118) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = -0.80 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
@@ -55,7 +55,7 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
     leakage_power () { when : "A"; value : 238.3344; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004795;
+      capacitance : 0.004813;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1907, 0.2384, 0.3286", \
-            "0.2292, 0.2769, 0.3671", \
-            "0.3441, 0.3918, 0.4819" );
+            "0.1912, 0.2390, 0.3291", \
+            "0.2297, 0.2775, 0.3676", \
+            "0.3447, 0.3924, 0.4825" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2111, 0.2624, 0.3561", \
-            "0.2447, 0.2960, 0.3898", \
-            "0.3420, 0.3934, 0.4873" );
+            "0.2117, 0.2630, 0.3567", \
+            "0.2453, 0.2966, 0.3904", \
+            "0.3426, 0.3940, 0.4879" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0963, 0.1558, 0.2812", \
-            "0.0964, 0.1558, 0.2812", \
-            "0.0974, 0.1562, 0.2813" );
+            "0.0966, 0.1560, 0.2814", \
+            "0.0966, 0.1560, 0.2814", \
+            "0.0976, 0.1564, 0.2815" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1034, 0.1613, 0.2798", \
-            "0.1034, 0.1613, 0.2798", \
-            "0.1046, 0.1618, 0.2799" );
+            "0.1037, 0.1615, 0.2800", \
+            "0.1037, 0.1616, 0.2800", \
+            "0.1049, 0.1620, 0.2801" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.034816, 0.035633, 0.036192", \
-            "0.034339, 0.035164, 0.035791", \
-            "0.033324, 0.034079, 0.034853" );
+            "0.035150, 0.035970, 0.036533", \
+            "0.034673, 0.035500, 0.036131", \
+            "0.033654, 0.034412, 0.035188" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.038694, 0.039824, 0.040601", \
-            "0.038295, 0.039395, 0.040227", \
-            "0.037206, 0.038236, 0.039276" );
+            "0.038876, 0.040010, 0.040790", \
+            "0.038477, 0.039580, 0.040415", \
+            "0.037383, 0.038416, 0.039460" );
         }
       }
     }

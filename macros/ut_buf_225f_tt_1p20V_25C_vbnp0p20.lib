@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.071) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.118) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = +0.20 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
@@ -50,12 +50,12 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 596.5755;
+    cell_leakage_power : 596.5779;
     leakage_power () { when : "!A"; value : 639.3096; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 551.4480; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 551.4528; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004850;
+      capacitance : 0.004868;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1589, 0.2055, 0.2952", \
-            "0.1931, 0.2396, 0.3294", \
-            "0.2881, 0.3344, 0.4239" );
+            "0.1593, 0.2059, 0.2957", \
+            "0.1935, 0.2400, 0.3299", \
+            "0.2886, 0.3349, 0.4244" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.1836, 0.2234, 0.2938", \
-            "0.2171, 0.2569, 0.3273", \
-            "0.3150, 0.3549, 0.4254" );
+            "0.1841, 0.2240, 0.2944", \
+            "0.2176, 0.2574, 0.3279", \
+            "0.3156, 0.3555, 0.4260" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0889, 0.1500, 0.2772", \
-            "0.0890, 0.1501, 0.2772", \
-            "0.0926, 0.1514, 0.2775" );
+            "0.0891, 0.1502, 0.2774", \
+            "0.0892, 0.1502, 0.2774", \
+            "0.0927, 0.1516, 0.2776" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0833, 0.1246, 0.2094", \
-            "0.0833, 0.1246, 0.2094", \
-            "0.0856, 0.1257, 0.2099" );
+            "0.0835, 0.1248, 0.2097", \
+            "0.0835, 0.1248, 0.2097", \
+            "0.0857, 0.1259, 0.2101" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.034866, 0.035844, 0.036571", \
-            "0.034295, 0.035326, 0.036150", \
-            "0.033720, 0.034343, 0.035149" );
+            "0.035140, 0.036181, 0.036911", \
+            "0.034627, 0.035660, 0.036488", \
+            "0.034045, 0.034670, 0.035480" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.039616, 0.040571, 0.041255", \
-            "0.039154, 0.040076, 0.040814", \
-            "0.038755, 0.039470, 0.040310" );
+            "0.039800, 0.040758, 0.041444", \
+            "0.039336, 0.040261, 0.041001", \
+            "0.038931, 0.039649, 0.040492" );
         }
       }
     }

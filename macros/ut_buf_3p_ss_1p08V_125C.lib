@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.774), SG13G2, corner ss (mos_ss, 1.08 V, 125 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_3p_ss_1p08V_125C) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_ss_1p08V_125C) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 188.6976;
+    area : 186.8832;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 26739.5040;
-    leakage_power () { when : "!A"; value : 15095.5920; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 38383.4160; related_pg_pin : VDD; }
+    cell_leakage_power : 26430.1920;
+    leakage_power () { when : "!A"; value : 14615.1000; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 38245.2840; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004645;
+      capacitance : 0.004661;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_ss_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.5909, 0.6831, 0.8578", \
-            "0.6263, 0.7183, 0.8930", \
-            "0.7319, 0.8239, 0.9986" );
+            "0.5858, 0.6784, 0.8529", \
+            "0.6211, 0.7136, 0.8880", \
+            "0.7266, 0.8191, 0.9935" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.5585, 0.6440, 0.7974", \
-            "0.5947, 0.6802, 0.8337", \
-            "0.7034, 0.7888, 0.9423" );
+            "0.5629, 0.6498, 0.8041", \
+            "0.5991, 0.6860, 0.8403", \
+            "0.7076, 0.7945, 0.9488" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1815, 0.2967, 0.5412", \
-            "0.1816, 0.2967, 0.5412", \
-            "0.1816, 0.2967, 0.5412" );
+            "0.1851, 0.2985, 0.5396", \
+            "0.1851, 0.2985, 0.5396", \
+            "0.1851, 0.2985, 0.5396" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1736, 0.2655, 0.4561", \
-            "0.1736, 0.2655, 0.4561", \
-            "0.1736, 0.2655, 0.4561" );
+            "0.1805, 0.2714, 0.4594", \
+            "0.1805, 0.2714, 0.4593", \
+            "0.1805, 0.2714, 0.4594" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_ss_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.327575, 0.333860, 0.335858", \
-            "0.327402, 0.334022, 0.337835", \
-            "0.326732, 0.333450, 0.339012" );
+            "0.326549, 0.333104, 0.336280", \
+            "0.326333, 0.333180, 0.337846", \
+            "0.325642, 0.332597, 0.338612" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.310726, 0.318274, 0.324184", \
-            "0.310516, 0.318063, 0.323974", \
-            "0.309766, 0.317298, 0.323230" );
+            "0.307642, 0.315368, 0.321579", \
+            "0.307421, 0.315139, 0.321351", \
+            "0.306653, 0.314355, 0.320590" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.774), SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = 0 V).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 188.6976;
+    area : 186.8832;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 5169.7560;
-    leakage_power () { when : "!A"; value : 3860.8920; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6478.6200; related_pg_pin : VDD; }
+    cell_leakage_power : 5109.6660;
+    leakage_power () { when : "!A"; value : 3781.3680; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6437.9640; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004837;
+      capacitance : 0.004853;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.3848, 0.4448, 0.5579", \
-            "0.4184, 0.4784, 0.5915", \
-            "0.5182, 0.5782, 0.6912" );
+            "0.3804, 0.4406, 0.5531", \
+            "0.4139, 0.4741, 0.5866", \
+            "0.5130, 0.5732, 0.6857" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3591, 0.4129, 0.5074", \
-            "0.3945, 0.4483, 0.5428", \
-            "0.4983, 0.5521, 0.6466" );
+            "0.3624, 0.4170, 0.5119", \
+            "0.3978, 0.4524, 0.5473", \
+            "0.5004, 0.5550, 0.6499" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1197, 0.1958, 0.3571", \
-            "0.1197, 0.1958, 0.3571", \
-            "0.1198, 0.1959, 0.3571" );
+            "0.1214, 0.1958, 0.3537", \
+            "0.1213, 0.1959, 0.3537", \
+            "0.1215, 0.1959, 0.3537" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1117, 0.1684, 0.2853", \
-            "0.1117, 0.1684, 0.2853", \
-            "0.1117, 0.1684, 0.2853" );
+            "0.1158, 0.1718, 0.2861", \
+            "0.1158, 0.1718, 0.2861", \
+            "0.1158, 0.1718, 0.2861" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.419172, 0.427248, 0.434388", \
-            "0.419136, 0.426840, 0.433992", \
-            "0.418188, 0.425784, 0.433080" );
+            "0.418068, 0.425976, 0.433824", \
+            "0.417540, 0.425568, 0.433356", \
+            "0.416520, 0.424656, 0.432132" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.396158, 0.405298, 0.412591", \
-            "0.395696, 0.404837, 0.412134", \
-            "0.394429, 0.403508, 0.410926" );
+            "0.392263, 0.401626, 0.409391", \
+            "0.391772, 0.401137, 0.408908", \
+            "0.390458, 0.399732, 0.407626" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.774) at VBN = -0.80 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = -0.80 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 188.6976;
+    area : 186.8832;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4433.4595;
-    leakage_power () { when : "!A"; value : 2538.3240; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6308.8800; related_pg_pin : VDD; }
+    cell_leakage_power : 4382.1025;
+    leakage_power () { when : "!A"; value : 2459.0640; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6285.4320; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004799;
+      capacitance : 0.004814;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4254, 0.4872, 0.6009", \
-            "0.4591, 0.5209, 0.6347", \
-            "0.5584, 0.6202, 0.7339" );
+            "0.4225, 0.4847, 0.5980", \
+            "0.4562, 0.5184, 0.6317", \
+            "0.5548, 0.6170, 0.7304" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.4208, 0.4859, 0.6035", \
-            "0.4594, 0.5246, 0.6422", \
-            "0.5752, 0.6403, 0.7579" );
+            "0.4223, 0.4883, 0.6063", \
+            "0.4609, 0.5269, 0.6449", \
+            "0.5764, 0.6424, 0.7603" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1283, 0.2025, 0.3614", \
-            "0.1282, 0.2025, 0.3614", \
-            "0.1281, 0.2024, 0.3614" );
+            "0.1307, 0.2034, 0.3588", \
+            "0.1307, 0.2034, 0.3588", \
+            "0.1309, 0.2034, 0.3588" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1320, 0.2048, 0.3545", \
-            "0.1319, 0.2048, 0.3545", \
-            "0.1320, 0.2048, 0.3545" );
+            "0.1365, 0.2084, 0.3557", \
+            "0.1365, 0.2084, 0.3557", \
+            "0.1365, 0.2084, 0.3557" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.417348, 0.425400, 0.432036", \
-            "0.417096, 0.425064, 0.431676", \
-            "0.415980, 0.423720, 0.430332" );
+            "0.416400, 0.424584, 0.431604", \
+            "0.415992, 0.424236, 0.431208", \
+            "0.414588, 0.422724, 0.429936" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.385732, 0.396618, 0.405178", \
-            "0.385327, 0.396214, 0.404776", \
-            "0.384144, 0.394999, 0.403610" );
+            "0.381762, 0.393107, 0.402250", \
+            "0.381326, 0.392669, 0.401816", \
+            "0.380142, 0.391438, 0.400638" );
         }
       }
     }

@@ -1,4 +1,4 @@
-/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.735) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
+/* ushertaper tapered buffer ut_buf_3p (N = 3, F = 8.774) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
    Written by ushertaper macro from the project's own ngspice runs on the macro's
    Magic R+C extraction (VBN = +0.20 V, an end of params/vbn_range.par).  Do not edit. */
 library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
@@ -44,18 +44,18 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
     index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
-    area : 188.6976;
+    area : 186.8832;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 6399.3808;
-    leakage_power () { when : "!A"; value : 6057.6000; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6738.8280; related_pg_pin : VDD; }
+    cell_leakage_power : 6324.9992;
+    leakage_power () { when : "!A"; value : 5978.0160; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6669.6480; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004850;
+      capacitance : 0.004866;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -73,27 +73,27 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.3741, 0.4338, 0.5467", \
-            "0.4077, 0.4673, 0.5802", \
-            "0.5078, 0.5674, 0.6803" );
+            "0.3694, 0.4291, 0.5415", \
+            "0.4029, 0.4626, 0.5750", \
+            "0.5023, 0.5620, 0.6744" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3434, 0.3944, 0.4834", \
-            "0.3776, 0.4286, 0.5176", \
-            "0.4766, 0.5276, 0.6166" );
+            "0.3470, 0.3988, 0.4883", \
+            "0.3812, 0.4330, 0.5225", \
+            "0.4786, 0.5304, 0.6198" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1178, 0.1943, 0.3561", \
-            "0.1177, 0.1943, 0.3561", \
-            "0.1178, 0.1944, 0.3561" );
+            "0.1192, 0.1941, 0.3526", \
+            "0.1192, 0.1941, 0.3525", \
+            "0.1191, 0.1942, 0.3526" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1066, 0.1597, 0.2687", \
-            "0.1067, 0.1598, 0.2687", \
-            "0.1066, 0.1597, 0.2688" );
+            "0.1107, 0.1629, 0.2693", \
+            "0.1107, 0.1629, 0.2693", \
+            "0.1109, 0.1629, 0.2694" );
         }
       }
       internal_power () {
@@ -101,15 +101,15 @@ library (ut_buf_3p_tt_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.420984, 0.428628, 0.435720", \
-            "0.420492, 0.428220, 0.435168", \
-            "0.419688, 0.427248, 0.434640" );
+            "0.419124, 0.427188, 0.435156", \
+            "0.418692, 0.426720, 0.434568", \
+            "0.418032, 0.425628, 0.433632" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.400278, 0.408614, 0.415390", \
-            "0.399809, 0.408143, 0.414925", \
-            "0.398618, 0.406876, 0.413802" );
+            "0.396488, 0.404898, 0.412070", \
+            "0.395981, 0.404396, 0.411576", \
+            "0.394735, 0.403043, 0.410365" );
         }
       }
     }

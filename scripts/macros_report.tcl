@@ -27,8 +27,6 @@ set product delay-power-area-degradation
 set params [dict create]
 foreach c {tt ss} { dict set params $c [::ushertaper::model::load_params $top/params/sg13g2_$c.par] }
 set slew $::ushertaper::macro::design_slew
-set kitspice $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set kitlib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc lef_area {lef} {
@@ -57,58 +55,6 @@ proc rival {c_l n tag} {
     return $r
 }
 
-# Kit cells from their SPICE netlists in one bench subcircuit (ports as
-# ours: A Y VDD VSS VBN; VBN unused, the kit's NMOS bulk is VSS).
-# STAGES: list of lists of kit cells per stage (inverters), or "buf".
-proc kit_bench {name stages} {
-    set d $::work/kit/$name
-    file mkdir $d
-    set lines {}
-    if {$stages eq "buf"} {
-        lappend lines "X0 Y A VDD VSS sg13g2_buf_16"
-    } else {
-        set n [llength $stages]
-        set i 0
-        foreach st $stages {
-            incr i
-            set a [::ushertaper::tiler::net [expr {$i - 1}] $n]
-            set y [::ushertaper::tiler::net $i $n]
-            set j 0
-            foreach cell $st { lappend lines "X${i}_$j $y $a VDD VSS $cell"; incr j }
-        }
-    }
-    set f $d/$name.spice
-    set fh [open $f w]
-    puts $fh ".subckt $name A Y VDD VSS VBN\n[join $lines \n]\n.ends\n.include $::kitspice"
-    close $fh
-    return $f
-}
-proc kit_area {cells} {
-    set t [readf $::kitlib]
-    set a 0.0
-    foreach c $cells {
-        if {![regexp "cell \\($c\\) \{\\s*area : (\[0-9.\]+);" $t -> x]} { error "no area of $c in the kit Liberty" }
-        set a [expr {$a + $x}]
-    }
-    return $a
-}
-# kit inverters of the same stage list: fingers as kit inv_16/8/4/2/1
-proc kit_stages {plan} {
-    set out {}
-    foreach s [dict get $plan stages] {
-        set k [dict get $s fingers]
-        set cells {}
-        foreach z {16 8 4 2 1} { while {$k >= $z} { lappend cells sg13g2_inv_$z; incr k -$z } }
-        lappend out $cells
-    }
-    return $out
-}
-proc kit_point {spice corner c_l sense size} {
-    set r [::ushertaper::char::timing $spice [file dirname $spice]/$corner $corner $size [list $::slew] [list $c_l] $sense 1e-9 10e-12]
-    lassign [lindex $r 0] s l tr tf sr sf er ef
-    return [list [expr {($tr + $tf) / 2.0}] [expr {($er + $ef) / 2.0}]]
-}
-
 set md "# Tapered-buffer macros: model checks, rival N, the kit\n\n"
 append md "Written by `make macros-report` (scripts/macros_report.tcl) from the macros that `make` tiles\n"
 append md "(bin/ushertaper macro) and their Magic R+C extractions simulated in ngspice. Delays are the mean\n"
@@ -121,7 +67,7 @@ set defaults {}
 foreach d $mdirs {
     set name [file tail $d]
     set plan [readf $d/$name.plan]
-    set m [dict create name $name plan $plan area [lef_area $d/$name.lef]]
+    set m [dict create name $name plan $plan area [lef_area $d/$name.lef] dir $d]
     foreach c {tt ss} { dict set m $c [readf $d/$name.$c.char] }
     lappend defaults $m
 }
@@ -169,15 +115,30 @@ foreach m $defaults {
 }
 append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the\n"
 append md "taps the latch-up rules need and the fill of its columns, which the model does not see.\n"
-append md "\n### Delay (3) against extracted ngspice\n\n"
-append md "| macro | corner | model (3) \[ps\] | ngspice rise / fall \[ps\] | ngspice mean \[ps\] | model vs ngspice |\n|---|---|---|---|---|---|\n"
+append md "\n### Delay (3) against extracted ngspice, on the fair bench\n\n"
+append md "Each default macro on the bench of every comparison (tcl/char.tcl driven): a kit sg13g2_inv_1, read from\n"
+append md "the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps ramp, drives A; the macro drives\n"
+append md "C_L. The macro's delay is A at 50 % to Y at 50 % (mean of rise and fall), the edge (3) is calibrated on.\n"
+append md "(3) as printed with the fitted parameters, and calibrated: k_cal x (3), k_cal fitted on chains of\n"
+append md "slices (reports/characterisation.md), none of them these macros. The goal: the calibrated model within\n"
+append md "10 % (reports/goals.md).\n\n"
+append md "| macro | corner | (3) \[ps\] | k_cal x (3) \[ps\] | ngspice rise / fall \[ps\] | ngspice mean \[ps\] | (3) vs ngspice | calibrated vs ngspice |\n|---|---|---|---|---|---|---|---|\n"
+package require ushertaper::sizer
+set fair [dict create]
 foreach m $defaults {
     set p [dict get $m plan]
+    set fl [lmap st [dict get $p stages] {dict get $st fingers}]
+    set name [dict get $m name]
     foreach c {tt ss} {
-        set tm [::ushertaper::model::delay [dict get $params $c] [dict get $p c_l] [dict get $p n]]
-        lassign [point [dict get $m $c] [dict get $p c_l]] t e tr tf
-        append md "| [dict get $m name] | $c | [ps $tm] | [ps $tr] / [ps $tf] | [ps $t] | [pct $tm $t] % |\n"
-        figure model-delay-[dict get $m name]-$c [pct $tm $t]
+        set r [::ushertaper::sizer::bench [file join [dict get $m dir] $name.rc.spice] $work/fair/$name/$c $c [dict get $p c_l] \
+                   [::ushertaper::macro::sense [dict get $p n]] 4e-9 [::ushertaper::sizer::kit_cell sg13g2_inv_1]]
+        dict set fair $name $c $r
+        set tau [::ushertaper::sizer::driver_tau sg13g2_inv_1 $c [expr {[lindex $fl 0] * [dict get $params $c cy]}]]
+        set raw [::ushertaper::model::delay_stages [dict get $params $c] $fl [dict get $p c_l] $tau]
+        set cal [::ushertaper::model::delay_cal [dict get $params $c] $fl [dict get $p c_l] $tau]
+        set t [dict get $r dut]
+        append md "| $name | $c | [ps $raw] | [ps $cal] | [ps [dict get $r dut_rise]] / [ps [dict get $r dut_fall]] | [ps $t] | [pct $raw $t] % | [pct $cal $t] % |\n"
+        figure model-delay-$name-$c [pct $cal $t]
     }
 }
 
@@ -227,65 +188,29 @@ foreach m $defaults {
 }
 append md "\n[expr {$claims_ok ? "At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2." : "A rival meets the chosen macro's delay with a smaller macro (rows marked NO): the model's N is not the smallest there."}]\n"
 
-append md "\n## Against the kit\n\n"
-append md "The same ngspice bench and input; kit cells from their SPICE netlists (schematic: no wiring\n"
-append md "parasitics, which favours them), ours from the Magic R+C extraction. The kit inverter chain has our\n"
-append md "stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: the kit Liberty's cell areas\n"
-append md "(placed rows, no wiring between the cells); ours: the LEF bounding box.\n\n"
-append md "| C_L | corner | ushertaper delay \[ps\] | sg13g2_buf_16 \[ps\] | kit inverter chain \[ps\] | ushertaper energy \[pJ\] | buf_16 \[pJ\] | chain \[pJ\] |\n|---|---|---|---|---|---|---|---|\n"
-set areas {}
-set kitbest {}
+append md "\n## Against the kit, on the fair bench\n\n"
+append md "The spec is each default macro's own path delay on the fair bench at tt (the driver's input at 50 % to the\n"
+append md "load at 50 %, mean of rise and fall). The kit's smallest solution that meets it is found among every kit\n"
+append md "inverter or buffer alone, every two in series and chains of kit inverters of 2 to 4 stages sized for the spec,\n"
+append md "all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/sizer.tcl;\n"
+append md "candidates whose estimate from the kit's own Liberty is more than 25 % over the spec are not simulated).\n"
+append md "Areas: ours the LEF SIZE, the kit's its Liberty cell areas. The ratio is the figure kit-ratio-* of reports/goals.md;\n"
+append md "reports/sizing.md compares our sizer's smallest macro with the kit's at many specs.\n\n"
+append md "| C_L | our macro | our path delay tt \[ps\] | our area \[um^2\] | kit's smallest that meets it | kit path \[ps\] | kit area \[um^2\] | ours / kit |\n|---|---|---|---|---|---|---|---|\n"
 foreach m $defaults {
     set p [dict get $m plan]
     set c_l [dict get $p c_l]
-    set n [dict get $p n]
     set tag [expr {round($c_l * 1e15)}]f
-    set ks [kit_stages $p]
-    set buf [kit_bench kit_buf16_$tag buf]
-    set chain [kit_bench kit_chain_$tag $ks]
-    set last [dict get [lindex [dict get $p stages] end] fingers]
-    foreach c {tt ss} {
-        puts "macros report: kit benches at $tag $c"
-        lassign [point [dict get $m $c] $c_l] t e
-        lassign [kit_point $buf $c $c_l positive 16] tb eb
-        lassign [kit_point $chain $c $c_l [::ushertaper::macro::sense $n] $last] tc ec
-        append md "| [format %.0f [expr {$c_l * 1e15}]] fF | $c | [ps $t] | [ps $tb] | [ps $tc] | [pj $e] | [pj $eb] | [pj $ec] |\n"
-        if {$c eq "tt"} {
-            # the smallest kit solution that meets our delay: buf_16, the
-            # chain, or any single kit inverter or buffer
-            set kits {}
-            if {$tb <= $t} { lappend kits [list [kit_area sg13g2_buf_16] sg13g2_buf_16] }
-            if {$tc <= $t} { lappend kits [list [kit_area [concat {*}$ks]] "kit chain"] }
-            foreach k {inv_1 inv_2 inv_4 inv_8 inv_16 buf_1 buf_2 buf_4 buf_8} {
-                set ka [kit_area sg13g2_$k]
-                if {[llength $kits] && $ka >= [lindex [lsort -real -index 0 $kits] 0 0]} continue
-                set kb [kit_bench kit_${k}_$tag [list [list sg13g2_$k]]]
-                lassign [kit_point $kb tt $c_l [expr {[string match buf* $k] ? "positive" : "negative"}] [string range $k 4 end]] tk
-                if {$tk <= $t} { lappend kits [list $ka sg13g2_$k] }
-            }
-            set best [lindex [lsort -real -index 0 $kits] 0]
-            if {[llength $kits]} {
-                lappend kitbest [list $tag [ps $t] [dict get $m area] {*}$best]
-                figure kit-ratio-$tag-tt [format %.2f [expr {[dict get $m area] / [lindex $best 0]}]]
-            } else {
-                lappend kitbest [list $tag [ps $t] [dict get $m area] - "none of the candidates"]
-                figure kit-ratio-$tag-tt 0.00
-            }
-        }
+    set t [dict get $fair [dict get $m name] tt path]
+    set k [::ushertaper::sizer::kit_smallest $c_l tt $t any sg13g2_inv_1]
+    if {$k eq ""} {
+        append md "| $tag | [dict get $m name] | [ps $t] | [format %.1f [dict get $m area]] | none of the candidates | - | - | - |\n"
+        figure kit-ratio-$tag-default-tt 0.00
+    } else {
+        set ratio [expr {[dict get $m area] / [dict get $k area]}]
+        append md "| $tag | [dict get $m name] | [ps $t] | [format %.1f [dict get $m area]] | [string map {kit_ {} __ " / "} [dict get $k name]] | [ps [dict get $k path]] | [format %.1f [dict get $k area]] | [format %.2f $ratio] |\n"
+        figure kit-ratio-$tag-default-tt [format %.2f $ratio]
     }
-    lappend areas [list $tag [dict get $m area] [kit_area sg13g2_buf_16] [kit_area [concat {*}$ks]]]
-}
-append md "\n| C_L | ushertaper area \[um^2\] | sg13g2_buf_16 \[um^2\] | kit inverter chain \[um^2\] |\n|---|---|---|---|\n"
-foreach a $areas {
-    lassign $a tag ours buf chain
-    append md [format "| %s | %.1f | %.1f | %.1f |\n" $tag $ours $buf $chain]
-}
-append md "\nThe kit's smallest solution at our tt delay (candidates: buf_16, the chain above, and each single kit\n"
-append md "inverter and buffer inv_1..16, buf_1..8, same bench): the ratio ours/kit is the figure kit-ratio-* of reports/goals.md.\n\n"
-append md "| C_L | our tt delay \[ps\] | our area \[um^2\] | kit's smallest that meets it | kit area \[um^2\] | ours / kit |\n|---|---|---|---|---|---|\n"
-foreach k $kitbest {
-    lassign $k tag t ours ka kc
-    append md "| $tag | $t | [format %.1f $ours] | $kc | [expr {$ka eq "-" ? "-" : [format %.1f $ka]}] | [expr {$ka eq "-" ? "-" : [format %.2f [expr {$ours / $ka}]]}] |\n"
 }
 append md "\nOur slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,\n"
 append md "the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.\n"

@@ -77,6 +77,6 @@ if {$figdir ne ""} {
     }
     set r [file join $top reports]
     puts [exec tclsh [file join $top scripts unmet.tcl] $r/goals.md $figdir $r/figures.md $r/unmet.md \
-              -carry ci-time $r/figures.md]
+              -carry ci-time $r/figures.md -carry-file $r/sizing.figs]
 }
 exit [expr {$fail > 0}]

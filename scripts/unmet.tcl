@@ -1,7 +1,9 @@
 # unmet.tcl -- judge the measured figures against reports/goals.md; write
 # the list of every figure (FIGURES.md) and of the unmet ones (UNMET.md);
 # print the unmet list (or "no figures outstanding").
-# Usage: tclsh scripts/unmet.tcl GOALS.md FIGDIR FIGURES.md UNMET.md [-carry ID OLD_FIGURES.md]...
+# Usage: tclsh scripts/unmet.tcl GOALS.md FIGDIR FIGURES.md UNMET.md [-carry ID OLD_FIGURES.md]... [-carry-file FIGS]...
+#   -carry-file FIGS: the figures of a report that make test re-runs only in
+#   part (reports/sizing.figs), for the ids this run did not measure
 #   -carry ID OLD: when FIGDIR holds no ID.fig (the run could not measure
 #   it, e.g. the 2-core CI time on a larger machine), take ID's row from an
 #   earlier FIGURES.md, marked as carried.
@@ -13,13 +15,28 @@ namespace import ::ushertaper::figures::*
 set argv [lassign $argv goalsf figdir figuresf unmetf]
 if {$unmetf eq ""} { puts stderr "usage: unmet.tcl GOALS.md FIGDIR FIGURES.md UNMET.md \[-carry ID OLD.md\]..."; exit 2 }
 set carry {}
+set carryfiles {}
 while {[llength $argv]} {
-    set argv [lassign $argv opt id old]
-    if {$opt ne "-carry" || $old eq ""} { puts stderr "unmet: error: unknown option $opt"; exit 2 }
-    lappend carry $id $old
+    set argv [lassign $argv opt]
+    switch -- $opt {
+        -carry { set argv [lassign $argv id old]; lappend carry $id $old }
+        -carry-file { set argv [lassign $argv f]; lappend carryfiles $f }
+        default { puts stderr "unmet: error: unknown option $opt"; exit 2 }
+    }
 }
 set goals [read_goals $goalsf]
 set measured [read_measured $figdir]
+# figures of a report that make test does not rebuild whole (reports/sizing.figs:
+# id value where lines): each one this run did not measure itself
+foreach f $carryfiles {
+    if {![file exists $f]} continue
+    set fh [open $f]; set t [read $fh]; close $fh
+    foreach line [split $t \n] {
+        if {[string match #* $line] || [llength $line] != 3} continue
+        lassign $line id value where
+        if {![dict exists $measured $id]} { dict set measured $id [list $value $where] }
+    }
+}
 foreach {id old} $carry {
     if {[dict exists $measured $id] || ![file exists $old]} continue
     set fh [open $old]; set t [read $fh]; close $fh

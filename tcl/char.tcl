@@ -21,6 +21,9 @@ namespace eval ::ushertaper::char {
     # NLDM grid: input transition (20-80 %) [s] and output load [F]
     variable slews {18.6e-12 96.6e-12 174e-12 329.4e-12 640.8e-12}
     variable loads {1e-15 10e-15 23.4e-15 64.8e-15 180e-15}
+    # the input edge (20-80 %) that stands for zero slew when C_x and C_y
+    # are measured (a 1.7 ps ramp)
+    variable step_edge 1e-12
     # diode model sections of the corners (cornerDIO.lib)
     variable dio_lib {tt dio_tt ss dio_ss}
 }
@@ -393,4 +396,85 @@ proc ::ushertaper::char::extract_kit {cell dir} {
         cd $cwd
     }
     return $dir/$cell.rc.spice
+}
+
+# The fair bench of the sizer and of every comparison with the kit: a
+# driving cell (DRV, an R+C netlist of a kit cell read from the kit's GDS,
+# e.g. sg13g2_inv_1) fed by a ramp of RAMP [s] (0 to 100 %) drives the DUT's
+# A; the DUT's Y drives CL.  The driver has a supply of its own, so that the
+# DUT's energy is read alone.  SENSE is the DUT's (A to Y).  Returns a dict
+# [s, J, F]:
+#   path_rise path_fall  the driver's input at 50 % to Y at 50 % (Y rising, falling)
+#   dut_rise dut_fall    A at 50 % to Y at 50 % (the DUT alone, on its real input edge)
+#   a_slew               the 20-80 % transition of A (mean of both edges)
+#   e_rise e_fall        the DUT's supply energy over the edge that makes Y rise, fall
+proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12} {window 2e-9} {step 2e-12} {vbn 0}} {
+    set vdd [dict get [corner $cornername] vdd]
+    set deck [header $spice $cornername $vbn]
+    lassign [ports_of $drv] dname dports
+    set dmap [dict create A in Y a VDD vddd VSS vss sub 0]
+    set dn [lmap p $dports { if {![dict exists $dmap $p]} { return -code error "driver $dname: unknown port $p" }; dict get $dmap $p }]
+    append deck ".include [file normalize $drv]\nVDDD vddd 0 $vdd\nXdrv $dn $dname\nCL y 0 $cl\n"
+    set t1 [expr {0.1e-9 + $window}]
+    set t2 [expr {0.1e-9 + 2.0 * $window}]
+    append deck "VIN in 0 PWL(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0)\n"
+    append deck ".control\nset noaskquit\ntran $step $t2\n"
+    set h [expr {$vdd / 2.0}]
+    set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    # in rises: a falls; y falls for a non-inverting DUT, rises for an inverting one;
+    # the edge of the input that makes Y rise, and the one that makes it fall
+    set in_for_yrise [expr {$sense eq "positive" ? "fall" : "rise"}]
+    set in_for_yfall [expr {$sense eq "positive" ? "rise" : "fall"}]
+    set a_for_yrise [expr {$sense eq "positive" ? "rise" : "fall"}]
+    set a_for_yfall [expr {$sense eq "positive" ? "fall" : "rise"}]
+    append deck "meas tran pr trig v(in) val=$h $in_for_yrise=1 targ v(y) val=$h rise=1\n"
+    append deck "meas tran pf trig v(in) val=$h $in_for_yfall=1 targ v(y) val=$h fall=1\n"
+    append deck "meas tran dr trig v(a) val=$h $a_for_yrise=1 targ v(y) val=$h rise=1\n"
+    append deck "meas tran df trig v(a) val=$h $a_for_yfall=1 targ v(y) val=$h fall=1\n"
+    append deck "meas tran ar trig v(a) val=$lo rise=1 targ v(a) val=$hi rise=1\n"
+    append deck "meas tran af trig v(a) val=$hi fall=1 targ v(a) val=$lo fall=1\n"
+    append deck "meas tran q1 integ i(vdd) from=0 to=$t1\nmeas tran q2 integ i(vdd) from=$t1 to=$t2\n"
+    append deck "meas tran qa1 integ i(vddd) from=0 to=$t1\nmeas tran qa2 integ i(vddd) from=$t1 to=$t2\n"
+    append deck "echo DRIVEN \$&pr \$&pf \$&dr \$&df \$&ar \$&af \$&q1 \$&q2\nquit\n.endc\n.end\n"
+    set out [ngspice $dir driven_${cornername}.spice $deck]
+    if {![regexp -line {^DRIVEN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $out -> pr pf dr df ar af q1 q2]} {
+        if {[regexp {meas tran (pr|pf|dr|df) .* failed} $out]} {
+            return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log"
+        }
+        return -code error "ngspice gave no driven timing; see $dir/driven_$cornername.spice.log"
+    }
+    foreach v [list $pr $pf $dr $df] { if {![string is double -strict $v]} { return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log" } }
+    # Y rises in the first half for an inverting DUT (in rises first)
+    set qr [expr {$sense eq "positive" ? $q2 : $q1}]
+    set qf [expr {$sense eq "positive" ? $q1 : $q2}]
+    return [dict create path_rise $pr path_fall $pf dut_rise $dr dut_fall $df a_slew [expr {($ar + $af) / 2.0}] \
+                e_rise [expr {-$qr * $vdd}] e_fall [expr {-$qf * $vdd}]]
+}
+
+# The delay [s] of a driving cell DRV (R+C netlist) into a capacitor CIN,
+# fed by a ramp of RAMP (0 to 100 %): input at 50 % to output at 50 %, and
+# the output's 20-80 % transition, each the mean of both edges: {delay
+# slew} (the sizer's model of the driver in front of a macro).
+proc ::ushertaper::char::drive_cap {drv dir cornername cin ramp} {
+    set c [corner $cornername]
+    set vdd [dict get $c vdd]
+    lassign [ports_of $drv] dname dports
+    set dmap [dict create A in Y a VDD vdd VSS 0 sub 0]
+    set dn [lmap p $dports { if {![dict exists $dmap $p]} { return -code error "driver $dname: unknown port $p" }; dict get $dmap $p }]
+    set h [expr {$vdd / 2.0}]
+    set deck [join [list "* $dname into [expr {$cin * 1e15}] fF at $cornername" ".lib cornerMOSlv.lib [dict get $c lib]" \
+        ".include [file normalize $drv]" ".temp [dict get $c temp]" "VDD vdd 0 $vdd" "Xd $dn $dname" "C1 a 0 $cin" \
+        "VIN in 0 PWL(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] $vdd 2.1n $vdd [expr {2.1e-9 + $ramp}] 0)" \
+        ".control" "set noaskquit" "tran 2p 4.1n" \
+        "meas tran d1 trig v(in) val=$h rise=1 targ v(a) val=$h fall=1" \
+        "meas tran d2 trig v(in) val=$h fall=1 targ v(a) val=$h rise=1" \
+        "meas tran s1 trig v(a) val=[expr {0.8 * $vdd}] fall=1 targ v(a) val=[expr {0.2 * $vdd}] fall=1" \
+        "meas tran s2 trig v(a) val=[expr {0.2 * $vdd}] rise=1 targ v(a) val=[expr {0.8 * $vdd}] rise=1" \
+        "echo DRV \$&d1 \$&d2 \$&s1 \$&s2" "quit" ".endc" ".end"] \n]
+    set tag [format %.0f [expr {$cin * 1e16}]]
+    set out [ngspice $dir drive_${cornername}_$tag.spice $deck]
+    if {![regexp -line {^DRV (\S+) (\S+) (\S+) (\S+)} $out -> d1 d2 s1 s2] || ![string is double -strict $d1]} {
+        return -code error "ngspice gave no driver delay; see $dir/drive_${cornername}_$tag.spice.log"
+    }
+    return [list [expr {($d1 + $d2) / 2.0}] [expr {($s1 + $s2) / 2.0}]]
 }

@@ -88,24 +88,51 @@ proc ::ushertaper::fit::alpha_power {idvg vdd} {
     return $best
 }
 
-# V_D0: the drain saturation voltage at Vgs = VDD.  Sakurai and Newton's
-# linear region I = I_D0 (2 - Vds/V_D0) Vds/V_D0 for Vds < V_D0 and I_D0
-# above; V_D0 by least squares over the Id-Vds curve (1 mV grid).
+# V_D0 and the channel-length modulation lambda at Vgs = VDD: Sakurai and
+# Newton's linear region below V_D0 and a saturation current that still rises
+# with Vds above it,
+#   Vds >= V_D0:  I = I_D0 (1 + lambda (Vds - VDD))
+#   Vds <  V_D0:  I = I_D0 (1 + lambda (V_D0 - VDD)) (2 - Vds/V_D0) Vds/V_D0
+# (I_D0 at Vds = VDD, continuous at V_D0).  For each V_D0 on a 1 mV grid,
+# lambda by least squares (the model is linear in it); the pair with the
+# smallest rms error relative to I_D0 wins.  Returns dict vd0 lambda rms maxerr.
 proc ::ushertaper::fit::vd0 {idvd vdd} {
     set id0 [lindex $idvd end 1]
     set best ""
     for {set v 0.05} {$v <= $vdd} {set v [expr {$v + 0.001}]} {
-        set e2 0.0; set emax 0.0; set n 0
+        # m = id0 (g + lambda h)
+        set sgh 0.0; set shh 0.0
+        set gh {}
         foreach p $idvd {
             lassign $p vds i
-            set m [expr {$vds < $v ? $id0 * (2.0 - $vds/$v) * $vds/$v : $id0}]
-            set e [expr {($m - $i) / $id0}]
-            set e2 [expr {$e2 + $e*$e}]; set emax [expr {max($emax, abs($e))}]; incr n
+            if {$vds >= $v} {
+                set g 1.0; set h [expr {$vds - $vdd}]
+            } else {
+                set q [expr {(2.0 - $vds/$v) * $vds/$v}]
+                set g $q; set h [expr {($v - $vdd) * $q}]
+            }
+            set y [expr {$i / $id0 - $g}]
+            set sgh [expr {$sgh + $h * $y}]; set shh [expr {$shh + $h * $h}]
+            lappend gh [list $g $h $i]
         }
-        set rms [expr {sqrt($e2 / $n)}]
-        if {$best eq "" || $rms < [dict get $best rms]} { set best [dict create vd0 $v rms $rms maxerr $emax] }
+        set lam [expr {$shh > 0 ? max(0.0, $sgh / $shh) : 0.0}]
+        set e2 0.0; set emax 0.0
+        foreach t $gh {
+            lassign $t g h i
+            set e [expr {$g + $lam * $h - $i / $id0}]
+            set e2 [expr {$e2 + $e*$e}]; set emax [expr {max($emax, abs($e))}]
+        }
+        set rms [expr {sqrt($e2 / [llength $gh])}]
+        if {$best eq "" || $rms < [dict get $best rms]} { set best [dict create vd0 $v lambda $lam rms $rms maxerr $emax] }
     }
     return $best
+}
+
+# The drain current of that fit at Vds (Vgs = VDD) [A].
+proc ::ushertaper::fit::vd0_model {fit id0 vdd vds} {
+    set v [dict get $fit vd0]; set lam [dict get $fit lambda]
+    if {$vds >= $v} { return [expr {$id0 * (1.0 + $lam * ($vds - $vdd))}] }
+    return [expr {$id0 * (1.0 + $lam * ($v - $vdd)) * (2.0 - $vds/$v) * $vds/$v}]
 }
 
 # Least-squares line y = a + b x -> {a b rms}
@@ -122,25 +149,29 @@ proc ::ushertaper::fit::line {xs ys} {
     return [list $a $b [expr {sqrt($e2/$n)}]]
 }
 
-# Split-capacitor constants of a characterised inverter (char dict):
-# C_y is its input capacitance; C_x its output capacitance, from the
-# intercept of the mean propagation delay against load at the fastest input
-# (t = b (C_x + C_L): C_x = a/b) over the loads up to 23.4 fF.
+# Split-capacitor constants of a characterised inverter (char dict), at
+# zero input slew: the step_timing points (a 1 ps edge, loads up to 23.4 fF)
+# of the characterisation.  C_y is the input capacitance (charge method) at
+# the smallest load; C_x the output capacitance from the intercept of the
+# mean propagation delay against load (t = b (C_x + C_L): C_x = a/b).  Also
+# the same at the grid's fastest transition (18.6 ps), for comparison.
 proc ::ushertaper::fit::split_caps {char} {
-    set s0 [lindex [dict get $char slews] 0]
-    set xs {}; set ys {}
-    foreach p [dict get $char timing] {
-        lassign $p s l tr tf
-        if {abs($s - $s0) > 1e-15 || $l > 30e-15} continue
-        lappend xs $l; lappend ys [expr {($tr + $tf) / 2.0}]
+    set out [dict create]
+    foreach {key pts s} [list step [dict get $char step_timing] [lindex [dict get $char step_timing] 0 0] \
+                             grid [dict get $char timing] [lindex [dict get $char slews] 0]] {
+        set xs {}; set ys {}; set cy ""; set lmin ""
+        foreach p $pts {
+            lassign $p ps l tr tf - - - - cin
+            if {abs($ps - $s) > 1e-15 || $l > 30e-15} continue
+            if {$lmin eq "" || $l < $lmin} { set lmin $l; set cy $cin }
+            lappend xs $l; lappend ys [expr {($tr + $tf) / 2.0}]
+        }
+        lassign [line $xs $ys] a b
+        dict set out $key [list [expr {$a / $b}] $cy]
     }
-    lassign [line $xs $ys] a b
-    set s1 [lindex [dict get $char slews] 1]
-    set cy ""
-    foreach p [dict get $char timing] {
-        if {abs([lindex $p 0] - $s1) < 1e-15 && abs([lindex $p 1] - [lindex [dict get $char loads] 0]) < 1e-18} { set cy [lindex $p 8] }
-    }
-    return [dict create cx [expr {$a / $b}] cy $cy]
+    lassign [dict get $out step] cx cy
+    lassign [dict get $out grid] cx0 cy0
+    return [dict create cx $cx cy $cy cx_at_s0 $cx0 cy_at_s0 $cy0]
 }
 
 # Constant-current threshold of one NMOS finger with its bulk at VBN [V]:

@@ -120,6 +120,68 @@ proc ::ushertaper::model::delay {p c_l n} {
                   * 0.5 * ([k_hl $p]/[dict get $p id0_n] + [k_lh $p]/[dict get $p id0_p])}]
 }
 
+# (3) in its per-stage form, for a stage list of any sizes, each stage's
+# input edge its own.  (3) adds up Sakurai and Newton's delay of N equal
+# stages: an input-slope term, the first term of (4) and (5) (the previous
+# stage's transition, sat_factor V_DD X / I_D0, times 1/2 - (1 - v_T)/(1 +
+# alpha)), plus half of the stage's load over its current.  Here, per stage:
+#   X_i = (C_x f_i + C_y f_(i+1)) / f_i, stage i's load per unit drive (C_L
+#         after the last); FINGERS the sizes f_i in unit stages, stage 1 first;
+#   the edges are 20-80 % transitions, the convention of the bench and of
+#         the Liberty (a stage's is 0.6 of the 0-100 % transition above);
+#   the currents carry the channel-length modulation of the fit: the mean
+#         current while the output swings its first half is
+#         I_D0 (1 - lambda V_DD / 4);
+#   falling output: a_HL 0.6 V_DD X_(i-1) / I_D0p + V_DD X_i / (2 I_n)
+#   rising output:  a_LH 0.6 V_DD X_(i-1) / I_D0n + V_DD X_i / (2 I_p)
+# (a_HL = K_HL - 1/2, a_LH = K_LH - 1/2, I_n, I_p the CLM currents), their
+# mean.  Stage 1's input edge is TAU_IN, its 20-80 % transition (the
+# driver's); without it stage 1 sees an edge like its own.  With lambda = 0,
+# 0-100 % edges and an even taper from the unit stage this is (3) as printed
+# (for equal NMOS and PMOS currents).  [s]
+proc ::ushertaper::model::delay_stages {p fingers c_l {tau_in ""}} {
+    set vdd [dict get $p vdd]
+    set in0 [dict get $p id0_n]; set ip0 [dict get $p id0_p]
+    set ln [expr {[dict exists $p lambda_n] ? [dict get $p lambda_n] : 0.0}]
+    set lp [expr {[dict exists $p lambda_p] ? [dict get $p lambda_p] : 0.0}]
+    set in [expr {$in0 * (1.0 - $ln * $vdd / 4.0)}]
+    set ip [expr {$ip0 * (1.0 - $lp * $vdd / 4.0)}]
+    set edge 0.6
+    set ahl [expr {[k_hl $p] - 0.5}]
+    set alh [expr {[k_lh $p] - 0.5}]
+    # the slope coefficients alone, for a given input edge
+    set shl [expr {0.5 - (1.0 - [dict get $p vth_n] / $vdd) / (1.0 + [dict get $p alpha_n])}]
+    set slh [expr {0.5 - (1.0 - [dict get $p vth_p] / $vdd) / (1.0 + [dict get $p alpha_p])}]
+    set n [llength $fingers]
+    set xs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set f [lindex $fingers $i]
+        set load [expr {$i + 1 < $n ? [lindex $fingers $i+1] * [dict get $p cy] : $c_l}]
+        lappend xs [expr {([dict get $p cx] * $f + $load) / $f}]
+    }
+    set t 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        set x [lindex $xs $i]
+        if {$i > 0 || $tau_in eq ""} {
+            set xp [lindex $xs [expr {max(0, $i - 1)}]]
+            set hl [expr {$ahl * $edge * $vdd * $xp / $ip0 + $vdd * $x / (2.0 * $in)}]
+            set lh [expr {$alh * $edge * $vdd * $xp / $in0 + $vdd * $x / (2.0 * $ip)}]
+        } else {
+            set hl [expr {$shl * $tau_in + $vdd * $x / (2.0 * $in)}]
+            set lh [expr {$slh * $tau_in + $vdd * $x / (2.0 * $ip)}]
+        }
+        set t [expr {$t + ($hl + $lh) / 2.0}]
+    }
+    return $t
+}
+
+# The calibrated delay: k_cal x (3) in its per-stage form [s] (k_cal from
+# chains of slices, scripts/calibrate.tcl; 1 when the parameters carry none).
+proc ::ushertaper::model::delay_cal {p fingers c_l {tau_in ""}} {
+    set k [expr {[dict exists $p k_cal] ? [dict get $p k_cal] : 1.0}]
+    return [expr {$k * [delay_stages $p $fingers $c_l $tau_in]}]
+}
+
 # (6) total power, dynamic plus short-circuit [W] at switching frequency f_hz.
 proc ::ushertaper::model::power {p c_l n f_hz} {
     set f [taper $p $c_l $n]

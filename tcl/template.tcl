@@ -75,6 +75,8 @@ namespace eval ::ushertaper::template {
         rail_pad_w    0.48 \
         rail_pad_h    0.30 \
         join_m4_w     0.30 \
+        join_pitch    2.04 \
+        join_clear    0.60 \
         tap_reach    19.95 \
         pwell_per_contact 50.0 \
         aspect_max   16.0 \

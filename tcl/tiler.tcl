@@ -82,6 +82,40 @@ proc ::ushertaper::tiler::stages {c_l c_y n} {
     return $out
 }
 
+# The stage list as it tiles smallest: every stage after the first rounded
+# down or up (from the even taper's targets), the one whose plan has the
+# least area (ties: the smaller rounding error in total).  A stage just past
+# what one row's ties can serve would otherwise fold the macro into a second
+# row for one finger.  OPTS as for plan_size.
+proc ::ushertaper::tiler::stages_tiled {c_l c_y n args} {
+    set st [stages $c_l $c_y $n]
+    set combos [list [list [lindex $st 0]]]
+    foreach s [lrange $st 1 end] {
+        set t [dict get $s target]
+        set next {}
+        foreach c $combos {
+            foreach k [lsort -unique -integer [list [expr {max(1, int(floor($t)))}] [expr {max(1, int(ceil($t)))}]]] {
+                lappend next [concat $c [list [dict create target $t fingers $k slices [list $k] error [expr {($k - $t) / $t}]]]]
+            }
+        }
+        set combos $next
+    }
+    set best ""
+    foreach c $combos {
+        if {[catch {plan_size $c {*}$args} sz]} continue
+        lassign $sz w h
+        set err 0.0
+        foreach s $c { set err [expr {$err + abs([dict get $s error])}] }
+        set key [list [expr {round($w * $h * 100)}] $err]
+        if {$best eq "" || [lindex $key 0] < [lindex $best 0 0] ||
+            ([lindex $key 0] == [lindex $best 0 0] && $err < [lindex $best 0 1])} {
+            set best [list $key $c]
+        }
+    }
+    if {$best eq ""} { return $st }
+    return [lindex $best 1]
+}
+
 # ---- columns ------------------------------------------------------------
 #
 # A macro is a row of columns, each spanning all R rows of the block:
@@ -112,7 +146,9 @@ proc ::ushertaper::tiler::stage_column {stage i rows} {
         return [dict create kind stage stage $i width [width $k] parts [list $k]]
     }
     set best 0; set bw 0.0
-    for {set r 1} {$r <= min($rows, $k)} {incr r} {
+    # stage 1 (the macro's input pin) stays one strip in row 0
+    set most [expr {$i == 1 ? 1 : min($rows, $k)}]
+    for {set r 1} {$r <= $most} {incr r} {
         set w [::ushertaper::template::inv_width [expr {($k + $r - 1) / $r}]]
         if {!$best || $w < $bw - 1e-9} { set best $r; set bw $w }
     }
@@ -237,6 +273,19 @@ proc ::ushertaper::tiler::choose_rows {items aspect reach} {
         }
     }
     for {set r 1} {$r <= min($most, 64)} {incr r} {
+        # skip a row count whose narrowest conceivable layout (caps and the
+        # stages' columns alone) is already no better than the best so far
+        if {$best ne ""} {
+            set lb [expr {[width ut_capl] + [width ut_capr]}]
+            foreach it $items {
+                if {[dict get $it kind] eq "stage"} {
+                    set lb [expr {$lb + [dict get [stage_column $it [dict get $it stage] $r] width]}]
+                } else {
+                    set lb [expr {$lb + [dict get $it width]}]
+                }
+            }
+            if {round($lb * $r * $h * 100) >= [lindex $best 1 0]} continue
+        }
         if {[catch {layout $items $r $reach} lay]} continue
         lassign $lay placed w a
         set ratio [expr {max($w / ($r * $h), ($r * $h) / $w)}]
@@ -251,6 +300,18 @@ proc ::ushertaper::tiler::choose_rows {items aspect reach} {
         return -code error "no row count keeps the macro within an aspect ratio of $aspect:1 (give a larger --aspect)"
     }
     return [lindex $best 0]
+}
+
+# The size of the plan for a stage list (no shapes): {width height rows}
+# [um].  STAGES as for plan -stages; options -aspect, -reach.
+proc ::ushertaper::tiler::plan_size {stages args} {
+    set o [dict merge [dict create -aspect [T aspect_max] -reach [T tap_reach]] $args]
+    set items {}
+    set i 0
+    foreach s $stages { incr i; lappend items [dict merge $s [dict create kind stage stage $i]] }
+    set r [choose_rows $items [dict get $o -aspect] [dict get $o -reach]]
+    lassign [layout $items $r [dict get $o -reach]] placed w
+    return [list [rnd $w] [rnd [expr {$r * [T height]}]] $r]
 }
 
 # ---- geometry -------------------------------------------------------------
@@ -325,7 +386,7 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
         return -code error "the aspect ratio limit must be a number >= 1, got \"[dict get $o -aspect]\""
     }
     if {[dict get $o -stages] eq ""} {
-        set st [stages $c_l $c_y $n]
+        set st [stages_tiled $c_l $c_y $n -aspect [dict get $o -aspect] -reach [dict get $o -reach]]
         set f [taper $c_l $c_y $n]
     } else {
         set st [dict get $o -stages]
@@ -362,6 +423,47 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
     set vh [expr {[T via] / 2.0}]
     set ph [expr {[T via_pad] / 2.0}]
     set stagecols [lmap c $placed { expr {[dict get $c kind] eq "stage" ? $c : [continue]} }]
+    # every stage's output strapped on Metal3 over its Y pin (a Via2 on each
+    # drain column), and the strips of a split stage joined on Metal4 columns
+    # along the stretch their straps share (one every join_pitch um, clear of
+    # the column's right edge where the next net's join may stand), so that
+    # the output current of a wide stage does not squeeze through one stack
+    set vh2 [expr {[T via] / 2.0}]
+    foreach c $stagecols {
+        set parts [dict get $c parts]
+        if {![string match ut_inv_* [slice_cell [lindex $parts 0]]]} continue
+        set cx [dict get $c x]
+        set lo ""; set hi [expr {$cx + [dict get $c width] - [T join_clear]}]
+        for {set ri 0} {$ri < [llength $parts]} {incr ri} {
+            set cell [slice_cell [lindex $parts $ri]]
+            regexp {^ut_inv_(\d+)$} $cell -> k
+            lassign [part_pins $cell $cx $ri] - yr
+            lassign [track $ri] t0 t1
+            set tm [expr {($t0 + $t1) / 2.0}]
+            lappend shapes [list m3 {*}$yr]
+            set j 0
+            foreach col [::ushertaper::template::inv_columns $cell $k] {
+                if {$j % 2} {
+                    set dx [expr {$cx + $col}]
+                    lappend shapes [list via2 [expr {$dx - $vh2}] [expr {$tm - $vh2}] [expr {$dx + $vh2}] [expr {$tm + $vh2}]]
+                }
+                incr j
+            }
+            set lo [expr {$lo eq "" ? [lindex $yr 0] : max($lo, [lindex $yr 0])}]
+            set hi [expr {min($hi, [lindex $yr 2])}]
+        }
+        if {[llength $parts] > 1} {
+            set jh [expr {[T join_m4_w] / 2.0}]
+            for {set dx [expr {$lo + $jh + 0.05}]} {$dx <= $hi - $jh - 0.05} {set dx [expr {$dx + [T join_pitch]}]} {
+                for {set ri 0} {$ri < [llength $parts]} {incr ri} {
+                    lassign [track $ri] t0 t1
+                    set tm [expr {($t0 + $t1) / 2.0}]
+                    lappend shapes [list via3 [expr {$dx - $vh2}] [expr {$tm - $vh2}] [expr {$dx + $vh2}] [expr {$tm + $vh2}]]
+                }
+                lappend shapes [m4_join $dx [llength $parts]]
+            }
+        }
+    }
     # stage i's output to stage i+1's input, in every row that has either
     for {set i 0} {$i < [llength $stagecols] - 1} {incr i} {
         set p [lindex $stagecols $i]; set q [lindex $stagecols $i+1]
@@ -395,8 +497,8 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
     }
     lappend shapes [list m2 {*}$rect]
     lappend labels [list A m2 {*}$rect 1 signal input]
-    # macro pin Y: the last stage's parts joined on Metal4 inside every part's
-    # Y pin, row 0 along the track to the right edge
+    # macro pin Y: the last stage's strips (joined above), row 0 along the
+    # track to the right edge
     set sn [lindex $stagecols end]
     set nr [llength [dict get $sn parts]]
     set ymin ""
@@ -404,11 +506,6 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
         lassign [part_pins [slice_cell [lindex [dict get $sn parts] $ri]] [dict get $sn x] $ri] - yr
         if {$ymin eq "" || [lindex $yr 2] < $ymin} { set ymin [lindex $yr 2] }
         if {$ri == 0} { set y0r $yr }
-    }
-    if {$nr > 1} {
-        set xy [rnd [expr {$ymin - $ph - 0.05}]]
-        for {set ri 0} {$ri < $nr} {incr ri} { lappend shapes {*}[track_stack $xy $ri] }
-        lappend shapes [m4_join $xy $nr]
     }
     set rect [list [lindex $y0r 0] $t0 $w $t1]
     lappend shapes [list m2 {*}$rect]

@@ -30,6 +30,23 @@ proc ::ushertaper::views::delay_at {char slew load} {
     return [lrange [timing_point $char $slew $load] 2 3]
 }
 
+# Bilinear look-up in a Liberty-style table (INDEX1 rows, INDEX2 columns),
+# linear beyond its edges.
+proc ::ushertaper::views::lookup {idx1 idx2 rows x y} {
+    set i [lookup_seg $idx1 $x]; set j [lookup_seg $idx2 $y]
+    set x0 [lindex $idx1 $i]; set x1 [lindex $idx1 $i+1]
+    set y0 [lindex $idx2 $j]; set y1 [lindex $idx2 $j+1]
+    set u [expr {($x - $x0) / ($x1 - $x0)}]; set w [expr {($y - $y0) / ($y1 - $y0)}]
+    set q00 [lindex $rows $i $j];   set q01 [lindex $rows $i $j+1]
+    set q10 [lindex $rows $i+1 $j]; set q11 [lindex $rows $i+1 $j+1]
+    return [expr {(1-$u)*(1-$w)*$q00 + (1-$u)*$w*$q01 + $u*(1-$w)*$q10 + $u*$w*$q11}]
+}
+proc ::ushertaper::views::lookup_seg {idx v} {
+    set n [llength $idx]
+    for {set i 0} {$i < $n - 2} {incr i} { if {$v < [lindex $idx $i+1]} { return $i } }
+    return [expr {$n - 2}]
+}
+
 proc ::ushertaper::views::ns {seconds} { return [format %.4f [expr {$seconds * 1e9}]] }
 
 # Verilog model of one slice.  CHAR is its tt characterisation dict.

@@ -7,6 +7,7 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
 package require ushertaper::char
+package require ushertaper::views
 lassign $argv lib corner chardir work
 set slew 135e-12
 set load 44e-15
@@ -20,20 +21,12 @@ if {![regexp {lu_table_template \(ut_delay_5x5\) \{.*?index_1 \("([^"]*)"\);.*?i
 set idx1 [lmap v [split $i1 ,] {expr {[string trim $v] * 1e-9}}]
 set idx2 [lmap v [split $i2 ,] {expr {[string trim $v] * 1e-12}}]
 
-proc bracket {idx v} {
-    for {set i 0} {$i < [llength $idx] - 1} {incr i} {
-        if {$v >= [lindex $idx $i] && $v <= [lindex $idx $i+1]} { return $i }
-    }
-    error "$v outside the table"
-}
+# the point must lie inside the table (no extrapolation in a check)
 proc interp {rows idx1 idx2 x y} {
-    set i [bracket $idx1 $x]; set j [bracket $idx2 $y]
-    set x0 [lindex $idx1 $i]; set x1 [lindex $idx1 $i+1]
-    set y0 [lindex $idx2 $j]; set y1 [lindex $idx2 $j+1]
-    set u [expr {($x - $x0) / ($x1 - $x0)}]; set w [expr {($y - $y0) / ($y1 - $y0)}]
-    set q00 [lindex $rows $i $j];   set q01 [lindex $rows $i $j+1]
-    set q10 [lindex $rows $i+1 $j]; set q11 [lindex $rows $i+1 $j+1]
-    return [expr {(1-$u)*(1-$w)*$q00 + (1-$u)*$w*$q01 + $u*(1-$w)*$q10 + $u*$w*$q11}]
+    if {$x < [lindex $idx1 0] || $x > [lindex $idx1 end] || $y < [lindex $idx2 0] || $y > [lindex $idx2 end]} {
+        error "($x, $y) outside the table"
+    }
+    return [::ushertaper::views::lookup $idx1 $idx2 $rows $x $y]
 }
 # the rows of a table group inside one cell's text [s]
 proc table_rows {celltext group} {

@@ -29,32 +29,37 @@ foreach corner {tt ss} {
             }
             set bad
         } {}
-        test vd0-$corner-$t "$corner $t: linear-region fit within 12 % of I_D0 over the Id-Vds points" {
+        test vd0-$corner-$t "$corner $t: V_D0 and lambda fit within 5 % of I_D0 over the Id-Vds points" {
             set bad {}
             set id0 [lindex [dict get $s idvd] end 1]
-            set vd [dict get $v vd0]
             foreach pt [dict get $s idvd] {
                 lassign $pt vds id
-                set m [expr {$vds < $vd ? $id0 * (2.0 - $vds/$vd) * $vds/$vd : $id0}]
-                if {abs($m - $id) / $id0 > 0.12} { lappend bad $vds }
+                set m [::ushertaper::fit::vd0_model $v $id0 $vdd $vds]
+                if {abs($m - $id) / $id0 > 0.05} { lappend bad $vds }
             }
             set bad
         } {}
+        test lambda-$corner-$t "$corner $t: the saturation current rises with Vds (lambda > 0.1 /V)" {
+            expr {[dict get $v lambda] > 0.1}
+        } 1
         test params-$corner-$t "$corner $t: the committed parameters are these fits" {
             set p [::ushertaper::model::load_params [file join $top params sg13g2_$corner.par]]
-            list [format %.4f [dict get $p alpha_$t]] [format %.3f [dict get $p vd0_$t]]
-        } [list [format %.4f [dict get $a alpha]] [format %.3f [dict get $v vd0]]]
+            list [format %.4f [dict get $p alpha_$t]] [format %.3f [dict get $p vd0_$t]] [format %.3f [dict get $p lambda_$t]]
+        } [list [format %.4f [dict get $a alpha]] [format %.3f [dict get $v vd0]] [format %.3f [dict get $v lambda]]]
     }
 }
 
 # C_x and C_y scale with finger count: each within 5 % of the straight line
 # fitted over n (slope: per finger; intercept: the pin wiring and the
-# unshared drain column of the narrow slices).
+# unshared drain column of the narrow slices), as the grid's fastest input
+# (18.6 ps) measures them.  (The model takes them at zero slew, a 1 ps edge:
+# reports/characterisation.md lists both.)
 foreach corner {tt ss} {
     set caps [dict create]
     foreach n {1 2 3 4 6 8 12 16} {
         set fh [open [file join $top build char ut_inv_$n.$corner.char]]; set d [read $fh]; close $fh
-        dict set caps $n [::ushertaper::fit::split_caps $d]
+        set sc [::ushertaper::fit::split_caps $d]
+        dict set caps $n [dict create cx [dict get $sc cx_at_s0] cy [dict get $sc cy_at_s0]]
     }
     foreach k {cx cy} {
         set ns [dict keys $caps]

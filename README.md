@@ -51,11 +51,12 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
 | `tcl/figures.tcl`, `scripts/unmet.tcl`, `scripts/release.tcl` | measured figures against `reports/goals.md`; the list of figures not yet met; the release gate |
+| `tcl/sizer.tcl`, `scripts/sizing_report.tcl`, `scripts/calibrate.tcl` | the sizer and the kit's smallest solution on the fair bench; reports/sizing.md; the model's calibration and the area model on tiled macros |
 | `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `model/`, `fit/`, `tiler/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (VBN DC test), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
-| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, rival N, the kit's buffers), `ci.md` (the last `make test` summary) |
+| `tests/` | `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
@@ -76,7 +77,8 @@ caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diff
 `library-report` `reports/library.md`, `characterise` the `params/` and
 `reports/characterisation.md`, `nopt` `reports/nopt_sg13g2.md`, `paper` `reports/paper.md`;
 `macros`, `macro-checks`, `macros-report` and `macros-update` do the same for the
-default macros (see Macros). `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
+default macros (see Macros); `macro NAME= CL= [N= | TMAX= CORNER= POLARITY=]` tiles and signs off
+any macro, `sizing-report` writes `reports/sizing.md`, `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
 `gnuplot-nox`), both into `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
 `verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
 
@@ -112,6 +114,36 @@ rails. The row count is the one with the least area whose longer side is at most
 tt and ss, our latch-up check, committed views, planted faults) and `make macros-report` writes
 `reports/macros.md` (with each macro's area by part). `make macros-update` refreshes `macros/`.
 `make macro NAME=my_buf CL=500f [N=3]` tiles any macro and signs it off.
+
+## Sizing: the smallest macro that meets a delay spec
+
+```
+bin/ushertaper macro --cl 3p --tmax 500p --corner tt --name my_buf   # the sizer
+make macro NAME=my_buf CL=3p TMAX=500p CORNER=tt                      # the same, signed off
+make sizing-report                                                    # reports/sizing.md
+```
+
+The spec is on the path a user sees: a kit cell (`--driver`, default `sg13g2_inv_1`, read from the
+kit's GDS and extracted by our Magic R+C flow) fed by a 100 ps ramp drives the macro, which drives
+C_L; T is the driver's input at 50 % to the load at 50 %, mean of rise and fall, at `--corner`
+(default ss). The sizer ranks stage lists (N = 1..6; stage 1 of any size up to 16 fingers or
+`--cin-max`; even tapers to C_L with every stage rounded down or up, and smaller tapers whose last
+stage drives more) by the calibrated model and the tiler's exact plan area, builds, extracts and
+simulates the smallest ones that the model puts within 12 % of T, and keeps the first that meets
+T. The paper's rule (`select`, (3) as printed) is printed beside its answer. A T below the fastest
+achievable is refused, naming both in ps. `reports/sizing.md` compares its answers with the kit's
+smallest solution (any kit inverter or buffer, two in series, or a chain of kit inverters sized
+for the spec) on the same bench, at 225 fF, 1 pF, 3 pF and 10 pF, tt and ss, six specs each;
+`make test` re-runs two of its rows and signs off the sizer's answers to 3 pF / 500 ps and
+1 pF / 400 ps.
+
+The model (tcl/model.tcl `delay_stages`) is (3) taken stage by stage: each stage's input edge
+is the one that drives it (stage 1's the driver's), edges as 20-80 % transitions as in the bench
+and the Liberty, currents with the fitted channel-length modulation; with lambda = 0, whole
+transitions and an even taper it is (3) as printed. Its calibration factor k_cal (about 1) is
+fitted per corner on chains of library slices (scripts/calibrate.tcl), none of them a macro it is
+judged on; reports/characterisation.md lists the fits, the chains and the area model (8) fitted on
+tiled macros with its residuals.
 
 ## The model on the command line
 

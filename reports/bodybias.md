@@ -14,7 +14,7 @@ VSS), inside the MOSFET models with the extracted AS/AD/PS/PD, bulk VBN. The kit
   figure of an isolated LV NMOS (BVDSSNI013, min 2.0 V, SG13G2 process spec 2.3), at the highest supply
   characterised (1.2 V): VBN >= 1.2 - 2.0 = -0.8 V. (At the kit's 1.32 V fast supply the same rule
   gives -0.68 V.) There the junction current is still tiny (table below), and reverse bias
-  past the end buys little: from -0.8 V to -1.6 V the leakage falls by only -0.1 % (ut_buf_225f, tt), 1.5 % (ut_buf_225f, ss), 1.1 % (ut_buf_3p, tt), 1.8 % (ut_buf_3p, ss).
+  past the end buys little: from -0.8 V to -1.6 V the leakage falls by only -0.1 % (ut_buf_225f, tt), 1.5 % (ut_buf_225f, ss), 1.2 % (ut_buf_3p, tt), 1.8 % (ut_buf_3p, ss).
 - **Forward end, +0.2 V: the NMOS source n+/p-well junction.** For VBN > 0 every NMOS source
   (n+ at VSS) is forward-biased by VBN. The end is the largest VBN at which that junction's current stays within
   10 % of the bench's own leakage at VBN = 0, on every bench and at both corners.
@@ -55,18 +55,18 @@ high; per um^2 is per um^2 of isolated p-well. tt: 1.20 V, 25 C; ss: 1.08 V, 125
 | ut_buf_225f | 14.0 | ss | +0.1 | 0.5385 | 2.627 | 4.32 | 0.3081 | -6.49 | -0.4626 | forward by 0.1 V |
 | ut_buf_225f | 14.0 | ss | +0.2 | 0.5314 | 3.059 | 63.57 | 4.5293 | -5.89 | -0.4195 | forward by 0.2 V |
 | ut_buf_225f | 14.0 | ss | +0.3 | 0.5236 | 3.895 | 1036.84 | 73.8755 | -5.28 | -0.3764 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 95.3 | tt | -0.8 | 0.6456 | 3.698 | -0.13 | -0.0014 | -24.00 | -0.2519 | reverse |
-| ut_buf_3p | 95.3 | tt | -0.4 | 0.6277 | 3.804 | -0.08 | -0.0009 | -19.20 | -0.2015 | reverse |
-| ut_buf_3p | 95.3 | tt | +0.0 | 0.6056 | 4.315 | -0.03 | -0.0003 | -14.40 | -0.1512 | 0 V |
-| ut_buf_3p | 95.3 | tt | +0.1 | 0.5991 | 4.685 | 0.02 | 0.0002 | -13.20 | -0.1386 | forward by 0.1 V |
-| ut_buf_3p | 95.3 | tt | +0.2 | 0.5921 | 5.338 | 0.34 | 0.0036 | -12.00 | -0.1260 | forward by 0.2 V |
-| ut_buf_3p | 95.3 | tt | +0.3 | 0.5844 | 6.591 | 2.97 | 0.0312 | -10.80 | -0.1134 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 95.3 | ss | -0.8 | 0.5841 | 20.111 | -50.05 | -0.5253 | -26.70 | -0.2803 | reverse |
-| ut_buf_3p | 95.3 | ss | -0.4 | 0.5667 | 20.959 | -29.72 | -0.3120 | -21.77 | -0.2285 | reverse |
-| ut_buf_3p | 95.3 | ss | +0.0 | 0.5450 | 24.641 | -3.25 | -0.0341 | -16.85 | -0.1769 | 0 V |
-| ut_buf_3p | 95.3 | ss | +0.1 | 0.5385 | 27.241 | 40.94 | 0.4298 | -15.62 | -0.1640 | forward by 0.1 V |
-| ut_buf_3p | 95.3 | ss | +0.2 | 0.5314 | 31.884 | 564.22 | 5.9223 | -14.40 | -0.1511 | forward by 0.2 V |
-| ut_buf_3p | 95.3 | ss | +0.3 | 0.5235 | 40.876 | 9025.80 | 94.7391 | -13.17 | -0.1382 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 86.3 | tt | -0.8 | 0.6456 | 3.686 | -0.13 | -0.0016 | -12.00 | -0.1391 | reverse |
+| ut_buf_3p | 86.3 | tt | -0.4 | 0.6277 | 3.795 | -0.08 | -0.0010 | -9.60 | -0.1113 | reverse |
+| ut_buf_3p | 86.3 | tt | +0.0 | 0.6056 | 4.308 | -0.03 | -0.0003 | -7.20 | -0.0835 | 0 V |
+| ut_buf_3p | 86.3 | tt | +0.1 | 0.5991 | 4.678 | 0.02 | 0.0002 | -6.60 | -0.0765 | forward by 0.1 V |
+| ut_buf_3p | 86.3 | tt | +0.2 | 0.5921 | 5.332 | 0.34 | 0.0039 | -6.00 | -0.0696 | forward by 0.2 V |
+| ut_buf_3p | 86.3 | tt | +0.3 | 0.5844 | 6.586 | 2.95 | 0.0342 | -5.40 | -0.0626 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 86.3 | ss | -0.8 | 0.5841 | 20.224 | -49.64 | -0.5753 | -14.98 | -0.1736 | reverse |
+| ut_buf_3p | 86.3 | ss | -0.4 | 0.5667 | 21.074 | -29.43 | -0.3412 | -12.46 | -0.1444 | reverse |
+| ut_buf_3p | 86.3 | ss | +0.0 | 0.5450 | 24.759 | -3.25 | -0.0376 | -9.95 | -0.1154 | 0 V |
+| ut_buf_3p | 86.3 | ss | +0.1 | 0.5385 | 27.359 | 39.63 | 0.4593 | -9.33 | -0.1081 | forward by 0.1 V |
+| ut_buf_3p | 86.3 | ss | +0.2 | 0.5314 | 32.003 | 542.50 | 6.2880 | -8.70 | -0.1009 | forward by 0.2 V |
+| ut_buf_3p | 86.3 | ss | +0.3 | 0.5235 | 40.995 | 8645.67 | 100.2106 | -8.08 | -0.0937 | forward by 0.3 V (outside the range) |
 
 The whole sweep (-1.6 to 0.6 V) is in build/bodybias/.
 

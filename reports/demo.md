@@ -9,25 +9,25 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 
 | check | result |
 |---|---|
-| drc | PASS drc ut_demo: 0 violations (160.7 s) |
-| lvs | PASS lvs-klayout ut_demo: match (26.7 s) |
+| drc | PASS drc ut_demo: 0 violations (161.2 s) |
+| lvs | PASS lvs-klayout ut_demo: match (24.1 s) |
 | sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.5 s) |
-| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.7 s) |
-| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (52.6 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.6 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (48.6 s) |
 
 ## Timing (OpenSTA, the flow's SPEF)
 
 | corner | macro | arc on the path [ns] | setup slack [ns] |
 |---|---|---|---|
-| tt | u_buf225 | 0.2398 | 8.8899 |
-| tt | u_buf3p | 0.3542 | 7.4809 |
-| tt | u_sampler | 0.3824 | 8.9235 |
-| ss | u_buf225 | 0.3769 | 8.2476 |
-| ss | u_buf3p | 0.5555 | 6.4934 |
-| ss | u_sampler | 0.601 | 8.3090 |
+| tt | u_buf225 | 0.2388 | 8.8977 |
+| tt | u_buf3p | 0.3486 | 7.4448 |
+| tt | u_sampler | 0.3856 | 8.9049 |
+| ss | u_buf225 | 0.3755 | 8.2608 |
+| ss | u_buf3p | 0.5484 | 6.4311 |
+| ss | u_sampler | 0.6063 | 8.2810 |
 
 The arc is the macro's delay to its own output pin as OpenSTA computes it on the routed RC network
 (an effective capacitance below the 3.66 pF total on y3p); the wire to the far load inverters
 appears in the next stage of the path. Logs: build/demo/sta/sta_{tt,ss}.log.
 
-Flow run time (ORFS's own total): 74 s, peak memory 657 MB.
+Flow run time (ORFS's own total): 76 s, peak memory 725 MB.

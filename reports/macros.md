@@ -11,23 +11,23 @@ These are figures printed each run, not pass marks.
 
 | macro | C_L | N (model) | F | polarity | rows | W x H [um] | LEF area [um^2] |
 |---|---|---|---|---|---|---|---|
-| ut_buf_225f | 225 fF | 2 | 7.071 | noninverting | 1 | 8.64 x 3.78 | 32.7 |
-| ut_buf_3p | 3000 fF | 3 | 8.735 | inverting | 1 | 49.92 x 3.78 | 188.7 |
+| ut_buf_225f | 225 fF | 2 | 7.118 | noninverting | 1 | 8.64 x 3.78 | 32.7 |
+| ut_buf_3p | 3000 fF | 3 | 8.774 | inverting | 1 | 49.44 x 3.78 | 186.9 |
 
 ut_buf_225f stages:
 
 | stage | F^(i-1) | fingers | strips (one per row) | rounding |
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
-| 2 | 7.07 | 7 | ut_inv_7 | -1.0 % |
+| 2 | 7.12 | 7 | ut_inv_7 | -1.7 % |
 
 ut_buf_3p stages:
 
 | stage | F^(i-1) | fingers | strips (one per row) | rounding |
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
-| 2 | 8.74 | 9 | ut_inv_9 | +3.0 % |
-| 3 | 76.31 | 76 | ut_inv_76 | -0.4 % |
+| 2 | 8.77 | 8 | ut_inv_8 | -8.8 % |
+| 3 | 76.99 | 76 | ut_inv_76 | -1.3 % |
 
 ### Where the area goes
 
@@ -38,7 +38,7 @@ NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own 
 | macro | transistor strips [um^2] | taps (between the caps) | end caps (ring side and tie) | fill | LEF area | ring outside the frame |
 |---|---|---|---|---|---|---|
 | ut_buf_225f | 21.8 | 0.0 | 10.9 | 0.0 | 32.7 | 8.1 |
-| ut_buf_3p | 174.2 | 3.6 | 10.9 | 0.0 | 188.7 | 33.7 |
+| ut_buf_3p | 172.4 | 3.6 | 10.9 | 0.0 | 186.9 | 33.4 |
 
 ## Model checks
 
@@ -46,20 +46,27 @@ NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own 
 
 | macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |
 |---|---|---|---|---|
-| ut_buf_225f | 21.9 | 32.7 | 32.7 | 1.49 |
-| ut_buf_3p | 173.7 | 188.7 | 188.7 | 1.09 |
+| ut_buf_225f | 22.9 | 32.7 | 32.7 | 1.43 |
+| ut_buf_3p | 205.5 | 186.9 | 186.9 | 0.91 |
 
 The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the
 taps the latch-up rules need and the fill of its columns, which the model does not see.
 
-### Delay (3) against extracted ngspice
+### Delay (3) against extracted ngspice, on the fair bench
 
-| macro | corner | model (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | model vs ngspice |
-|---|---|---|---|---|---|
-| ut_buf_225f | tt | 375.5 | 247.2 / 265.0 | 256.1 | +46.6 % |
-| ut_buf_225f | ss | 581.2 | 368.5 / 393.9 | 381.2 | +52.5 % |
-| ut_buf_3p | tt | 670.8 | 478.4 / 448.3 | 463.3 | +44.8 % |
-| ut_buf_3p | ss | 1036.0 | 718.3 / 680.2 | 699.2 | +48.2 % |
+Each default macro on the bench of every comparison (tcl/char.tcl driven): a kit sg13g2_inv_1, read from
+the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps ramp, drives A; the macro drives
+C_L. The macro's delay is A at 50 % to Y at 50 % (mean of rise and fall), the edge (3) is calibrated on.
+(3) as printed with the fitted parameters, and calibrated: k_cal x (3), k_cal fitted on chains of
+slices (reports/characterisation.md), none of them these macros. The goal: the calibrated model within
+10 % (reports/goals.md).
+
+| macro | corner | (3) [ps] | k_cal x (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | (3) vs ngspice | calibrated vs ngspice |
+|---|---|---|---|---|---|---|---|
+| ut_buf_225f | tt | 232.6 | 231.5 | 224.0 / 237.2 | 230.6 | +0.9 % | +0.4 % |
+| ut_buf_225f | ss | 364.0 | 365.0 | 354.6 / 371.8 | 363.2 | +0.2 % | +0.5 % |
+| ut_buf_3p | tt | 441.0 | 438.9 | 445.7 / 428.7 | 437.2 | +0.9 % | +0.4 % |
+| ut_buf_3p | ss | 686.3 | 688.2 | 690.6 / 671.3 | 680.9 | +0.8 % | +1.1 % |
 
 ## Rival N
 
@@ -69,53 +76,41 @@ N's macro achieves (tt, and again at ss). A rival that meets that spec must be a
 the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
 with a smaller macro.
 
-### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.1 ps, ss 381.2 ps)
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.6 ps, ss 382.0 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 612.5 | 963.0 | 16.3 | 0.165 | no / no | 0.50 | yes |
-| 2 (chosen) | noninverting | 256.1 | 381.2 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
-| 3 | inverting | 241.6 | 356.8 | 56.2 | 0.252 | yes / yes | 1.72 | yes |
-| 4 | noninverting | 254.9 | 377.3 | 81.6 | 0.305 | yes / yes | 2.50 | yes |
+| 1 | inverting | 612.6 | 963.3 | 16.3 | 0.165 | no / no | 0.50 | yes |
+| 2 (chosen) | noninverting | 256.6 | 382.0 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
+| 3 | inverting | 242.5 | 358.7 | 52.6 | 0.244 | yes / yes | 1.61 | yes |
+| 4 | noninverting | 258.4 | 383.3 | 78.0 | 0.296 | no / no | 2.39 | yes |
 
-### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 463.3 ps, ss 699.2 ps)
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 463.2 ps, ss 699.8 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 7478.4 | 12038.3 | 16.3 | 2.163 | no / no | 0.09 | yes |
-| 2 | noninverting | 752.2 | 1160.1 | 68.9 | 2.293 | no / no | 0.37 | yes |
-| 3 (chosen) | inverting | 463.3 | 699.2 | 188.7 | 2.576 | yes / yes | 1.00 | yes |
-| 4 | noninverting | 408.2 | 614.0 | 373.8 | 2.946 | yes / yes | 1.98 | yes |
-| 5 | inverting | 400.0 | 601.3 | 587.9 | 3.357 | yes / yes | 3.12 | yes |
+| 1 | inverting | 7478.6 | 12038.6 | 16.3 | 2.163 | no / no | 0.09 | yes |
+| 2 | noninverting | 749.8 | 1157.0 | 67.1 | 2.289 | no / no | 0.36 | yes |
+| 3 (chosen) | inverting | 463.2 | 699.8 | 186.9 | 2.573 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 412.6 | 621.5 | 373.8 | 2.960 | yes / yes | 2.00 | yes |
+| 5 | inverting | 410.9 | 619.6 | 582.4 | 3.378 | yes / yes | 3.12 | yes |
 
 At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
 
-## Against the kit
+## Against the kit, on the fair bench
 
-The same ngspice bench and input; kit cells from their SPICE netlists (schematic: no wiring
-parasitics, which favours them), ours from the Magic R+C extraction. The kit inverter chain has our
-stage list (each stage's fingers as kit inv_16/8/4/2/1 in parallel). Kit areas: the kit Liberty's cell areas
-(placed rows, no wiring between the cells); ours: the LEF bounding box.
+The spec is each default macro's own path delay on the fair bench at tt (the driver's input at 50 % to the
+load at 50 %, mean of rise and fall). The kit's smallest solution that meets it is found among every kit
+inverter or buffer alone, every two in series and chains of kit inverters of 2 to 4 stages sized for the spec,
+all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/sizer.tcl;
+candidates whose estimate from the kit's own Liberty is more than 25 % over the spec are not simulated).
+Areas: ours the LEF SIZE, the kit's its Liberty cell areas. The ratio is the figure kit-ratio-* of reports/goals.md;
+reports/sizing.md compares our sizer's smallest macro with the kit's at many specs.
 
-| C_L | corner | ushertaper delay [ps] | sg13g2_buf_16 [ps] | kit inverter chain [ps] | ushertaper energy [pJ] | buf_16 [pJ] | chain [pJ] |
+| C_L | our macro | our path delay tt [ps] | our area [um^2] | kit's smallest that meets it | kit path [ps] | kit area [um^2] | ours / kit |
 |---|---|---|---|---|---|---|---|
-| 225 fF | tt | 256.1 | 122.2 | 227.9 | 0.200 | 0.224 | 0.191 |
-| 225 fF | ss | 381.2 | 170.7 | 335.7 | 0.161 | 0.180 | 0.154 |
-| 3000 fF | tt | 463.3 | 552.3 | 375.7 | 2.576 | 2.225 | 2.463 |
-| 3000 fF | ss | 699.2 | 864.3 | 562.9 | 2.076 | 1.800 | 1.984 |
-
-| C_L | ushertaper area [um^2] | sg13g2_buf_16 [um^2] | kit inverter chain [um^2] |
-|---|---|---|---|
-| 225f | 32.7 | 45.4 | 29.0 |
-| 3000f | 188.7 | 45.4 | 196.0 |
-
-The kit's smallest solution at our tt delay (candidates: buf_16, the chain above, and each single kit
-inverter and buffer inv_1..16, buf_1..8, same bench): the ratio ours/kit is the figure kit-ratio-* of reports/goals.md.
-
-| C_L | our tt delay [ps] | our area [um^2] | kit's smallest that meets it | kit area [um^2] | ours / kit |
-|---|---|---|---|---|---|
-| 225f | 256.1 | 32.7 | sg13g2_inv_4 | 10.9 | 3.0 |
-| 3000f | 463.3 | 188.7 | kit chain | 196.0 | 0.96 |
+| 225f | ut_buf_225f | 275.0 | 32.7 | inv_4 | 255.3 | 10.9 | 3.00 |
+| 3000f | ut_buf_3p | 481.6 | 186.9 | inv_4+inv_2 / inv_16+inv_16 | 479.5 | 87.1 | 2.15 |
 
 Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
 the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.
