@@ -159,11 +159,10 @@ signoff: $(RESULTS)
 
 # ---- the model's process constants from our own simulations ----------------
 PARAMS := params/sg13g2_tt.par params/sg13g2_ss.par
-$(B)/params/sg13g2_tt.par: $(CHARS) scripts/characterise.tcl scripts/calibrate.tcl tcl/fit.tcl tcl/model.tcl $(TILER_SRC)
+$(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par $(B)/params/characterisation.md &: $(CHARS) scripts/characterise.tcl scripts/calibrate.tcl tcl/fit.tcl tcl/model.tcl $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[7 characterise]"
 	$(TCLSH) scripts/characterise.tcl $(@D) $(@D)/characterisation.md $(B)/fit $(B)/char > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
-$(B)/params/sg13g2_ss.par $(B)/params/characterisation.md: $(B)/params/sg13g2_tt.par
 characterise: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result
 	cp $(B)/params/sg13g2_tt.par $(B)/params/sg13g2_ss.par params/
 	cp $(B)/params/characterisation.md reports/characterisation.md
@@ -202,19 +201,17 @@ LIBCHECK_RESULTS += $(B)/libcheck/xor.result
 # body-bias DC test (tt and ss) on the extracted tap bench and the default
 # macros: derives the VBN range ($(B)/bodybias/vbn_range.par; its committed
 # copy params/vbn_range.par must equal it) and checks it
-$(B)/libcheck/bodybias.result: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC) \
+$(B)/libcheck/bodybias.result $(B)/bodybias/vbn_range.par $(B)/bodybias/range.md &: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) tests/bodybias/bodybias.tcl $(CHAR_SRC) \
 		scripts/wells.rb $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
-	@mkdir -p $(@D)
+	@mkdir -p $(B)/libcheck $(B)/bodybias
 	@echo "[6 bodybias]"
-	@$(TIMED) $@ $(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias/work $(B)/bodybias $(foreach m,$(MACROS),$(B)/macro/$(m))
-$(B)/bodybias/vbn_range.par $(B)/bodybias/range.md: $(B)/libcheck/bodybias.result
+	@$(TIMED) $(B)/libcheck/bodybias.result $(TCLSH) tests/bodybias/bodybias.tcl $(B)/bodybias/work $(B)/bodybias $(foreach m,$(MACROS),$(B)/macro/$(m))
 $(B)/views/param-vbn_range.result: $(B)/bodybias/vbn_range.par params/vbn_range.par scripts/same.tcl
 	@$(TIMED) $@ $(TCLSH) scripts/same.tcl param-vbn_range params/vbn_range.par $<
 # the default macros' tt Liberty at both ends of the range against VBN = 0
-$(B)/libcheck/bias-liberty.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) tests/bodybias/bias_lib.tcl tests/sta/check.sh
-	@mkdir -p $(@D) $(B)/bodybias
-	@$(TIMED) $@ $(TCLSH) tests/bodybias/bias_lib.tcl $(B)/bodybias/liberty.md $(foreach m,$(MACROS),$(B)/macro/$(m))
-$(B)/bodybias/liberty.md: $(B)/libcheck/bias-liberty.result
+$(B)/libcheck/bias-liberty.result $(B)/bodybias/liberty.md &: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) tests/bodybias/bias_lib.tcl tests/sta/check.sh
+	@mkdir -p $(B)/libcheck $(B)/bodybias
+	@$(TIMED) $(B)/libcheck/bias-liberty.result $(TCLSH) tests/bodybias/bias_lib.tcl $(B)/bodybias/liberty.md $(foreach m,$(MACROS),$(B)/macro/$(m))
 LIBCHECK_RESULTS += $(B)/libcheck/bodybias.result $(B)/libcheck/bias-liberty.result
 reports/bodybias.md: $(B)/bodybias/range.md $(B)/bodybias/liberty.md
 	cat $^ > $@.tmp && mv $@.tmp $@

@@ -57,8 +57,8 @@ The unmet ones are listed again in reports/unmet.md.
 | kit-ratio-10000f-tt-1423ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.06 | no | reports/sizing.md |
 | macro-area-ut_buf_3p | ut_buf_3p's area (LEF SIZE) | <= 200 um^2 | 186.9 | yes | reports/macros.md |
 | macro-area-ut_buf_225f | ut_buf_225f's area (LEF SIZE) | <= 40 um^2 | 32.7 | yes | reports/macros.md |
-| model-area-ut_buf_3p | model (8) area against the macro's LEF bounding box, per macro | \|x\| <= 10 % | 10.0 | yes | reports/macros.md |
-| model-area-ut_buf_225f | model (8) area against the macro's LEF bounding box, per macro | \|x\| <= 10 % | -29.9 | no | reports/macros.md |
+| model-area-ut_buf_3p | model (8) area against the macro's LEF bounding box, per macro | \|x\| <= 10 % | 9.6 | yes | reports/macros.md |
+| model-area-ut_buf_225f | model (8) area against the macro's LEF bounding box, per macro | \|x\| <= 10 % | -28.8 | no | reports/macros.md |
 | model-delay-sz-225f-ss-1 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | +0.3 | yes | reports/sizing.md |
 | model-delay-sz-225f-ss-2 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.3 | yes | reports/sizing.md |
 | model-delay-sz-225f-ss-2_6 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.9 | yes | reports/sizing.md |

@@ -46,8 +46,8 @@ NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own 
 
 | macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |
 |---|---|---|---|---|
-| ut_buf_225f | 22.9 | 32.7 | 32.7 | 1.43 |
-| ut_buf_3p | 205.5 | 186.9 | 186.9 | 0.91 |
+| ut_buf_225f | 23.2 | 32.7 | 32.7 | 1.40 |
+| ut_buf_3p | 204.8 | 186.9 | 186.9 | 0.91 |
 
 The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the
 taps the latch-up rules need and the fill of its columns, which the model does not see.

@@ -44,7 +44,7 @@ is met; `make release` refuses while this list holds a row.
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-10000f-tt-591ps | <= 1.0 ratio | 1.07 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-10000f-tt-1142ps | <= 1.0 ratio | 1.02 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-10000f-tt-1423ps | <= 1.0 ratio | 1.06 | reports/sizing.md |
-| model (8) area against the macro's LEF bounding box, per macro | model-area-ut_buf_225f | \|x\| <= 10 % | -29.9 | reports/macros.md |
+| model (8) area against the macro's LEF bounding box, per macro | model-area-ut_buf_225f | \|x\| <= 10 % | -28.8 | reports/macros.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-5 | \|x\| <= 10 % | -11.4 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-6 | \|x\| <= 10 % | -14.2 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-7 | \|x\| <= 10 % | -16.5 | reports/sizing.md |
