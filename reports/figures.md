@@ -5,6 +5,7 @@ The unmet ones are listed again in reports/unmet.md.
 
 | id | figure | goal | measured | met | where measured |
 |---|---|---|---|---|---|
+| ci-time | `make test` wall time on 2 cores | <= 30 min | 20.9 | yes | reports/ci.md (make test on 2 cores, 2026-12-16) |
 | kit-ratio-225f-default-tt | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.00 | no | reports/macros.md |
 | kit-ratio-225f-ss-342ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.77 | yes | reports/sizing.md |
 | kit-ratio-225f-ss-426ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |
@@ -299,4 +300,3 @@ The unmet ones are listed again in reports/unmet.md.
 | model-delay-ut_buf_225f-ss | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | +0.5 | yes | reports/macros.md |
 | model-delay-ut_buf_225f-tt | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | +0.4 | yes | reports/macros.md |
 | wire-cap-a-ut_inv_16 | ut_inv_16's input-net wiring capacitance per finger (Magic R+C, as the kit's cells) | <= 0.35 fF | 0.277 | yes | reports/library.md |
-| ci-time | `make test` wall time on 2 cores | <= 30 min | not measured | no | reports/ci.md; issues 13, 15 |

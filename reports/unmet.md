@@ -57,4 +57,3 @@ is met; `make release` refuses while this list holds a row.
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-9 | \|x\| <= 10 % | -20.8 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-1000f-tt-9 | \|x\| <= 10 % | -10.2 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-3000f-tt-16 | \|x\| <= 10 % | -10.6 | reports/sizing.md |
-| `make test` wall time on 2 cores | ci-time | <= 30 min | not measured | reports/ci.md; issues 13, 15 |
