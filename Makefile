@@ -28,13 +28,13 @@ CELL_CDL   := cdl/ushertaper.cdl tests/cases/ut_sub.cdl
 ARRAYS := $(addprefix chk_,$(LIB_CELLS)) abut
 CHECKS := drc lvs-klayout lvs-netgen
 RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result))
-DAMAGES := drc-spacing lvs-nbulay lvs-tapcont lef-pin cdl-fingers cdl-tie-swap lib-halved lib-syntax xor-copy bodybias-tap
+DAMAGES := drc-spacing abut-psd lvs-nbulay lvs-tapcont lef-pin lef-size cdl-fingers cdl-tie-swap lib-halved lib-syntax lib-voltage lib-short xor-copy bodybias-tap
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: sizing-report release demo demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: sizing-report release demo user-block macro-picture demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -87,12 +87,23 @@ $(B)/lef/%.lef: $(B)/mag/%.mag layout/magic_batch.tcl
 	@mkdir -p $(@D)
 	@cd $(@D) && UT_MODE=lef UT_MAGDIR=$(B)/mag UT_LEFDIR=$(@D) UT_CELLS=$* $(MAGIC) $(TOP)/layout/magic_batch.tcl > $*.lef.log 2>&1 \
 	  && test -f $@ || { cat $(@D)/$*.lef.log; exit 1; }
+# each slice's own GDS, as Magic writes it for that cell alone
+$(B)/gds/%.gds: $(B)/mag/%.mag layout/magic_batch.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && UT_MODE=gds UT_MAGDIR=$(B)/mag UT_GDSDIR=$(@D) UT_CELLS=$* $(MAGIC) $(TOP)/layout/magic_batch.tcl > $*.gds.log 2>&1 \
+	  && test -f $@ || { cat $(@D)/$*.gds.log; exit 1; }
+SLICE_GDS := $(foreach c,$(LIB_CELLS),$(B)/gds/$(c).gds)
 $(B)/lef/ushertaper.lef: $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) scripts/lef_merge.tcl
 	$(TCLSH) scripts/lef_merge.tcl $@ $(filter %.lef,$^)
 lef: $(B)/lef/ushertaper.lef
 
 # ---- characterisation on the Magic R+C extraction (ngspice), per cell.corner
-CORNERS := tt ss
+# the six corners the kit ships (tcl/char.tcl): corner:tag, the tag as the
+# kit names its Liberty files (typ_1p20V_25C, ...)
+CORNER_TAGS := $(shell $(TCLSH) scripts/corner_tags.tcl)
+CORNERS := $(foreach t,$(CORNER_TAGS),$(word 1,$(subst :, ,$(t))))
+corner_tag = $(word 2,$(subst :, ,$(filter $(1):%,$(CORNER_TAGS))))
+tag_corner = $(word 1,$(subst :, ,$(filter %:$(1),$(CORNER_TAGS))))
 CHARS := $(foreach c,$(LIB_CELLS),$(foreach k,$(CORNERS),$(B)/char/$(c).$(k).char))
 CHAR_SRC := scripts/char_cell.tcl tcl/char.tcl tcl/lef.tcl layout/magic_batch.tcl layout/array.tcl
 $(B)/char/%.char: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) $(CHAR_SRC)
@@ -107,8 +118,8 @@ $(B)/views/ushertaper.v: $(filter %.tt.char,$(CHARS)) scripts/write_verilog.tcl 
 	$(TCLSH) scripts/write_verilog.tcl $@ $(filter %.char,$^)
 verilog: $(B)/views/ushertaper.v
 
-LIB_NAMES := ushertaper_tt_1p20V_25C ushertaper_ss_1p08V_125C
-lib_corner = $(word 2,$(subst _, ,$(1)))
+LIB_NAMES := $(foreach c,$(CORNERS),ushertaper_$(call corner_tag,$(c)))
+lib_corner = $(call tag_corner,$(patsubst ushertaper_%,%,$(1)))
 $(B)/views/%.lib: $(CHARS) scripts/write_liberty.tcl tcl/views.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) scripts/write_liberty.tcl $(call lib_corner,$*) $@ $(filter %.$(call lib_corner,$*).char,$(CHARS))
@@ -168,6 +179,12 @@ characterise: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result
 	cp $(B)/params/characterisation.md reports/characterisation.md
 	cp $(B)/bodybias/vbn_range.par params/
 # plots of the fits and of the body-bias sweep (gnuplot, Debian's gnuplot-nox)
+# gnuplot is optional (Debian's gnuplot-nox): asked for before any work starts
+ifneq ($(filter plots,$(MAKECMDGOALS)),)
+ifeq ($(shell command -v gnuplot),)
+$(error ushertaper: error: make plots needs gnuplot (apt-get install gnuplot-nox); nothing was built)
+endif
+endif
 plots: $(B)/params/sg13g2_tt.par $(B)/libcheck/bodybias.result scripts/plots.tcl
 	$(TCLSH) scripts/plots.tcl $(B)/fit $(B)/bodybias/range.md params $(B)/png
 nopt: reports/nopt_sg13g2.md
@@ -180,7 +197,12 @@ $(B)/views/param-%.result: $(B)/params/sg13g2_tt.par params/sg13g2_%.par scripts
 
 # ---- library checks: function after extraction, arc re-simulation, OpenSTA
 LIB_FILES := $(foreach l,$(LIB_NAMES),lib/$(l).lib)
-LIBCHECK_RESULTS := $(B)/libcheck/function.result $(B)/libcheck/arc-tt.result $(B)/libcheck/arc-ss.result $(B)/libcheck/sta.result
+LIBCHECK_RESULTS := $(B)/libcheck/function.result $(foreach c,$(CORNERS),$(B)/libcheck/arc-$(c).result) $(B)/libcheck/sta.result \
+	$(B)/libcheck/lib-rules.result
+# the Liberty rules (corner, 7x7 to 2.5074 ns, 0.1x..4x the design load, pin limits)
+$(B)/libcheck/lib-rules.result: $(LIB_FILES) tests/lib/lib_check.tcl tcl/char.tcl
+	@mkdir -p $(@D)
+	@$(TIMED) $@ $(TCLSH) tests/lib/lib_check.tcl library $(LIB_FILES)
 $(B)/libcheck/function.result: $(CHARS) verilog/ushertaper.v tests/function/function.tcl
 	@mkdir -p $(@D)
 	@echo "[6 function]"
@@ -188,7 +210,7 @@ $(B)/libcheck/function.result: $(CHARS) verilog/ushertaper.v tests/function/func
 $(B)/libcheck/arc-%.result: $(CHARS) $(LIB_FILES) tests/arc/arc.tcl tcl/char.tcl
 	@mkdir -p $(@D)
 	@echo "[6 arc] $*"
-	@$(TIMED) $@ $(TCLSH) tests/arc/arc.tcl $(filter lib/ushertaper_$*_%,$(LIB_FILES)) $* $(B)/char $(B)/libcheck/arc-$*
+	@$(TIMED) $@ $(TCLSH) tests/arc/arc.tcl lib/ushertaper_$(call corner_tag,$*).lib $* $(B)/char $(B)/libcheck/arc-$*
 $(B)/libcheck/sta.result: $(LIB_FILES) tests/sta/check.sh tests/sta/read_libs.tcl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/sta/check.sh $(B)/libcheck/sta.log $(LIB_FILES)
@@ -223,7 +245,7 @@ LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
+$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl tests/lef/boundary.rb tests/abut/assemble.rb tests/abut/pull_psd.rb $(SLICE_GDS) $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TIMED) $@ $(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$*
@@ -237,16 +259,23 @@ CL_ut_buf_225f := 225f
 CL_ut_buf_3p := 3p
 # the sizer's answers to two specs (issue 13), signed off in make test
 SIZED := ut_sz_3p_500p ut_sz_1p_400p
+# the macro of the user's block (tests/cases/ut_user), as the README makes it
+USER_MACRO := ut_user_1p
+CL_ut_user_1p := 1p
 CL_ut_sz_3p_500p := 3p
 TMAX_ut_sz_3p_500p := 500p
 CORNER_ut_sz_3p_500p := tt
 CL_ut_sz_1p_400p := 1p
 TMAX_ut_sz_1p_400p := 400p
 CORNER_ut_sz_1p_400p := tt
+# (their Liberty at tt and ss only: the six corners cost CI time, and the
+# default macros and the user's block's macro carry them)
+CORNERS_ut_sz_3p_500p := tt ss
+CORNERS_ut_sz_1p_400p := tt ss
 SIZING_ROWS := $(B)/sizing/row-3p.result $(B)/sizing/row-225f.result
 # the tt Liberty at the ends of the VBN range (params/vbn_range.par)
 BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
-MACRO_LIBS = $(1)_tt_1p20V_25C.lib $(1)_ss_1p08V_125C.lib $(foreach t,$(BIAS_TAGS),$(1)_tt_1p20V_25C_$(t).lib)
+MACRO_LIBS = $(foreach c,$(CORNERS),$(1)_$(call corner_tag,$(c)).lib) $(foreach t,$(BIAS_TAGS),$(1)_$(call corner_tag,tt)_$(t).lib)
 MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
 TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl \
 	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
@@ -255,7 +284,8 @@ $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
 	@set -o pipefail; bin/ushertaper macro --cl "$(or $(CL_$*),$(if $(filter $*,$(NAME)),$(CL)))" $(if $(and $(N),$(filter $*,$(NAME))),--n $(N)) \
-	  $(if $(TMAX_$*),--tmax $(TMAX_$*) --corner $(CORNER_$*),$(if $(and $(TMAX),$(filter $*,$(NAME))),--tmax $(TMAX) $(if $(CORNER),--corner $(CORNER)) $(if $(POLARITY),--polarity $(POLARITY)))) \
+	  $(if $(TMAX_$*),--tmax $(TMAX_$*) --corner $(CORNER_$*),$(if $(and $(TMAX),$(filter $*,$(NAME))),--tmax $(TMAX) $(if $(CORNER),--corner $(CORNER)))) \
+	  $(if $(and $(POLARITY),$(filter $*,$(NAME))),--polarity $(POLARITY)) $(if $(CORNERS_$*),--corners "$(CORNERS_$*)") \
 	  --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
 	@touch $@
 macros: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)
@@ -280,7 +310,7 @@ $(B)/macro/%/lvs-netgen.result: $(B)/macro/%/views.done scripts/check.tcl script
 $(B)/macro/%/latchup.result: $(B)/macro/%/views.done scripts/latchup.rb
 	@$(TIMED) $@ $(KLAYOUT) -r scripts/latchup.rb -rd gds=$(@D)/$*.gds -rd top=$*
 $(B)/macro/%/function.result: $(B)/macro/%/views.done tests/macro/function.tcl
-	@$(TIMED) $@ $(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(@D)/$*.tt.char $(@D)/$*.ss.char
+	@$(TIMED) $@ $(TCLSH) tests/macro/function.tcl $(@D)/$*.v $(filter-out %vbn%,$(wildcard $(@D)/$*.*.char))
 # the committed views of the default macros (macros/) equal the regenerated ones
 define MACRO_SAME
 $(B)/macro/same-$(2).result: $(B)/macro/$(1)/views.done macros/$(2) scripts/same.tcl
@@ -288,7 +318,7 @@ $(B)/macro/same-$(2).result: $(B)/macro/$(1)/views.done macros/$(2) scripts/same
 endef
 $(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(eval $(call MACRO_SAME,$(m),$(f)))))
 # the tiler's planted faults, on the small default macro
-MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity macro-latchup
+MACRO_DAMAGES := macro-fingers macro-tapcont macro-cut macro-polarity macro-latchup macro-lef-track
 # (on the small default macro; the latch-up fault on the 3 pF one, which has a tap between its caps)
 DAMAGE_MACRO = $(if $(filter latchup,$(1)),ut_buf_3p,ut_buf_225f)
 $(B)/damage/macro-%.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) tests/macro/damage.tcl tests/verdict.tcl scripts/check.tcl scripts/damage.rb scripts/latchup.rb
@@ -302,10 +332,50 @@ $(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl tcl/mac
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
 MACRO_RESULTS := $(B)/tiler.result $(B)/sizer.result \
-	$(foreach m,$(MACROS) ut_sampler $(SIZED),$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
+	$(foreach m,$(MACROS) ut_sampler $(SIZED) $(USER_MACRO),$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
 	$(SIZING_ROWS) \
 	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
 	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
+# the LEF rules a block flow relies on (grid, SYMMETRY, DIRECTION, antenna
+# LAYER, block pins on tracks at opposite edges) and three tools reading
+# the LEF files with no warning: the library and the CLI's macros
+LEF_MACROS := $(MACROS) $(SIZED) $(USER_MACRO)
+LIB_MACROS := $(MACROS) $(USER_MACRO)
+$(B)/views/lef-rules.result: $(B)/lef/ushertaper.lef $(foreach m,$(LEF_MACROS),$(B)/macro/$(m)/views.done) tests/lef/lef_check.tcl tcl/lef.tcl
+	@mkdir -p $(@D)
+	@$(TIMED) $@ $(TCLSH) tests/lef/lef_check.tcl library+macros $< $(foreach m,$(LEF_MACROS),$(B)/macro/$(m)/$(m).lef)
+$(B)/views/lef-read.result: $(B)/lef/ushertaper.lef $(foreach m,$(LEF_MACROS) ut_sampler,$(B)/macro/$(m)/views.done) tests/lef/read_tools.tcl tests/lef/read_lef.rb
+	@mkdir -p $(@D)
+	@$(TIMED) $@ $(TCLSH) tests/lef/read_tools.tcl library+macros $(B)/views/lef-read $< $(foreach m,$(LEF_MACROS) ut_sampler,$(B)/macro/$(m)/$(m).lef)
+# the CLI's macros' Liberty at every corner: the rules and OpenSTA
+MACRO_LIB_FILES = $(foreach m,$(LIB_MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_LIBS,$(m))))
+$(B)/views/macro-lib-rules.result: $(foreach m,$(LIB_MACROS),$(B)/macro/$(m)/views.done) tests/lib/lib_check.tcl tcl/char.tcl
+	@mkdir -p $(@D)
+	@$(TIMED) $@ $(TCLSH) tests/lib/lib_check.tcl macros $(MACRO_LIB_FILES)
+$(B)/views/macro-sta.result: $(foreach m,$(LIB_MACROS),$(B)/macro/$(m)/views.done) tests/sta/check.sh tests/sta/read_libs.tcl
+	@mkdir -p $(@D)
+	@$(TIMED) $@ sh tests/sta/check.sh $(B)/views/macro-sta.log $(MACRO_LIB_FILES)
+# each slice's LEF SIZE and pins against its own GDS (boundary, pin shapes)
+$(B)/views/lef-boundary.result: $(B)/lef/ushertaper.lef $(SLICE_GDS) tests/lef/boundary.rb
+	@mkdir -p $(@D)
+	@$(TIMED) $@ $(KLAYOUT) -r tests/lef/boundary.rb -rd lef=$< -rd gdsdir=$(B)/gds
+VIEW_RESULTS += $(B)/views/lef-boundary.result
+# slices abutted by KLayout from their own GDS, as a placer abuts them: every
+# ordered pair in both row orientations, and random rows (seeds 1 and 2)
+# with taps at the latch-up reach; the kit's DRC on each
+ABUT_H := $(shell echo 'source tcl/template.tcl; puts [::ushertaper::template::get height]' | $(TCLSH))
+ABUT_REACH := $(shell echo 'source tcl/template.tcl; puts [::ushertaper::template::get tap_reach]' | $(TCLSH))
+ABUT_KINDS := pairs mixed1 mixed2
+$(B)/abut/%.gds: $(SLICE_GDS) tests/abut/assemble.rb
+	@mkdir -p $(@D)
+	@$(KLAYOUT) -r tests/abut/assemble.rb -rd gdsdir=$(B)/gds -rd kind=$(if $(filter mixed%,$*),mixed,$*) \
+	  -rd seed=$(patsubst mixed%,%,$(filter mixed%,$*)) -rd rows=10 -rd width=80 \
+	  -rd out=$@ -rd height=$(ABUT_H) -rd reach=$(ABUT_REACH) > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+$(B)/abut/%.result: $(B)/abut/%.gds scripts/check.tcl scripts/lyrdb_count.rb
+	@echo "[3 abut] $*"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $< $(if $(filter mixed%,$*),mixed,$*) $(B)/abut/$*-drc
+RESULTS += $(foreach k,$(ABUT_KINDS),$(B)/abut/$(k).result)
+MACRO_RESULTS += $(B)/views/lef-rules.result $(B)/views/lef-read.result $(B)/views/macro-lib-rules.result $(B)/views/macro-sta.result
 macro-checks: $(MACRO_RESULTS)
 # any macro from the command line, every view and its sign-off:
 #   make macro NAME=my_buf CL=500f [N=3]
@@ -361,9 +431,9 @@ $(DEMO)/flow.done: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) $(wild
 $(DEMO)/ut_macros.cdl: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) cdl/ushertaper.cdl scripts/cdl_merge.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/cdl_merge.tcl $@ cdl/ushertaper.cdl $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m).cdl)
-$(DEMO)/lvs.cdl: $(DEMO)/flow.done $(DEMO)/ut_macros.cdl demo/write_cdl.tcl
+$(DEMO)/lvs.cdl: $(DEMO)/flow.done $(DEMO)/ut_macros.cdl flow/write_cdl.tcl
 	@UT_ODB=$(DEMO_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(DEMO)/ut_macros.cdl" UT_OUT=$(DEMO)/block.cdl \
-	  openroad -no_init -exit demo/write_cdl.tcl > $(DEMO)/write_cdl.log 2>&1
+	  openroad -no_init -exit flow/write_cdl.tcl > $(DEMO)/write_cdl.log 2>&1
 	@cat $(ORFS_CDL) $(DEMO)/ut_macros.cdl $(DEMO)/block.cdl > $@.tmp && mv $@.tmp $@
 $(DEMO)/lvs_flat.gds: $(DEMO)/flow.done scripts/flatten_macros.rb
 	@$(KLAYOUT) -r scripts/flatten_macros.rb -rd in=$(DEMO_RES)/6_final.gds -rd out=$@ -rd macros=$$(echo $(DEMO_MACROS) | tr ' ' ,)
@@ -375,10 +445,10 @@ $(DEMO)/lvs.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl scripts/check.tcl
 	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl ut_demo $(DEMO)/lvs
 $(DEMO)/sta.result: $(DEMO)/flow.done tests/demo/sta.tcl tests/demo/sta_check.tcl
 	@$(TIMED) $@ $(TCLSH) tests/demo/sta_check.tcl $(DEMO_RES) $(DEMO)/sta \
-	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_tt_1p20V_25C.lib)" \
-	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_ss_1p08V_125C.lib)"
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_$(call corner_tag,tt).lib)" \
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_$(call corner_tag,ss).lib)"
 $(DEMO)/pgrid.result: $(DEMO)/flow.done tests/demo/pgrid.tcl
-	@$(TIMED) $@ UT_ODB=$(DEMO_RES)/6_final.odb openroad -no_init -exit tests/demo/pgrid.tcl
+	@$(TIMED) $@ UT_ODB=$(DEMO_RES)/6_final.odb UT_LABEL=demo UT_NMACROS=3 openroad -no_init -exit tests/demo/pgrid.tcl
 # planted fault: the 225 fF macro's A and Y swapped in its CDL: the block's LVS must fail
 $(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/swap.tcl tests/verdict.tcl scripts/check.tcl
 	@mkdir -p $(@D)
@@ -389,6 +459,50 @@ demo: $(DEMO_RESULTS) reports/demo.md
 	@cat $(DEMO_RESULTS) | grep -E "^(PASS|FAIL)"
 reports/demo.md: $(DEMO_RESULTS) scripts/demo_report.tcl
 	@$(TCLSH) scripts/demo_report.tcl $@ $(DEMO) $(DEMO_RESULTS)
+# ---- 10. a user's block from the README alone (tests/cases/ut_user): kit
+# flops drive a 1 pF macro made by the CLI, placed (by OpenROAD's macro
+# placer), powered and strapped by the integration kit (flow/)
+USER := $(B)/user
+USER_RES := $(USER)/results/ihp-sg13g2/ut_user/base
+$(USER)/flow.done: $(B)/macro/$(USER_MACRO)/views.done $(wildcard tests/cases/ut_user/*) $(wildcard flow/*)
+	@mkdir -p $(@D)
+	@echo "[10 user block] OpenROAD-flow-scripts on tests/cases/ut_user (log $(USER)/flow.log)"
+	@rm -rf $(USER)/results $(USER)/logs $(USER)/objects $(USER)/reports $(USER)/flow.log
+	@cd $(USER) && for step in synth finish; do \
+	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP)/tests/cases/ut_user/config.mk WORK_HOME=$(USER) \
+	    UT_HOME=$(TOP) UT_MACROS=$(B)/macro/$(USER_MACRO) $$step >> $(USER)/flow.log 2>&1 || { tail -40 $(USER)/flow.log; exit 1; }; done
+	@touch $@
+$(USER)/ut_macros.cdl: $(B)/macro/$(USER_MACRO)/views.done cdl/ushertaper.cdl scripts/cdl_merge.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/cdl_merge.tcl $@ cdl/ushertaper.cdl $(B)/macro/$(USER_MACRO)/$(USER_MACRO).cdl
+$(USER)/lvs.cdl: $(USER)/flow.done $(USER)/ut_macros.cdl flow/write_cdl.tcl
+	@UT_ODB=$(USER_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(USER)/ut_macros.cdl" UT_OUT=$(USER)/block.cdl \
+	  openroad -no_init -exit flow/write_cdl.tcl > $(USER)/write_cdl.log 2>&1
+	@cat $(ORFS_CDL) $(USER)/ut_macros.cdl $(USER)/block.cdl > $@.tmp && mv $@.tmp $@
+$(USER)/lvs_flat.gds: $(USER)/flow.done scripts/flatten_macros.rb
+	@$(KLAYOUT) -r scripts/flatten_macros.rb -rd in=$(USER_RES)/6_final.gds -rd out=$@ -rd macros=$(USER_MACRO)
+$(USER)/drc.result: $(USER)/flow.done scripts/check.tcl
+	@echo "[10 drc] ut_user"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(USER_RES)/6_final.gds ut_user $(USER)/drc
+$(USER)/lvs.result: $(USER)/lvs_flat.gds $(USER)/lvs.cdl scripts/check.tcl
+	@echo "[10 lvs-klayout] ut_user"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(USER)/lvs_flat.gds $(USER)/lvs.cdl ut_user $(USER)/lvs
+$(USER)/pgrid.result: $(USER)/flow.done tests/demo/pgrid.tcl
+	@$(TIMED) $@ UT_ODB=$(USER_RES)/6_final.odb UT_LABEL=user UT_NMACROS=1 openroad -no_init -exit tests/demo/pgrid.tcl
+$(USER)/warnings.result: $(USER)/flow.done tests/user/warnings.tcl
+	@$(TIMED) $@ $(TCLSH) tests/user/warnings.tcl $(USER) $(USER_MACRO)
+USER_RESULTS := $(USER)/drc.result $(USER)/lvs.result $(USER)/pgrid.result $(USER)/warnings.result
+user-block: $(USER_RESULTS)
+	@cat $(USER_RESULTS) | grep -E "^(PASS|FAIL)"
+# a picture of any macro: make macro-picture NAME=my_buf [CL=1p N=3 ...]
+# (builds it first when build/macro/NAME does not hold it)
+macro-picture:
+	@test -n "$(NAME)" || { echo "ushertaper: error: make macro-picture needs NAME=... (and CL=... if the macro is not built yet)"; exit 1; }
+	@test -f $(B)/macro/$(NAME)/views.done -o -n "$(CL)" || { echo "ushertaper: error: no macro $(NAME) in build/macro: give CL=... (and N=/TMAX=) to build it"; exit 1; }
+	@test -f $(B)/macro/$(NAME)/views.done || $(MAKE) --no-print-directory $(B)/macro/$(NAME)/views.done
+	@mkdir -p $(B)/png
+	klayout -zz -r scripts/picture.rb -rd gds=$(B)/macro/$(NAME)/$(NAME).gds -rd cell=$(NAME) -rd png=$(B)/png/$(NAME).png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	@echo "ushertaper: $(B)/png/$(NAME).png"
 demo-picture: $(DEMO)/flow.done scripts/picture.rb
 	@mkdir -p $(B)/png
 	klayout -zz -r scripts/picture.rb -rd gds=$(DEMO_RES)/6_final.gds -rd png=$(B)/png/ut_demo.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
@@ -422,7 +536,7 @@ reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
 ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
-test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md reports/library.md
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md reports/library.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 

@@ -8,23 +8,18 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(UT_TOP)/demo/ut_demo.v
 export SDC_FILE      = $(UT_TOP)/demo/constraint.sdc
 
-UT_MACROS := ut_buf_225f ut_buf_3p ut_sampler
-export ADDITIONAL_LEFS      = $(foreach m,$(UT_MACROS),$(UT_BUILD)/macro/$(m)/$(m).lef)
-export ADDITIONAL_GDS       = $(foreach m,$(UT_MACROS),$(UT_BUILD)/macro/$(m)/$(m).gds)
-export ADDITIONAL_TYP_LIBS  = $(foreach m,$(UT_MACROS),$(UT_BUILD)/macro/$(m)/$(m)_tt_1p20V_25C.lib)
-export ADDITIONAL_SLOW_LIBS = $(foreach m,$(UT_MACROS),$(UT_BUILD)/macro/$(m)/$(m)_ss_1p08V_125C.lib)
+# the macros through the integration kit (flow/ushertaper.mk), as a user's
+# block does (README, "Use a macro in your block")
+export UT_HOME   = $(UT_TOP)
+export UT_MACROS = $(foreach m,ut_buf_225f ut_buf_3p ut_sampler,$(UT_BUILD)/macro/$(m))
+include $(UT_HOME)/flow/ushertaper.mk
 
 # a core of 160 um, 20 um inside the die (the kit's power ring)
 export DIE_AREA  = 0 0 200 200
 export CORE_AREA = 20 20 180 180
+# the macros by hand, each at its own height (flow/vbn.tcl straps VBN west)
 export MACRO_PLACEMENT_TCL = $(UT_TOP)/demo/macros.tcl
-export PDN_TCL             = $(UT_TOP)/demo/pdn.tcl
-export TAPCELL_TCL         = $(UT_TOP)/demo/tapcell.tcl
 export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2
 export PLACE_DENSITY       = 0.45
 export TNS_END_PERCENT     = 100
-export POST_PDN_TCL        = $(UT_TOP)/demo/vbn.tcl
-# signal pins off the west edge, where the VBN pins are
-export PLACE_PINS_ARGS     = -exclude left:*
 export TMPDIR              = /tmp
-export DONT_USE_CELLS += ut_buf_225f ut_buf_3p ut_sampler

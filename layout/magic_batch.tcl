@@ -186,6 +186,7 @@ proc ::ut::batch {} {
             select top cell
             set bb [box values]
             save
+            psd_hints $name
             gds write [env UT_GDS]
             puts "placed $name: [llength [env UT_ROWS]] rows, bbox $bb um"
         }
@@ -199,6 +200,7 @@ proc ::ut::batch {} {
             place_macro $plan
             select top cell
             save $name
+            psd_hints $name
             gds write $name.gds
             # the abstract: pins as drawn, the rest one obstruction per layer
             lef write $name.lef -hide
@@ -238,6 +240,18 @@ proc ::ut::batch {} {
                 select top cell
                 lef write [file join [env UT_LEFDIR] $cell.lef] -hide
                 puts "lef $cell"
+            }
+        }
+        gds {
+            # each slice's own GDS (no neighbours), for checks that assemble
+            # slices outside Magic
+            addpath [env UT_MAGDIR]
+            foreach cell [env UT_CELLS] {
+                load $cell
+                psd_hints $cell
+                select top cell
+                gds write [file join [env UT_GDSDIR] $cell.gds]
+                puts "gds $cell"
             }
         }
         default { error "unknown UT_MODE [env UT_MODE]" }

@@ -48,6 +48,35 @@ proc ::ut::finish_cell {name} {
     return $name
 }
 
+# pSD across the whole width of every slice in memory (a mask hint of the
+# kit's cifoutput, given in internal units), so that each slice's own GDS
+# carries pSD to its side edges and abutted slices' pSD joins without a gap
+# whatever tool places them: in the inverter strips, input stage, tie and
+# filler the PMOS band (psd_band_y0 to psd_top, the height the PMOS's own
+# pSD reaches, pSD.i), in the taps and end caps a strip from psd_tie_gap
+# (pSD.d1) above their n+ tie to psd_top.  So every row carries pSD along
+# its whole VDD line, and rows mirrored about that line see one unbroken
+# strip whatever stands above or below.  Magic does not keep the hint in
+# the .mag file: every step calls this just before it writes GDS.  Leaves
+# TOP loaded.
+proc ::ut::psd_hints {top} {
+    set u [lindex [units] 0]
+    foreach c [cellname list allcells] {
+        if {[regexp {^ut_(inv_\d+|in|tie|fill)$} $c]} {
+            set y0 [T psd_band_y0]
+        } elseif {$c in {ut_tap ut_capl ut_capr}} {
+            set y0 [expr {[T ntie_y1] + [T psd_tie_gap]}]
+        } else continue
+        load $c
+        units internal
+        set w [::ushertaper::template::slice_width $c]
+        box values 0um ${y0}um ${w}um [T psd_top]um
+        property MASKHINTS_PSD [box values]
+        units $u
+    }
+    load $top
+}
+
 # Rails, wells, nBuLay and the VBN track common to every slice of width w.
 # The VBN track is centred on the VDD rail's line (the row's top edge): rows
 # mirror about it, so two rows share one track and the tracks keep a fixed
@@ -271,10 +300,18 @@ proc ::ut::draw_ties {x0 rx} {
     rect m1 [expr {$c - $mh}] [expr {[T ncont_y0] - $e}] [expr {$c + $mh}] [expr {$vy + $vh + $e}]
     rect m1 [expr {min($c, $rx) - $mh}] [expr {$vy - $vh - $e}] [expr {max($c, $rx) + $mh}] [expr {$vy + $vh + $e}]
     rect via1 [expr {$rx - $vh}] [expr {$vy - $vh}] [expr {$rx + $vh}] [expr {$vy + $vh}]
-    rect m2 [expr {$rx - $rh}] [expr {$vy - $vh - [T via_m2_end]}] [expr {$rx + $rh}] [expr {$h + $vh + [T via_m2_end]}]
-    rect via2 [expr {$rx - $vh}] [expr {$h - $vh}] [expr {$rx + $vh}] [expr {$h + $vh}]
-    rect nsd $x0 [T pdiff_y0] [expr {$x0 + $tw}] [T pdiff_y1]
-    rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T pcont_y1]
+    # the riser's Via2 below the row edge, with a Metal3 pad down from the
+    # VBN track to it: no Metal2 within half a spacing of the edge, so a
+    # mirrored row's riser at any x is clear of it
+    set v2 [T riser_via2_y]
+    set ph [expr {[T via_pad] / 2.0}]
+    rect m2 [expr {$rx - $rh}] [expr {$vy - $vh - [T via_m2_end]}] [expr {$rx + $rh}] [expr {$v2 + $vh + [T via_m2_end]}]
+    rect via2 [expr {$rx - $vh}] [expr {$v2 - $vh}] [expr {$rx + $vh}] [expr {$v2 + $vh}]
+    rect m3 [expr {$rx - $ph}] [expr {$v2 - $vh - [T via_m2_end]}] [expr {$rx + $ph}] [T vbn_m3_y0]
+    # the n+ tie stops ntie_y1 below the row edge, leaving room above it for
+    # the pSD strip that runs along the VDD line through every slice
+    rect nsd $x0 [T pdiff_y0] [expr {$x0 + $tw}] [T ntie_y1]
+    rect nsc [expr {$c - $c2}] [T pcont_y0] [expr {$c + $c2}] [T ntie_cont_y1]
     rect m1 [expr {$c - $mh}] [expr {[T pcont_y0] - $e}] [expr {$c + $mh}] $h
 }
 

@@ -1,4 +1,4 @@
-// ut_buf_225f: ushertaper tapered buffer, N = 2 stages, F = 7.118, C_L = 225 fF, noninverting
+// ut_buf_225f: ushertaper tapered buffer, N = 2 stages, F = 7.109, C_L = 225 fF, noninverting
 `celldefine
 module ut_buf_225f (Y, A
 `ifdef USE_POWER_PINS
@@ -13,7 +13,7 @@ module ut_buf_225f (Y, A
   buf (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A +=> Y) = (0.2477, 0.2655);
+    (A +=> Y) = (0.2480, 0.2659);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// ut_buf_3p: ushertaper tapered buffer, N = 3 stages, F = 8.774, C_L = 3000 fF, inverting
+// ut_buf_3p: ushertaper tapered buffer, N = 3 stages, F = 8.767, C_L = 3000 fF, inverting
 `celldefine
 module ut_buf_3p (Y, A
 `ifdef USE_POWER_PINS
@@ -13,7 +13,7 @@ module ut_buf_3p (Y, A
   not (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A -=> Y) = (0.4741, 0.4524);
+    (A -=> Y) = (0.4730, 0.4511);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414885
+timestamp 1797435031
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -16,19 +16,19 @@ rect 186 200 206 300
 rect 238 200 258 300
 rect 186 186 258 200
 << nsubdiff >>
-rect 186 664 258 698
-rect 186 488 206 664
-rect 238 488 258 664
+rect 186 606 258 620
+rect 186 488 206 606
+rect 238 488 258 606
 rect 186 474 258 488
 << psubdiffcont >>
 rect 206 200 238 300
 << nsubdiffcont >>
-rect 206 488 238 664
+rect 206 488 238 606
 << metal1 >>
 rect 0 712 288 800
-rect 196 664 248 712
-rect 196 488 206 664
-rect 238 488 248 664
+rect 196 606 248 712
+rect 196 488 206 606
+rect 238 488 248 606
 rect 196 478 248 488
 rect 62 340 248 350
 rect 62 300 68 340
@@ -41,20 +41,22 @@ rect 0 -44 288 44
 << via1 >>
 rect 68 300 108 340
 << metal2 >>
-rect 60 776 116 785
-rect 60 736 68 776
-rect 108 736 116 776
-rect 60 340 116 736
+rect 60 726 116 735
+rect 60 686 68 726
+rect 108 686 116 726
+rect 60 340 116 686
 rect 60 300 68 340
 rect 108 300 116 340
 rect 60 291 116 300
 << via2 >>
-rect 68 736 108 776
+rect 68 686 108 726
 << metal3 >>
-rect 0 776 288 796
-rect 0 736 68 776
-rect 108 736 288 776
-rect 0 716 288 736
+rect 0 726 288 796
+rect 0 716 68 726
+rect 48 686 68 716
+rect 108 716 288 726
+rect 108 686 128 716
+rect 48 677 128 686
 << labels >>
 rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional

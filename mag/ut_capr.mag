@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414885
+timestamp 1797435032
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -16,19 +16,19 @@ rect 30 200 50 300
 rect 82 200 102 300
 rect 30 186 102 200
 << nsubdiff >>
-rect 30 664 102 698
-rect 30 488 50 664
-rect 82 488 102 664
+rect 30 606 102 620
+rect 30 488 50 606
+rect 82 488 102 606
 rect 30 474 102 488
 << psubdiffcont >>
 rect 50 200 82 300
 << nsubdiffcont >>
-rect 50 488 82 664
+rect 50 488 82 606
 << metal1 >>
 rect 0 712 288 800
-rect 40 664 92 712
-rect 40 488 50 664
-rect 82 488 92 664
+rect 40 606 92 712
+rect 40 488 50 606
+rect 82 488 92 606
 rect 40 478 92 488
 rect 40 340 226 350
 rect 40 300 180 340
@@ -41,20 +41,22 @@ rect 0 -44 288 44
 << via1 >>
 rect 180 300 220 340
 << metal2 >>
-rect 172 776 228 785
-rect 172 736 180 776
-rect 220 736 228 776
-rect 172 340 228 736
+rect 172 726 228 735
+rect 172 686 180 726
+rect 220 686 228 726
+rect 172 340 228 686
 rect 172 300 180 340
 rect 220 300 228 340
 rect 172 291 228 300
 << via2 >>
-rect 180 736 220 776
+rect 180 686 220 726
 << metal3 >>
-rect 0 776 288 796
-rect 0 736 180 776
-rect 220 736 288 776
-rect 0 716 288 736
+rect 0 726 288 796
+rect 0 716 180 726
+rect 160 686 180 716
+rect 220 716 288 726
+rect 220 686 240 716
+rect 160 677 240 686
 << labels >>
 rlabel metal1 0 712 288 800 0 VDD
 port 1 nsew power bidirectional

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797414885
+timestamp 1797435032
 << checkpaint >>
 rect -1000 -1000 1000 1000
 << dnwell >>

@@ -38,9 +38,12 @@ switch -- $kind {
         set size [expr {$cell eq "ut_in" ? 0.5 : [string range $cell 7 end]}]
         dict set d timing [::ushertaper::char::timing $sp $work $corner $size]
         # the split capacitances at zero input slew (tcl/fit.tcl split_caps):
-        # a 1 ps step at the loads up to 23.4 fF
-        dict set d step_timing [::ushertaper::char::timing $sp $work/step $corner $size [list $::ushertaper::char::step_edge] \
-                                    [lrange $::ushertaper::char::loads 0 2]]
+        # a 1 ps step at the loads up to 23.4 fF; at the model's corners
+        # (tt, ss: params/) only
+        if {$corner in {tt ss}} {
+            dict set d step_timing [::ushertaper::char::timing $sp $work/step $corner $size [list $::ushertaper::char::step_edge] \
+                                        [lrange $::ushertaper::char::loads 0 3]]
+        }
         # DC: output levels and leakage with A low and A high
         foreach a {0 1} {
             set r [::ushertaper::char::op $sp $work $corner [dict create A $a] {Y}]

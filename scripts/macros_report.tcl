@@ -48,7 +48,7 @@ proc rival {c_l n tag} {
     set d $::work/rival/$name
     if {![file exists $d/$name.ss.char]} {
         puts "macros report: tiling rival $name"
-        exec tclsh $::top/bin/ushertaper macro --cl [format %.6gf [expr {$c_l * 1e15}]] --n $n --name $name --out $d --grid design >@ stdout
+        exec tclsh $::top/bin/ushertaper macro --cl [format %.6gf [expr {$c_l * 1e15}]] --n $n --name $name --out $d --grid design --corners {tt ss} >@ stdout
     }
     set r [dict create n $n area [lef_area $d/$name.lef]]
     foreach c {tt ss} { dict set r $c [readf $d/$name.$c.char] }

@@ -103,7 +103,10 @@ switch -- $mode {
                 set run [join [lmap b [dict get $r runners] { format "%s: %.1f, %s" [join [dict get $b fingers] /] [dict get $b area] [ps [dict get $b path]] }] "; "]
                 set kn [expr {$k eq "" ? "none of the candidates" : [string map {kit_ {} __ " / "} [dict get $k name]]}]
                 set ratio [expr {$k eq "" ? "-" : [format %.2f [expr {[dict get $c area] / [dict get $k area]}]]}]
-                append md [format "| %s | %.2f | %s | %d | %.1f | %s | %s / %s | %.3f | %s | %s | %s | %s | %s |\n" [dict get $r corner] [expr {[dict get $r t] * 1e12}] \
+                # the spec rounded up to 0.01 ps: make test re-runs a row from this
+                # figure, and a spec rounded down falls under the model's own
+                # delay of the chosen stages (the tightest spec is that delay)
+                append md [format "| %s | %.2f | %s | %d | %.1f | %s | %s / %s | %.3f | %s | %s | %s | %s | %s |\n" [dict get $r corner] [expr {ceil([dict get $r t] * 1e14) / 100.0}] \
                     [join [dict get $c fingers] /] [llength [dict get $c fingers]] [dict get $c area] [ps [dict get $c path]] \
                     [ps [dict get $c dut]] [ps [dict get $c model_dut]] [expr {[dict get $c energy] * 1e12}] [expr {$run eq "" ? "-" : $run}] \
                     $kn [expr {$k eq "" ? "-" : [format %.1f [dict get $k area]]}] [expr {$k eq "" ? "-" : [ps [dict get $k path]]}] $ratio]

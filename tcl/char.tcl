@@ -13,19 +13,29 @@ package require ushertaper::lef
 namespace eval ::ushertaper::char {
     namespace export *
     variable top [file normalize [file join [file dirname [info script]] ..]]
-    # corner name -> model section, supply [V], temperature [C]
+    # corner name -> model section, supply [V], temperature [C], and the
+    # name the kit gives its Liberty file of that corner
+    # (sg13g2_stdcell_<name>.lib): the six corners the kit ships
     variable corners {
-        tt {lib mos_tt vdd 1.20 temp 25}
-        ss {lib mos_ss vdd 1.08 temp 125}
+        tt    {lib mos_tt vdd 1.20 temp 25  name typ_1p20V_25C}
+        ss    {lib mos_ss vdd 1.08 temp 125 name slow_1p08V_125C}
+        ff    {lib mos_ff vdd 1.32 temp -40 name fast_1p32V_m40C}
+        tt150 {lib mos_tt vdd 1.50 temp 25  name typ_1p50V_25C}
+        ss135 {lib mos_ss vdd 1.35 temp 125 name slow_1p35V_125C}
+        ff165 {lib mos_ff vdd 1.65 temp -40 name fast_1p65V_m40C}
     }
-    # NLDM grid: input transition (20-80 %) [s] and output load [F]
-    variable slews {18.6e-12 96.6e-12 174e-12 329.4e-12 640.8e-12}
-    variable loads {1e-15 10e-15 23.4e-15 64.8e-15 180e-15}
+    # NLDM grid: input transition (20-80 %) [s], the kit's seven points up
+    # to its default_max_transition (2.5074 ns), and output load [F]: seven
+    # points from 1 fF to 640 fF, 0.1x to 4x the design load of every slice
+    # (design_load_per_finger a finger: a fan-out of four of its own input)
+    variable slews {18.6e-12 96.6e-12 174e-12 329.4e-12 640.8e-12 1263e-12 2507.4e-12}
+    variable loads {1e-15 4e-15 10e-15 23.4e-15 64.8e-15 180e-15 640e-15}
+    variable design_load_per_finger 10e-15
     # the input edge (20-80 %) that stands for zero slew when C_x and C_y
     # are measured (a 1.7 ps ramp)
     variable step_edge 1e-12
     # diode model sections of the corners (cornerDIO.lib)
-    variable dio_lib {tt dio_tt ss dio_ss}
+    variable dio_lib {tt dio_tt ss dio_ss ff dio_ff tt150 dio_tt ss135 dio_ss ff165 dio_ff}
 }
 
 # The junctions that Magic's extraction has no device for, measured on the
@@ -80,9 +90,13 @@ proc ::ushertaper::char::junction_lines {spice cornername} {
 
 proc ::ushertaper::char::corner {name} {
     variable corners
-    if {![dict exists $corners $name]} { return -code error "unknown corner \"$name\" (tt, ss)" }
+    if {![dict exists $corners $name]} { return -code error "unknown corner \"$name\" ([join [dict keys $corners] {, }])" }
     return [dict get $corners $name]
 }
+# The corners, in the kit's order of its Liberty files.
+proc ::ushertaper::char::corner_names {} { variable corners; return [dict keys $corners] }
+# The kit's file-name tag of a corner: typ_1p20V_25C, ...
+proc ::ushertaper::char::corner_tag {name} { return [dict get [corner $name] name] }
 
 proc ::ushertaper::char::magic {env} {
     variable top
@@ -206,23 +220,34 @@ proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sens
     variable loads
     if {$sl eq ""} { set sl $slews }
     if {$ld eq ""} { set ld $loads }
-    set c [corner $cornername]
-    set vdd [dict get $c vdd]
-    set deck [header $spice $cornername $vbn]
-    # input: rises at 0.1 ns, falls w later; w (per point) covers the input
-    # ramp and the output settling, estimated from the load per finger
-    append deck ".param w=10n\n"
-    append deck "VA a 0 PWL(0 0 0.1n 0 {0.1n+tr} {vdd} {0.1n+w} {vdd} {0.1n+w+tr} 0)\nCL y 0 {cl}\n"
-    append deck ".control\nset noaskquit\n"
+    set vdd [dict get [corner $cornername] vdd]
+    # the points: index, slew, load
+    set pending {}
     set i 0
-    foreach s $sl {
-        foreach l $ld {
+    foreach s $sl { foreach l $ld { lappend pending [list $i $s $l]; incr i } }
+    set got [dict create]
+    # a point that stalls ngspice ("timestep too small" where a source
+    # corner nearly meets a time step) is run again with its window 0.7 ps
+    # longer, up to twice
+    for {set try 0} {$try < 3 && [llength $pending]} {incr try} {
+        set deck [header $spice $cornername $vbn]
+        # input: rises at 0.1 ns, falls w later; w (per point) covers the
+        # input ramp and the output settling, estimated from the load per finger
+        append deck ".param w=10n\n"
+        append deck "VA a 0 PWL(0 0 0.1n 0 {0.1n+tr} {vdd} {0.1n+w} {vdd} {0.1n+w+tr} 0)\nCL y 0 {cl}\n"
+        append deck ".control\nset noaskquit\n"
+        foreach pt $pending {
+            lassign $pt i s l
             set ramp [expr {$s / 0.6}]
             set w [expr {0.3e-9 + $extra + 2.0 * $ramp + 20e-12 * ($l / 1e-15) / $size}]
+            set ramp [expr {round($ramp * 1e13) / 1e13}]
+            set w [expr {round($w * 1e12) / 1e12 + $try * 0.7e-12}]
             set t1 [expr {0.1e-9 + $w}]
             set t2 [expr {0.1e-9 + 2.0 * $w}]
             append deck "alterparam tr=$ramp\nalterparam cl=$l\nalterparam w=$w\nreset\n"
-            append deck "tran $step $t2\n"
+            # the time step follows the input edge (1/100 of the ramp, at
+            # least STEP): a 2.5 ns ramp needs no 2 ps resolution
+            append deck "tran [expr {max($step, $ramp / 100.0)}] $t2\n"
             set up [expr {$sense eq "positive" ? "rise" : "fall"}]
             set dn [expr {$sense eq "positive" ? "fall" : "rise"}]
             append deck "meas tran tf trig v(a) val=[expr {$vdd/2}] $dn=1 targ v(y) val=[expr {$vdd/2}] fall=1\n"
@@ -235,18 +260,30 @@ proc ::ushertaper::char::timing {spice dir cornername size {sl ""} {ld ""} {sens
             append deck "meas tran qar integ i(va) from=0 to=$t1\n"
             append deck "meas tran qaf integ i(va) from=$t1 to=$t2\n"
             append deck "echo POINT $i \$&tr \$&tf \$&sr \$&sf \$&qdr \$&qdf \$&qar \$&qaf\n"
-            incr i
         }
+        append deck "quit\n.endc\n.end\n"
+        set deckname [expr {$try ? "timing_${cornername}_retry$try.spice" : "timing_$cornername.spice"}]
+        set out [ngspice $dir $deckname $deck]
+        set left {}
+        foreach pt $pending {
+            lassign $pt i s l
+            if {[regexp -line "^POINT $i (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> tr tf sr sf qdr qdf qar qaf]} {
+                dict set got $i [list $tr $tf $sr $sf $qdr $qdf $qar $qaf]
+            } else {
+                lappend left $pt
+            }
+        }
+        set pending $left
     }
-    append deck "quit\n.endc\n.end\n"
-    set out [ngspice $dir timing_$cornername.spice $deck]
+    if {[llength $pending]} {
+        lassign [lindex $pending 0] i s l
+        return -code error "ngspice gave no timing for point $i (slew $s, load $l) in three tries; see $dir/$deckname.log"
+    }
     set res {}
     set i 0
     foreach s $sl {
         foreach l $ld {
-            if {![regexp -line "^POINT $i (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> tr tf sr sf qdr qdf qar qaf]} {
-                return -code error "ngspice gave no timing for point $i (slew $s, load $l); see $dir/timing_$cornername.spice.log"
-            }
+            lassign [dict get $got $i] tr tf sr sf qdr qdf qar qaf
             # supply energy per output edge [J]; input capacitance from the
             # charge the input source delivers over a full swing [F]
             if {$sense eq "positive"} { lassign [list $qdf $qdr] qdr qdf }

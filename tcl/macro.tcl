@@ -12,20 +12,21 @@ package provide ushertaper::macro 1.0
 package require ushertaper::tiler
 package require ushertaper::char
 package require ushertaper::views
+package require ushertaper::lef
 
 namespace eval ::ushertaper::macro {
     namespace export *
     variable top [file normalize [file join [file dirname [info script]] ..]]
     # NLDM grid of a macro: input transitions (20-80 %) [s] and loads as
     # multiples of the design load C_L
-    variable slews {18.6e-12 96.6e-12 329.4e-12}
-    variable load_factors {0.5 1.0 2.0}
+    # multiples of the design load C_L: seven loads from 0.1x to 4x; the
+    # input transitions are the slices' (the kit's seven, to 2.5074 ns)
+    variable slews $::ushertaper::char::slews
+    variable load_factors {0.1 0.25 0.5 1.0 1.5 2.5 4.0}
     # the Verilog specify and the reports use this input transition [s]
     variable design_slew 96.6e-12
     # transient step [s]: delays of buffers are hundreds of ps
     variable step 10e-12
-    # Liberty file names of the corners (as the leaf library's)
-    variable lib_suffix {tt tt_1p20V_25C ss ss_1p08V_125C}
     # the VBN range (tests/bodybias derives it): besides VBN = 0, the macro's
     # tt Liberty is written at both ends, forward bias (speed) and reverse
     # bias (leakage)
@@ -97,13 +98,15 @@ proc ::ushertaper::macro::stage_table {plan} {
 
 # Build every view of macro NAME for C_L [F] and N into OUT.  P: the model's
 # process parameters (C_y); MAGDIR: the drawn slices; LEF, CDL: the library's
-# LEF and hand-written CDL.  CORNERS: the corners to characterise.  GRID:
+# LEF and hand-written CDL.  CORNERS: the corners to characterise (all: the
+# six; an empty list: none, the extraction only).  GRID:
 # full (the NLDM grid) or design (the design point only: no Liberty, for
 # comparisons).
 # PLANOPTS: options of ::ushertaper::tiler::plan (-stages, -rows, -tie, -apin).
 # The macro is built in a temporary folder (work_dir) and renamed to OUT
 # only when every view is written: an interrupted run leaves no file in OUT.
-proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners {tt ss}} {grid full} {planopts {}}} {
+proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners all} {grid full} {planopts {}}} {
+    if {$corners eq "all"} { set corners [::ushertaper::char::corner_names] }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
     set final [file normalize $out]
     if {[file exists $final]} {
@@ -149,7 +152,6 @@ proc ::ushertaper::macro::work_dir {name} {
 
 # Every view of the planned macro into OUT (the temporary folder).
 proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners grid} {
-    variable lib_suffix
     variable design_slew
     say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
     say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
@@ -168,6 +170,9 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
     try {
         ::ushertaper::char::magic [list UT_MODE macro UT_MAGDIR [file normalize $magdir] UT_PLAN $out/$name.plan UT_OUTDIR $out]
     } finally { cd $cwd }
+    # the LEF as the kit writes its own (tcl/lef.tcl finish)
+    set fh [open $out/$name.lef]; set lt [read $fh]; close $fh
+    ::ushertaper::tiler::write_file $out/$name.lef [::ushertaper::lef::finish $lt]
     say "$name: \[2/4\] R+C extraction"
     set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
     set chars {}
@@ -187,10 +192,10 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
     if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lt -> lw lh]} { return -code error "no SIZE in $out/$name.lef" }
     dict for {corner ch} $chars {
         if {$grid eq "design"} break
-        set lib ${name}_[dict get $lib_suffix $corner]
+        set lib ${name}_[::ushertaper::char::corner_tag $corner]
         ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \
             [::ushertaper::char::corner $corner] [list $ch] [dict create $name [expr {$lw * $lh}]] \
-            "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]])" \
+            "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]], C_L = [format %.6g [expr {$c_l * 1e15}]] fF)" \
             "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
     }
     # tt at the ends of the VBN range: forward bias (faster), reverse (less leakage)
@@ -200,10 +205,10 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
             say "$name: \[4/4\] ngspice at tt, VBN = [format %+.2f $vbn] V"
             set ch [characterise $plan $sp $out/sim_$tag tt "" "" $vbn]
             write_dict $out/$name.tt_$tag.char $ch
-            set lib ${name}_[dict get $lib_suffix tt]_$tag
+            set lib ${name}_[::ushertaper::char::corner_tag tt]_$tag
             ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib tt \
                 [dict merge [::ushertaper::char::corner tt] [dict create vbn $vbn]] [list $ch] [dict create $name [expr {$lw * $lh}]] \
-                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]]) at VBN = [format %+.2f $vbn] V" \
+                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]], C_L = [format %.6g [expr {$c_l * 1e15}]] fF) at VBN = [format %+.2f $vbn] V" \
                 "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = [format %+.2f $vbn] V, an end of params/vbn_range.par)"]
         }
     }

@@ -51,6 +51,12 @@ namespace eval ::ushertaper::template {
         tie_m1_w      0.26 \
         riser_w       0.28 \
         riser_via_y   1.60 \
+        riser_via2_y  3.53 \
+        psd_band_y0   2.07 \
+        psd_top       3.79 \
+        ntie_y1       3.10 \
+        ntie_cont_y1  3.03 \
+        psd_tie_gap   0.03 \
         cap_riser_x   0.44 \
         vdd_stack_y   2.90 \
         fill_w        0.48 \
@@ -69,6 +75,9 @@ namespace eval ::ushertaper::template {
         sub_tie_x0    0.36 \
         sub_tie_w     0.60 \
         via_pad       0.40 \
+        track_m3      0.48 \
+        pin_m3_yc     0.96 \
+        pin_m3_w      0.20 \
         strap_m4_w    0.40 \
         cap_vss_x     1.10 \
         vbn_stack_y   2.60 \

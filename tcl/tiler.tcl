@@ -489,14 +489,25 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
     set s1 [lindex $stagecols 0]
     lassign [part_pins [slice_cell [lindex [dict get $s1 parts] 0]] [dict get $s1 x] 0] a1 -
     lassign [track 0] t0 t1
+    # the edge pins A and Y: Metal3 (horizontal, the preferred direction)
+    # strips centred on the Metal3 routing track pin_m3_yc of row 0, A to
+    # the west edge and Y to the east edge, each joined to its pin track by
+    # a Via2 and a Metal3 riser
+    set pc [T pin_m3_yc]; set pwh [expr {[T pin_m3_w] / 2.0}]
+    set tm [expr {($t0 + $t1) / 2.0}]
     if {[dict get $o -apin] eq "bottom"} {
         set cx [expr {[lindex $a1 2] - $ah}]
         set rect [list [expr {$cx - $ah}] 0.0 [expr {$cx + $ah}] $t1]
+        lappend shapes [list m2 {*}$rect]
+        lappend labels [list A m2 {*}$rect 1 signal input]
     } else {
-        set rect [list 0.0 $t0 [lindex $a1 2] $t1]
+        set ax [expr {([lindex $a1 0] + [lindex $a1 2]) / 2.0}]
+        lappend shapes [list via2 [expr {$ax - $vh}] [expr {$tm - $vh}] [expr {$ax + $vh}] [expr {$tm + $vh}]] \
+                       [list m3 [expr {$ax - $ph}] [expr {$tm - $ph}] [expr {$ax + $ph}] [expr {$pc + $pwh}]]
+        set rect [list 0.0 [expr {$pc - $pwh}] [expr {$ax + $ph}] [expr {$pc + $pwh}]]
+        lappend shapes [list m3 {*}$rect]
+        lappend labels [list A m3 {*}$rect 1 signal input]
     }
-    lappend shapes [list m2 {*}$rect]
-    lappend labels [list A m2 {*}$rect 1 signal input]
     # macro pin Y: the last stage's strips (joined above), row 0 along the
     # track to the right edge
     set sn [lindex $stagecols end]
@@ -507,9 +518,11 @@ proc ::ushertaper::tiler::plan {name c_l c_y n lef args} {
         if {$ymin eq "" || [lindex $yr 2] < $ymin} { set ymin [lindex $yr 2] }
         if {$ri == 0} { set y0r $yr }
     }
-    set rect [list [lindex $y0r 0] $t0 $w $t1]
-    lappend shapes [list m2 {*}$rect]
-    lappend labels [list Y m2 {*}$rect 2 signal output]
+    set yx1 [lindex $y0r 2]
+    lappend shapes [list m3 [expr {$yx1 - 2.0 * $ph}] $t0 $yx1 [expr {$pc + $pwh}]]
+    set rect [list [expr {$yx1 - 2.0 * $ph}] [expr {$pc - $pwh}] $w [expr {$pc + $pwh}]]
+    lappend shapes [list m3 {*}$rect]
+    lappend labels [list Y m3 {*}$rect 2 signal output]
     # the tie (test macro): HI from its track down to the bottom edge, LO (its
     # Metal1 column) up to the top edge on Metal2
     if {[dict get $o -tie]} {

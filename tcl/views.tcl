@@ -135,6 +135,27 @@ proc ::ushertaper::views::leakage {char vdd} {
 
 proc ::ushertaper::views::pw {watts} { return [format %.4f [expr {$watts * 1e12}]] }
 
+# The largest load [F] at which the output transition (rise and fall,
+# over every input transition of the grid) stays within LIMIT [s]: linear
+# between the grid's loads, the grid's largest load if never reached.
+proc ::ushertaper::views::max_load {char limit} {
+    set prev ""
+    foreach ld [dict get $char loads] {
+        set worst 0.0
+        foreach p [dict get $char timing] {
+            if {abs([lindex $p 1] - $ld) > 1e-18} continue
+            set worst [expr {max($worst, [lindex $p 4], [lindex $p 5])}]
+        }
+        if {$worst > $limit} {
+            if {$prev eq ""} { return $ld }
+            lassign $prev l0 t0
+            return [expr {$l0 + ($ld - $l0) * ($limit - $t0) / ($worst - $t0)}]
+        }
+        set prev [list $ld $worst]
+    }
+    return [lindex [dict get $char loads] end]
+}
+
 # Names of the delay and power table templates of a characterisation grid.
 proc ::ushertaper::views::grid_names {char} {
     set g [llength [dict get $char slews]]x[llength [dict get $char loads]]
@@ -156,8 +177,12 @@ proc ::ushertaper::views::liberty_cell {char area vdd} {
                 append l "    leakage_power () { when : \"[expr {$a ? "A" : "!A"}]\"; value : [pw [expr {$vdd * abs($i)}]]; related_pg_pin : VDD; }\n"
             }
             set c [cin $char]
-            set maxc [lindex [dict get $char loads] end]
-            append l "    pin (A) {\n      direction : input;\n      capacitance : [pf $c];\n[related]    }\n"
+            # the limits: the input edge up to the table's slowest (the kit's
+            # default_max_transition), the load up to where the output edge
+            # reaches that same transition at the slowest input edge
+            set maxt [lindex [dict get $char slews] end]
+            set maxc [max_load $char $maxt]
+            append l "    pin (A) {\n      direction : input;\n      capacitance : [pf $c];\n      max_transition : [ns $maxt];\n[related]    }\n"
             # a buffer macro of an even stage count is non-inverting
             set pos [expr {[dict exists $char sense] && [dict get $char sense] eq "positive"}]
             lassign [grid_names $char] dname pname

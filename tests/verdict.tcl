@@ -13,6 +13,18 @@ proc run_check {script args} {
     error "check could not run: $out"
 }
 
+# run_klayout_check SCRIPT KEY=VALUE... -> the same for a KLayout Ruby check
+proc run_klayout_check {script args} {
+    set rd {}
+    foreach a $args { lappend rd -rd $a }
+    catch {exec klayout -b -r $::top/$script {*}$rd} out
+    set last [lindex [lsearch -all -inline -regexp [split $out \n] {^(PASS|FAIL) }] end]
+    puts "  $last"
+    if {[string match PASS* $last]} { return 1 }
+    if {[string match FAIL* $last]} { return 0 }
+    error "check could not run: $out"
+}
+
 # result OK MSG: the fault test's line "PASS|FAIL damage KIND: MSG" and its exit status.
 proc result {ok msg} {
     puts "[expr {$ok ? "PASS" : "FAIL"}] damage $::kind: $msg"

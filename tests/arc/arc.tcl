@@ -15,7 +15,7 @@ file mkdir $work
 
 set fh [open $lib]; set text [read $fh]; close $fh
 # the delay template's indices (ns, pF)
-if {![regexp {lu_table_template \(ut_delay_5x5\) \{.*?index_1 \("([^"]*)"\);.*?index_2 \("([^"]*)"\);} $text -> i1 i2]} {
+if {![regexp {lu_table_template \(ut_delay_7x7\) \{.*?index_1 \("([^"]*)"\);.*?index_2 \("([^"]*)"\);} $text -> i1 i2]} {
     puts "FAIL arc $corner: no delay template in $lib"; exit 1
 }
 set idx1 [lmap v [split $i1 ,] {expr {[string trim $v] * 1e-9}}]
@@ -30,7 +30,7 @@ proc interp {rows idx1 idx2 x y} {
 }
 # the rows of a table group inside one cell's text [s]
 proc table_rows {celltext group} {
-    set at [string first "$group (ut_delay_5x5)" $celltext]
+    set at [string first "$group (ut_delay_7x7)" $celltext]
     if {$at < 0} { error "no $group" }
     set end [string first ");" $celltext $at]
     set body [string range $celltext $at $end]

@@ -39,11 +39,11 @@ append md "tests/bodybias/bias_lib.tcl (OpenSTA reads the files; the forward del
 append md "| macro | VBN \[V\] | Liberty | delay \[ps\] | vs VBN = 0 | leakage \[pW\] | vs VBN = 0 |\n|---|---|---|---|---|---|---|\n"
 foreach d $mdirs {
     set name [file tail $d]
-    set f0 $d/${name}_tt_1p20V_25C.lib
+    set f0 $d/${name}_typ_1p20V_25C.lib
     lassign [figures $f0] d0 l0
     lappend libs $f0
     foreach v [list 0.0 $vfwd $vrev] {
-        set f [expr {$v == 0 ? $f0 : "$d/${name}_tt_1p20V_25C_[::ushertaper::macro::bias_tag $v].lib"}]
+        set f [expr {$v == 0 ? $f0 : "$d/${name}_typ_1p20V_25C_[::ushertaper::macro::bias_tag $v].lib"}]
         if {![file exists $f]} { lappend fails "$name: no Liberty at VBN = $v V"; continue }
         if {$v != 0} { lappend libs $f }
         lassign [figures $f] dl lk

@@ -2,6 +2,9 @@
 # Usage: tclsh tests/damage/damage.tcl KIND WORKDIR   (needs build/mag/*.mag)
 #   drc-spacing   a Metal1 shape 0.10 um from the VSS rail (M1.b asks 0.18):
 #                 the kit's DRC must report it
+#   abut-psd      ut_inv_4's own GDS with its pSD pulled 0.05 um short of
+#                 its right edge: the kit's DRC on the KLayout-assembled
+#                 pairs must report pSD
 #   lvs-nbulay    nBuLay removed: the NMOS bulk falls to the substrate, which
 #                 the test array ties to VSS; both LVS paths must fail
 #   lvs-tapcont   the contacts of the row's VBN ties (end caps and tap: the
@@ -13,11 +16,18 @@
 #   lib-halved    one cell_rise table halved in a copy of the Liberty: the
 #                 arc re-simulation must fail
 #   lib-syntax    a broken group in a copy of the Liberty: OpenSTA must complain
+#   lib-voltage   the fast 1.32 V Liberty copied with the typical corner's
+#                 1.20 V: the Liberty rules check must fail
+#   lib-short     one table of the tt Liberty a row short: the Liberty rules
+#                 check must fail
 #   xor-copy      a kit cell copied in under our name: the XOR must find it
 #   bodybias-tap  the VBN tie contacts removed from the body-bias bench: the
 #                 body-bias test must fail
 #   lef-pin       a pin of the committed LEF moved off its shape: the
 #                 committed-equals-regenerated check must fail
+#   lef-size      ut_inv_2's LEF SIZE one pitch (0.48 um) wider than its
+#                 drawing, in a copy of the regenerated LEF: the LEF-against-
+#                 GDS check must fail
 # The undamaged control must pass the same check first.  One PASS/FAIL line.
 
 set top [file normalize [file join [file dirname [info script]] .. ..]]
@@ -138,6 +148,22 @@ switch -- $kind {
         set m1b [regexp {M1\.b \d+} $t]
         result [expr {$caught && $m1b}] [expr {$caught && $m1b ? "M1.b spacing cut caught" : "spacing cut NOT caught as M1.b"}]
     }
+    abut-psd {
+        set gdsdir [file join $top build gds]
+        set tpl {source tcl/template.tcl; puts "[::ushertaper::template::get height] [::ushertaper::template::get tap_reach]"}
+        lassign [exec tclsh << "cd $top; $tpl"] h reach
+        file mkdir $work/gds
+        foreach f [glob $gdsdir/*.gds] { file copy -force $f $work/gds/ }
+        exec klayout -b -r $top/tests/abut/pull_psd.rb -rd in=$gdsdir/ut_inv_4.gds -rd out=$work/gds/ut_inv_4.gds -rd cell=ut_inv_4 -rd d=0.05
+        foreach {tag dir} [list ctl $gdsdir dmg $work/gds] {
+            exec klayout -b -r $top/tests/abut/assemble.rb -rd gdsdir=$dir -rd kind=pairs -rd out=$work/$tag.gds -rd height=$h -rd reach=$reach
+        }
+        if {![check drc $work/ctl.gds pairs $work/ctl-drc]} { result 0 "control: the assembled pairs are not DRC clean" }
+        set caught [expr {![check drc $work/dmg.gds pairs $work/dmg-drc]}]
+        set t [exec cat $work/dmg-drc/count.log]
+        set psd [regexp {pSD\.\w+ \d+} $t]
+        result [expr {$caught && $psd}] [expr {$caught && $psd ? "ut_inv_4's pSD 0.05 um short of its edge caught as pSD in the abutted pairs" : "short pSD NOT caught"}]
+    }
     lvs-nbulay {
         lvs_fault chk_ut_inv_1 drop:32/0 {erase dnwell} "nBuLay removed"
     }
@@ -167,6 +193,16 @@ switch -- $kind {
         set caught [expr {![check-same lef-moved $work/moved.lef $lef]}]
         result $caught [expr {$caught ? "LEF pin A moved off its shape caught" : "moved LEF pin NOT caught"}]
     }
+    lef-size {
+        set lef [file join $top build lef ushertaper.lef]
+        set gdsdir [file join $top build gds]
+        if {![run_klayout_check tests/lef/boundary.rb lef=$lef gdsdir=$gdsdir]} { result 0 "control: the LEF fails against its drawing" }
+        set fh [open $lef]; set t [read $fh]; close $fh
+        if {![regsub {(MACRO ut_inv_2\n(?:[^\n]*\n)*?\s*SIZE )1\.920 } $t {\12.400 } t]} { result 0 "no SIZE 1.920 of ut_inv_2" }
+        set fh [open $work/wide.lef w]; puts -nonewline $fh $t; close $fh
+        set caught [expr {![run_klayout_check tests/lef/boundary.rb lef=$work/wide.lef gdsdir=$gdsdir]}]
+        result $caught [expr {$caught ? "ut_inv_2's LEF SIZE a pitch wider than its drawing caught" : "wider LEF SIZE NOT caught"}]
+    }
     cdl-fingers {
         cdl_fault chk_ut_inv_4 cells {^(MN0 Y A VSS VBN sg13_lv_nmos w=0.74u l=0.13u ng=1) m=4$} {\1 m=3} \
             "ut_inv_4 schematic with 3 NMOS fingers against 4 drawn" {lvs-netgen lvs-klayout}
@@ -178,13 +214,13 @@ switch -- $kind {
     }
     lib-halved {
         # ut_inv_1's cell_rise table halved in a copy of the committed tt Liberty
-        set lib [file join $top lib ushertaper_tt_1p20V_25C.lib]
+        set lib [file join $top lib ushertaper_typ_1p20V_25C.lib]
         set chardir [file join $top build char]
         set ctl [check arc $lib tt $chardir $work/ctl]
         if {!$ctl} { result 0 "control: the committed Liberty fails the arc check" }
         set fh [open $lib]; set t [read $fh]; close $fh
         set at [string first "cell (ut_inv_1)" $t]
-        set a [string first "cell_rise (ut_delay_5x5)" $t $at]
+        set a [string first "cell_rise (ut_delay_7x7)" $t $at]
         set b [string first ");" $t $a]
         set tab [string range $t $a $b]
         set half [regsub -all {[0-9]+\.[0-9]+} $tab {[format %.4f [expr {\0 / 2.0}]]}]
@@ -195,13 +231,37 @@ switch -- $kind {
     }
     lib-syntax {
         # a broken group in a copy of the Liberty: OpenSTA must complain
-        set lib [file join $top lib ushertaper_tt_1p20V_25C.lib]
+        set lib [file join $top lib ushertaper_typ_1p20V_25C.lib]
         set fh [open $lib]; set t [read $fh]; close $fh
         set t [string map [list "  cell (ut_inv_1) \{" "  cell (ut_inv_1) \{\n    pin (A \{ direction : input; \}"] $t]
         set fh [open $work/broken.lib w]; puts -nonewline $fh $t; close $fh
         set rc [catch {exec sh $top/tests/sta/check.sh $work/sta.log $work/broken.lib} out]
         set caught [string match "*FAIL sta*" $out]
         result $caught [expr {$caught ? "broken Liberty group caught by OpenSTA" : "broken Liberty NOT caught"}]
+    }
+    lib-voltage - lib-short {
+        set tag [expr {$kind eq "lib-voltage" ? "fast_1p32V_m40C" : "typ_1p20V_25C"}]
+        set lib [file join $top lib ushertaper_$tag.lib]
+        if {![run_check tests/lib/lib_check.tcl control $lib]} { result 0 "control: the committed $tag Liberty fails its rules" }
+        set fh [open $lib]; set t [read $fh]; close $fh
+        if {$kind eq "lib-voltage"} {
+            set t [string map {"nom_voltage : 1.32;" "nom_voltage : 1.20;" "voltage : 1.32;" "voltage : 1.20;" "voltage_map (VDD, 1.32);" "voltage_map (VDD, 1.20);"} $t]
+            set what "the 1.32 V corner's file declaring 1.20 V"
+        } else {
+            # the last row of ut_inv_4's cell_fall removed
+            set at [string first "cell (ut_inv_4)" $t]
+            set a [string first "cell_fall (ut_delay_7x7)" $t $at]
+            set b [string first ");" $t $a]
+            set tab [string range $t $a $b]
+            set tab2 [regsub {, \\\n\s*"[^"]*" \)$} $tab " )"]
+            if {$tab2 eq $tab} { result 0 "could not shorten the table" }
+            set t [string replace $t $a $b $tab2]
+            set what "ut_inv_4's cell_fall a row short"
+        }
+        set fh [open $work/$kind.lib w]; puts -nonewline $fh $t; close $fh
+        file rename -force $work/$kind.lib $work/ushertaper_$tag.lib
+        set caught [expr {![run_check tests/lib/lib_check.tcl damaged $work/ushertaper_$tag.lib]}]
+        result $caught [expr {$caught ? "$what caught" : "$what NOT caught"}]
     }
     xor-copy {
         # a copy of the kit's sg13g2_inv_1 planted under one of our names

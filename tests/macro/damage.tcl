@@ -14,6 +14,8 @@
 #                   LVS paths fail
 #   macro-polarity  the macro tiled with N + 1 stages: ngspice on its
 #                   extraction disagrees with the Verilog model of N
+#   macro-lef-track pin A of the macro's LEF moved 0.10 um off its Metal3
+#                   track in a copy: the LEF rules check must fail
 # Ends with one PASS/FAIL line.
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
@@ -128,6 +130,17 @@ switch -- $kind {
                    --name $name --out $work/np1 --corners tt --grid design]
         set caught [expr {![run_check tests/macro/function.tcl $mdir/$name.v $work/np1/$name.tt.char]}]
         result $caught [expr {$caught ? "N = [expr {$n + 1}] tiled against the N = $n model: polarity flip caught" : "polarity flip NOT caught"}]
+    }
+    macro-lef-track {
+        if {![run_check tests/lef/lef_check.tcl control $mdir/$name.lef]} { result 0 "control: the macro's LEF fails its own rules" }
+        set fh [open $mdir/$name.lef]; set t [read $fh]; close $fh
+        set re {(PIN A\n.*?RECT )([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;}
+        if {![regexp $re $t -> - x0 y0 x1 y1]} { result 0 "no pin A rectangle in $name.lef" }
+        set moved [format "%.3f %.3f %.3f %.3f" $x0 [expr {$y0 + 0.10}] $x1 [expr {$y1 + 0.10}]]
+        regsub $re $t "\\1$moved ;" t
+        set fh [open $work/$name.lef w]; puts -nonewline $fh $t; close $fh
+        set caught [expr {![run_check tests/lef/lef_check.tcl moved $work/$name.lef]}]
+        result $caught [expr {$caught ? "LEF pin A 0.10 um off its track caught" : "pin off its track NOT caught"}]
     }
     default { puts "FAIL damage $kind: unknown fault"; exit 1 }
 }

@@ -1,117 +1,0 @@
-/* ushertaper tapered buffer ut_buf_225f (N = 2, F = 7.118) at VBN = +0.20 V, SG13G2, corner tt (mos_tt, 1.20 V, 25 C).
-   Written by ushertaper macro from the project's own ngspice runs on the macro's
-   Magic R+C extraction (VBN = +0.20 V, an end of params/vbn_range.par).  Do not edit. */
-library (ut_buf_225f_tt_1p20V_25C_vbnp0p20) {
-  delay_model : table_lookup;
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  current_unit : "1mA";
-  pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1pW";
-  capacitive_load_unit (1,pf);
-  input_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
-  default_max_transition : 0.3294;
-  nom_process : 1;
-  nom_voltage : 1.20;
-  nom_temperature : 25;
-  operating_conditions (tt_op) {
-    process : 1;
-    voltage : 1.20;
-    temperature : 25;
-  }
-  default_operating_conditions : tt_op;
-  voltage_map (VDD, 1.20);
-  voltage_map (VSS, 0);
-  voltage_map (VBN, 0.2);
-  lu_table_template (ut_delay_3x3) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.112500, 0.225000, 0.450000");
-  }
-  power_lut_template (ut_power_3x3) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.112500, 0.225000, 0.450000");
-  }
-  cell (ut_buf_225f) {
-    area : 32.6592;
-    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
-    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
-    pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    is_macro_cell : true;
-    dont_use : true;
-    cell_leakage_power : 596.5779;
-    leakage_power () { when : "!A"; value : 639.3096; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 551.4528; related_pg_pin : VDD; }
-    pin (A) {
-      direction : input;
-      capacitance : 0.004868;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      related_bias_pin : VBN;
-    }
-    pin (Y) {
-      direction : output;
-      function : "A";
-      max_capacitance : 0.450000;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      related_bias_pin : VBN;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (ut_delay_3x3) {
-          values ( \
-            "0.1593, 0.2059, 0.2957", \
-            "0.1935, 0.2400, 0.3299", \
-            "0.2886, 0.3349, 0.4244" );
-        }
-        cell_fall (ut_delay_3x3) {
-          values ( \
-            "0.1841, 0.2240, 0.2944", \
-            "0.2176, 0.2574, 0.3279", \
-            "0.3156, 0.3555, 0.4260" );
-        }
-        rise_transition (ut_delay_3x3) {
-          values ( \
-            "0.0891, 0.1502, 0.2774", \
-            "0.0892, 0.1502, 0.2774", \
-            "0.0927, 0.1516, 0.2776" );
-        }
-        fall_transition (ut_delay_3x3) {
-          values ( \
-            "0.0835, 0.1248, 0.2097", \
-            "0.0835, 0.1248, 0.2097", \
-            "0.0857, 0.1259, 0.2101" );
-        }
-      }
-      internal_power () {
-        related_pin : "A";
-        related_pg_pin : VDD;
-        rise_power (ut_power_3x3) {
-          values ( \
-            "0.035140, 0.036181, 0.036911", \
-            "0.034627, 0.035660, 0.036488", \
-            "0.034045, 0.034670, 0.035480" );
-        }
-        fall_power (ut_power_3x3) {
-          values ( \
-            "0.039800, 0.040758, 0.041444", \
-            "0.039336, 0.040261, 0.041001", \
-            "0.038931, 0.039649, 0.040492" );
-        }
-      }
-    }
-  }
-}

@@ -45,17 +45,18 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `cdl/ushertaper.cdl` | hand-written schematics (M-form CDL for KLayout; netgen's X-form is derived) |
 | `lef/ushertaper.lef` | LEF abstracts written by Magic (committed; checked against a fresh one) |
 | `verilog/ushertaper.v` | Verilog models with `specify` blocks (delays from our characterisation) |
-| `lib/ushertaper_{tt_1p20V_25C,ss_1p08V_125C}.lib` | Liberty (NLDM 5x5, leakage, internal power, `pg_pin` VDD/VSS/VBN with VBN as `pwell`) from ngspice on the Magic R+C extraction |
+| `lib/ushertaper_<corner>.lib` | Liberty at the six corners the kit ships, named as the kit names its files (`typ_1p20V_25C`, `typ_1p50V_25C`, `slow_1p08V_125C`, `slow_1p35V_125C`, `fast_1p32V_m40C`, `fast_1p65V_m40C`): NLDM 7x7 (input transition 18.6 ps .. 2.5074 ns, the kit's axis; load 1 .. 640 fF, 0.1x .. 4x every slice's design load of 10 fF a finger), internal power, leakage per input state, `max_transition` 2.5074 ns on A, `max_capacitance` on Y where its transition reaches 2.5074 ns at the slowest input edge, `pg_pin` VDD/VSS/VBN with VBN as `pwell`; from ngspice on the Magic R+C extraction |
+| `flow/` | the integration kit for a user's OpenROAD-flow-scripts block (see "Use a macro in your block") |
 | `tcl/char.tcl`, `scripts/char_cell.tcl` | characterisation benches (extract, transient grid, DC points, switching threshold) |
 | `tcl/fit.tcl`, `scripts/characterise.tcl`, `params/sg13g2_*.par` | alpha-power fits, C_x, C_y, A_OH, A_ctv: the model's constants for our slices |
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
 | `tcl/figures.tcl`, `scripts/unmet.tcl`, `scripts/release.tcl` | measured figures against `reports/goals.md`; the list of figures not yet met; the release gate |
 | `tcl/sizer.tcl`, `scripts/sizing_report.tcl`, `scripts/calibrate.tcl` | the sizer and the kit's smallest solution on the fair bench; reports/sizing.md; the model's calibration and the area model on tiled macros |
-| `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at tt and ss, LEF, CDL, Verilog, Liberty) |
+| `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at the six corners, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
 | `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
@@ -67,6 +68,12 @@ body tie), `ut_fill` (0.48 um filler), `ut_tie` (HI and LO through transistors).
 `Y` at the left and right ends of one Metal2 track below the NMOS, clear of the gates (a tiler
 joins Y to the next A with one Metal2 rectangle), `HI` (Metal2), `LO` (Metal1), `VDD`/`VSS`
 (Metal1 rails), `VBN` (Metal3 track on the VDD line, shared by the two rows that meet there).
+Each slice's own GDS is safe to abut in any tool: pSD runs to its side edges (the PMOS band of the
+logic slices, a strip along the VDD line in the taps and caps, so every row carries pSD along its
+whole VDD line), and nothing but the shared rails, wells, nBuLay, VBN track and that pSD strip
+crosses its top or bottom edge (`make test` assembles every ordered pair in both row orientations
+and random rows with taps at the latch-up reach in KLayout from `build/gds/*.gds` and runs the
+kit's DRC on them; each LEF SIZE and pin is compared with the GDS boundary and pin shapes).
 `ut_sub` is a test-only substrate tie, never part of a macro. Every transistor diffusion needs a
 tie within 20 um (LU.a, LU.b): a row closes with the end caps, and a `ut_tap` goes wherever the
 caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diffusion).
@@ -79,7 +86,8 @@ caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diff
 `macros`, `macro-checks`, `macros-report` and `macros-update` do the same for the
 default macros (see Macros); `macro NAME= CL= [N= | TMAX= CORNER= POLARITY=]` tiles and signs off
 any macro, `sizing-report` writes `reports/sizing.md`, `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
-`gnuplot-nox`), both into `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
+`gnuplot-nox`; `make plots` stops at once, before any work, when gnuplot is missing), both into
+`build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
 `verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
 
 ## Macros
@@ -90,18 +98,21 @@ bin/ushertaper macro --cl 500f --tmax 400p --polarity inverting   # N chosen by 
 ```
 
 writes `build/macro/NAME/` (or `--out DIR`): `NAME.mag`, `NAME.gds`, `NAME.lef` (`CLASS BLOCK`,
-SIZE the rows' frame on the 0.48 x 3.78 grid, pin `A` on Metal2 at the west edge, `Y` on Metal2 at
-the east edge, `VDD` and `VSS` on Metal4 straps the block's full height, `VBN` on a Metal4 strap
-and on Metal3 at the west edge of every row, the rest one obstruction per layer), `NAME.cdl`
-(from the stage list, for LVS), `NAME.v` (buf or not by N, `specify` at the design load),
-`NAME_tt_1p20V_25C.lib` and `NAME_ss_1p08V_125C.lib` (3x3 NLDM around C_L from ngspice on the
-Magic R+C extraction, with the wells' junctions) and `NAME.stages.md` (each stage's F^(i-1),
-fingers, strips and rounding error), and the tt Liberty again at both ends of the VBN range
-(`NAME_tt_1p20V_25C_vbnp0p20.lib`, forward bias, faster; `..._vbnm0p80.lib`, reverse bias, less
-leakage; reports/bodybias.md gives the amounts). Every view is written in a temporary folder
-under `$TMPDIR` that replaces DIR only when the macro is complete: a run that fails or is killed
-leaves no file in DIR. N is bounded so that F stays at or above 2 (a smaller step costs delay and
-area); C_L must carry a unit and stay at or below 1 uF.
+`SYMMETRY X Y`, SIZE the rows' frame on the 0.48 x 3.78 grid, pin `A` on Metal3 at the west edge and
+`Y` on Metal3 at the east edge, both centred on the platform's Metal3 track at y = 0.96 um, the
+horizontal layer's own direction; `VDD` and `VSS` on Metal4 straps the block's full height, `VBN`
+on a Metal4 strap and on Metal3 at the west edge of every row (`USE GROUND`, as a well-bias pin such
+as sky130's `VNB`); antenna data with its `LAYER`; the rest one obstruction per layer),
+`NAME.cdl` (from the stage list, for LVS), `NAME.v` (buf or not by N, `specify` at the design
+load), `NAME_<corner>.lib` at the kit's six corners (7x7 NLDM: the kit's input transitions to
+2.5074 ns, loads 0.1x .. 4x C_L; from ngspice on the Magic R+C extraction, with the wells'
+junctions) and `NAME.stages.md` (each stage's F^(i-1), fingers, strips and rounding error), and
+the typical Liberty again at both ends of the VBN range (`NAME_typ_1p20V_25C_vbnp0p20.lib`,
+forward bias, faster; `..._vbnm0p80.lib`, reverse bias, less leakage; reports/bodybias.md gives
+the amounts). `--corners "tt ss"` limits the corners (tt, ss, ff, tt150, ss135, ff165). Every view
+is written in a temporary folder under `$TMPDIR` that replaces DIR only when the macro is
+complete: a run that fails or is killed leaves no file in DIR. N is bounded so that F stays at or
+above 2 (a smaller step costs delay and area); C_L must carry a unit and stay at or below 1 uF.
 
 Stage 1 is the unit inverter `ut_inv_1` (the model's C_y); stage i has F^(i-1) fingers rounded,
 drawn as one strip. The macro is a row of columns spanning all its rows: the left end cap, the
@@ -113,7 +124,9 @@ rails. The row count is the one with the least area whose longer side is at most
 `make` (`make macros`); `make macro-checks` signs them off (kit DRC, both LVS paths, function at
 tt and ss, our latch-up check, committed views, planted faults) and `make macros-report` writes
 `reports/macros.md` (with each macro's area by part). `make macros-update` refreshes `macros/`.
-`make macro NAME=my_buf CL=500f [N=3]` tiles any macro and signs it off.
+`make macro NAME=my_buf CL=500f [N=3 | TMAX=400p [CORNER=tt]] [POLARITY=inverting]` tiles any
+macro the CLI can make and signs it off; `make macro-picture NAME=my_buf` draws it into
+`build/png/my_buf.png`.
 
 ## Sizing: the smallest macro that meets a delay spec
 
@@ -169,14 +182,69 @@ more than 10 % of the buffer's own leakage at 125 C. The benches carry the wells
 measured on the layout (`scripts/wells.rb`: p-well/NWell-nBuLay as the kit's `dpwdnw`,
 nBuLay/substrate as `ddnwpsub`). Connect VBN to VSS when no bias is wanted.
 
+## Use a macro in your block
+
+For a block of your own on OpenROAD-flow-scripts (platform `ihp-sg13g2`):
+
+1. Make the macro and sign it off (kit DRC, both LVS paths, function at every corner, latch-up):
+
+   ```
+   make macro NAME=my_buf CL=1p              # N by the model; or N=3, or TMAX=400p CORNER=tt
+   ```
+
+   Its views are in `build/macro/my_buf/` (LEF, GDS, CDL, Verilog, Liberty at the six corners).
+
+2. In your design's `config.mk`, after `PLATFORM`, `DESIGN_NAME` and your files:
+
+   ```
+   export UT_HOME   = /path/to/ushertaper
+   export UT_MACROS = $(UT_HOME)/build/macro/my_buf
+   include $(UT_HOME)/flow/ushertaper.mk
+   ```
+
+   `UT_MACROS` takes one folder per macro. The kit adds the macros' LEF, GDS and Liberty
+   (typical, slow and fast at 1.20/1.08/1.32 V) to the flow, sets a 4 um halo (`UT_HALO`; the
+   platform's 40 um would leave an 8 um macro alone in a field), cuts the rows around the macros
+   (`flow/tapcell.tcl`), builds the power grid (`flow/pdn.tcl`: the platform's, with TopMetal1
+   stripes of each supply every `UT_TM1_PITCH` = 6.56 um so that any macro 8.2 um or wider lies
+   under one of each, and a Metal5 grid over every macro joining its Metal4 VDD/VSS straps), and
+   takes VBN to a block pin (`flow/vbn.tcl`): each macro's VBN pin, on its west edge, is strapped
+   on Metal3 to the die's west edge, where the block pin `VBN` is; signal pins stay off that edge.
+   `UT_VBN = VSS` ties VBN to ground instead (no body bias, no pin). Keep the macros at different
+   heights when VBN has a pin. Drive the `VBN` pin within **-0.8 V .. +0.2 V** (reports/bodybias.md:
+   reverse for less leakage, forward for speed); 0 V is the characterised point.
+
+3. Instantiate the macro like a cell; VDD, VSS and VBN are connected by the kit:
+
+   ```
+   my_buf u_buf (.A(a), .Y(y));
+   ```
+
+   In the SDC, keep the resizer off the macro's load net (`set_dont_touch [get_nets y]`): the
+   macro is the buffer.
+
+4. Placement is OpenROAD's macro placer's, or yours (`MACRO_PLACEMENT_TCL` with `place_macro`);
+   put a macro at a y on the 0.48 um Metal3 track grid and its A and Y pins lie on tracks.
+
+5. Sign-off with the kit's decks: DRC on the flow's `6_final.gds`; for LVS, write the block's
+   CDL with `openroad -no_init -exit flow/write_cdl.tcl` (env `UT_ODB` = the flow's
+   `6_final.odb`, `UT_MASTERS` = the platform's `cdl/sg13g2_stdcell.cdl` and a CDL of the macros:
+   `tclsh scripts/cdl_merge.tcl macros.cdl cdl/ushertaper.cdl build/macro/my_buf/my_buf.cdl`,
+   `UT_OUT` = the block's CDL), and compare against the GDS with the macros flattened
+   (`klayout -b -r scripts/flatten_macros.rb -rd in=6_final.gds -rd out=flat.gds -rd macros=my_buf`).
+
+`make user-block` does exactly this for `tests/cases/ut_user` (kit flops driving a 1 pF load
+through `ut_user_1p`, made by `make macro NAME=ut_user_1p CL=1p`): ORFS places and routes it, then
+the kit's DRC, the kit's KLayout LVS, OpenROAD's power-grid check of VDD, VSS and VBN, and no
+warning about our LEF or Liberty in any of the flow's logs.
+
 ## Demonstrator block
 
 `make demo` runs OpenROAD-flow-scripts (`demo/config.mk`, platform `ihp-sg13g2`, work folder
 `build/demo`) on `demo/ut_demo.v`: kit flops and gates drive `ut_buf_225f` (load: 5 kit
 `sg13g2_inv_16`, 218 fF), `ut_buf_3p` (69 of them, 3.0 pF) and `ut_sampler` (a test macro with one of
-every leaf slice). The macros sit under the core grid's TopMetal1 stripes (`demo/macros.tcl`); a Metal5
-grid joins their Metal4 VDD/VSS straps (`demo/pdn.tcl`); VBN runs on Metal3 from each macro to the
-block pin VBN (`demo/vbn.tcl`), never on VSS. Then: the kit's DRC on the merged GDS, the kit's KLayout
+every leaf slice). It uses the integration kit (`flow/`) as a user's block does, with the macros
+placed by hand (`demo/macros.tcl`). Then: the kit's DRC on the merged GDS, the kit's KLayout
 LVS against the flow's CDL with our macros' transistor-level CDL (macros flattened in a copy of the GDS),
 OpenSTA at tt and ss with the kit's and our Liberty, OpenROAD's power-grid check of VDD, VSS and VBN,
 and a planted fault (the 225 fF macro's A and Y swapped in its CDL). Figures: `reports/demo.md`.

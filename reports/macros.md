@@ -11,15 +11,15 @@ These are figures printed each run, not pass marks.
 
 | macro | C_L | N (model) | F | polarity | rows | W x H [um] | LEF area [um^2] |
 |---|---|---|---|---|---|---|---|
-| ut_buf_225f | 225 fF | 2 | 7.118 | noninverting | 1 | 8.64 x 3.78 | 32.7 |
-| ut_buf_3p | 3000 fF | 3 | 8.774 | inverting | 1 | 49.44 x 3.78 | 186.9 |
+| ut_buf_225f | 225 fF | 2 | 7.109 | noninverting | 1 | 8.64 x 3.78 | 32.7 |
+| ut_buf_3p | 3000 fF | 3 | 8.767 | inverting | 1 | 49.44 x 3.78 | 186.9 |
 
 ut_buf_225f stages:
 
 | stage | F^(i-1) | fingers | strips (one per row) | rounding |
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
-| 2 | 7.12 | 7 | ut_inv_7 | -1.7 % |
+| 2 | 7.11 | 7 | ut_inv_7 | -1.5 % |
 
 ut_buf_3p stages:
 
@@ -27,7 +27,7 @@ ut_buf_3p stages:
 |---|---|---|---|---|
 | 1 | 1.00 | 1 | ut_inv_1 | +0.0 % |
 | 2 | 8.77 | 8 | ut_inv_8 | -8.8 % |
-| 3 | 76.99 | 76 | ut_inv_76 | -1.3 % |
+| 3 | 76.86 | 76 | ut_inv_76 | -1.1 % |
 
 ### Where the area goes
 
@@ -46,8 +46,8 @@ NWell-nBuLay (0.31 um on every side), which a neighbour may not use for its own 
 
 | macro | model (8) [um^2] | rows W x H [um^2] | LEF area [um^2] | LEF / model |
 |---|---|---|---|---|
-| ut_buf_225f | 23.2 | 32.7 | 32.7 | 1.40 |
-| ut_buf_3p | 204.8 | 186.9 | 186.9 | 0.91 |
+| ut_buf_225f | 23.2 | 32.7 | 32.7 | 1.41 |
+| ut_buf_3p | 204.7 | 186.9 | 186.9 | 0.91 |
 
 The model's A_OH and A_ctv are fitted to single slices between taps; a macro adds its end caps, the
 taps the latch-up rules need and the fill of its columns, which the model does not see.
@@ -63,10 +63,10 @@ slices (reports/characterisation.md), none of them these macros. The goal: the c
 
 | macro | corner | (3) [ps] | k_cal x (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | (3) vs ngspice | calibrated vs ngspice |
 |---|---|---|---|---|---|---|---|
-| ut_buf_225f | tt | 232.6 | 231.5 | 224.0 / 237.2 | 230.6 | +0.9 % | +0.4 % |
-| ut_buf_225f | ss | 364.0 | 365.0 | 354.6 / 371.8 | 363.2 | +0.2 % | +0.5 % |
-| ut_buf_3p | tt | 441.0 | 438.9 | 445.7 / 428.7 | 437.2 | +0.9 % | +0.4 % |
-| ut_buf_3p | ss | 686.3 | 688.2 | 690.6 / 671.3 | 680.9 | +0.8 % | +1.1 % |
+| ut_buf_225f | tt | 233.0 | 232.0 | 224.5 / 237.7 | 231.1 | +0.8 % | +0.4 % |
+| ut_buf_225f | ss | 364.7 | 365.8 | 355.4 / 372.6 | 364.0 | +0.2 % | +0.5 % |
+| ut_buf_3p | tt | 441.9 | 439.9 | 444.7 / 427.7 | 436.2 | +1.3 % | +0.8 % |
+| ut_buf_3p | ss | 687.9 | 689.9 | 689.9 / 670.7 | 680.3 | +1.1 % | +1.4 % |
 
 ## Rival N
 
@@ -76,24 +76,24 @@ N's macro achieves (tt, and again at ss). A rival that meets that spec must be a
 the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
 with a smaller macro.
 
-### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.6 ps, ss 382.0 ps)
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.9 ps, ss 382.5 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 612.6 | 963.3 | 16.3 | 0.165 | no / no | 0.50 | yes |
-| 2 (chosen) | noninverting | 256.6 | 382.0 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
-| 3 | inverting | 242.5 | 358.7 | 52.6 | 0.244 | yes / yes | 1.61 | yes |
-| 4 | noninverting | 258.4 | 383.3 | 78.0 | 0.296 | no / no | 2.39 | yes |
+| 1 | inverting | 613.0 | 963.9 | 16.3 | 0.165 | no / no | 0.50 | yes |
+| 2 (chosen) | noninverting | 256.9 | 382.5 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
+| 3 | inverting | 242.8 | 359.2 | 52.6 | 0.244 | yes / yes | 1.61 | yes |
+| 4 | noninverting | 258.7 | 383.8 | 78.0 | 0.296 | no / no | 2.39 | yes |
 
-### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 463.2 ps, ss 699.8 ps)
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 462.0 ps, ss 698.8 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 7478.6 | 12038.6 | 16.3 | 2.163 | no / no | 0.09 | yes |
-| 2 | noninverting | 749.8 | 1157.0 | 67.1 | 2.289 | no / no | 0.36 | yes |
-| 3 (chosen) | inverting | 463.2 | 699.8 | 186.9 | 2.573 | yes / yes | 1.00 | yes |
-| 4 | noninverting | 412.6 | 621.5 | 373.8 | 2.960 | yes / yes | 2.00 | yes |
-| 5 | inverting | 410.9 | 619.6 | 582.4 | 3.378 | yes / yes | 3.12 | yes |
+| 1 | inverting | 7479.0 | 12039.3 | 16.3 | 2.163 | no / no | 0.09 | yes |
+| 2 | noninverting | 749.8 | 1157.2 | 67.1 | 2.289 | no / no | 0.36 | yes |
+| 3 (chosen) | inverting | 462.0 | 698.8 | 186.9 | 2.574 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 412.5 | 621.7 | 373.8 | 2.961 | yes / yes | 2.00 | yes |
+| 5 | inverting | 411.0 | 620.0 | 582.4 | 3.378 | yes / yes | 3.12 | yes |
 
 At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
 
@@ -109,8 +109,8 @@ reports/sizing.md compares our sizer's smallest macro with the kit's at many spe
 
 | C_L | our macro | our path delay tt [ps] | our area [um^2] | kit's smallest that meets it | kit path [ps] | kit area [um^2] | ours / kit |
 |---|---|---|---|---|---|---|---|
-| 225f | ut_buf_225f | 275.0 | 32.7 | inv_4 | 255.3 | 10.9 | 3.00 |
-| 3000f | ut_buf_3p | 481.6 | 186.9 | inv_4+inv_2 / inv_16+inv_16 | 479.5 | 87.1 | 2.15 |
+| 225f | ut_buf_225f | 275.5 | 32.7 | inv_4 | 255.3 | 10.9 | 3.00 |
+| 3000f | ut_buf_3p | 480.6 | 186.9 | inv_4+inv_2 / inv_16+inv_16 | 479.5 | 87.1 | 2.15 |
 
 Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
 the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.

@@ -40,9 +40,13 @@ rules.
 | `m1_endcap` | 0.05 | M1.c1. |
 | `via` | 0.20 | Magic's drawn Via1/Via2/Via3 (0.19 cut plus enclosure). |
 | `via_pad` | 0.40 | Metal2/Metal3 landings of via stacks, 0.16 um^2 > M2.d/M3.d 0.144. |
+| `track_m3`, `pin_m3_yc`, `pin_m3_w` | 0.48, 0.96, 0.20 | a macro's pins A (west edge) and Y (east edge): Metal3 strips 0.20 wide (M3.a) centred on y = 0.96, the second Metal3 routing track of the platform (`make_tracks Metal3 -y_pitch 0.48`), Metal3 being horizontal; 0.56 above the Metal3 pads of the VSS stacks (0.30) and 0.52 below the VBN pad of row 0's west edge (2.40), each joined to the Metal2 pin track by a Via2 and a 0.40 Metal3 riser. A macro placed at a y on the 0.48 grid keeps them on tracks. |
 | `endcap_w`, `cap_tie_x0` | 1.44, 0.93 | an end cap is the ring's side (0.62 NWell-nBuLay centred on its outer edge) and a body tie: its p+ and n+ tie diffusions begin 0.93 from the edge (nmosi.b 1.24 from the nBuLay edge at -0.31, nmosi.c 0.62 from the ring) and end 0.255 before the next slice's diffusion (Act.b 0.21). The tie merged into the cap saves the 1.44 um tap each row end used to need. |
 | `tap_w`, `tie_diff_w` | 0.96, 0.36 | the tap between caps: p+ (VBN) and n+ (VDD) ties 0.36 wide (0.36 x 0.74 = 0.27 um^2 of pSD, pSD.k 0.25), 0.30 from both edges. |
-| `tie_m1_w`, `riser_w`, `riser_via_y`, `cap_riser_x` | 0.26, 0.28, 1.60, 0.44 | the p+ tie's Metal1 rises to a Via1 at 1.60 and a 0.28 Metal2 riser climbs to a Via2 on the VBN track (over the tie in a tap, 0.44 from the outer edge in a cap, so that the cap's n+ tie Metal1, 0.26 wide, takes a VDD strap's Via1). |
+| `tie_m1_w`, `riser_w`, `riser_via_y`, `cap_riser_x` | 0.26, 0.28, 1.60, 0.44 | the p+ tie's Metal1 rises to a Via1 at 1.60 and a 0.28 Metal2 riser climbs to a Via2 under the VBN track (over the tie in a tap, 0.44 from the outer edge in a cap, so that the cap's n+ tie Metal1, 0.26 wide, takes a VDD strap's Via1). |
+| `riser_via2_y` | 3.53 | the riser's Via2, with a Metal3 pad (`via_pad` wide) down from the VBN track to it: the riser's Metal2 ends at 3.675, 0.105 (half of M2.b 0.21) below the row edge, so a mirrored row's riser at any x is clear of it. On the edge (as before) two rows' risers a few tenths apart broke M2.b wherever a placer put them. |
+| `psd_band_y0`, `psd_top` | 2.07, 3.79 | pSD drawn across the whole width (a Magic mask hint, written into each slice's own GDS) in the inverters, input stage, tie and filler: from 0.30 below the PMOS diffusion to 0.30 above it (pSD.i), 0.01 past the row edge, where the mirrored row's pSD meets it. Abutted slices' pSD then joins edge to edge in any tool's assembly; before, each slice's pSD stopped 0.135 short of its sides and only Magic's whole-array output closed the gaps (623 pSD.b/pSD.l in a KLayout assembly). |
+| `ntie_y1`, `ntie_cont_y1`, `psd_tie_gap` | 3.10, 3.03, 0.03 | the taps' and caps' n+ (VDD) tie stops at 3.10 (contacts to 3.03), and their pSD strip runs from 0.03 above it (pSD.d1) to `psd_top`: every slice carries pSD along the whole VDD line, so rows mirrored about it see one unbroken strip whatever stands above or below (a tap beside an inverter in the row above otherwise left pSD.a slivers at the corners). |
 | `vdd_stack_y`, `vbn_stack_y`, `cap_vss_x` | 2.90, 2.60, 1.10 | where a macro's Metal4 straps land: VDD on the right cap's n+ tie, VBN on the left cap's riser, VSS on the rails 1.10 from the cap's outer edge (their stacks inside the boundary: `rail_pad_w` 0.48 x `rail_pad_h` 0.30 pads, V3.c1 and M4.c1 met at the block's edge). |
 | `sub_w`, `sub_tie_x0`, `sub_tie_w` | 1.92, 0.36, 0.60 | the test-only substrate tie (`ut_sub`), outside nBuLay: its p+ ends 0.65 before the next end cap's nBuLay (NBL.f 0.5), so that LVS sees a missing nBuLay. Not a library cell. |
 
