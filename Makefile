@@ -31,6 +31,13 @@ RESULTS := $(foreach a,$(ARRAYS),$(foreach c,$(CHECKS),$(B)/arr/$(a)/$(c).result
 DAMAGES := drc-spacing abut-psd lvs-nbulay lvs-tapcont lef-pin lef-size cdl-fingers cdl-tie-swap lib-halved lib-syntax lib-voltage lib-short xor-copy bodybias-tap
 DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 
+# The default macros (section 8) and the tiler's sources: defined before any
+# rule names them (make expands a rule's prerequisites where it reads it)
+MACROS := ut_buf_225f ut_buf_3p
+TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl \
+	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
+	params/vbn_range.par params/sg13g2_ss.par scripts/wells.rb
+
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
@@ -106,11 +113,18 @@ corner_tag = $(word 2,$(subst :, ,$(filter $(1):%,$(CORNER_TAGS))))
 tag_corner = $(word 1,$(subst :, ,$(filter %:$(1),$(CORNER_TAGS))))
 CHARS := $(foreach c,$(LIB_CELLS),$(foreach k,$(CORNERS),$(B)/char/$(c).$(k).char))
 CHAR_SRC := scripts/char_cell.tcl tcl/char.tcl tcl/lef.tcl layout/magic_batch.tcl layout/array.tcl
-$(B)/char/%.char: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) $(CHAR_SRC)
+# each cell's bench extracted once (build/char/CELL/extract), for every corner
+$(B)/char/%.bench: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@echo "[5 extract] $*"
+	@$(TCLSH) scripts/char_cell.tcl $* extract $(B)/mag $(B)/lef $(B)/char/$*/extract $@ > $(B)/char/$*.bench.log 2>&1 \
+	  || { cat $(B)/char/$*.bench.log; exit 1; }
+.SECONDEXPANSION:
+$(B)/char/%.char: $(MAGS) $(foreach c,$(LIB_CELLS),$(B)/lef/$(c).lef) $(CHAR_SRC) $(B)/char/$$(basename $$*).bench
 	@mkdir -p $(@D)
 	@echo "[5 char] $*"
 	@$(TCLSH) scripts/char_cell.tcl $(basename $*) $(subst .,,$(suffix $*)) $(B)/mag $(B)/lef \
-	  $(B)/char/$(basename $*)/$(subst .,,$(suffix $*)) $@ > $(B)/char/$*.log 2>&1 || { cat $(B)/char/$*.log; exit 1; }
+	  $(B)/char/$(basename $*)/$(subst .,,$(suffix $*)) $@ $$(cat $(B)/char/$(basename $*).bench) > $(B)/char/$*.log 2>&1 || { cat $(B)/char/$*.log; exit 1; }
 char: $(CHARS)
 
 $(B)/views/ushertaper.v: $(filter %.tt.char,$(CHARS)) scripts/write_verilog.tcl tcl/views.tcl
@@ -254,7 +268,6 @@ damage: $(DAMAGE_RESULTS)
 
 # ---- 8. the tiler: default macros, each with every view, and their checks --
 # N by the model (ushertaper select); every view from bin/ushertaper macro.
-MACROS := ut_buf_225f ut_buf_3p
 CL_ut_buf_225f := 225f
 CL_ut_buf_3p := 3p
 # the sizer's answers to two specs (issue 13), signed off in make test
@@ -262,6 +275,8 @@ SIZED := ut_sz_3p_500p ut_sz_1p_400p
 # the macro of the user's block (tests/cases/ut_user), as the README makes it
 USER_MACRO := ut_user_1p
 CL_ut_user_1p := 1p
+# (the corners the integration kit reads: typical, slow, fast at 1.20/1.08/1.32 V)
+CORNERS_ut_user_1p := tt ss ff
 CL_ut_sz_3p_500p := 3p
 TMAX_ut_sz_3p_500p := 500p
 CORNER_ut_sz_3p_500p := tt
@@ -277,9 +292,6 @@ SIZING_ROWS := $(B)/sizing/row-3p.result $(B)/sizing/row-225f.result
 BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
 MACRO_LIBS = $(foreach c,$(CORNERS),$(1)_$(call corner_tag,$(c)).lib) $(foreach t,$(BIAS_TAGS),$(1)_$(call corner_tag,tt)_$(t).lib)
 MACRO_FILES = $(1).lef $(1).v $(call MACRO_LIBS,$(1))
-TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl \
-	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
-	params/vbn_range.par params/sg13g2_ss.par scripts/wells.rb
 $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
@@ -340,7 +352,7 @@ MACRO_RESULTS := $(B)/tiler.result $(B)/sizer.result \
 # LAYER, block pins on tracks at opposite edges) and three tools reading
 # the LEF files with no warning: the library and the CLI's macros
 LEF_MACROS := $(MACROS) $(SIZED) $(USER_MACRO)
-LIB_MACROS := $(MACROS) $(USER_MACRO)
+LIB_MACROS := $(MACROS)
 $(B)/views/lef-rules.result: $(B)/lef/ushertaper.lef $(foreach m,$(LEF_MACROS),$(B)/macro/$(m)/views.done) tests/lef/lef_check.tcl tcl/lef.tcl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ $(TCLSH) tests/lef/lef_check.tcl library+macros $< $(foreach m,$(LEF_MACROS),$(B)/macro/$(m)/$(m).lef)
@@ -349,9 +361,11 @@ $(B)/views/lef-read.result: $(B)/lef/ushertaper.lef $(foreach m,$(LEF_MACROS) ut
 	@$(TIMED) $@ $(TCLSH) tests/lef/read_tools.tcl library+macros $(B)/views/lef-read $< $(foreach m,$(LEF_MACROS) ut_sampler,$(B)/macro/$(m)/$(m).lef)
 # the CLI's macros' Liberty at every corner: the rules and OpenSTA
 MACRO_LIB_FILES = $(foreach m,$(LIB_MACROS),$(addprefix $(B)/macro/$(m)/,$(call MACRO_LIBS,$(m))))
+# (the rules on the corners' Liberty; the body-bias Liberty is a 3x3 grid
+# around C_L by design, read by OpenSTA below and judged by tests/bodybias)
 $(B)/views/macro-lib-rules.result: $(foreach m,$(LIB_MACROS),$(B)/macro/$(m)/views.done) tests/lib/lib_check.tcl tcl/char.tcl
 	@mkdir -p $(@D)
-	@$(TIMED) $@ $(TCLSH) tests/lib/lib_check.tcl macros $(MACRO_LIB_FILES)
+	@$(TIMED) $@ $(TCLSH) tests/lib/lib_check.tcl macros $(filter-out $(foreach t,$(BIAS_TAGS),%_$(t).lib),$(MACRO_LIB_FILES))
 $(B)/views/macro-sta.result: $(foreach m,$(LIB_MACROS),$(B)/macro/$(m)/views.done) tests/sta/check.sh tests/sta/read_libs.tcl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/sta/check.sh $(B)/views/macro-sta.log $(MACRO_LIB_FILES)
@@ -535,7 +549,7 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS)
+ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS)
 test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md reports/library.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)

@@ -308,6 +308,8 @@ proc ::ut::draw_ties {x0 rx} {
     rect m2 [expr {$rx - $rh}] [expr {$vy - $vh - [T via_m2_end]}] [expr {$rx + $rh}] [expr {$v2 + $vh + [T via_m2_end]}]
     rect via2 [expr {$rx - $vh}] [expr {$v2 - $vh}] [expr {$rx + $vh}] [expr {$v2 + $vh}]
     rect m3 [expr {$rx - $ph}] [expr {$v2 - $vh - [T via_m2_end]}] [expr {$rx + $ph}] [T vbn_m3_y0]
+    # the pad is part of pin VBN in the abstract, so that a router knows it
+    pin VBN m3 [expr {$rx - $ph}] [expr {$v2 - $vh - [T via_m2_end]}] [expr {$rx + $ph}] [T vbn_m3_y0] 3 inout ground
     # the n+ tie stops ntie_y1 below the row edge, leaving room above it for
     # the pSD strip that runs along the VDD line through every slice
     rect nsd $x0 [T pdiff_y0] [expr {$x0 + $tw}] [T ntie_y1]

@@ -573,6 +573,10 @@ MACRO ut_tap
       LAYER Metal3 ;
         RECT 0.000 3.580 0.960 3.980 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.280 3.385 0.680 3.580 ;
+    END
   END VBN
   OBS
       LAYER GatPoly ;
@@ -614,6 +618,10 @@ MACRO ut_capl
       LAYER Metal3 ;
         RECT 0.000 3.580 1.440 3.980 ;
     END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.240 3.385 0.640 3.580 ;
+    END
   END VBN
   OBS
       LAYER GatPoly ;
@@ -654,6 +662,10 @@ MACRO ut_capr
     PORT
       LAYER Metal3 ;
         RECT 0.000 3.580 1.440 3.980 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.800 3.385 1.200 3.580 ;
     END
   END VBN
   OBS

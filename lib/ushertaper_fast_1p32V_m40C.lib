@@ -236,9 +236,9 @@ library (ushertaper_fast_1p32V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 156.9217;
-    leakage_power () { when : "!A"; value : 226.6664; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 87.1770; related_pg_pin : VDD; }
+    cell_leakage_power : 156.9190;
+    leakage_power () { when : "!A"; value : 226.6704; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 87.1677; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.013263;
@@ -330,8 +330,8 @@ library (ushertaper_fast_1p32V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 209.2279;
-    leakage_power () { when : "!A"; value : 302.2246; related_pg_pin : VDD; }
+    cell_leakage_power : 209.2306;
+    leakage_power () { when : "!A"; value : 302.2298; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 116.2313; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -518,9 +518,9 @@ library (ushertaper_fast_1p32V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 418.4776;
-    leakage_power () { when : "!A"; value : 604.4782; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 232.4771; related_pg_pin : VDD; }
+    cell_leakage_power : 418.4723;
+    leakage_power () { when : "!A"; value : 604.4729; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 232.4718; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.034746;
@@ -586,7 +586,7 @@ library (ushertaper_fast_1p32V_m40C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.046456, 0.046650, 0.047147, 0.048093, 0.049938, 0.051732, 0.052903", \
+            "0.046456, 0.046650, 0.047147, 0.048093, 0.049938, 0.051764, 0.052903", \
             "0.051755, 0.051466, 0.051038, 0.050447, 0.049862, 0.050208, 0.051875", \
             "0.058680, 0.058182, 0.057355, 0.056024, 0.053911, 0.052149, 0.052065", \
             "0.073533, 0.072767, 0.071449, 0.069189, 0.064850, 0.059664, 0.054971", \
@@ -596,7 +596,7 @@ library (ushertaper_fast_1p32V_m40C) {
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "-0.016999, -0.016686, -0.016042, -0.014837, -0.012738, -0.010936, -0.009850", \
+            "-0.016999, -0.016686, -0.016043, -0.014837, -0.012738, -0.010936, -0.009850", \
             "-0.013045, -0.013274, -0.013607, -0.013997, -0.014105, -0.013058, -0.011003", \
             "-0.006618, -0.007104, -0.007894, -0.009122, -0.010890, -0.011885, -0.011058", \
             "0.007726, 0.006939, 0.005559, 0.003182, -0.001138, -0.005769, -0.008985", \
@@ -706,9 +706,9 @@ library (ushertaper_fast_1p32V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 836.9044;
-    leakage_power () { when : "!A"; value : 1208.9022; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 464.9066; related_pg_pin : VDD; }
+    cell_leakage_power : 836.9018;
+    leakage_power () { when : "!A"; value : 1208.8996; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 464.9040; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.068968;
@@ -790,7 +790,7 @@ library (ushertaper_fast_1p32V_m40C) {
             "0.016240, 0.015426, 0.013898, 0.010922, 0.004342, -0.005047, -0.015136", \
             "0.077230, 0.076055, 0.073870, 0.069447, 0.058732, 0.040505, 0.013488", \
             "0.203196, 0.201667, 0.198741, 0.192592, 0.177041, 0.147407, 0.092183", \
-            "0.459706, 0.457722, 0.453885, 0.446025, 0.425140, 0.381984, 0.286309" );
+            "0.459706, 0.457722, 0.453885, 0.446027, 0.425140, 0.381984, 0.286309" );
         }
       }
     }

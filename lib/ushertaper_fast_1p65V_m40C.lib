@@ -237,8 +237,8 @@ library (ushertaper_fast_1p65V_m40C) {
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     cell_leakage_power : 399.9872;
-    leakage_power () { when : "!A"; value : 609.3994; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 190.5750; related_pg_pin : VDD; }
+    leakage_power () { when : "!A"; value : 609.4110; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 190.5634; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.013449;
@@ -330,9 +330,9 @@ library (ushertaper_fast_1p65V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 533.3378;
-    leakage_power () { when : "!A"; value : 812.5524; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 254.1231; related_pg_pin : VDD; }
+    cell_leakage_power : 533.3311;
+    leakage_power () { when : "!A"; value : 812.5458; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 254.1165; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.017884;
@@ -424,9 +424,9 @@ library (ushertaper_fast_1p65V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 799.9984;
+    cell_leakage_power : 799.9959;
     leakage_power () { when : "!A"; value : 1218.8220; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 381.1748; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 381.1698; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.026564;
@@ -518,9 +518,9 @@ library (ushertaper_fast_1p65V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1066.6986;
+    cell_leakage_power : 1066.6920;
     leakage_power () { when : "!A"; value : 1625.1279; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 508.2693; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 508.2561; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.035244;
@@ -706,9 +706,9 @@ library (ushertaper_fast_1p65V_m40C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 2133.3526;
+    cell_leakage_power : 2133.3518;
     leakage_power () { when : "!A"; value : 3250.2360; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1016.4693; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1016.4676; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.069962;
@@ -779,7 +779,7 @@ library (ushertaper_fast_1p65V_m40C) {
             "0.280370, 0.278751, 0.275692, 0.269622, 0.255272, 0.232211, 0.201020", \
             "0.412261, 0.410317, 0.406611, 0.398947, 0.379657, 0.343718, 0.280649", \
             "0.678793, 0.676498, 0.672066, 0.662586, 0.637766, 0.587027, 0.478929", \
-            "1.215958, 1.213138, 1.207607, 1.195801, 1.165265, 1.097689, 0.932811", \
+            "1.215958, 1.213138, 1.207607, 1.195800, 1.165265, 1.097689, 0.932811", \
             "2.294127, 2.290992, 2.284920, 2.272067, 2.234249, 2.148811, 1.917152" );
         }
         fall_power (ut_power_7x7) {

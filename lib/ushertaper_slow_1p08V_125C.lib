@@ -424,8 +424,8 @@ library (ushertaper_slow_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1810.7555;
-    leakage_power () { when : "!A"; value : 796.9763; related_pg_pin : VDD; }
+    cell_leakage_power : 1810.7577;
+    leakage_power () { when : "!A"; value : 796.9806; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 2824.5348; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -518,8 +518,8 @@ library (ushertaper_slow_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 2414.3567;
-    leakage_power () { when : "!A"; value : 1062.6455; related_pg_pin : VDD; }
+    cell_leakage_power : 2414.3551;
+    leakage_power () { when : "!A"; value : 1062.6422; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 3766.0680; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -586,7 +586,7 @@ library (ushertaper_slow_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.029560, 0.029887, 0.030448, 0.031231, 0.032185, 0.032800, 0.032710", \
+            "0.029560, 0.029887, 0.030448, 0.031231, 0.032185, 0.032795, 0.032710", \
             "0.028887, 0.028966, 0.029134, 0.029479, 0.030349, 0.031572, 0.032477", \
             "0.029341, 0.029338, 0.029358, 0.029467, 0.029921, 0.030931, 0.032201", \
             "0.030773, 0.030657, 0.030496, 0.030301, 0.030181, 0.030551, 0.031767", \
@@ -706,8 +706,8 @@ library (ushertaper_slow_1p08V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 4828.6854;
-    leakage_power () { when : "!A"; value : 2125.2672; related_pg_pin : VDD; }
+    cell_leakage_power : 4828.6800;
+    leakage_power () { when : "!A"; value : 2125.2564; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 7532.1036; related_pg_pin : VDD; }
     pin (A) {
       direction : input;

@@ -236,8 +236,8 @@ library (ushertaper_slow_1p35V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1399.7948;
-    leakage_power () { when : "!A"; value : 606.3120; related_pg_pin : VDD; }
+    cell_leakage_power : 1399.7968;
+    leakage_power () { when : "!A"; value : 606.3161; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 2193.2775; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -330,8 +330,8 @@ library (ushertaper_slow_1p35V_125C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1866.2832;
-    leakage_power () { when : "!A"; value : 808.1964; related_pg_pin : VDD; }
+    cell_leakage_power : 1866.2879;
+    leakage_power () { when : "!A"; value : 808.2058; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 2924.3700; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -586,7 +586,7 @@ library (ushertaper_slow_1p35V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.045973, 0.046310, 0.046983, 0.048118, 0.049959, 0.051485, 0.052326", \
+            "0.045973, 0.046310, 0.046983, 0.048118, 0.049959, 0.051469, 0.052326", \
             "0.048746, 0.048579, 0.048367, 0.048151, 0.048285, 0.049450, 0.051359", \
             "0.053446, 0.053062, 0.052456, 0.051560, 0.050375, 0.049931, 0.051066", \
             "0.064008, 0.063335, 0.062212, 0.060366, 0.057186, 0.053932, 0.052067", \
@@ -765,7 +765,7 @@ library (ushertaper_slow_1p35V_125C) {
             "0.0334, 0.0346, 0.0369, 0.0413, 0.0520, 0.0727, 0.1495", \
             "0.0507, 0.0524, 0.0555, 0.0617, 0.0768, 0.1058, 0.1777", \
             "0.0800, 0.0822, 0.0866, 0.0951, 0.1164, 0.1576, 0.2544", \
-            "0.1306, 0.1337, 0.1398, 0.1513, 0.1814, 0.2397, 0.3778", \
+            "0.1306, 0.1337, 0.1398, 0.1513, 0.1814, 0.2396, 0.3778", \
             "0.2223, 0.2259, 0.2342, 0.2485, 0.2910, 0.3738, 0.5695" );
         }
       }

@@ -236,9 +236,9 @@ library (ushertaper_typ_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 142.1244;
-    leakage_power () { when : "!A"; value : 121.9656; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 162.2832; related_pg_pin : VDD; }
+    cell_leakage_power : 142.1238;
+    leakage_power () { when : "!A"; value : 121.9692; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 162.2784; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.012646;
@@ -330,9 +330,9 @@ library (ushertaper_typ_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 189.5106;
-    leakage_power () { when : "!A"; value : 162.6348; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 216.3864; related_pg_pin : VDD; }
+    cell_leakage_power : 189.5016;
+    leakage_power () { when : "!A"; value : 162.6264; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 216.3768; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.016813;
@@ -424,8 +424,8 @@ library (ushertaper_typ_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 284.2920;
-    leakage_power () { when : "!A"; value : 243.9792; related_pg_pin : VDD; }
+    cell_leakage_power : 284.2902;
+    leakage_power () { when : "!A"; value : 243.9756; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 324.6048; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -586,13 +586,13 @@ library (ushertaper_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.037104, 0.037411, 0.037997, 0.038951, 0.040423, 0.041591, 0.042236", \
+            "0.037104, 0.037411, 0.037997, 0.038951, 0.040423, 0.041580, 0.042236", \
             "0.037654, 0.037629, 0.037638, 0.037749, 0.038310, 0.039634, 0.041366", \
             "0.039507, 0.039353, 0.039130, 0.038852, 0.038687, 0.039202, 0.040817", \
             "0.043967, 0.043628, 0.043086, 0.042266, 0.041027, 0.040126, 0.040516", \
             "0.053922, 0.053331, 0.052375, 0.050741, 0.047856, 0.044627, 0.041938", \
             "0.075148, 0.074247, 0.072700, 0.070005, 0.064637, 0.057515, 0.048935", \
-            "0.119036, 0.117751, 0.115615, 0.111726, 0.102868, 0.089527, 0.070182" );
+            "0.119035, 0.117751, 0.115615, 0.111726, 0.102868, 0.089527, 0.070182" );
         }
         fall_power (ut_power_7x7) {
           values ( \
@@ -680,13 +680,13 @@ library (ushertaper_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.055380, 0.055740, 0.056343, 0.057464, 0.059552, 0.061594, 0.062950", \
+            "0.055380, 0.055740, 0.056343, 0.057464, 0.059552, 0.061595, 0.062950", \
             "0.056339, 0.056312, 0.056288, 0.056342, 0.056827, 0.058369, 0.061159", \
             "0.059207, 0.059031, 0.058748, 0.058347, 0.057894, 0.058145, 0.060240", \
             "0.066009, 0.065646, 0.065017, 0.063966, 0.062156, 0.060431, 0.060132", \
             "0.081061, 0.080436, 0.079367, 0.077420, 0.073580, 0.068689, 0.063593", \
             "0.112967, 0.112059, 0.110342, 0.107376, 0.100578, 0.090606, 0.076954", \
-            "0.178854, 0.177545, 0.175172, 0.171089, 0.160630, 0.142903, 0.114408" );
+            "0.178854, 0.177545, 0.175172, 0.171089, 0.160630, 0.142902, 0.114408" );
         }
         fall_power (ut_power_7x7) {
           values ( \
@@ -706,8 +706,8 @@ library (ushertaper_typ_1p20V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 758.0448;
-    leakage_power () { when : "!A"; value : 650.5596; related_pg_pin : VDD; }
+    cell_leakage_power : 758.0442;
+    leakage_power () { when : "!A"; value : 650.5584; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 865.5300; related_pg_pin : VDD; }
     pin (A) {
       direction : input;

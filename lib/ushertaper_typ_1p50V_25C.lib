@@ -236,9 +236,9 @@ library (ushertaper_typ_1p50V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 278.0325;
+    cell_leakage_power : 278.0243;
     leakage_power () { when : "!A"; value : 268.2255; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 287.8395; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 287.8230; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.012876;
@@ -330,9 +330,9 @@ library (ushertaper_typ_1p50V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 370.6658;
-    leakage_power () { when : "!A"; value : 357.5910; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 383.7405; related_pg_pin : VDD; }
+    cell_leakage_power : 370.6665;
+    leakage_power () { when : "!A"; value : 357.5970; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 383.7360; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.017120;
@@ -398,7 +398,7 @@ library (ushertaper_typ_1p50V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.029611, 0.029824, 0.030337, 0.031169, 0.032394, 0.033264, 0.033731", \
+            "0.029611, 0.029824, 0.030337, 0.031169, 0.032394, 0.033264, 0.033732", \
             "0.034458, 0.034041, 0.033485, 0.032840, 0.032331, 0.032657, 0.033459", \
             "0.040540, 0.039834, 0.038781, 0.037296, 0.035259, 0.033899, 0.033735", \
             "0.053520, 0.052453, 0.050779, 0.048120, 0.043723, 0.039138, 0.035675", \
@@ -518,8 +518,8 @@ library (ushertaper_typ_1p50V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 741.3803;
-    leakage_power () { when : "!A"; value : 715.2360; related_pg_pin : VDD; }
+    cell_leakage_power : 741.3772;
+    leakage_power () { when : "!A"; value : 715.2300; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 767.5245; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -586,7 +586,7 @@ library (ushertaper_typ_1p50V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.058615, 0.058785, 0.059313, 0.060350, 0.062568, 0.064908, 0.066510", \
+            "0.058615, 0.058785, 0.059313, 0.060350, 0.062568, 0.064938, 0.066510", \
             "0.068858, 0.068341, 0.067537, 0.066337, 0.064743, 0.064179, 0.065550", \
             "0.081275, 0.080466, 0.079094, 0.076804, 0.072876, 0.068898, 0.066840", \
             "0.107471, 0.106303, 0.104248, 0.100623, 0.093350, 0.083940, 0.073830", \
@@ -680,7 +680,7 @@ library (ushertaper_typ_1p50V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.087548, 0.087798, 0.088267, 0.089318, 0.092075, 0.095796, 0.098925", \
+            "0.087548, 0.087798, 0.088267, 0.089318, 0.092075, 0.095798, 0.098925", \
             "0.103543, 0.102970, 0.101990, 0.100383, 0.097844, 0.096041, 0.097245", \
             "0.122507, 0.121627, 0.120052, 0.117242, 0.111787, 0.105344, 0.100410", \
             "0.162054, 0.160834, 0.158568, 0.154388, 0.145128, 0.131600, 0.114540", \
@@ -706,8 +706,8 @@ library (ushertaper_typ_1p50V_25C) {
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
-    cell_leakage_power : 1482.7095;
-    leakage_power () { when : "!A"; value : 1430.4240; related_pg_pin : VDD; }
+    cell_leakage_power : 1482.7065;
+    leakage_power () { when : "!A"; value : 1430.4180; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 1534.9950; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -789,7 +789,7 @@ library (ushertaper_typ_1p50V_25C) {
             "0.000919, 0.000067, -0.001509, -0.004475, -0.010642, -0.018045, -0.022864", \
             "0.052206, 0.050932, 0.048561, 0.043938, 0.033086, 0.016092, -0.004694", \
             "0.159456, 0.157743, 0.154458, 0.147917, 0.131557, 0.101628, 0.052144", \
-            "0.378810, 0.376605, 0.372460, 0.363816, 0.341331, 0.295911, 0.202261", \
+            "0.378810, 0.376605, 0.372460, 0.363818, 0.341331, 0.295911, 0.202261", \
             "0.823107, 0.820526, 0.815467, 0.804557, 0.775540, 0.712834, 0.562065" );
         }
       }
@@ -869,7 +869,7 @@ library (ushertaper_typ_1p50V_25C) {
         rise_power (ut_power_7x7) {
           values ( \
             "0.004997, 0.005178, 0.005318, 0.005411, 0.005469, 0.005490, 0.005510", \
-            "0.005272, 0.005202, 0.005208, 0.005287, 0.005400, 0.005469, 0.005505", \
+            "0.005272, 0.005202, 0.005208, 0.005287, 0.005400, 0.005469, 0.005503", \
             "0.005843, 0.005624, 0.005460, 0.005386, 0.005412, 0.005468, 0.005503", \
             "0.007179, 0.006736, 0.006309, 0.005917, 0.005634, 0.005543, 0.005524", \
             "0.010116, 0.009364, 0.008522, 0.007598, 0.006585, 0.005966, 0.005658", \

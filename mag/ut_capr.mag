@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797435032
+timestamp 1797438866
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -63,6 +63,8 @@ port 1 nsew power bidirectional
 rlabel metal1 0 -44 288 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 716 288 796 0 VBN
+port 3 nsew ground bidirectional
+rlabel metal3 160 677 240 716 0 VBN
 port 3 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 288 756

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797435032
+timestamp 1797438867
 << checkpaint >>
 rect -1000 -1000 1000 1000
 << dnwell >>

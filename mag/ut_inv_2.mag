@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797435031
+timestamp 1797438858
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>

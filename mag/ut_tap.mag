@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797435032
+timestamp 1797438864
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << dnwell >>
@@ -61,6 +61,8 @@ port 1 nsew power bidirectional
 rlabel metal1 0 -44 192 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal3 0 716 192 796 0 VBN
+port 3 nsew ground bidirectional
+rlabel metal3 56 677 136 716 0 VBN
 port 3 nsew ground bidirectional
 << properties >>
 string FIXED_BBOX 0 0 192 756

@@ -1,13 +1,16 @@
 # char_cell.tcl -- characterise one slice at one corner on its Magic R+C
 # extraction (bench array with taps and end caps).
-# Usage: tclsh scripts/char_cell.tcl CELL CORNER MAGDIR LEFDIR WORKDIR OUT
+# Usage: tclsh scripts/char_cell.tcl CELL CORNER MAGDIR LEFDIR WORKDIR OUT [SPICE]
+#   SPICE: the cell's extracted bench netlist, when another step made it
+#   (one extraction serves every corner); CORNER "extract" makes only that
+#   netlist in WORKDIR and writes its path to OUT.
 # OUT is a Tcl dict file: cell, corner, kind (inverter|tie|nologic); dc, the
 # operating points (output voltages, supply currents); for inverters the
 # NLDM grid (see ushertaper::char::timing) [s, F, J].
 set top [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $top tcl]
 package require ushertaper::char
-lassign $argv cell corner magdir lefdir work out
+lassign $argv cell corner magdir lefdir work out spice
 file mkdir $work
 switch -glob -- $cell {
     ut_inv_* - ut_in { set kind inverter }
@@ -23,12 +26,22 @@ set well_bench {
     ut_capl {{ut_capl ut_inv_1 ut_tap ut_capr} 1}
     ut_capr {{ut_capl ut_tap ut_inv_1 ut_capr} 2}
 }
-puts "char $cell $corner: extracting"
-if {$kind eq "nologic"} {
-    lassign [dict get $well_bench $cell] row dut
-    set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir] $row $dut]
+if {$spice ne ""} {
+    set sp [file normalize $spice]
 } else {
-    set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir]]
+    puts "char $cell: extracting"
+    if {$kind eq "nologic"} {
+        lassign [dict get $well_bench $cell] row dut
+        set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir] $row $dut]
+    } else {
+        set sp [::ushertaper::char::extract $cell $work [file normalize $magdir] [file normalize $lefdir]]
+    }
+}
+if {$corner eq "extract"} {
+    set fh [open $out.tmp w]; puts $fh $sp; close $fh
+    file rename -force $out.tmp $out
+    puts "char $cell: extracted ($sp)"
+    exit 0
 }
 switch -- $kind {
     inverter {

@@ -73,7 +73,7 @@ foreach cell $cells {
     set k [nearest_kit [expr {max(1, $n)}]]
     lassign [kit_cell $kit $k $slew $load] karea kcin krise kfall
     # A's wiring capacitance per finger, ours (the bench's DUT) and the kit's
-    set wa [expr {[::ushertaper::char::net_caps $chardir/$cell/tt/bench_$cell.rc.spice A] / max(1.0, $n)}]
+    set wa [expr {[::ushertaper::char::net_caps $chardir/$cell/extract/bench_$cell.rc.spice A] / max(1.0, $n)}]
     if {$cell eq "ut_inv_16"} { ::ushertaper::figures::record $figdir wire-cap-a-ut_inv_16 [format %.3f [expr {$wa * 1e15}]] reports/library.md }
     set kn [string range $k 11 end]
     set kw [expr {[::ushertaper::char::net_caps [::ushertaper::char::extract_kit $k $kitdir/$k] A] / $kn}]

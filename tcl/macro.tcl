@@ -23,6 +23,11 @@ namespace eval ::ushertaper::macro {
     # input transitions are the slices' (the kit's seven, to 2.5074 ns)
     variable slews $::ushertaper::char::slews
     variable load_factors {0.1 0.25 0.5 1.0 1.5 2.5 4.0}
+    # the body-bias Liberty (tt at the ends of the VBN range): a 3x3 grid
+    # around the design point, enough to compare delay and leakage with
+    # VBN = 0 there (the six-corner Liberty carries the full 7x7 grid)
+    variable bias_slews {18.6e-12 96.6e-12 329.4e-12}
+    variable bias_load_factors {0.5 1.0 2.0}
     # the Verilog specify and the reports use this input transition [s]
     variable design_slew 96.6e-12
     # transient step [s]: delays of buffers are hundreds of ps
@@ -153,6 +158,8 @@ proc ::ushertaper::macro::work_dir {name} {
 # Every view of the planned macro into OUT (the temporary folder).
 proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners grid} {
     variable design_slew
+    variable bias_slews
+    variable bias_load_factors
     say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
     say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
     write_dict $out/$name.plan $plan
@@ -203,7 +210,8 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
         foreach vbn [bias_points] {
             set tag [bias_tag $vbn]
             say "$name: \[4/4\] ngspice at tt, VBN = [format %+.2f $vbn] V"
-            set ch [characterise $plan $sp $out/sim_$tag tt "" "" $vbn]
+            set ch [characterise $plan $sp $out/sim_$tag tt $bias_slews \
+                        [lmap k $bias_load_factors { expr {$k * $c_l} }] $vbn]
             write_dict $out/$name.tt_$tag.char $ch
             set lib ${name}_[::ushertaper::char::corner_tag tt]_$tag
             ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib tt \

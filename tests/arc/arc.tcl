@@ -49,7 +49,7 @@ set chunks [lrange [split [string map [list "\n  cell (" \x01] $text] \x01] 1 en
 foreach body $chunks {
     if {![regexp {^(ut_\w+)\)} $body -> cell]} continue
     if {![string match *negative_unate* $body]} continue
-    set spice [glob -nocomplain [file join $chardir $cell $corner bench_$cell.rc.spice]]
+    set spice [glob -nocomplain [file join $chardir $cell extract bench_$cell.rc.spice]]
     if {$spice eq ""} { lappend fails "$cell: no extracted bench netlist"; continue }
     set size [expr {$cell eq "ut_in" ? 0.5 : [string range $cell 7 end]}]
     set p [lindex [::ushertaper::char::timing $spice $work/$cell $corner $size [list $slew] [list $load]] 0]

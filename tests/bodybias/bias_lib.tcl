@@ -3,8 +3,8 @@
 # at forward bias is below the VBN = 0 delay and the leakage at reverse bias
 # below the VBN = 0 leakage.  Writes the report's section with the amounts.
 # Usage: tclsh tests/bodybias/bias_lib.tcl OUT.md MACRODIR...
-# Delay: the mean of cell_rise and cell_fall at the table's middle point (the
-# design input transition and the design load C_L); leakage:
+# Delay: the mean of cell_rise and cell_fall at the design point (the design
+# input transition and the design load C_L); leakage:
 # cell_leakage_power (VDD and VBN supplies).  One PASS/FAIL line.
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
@@ -13,19 +13,28 @@ set argv [lassign $argv out]
 set mdirs $argv
 
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-# middle value of a 3x3 (or larger) table group [ns]
-proc mid {text group} {
+# the value of a table group at the design point [ns]: the design input
+# transition (ushertaper::macro design_slew) and the design load C_L that
+# the library's header names, both points of every grid (the corners' 7x7
+# and the body-bias 3x3)
+proc at_design {text group} {
+    if {![regexp {C_L = ([0-9.e+-]+) fF} $text -> cl_ff]} { error "no C_L in the header" }
+    if {![regexp {lu_table_template \(\w+\) \{[^\}]*?index_1 \("([^"]*)"\);[^\}]*?index_2 \("([^"]*)"\);} $text -> i1 i2]} { error "no delay template" }
+    set s [expr {$::ushertaper::macro::design_slew * 1e9}]
+    set l [expr {$cl_ff * 1e-3}]
+    set i [lsearch -exact [lmap v [split $i1 ,] { expr {abs([string trim $v] - $s) < 1e-4} }] 1]
+    set j [lsearch -exact [lmap v [split $i2 ,] { expr {abs([string trim $v] - $l) < 1e-4 * $l + 1e-6} }] 1]
+    if {$i < 0 || $j < 0} { error "the design point ($s ns, $l pF) is not on the grid" }
     set at [string first "$group (" $text]
     if {$at < 0} { error "no $group" }
     set body [string range $text $at [string first ");" $text $at]]
     set rows [lmap {- r} [regexp -all -inline {"([^"]*)"} $body] { split $r , }]
-    set i [expr {[llength $rows] / 2}]
-    return [string trim [lindex $rows $i [expr {[llength [lindex $rows $i]] / 2}]]]
+    return [string trim [lindex $rows $i $j]]
 }
 proc figures {lib} {
     set t [readf $lib]
     if {![regexp {cell_leakage_power : ([0-9.eE+-]+);} $t -> leak]} { error "no cell_leakage_power in $lib" }
-    return [list [expr {([mid $t cell_rise] + [mid $t cell_fall]) / 2.0}] $leak]
+    return [list [expr {([at_design $t cell_rise] + [at_design $t cell_fall]) / 2.0}] $leak]
 }
 
 lassign [::ushertaper::macro::bias_points] vfwd vrev

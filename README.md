@@ -107,7 +107,7 @@ as sky130's `VNB`); antenna data with its `LAYER`; the rest one obstruction per 
 load), `NAME_<corner>.lib` at the kit's six corners (7x7 NLDM: the kit's input transitions to
 2.5074 ns, loads 0.1x .. 4x C_L; from ngspice on the Magic R+C extraction, with the wells'
 junctions) and `NAME.stages.md` (each stage's F^(i-1), fingers, strips and rounding error), and
-the typical Liberty again at both ends of the VBN range (`NAME_typ_1p20V_25C_vbnp0p20.lib`,
+the typical Liberty again at both ends of the VBN range, 3x3 around C_L (`NAME_typ_1p20V_25C_vbnp0p20.lib`,
 forward bias, faster; `..._vbnm0p80.lib`, reverse bias, less leakage; reports/bodybias.md gives
 the amounts). `--corners "tt ss"` limits the corners (tt, ss, ff, tt150, ss135, ff165). Every view
 is written in a temporary folder under `$TMPDIR` that replaces DIR only when the macro is
