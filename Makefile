@@ -41,7 +41,7 @@ TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.t
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: sizing-report release demo user-block macro-picture demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: sizing-report release demo user-block rows-block rows-picture macro-picture demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -425,6 +425,11 @@ $(B)/sizing/part-%.rows: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
 sizing-report: $(foreach l,$(SIZING_LOADS),$(B)/sizing/part-$(l).rows)
 	$(TCLSH) scripts/sizing_report.tcl merge reports/sizing.md reports/sizing.figs $^
 
+# $(call orfs_run,WORKDIR,CONFIG,VARS): OpenROAD-flow-scripts' synth, then
+# finish, on one design in WORKDIR (cleared first), its output in WORKDIR/flow.log
+orfs_run = rm -rf $(1)/results $(1)/logs $(1)/objects $(1)/reports $(1)/flow.log && cd $(1) && for step in synth finish; do \
+	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(2) WORK_HOME=$(1) $(3) $$step >> $(1)/flow.log 2>&1 \
+	  || { tail -40 $(1)/flow.log; exit 1; }; done
 # ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
 DEMO_MACROS := ut_buf_225f ut_buf_3p ut_sampler
 DEMO := $(B)/demo
@@ -434,10 +439,7 @@ ORFS_CDL := $(FLOW_HOME)/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl
 $(DEMO)/flow.done: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) $(wildcard demo/*)
 	@mkdir -p $(@D)
 	@echo "[9 demo] OpenROAD-flow-scripts on ut_demo (log $(DEMO)/flow.log)"
-	@rm -rf $(DEMO)/results $(DEMO)/logs $(DEMO)/objects $(DEMO)/reports $(DEMO)/flow.log
-	@cd $(DEMO) && for step in synth finish; do \
-	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP)/demo/config.mk WORK_HOME=$(DEMO) \
-	    UT_TOP=$(TOP) UT_BUILD=$(B) $$step >> $(DEMO)/flow.log 2>&1 || { tail -40 $(DEMO)/flow.log; exit 1; }; done
+	@$(call orfs_run,$(DEMO),$(TOP)/demo/config.mk,UT_TOP=$(TOP) UT_BUILD=$(B))
 	@grep -E "^(vbn|Total)" $(DEMO)/flow.log || true
 	@touch $@
 # LVS netlist: the flow's CDL (every instance with its supplies and VBN), the
@@ -471,7 +473,7 @@ $(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/sw
 DEMO_RESULTS := $(DEMO)/drc.result $(DEMO)/lvs.result $(DEMO)/sta.result $(DEMO)/pgrid.result $(B)/damage/demo-swap.result
 demo: $(DEMO_RESULTS) reports/demo.md
 	@cat $(DEMO_RESULTS) | grep -E "^(PASS|FAIL)"
-reports/demo.md: $(DEMO_RESULTS) scripts/demo_report.tcl
+reports/demo.md: $(DEMO_RESULTS) scripts/demo_report.tcl tcl/report.tcl
 	@$(TCLSH) scripts/demo_report.tcl $@ $(DEMO) $(DEMO_RESULTS)
 # ---- 10. a user's block from the README alone (tests/cases/ut_user): kit
 # flops drive a 1 pF macro made by the CLI, placed (by OpenROAD's macro
@@ -481,10 +483,7 @@ USER_RES := $(USER)/results/ihp-sg13g2/ut_user/base
 $(USER)/flow.done: $(B)/macro/$(USER_MACRO)/views.done $(wildcard tests/cases/ut_user/*) $(wildcard flow/*)
 	@mkdir -p $(@D)
 	@echo "[10 user block] OpenROAD-flow-scripts on tests/cases/ut_user (log $(USER)/flow.log)"
-	@rm -rf $(USER)/results $(USER)/logs $(USER)/objects $(USER)/reports $(USER)/flow.log
-	@cd $(USER) && for step in synth finish; do \
-	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP)/tests/cases/ut_user/config.mk WORK_HOME=$(USER) \
-	    UT_HOME=$(TOP) UT_MACROS=$(B)/macro/$(USER_MACRO) $$step >> $(USER)/flow.log 2>&1 || { tail -40 $(USER)/flow.log; exit 1; }; done
+	@$(call orfs_run,$(USER),$(TOP)/tests/cases/ut_user/config.mk,UT_HOME=$(TOP) UT_MACROS=$(B)/macro/$(USER_MACRO))
 	@touch $@
 $(USER)/ut_macros.cdl: $(B)/macro/$(USER_MACRO)/views.done cdl/ushertaper.cdl scripts/cdl_merge.tcl
 	@mkdir -p $(@D)
@@ -508,6 +507,54 @@ $(USER)/warnings.result: $(USER)/flow.done tests/user/warnings.tcl
 USER_RESULTS := $(USER)/drc.result $(USER)/lvs.result $(USER)/pgrid.result $(USER)/warnings.result
 user-block: $(USER_RESULTS)
 	@cat $(USER_RESULTS) | grep -E "^(PASS|FAIL)"
+# ---- 11. the slices as row cells (tests/cases/ut_rows): OpenROAD places
+# every slice from a netlist, inserts the end caps, taps and filler, routes;
+# the views it reads are the committed LEF and Liberty and each slice's own
+# GDS (build/gds)
+ROWS := $(B)/rows
+ROWS_RES := $(ROWS)/results/ihp-sg13g2/ut_rows/base
+$(ROWS)/flow.done: $(SLICE_GDS) lef/ushertaper.lef $(LIB_FILES) tcl/template.tcl $(wildcard tests/cases/ut_rows/*)
+	@mkdir -p $(@D)
+	@echo "[11 rows] OpenROAD-flow-scripts on tests/cases/ut_rows (log $(ROWS)/flow.log)"
+	@$(call orfs_run,$(ROWS),$(TOP)/tests/cases/ut_rows/config.mk,UT_HOME=$(TOP) UT_BUILD=$(B))
+	@grep -E "^(tapcell|straps):" $(ROWS)/flow.log || true
+	@touch $@
+# LVS netlist: the flow's netlist as CDL (from the Verilog, not the layout)
+# with the hand-written CDL of the slices
+$(ROWS)/lvs.cdl: $(ROWS)/flow.done cdl/ushertaper.cdl flow/write_cdl.tcl
+	@UT_ODB=$(ROWS_RES)/6_final.odb UT_MASTERS="$(TOP)/cdl/ushertaper.cdl" UT_OUT=$(ROWS)/block.cdl \
+	  openroad -no_init -exit flow/write_cdl.tcl > $(ROWS)/write_cdl.log 2>&1
+	@cat cdl/ushertaper.cdl $(ROWS)/block.cdl > $@.tmp && mv $@.tmp $@
+$(ROWS)/flat.gds: $(ROWS)/flow.done scripts/flatten.rb
+	@$(KLAYOUT) -r scripts/flatten.rb -rd in=$(ROWS_RES)/6_final.gds -rd out=$@ -rd top=ut_rows > $(ROWS)/flatten.log 2>&1
+$(ROWS)/drc.result: $(ROWS)/flow.done scripts/check.tcl
+	@echo "[11 drc] ut_rows"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(ROWS_RES)/6_final.gds ut_rows $(ROWS)/drc
+$(ROWS)/lvs.result: $(ROWS)/flat.gds $(ROWS)/lvs.cdl scripts/check.tcl
+	@echo "[11 lvs-klayout] ut_rows"
+	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(ROWS)/flat.gds $(ROWS)/lvs.cdl ut_rows $(ROWS)/lvs
+$(ROWS)/latchup.result: $(ROWS)/flow.done scripts/latchup.rb
+	@$(TIMED) $@ $(KLAYOUT) -r scripts/latchup.rb -rd gds=$(ROWS_RES)/6_final.gds -rd top=ut_rows
+$(ROWS)/pgrid.result: $(ROWS)/flow.done tests/demo/pgrid.tcl
+	@$(TIMED) $@ UT_ODB=$(ROWS_RES)/6_final.odb UT_LABEL=rows UT_NMACROS=0 openroad -no_init -exit tests/demo/pgrid.tcl
+$(ROWS)/sta.result: $(ROWS)/flow.done tests/rows/sta.tcl tests/rows/sta_check.tcl
+	@$(TIMED) $@ $(TCLSH) tests/rows/sta_check.tcl $(ROWS_RES) $(ROWS)/sta lib/ushertaper_$(call corner_tag,tt).lib lib/ushertaper_$(call corner_tag,ss).lib
+$(ROWS)/cells.result $(ROWS)/cells.md &: $(ROWS)/flow.done tests/rows/cells.tcl
+	@$(TIMED) $(ROWS)/cells.result UT_ODB=$(ROWS_RES)/6_final.odb UT_CELLS="$(LIB_CELLS)" UT_NETLIST=$(TOP)/tests/cases/ut_rows/ut_rows.v \
+	  UT_MD=$(ROWS)/cells.md openroad -no_init -exit tests/rows/cells.tcl
+# planted fault: a tap taken out of the placed rows (the latch-up check)
+$(B)/damage/rows-tap.result: $(ROWS)/flow.done tests/rows/tap.tcl tests/rows/drop_tap.rb scripts/latchup.rb tests/verdict.tcl
+	@mkdir -p $(@D)
+	@echo "[11 damage] rows-tap"
+	@$(TIMED) $@ $(TCLSH) tests/rows/tap.tcl $(ROWS_RES)/6_final.gds $(B)/damage/rows-tap
+ROWS_RESULTS := $(ROWS)/drc.result $(ROWS)/lvs.result $(ROWS)/latchup.result $(ROWS)/pgrid.result $(ROWS)/sta.result $(ROWS)/cells.result $(B)/damage/rows-tap.result
+rows-block: $(ROWS_RESULTS) reports/rows.md
+	@cat $(ROWS_RESULTS) | grep -E "^(PASS|FAIL)"
+reports/rows.md: $(ROWS_RESULTS) $(ROWS)/cells.md scripts/rows_report.tcl tcl/report.tcl
+	@$(TCLSH) scripts/rows_report.tcl $@ $(ROWS) $(ROWS_RESULTS)
+rows-picture: $(ROWS)/flow.done scripts/picture.rb
+	@mkdir -p $(B)/png
+	klayout -zz -r scripts/picture.rb -rd gds=$(ROWS_RES)/6_final.gds -rd png=$(B)/png/ut_rows.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 # a picture of any macro: make macro-picture NAME=my_buf [CL=1p N=3 ...]
 # (builds it first when build/macro/NAME does not hold it)
 macro-picture:
@@ -549,8 +596,8 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS)
-test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/bodybias.md reports/library.md
+ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS)
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/rows.md reports/bodybias.md reports/library.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 

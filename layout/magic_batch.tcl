@@ -22,6 +22,11 @@
 # Each step prints one line per artifact and exits non-zero on error.
 
 set ::ut_top [file normalize [file join [file dirname [info script]] ..]]
+# No file locks: under make -j several Magic runs read the same slices, and
+# Magic opens a .mag that another process holds read-only, where the pSD
+# mask hints (::ut::psd_hints) do not stick and a GDS without them follows.
+# No step here writes a .mag that another step reads at the same time.
+locking disable
 source [file join $::ut_top layout slices.tcl]
 source [file join $::ut_top layout array.tcl]
 

@@ -18,7 +18,7 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
   slew_upper_threshold_pct_rise : 80;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 2.5074;
+  default_max_transition : 0.3294;
   nom_process : 1;
   nom_voltage : 1.20;
   nom_temperature : 25;
@@ -31,17 +31,17 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
   voltage_map (VDD, 1.20);
   voltage_map (VSS, 0);
   voltage_map (VBN, 0.2);
-  lu_table_template (ut_delay_7x7) {
+  lu_table_template (ut_delay_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.1740, 0.3294, 0.6408, 1.2630, 2.5074");
-    index_2 ("0.300000, 0.750000, 1.500000, 3.000000, 4.500000, 7.500000, 12.000000");
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("1.500000, 3.000000, 6.000000");
   }
-  power_lut_template (ut_power_7x7) {
+  power_lut_template (ut_power_3x3) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.1740, 0.3294, 0.6408, 1.2630, 2.5074");
-    index_2 ("0.300000, 0.750000, 1.500000, 3.000000, 4.500000, 7.500000, 12.000000");
+    index_1 ("0.0186, 0.0966, 0.3294");
+    index_2 ("1.500000, 3.000000, 6.000000");
   }
   cell (ut_buf_3p) {
     area : 186.8832;
@@ -55,8 +55,8 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
     leakage_power () { when : "A"; value : 6669.6480; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004950;
-      max_transition : 2.5074;
+      capacitance : 0.004937;
+      max_transition : 0.3294;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -64,7 +64,7 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 12.000000;
+      max_capacitance : 5.668600;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -72,69 +72,45 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (ut_delay_7x7) {
+        cell_rise (ut_delay_3x3) {
           values ( \
-            "0.3081, 0.3346, 0.3689, 0.4280, 0.4841, 0.5944, 0.7590", \
-            "0.3416, 0.3681, 0.4023, 0.4615, 0.5176, 0.6279, 0.7924", \
-            "0.3751, 0.4016, 0.4359, 0.4950, 0.5511, 0.6614, 0.8260", \
-            "0.4410, 0.4675, 0.5017, 0.5609, 0.6169, 0.7273, 0.8918", \
-            "0.5533, 0.5800, 0.6144, 0.6735, 0.7296, 0.8399, 1.0044", \
-            "0.7137, 0.7417, 0.7770, 0.8366, 0.8925, 1.0026, 1.1670", \
-            "0.9311, 0.9621, 0.9998, 1.0608, 1.1168, 1.2264, 1.3903" );
+            "0.3689, 0.4280, 0.5394", \
+            "0.4023, 0.4615, 0.5728", \
+            "0.5017, 0.5609, 0.6722" );
         }
-        cell_fall (ut_delay_7x7) {
+        cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2885, 0.3142, 0.3463, 0.3976, 0.4430, 0.5283, 0.6523", \
-            "0.3227, 0.3484, 0.3805, 0.4318, 0.4772, 0.5625, 0.6865", \
-            "0.3565, 0.3822, 0.4143, 0.4656, 0.5110, 0.5964, 0.7204", \
-            "0.4201, 0.4458, 0.4779, 0.5292, 0.5746, 0.6599, 0.7839", \
-            "0.5203, 0.5461, 0.5782, 0.6296, 0.6750, 0.7603, 0.8844", \
-            "0.6605, 0.6870, 0.7195, 0.7713, 0.8169, 0.9023, 1.0262", \
-            "0.8475, 0.8751, 0.9097, 0.9628, 1.0089, 1.0944, 1.2182" );
+            "0.3463, 0.3976, 0.4862", \
+            "0.3805, 0.4318, 0.5204", \
+            "0.4779, 0.5292, 0.6178" );
         }
-        rise_transition (ut_delay_7x7) {
+        rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0623, 0.0832, 0.1178, 0.1913, 0.2681, 0.4257, 0.6650", \
-            "0.0620, 0.0831, 0.1177, 0.1913, 0.2681, 0.4257, 0.6650", \
-            "0.0620, 0.0832, 0.1178, 0.1913, 0.2681, 0.4257, 0.6650", \
-            "0.0623, 0.0831, 0.1179, 0.1913, 0.2681, 0.4257, 0.6650", \
-            "0.0639, 0.0844, 0.1187, 0.1917, 0.2683, 0.4257, 0.6650", \
-            "0.0706, 0.0908, 0.1231, 0.1943, 0.2697, 0.4264, 0.6651", \
-            "0.0819, 0.1025, 0.1361, 0.2009, 0.2740, 0.4281, 0.6658" );
+            "0.1178, 0.1913, 0.3465", \
+            "0.1177, 0.1913, 0.3465", \
+            "0.1179, 0.1913, 0.3465" );
         }
-        fall_transition (ut_delay_7x7) {
+        fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0661, 0.0836, 0.1097, 0.1608, 0.2125, 0.3185, 0.4815", \
-            "0.0661, 0.0836, 0.1097, 0.1608, 0.2125, 0.3185, 0.4814", \
-            "0.0661, 0.0836, 0.1098, 0.1609, 0.2125, 0.3185, 0.4814", \
-            "0.0662, 0.0837, 0.1099, 0.1608, 0.2126, 0.3185, 0.4815", \
-            "0.0670, 0.0845, 0.1105, 0.1612, 0.2127, 0.3186, 0.4815", \
-            "0.0708, 0.0878, 0.1137, 0.1634, 0.2145, 0.3195, 0.4819", \
-            "0.0790, 0.0974, 0.1224, 0.1709, 0.2196, 0.3221, 0.4830" );
+            "0.1097, 0.1608, 0.2651", \
+            "0.1097, 0.1608, 0.2651", \
+            "0.1099, 0.1608, 0.2651" );
         }
       }
       internal_power () {
         related_pin : "A";
         related_pg_pin : VDD;
-        rise_power (ut_power_7x7) {
+        rise_power (ut_power_3x3) {
           values ( \
-            "0.413838, 0.413640, 0.418692, 0.427212, 0.432504, 0.437832, 0.441840", \
-            "0.413366, 0.413160, 0.418260, 0.426648, 0.431904, 0.437364, 0.441360", \
-            "0.412978, 0.412896, 0.417864, 0.426312, 0.431496, 0.437304, 0.441000", \
-            "0.412792, 0.412596, 0.417588, 0.425604, 0.430896, 0.436764, 0.440880", \
-            "0.415759, 0.413892, 0.417588, 0.424872, 0.429480, 0.435756, 0.440040", \
-            "0.430024, 0.423468, 0.424764, 0.431244, 0.435540, 0.441072, 0.446520", \
-            "0.449642, 0.436992, 0.444384, 0.450444, 0.454260, 0.456912, 0.459960" );
+            "0.418692, 0.427212, 0.435432", \
+            "0.418260, 0.426648, 0.435336", \
+            "0.417588, 0.425604, 0.434340" );
         }
-        fall_power (ut_power_7x7) {
+        fall_power (ut_power_3x3) {
           values ( \
-            "0.393054, 0.390157, 0.396137, 0.404941, 0.409715, 0.414524, 0.417704", \
-            "0.392570, 0.389651, 0.395627, 0.404431, 0.409208, 0.414024, 0.417209", \
-            "0.392101, 0.389154, 0.395098, 0.403902, 0.408690, 0.413524, 0.416722", \
-            "0.391891, 0.388711, 0.394345, 0.403013, 0.407851, 0.412816, 0.416140", \
-            "0.394084, 0.389404, 0.393821, 0.402025, 0.406979, 0.412303, 0.415998", \
-            "0.403444, 0.394934, 0.396830, 0.403325, 0.407970, 0.413491, 0.417610", \
-            "0.424410, 0.412421, 0.408529, 0.411467, 0.415093, 0.419893, 0.424086" );
+            "0.396137, 0.404941, 0.412603", \
+            "0.395627, 0.404431, 0.412100", \
+            "0.394345, 0.403013, 0.410821" );
         }
       }
     }

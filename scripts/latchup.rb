@@ -3,6 +3,8 @@
 # long strip passes it when one end is near a tie).
 #   LU.a: every part of a P+ Activ inside NWell within 20 um of an n+ NWell tie
 #   LU.b: every part of an N+ Activ inside PWell within 20 um of a p+ PWell tie
+# each measured within one well (a connected NWell, or p-well: the substrate
+# or one isolated p-well), to the ties of that well.
 # Usage: klayout -b -r scripts/latchup.rb -rd gds=IN.gds -rd top=NAME
 # Prints one PASS/FAIL line (and the worst places).
 ly = RBA::Layout.new
@@ -20,10 +22,16 @@ nfet = (nact & pwell).interacting(gat)
 pfet = (pact & nwell).interacting(gat)
 reach = (20.0 / ly.dbu).round
 bad = []
-[["LU.a", pfet, ntap, "P+ Activ in NWell", "n+ NWell tie"], ["LU.b", nfet, ptap, "N+ Activ in PWell", "p+ PWell tie"]].each do |rule, fet, tie, what, tiename|
-  far = fet - tie.sized(reach, reach, 2)
-  far.each do |p|
-    bad << "#{rule}: #{what} at #{p.bbox.to_dtype(ly.dbu)} more than 20 um from any #{tiename}"
+# a tie counts only for the diffusions of its own well: each row's isolated
+# p-well is a well of its own, and a tie in the next row's p-well, however
+# near, does not hold this one's potential
+[["LU.a", pfet, ntap, nwell, "P+ Activ in NWell", "n+ NWell tie"], ["LU.b", nfet, ptap, pwell, "N+ Activ in PWell", "p+ PWell tie"]].each do |rule, fet, tie, well, what, tiename|
+  well.each do |w|
+    wr = RBA::Region.new(w)
+    far = (fet & wr) - (tie & wr).sized(reach, reach, 2)
+    far.each do |p|
+      bad << "#{rule}: #{what} at #{p.bbox.to_dtype(ly.dbu)} more than 20 um from any #{tiename} of its well"
+    end
   end
 end
 n_fet = nfet.count + pfet.count

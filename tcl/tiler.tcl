@@ -47,8 +47,10 @@ proc ::ushertaper::tiler::T {key} { return [::ushertaper::template::get $key] }
 proc ::ushertaper::tiler::check_inputs {c_l c_y n} {
     variable f_min
     variable c_l_max
-    if {![string is double -strict $c_l] || $c_l <= 0} { return -code error "C_L must be a positive capacitance, got \"$c_l\"" }
-    if {![string is double -strict $c_y] || $c_y <= 0} { return -code error "C_y must be a positive capacitance, got \"$c_y\"" }
+    foreach {what c} [list C_L $c_l C_y $c_y] {
+        if {![string is double -strict $c]} { return -code error "$what must be a positive capacitance, got \"$c\"" }
+        if {$c <= 0} { return -code error "$what must be a positive capacitance, got [fmt $c F]" }
+    }
     if {![string is integer -strict $n] || $n <= 0} { return -code error "N must be a positive whole number of stages, got \"$n\"" }
     if {$c_l > $c_l_max} { return -code error "C_L = [fmt $c_l F] is above [fmt $c_l_max F]: not an on-chip load (a value without its unit?)" }
     if {$c_l <= $c_y} { return -code error "C_L ([fmt $c_l F]) is not above the unit stage's input capacitance C_y ([fmt $c_y F]): no buffer is needed" }

@@ -1,0 +1,14 @@
+# ut_rows: every row closed by the isolation end caps (ut_capl on the left,
+# ut_capr on the right) and body-bias taps at the legal pitch: a tap holds
+# both ties (p+ to VBN, n+ to VDD) at one x and serves the diffusions up to
+# tap_reach on either side (LU.a, LU.b), so place_tapcells' checkerboard
+# distance (the pitch in a row is twice it) is tap_reach on the site grid.
+# The numbers come from the slice template (tcl/template.tcl).  Env: UT_HOME.
+source $::env(UT_HOME)/tcl/template.tcl
+set reach [::ushertaper::template::get tap_reach]
+set site [::ushertaper::template::get pitch]
+set dist [expr {floor($reach / $site) * $site}]
+puts "tapcell: ut_tap every [format %.2f [expr {2 * $dist}]] um in a row, rows staggered by [format %.2f $dist] um (tap_reach $reach um)"
+cut_rows
+place_endcaps -left_edge ut_capl -right_edge ut_capr
+place_tapcells -master ut_tap -distance $dist

@@ -56,8 +56,8 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at the six corners, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
-| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
+| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD: count, timing, a tap taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `rows.md` (the slices placed and routed by OpenROAD), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
@@ -85,7 +85,7 @@ caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diff
 `reports/characterisation.md`, `nopt` `reports/nopt_sg13g2.md`, `paper` `reports/paper.md`;
 `macros`, `macro-checks`, `macros-report` and `macros-update` do the same for the
 default macros (see Macros); `macro NAME= CL= [N= | TMAX= CORNER= POLARITY=]` tiles and signs off
-any macro, `sizing-report` writes `reports/sizing.md`, `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
+any macro, `sizing-report` writes `reports/sizing.md`, `rows-block` places and routes the slices as row cells (`reports/rows.md`), `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
 `gnuplot-nox`; `make plots` stops at once, before any work, when gnuplot is missing), both into
 `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
 `verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
@@ -249,3 +249,22 @@ LVS against the flow's CDL with our macros' transistor-level CDL (macros flatten
 OpenSTA at tt and ss with the kit's and our Liberty, OpenROAD's power-grid check of VDD, VSS and VBN,
 and a planted fault (the 225 fF macro's A and Y swapped in its CDL). Figures: `reports/demo.md`.
 `make demo-picture` draws the block into `build/png/ut_demo.png`.
+
+## The slices as row cells
+
+The slices are standard cells on the kit's `CoreSite` (0.48 x 3.78 um), so OpenROAD can place them
+itself. `make rows-block` runs OpenROAD-flow-scripts on `tests/cases/ut_rows` (work folder
+`build/rows`): a netlist of slices alone (a taper `ut_in`, `ut_inv_1` .. `ut_inv_16`, a second chain,
+`ut_tie`), placed by global and detailed placement; `place_endcaps` closes every row with
+`ut_capl`/`ut_capr`, `place_tapcells` puts a `ut_tap` every 2 x 19.68 um in a row, rows staggered
+(`tapcell.tcl`: the template's `tap_reach` on the site grid), and filler insertion fills with
+`ut_fill`. The flow reads the committed `lef/ushertaper.lef` and `lib/ushertaper_*.lib` and each
+slice's own GDS (`build/gds`). Supplies (`pdn.tcl`, `straps.tcl`): VDD and VSS are the Metal1 rails;
+each of VDD, VSS and VBN runs on a Metal4 trunk over an end-cap column to a block pin on the die's
+bottom edge. Never connect the VDD rails to an upper grid with via stacks on the rail: the VBN
+track (Metal3) lies over every VDD rail, and such a stack shorts VBN to VDD. VDD is taken from the
+right caps' n+ tie instead, as a macro's VDD strap is. Checks: the kit's DRC on the merged GDS,
+the kit's KLayout LVS against the flow's netlist with our hand-written CDL, our latch-up check
+(LU.a/LU.b, each well's diffusions to that well's ties), OpenROAD's power-grid check of VDD, VSS and
+VBN, OpenSTA at tt and ss with our Liberty alone, the count of every slice the flow placed, and a
+planted fault (a tap taken out). Figures: `reports/rows.md`; `make rows-picture` draws the block.
