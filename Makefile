@@ -508,9 +508,9 @@ USER_RESULTS := $(USER)/drc.result $(USER)/lvs.result $(USER)/pgrid.result $(USE
 user-block: $(USER_RESULTS)
 	@cat $(USER_RESULTS) | grep -E "^(PASS|FAIL)"
 # ---- 11. the slices as row cells (tests/cases/ut_rows): OpenROAD places
-# every slice from a netlist, inserts the end caps, taps and filler, routes;
-# the views it reads are the committed LEF and Liberty and each slice's own
-# GDS (build/gds)
+# every slice from a netlist in a region of rows beside the kit's rows and
+# cells, inserts the end caps, taps and filler, routes; the views it reads
+# are the committed LEF and Liberty and each slice's own GDS (build/gds)
 ROWS := $(B)/rows
 ROWS_RES := $(ROWS)/results/ihp-sg13g2/ut_rows/base
 $(ROWS)/flow.done: $(SLICE_GDS) lef/ushertaper.lef $(LIB_FILES) tcl/template.tcl $(wildcard tests/cases/ut_rows/*)
@@ -520,11 +520,11 @@ $(ROWS)/flow.done: $(SLICE_GDS) lef/ushertaper.lef $(LIB_FILES) tcl/template.tcl
 	@grep -E "^(tapcell|straps):" $(ROWS)/flow.log || true
 	@touch $@
 # LVS netlist: the flow's netlist as CDL (from the Verilog, not the layout)
-# with the hand-written CDL of the slices
+# with the kit's and our hand-written CDL
 $(ROWS)/lvs.cdl: $(ROWS)/flow.done cdl/ushertaper.cdl flow/write_cdl.tcl
-	@UT_ODB=$(ROWS_RES)/6_final.odb UT_MASTERS="$(TOP)/cdl/ushertaper.cdl" UT_OUT=$(ROWS)/block.cdl \
+	@UT_ODB=$(ROWS_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(TOP)/cdl/ushertaper.cdl" UT_OUT=$(ROWS)/block.cdl \
 	  openroad -no_init -exit flow/write_cdl.tcl > $(ROWS)/write_cdl.log 2>&1
-	@cat cdl/ushertaper.cdl $(ROWS)/block.cdl > $@.tmp && mv $@.tmp $@
+	@cat $(ORFS_CDL) cdl/ushertaper.cdl $(ROWS)/block.cdl > $@.tmp && mv $@.tmp $@
 $(ROWS)/flat.gds: $(ROWS)/flow.done scripts/flatten.rb
 	@$(KLAYOUT) -r scripts/flatten.rb -rd in=$(ROWS_RES)/6_final.gds -rd out=$@ -rd top=ut_rows > $(ROWS)/flatten.log 2>&1
 $(ROWS)/drc.result: $(ROWS)/flow.done scripts/check.tcl
@@ -538,16 +538,19 @@ $(ROWS)/latchup.result: $(ROWS)/flow.done scripts/latchup.rb
 $(ROWS)/pgrid.result: $(ROWS)/flow.done tests/demo/pgrid.tcl
 	@$(TIMED) $@ UT_ODB=$(ROWS_RES)/6_final.odb UT_LABEL=rows UT_NMACROS=0 openroad -no_init -exit tests/demo/pgrid.tcl
 $(ROWS)/sta.result: $(ROWS)/flow.done tests/rows/sta.tcl tests/rows/sta_check.tcl
-	@$(TIMED) $@ $(TCLSH) tests/rows/sta_check.tcl $(ROWS_RES) $(ROWS)/sta lib/ushertaper_$(call corner_tag,tt).lib lib/ushertaper_$(call corner_tag,ss).lib
+	@$(TIMED) $@ $(TCLSH) tests/rows/sta_check.tcl $(ROWS_RES) $(ROWS)/sta \
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib lib/ushertaper_$(call corner_tag,tt).lib" \
+	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib lib/ushertaper_$(call corner_tag,ss).lib"
 $(ROWS)/cells.result $(ROWS)/cells.md &: $(ROWS)/flow.done tests/rows/cells.tcl
 	@$(TIMED) $(ROWS)/cells.result UT_ODB=$(ROWS_RES)/6_final.odb UT_CELLS="$(LIB_CELLS)" UT_NETLIST=$(TOP)/tests/cases/ut_rows/ut_rows.v \
 	  UT_MD=$(ROWS)/cells.md openroad -no_init -exit tests/rows/cells.tcl
-# planted fault: a tap taken out of the placed rows (the latch-up check)
-$(B)/damage/rows-tap.result: $(ROWS)/flow.done tests/rows/tap.tcl tests/rows/drop_tap.rb scripts/latchup.rb tests/verdict.tcl
+# planted faults: taps taken out of the placed rows (the latch-up check),
+# nBuLay removed (the block's LVS)
+$(B)/damage/rows-%.result: $(ROWS)/flow.done $(ROWS)/flat.gds $(ROWS)/lvs.cdl tests/rows/damage.tcl tests/rows/drop_tap.rb scripts/latchup.rb scripts/damage.rb scripts/check.tcl tests/verdict.tcl
 	@mkdir -p $(@D)
-	@echo "[11 damage] rows-tap"
-	@$(TIMED) $@ $(TCLSH) tests/rows/tap.tcl $(ROWS_RES)/6_final.gds $(B)/damage/rows-tap
-ROWS_RESULTS := $(ROWS)/drc.result $(ROWS)/lvs.result $(ROWS)/latchup.result $(ROWS)/pgrid.result $(ROWS)/sta.result $(ROWS)/cells.result $(B)/damage/rows-tap.result
+	@echo "[11 damage] rows-$*"
+	@$(TIMED) $@ $(TCLSH) tests/rows/damage.tcl rows-$* $(ROWS) $(ROWS_RES)/6_final.gds $(B)/damage/rows-$*
+ROWS_RESULTS := $(ROWS)/drc.result $(ROWS)/lvs.result $(ROWS)/latchup.result $(ROWS)/pgrid.result $(ROWS)/sta.result $(ROWS)/cells.result $(B)/damage/rows-tap.result $(B)/damage/rows-nbulay.result
 rows-block: $(ROWS_RESULTS) reports/rows.md
 	@cat $(ROWS_RESULTS) | grep -E "^(PASS|FAIL)"
 reports/rows.md: $(ROWS_RESULTS) $(ROWS)/cells.md scripts/rows_report.tcl tcl/report.tcl

@@ -1,26 +1,27 @@
 # sta_check.tcl -- OpenSTA times the routed ut_rows block at tt and ss with
-# our Liberty only (every cell on its paths is a slice): a path to each
-# output through our cells' arcs, no setup slack negative, no error.
-# One PASS/FAIL line.  Usage: tclsh tests/rows/sta_check.tcl RESULTS_DIR LOGDIR TT_LIB SS_LIB
+# the kit's and our Liberty: a path to each slice output (y1 y2 y3) through
+# our slices' arcs, to the kit's output k, no setup slack negative, no
+# error or warning.  One PASS/FAIL line.
+# Usage: tclsh tests/rows/sta_check.tcl RESULTS_DIR LOGDIR TT_LIBS SS_LIBS
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv res logdir tt ss
 file mkdir $logdir
 set bad {}
 set figs {}
-foreach corner {tt ss} lib [list $tt $ss] {
-    set ::env(UT_LIBS) $lib
+foreach corner {tt ss} libs [list $tt $ss] {
+    set ::env(UT_LIBS) $libs
     set ::env(UT_NETLIST) $res/6_final.v
     set ::env(UT_SPEF) $res/6_final.spef
     set ::env(UT_SDC) $res/6_final.sdc
     catch {exec sta -no_init -no_splash -exit $top/tests/rows/sta.tcl} out
     set fh [open $logdir/sta_$corner.log w]; puts $fh $out; close $fh
     if {[regexp -line {^(Error|\[ERROR|Warning).*$} $out e]} { lappend bad "$corner: $e" }
-    foreach o {y1 y2 y3} {
+    foreach o {y1 y2 y3 k} {
         if {![regexp "OUTPUT $o\n(.*?)(OUTPUT|WORST)" $out -> path]} { lappend bad "$corner: no path to $o"; continue }
         # the arcs of our slices on the path: "  incr  time ^ u16/Y (ut_inv_16)"
         set arcs [regexp -all -line {\s[v^] \S+/Y \(ut_(inv_\d+|in)\)} $path]
         if {![regexp {(-?[0-9.]+)\s+slack} $path -> slack]} { lappend bad "$corner: no slack on the path to $o"; continue }
-        if {$arcs == 0} { lappend bad "$corner: no arc of a slice on the path to $o" }
+        if {$arcs == 0 && $o ne "k"} { lappend bad "$corner: no arc of a slice on the path to $o" }
         if {$slack < 0} { lappend bad "$corner: negative slack $slack ns to $o" }
         if {![regexp {([0-9.]+)\s+data arrival time} $path -> arr]} { set arr ? }
         lappend figs "$corner $o: $arcs slice arcs, arrival $arr ns, slack $slack ns"
@@ -28,4 +29,4 @@ foreach corner {tt ss} lib [list $tt $ss] {
 }
 puts [join $figs \n]
 if {[llength $bad]} { puts [join $bad \n]; puts "FAIL sta-rows: [llength $bad] problems"; exit 1 }
-puts "PASS sta-rows: tt and ss timed with our Liberty, paths to y1 y2 y3 through the slices' arcs, no negative slack"
+puts "PASS sta-rows: tt and ss timed with the kit's and our Liberty, paths to y1 y2 y3 through the slices' arcs and to k, no negative slack"

@@ -1,4 +1,4 @@
-# ut_rows: the supplies of the slices' rows.  VDD and VSS are the Metal1
+# ut_rows: the supplies of every row.  VDD and VSS are the Metal1
 # rails the slices abut (followpins); the platform's via stacks from the
 # rails to its upper grid would pierce the VBN track (Metal3 over every VDD
 # rail), so the rails join the block pins through the end caps instead

@@ -11,8 +11,11 @@
 # The VBN tracks and the caps' VDD tie Metal1 are drawn again as the nets'
 # special wiring (the same shapes as the cells'), so that OpenROAD's
 # power-grid check follows each net from its pin to every slice.
+# The kit's rows below the region (and the empty rows of the gap) get a stack
+# on each of their rails where the VDD and VSS trunks cross them.
 # The numbers come from the slice template (tcl/template.tcl).  Env: UT_HOME.
 source $::env(UT_HOME)/tcl/template.tcl
+source $::env(UT_HOME)/tests/cases/ut_rows/region.tcl
 # (a namespace: ORFS sources this file inside a proc)
 namespace eval ::ut_rows_straps {
 proc T {key} { return [::ushertaper::template::get $key] }
@@ -82,6 +85,20 @@ proc run {} {
         if {$net eq "NULL"} { error "straps: no net $netname (pdn.tcl makes it)" }
         set points {}
         foreach i [column $master] { lappend points [place_point $i $lx $ly] }
+        # the other rows (the kit's and the gap's): a stack on each of their
+        # rails of this net where the trunk crosses them; no VBN track lies
+        # over those rails, but the region's edge rail carries one
+        if {$netname ne "VBN"} {
+            set x0 [lindex $points 0 0]
+            lassign [::ut_rows::region_y] ut_y0 ut_y1
+            foreach r [::ut_rows::other_rows] {
+                lassign [$r getOrigin] - ry
+                set vss_low [expr {[$r getOrient] eq "R0"}]
+                set ry [expr {($netname eq "VSS") == $vss_low ? $ry : $ry + [[$r getSite] getHeight]}]
+                if {$ry >= $ut_y0 && $ry <= $ut_y1} continue
+                lappend points [list $x0 $ry]
+            }
+        }
         set points [lsort -unique $points]
         set x [lindex $points 0 0]
         set ys [lsort -integer [lmap p $points { lindex $p 1 }]]

@@ -56,7 +56,7 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at the six corners, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD: count, timing, a tap taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD beside the kit's rows: count, timing, taps and nBuLay taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
 | `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `rows.md` (the slices placed and routed by OpenROAD), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
@@ -253,18 +253,27 @@ and a planted fault (the 225 fF macro's A and Y swapped in its CDL). Figures: `r
 ## The slices as row cells
 
 The slices are standard cells on the kit's `CoreSite` (0.48 x 3.78 um), so OpenROAD can place them
-itself. `make rows-block` runs OpenROAD-flow-scripts on `tests/cases/ut_rows` (work folder
-`build/rows`): a netlist of slices alone (a taper `ut_in`, `ut_inv_1` .. `ut_inv_16`, a second chain,
-`ut_tie`), placed by global and detailed placement; `place_endcaps` closes every row with
-`ut_capl`/`ut_capr`, `place_tapcells` puts a `ut_tap` every 2 x 19.68 um in a row, rows staggered
-(`tapcell.tcl`: the template's `tap_reach` on the site grid), and filler insertion fills with
-`ut_fill`. The flow reads the committed `lef/ushertaper.lef` and `lib/ushertaper_*.lib` and each
-slice's own GDS (`build/gds`). Supplies (`pdn.tcl`, `straps.tcl`): VDD and VSS are the Metal1 rails;
-each of VDD, VSS and VBN runs on a Metal4 trunk over an end-cap column to a block pin on the die's
-bottom edge. Never connect the VDD rails to an upper grid with via stacks on the rail: the VBN
-track (Metal3) lies over every VDD rail, and such a stack shorts VBN to VDD. VDD is taken from the
-right caps' n+ tie instead, as a macro's VDD strap is. Checks: the kit's DRC on the merged GDS,
-the kit's KLayout LVS against the flow's netlist with our hand-written CDL, our latch-up check
-(LU.a/LU.b, each well's diffusions to that well's ties), OpenROAD's power-grid check of VDD, VSS and
-VBN, OpenSTA at tt and ss with our Liberty alone, the count of every slice the flow placed, and a
-planted fault (a tap taken out). Figures: `reports/rows.md`; `make rows-picture` draws the block.
+itself, in a region of rows beside the kit's. `make rows-block` runs OpenROAD-flow-scripts on
+`tests/cases/ut_rows` (work folder `build/rows`): a kit flop feeds a taper of slices (`ut_in`,
+`ut_inv_1` .. `ut_inv_16`), a second chain and `ut_tie` sit beside it, kit inverters take a node of the
+taper. The slices' region is a voltage domain over the core's upper part (`domain.tcl`,
+`UT_REGION` in `config.mk`): `initialize_floorplan` gives it rows of its own and leaves six rows free
+between it and the kit's rows, the boundary that keeps the rings, nBuLay and the VBN track clear of
+the kit's wells (`tapcell.tcl` puts empty rows under a placement blockage there, for the detailed
+placer). In the region, `place_endcaps` closes every row with `ut_capl`/`ut_capr` and
+`place_tapcells` puts a `ut_tap` every 2 x 19.68 um in a row, rows staggered (the template's
+`tap_reach` on the site grid; what they put in the kit's rows is taken out); filler insertion fills
+the region with `ut_fill` (`fill.tcl`) and the kit's rows with the kit's fillers. The flow reads the
+committed `lef/ushertaper.lef` and `lib/ushertaper_*.lib` and each slice's own GDS (`build/gds`).
+Supplies (`pdn.tcl`, `straps.tcl`): VDD and VSS are the Metal1 rails; each of VDD, VSS and VBN runs
+on a Metal4 trunk over an end-cap column to a block pin on the die's bottom edge, with a stack on
+every kit rail the VDD and VSS trunks cross. Never connect the region's VDD rails to an upper grid
+with via stacks on the rail: the VBN track (Metal3) lies over every VDD rail of our rows, and such a
+stack shorts VBN to VDD. VDD is taken from the right caps' n+ tie instead, as a macro's VDD strap is.
+Checks: the kit's DRC on the merged GDS, the kit's KLayout LVS against the flow's netlist with the
+kit's and our hand-written CDL, our latch-up check (LU.a/LU.b, each well's diffusions to that well's
+ties), OpenROAD's power-grid check of VDD, VSS and VBN, OpenSTA at tt and ss with the kit's and our
+Liberty, the count of every slice the flow placed (only in the region; the kit's cells only outside
+it), and planted faults (taps taken out: the latch-up check; nBuLay removed: LVS, since the kit's
+cells tie the substrate to VSS outside the rings). Figures: `reports/rows.md`; `make rows-picture` draws the
+block.
