@@ -430,6 +430,25 @@ sizing-report: $(foreach l,$(SIZING_LOADS),$(B)/sizing/part-$(l).rows)
 orfs_run = rm -rf $(1)/results $(1)/logs $(1)/objects $(1)/reports $(1)/flow.log && cd $(1) && for step in synth finish; do \
 	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(2) WORK_HOME=$(1) $(3) $$step >> $(1)/flow.log 2>&1 \
 	  || { tail -40 $(1)/flow.log; exit 1; }; done
+# $(call block_checks,DIR,RESULTS,TOP,STEP,CDL,LABEL,NMACROS): a routed
+# block's LVS netlist (the flow's netlist as CDL, from the Verilog and not
+# the layout, after the kit's CDL and ours: CDL), the kit's DRC on its
+# merged GDS, the kit's KLayout LVS on DIR/lvs_flat.gds, and OpenROAD's
+# power-grid check of VDD, VSS and VBN (VBN on NMACROS macros)
+define block_checks
+$(1)/lvs.cdl: $(1)/flow.done $(5) flow/write_cdl.tcl
+	@UT_ODB=$(2)/6_final.odb UT_MASTERS="$$(ORFS_CDL) $(5)" UT_OUT=$(1)/block.cdl \
+	  openroad -no_init -exit flow/write_cdl.tcl > $(1)/write_cdl.log 2>&1
+	@cat $$(ORFS_CDL) $(5) $(1)/block.cdl > $$@.tmp && mv $$@.tmp $$@
+$(1)/drc.result: $(1)/flow.done scripts/check.tcl
+	@echo "[$(4) drc] $(3)"
+	@$$(TIMED) $$@ $$(TCLSH) scripts/check.tcl drc $(2)/6_final.gds $(3) $(1)/drc
+$(1)/lvs.result: $(1)/lvs_flat.gds $(1)/lvs.cdl scripts/check.tcl
+	@echo "[$(4) lvs-klayout] $(3)"
+	@$$(TIMED) $$@ $$(TCLSH) scripts/check.tcl lvs-klayout $(1)/lvs_flat.gds $(1)/lvs.cdl $(3) $(1)/lvs
+$(1)/pgrid.result: $(1)/flow.done tests/demo/pgrid.tcl
+	@$$(TIMED) $$@ UT_ODB=$(2)/6_final.odb UT_LABEL=$(6) UT_NMACROS=$(7) openroad -no_init -exit tests/demo/pgrid.tcl
+endef
 # ---- 9. the demonstrator block: OpenROAD-flow-scripts, then our checks ------
 DEMO_MACROS := ut_buf_225f ut_buf_3p ut_sampler
 DEMO := $(B)/demo
@@ -447,24 +466,13 @@ $(DEMO)/flow.done: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) $(wild
 $(DEMO)/ut_macros.cdl: $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/views.done) cdl/ushertaper.cdl scripts/cdl_merge.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/cdl_merge.tcl $@ cdl/ushertaper.cdl $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m).cdl)
-$(DEMO)/lvs.cdl: $(DEMO)/flow.done $(DEMO)/ut_macros.cdl flow/write_cdl.tcl
-	@UT_ODB=$(DEMO_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(DEMO)/ut_macros.cdl" UT_OUT=$(DEMO)/block.cdl \
-	  openroad -no_init -exit flow/write_cdl.tcl > $(DEMO)/write_cdl.log 2>&1
-	@cat $(ORFS_CDL) $(DEMO)/ut_macros.cdl $(DEMO)/block.cdl > $@.tmp && mv $@.tmp $@
 $(DEMO)/lvs_flat.gds: $(DEMO)/flow.done scripts/flatten_macros.rb
 	@$(KLAYOUT) -r scripts/flatten_macros.rb -rd in=$(DEMO_RES)/6_final.gds -rd out=$@ -rd macros=$$(echo $(DEMO_MACROS) | tr ' ' ,)
-$(DEMO)/drc.result: $(DEMO)/flow.done scripts/check.tcl
-	@echo "[9 drc] ut_demo"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(DEMO_RES)/6_final.gds ut_demo $(DEMO)/drc
-$(DEMO)/lvs.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl scripts/check.tcl
-	@echo "[9 lvs-klayout] ut_demo"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl ut_demo $(DEMO)/lvs
-$(DEMO)/sta.result: $(DEMO)/flow.done tests/demo/sta.tcl tests/demo/sta_check.tcl
+$(eval $(call block_checks,$(DEMO),$(DEMO_RES),ut_demo,9,$(DEMO)/ut_macros.cdl,demo,3))
+$(DEMO)/sta.result: $(DEMO)/flow.done tests/demo/sta.tcl tests/demo/sta_check.tcl tests/sta/block.tcl
 	@$(TIMED) $@ $(TCLSH) tests/demo/sta_check.tcl $(DEMO_RES) $(DEMO)/sta \
 	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_$(call corner_tag,tt).lib)" \
 	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(foreach m,$(DEMO_MACROS),$(B)/macro/$(m)/$(m)_$(call corner_tag,ss).lib)"
-$(DEMO)/pgrid.result: $(DEMO)/flow.done tests/demo/pgrid.tcl
-	@$(TIMED) $@ UT_ODB=$(DEMO_RES)/6_final.odb UT_LABEL=demo UT_NMACROS=3 openroad -no_init -exit tests/demo/pgrid.tcl
 # planted fault: the 225 fF macro's A and Y swapped in its CDL: the block's LVS must fail
 $(B)/damage/demo-swap.result: $(DEMO)/lvs_flat.gds $(DEMO)/lvs.cdl tests/demo/swap.tcl tests/verdict.tcl scripts/check.tcl
 	@mkdir -p $(@D)
@@ -488,20 +496,9 @@ $(USER)/flow.done: $(B)/macro/$(USER_MACRO)/views.done $(wildcard tests/cases/ut
 $(USER)/ut_macros.cdl: $(B)/macro/$(USER_MACRO)/views.done cdl/ushertaper.cdl scripts/cdl_merge.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/cdl_merge.tcl $@ cdl/ushertaper.cdl $(B)/macro/$(USER_MACRO)/$(USER_MACRO).cdl
-$(USER)/lvs.cdl: $(USER)/flow.done $(USER)/ut_macros.cdl flow/write_cdl.tcl
-	@UT_ODB=$(USER_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(USER)/ut_macros.cdl" UT_OUT=$(USER)/block.cdl \
-	  openroad -no_init -exit flow/write_cdl.tcl > $(USER)/write_cdl.log 2>&1
-	@cat $(ORFS_CDL) $(USER)/ut_macros.cdl $(USER)/block.cdl > $@.tmp && mv $@.tmp $@
 $(USER)/lvs_flat.gds: $(USER)/flow.done scripts/flatten_macros.rb
 	@$(KLAYOUT) -r scripts/flatten_macros.rb -rd in=$(USER_RES)/6_final.gds -rd out=$@ -rd macros=$(USER_MACRO)
-$(USER)/drc.result: $(USER)/flow.done scripts/check.tcl
-	@echo "[10 drc] ut_user"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(USER_RES)/6_final.gds ut_user $(USER)/drc
-$(USER)/lvs.result: $(USER)/lvs_flat.gds $(USER)/lvs.cdl scripts/check.tcl
-	@echo "[10 lvs-klayout] ut_user"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(USER)/lvs_flat.gds $(USER)/lvs.cdl ut_user $(USER)/lvs
-$(USER)/pgrid.result: $(USER)/flow.done tests/demo/pgrid.tcl
-	@$(TIMED) $@ UT_ODB=$(USER_RES)/6_final.odb UT_LABEL=user UT_NMACROS=1 openroad -no_init -exit tests/demo/pgrid.tcl
+$(eval $(call block_checks,$(USER),$(USER_RES),ut_user,10,$(USER)/ut_macros.cdl,user,1))
 $(USER)/warnings.result: $(USER)/flow.done tests/user/warnings.tcl
 	@$(TIMED) $@ $(TCLSH) tests/user/warnings.tcl $(USER) $(USER_MACRO)
 USER_RESULTS := $(USER)/drc.result $(USER)/lvs.result $(USER)/pgrid.result $(USER)/warnings.result
@@ -519,25 +516,12 @@ $(ROWS)/flow.done: $(SLICE_GDS) lef/ushertaper.lef $(LIB_FILES) tcl/template.tcl
 	@$(call orfs_run,$(ROWS),$(TOP)/tests/cases/ut_rows/config.mk,UT_HOME=$(TOP) UT_BUILD=$(B))
 	@grep -E "^(tapcell|straps):" $(ROWS)/flow.log || true
 	@touch $@
-# LVS netlist: the flow's netlist as CDL (from the Verilog, not the layout)
-# with the kit's and our hand-written CDL
-$(ROWS)/lvs.cdl: $(ROWS)/flow.done cdl/ushertaper.cdl flow/write_cdl.tcl
-	@UT_ODB=$(ROWS_RES)/6_final.odb UT_MASTERS="$(ORFS_CDL) $(TOP)/cdl/ushertaper.cdl" UT_OUT=$(ROWS)/block.cdl \
-	  openroad -no_init -exit flow/write_cdl.tcl > $(ROWS)/write_cdl.log 2>&1
-	@cat $(ORFS_CDL) cdl/ushertaper.cdl $(ROWS)/block.cdl > $@.tmp && mv $@.tmp $@
-$(ROWS)/flat.gds: $(ROWS)/flow.done scripts/flatten.rb
+$(ROWS)/lvs_flat.gds: $(ROWS)/flow.done scripts/flatten.rb
 	@$(KLAYOUT) -r scripts/flatten.rb -rd in=$(ROWS_RES)/6_final.gds -rd out=$@ -rd top=ut_rows > $(ROWS)/flatten.log 2>&1
-$(ROWS)/drc.result: $(ROWS)/flow.done scripts/check.tcl
-	@echo "[11 drc] ut_rows"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl drc $(ROWS_RES)/6_final.gds ut_rows $(ROWS)/drc
-$(ROWS)/lvs.result: $(ROWS)/flat.gds $(ROWS)/lvs.cdl scripts/check.tcl
-	@echo "[11 lvs-klayout] ut_rows"
-	@$(TIMED) $@ $(TCLSH) scripts/check.tcl lvs-klayout $(ROWS)/flat.gds $(ROWS)/lvs.cdl ut_rows $(ROWS)/lvs
+$(eval $(call block_checks,$(ROWS),$(ROWS_RES),ut_rows,11,$(TOP)/cdl/ushertaper.cdl,rows,0))
 $(ROWS)/latchup.result: $(ROWS)/flow.done scripts/latchup.rb
 	@$(TIMED) $@ $(KLAYOUT) -r scripts/latchup.rb -rd gds=$(ROWS_RES)/6_final.gds -rd top=ut_rows
-$(ROWS)/pgrid.result: $(ROWS)/flow.done tests/demo/pgrid.tcl
-	@$(TIMED) $@ UT_ODB=$(ROWS_RES)/6_final.odb UT_LABEL=rows UT_NMACROS=0 openroad -no_init -exit tests/demo/pgrid.tcl
-$(ROWS)/sta.result: $(ROWS)/flow.done tests/rows/sta.tcl tests/rows/sta_check.tcl
+$(ROWS)/sta.result: $(ROWS)/flow.done tests/rows/sta.tcl tests/rows/sta_check.tcl tests/sta/block.tcl
 	@$(TIMED) $@ $(TCLSH) tests/rows/sta_check.tcl $(ROWS_RES) $(ROWS)/sta \
 	  "$(KIT_LIBDIR)/sg13g2_stdcell_typ_1p20V_25C.lib lib/ushertaper_$(call corner_tag,tt).lib" \
 	  "$(KIT_LIBDIR)/sg13g2_stdcell_slow_1p08V_125C.lib lib/ushertaper_$(call corner_tag,ss).lib"
@@ -546,7 +530,7 @@ $(ROWS)/cells.result $(ROWS)/cells.md &: $(ROWS)/flow.done tests/rows/cells.tcl
 	  UT_MD=$(ROWS)/cells.md openroad -no_init -exit tests/rows/cells.tcl
 # planted faults: taps taken out of the placed rows (the latch-up check),
 # nBuLay removed (the block's LVS)
-$(B)/damage/rows-%.result: $(ROWS)/flow.done $(ROWS)/flat.gds $(ROWS)/lvs.cdl tests/rows/damage.tcl tests/rows/drop_tap.rb scripts/latchup.rb scripts/damage.rb scripts/check.tcl tests/verdict.tcl
+$(B)/damage/rows-%.result: $(ROWS)/flow.done $(ROWS)/lvs_flat.gds $(ROWS)/lvs.cdl tests/rows/damage.tcl tests/rows/drop_tap.rb scripts/latchup.rb scripts/damage.rb scripts/check.tcl tests/verdict.tcl
 	@mkdir -p $(@D)
 	@echo "[11 damage] rows-$*"
 	@$(TIMED) $@ $(TCLSH) tests/rows/damage.tcl rows-$* $(ROWS) $(ROWS_RES)/6_final.gds $(B)/damage/rows-$*

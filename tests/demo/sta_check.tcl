@@ -4,17 +4,12 @@
 # Usage: tclsh tests/demo/sta_check.tcl RESULTS_DIR LOGDIR TT_LIBS SS_LIBS
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv res logdir tt ss
-file mkdir $logdir
+source [file join $top tests sta block.tcl]
 set bad {}
 set figs {}
 foreach corner {tt ss} libs [list $tt $ss] {
-    set ::env(UT_LIBS) $libs
-    set ::env(UT_NETLIST) $res/6_final.v
-    set ::env(UT_SPEF) $res/6_final.spef
-    set ::env(UT_SDC) $res/6_final.sdc
-    catch {exec sta -no_init -no_splash -exit $top/tests/demo/sta.tcl} out
-    set fh [open $logdir/sta_$corner.log w]; puts $fh $out; close $fh
-    if {[regexp -line {^(Error|\[ERROR).*$} $out e]} { lappend bad "$corner: $e" }
+    lassign [sta_block $top/tests/demo/sta.tcl $res $logdir $corner $libs] out problem
+    if {$problem ne ""} { lappend bad $problem }
     foreach inst {u_buf225 u_buf3p u_sampler} {
         # the macro's output line of its path: "  incr  time ^ u_x/Y (cell)"
         if {![regexp "MACRO $inst\n(.*?)(MACRO|WORST)" $out -> path]} { lappend bad "$corner: no path through $inst"; continue }

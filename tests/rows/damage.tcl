@@ -22,8 +22,8 @@ switch -- $kind {
         result $caught [expr {$caught ? "taps removed from the placed rows caught by the latch-up check" : "missing taps NOT caught"}]
     }
     rows-nbulay {
-        if {![run_check scripts/check.tcl lvs-klayout $rows/flat.gds $rows/lvs.cdl ut_rows $work/ctl]} { result 0 "control: the block fails LVS; the fault test proves nothing" }
-        exec klayout -b -r $top/scripts/damage.rb -rd in=$rows/flat.gds -rd out=$work/dmg.gds -rd op=drop:32/0
+        if {![run_check scripts/check.tcl lvs-klayout $rows/lvs_flat.gds $rows/lvs.cdl ut_rows $work/ctl]} { result 0 "control: the block fails LVS; the fault test proves nothing" }
+        exec klayout -b -r $top/scripts/damage.rb -rd in=$rows/lvs_flat.gds -rd out=$work/dmg.gds -rd op=drop:32/0
         set caught [expr {![run_check scripts/check.tcl lvs-klayout $work/dmg.gds $rows/lvs.cdl ut_rows $work/dmg]}]
         result $caught [expr {$caught ? "nBuLay removed from the placed rows caught by the block's LVS" : "missing nBuLay NOT caught"}]
     }

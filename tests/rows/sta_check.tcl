@@ -5,17 +5,12 @@
 # Usage: tclsh tests/rows/sta_check.tcl RESULTS_DIR LOGDIR TT_LIBS SS_LIBS
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lassign $argv res logdir tt ss
-file mkdir $logdir
+source [file join $top tests sta block.tcl]
 set bad {}
 set figs {}
 foreach corner {tt ss} libs [list $tt $ss] {
-    set ::env(UT_LIBS) $libs
-    set ::env(UT_NETLIST) $res/6_final.v
-    set ::env(UT_SPEF) $res/6_final.spef
-    set ::env(UT_SDC) $res/6_final.sdc
-    catch {exec sta -no_init -no_splash -exit $top/tests/rows/sta.tcl} out
-    set fh [open $logdir/sta_$corner.log w]; puts $fh $out; close $fh
-    if {[regexp -line {^(Error|\[ERROR|Warning).*$} $out e]} { lappend bad "$corner: $e" }
+    lassign [sta_block $top/tests/rows/sta.tcl $res $logdir $corner $libs -strict] out problem
+    if {$problem ne ""} { lappend bad $problem }
     foreach o {y1 y2 y3 k} {
         if {![regexp "OUTPUT $o\n(.*?)(OUTPUT|WORST)" $out -> path]} { lappend bad "$corner: no path to $o"; continue }
         # the arcs of our slices on the path: "  incr  time ^ u16/Y (ut_inv_16)"
