@@ -259,7 +259,7 @@ LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl tests/lef/boundary.rb tests/abut/assemble.rb tests/abut/pull_psd.rb $(SLICE_GDS) $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
+$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl tests/lef/boundary.rb tests/abut/assemble.rb tests/abut/pull_psd.rb $(SLICE_GDS) $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds $(B)/abut/pairs.result
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TIMED) $@ $(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$*
@@ -283,10 +283,16 @@ CORNER_ut_sz_3p_500p := tt
 CL_ut_sz_1p_400p := 1p
 TMAX_ut_sz_1p_400p := 400p
 CORNER_ut_sz_1p_400p := tt
-# (their Liberty at tt and ss only: the six corners cost CI time, and the
-# default macros and the user's block's macro carry them)
+# (characterised at tt and ss only, at their design point: C_L and the
+# design input transition.  What make test asks of them is the sign-off:
+# DRC, both LVS paths, function at tt and ss, latch-up, the LEF rules.  The
+# Liberty rules are checked on the default macros, at six corners, and the
+# user's block reads its macro's Liberty; a user's make macro writes the
+# full grid.  The full grid here cost CI time and checked nothing more.)
 CORNERS_ut_sz_3p_500p := tt ss
 CORNERS_ut_sz_1p_400p := tt ss
+GRID_ut_sz_3p_500p := design
+GRID_ut_sz_1p_400p := design
 SIZING_ROWS := $(B)/sizing/row-3p.result $(B)/sizing/row-225f.result
 # the tt Liberty at the ends of the VBN range (params/vbn_range.par)
 BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
@@ -297,7 +303,7 @@ $(B)/macro/%/views.done: $(MAGS) $(TILER_SRC)
 	@echo "[8 macro] $* (C_L $(or $(CL_$*),$(CL)))"
 	@set -o pipefail; bin/ushertaper macro --cl "$(or $(CL_$*),$(if $(filter $*,$(NAME)),$(CL)))" $(if $(and $(N),$(filter $*,$(NAME))),--n $(N)) \
 	  $(if $(TMAX_$*),--tmax $(TMAX_$*) --corner $(CORNER_$*),$(if $(and $(TMAX),$(filter $*,$(NAME))),--tmax $(TMAX) $(if $(CORNER),--corner $(CORNER)))) \
-	  $(if $(and $(POLARITY),$(filter $*,$(NAME))),--polarity $(POLARITY)) $(if $(CORNERS_$*),--corners "$(CORNERS_$*)") \
+	  $(if $(and $(POLARITY),$(filter $*,$(NAME))),--polarity $(POLARITY)) $(if $(CORNERS_$*),--corners "$(CORNERS_$*)") $(if $(GRID_$*),--grid $(GRID_$*)) \
 	  --name $* --out $(@D) 2>&1 | tee $(B)/macro/$*.log
 	@touch $@
 macros: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done)

@@ -155,10 +155,15 @@ switch -- $kind {
         file mkdir $work/gds
         foreach f [glob $gdsdir/*.gds] { file copy -force $f $work/gds/ }
         exec klayout -b -r $top/tests/abut/pull_psd.rb -rd in=$gdsdir/ut_inv_4.gds -rd out=$work/gds/ut_inv_4.gds -rd cell=ut_inv_4 -rd d=0.05
-        foreach {tag dir} [list ctl $gdsdir dmg $work/gds] {
-            exec klayout -b -r $top/tests/abut/assemble.rb -rd gdsdir=$dir -rd kind=pairs -rd out=$work/$tag.gds -rd height=$h -rd reach=$reach
+        exec klayout -b -r $top/tests/abut/assemble.rb -rd gdsdir=$work/gds -rd kind=pairs -rd out=$work/dmg.gds -rd height=$h -rd reach=$reach
+        # the control is make test's own check of the same assembly from the
+        # undamaged GDS (build/abut/pairs: assemble.rb kind=pairs, the same
+        # height and reach), not run a second time
+        set ctl [file join $top build abut pairs.result]
+        if {![file exists $ctl] || ![string match "PASS *" [lindex [split [string trim [exec cat $ctl]] \n] end]]} {
+            result 0 "control: the assembled pairs ($ctl) are not DRC clean or were not checked"
         }
-        if {![check drc $work/ctl.gds pairs $work/ctl-drc]} { result 0 "control: the assembled pairs are not DRC clean" }
+        puts "  control: [lindex [split [string trim [exec cat $ctl]] \n] end] (build/abut/pairs.result)"
         set caught [expr {![check drc $work/dmg.gds pairs $work/dmg-drc]}]
         set t [exec cat $work/dmg-drc/count.log]
         set psd [regexp {pSD\.\w+ \d+} $t]
