@@ -31,18 +31,18 @@ high; per um^2 is per um^2 of isolated p-well. tt: 1.20 V, 25 C; ss: 1.08 V, 125
 
 | bench | p-well [um^2] | corner | VBN [V] | threshold [V] | leakage [nA] | I(n+) [pA] | I(n+) [pA/um^2] | I(p-well) [pA] | I(p-well) [pA/um^2] | n+ source junction |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.8 | 0.6485 | 0.049 | -0.01 | -0.0008 | -12.00 | -1.4715 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.4 | 0.6294 | 0.048 | -0.00 | -0.0002 | -9.60 | -1.1772 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.8 | 0.6485 | 0.049 | -0.00 | -0.0001 | -12.00 | -1.4715 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | -0.4 | 0.6294 | 0.048 | 0.00 | 0.0001 | -9.60 | -1.1772 | reverse |
 | slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.0 | 0.6059 | 0.051 | 0.00 | 0.0000 | -7.20 | -0.8829 | 0 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.1 | 0.5991 | 0.055 | 0.00 | 0.0001 | -6.60 | -0.8093 | forward by 0.1 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.2 | 0.5916 | 0.062 | 0.01 | 0.0009 | -6.00 | -0.7358 | forward by 0.2 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.3 | 0.5835 | 0.076 | 0.05 | 0.0058 | -5.40 | -0.6622 | forward by 0.3 V (outside the range) |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.8 | 0.5872 | 0.333 | -0.75 | -0.0919 | -11.69 | -1.4337 | reverse |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.4 | 0.5685 | 0.341 | -0.45 | -0.0556 | -9.28 | -1.1376 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.1 | 0.5991 | 0.055 | 0.00 | 0.0002 | -6.60 | -0.8093 | forward by 0.1 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.2 | 0.5916 | 0.062 | 0.01 | 0.0007 | -6.00 | -0.7358 | forward by 0.2 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | tt | +0.3 | 0.5835 | 0.076 | 0.04 | 0.0054 | -5.40 | -0.6622 | forward by 0.3 V (outside the range) |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.8 | 0.5872 | 0.333 | -0.74 | -0.0911 | -11.69 | -1.4337 | reverse |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | -0.4 | 0.5685 | 0.341 | -0.45 | -0.0548 | -9.28 | -1.1376 | reverse |
 | slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.0 | 0.5453 | 0.381 | 0.00 | 0.0000 | -6.86 | -0.8417 | 0 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.1 | 0.5384 | 0.411 | 1.16 | 0.1423 | -6.26 | -0.7678 | forward by 0.1 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.2 | 0.5309 | 0.464 | 17.22 | 2.1114 | -5.66 | -0.6938 | forward by 0.2 V |
-| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.3 | 0.5226 | 0.568 | 290.34 | 35.6030 | -5.06 | -0.6199 | forward by 0.3 V (outside the range) |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.1 | 0.5384 | 0.411 | 1.16 | 0.1422 | -6.26 | -0.7678 | forward by 0.1 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.2 | 0.5309 | 0.464 | 17.22 | 2.1115 | -5.66 | -0.6938 | forward by 0.2 V |
+| slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.3 | 0.5226 | 0.568 | 290.34 | 35.6027 | -5.06 | -0.6199 | forward by 0.3 V (outside the range) |
 | ut_buf_225f | 14.0 | tt | -0.8 | 0.6454 | 0.349 | -0.01 | -0.0010 | -12.00 | -0.8550 | reverse |
 | ut_buf_225f | 14.0 | tt | -0.4 | 0.6276 | 0.356 | -0.01 | -0.0006 | -9.60 | -0.6840 | reverse |
 | ut_buf_225f | 14.0 | tt | +0.0 | 0.6056 | 0.402 | -0.00 | -0.0002 | -7.20 | -0.5130 | 0 V |
@@ -79,12 +79,12 @@ tests/bodybias/bias_lib.tcl (OpenSTA reads the files; the forward delay and the 
 
 | macro | VBN [V] | Liberty | delay [ps] | vs VBN = 0 | leakage [pW] | vs VBN = 0 |
 |---|---|---|---|---|---|---|
-| ut_buf_225f | +0.00 | ut_buf_225f_typ_1p20V_25C.lib | 356.2 | +0.0 % | 482.4 | +0.0 % |
-| ut_buf_225f | +0.20 | ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | 345.5 | -3.0 % | 596.6 | +23.7 % |
-| ut_buf_225f | -0.80 | ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | 393.5 | +10.5 % | 428.0 | -11.3 % |
-| ut_buf_3p | +0.00 | ut_buf_3p_typ_1p20V_25C.lib | 562.8 | +0.0 % | 5109.6 | +0.0 % |
-| ut_buf_3p | +0.20 | ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | 545.1 | -3.2 % | 6325.0 | +23.8 % |
-| ut_buf_3p | -0.80 | ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | 628.5 | +11.7 % | 4382.1 | -14.2 % |
+| ut_buf_225f | +0.00 | ut_buf_225f_typ_1p20V_25C.lib | 256.9 | +0.0 % | 482.4 | +0.0 % |
+| ut_buf_225f | +0.20 | ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | 249.0 | -3.1 % | 596.6 | +23.7 % |
+| ut_buf_225f | -0.80 | ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | 287.4 | +11.9 % | 428.0 | -11.3 % |
+| ut_buf_3p | +0.00 | ut_buf_3p_typ_1p20V_25C.lib | 462.0 | +0.0 % | 5109.7 | +0.0 % |
+| ut_buf_3p | +0.20 | ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | 446.6 | -3.3 % | 6325.0 | +23.8 % |
+| ut_buf_3p | -0.80 | ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | 521.5 | +12.9 % | 4382.1 | -14.2 % |
 
 Forward bias buys a few per cent of delay at the cost of the source junctions' forward current (above);
 reverse bias trades delay for leakage. OpenSTA: PASS sta: OpenSTA read 6 Liberty files without warnings (read ut_buf_225f_typ_1p20V_25C: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnm0p80: 1 cells;read ut_buf_3p_typ_1p20V_25C: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnm0p80: 1 cells;)

@@ -5,7 +5,7 @@ The unmet ones are listed again in reports/unmet.md.
 
 | id | figure | goal | measured | met | where measured |
 |---|---|---|---|---|---|
-| ci-time | `make test` wall time on 2 cores | <= 30 min | 20.9 | yes | reports/ci.md (make test on 2 cores, 2026-12-16) (carried from an earlier run: this run could not measure it) |
+| ci-time | `make test` wall time on 2 cores | <= 30 min | 24.3 | yes | reports/ci.md (make test on 2 cores, 2026-12-16) |
 | kit-ratio-225f-default-tt | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.00 | no | reports/macros.md |
 | kit-ratio-225f-ss-342ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.77 | yes | reports/sizing.md |
 | kit-ratio-225f-ss-427ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |
@@ -13,7 +13,7 @@ The unmet ones are listed again in reports/unmet.md.
 | kit-ratio-225f-ss-662ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
 | kit-ratio-225f-ss-825ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
 | kit-ratio-225f-ss-1027ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.0 | no | reports/sizing.md |
-| kit-ratio-225f-tt-225ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.77 | yes | reports/sizing.md row re-run by make test |
+| kit-ratio-225f-tt-225ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.77 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-281ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-350ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.83 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-436ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
@@ -40,7 +40,6 @@ The unmet ones are listed again in reports/unmet.md.
 | kit-ratio-3000f-ss-1751ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.6 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-380ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.86 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-474ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.04 | no | reports/sizing.md |
-| kit-ratio-3000f-tt-500ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.02 | no | reports/sizing.md row re-run by make test |
 | kit-ratio-3000f-tt-590ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.0 | yes | reports/sizing.md |
 | kit-ratio-3000f-tt-735ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.17 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-916ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.0 | yes | reports/sizing.md |
@@ -75,15 +74,15 @@ The unmet ones are listed again in reports/unmet.md.
 | model-delay-sz-225f-ss-9 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -19.8 | no | reports/sizing.md |
 | model-delay-sz-225f-tt-1 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.8 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-2 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.1 | yes | reports/sizing.md |
-| model-delay-sz-225f-tt-2_5 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.0 | yes | reports/sizing.md row re-run by make test |
+| model-delay-sz-225f-tt-2_5 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.0 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-3 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -6.1 | yes | reports/sizing.md |
-| model-delay-sz-225f-tt-3_10 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.3 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-4 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -9.2 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-5 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -12.3 | no | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-6 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -15.1 | no | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-7 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -17.5 | no | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-8 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -19.3 | no | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-9 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -20.7 | no | reports/sizing.md row re-run by make test |
+| model-delay-sz-225f-tt-3_10 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.3 | yes | reports/sizing.md |
+| model-delay-sz-225f-tt-4 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -9.2 | yes | reports/sizing.md |
+| model-delay-sz-225f-tt-5 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -12.3 | no | reports/sizing.md |
+| model-delay-sz-225f-tt-6 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -15.1 | no | reports/sizing.md |
+| model-delay-sz-225f-tt-7 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -17.5 | no | reports/sizing.md |
+| model-delay-sz-225f-tt-8 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -19.3 | no | reports/sizing.md |
+| model-delay-sz-225f-tt-9 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -20.7 | no | reports/sizing.md |
 | model-delay-sz-1000f-ss-2_11 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.7 | yes | reports/sizing.md |
 | model-delay-sz-1000f-ss-2_12 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.7 | yes | reports/sizing.md |
 | model-delay-sz-1000f-ss-2_13 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.5 | yes | reports/sizing.md |
@@ -179,26 +178,18 @@ The unmet ones are listed again in reports/unmet.md.
 | model-delay-sz-3000f-tt-3_18 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-3_19 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-3_21 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-3_24 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-3_26 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md row re-run by make test |
 | model-delay-sz-3000f-tt-4_13_45_148 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.8 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_14_48 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.8 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_15_57 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.2 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_16 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.4 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_18 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.6 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-4_22 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.9 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-4_24 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.1 | yes | reports/sizing.md row re-run by make test |
 | model-delay-sz-3000f-tt-4_26 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.1 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_28 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.2 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-5_16_52 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.2 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-5_23 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.0 | yes | reports/sizing.md row re-run by make test |
 | model-delay-sz-3000f-tt-5_25 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.2 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-5_27 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.4 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-5_29 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.5 | yes | reports/sizing.md row re-run by make test |
 | model-delay-sz-3000f-tt-5_37 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.6 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-6_18_55 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -6.2 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-6_22 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.6 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-6_23 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.8 | yes | reports/sizing.md row re-run by make test |
 | model-delay-sz-3000f-tt-6_25 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.1 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-6_27 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.3 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-6_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -6.0 | yes | reports/sizing.md |

@@ -34,7 +34,6 @@ is met; `make release` refuses while this list holds a row.
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-ss-1751ps | <= 1.0 ratio | 1.6 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-380ps | <= 1.0 ratio | 1.86 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-474ps | <= 1.0 ratio | 1.04 | reports/sizing.md |
-| our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-500ps | <= 1.0 ratio | 1.02 | reports/sizing.md row re-run by make test |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-735ps | <= 1.0 ratio | 1.17 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-1141ps | <= 1.0 ratio | 1.6 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-10000f-ss-731ps | <= 1.0 ratio | 1.3 | reports/sizing.md |
@@ -51,10 +50,10 @@ is met; `make release` refuses while this list holds a row.
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-7 | \|x\| <= 10 % | -16.4 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-8 | \|x\| <= 10 % | -18.4 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-ss-9 | \|x\| <= 10 % | -19.8 | reports/sizing.md |
-| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-5 | \|x\| <= 10 % | -12.3 | reports/sizing.md row re-run by make test |
-| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-6 | \|x\| <= 10 % | -15.1 | reports/sizing.md row re-run by make test |
-| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-7 | \|x\| <= 10 % | -17.5 | reports/sizing.md row re-run by make test |
-| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-8 | \|x\| <= 10 % | -19.3 | reports/sizing.md row re-run by make test |
-| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-9 | \|x\| <= 10 % | -20.7 | reports/sizing.md row re-run by make test |
+| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-5 | \|x\| <= 10 % | -12.3 | reports/sizing.md |
+| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-6 | \|x\| <= 10 % | -15.1 | reports/sizing.md |
+| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-7 | \|x\| <= 10 % | -17.5 | reports/sizing.md |
+| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-8 | \|x\| <= 10 % | -19.3 | reports/sizing.md |
+| model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-225f-tt-9 | \|x\| <= 10 % | -20.7 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-1000f-tt-9 | \|x\| <= 10 % | -10.2 | reports/sizing.md |
 | model (3) delay against extracted ngspice, per macro and corner | model-delay-sz-3000f-tt-16 | \|x\| <= 10 % | -10.5 | reports/sizing.md |
