@@ -26,7 +26,8 @@ namespace eval ::ushertaper::macro {
     # the body-bias Liberty (tt at the ends of the VBN range): a 3x3 grid
     # around the design point, enough to compare delay and leakage with
     # VBN = 0 there (the six-corner Liberty carries the full 7x7 grid)
-    variable bias_slews {18.6e-12 96.6e-12 329.4e-12}
+    # (the slews' first, second and fourth points: 18.6, 96.6 and 329.4 ps)
+    variable bias_slews [lmap i {0 1 3} { lindex $slews $i }]
     variable bias_load_factors {0.5 1.0 2.0}
     # the Verilog specify and the reports use this input transition [s]
     variable design_slew 96.6e-12

@@ -117,11 +117,11 @@ proc run {} {
         # along each row pair, VDD's tie Metal1 from the stack to the rail
         switch -- $netname {
             VBN {
-                set x1 [[lindex [column ut_capr] 0] getBBox]
+                set x0 [[[lindex [column ut_capl] 0] getBBox] xMin]
+                set x1 [[[lindex [column ut_capr] 0] getBBox] xMax]
                 set th [expr {[dbu [expr {[T vbn_m3_y1] - [T vbn_m3_y0]}]] / 2}]
                 foreach y $ys {
-                    odb::dbSBox_create $wire [layer Metal3] [lindex [lsort -integer [lmap i [column ut_capl] { [$i getBBox] xMin }]] 0] \
-                        [expr {$y - $th}] [$x1 xMax] [expr {$y + $th}] STRIPE
+                    odb::dbSBox_create $wire [layer Metal3] $x0 [expr {$y - $th}] $x1 [expr {$y + $th}] STRIPE
                 }
             }
             VDD {
