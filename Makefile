@@ -259,11 +259,13 @@ LIBCHECK_RESULTS += $(B)/libcheck/fit.result
 libcheck: $(LIBCHECK_RESULTS)
 
 # ---- 4. planted faults: each damaged copy must be caught ---------------------
-$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl tests/lef/boundary.rb tests/abut/assemble.rb tests/abut/pull_psd.rb $(SLICE_GDS) $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds $(B)/abut/pairs.result
+$(B)/damage/%.result: tests/damage/damage.tcl tests/verdict.tcl tests/signoff/arrays.tcl scripts/check.tcl scripts/damage.rb scripts/same.tcl tests/lef/boundary.rb tests/abut/assemble.rb tests/abut/pull_psd.rb $(SLICE_GDS) $(MAGS) $(CELL_CDL) $(B)/lef/ushertaper.lef $(CHARS) $(LIB_FILES) $(B)/arr/abut/top.gds
 	@mkdir -p $(@D)
 	@echo "[4 damage] $*"
 	@$(TIMED) $@ $(TCLSH) tests/damage/damage.tcl $* $(B)/damage/$*
 
+# abut-psd takes the pairs check (same assembly, undamaged) as its control
+$(B)/damage/abut-psd.result: $(B)/abut/pairs.result
 damage: $(DAMAGE_RESULTS)
 
 # ---- 8. the tiler: default macros, each with every view, and their checks --
