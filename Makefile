@@ -34,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 # The default macros (section 8) and the tiler's sources: defined before any
 # rule names them (make expands a rule's prerequisites where it reads it)
 MACROS := ut_buf_225f ut_buf_3p
-TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl \
+TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl tcl/bench.tcl tcl/kitsol.tcl tcl/kitlib.tcl params/sizer_band.par \
 	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
 	params/vbn_range.par params/sg13g2_ss.par scripts/wells.rb
 
@@ -272,30 +272,13 @@ damage: $(DAMAGE_RESULTS)
 # N by the model (ushertaper select); every view from bin/ushertaper macro.
 CL_ut_buf_225f := 225f
 CL_ut_buf_3p := 3p
-# the sizer's answers to two specs (issue 13), signed off in make test
-SIZED := ut_sz_3p_500p ut_sz_1p_400p
 # the macro of the user's block (tests/cases/ut_user), as the README makes it
 USER_MACRO := ut_user_1p
 CL_ut_user_1p := 1p
 # (the corners the integration kit reads: typical, slow, fast at 1.20/1.08/1.32 V)
 CORNERS_ut_user_1p := tt ss ff
-CL_ut_sz_3p_500p := 3p
-TMAX_ut_sz_3p_500p := 500p
-CORNER_ut_sz_3p_500p := tt
-CL_ut_sz_1p_400p := 1p
-TMAX_ut_sz_1p_400p := 400p
-CORNER_ut_sz_1p_400p := tt
-# (characterised at tt and ss only, at their design point: C_L and the
-# design input transition.  What make test asks of them is the sign-off:
-# DRC, both LVS paths, function at tt and ss, latch-up, the LEF rules.  The
-# Liberty rules are checked on the default macros, at six corners, and the
-# user's block reads its macro's Liberty; a user's make macro writes the
-# full grid.  The full grid here cost CI time and checked nothing more.)
-CORNERS_ut_sz_3p_500p := tt ss
-CORNERS_ut_sz_1p_400p := tt ss
-GRID_ut_sz_3p_500p := design
-GRID_ut_sz_1p_400p := design
-SIZING_ROWS := $(B)/sizing/row-3p.result $(B)/sizing/row-225f.result
+# the sizer's answers and their checks (SIZED, SIZER_RESULTS)
+include mk/sizer.mk
 # the tt Liberty at the ends of the VBN range (params/vbn_range.par)
 BIAS_TAGS := $(shell $(TCLSH) scripts/bias_tags.tcl)
 MACRO_LIBS = $(foreach c,$(CORNERS),$(1)_$(call corner_tag,$(c)).lib) $(foreach t,$(BIAS_TAGS),$(1)_$(call corner_tag,tt)_$(t).lib)
@@ -345,15 +328,12 @@ $(B)/damage/macro-%.result: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) te
 	@mkdir -p $(@D)
 	@echo "[8 damage] macro-$*"
 	@$(TIMED) $@ UT_MAGDIR=$(B)/mag $(TCLSH) tests/macro/damage.tcl macro-$* $(B)/macro/$(call DAMAGE_MACRO,$*) $(B)/damage/macro-$*
-$(B)/sizer.result: tests/sizer/sizer.test $(TILER_SRC) $(MAGS)
-	@mkdir -p $(@D)
-	@$(TIMED) $@ sh tests/tcltest.sh tests/sizer/sizer.test $(B)/sizer.log
 $(B)/tiler.result: tests/tiler/tiler.test tcl/tiler.tcl tcl/template.tcl tcl/macro.tcl tcl/units.tcl bin/ushertaper lef/ushertaper.lef cdl/ushertaper.cdl
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/tiler/tiler.test $(B)/tiler.log
 MACRO_RESULTS := $(B)/tiler.result $(B)/sizer.result \
 	$(foreach m,$(MACROS) ut_sampler $(SIZED) $(USER_MACRO),$(foreach c,drc lvs-klayout lvs-netgen function latchup,$(B)/macro/$(m)/$(c).result)) \
-	$(SIZING_ROWS) \
+	$(SIZER_RESULTS) \
 	$(foreach m,$(MACROS),$(foreach f,$(call MACRO_FILES,$(m)),$(B)/macro/same-$(f).result)) \
 	$(addprefix $(B)/damage/,$(addsuffix .result,$(MACRO_DAMAGES)))
 # the LEF rules a block flow relies on (grid, SYMMETRY, DIRECTION, antenna
@@ -414,24 +394,6 @@ macros-report: reports/macros.md
 reports/macros.md: $(foreach m,$(MACROS),$(B)/macro/$(m)/views.done) $(TILER_SRC) scripts/macros_report.tcl params/sg13g2_ss.par tcl/figures.tcl
 	rm -rf $(B)/macro/report
 	$(TCLSH) scripts/macros_report.tcl $@ $(B)/macro/report $(FIGS) $(foreach m,$(MACROS),$(B)/macro/$(m))
-
-# ---- the sizer: two rows of reports/sizing.md re-run by make test; the whole
-# report by make sizing-report (one load a job: make -j runs them side by side)
-$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
-	@mkdir -p $(@D)
-	@echo "[8 sizing] 3 pF at 500 ps, tt"
-	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 3p 500p tt $(FIGS)
-$(B)/sizing/row-225f.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md
-	@mkdir -p $(@D)
-	@echo "[8 sizing] 225 fF at its tightest spec, tt"
-	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 225f tightest tt $(FIGS)
-SIZING_LOADS := 225f 1p 3p 10p
-$(B)/sizing/part-%.rows: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
-	@mkdir -p $(@D)
-	@echo "[8 sizing] C_L = $* (log $(@D)/part-$*.log)"
-	@$(TCLSH) scripts/sizing_report.tcl part $* $@ > $(@D)/part-$*.log 2>&1 || { tail -20 $(@D)/part-$*.log; exit 1; }
-sizing-report: $(foreach l,$(SIZING_LOADS),$(B)/sizing/part-$(l).rows)
-	$(TCLSH) scripts/sizing_report.tcl merge reports/sizing.md reports/sizing.figs $^
 
 # $(call orfs_run,WORKDIR,CONFIG,VARS): OpenROAD-flow-scripts' synth, then
 # finish, on one design in WORKDIR (cleared first), its output in WORKDIR/flow.log

@@ -12,8 +12,11 @@
 #                                                flatten, extract with parasitic R and C
 #                                                (extresist), write SPICE whose subckt
 #                                                also brings out Magic's "sub" node
-#   UT_MODE=kitrcx   UT_GDSIN UT_NAME UT_SPICE    the same R+C extraction of a kit cell
-#                                                read from the kit's GDS
+#   UT_MODE=kitrcx   UT_GDSIN UT_NAME UT_SPICE [UT_TECH]
+#                                                the same R+C extraction of a cell read
+#                                                from a GDS (a kit cell from the kit's;
+#                                                a macro from its own, UT_TECH then the
+#                                                tech file that reads it, tests/sizer)
 #   UT_MODE=macro    UT_MAGDIR UT_PLAN UT_OUTDIR   tile the tiler's plan (a Tcl dict file,
 #                                                tcl/tiler.tcl) into UT_OUTDIR/NAME.mag,
 #                                                NAME.gds and its LEF NAME.lef
@@ -146,8 +149,8 @@ proc ::ut::rcx_write {name} {
     ext2sim labels on
     ext2sim
     extresist tolerance 10
-    # UT_RC_IGNORE: nets left without resistance (a macro's large supply
-    # nets, whose resistor networks Magic splits differently run to run)
+    # UT_RC_IGNORE: nets left without resistance (none in the product: a
+    # planted fault lumps a macro's supply nets, tests/sizer)
     if {[info exists ::env(UT_RC_IGNORE)] && $::env(UT_RC_IGNORE) ne ""} {
         foreach net $::env(UT_RC_IGNORE) { extresist ignore $net }
     }
@@ -229,6 +232,7 @@ proc ::ut::batch {} {
         kitrcx {
             # a kit cell read from the kit's GDS (not copied into our
             # library), flattened and extracted exactly as our benches
+            if {[info exists ::env(UT_TECH)] && $::env(UT_TECH) ne ""} { tech load $::env(UT_TECH) }
             drc off
             gds read [env UT_GDSIN]
             set name [env UT_NAME]

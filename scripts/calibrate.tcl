@@ -8,8 +8,8 @@
 # delay_stages, stage 1 driven by the driver's edge; equal to (3) for an
 # even taper from the unit stage)
 # against ngspice on the tiled chain's Magic R+C extraction, on the fair
-# bench (tcl/char.tcl driven: a kit sg13g2_inv_1, read from the kit's GDS
-# and extracted the same way, fed by a 100 ps ramp, drives A; the delay is
+# bench (tcl/bench.tcl: a kit sg13g2_inv_1, read from the kit's GDS
+# and extracted the same way, fed by a 100 ps edge (20-80 %), drives A; the delay is
 # A at 50 % to Y at 50 %, mean of rise and fall).  The same bench and edge
 # judge every macro (reports/macros.md, reports/sizing.md).  k_cal is the
 # geometric mean of ngspice over (3) on these chains, which are none of the
@@ -17,7 +17,7 @@
 package require ushertaper::macro
 package require ushertaper::model
 package require ushertaper::tiler
-package require ushertaper::sizer
+package require ushertaper::bench
 
 # chains of the library's slice sizes, each tapered evenly: {stage fingers} F
 set calib_chains {{1 4} 4 {1 6} 6 {1 4 16} 4 {2 16} 8 {1 8} 8}
@@ -58,10 +58,10 @@ foreach r $rows {
 lappend calmd "" [format "A_OH = %.3f um^2 per stage, A_ctv = %.3f um^2 per unit of stage size; worst residual %.1f %%: the end caps (a fixed cost), the taps and the split stages' fill do not scale with N or S." $a_oh $a_ctv [expr {100*$worst}]] ""
 
 # ---- delay (3) on chains of slices -----------------------------------------------
-set drv [::ushertaper::sizer::kit_cell sg13g2_inv_1]
+set drv [::ushertaper::bench::kit_cell sg13g2_inv_1]
 lappend calmd "## Calibration of delay (3) on chains of slices" ""
 lappend calmd "Chains of the library's slice sizes, tapered evenly, tiled and extracted like every macro and simulated on"
-lappend calmd "the fair bench (a kit sg13g2_inv_1, extracted the same way and fed by a 100 ps ramp, drives A; delay A to Y,"
+lappend calmd "the fair bench (a kit sg13g2_inv_1, extracted the same way and fed by a 100 ps edge, 20-80 %, drives A; delay A to Y,"
 lappend calmd "50 % to 50 %, mean of rise and fall). (3) is taken in its per-stage form (tcl/model.tcl delay_stages): each"
 lappend calmd "stage's input edge the one that drives it, edges as 20-80 % transitions (the bench's and the Liberty's"
 lappend calmd "convention; stage 1's the driver's, from its own ngspice line), currents with the fitted lambda; with"
@@ -78,9 +78,9 @@ foreach {fl f} $calib_chains {
         $top/cdl/ushertaper.cdl {} design [list -stages $stages]
     set sense [expr {[llength $fl] % 2 ? "negative" : "positive"}]
     foreach corner {tt ss} {
-        set r [::ushertaper::char::driven $d/$name.rc.spice $d/sim $corner $drv $cl $sense]
+        set r [::ushertaper::char::driven $d/$name.rc.spice $d/sim $corner $drv $cl $sense [::ushertaper::bench::ramp]]
         set meas [expr {([dict get $r dut_rise] + [dict get $r dut_fall]) / 2.0}]
-        set tau [::ushertaper::sizer::driver_tau sg13g2_inv_1 $corner [expr {[lindex $fl 0] * [dict get $params $corner cy]}]]
+        set tau [::ushertaper::bench::driver_tau sg13g2_inv_1 $corner [expr {[lindex $fl 0] * [dict get $params $corner cy]}]]
         set mod [::ushertaper::model::delay_stages [dict get $params $corner] $fl $cl $tau]
         dict lappend logs $corner [expr {log($meas / $mod)}]
         lappend calmd [format "| %s | %.0f | %.1f | %s | %.1f | %.1f | %.3f |" [join $fl " / "] $f [expr {$cl*1e15}] $corner \

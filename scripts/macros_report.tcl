@@ -117,23 +117,24 @@ append md "\nThe model's A_OH and A_ctv are fitted to single slices between taps
 append md "taps the latch-up rules need and the fill of its columns, which the model does not see.\n"
 append md "\n### Delay (3) against extracted ngspice, on the fair bench\n\n"
 append md "Each default macro on the bench of every comparison (tcl/char.tcl driven): a kit sg13g2_inv_1, read from\n"
-append md "the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps ramp, drives A; the macro drives\n"
+append md "the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps edge (20-80 %), drives A; the macro drives\n"
 append md "C_L. The macro's delay is A at 50 % to Y at 50 % (mean of rise and fall), the edge (3) is calibrated on.\n"
 append md "(3) as printed with the fitted parameters, and calibrated: k_cal x (3), k_cal fitted on chains of\n"
 append md "slices (reports/characterisation.md), none of them these macros. The goal: the calibrated model within\n"
 append md "10 % (reports/goals.md).\n\n"
 append md "| macro | corner | (3) \[ps\] | k_cal x (3) \[ps\] | ngspice rise / fall \[ps\] | ngspice mean \[ps\] | (3) vs ngspice | calibrated vs ngspice |\n|---|---|---|---|---|---|---|---|\n"
 package require ushertaper::sizer
+package require ushertaper::kitsol
 set fair [dict create]
 foreach m $defaults {
     set p [dict get $m plan]
     set fl [lmap st [dict get $p stages] {dict get $st fingers}]
     set name [dict get $m name]
     foreach c {tt ss} {
-        set r [::ushertaper::sizer::bench [file join [dict get $m dir] $name.rc.spice] $work/fair/$name/$c $c [dict get $p c_l] \
-                   [::ushertaper::macro::sense [dict get $p n]] 4e-9 [::ushertaper::sizer::kit_cell sg13g2_inv_1]]
+        set r [::ushertaper::bench::run [file join [dict get $m dir] $name.rc.spice] $work/fair/$name/$c $c [dict get $p c_l] \
+                   [::ushertaper::macro::sense [dict get $p n]] 4e-9 [::ushertaper::bench::kit_cell sg13g2_inv_1]]
         dict set fair $name $c $r
-        set tau [::ushertaper::sizer::driver_tau sg13g2_inv_1 $c [expr {[lindex $fl 0] * [dict get $params $c cy]}]]
+        set tau [::ushertaper::bench::driver_tau sg13g2_inv_1 $c [expr {[lindex $fl 0] * [dict get $params $c cy]}]]
         set raw [::ushertaper::model::delay_stages [dict get $params $c] $fl [dict get $p c_l] $tau]
         set cal [::ushertaper::model::delay_cal [dict get $params $c] $fl [dict get $p c_l] $tau]
         set t [dict get $r dut]
@@ -190,10 +191,10 @@ append md "\n[expr {$claims_ok ? "At both loads and corners, no rival meets the 
 
 append md "\n## Against the kit, on the fair bench\n\n"
 append md "The spec is each default macro's own path delay on the fair bench at tt (the driver's input at 50 % to the\n"
-append md "load at 50 %, mean of rise and fall). The kit's smallest solution that meets it is found among every kit\n"
+append md "load at 50 %, on the worst edge). The kit's smallest solution that meets it on the same edge is found among every kit\n"
 append md "inverter or buffer alone, every two in series and chains of kit inverters of 2 to 4 stages sized for the spec,\n"
-append md "all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/sizer.tcl;\n"
-append md "candidates whose estimate from the kit's own Liberty is more than 25 % over the spec are not simulated).\n"
+append md "all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/kitsol.tcl;\n"
+append md "candidates whose estimate from the kit's own Liberty is more than 5 % over the spec are not simulated).\n"
 append md "Areas: ours the LEF SIZE, the kit's its Liberty cell areas. The ratio is the figure kit-ratio-* of reports/goals.md;\n"
 append md "reports/sizing.md compares our sizer's smallest macro with the kit's at many specs.\n\n"
 append md "| C_L | our macro | our path delay tt \[ps\] | our area \[um^2\] | kit's smallest that meets it | kit path \[ps\] | kit area \[um^2\] | ours / kit |\n|---|---|---|---|---|---|---|---|\n"
@@ -201,8 +202,8 @@ foreach m $defaults {
     set p [dict get $m plan]
     set c_l [dict get $p c_l]
     set tag [expr {round($c_l * 1e15)}]f
-    set t [dict get $fair [dict get $m name] tt path]
-    set k [::ushertaper::sizer::kit_smallest $c_l tt $t any sg13g2_inv_1]
+    lassign [::ushertaper::bench::judged [dict get $fair [dict get $m name] tt] worst] t
+    set k [::ushertaper::kitsol::smallest $c_l tt $t any sg13g2_inv_1 worst]
     if {$k eq ""} {
         append md "| $tag | [dict get $m name] | [ps $t] | [format %.1f [dict get $m area]] | none of the candidates | - | - | - |\n"
         figure kit-ratio-$tag-default-tt 0.00

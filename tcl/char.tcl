@@ -343,14 +343,17 @@ proc ::ushertaper::char::switching_threshold {spice dir cornername vbn} {
 
 # The Magic R+C netlist of a tiled macro NAME (NAME.mag in DIR, slices from
 # MAGDIR), written to DIR/NAME.rc.spice; DAMAGE as for extract.  Ports as
-# Magic writes them, plus "sub".
-proc ::ushertaper::char::extract_macro {name dir magdir {damage ""}} {
+# Magic writes them, plus "sub".  The supply nets VDD, VSS and VBN keep
+# their resistance, as every kit cell's extraction keeps its own
+# (extract_kit): one extraction for both sides of every comparison.
+# LUMP (a list of nets) leaves those nets without resistance: only the
+# planted fault that the comparison with an independent extraction catches.
+proc ::ushertaper::char::extract_macro {name dir magdir {damage ""} {lump ""}} {
     set cwd [pwd]
     cd $dir
     try {
-        # supply nets lumped (their R networks are not reproducible run to run)
         magic [list UT_MODE rcx UT_MAGDIR $magdir UT_ARRDIR $dir UT_NAME $name \
-                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage UT_RC_IGNORE "VDD VSS VBN"]
+                   UT_SPICE $dir/$name.rc.spice UT_DAMAGE $damage UT_RC_IGNORE $lump]
     } finally {
         cd $cwd
     }
@@ -444,14 +447,18 @@ proc ::ushertaper::char::extract_kit {cell dir} {
 #   path_rise path_fall  the driver's input at 50 % to Y at 50 % (Y rising, falling)
 #   dut_rise dut_fall    A at 50 % to Y at 50 % (the DUT alone, on its real input edge)
 #   a_slew               the 20-80 % transition of A (mean of both edges)
+#   y_slew_rise y_slew_fall  the 20-80 % transitions of Y
+#   a_cin                the DUT's input capacitance: the charge the driver
+#                        gives A over a swing, over VDD (mean of both edges)
 #   e_rise e_fall        the DUT's supply energy over the edge that makes Y rise, fall
+# The driver must invert (a kit inverter): A falls when the ramp rises.
 proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12} {window 2e-9} {step 2e-12} {vbn 0}} {
     set vdd [dict get [corner $cornername] vdd]
     set deck [header $spice $cornername $vbn]
     lassign [ports_of $drv] dname dports
-    set dmap [dict create A in Y a VDD vddd VSS vss sub 0]
+    set dmap [dict create A in Y ad VDD vddd VSS vss sub 0]
     set dn [lmap p $dports { if {![dict exists $dmap $p]} { return -code error "driver $dname: unknown port $p" }; dict get $dmap $p }]
-    append deck ".include [file normalize $drv]\nVDDD vddd 0 $vdd\nXdrv $dn $dname\nCL y 0 $cl\n"
+    append deck ".include [file normalize $drv]\nVDDD vddd 0 $vdd\nXdrv $dn $dname\nVAM ad a 0\nCL y 0 $cl\n"
     set t1 [expr {0.1e-9 + $window}]
     set t2 [expr {0.1e-9 + 2.0 * $window}]
     append deck "VIN in 0 PWL(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0)\n"
@@ -470,28 +477,31 @@ proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12
     append deck "meas tran df trig v(a) val=$h $a_for_yfall=1 targ v(y) val=$h fall=1\n"
     append deck "meas tran ar trig v(a) val=$lo rise=1 targ v(a) val=$hi rise=1\n"
     append deck "meas tran af trig v(a) val=$hi fall=1 targ v(a) val=$lo fall=1\n"
+    append deck "meas tran yr trig v(y) val=$lo rise=1 targ v(y) val=$hi rise=1\n"
+    append deck "meas tran yf trig v(y) val=$hi fall=1 targ v(y) val=$lo fall=1\n"
     append deck "meas tran q1 integ i(vdd) from=0 to=$t1\nmeas tran q2 integ i(vdd) from=$t1 to=$t2\n"
-    append deck "meas tran qa1 integ i(vddd) from=0 to=$t1\nmeas tran qa2 integ i(vddd) from=$t1 to=$t2\n"
-    append deck "echo DRIVEN \$&pr \$&pf \$&dr \$&df \$&ar \$&af \$&q1 \$&q2\nquit\n.endc\n.end\n"
+    append deck "meas tran qm1 integ i(vam) from=0 to=$t1\nmeas tran qm2 integ i(vam) from=$t1 to=$t2\n"
+    append deck "echo DRIVEN \$&pr \$&pf \$&dr \$&df \$&ar \$&af \$&q1 \$&q2 \$&yr \$&yf \$&qm1 \$&qm2\nquit\n.endc\n.end\n"
     set out [ngspice $dir driven_${cornername}.spice $deck]
-    if {![regexp -line {^DRIVEN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $out -> pr pf dr df ar af q1 q2]} {
+    if {![regexp -line {^DRIVEN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $out -> pr pf dr df ar af q1 q2 yr yf qm1 qm2]} {
         if {[regexp {meas tran (pr|pf|dr|df) .* failed} $out]} {
             return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log"
         }
         return -code error "ngspice gave no driven timing; see $dir/driven_$cornername.spice.log"
     }
-    foreach v [list $pr $pf $dr $df] { if {![string is double -strict $v]} { return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log" } }
+    foreach v [list $pr $pf $dr $df $yr $yf] { if {![string is double -strict $v]} { return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log" } }
     # Y rises in the first half for an inverting DUT (in rises first)
     set qr [expr {$sense eq "positive" ? $q2 : $q1}]
     set qf [expr {$sense eq "positive" ? $q1 : $q2}]
     return [dict create path_rise $pr path_fall $pf dut_rise $dr dut_fall $df a_slew [expr {($ar + $af) / 2.0}] \
-                e_rise [expr {-$qr * $vdd}] e_fall [expr {-$qf * $vdd}]]
+                y_slew_rise $yr y_slew_fall $yf a_cin [expr {(abs($qm1) + abs($qm2)) / 2.0 / $vdd}] e_rise [expr {-$qr * $vdd}] e_fall [expr {-$qf * $vdd}]]
 }
 
-# The delay [s] of a driving cell DRV (R+C netlist) into a capacitor CIN,
-# fed by a ramp of RAMP (0 to 100 %): input at 50 % to output at 50 %, and
-# the output's 20-80 % transition, each the mean of both edges: {delay
-# slew} (the sizer's model of the driver in front of a macro).
+# The delay [s] of an inverting driving cell DRV (R+C netlist) into a
+# capacitor CIN, fed by a ramp of RAMP (0 to 100 %): input at 50 % to output
+# at 50 %, and the output's 20-80 % transition, each edge on its own:
+# {delay_fall delay_rise slew_fall slew_rise}, the edges the output's (the
+# sizer's model of the driver in front of a macro).
 proc ::ushertaper::char::drive_cap {drv dir cornername cin ramp} {
     set c [corner $cornername]
     set vdd [dict get $c vdd]
@@ -513,5 +523,6 @@ proc ::ushertaper::char::drive_cap {drv dir cornername cin ramp} {
     if {![regexp -line {^DRV (\S+) (\S+) (\S+) (\S+)} $out -> d1 d2 s1 s2] || ![string is double -strict $d1]} {
         return -code error "ngspice gave no driver delay; see $dir/drive_${cornername}_$tag.spice.log"
     }
-    return [list [expr {($d1 + $d2) / 2.0}] [expr {($s1 + $s2) / 2.0}]]
+    foreach v [list $d2 $s1 $s2] { if {![string is double -strict $v]} { return -code error "ngspice gave no driver delay; see $dir/drive_${cornername}_$tag.spice.log" } }
+    return [list $d1 $d2 $s1 $s2]
 }

@@ -140,6 +140,19 @@ proc ::ushertaper::model::delay {p c_l n} {
 # 0-100 % edges and an even taper from the unit stage this is (3) as printed
 # (for equal NMOS and PMOS currents).  [s]
 proc ::ushertaper::model::delay_stages {p fingers c_l {tau_in ""}} {
+    set t 0.0
+    foreach st [stage_edges $p $fingers $c_l $tau_in $tau_in] {
+        lassign $st hl lh
+        set t [expr {$t + ($hl + $lh) / 2.0}]
+    }
+    return $t
+}
+
+# The same stages edge by edge: a list, stage 1 first, of {hl lh}, each
+# stage's delay with its output falling (hl) and rising (lh) [s].  Stage
+# 1's input edge is TAU_RISE when it rises (its output then falls) and
+# TAU_FALL when it falls; "" for both: an edge like its own.
+proc ::ushertaper::model::stage_edges {p fingers c_l tau_rise tau_fall} {
     set vdd [dict get $p vdd]
     set in0 [dict get $p id0_n]; set ip0 [dict get $p id0_p]
     set ln [expr {[dict exists $p lambda_n] ? [dict get $p lambda_n] : 0.0}]
@@ -159,20 +172,37 @@ proc ::ushertaper::model::delay_stages {p fingers c_l {tau_in ""}} {
         set load [expr {$i + 1 < $n ? [lindex $fingers $i+1] * [dict get $p cy] : $c_l}]
         lappend xs [expr {([dict get $p cx] * $f + $load) / $f}]
     }
-    set t 0.0
+    set out {}
     for {set i 0} {$i < $n} {incr i} {
         set x [lindex $xs $i]
-        if {$i > 0 || $tau_in eq ""} {
+        if {$i > 0 || $tau_rise eq ""} {
             set xp [lindex $xs [expr {max(0, $i - 1)}]]
             set hl [expr {$ahl * $edge * $vdd * $xp / $ip0 + $vdd * $x / (2.0 * $in)}]
             set lh [expr {$alh * $edge * $vdd * $xp / $in0 + $vdd * $x / (2.0 * $ip)}]
         } else {
-            set hl [expr {$shl * $tau_in + $vdd * $x / (2.0 * $in)}]
-            set lh [expr {$slh * $tau_in + $vdd * $x / (2.0 * $ip)}]
+            set hl [expr {$shl * $tau_rise + $vdd * $x / (2.0 * $in)}]
+            set lh [expr {$slh * $tau_fall + $vdd * $x / (2.0 * $ip)}]
         }
-        set t [expr {$t + ($hl + $lh) / 2.0}]
+        lappend out [list $hl $lh]
     }
-    return $t
+    return $out
+}
+
+# The calibrated delay of a stage list edge by edge: {rise fall}, the delay
+# from A rising and from A falling to Y [s] (k_cal x the alternating sums of
+# stage_edges; their mean is delay_cal).  TAU_RISE, TAU_FALL: A's rising
+# and falling 20-80 % transitions.
+proc ::ushertaper::model::delay_edges {p fingers c_l tau_rise tau_fall} {
+    set k [expr {[dict exists $p k_cal] ? [dict get $p k_cal] : 1.0}]
+    set r 0.0; set f 0.0
+    set i 0
+    foreach st [stage_edges $p $fingers $c_l $tau_rise $tau_fall] {
+        lassign $st hl lh
+        # A rising: stage 1's output falls, stage 2's rises, ...
+        if {$i % 2} { set r [expr {$r + $lh}]; set f [expr {$f + $hl}] } else { set r [expr {$r + $hl}]; set f [expr {$f + $lh}] }
+        incr i
+    }
+    return [list [expr {$k * $r}] [expr {$k * $f}]]
 }
 
 # The calibrated delay: k_cal x (3) in its per-stage form [s] (k_cal from

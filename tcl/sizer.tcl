@@ -1,21 +1,28 @@
-# sizer.tcl -- the smallest macro that meets a delay spec, and the kit's
-# smallest solution for the same spec, both on one fair bench.
+# sizer.tcl -- the smallest macro that meets a delay spec on the fair bench
+# (tcl/bench.tcl; the kit's solutions for the same spec: tcl/kitsol.tcl).
 #
-# The bench (char.tcl driven): a kit driving cell (default sg13g2_inv_1,
-# read from the kit's GDS and extracted by our Magic R+C flow) fed by a
-# 100 ps ramp drives the solution's input; its output drives C_L.  The spec
-# T is on the path: the driver's input at 50 % to the load at 50 %, the mean
-# of the rising and falling output.  Ours are macros tiled and extracted as
-# every macro; the kit's are its cells, extracted the same way, as one cell,
-# two cells in series, or a chain of kit inverters sized for the spec.
+# The spec T is on the path, the driver's input at 50 % to the load at
+# 50 %, judged on the worst edge of Y (as OpenSTA reports it) or, with
+# -edge mean, on the mean of both.  A candidate meets T when its bench delay
+# is at most T (1 - guard): the guard, stated in params/sizer_band.par,
+# covers the measured difference between this bench and the independent
+# ones (OpenSTA on the macro's Liberty, ngspice on the extraction of the
+# macro's GDS; tests/sizer), and when it breaks none of its own views'
+# limits: Y's transition on the bench within max_transition, and C_L within
+# max_capacitance (Y's transition at C_L behind the slowest input edge of
+# the Liberty within max_transition, the rule views.tcl writes the limit by).
 #
 # Our candidates: N = 1..6 stages, stage 1 of any size s (s C_y within
 # --cin-max), a geometric taper F = (C_L / (s C_y))^(1/N) >= 2 from it, each
-# later stage rounded down or up.  Ranked by the calibrated model (the
-# driver's delay into s C_y, plus k_cal x (3) per stage) and by the tiler's
-# exact plan area; the smallest ones whose model delay is within `margin` of
-# T are built, extracted and simulated in order of area, and the first that
-# meets T is the answer (so no built candidate that meets T is smaller).
+# later stage rounded down or up, and smaller tapers.  The calibrated model
+# (the driver's delay edge by edge, then k_cal x (3) stage by stage) has a
+# measured error band on the path delay [lo, hi] (model over ngspice less
+# one, params/sizer_band.par): a candidate whose model delay is above
+# (1 + hi) T (1 - guard) cannot meet T.  Every other candidate is built,
+# extracted and simulated in order of the tiler's exact plan area until one
+# meets T; so no candidate of the list that is smaller than the answer can
+# meet T while the band holds.  At most max_builds are built (a count,
+# reported when it bites).
 #
 # Units: F, s, um^2 inside; results cached under build/sizing.
 
@@ -26,331 +33,52 @@ package require ushertaper::char
 package require ushertaper::macro
 package require ushertaper::units
 package require ushertaper::template
-package require ushertaper::views
+package require ushertaper::bench
+package require ushertaper::kitsol
 
 namespace eval ::ushertaper::sizer {
     namespace export *
     variable top [file normalize [file join [file dirname [info script]] ..]]
-    variable kit_singles {inv_1 inv_2 inv_4 inv_8 inv_16 buf_1 buf_2 buf_4 buf_8 buf_16}
-    variable kit_inv_sizes {16 8 4 2 1}
-    # the driver's input ramp (0 to 100 %) [s]
-    variable ramp 100e-12
     variable n_max 6
     variable s_max 16
-    # candidates whose model path delay is within this fraction above T are
-    # built too (the calibrated model is held to +-10 %)
-    variable margin 0.12
     # at most this many candidates built per spec
-    variable max_builds 8
-    # kit candidates whose Liberty estimate, scaled by the median of what the
-    # bench gave against it so far, is within this fraction above T are
-    # simulated (on the 3 pF benches the estimate came out 0.84 to 1.03 of
-    # the extracted path delay)
-    variable kit_margin 0.05
+    variable max_builds 40
     # the step between the smaller tapers a candidate list tries
     variable f_step 1.08
-    # how many of the feasible candidates get an exact plan
-    variable plan_keep 40
+    # the model's error band and the guard
+    variable band_file [file join $top params sizer_band.par]
 }
 
 proc ::ushertaper::sizer::say {msg} { puts "ushertaper sizer: $msg"; flush stdout }
-proc ::ushertaper::sizer::root {} {
-    variable top
-    return [expr {[info exists ::env(UT_SIZING)] ? $::env(UT_SIZING) : [file join $top build sizing]}]
-}
 proc ::ushertaper::sizer::fmt {v unit} { return [::ushertaper::units::format_value $v $unit] }
 
-# ---- the kit --------------------------------------------------------------
-
-# The R+C netlist of a kit cell (cached).
-proc ::ushertaper::sizer::kit_cell {cell} {
-    set d [file join [root] kit $cell]
-    if {[file exists $d/$cell.rc.spice]} { return $d/$cell.rc.spice }
-    # extracted in a folder of this process's, then renamed (jobs side by side)
-    set tmp $d.[pid]
-    file delete -force $tmp
-    ::ushertaper::char::extract_kit $cell $tmp
-    if {![file exists $d/$cell.rc.spice]} {
-        file delete -force $d
-        file rename $tmp $d
-    } else {
-        file delete -force $tmp
-    }
-    return $d/$cell.rc.spice
-}
-
-proc ::ushertaper::sizer::kit_area {cell} {
-    variable areas
-    if {![info exists areas]} {
-        set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
-        set t [read $fh]; close $fh
-        set areas [dict create]
-        foreach {- c a} [regexp -all -inline {cell \((sg13g2_\w+)\) \{\s*area : ([0-9.]+);} $t] { dict set areas $c $a }
-    }
-    if {![dict exists $areas $cell]} { return -code error "no area of $cell in the kit Liberty" }
-    return [dict get $areas $cell]
-}
-
-# The A pin capacitance of a kit cell from the kit's typical Liberty [F].
-proc ::ushertaper::sizer::kit_cin {cell} {
-    variable cins
-    if {![info exists cins]} { set cins [dict create] }
-    if {![dict exists $cins $cell]} {
-        set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
-        set t [read $fh]; close $fh
-        set at [string first "cell ($cell)" $t]
-        if {$at < 0 || ![regexp {pin \(A\) \{[^\}]*?capacitance : ([0-9.eE+-]+);} [string range $t $at end] -> c]} {
-            return -code error "no pin A capacitance of $cell in the kit Liberty"
-        }
-        dict set cins $cell [expr {$c * 1e-12}]
-    }
-    return [dict get $cins $cell]
-}
-
-proc ::ushertaper::sizer::kit_inverts {cell} { return [string match sg13g2_inv_* $cell] }
-
-# A kit solution as one subcircuit "NAME A Y VDD VSS VBN sub" over the kit
-# cells' R+C netlists; STAGES is a list of stages, each a list of cells in
-# parallel.  Returns the netlist file.
-proc ::ushertaper::sizer::kit_netlist {name stages} {
-    set d [file join [root] kitsol $name]
-    file mkdir $d
-    set f $d/$name.spice
-    set lines {}
-    set used {}
-    set n [llength $stages]
-    set i 0
-    foreach st $stages {
-        incr i
-        set a [expr {$i == 1 ? "A" : "n[expr {$i - 1}]"}]
-        set y [expr {$i == $n ? "Y" : "n$i"}]
-        set j 0
-        foreach cell $st {
-            set sp [kit_cell $cell]
-            lassign [::ushertaper::char::ports_of $sp] sub ports
-            set map [dict create A $a Y $y X $y VDD VDD VSS VSS sub sub]
-            lappend lines "X${i}_$j [lmap p $ports { if {![dict exists $map $p]} { return -code error "$cell: port $p" }; dict get $map $p }] $sub"
-            if {$sp ni $used} { lappend used $sp }
-            incr j
+# ---- the band and the guard ------------------------------------------------------
+# params/sizer_band.par: "guard G" and "band CORNER EDGE LO HI" lines.
+proc ::ushertaper::sizer::band_params {} {
+    variable band_file
+    variable bands
+    if {[info exists bands]} { return $bands }
+    set fh [open $band_file]; set t [read $fh]; close $fh
+    set bands [dict create]
+    foreach line [split $t \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        switch -- [lindex $line 0] {
+            guard { dict set bands guard [lindex $line 1] }
+            band  { dict set bands [lindex $line 1] [lindex $line 2] [lrange $line 3 4] }
+            default { return -code error "$band_file: unknown line \"$line\"" }
         }
     }
-    set t ".subckt $name A Y VDD VSS VBN sub\n[join $lines \n]\n.ends\n"
-    foreach sp $used { append t ".include [file normalize $sp]\n" }
-    ::ushertaper::tiler::write_file $f $t
-    return $f
+    return $bands
 }
-
-# ---- the kit's own timing, to rank its candidates ---------------------------
-# The kit's typical Liberty, parsed once: cell -> {cin F  cell_rise {i1 i2
-# rows} ...}, indices in s and F, values in s.
-proc ::ushertaper::sizer::kit_lib {} {
-    variable kitlib
-    variable kit_singles
-    if {[info exists kitlib]} { return $kitlib }
-    set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib]
-    set t [read $fh]; close $fh
-    set kitlib [dict create]
-    foreach c $kit_singles {
-        set cell sg13g2_$c
-        set at [string first "cell ($cell)" $t]
-        set end [string first "\n  cell (" $t [expr {$at + 1}]]
-        set body [string range $t $at $end]
-        dict set kitlib $cell cin [kit_cin $cell]
-        foreach g {cell_rise cell_fall rise_transition fall_transition} {
-            set g0 [string first "$g (" $body]
-            set g1 [string first ");" $body [string first "values" $body $g0]]
-            set grp [string range $body $g0 $g1]
-            regexp {index_1 \("([^"]*)"\)} $grp -> i1
-            regexp {index_2 \("([^"]*)"\)} $grp -> i2
-            set rows [lmap {- r} [regexp -all -inline {"([^"]*)"} [string range $grp [string first values $grp] end]] {
-                lmap v [split $r ,] { expr {[string trim $v] * 1e-9} } }]
-            dict set kitlib $cell $g [list [lmap v [split $i1 ,] {expr {[string trim $v] * 1e-9}}] \
-                                           [lmap v [split $i2 ,] {expr {[string trim $v] * 1e-12}}] $rows]
-        }
-    }
-    return $kitlib
-}
-# Bilinear look-up (linear beyond the table's edges).
-proc ::ushertaper::sizer::lut {tab x y} {
-    lassign $tab i1 i2 rows
-    return [::ushertaper::views::lookup $i1 $i2 $rows $x $y]
-}
-# The kit's own estimate of a kit solution's path delay [s] (driver
-# included), from its typical Liberty: each stage's cells share their load by
-# size; the edge and its transition carried through; mean of both edges.
-proc ::ushertaper::sizer::kit_estimate {stages c_l drvcell} {
-    variable ramp
-    set lib [kit_lib]
-    set all [concat [list [list $drvcell]] $stages]
-    set sum 0.0
-    foreach start {rise fall} {
-        set edge $start; set slew [expr {0.6 * $ramp}]; set t 0.0
-        set n [llength $all]
-        for {set i 0} {$i < $n} {incr i} {
-            set st [lindex $all $i]
-            set load [expr {$i + 1 < $n ? [tcl::mathfunc::double [ladd [lmap c [lindex $all $i+1] {dict get $lib $c cin}]]] : $c_l}]
-            set sizes [lmap c $st { regsub {^sg13g2_\w+_} $c {} }]
-            set big [lindex [lsort -integer -decreasing $sizes] 0]
-            set cell [lindex $st [lsearch -exact $sizes $big]]
-            set share [expr {$load * $big / double([ladd $sizes])}]
-            set out [expr {[kit_inverts $cell] ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
-            set t [expr {$t + [lut [dict get $lib $cell cell_$out] $slew $share]}]
-            set slew [lut [dict get $lib $cell ${out}_transition] $slew $share]
-            set edge $out
-        }
-        set sum [expr {$sum + $t}]
-    }
-    return [expr {$sum / 2.0}]
-}
-proc ::ushertaper::sizer::ladd {l} { set s 0; foreach x $l { set s [expr {$s + $x}] }; return $s }
-
-# A stage of K kit inverter fingers as kit cells (largest first).
-proc ::ushertaper::sizer::kit_stage {k} {
-    variable kit_inv_sizes
-    set cells {}
-    foreach z $kit_inv_sizes { while {$k >= $z} { lappend cells sg13g2_inv_$z; incr k -$z } }
-    return $cells
-}
-
-# The kit's candidate solutions for C_L: dicts {name stages area inverting}:
-# every cell alone, every two cells in series, and chains of kit inverters of
-# 2 to 4 stages whose sizes (in inverter fingers, from a 1-2-3-4-6-8 series
-# of decades) grow by 2x to 16x a stage; cheapest first.
-proc ::ushertaper::sizer::kit_candidates {c_l} {
-    variable kit_singles
-    set out {}
-    foreach a $kit_singles {
-        lappend out [list [list sg13g2_$a]]
-        foreach b $kit_singles { lappend out [list [list sg13g2_$a] [list sg13g2_$b]] }
-    }
-    set series {1 2 3 4 6 8 12 16 24 32 48 64 96 128 192 256}
-    set chains [lmap a $series { list $a }]
-    for {set n 2} {$n <= 4} {incr n} {
-        set next {}
-        foreach c $chains {
-            if {[llength $c] != $n - 1} continue
-            foreach b $series {
-                set r [expr {double($b) / [lindex $c end]}]
-                if {$r >= 2.0 && $r <= 16.0} { lappend next [concat $c $b] }
-            }
-        }
-        foreach c $next { lappend out [lmap k $c { kit_stage $k }] }
-        lappend chains {*}$next
-    }
-    set res {}
-    set seen {}
-    foreach st $out {
-        set name kit_[join [lmap x $st { join [lmap c $x {string range $c 7 end}] + }] __]
-        if {$name in $seen} continue
-        lappend seen $name
-        set area 0.0; set inv 0
-        foreach x $st { foreach c $x { set area [expr {$area + [kit_area $c]}] }; incr inv [kit_inverts [lindex $x 0]] }
-        lappend res [list name $name stages $st area $area inverting [expr {$inv % 2}]]
-    }
-    return [lsort -real -index 5 $res]
-}
-
-# A result cache file: a Tcl dict, or "" when absent.
-proc ::ushertaper::sizer::cached {file} {
-    if {![file exists $file]} { return "" }
-    set fh [open $file]; set t [read $fh]; close $fh
-    return $t
-}
-proc ::ushertaper::sizer::cache {file d} {
-    file mkdir [file dirname $file]
-    ::ushertaper::tiler::write_file $file $d
-    return $d
-}
-
-# The path delay [s] of a DUT netlist on the bench (mean of rise and fall),
-# or "" when it does not settle within the window; the result dict with
-# path, dut, energy (mean) added.
-proc ::ushertaper::sizer::bench {spice dir corner c_l sense window drv} {
-    variable ramp
-    if {[catch {::ushertaper::char::driven $spice $dir $corner $drv $c_l $sense $ramp $window 5e-12} r]} {
-        if {[string match "*did not settle*" $r]} { return "" }
-        return -code error $r
-    }
-    dict set r path [expr {([dict get $r path_rise] + [dict get $r path_fall]) / 2.0}]
-    dict set r dut [expr {([dict get $r dut_rise] + [dict get $r dut_fall]) / 2.0}]
-    dict set r energy [expr {([dict get $r e_rise] + [dict get $r e_fall]) / 2.0}]
-    return $r
-}
-
-# A kit candidate on the bench at (C_L, corner): its result dict (cached),
-# with path "" when it does not settle within WINDOW.
-proc ::ushertaper::sizer::kit_result {cand c_l corner window drv} {
-    set tag [format %.4gf [expr {$c_l * 1e15}]]
-    set f [file join [root] results $corner $tag [dict get $cand name].res]
-    set c [cached $f]
-    if {$c ne "" && [dict get $c window] >= $window} { return $c }
-    set sp [kit_netlist [dict get $cand name] [dict get $cand stages]]
-    # the driver inverts: the bench's "sense" is the solution's own
-    set r [bench $sp [file dirname $sp]/sim_${corner}_$tag $corner $c_l [expr {[dict get $cand inverting] ? "negative" : "positive"}] $window $drv]
-    set d [dict merge $cand [dict create window $window path "" dut "" energy ""]]
-    if {$r ne ""} { set d [dict merge $d [dict filter $r key path dut energy]] }
-    return [cache $f $d]
-}
-
-# The kit's smallest solution that meets T at (C_L, corner): the cheapest
-# candidate first; "" when none does.
-# Those whose estimate from the kit's own Liberty (scaled to the corner by
-# the driver's own ratio, and to the bench by the median ratio of the ones
-# simulated) is more than kit_margin over T are not simulated.  Returns
-# the result dict, or "" when no candidate meets T.
-proc ::ushertaper::sizer::kit_smallest {c_l corner t_spec polarity drvcell} {
-    variable kit_margin
-    set drv [kit_cell $drvcell]
-    # the kit's typical Liberty against the corner: the driver alone on the
-    # bench against its estimate sets the factor
-    set k [expr {$corner eq "tt" ? 1.0 : [driver_delay $drvcell $corner 20e-15] / [driver_delay $drvcell tt 20e-15]}]
-    # and the bench against the estimate: the median of what the candidates
-    # simulated so far gave (the estimate is the kit's cells as the kit
-    # characterised them; ours is the same extraction as our macros')
-    set ratios {}
-    foreach cand [kit_candidates $c_l] {
-        if {$polarity ne "any" && ([dict get $cand inverting] ? "inverting" : "noninverting") ne $polarity} continue
-        set est [expr {$k * [kit_estimate [dict get $cand stages] $c_l $drvcell]}]
-        set kap [expr {[llength $ratios] >= 5 ? [lindex [lsort -real $ratios] [expr {[llength $ratios] / 2}]] : 1.0}]
-        if {$est * $kap > $t_spec * (1.0 + $kit_margin)} continue
-        set r [kit_result $cand $c_l $corner [expr {max(2e-9, 3.0 * $t_spec)}] $drv]
-        if {[dict get $r path] ne ""} { lappend ratios [expr {[dict get $r path] / $est}] }
-        if {[dict get $r path] ne "" && [dict get $r path] <= $t_spec} { return $r }
-    }
-    return ""
-}
-
-# ---- the driver -------------------------------------------------------------
-
-# The driver into a capacitance: lines of its delay and of its output's
-# 20-80 % transition over 2..80 fF, from ngspice (cached per corner and
-# driver): {a_delay b_delay a_slew b_slew} [s, s/F].
-proc ::ushertaper::sizer::driver_line {drvcell corner} {
-    set f [file join [root] driver $drvcell.$corner.line]
-    set c [cached $f]
-    if {$c ne "" && [llength $c] == 4} { return $c }
-    set d [file join [root] driver $drvcell.$corner.[pid]]
-    file mkdir $d
-    set xs {}; set ds {}; set ss {}
-    foreach cin {2e-15 10e-15 30e-15 80e-15} {
-        lassign [::ushertaper::char::drive_cap [kit_cell $drvcell] $d $corner $cin [set ::ushertaper::sizer::ramp]] dl sl
-        lappend xs $cin; lappend ds $dl; lappend ss $sl
-    }
-    package require ushertaper::fit
-    lassign [::ushertaper::fit::line $xs $ds] a b
-    lassign [::ushertaper::fit::line $xs $ss] c e
-    file delete -force $d
-    return [cache $f [list $a $b $c $e]]
-}
-proc ::ushertaper::sizer::driver_delay {drvcell corner cin} {
-    lassign [driver_line $drvcell $corner] a b
-    return [expr {$a + $b * $cin}]
-}
-# The driver's output edge into CIN as the model's stage-1 input edge: its
-# 20-80 % transition [s].
-proc ::ushertaper::sizer::driver_tau {drvcell corner cin} {
-    lassign [driver_line $drvcell $corner] - - c e
-    return [expr {$c + $e * $cin}]
+# The sizer's margin to T (a fraction).
+proc ::ushertaper::sizer::guard {} { return [dict get [band_params] guard] }
+# The model's measured error band at CORNER on EDGE: {lo hi}, model over
+# ngspice less one.
+proc ::ushertaper::sizer::band {corner edge} {
+    set b [band_params]
+    if {![dict exists $b $corner $edge]} { return -code error "no model error band for $corner, $edge edge in [set ::ushertaper::sizer::band_file]" }
+    return [dict get $b $corner $edge]
 }
 
 # ---- ours ---------------------------------------------------------------------
@@ -403,15 +131,6 @@ proc ::ushertaper::sizer::candidates {c_l p cin_max polarity} {
     return $out
 }
 
-# A quick lower estimate of a stage list's area (one row: the strips, the
-# caps and one tap per 40 um) [um^2], to choose which plans to compute.
-proc ::ushertaper::sizer::area_estimate {fingers} {
-    set w [expr {2 * [::ushertaper::template::get endcap_w]}]
-    foreach k $fingers { set w [expr {$w + [::ushertaper::template::inv_width $k]}] }
-    set w [expr {$w + [::ushertaper::template::get tap_w] * floor($w / 40.0)}]
-    return [expr {$w * [::ushertaper::template::get height]}]
-}
-
 # The plan size of a stage list (cached in memory): {width height rows}.
 proc ::ushertaper::sizer::plan_size {fingers} {
     variable sizes
@@ -423,113 +142,253 @@ proc ::ushertaper::sizer::plan_size {fingers} {
     return [dict get $sizes $fingers]
 }
 
-# The model's path delay of a stage list [s]: the driver into stage 1's
-# input, then the calibrated (3).
-proc ::ushertaper::sizer::model_path {p fingers c_l drvcell corner} {
+# The model's path delays of a stage list, edge by edge: a dict path_rise
+# path_fall (Y rising, falling; the driver's input at 50 % to Y at 50 %)
+# and dut_rise dut_fall (A to Y) [s]: the driver's delay into stage 1 (s
+# C_y) from the kit's Liberty, as the bench takes it, then k_cal x (3)
+# stage by stage, stage 1 driven by the extracted driver's edge.  The
+# driver inverts: Y rises on A falling for an odd stage count.
+proc ::ushertaper::sizer::model_edges {p fingers c_l drvcell corner} {
     set cin [expr {[lindex $fingers 0] * [dict get $p cy]}]
-    return [expr {[driver_delay $drvcell $corner $cin] + [model_dut $p $fingers $c_l $drvcell $corner]}]
+    lassign [::ushertaper::bench::driver_edge $drvcell $corner $cin rise] - s_ar
+    lassign [::ushertaper::bench::driver_edge $drvcell $corner $cin fall] - s_af
+    set d_ar [::ushertaper::bench::driver_lib $drvcell $corner $cin rise]
+    set d_af [::ushertaper::bench::driver_lib $drvcell $corner $cin fall]
+    lassign [::ushertaper::model::delay_edges $p $fingers $c_l $s_ar $s_af] m_ar m_af
+    if {[llength $fingers] % 2} {
+        return [dict create path_rise [expr {$d_af + $m_af}] path_fall [expr {$d_ar + $m_ar}] dut_rise $m_af dut_fall $m_ar]
+    }
+    return [dict create path_rise [expr {$d_ar + $m_ar}] path_fall [expr {$d_af + $m_af}] dut_rise $m_ar dut_fall $m_af]
 }
-# The model's delay of the macro alone (A to Y) behind the driver [s]: the
-# calibrated (3), stage 1 driven by the driver's edge.
-proc ::ushertaper::sizer::model_dut {p fingers c_l drvcell corner} {
-    set cin [expr {[lindex $fingers 0] * [dict get $p cy]}]
-    return [::ushertaper::model::delay_cal $p $fingers $c_l [driver_tau $drvcell $corner $cin]]
+# The model's path delay judged on EDGE (worst or mean) [s].
+proc ::ushertaper::sizer::model_path {p fingers c_l drvcell corner {edge worst}} {
+    return [lindex [::ushertaper::bench::judged [model_edges $p $fingers $c_l $drvcell $corner] $edge] 0]
 }
 
-# Build (tile and extract, cached by stage list) and simulate one of our
-# stage lists on the bench at (C_L, corner).  Returns its result dict.
-proc ::ushertaper::sizer::ours_result {fingers c_l corner p drvcell} {
-    set drv [kit_cell $drvcell]
+# The tiled and extracted stage list at C_L (cached by stage list and load):
+# its folder, holding NAME.rc.spice.
+proc ::ushertaper::sizer::built {fingers c_l p} {
     variable top
     set name ut_sz_[join $fingers _]
     # one build per load (a job per load may run beside another)
-    set d [file join [root] macros [format %.4gf [expr {$c_l * 1e15}]] $name]
+    set d [file join [::ushertaper::bench::root] macros [format %.4gf [expr {$c_l * 1e15}]] $name]
     if {![file exists $d/$name.rc.spice]} {
         set st [lmap k $fingers { dict create target $k fingers $k slices [list $k] error 0.0 }]
         ::ushertaper::macro::build $name $c_l [llength $fingers] $p $d $top/build/mag $top/lef/ushertaper.lef \
             $top/cdl/ushertaper.cdl {} design [list -stages $st]
     }
-    set tag [format %.4gf [expr {$c_l * 1e15}]]
-    set f [file join [root] results $corner $tag $name.res]
-    set model [model_dut $p $fingers $c_l $drvcell $corner]
-    set c [cached $f]
-    # (the cache holds the simulation; the model's figures follow the
-    # parameters of this run)
-    if {$c ne ""} { return [dict merge $c [dict create model_dut $model model_path [model_path $p $fingers $c_l $drvcell $corner]]] }
-    set window [expr {max(2e-9, 3.0 * $model + 1e-9)}]
-    set r [bench $d/$name.rc.spice $d/sim_${corner}_$tag $corner $c_l [::ushertaper::macro::sense [llength $fingers]] $window $drv]
-    if {$r eq ""} { return -code error "$name did not settle on the bench at [fmt $c_l F], $corner" }
-    lassign [plan_size $fingers] w h rows
-    set res [dict create name $name fingers $fingers area [expr {$w * $h}] width $w height $h rows $rows \
-                 path [dict get $r path] dut [dict get $r dut] energy [dict get $r energy] model_dut $model \
-                 model_path [model_path $p $fingers $c_l $drvcell $corner]]
-    return [cache $f $res]
+    return $d
 }
 
-# The sizer.  Returns a dict: chosen (a result dict), built (every built
-# candidate's result, in the order built), fastest (the model's fastest path
-# delay among the candidates), candidates (how many were ranked).
-#   opts: -corner tt|ss -polarity any|inverting|noninverting -cin_max F
-#         -driver CELL (kit cell name) -params FILE
-proc ::ushertaper::sizer::size {c_l t_spec args} {
+# The largest output transition a macro's views allow [s]: the Liberty's
+# max_transition, the slowest input edge of its grid.
+proc ::ushertaper::sizer::max_transition {} { return [lindex $::ushertaper::char::slews end] }
+
+# Build and simulate one of our stage lists at (C_L, corner): its result
+# dict (cached): name fingers area width height rows, the bench's
+# path_rise path_fall spice_rise spice_fall drv_rise drv_fall a_cin
+# dut_rise dut_fall dut y_slew_rise y_slew_fall energy [s, um^2, J].
+proc ::ushertaper::sizer::result {fingers c_l corner p drvcell} {
+    set name ut_sz_[join $fingers _]
+    set tag [format %.4gf [expr {$c_l * 1e15}]]
+    set f [res_file $name $c_l $corner $drvcell]
+    set c [::ushertaper::bench::cached $f]
+    if {$c ne ""} { return $c }
+    set d [built $fingers $c_l $p]
+    set n [llength $fingers]
+    set sense [::ushertaper::macro::sense $n]
+    set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $c_l $drvcell $corner] + 1e-9)}]
+    set r [::ushertaper::bench::run $d/$name.rc.spice $d/sim_${corner}_$tag $corner $c_l $sense $window [::ushertaper::bench::kit_cell $drvcell]]
+    if {$r eq ""} { return -code error "$name did not settle on the bench at [fmt $c_l F], $corner" }
+    lassign [plan_size $fingers] w h rows
+    set res [dict create name $name fingers $fingers area [expr {$w * $h}] width $w height $h rows $rows]
+    foreach k {path_rise path_fall spice_rise spice_fall drv_rise drv_fall a_cin dut_rise dut_fall dut y_slew_rise y_slew_fall energy} { dict set res $k [dict get $r $k] }
+    return [::ushertaper::bench::cache $f $res]
+}
+
+# The cache file of a result (a driver other than sg13g2_inv_1 has a folder
+# of its own).
+proc ::ushertaper::sizer::res_file {name c_l corner drvcell} {
+    set tag [format %.4gf [expr {$c_l * 1e15}]]
+    return [file join [::ushertaper::bench::root] results $corner $tag [expr {$drvcell eq "sg13g2_inv_1" ? "" : $drvcell}] $name.res]
+}
+
+# The result with slow_slew added (cached with it): Y's worst transition at
+# C_L behind the slowest input edge of the Liberty grid, what sets the
+# macro's max_capacitance [s].  Simulated only for a candidate that meets
+# T on the bench: the others are refused whatever their limits.
+proc ::ushertaper::sizer::with_slow {res c_l corner p drvcell} {
+    if {[dict exists $res slow_slew]} { return $res }
+    set fingers [dict get $res fingers]
+    set name [dict get $res name]
+    set tag [format %.4gf [expr {$c_l * 1e15}]]
+    set d [built $fingers $c_l $p]
+    set n [llength $fingers]
+    set slow [lindex [::ushertaper::char::timing $d/$name.rc.spice $d/slow_${corner}_$tag $corner [lindex $fingers end] \
+                          [list [max_transition]] [list $c_l] [::ushertaper::macro::sense $n] [expr {0.3e-9 * ($n - 1)}] 10e-12] 0]
+    dict set res slow_slew [expr {max([lindex $slow 4], [lindex $slow 5])}]
+    return [::ushertaper::bench::cache [res_file $name $c_l $corner $drvcell] $res]
+}
+
+# The limits of its own views that a result breaks: a list of sentences
+# (empty when none; a result without slow_slew is judged on the bench's
+# transition alone).
+proc ::ushertaper::sizer::violations {res c_l} {
+    set mt [max_transition]
+    set out {}
+    set y [expr {max([dict get $res y_slew_rise], [dict get $res y_slew_fall])}]
+    if {$y > $mt} {
+        lappend out "max_transition: Y's transition on the bench, [fmt $y s], is above max_transition [fmt $mt s]"
+    }
+    if {[dict exists $res slow_slew] && [dict get $res slow_slew] > $mt} {
+        lappend out "max_capacitance: below C_L = [fmt $c_l F] (Y's transition at C_L behind the slowest input edge, [fmt $mt s], is [fmt [dict get $res slow_slew] s])"
+    }
+    return $out
+}
+
+# A result judged against T on EDGE with the guard: the result dict with
+# path (the judged delay), edge_set (rise, fall or mean), model_path (on
+# EDGE), model_rise, model_fall, model_dut, t_eff, violations and meets (1
+# when the path is within T (1 - guard) and no limit is broken) added.
+proc ::ushertaper::sizer::verdict {res c_l t_spec edge p drvcell corner} {
+    set t_eff [expr {$t_spec * (1.0 - [guard])}]
+    lassign [::ushertaper::bench::judged $res $edge] path which
+    set m [model_edges $p [dict get $res fingers] $c_l $drvcell $corner]
+    set v [violations $res $c_l]
+    return [dict merge $res [dict create path $path edge_set $which t_eff $t_eff violations $v \
+        model_path [lindex [::ushertaper::bench::judged $m $edge] 0] \
+        model_rise [dict get $m path_rise] model_fall [dict get $m path_fall] \
+        model_dut [expr {([dict get $m dut_rise] + [dict get $m dut_fall]) / 2.0}] \
+        meets [expr {$path <= $t_eff && ![llength $v]}]]]
+}
+
+# The options of size and judge, checked; the parameters loaded.
+proc ::ushertaper::sizer::setup {args} {
     variable top
-    variable margin
     variable max_builds
-    set o [dict merge [dict create -corner ss -polarity any -cin_max 1e-12 -driver sg13g2_inv_1 -params ""] $args]
+    set o [dict merge [dict create -corner ss -polarity any -cin_max 1e-12 -driver sg13g2_inv_1 -params "" -edge worst -max_builds $max_builds] $args]
+    ::ushertaper::char::corner [dict get $o -corner]
+    ::ushertaper::bench::check_edge [dict get $o -edge]
+    ::ushertaper::bench::check_driver [dict get $o -driver]
+    ::ushertaper::model::check_polarity [dict get $o -polarity]
+    if {![string is integer -strict [dict get $o -max_builds]] || [dict get $o -max_builds] < 1} {
+        return -code error "--max-builds is a whole number of at least 1, got \"[dict get $o -max_builds]\""
+    }
+    set pf [expr {[dict get $o -params] ne "" ? [dict get $o -params] : [file join $top params sg13g2_[dict get $o -corner].par]}]
+    dict set o p [::ushertaper::model::load_params $pf]
+    return $o
+}
+
+# A lower bound of a stage list's plan area [um^2]: the end caps and every
+# stage as one strip in one row.  (A stage of k fingers split into j <= R
+# strips of R rows covers R inv_width(ceil(k/j)) >= inv_width(k) of row
+# length, inv_width being a positive offset plus a whole number of pitches
+# growing with k; the caps span every row; taps only add.)
+proc ::ushertaper::sizer::area_bound {fingers} {
+    set w [expr {[::ushertaper::template::slice_width ut_capl] + [::ushertaper::template::slice_width ut_capr]}]
+    foreach k $fingers { set w [expr {$w + [::ushertaper::template::inv_width $k]}] }
+    return [expr {$w * [::ushertaper::template::get height]}]
+}
+
+# The candidates within the model's band of T: a list of {fingers
+# model_delay area_bound}; the model's fastest delay; how many candidates.
+proc ::ushertaper::sizer::in_band {c_l t_eff o} {
+    set p [dict get $o p]
     set corner [dict get $o -corner]
-    ::ushertaper::char::corner $corner
-    set pf [expr {[dict get $o -params] ne "" ? [dict get $o -params] : [file join $top params sg13g2_$corner.par]}]
-    set p [::ushertaper::model::load_params $pf]
-    set driver [dict get $o -driver]
+    set edge [dict get $o -edge]
+    lassign [band $corner $edge] lo hi
     set cands [candidates $c_l $p [dict get $o -cin_max] [dict get $o -polarity]]
     if {![llength $cands]} { return -code error "no candidate stage list for C_L = [fmt $c_l F] within --cin-max [fmt [dict get $o -cin_max] F]" }
-    set ranked {}
     set fastest ""
+    set inside {}
     foreach f $cands {
-        set m [model_path $p $f $c_l $driver $corner]
+        set m [model_path $p $f $c_l [dict get $o -driver] $corner $edge]
         if {$fastest eq "" || $m < $fastest} { set fastest $m }
-        if {$m <= $t_spec * (1.0 + $margin)} { lappend ranked [list $f $m] }
+        if {$m <= (1.0 + $hi) * $t_eff} { lappend inside [list $f $m [area_bound $f]] }
     }
-    if {![llength $ranked]} {
-        return -code error "T = [fmt $t_spec s] is below the fastest achievable at $corner, [fmt $fastest s] (calibrated model, driver $driver)"
+    return [list [lsort -real -index 2 $inside] $fastest [llength $cands]]
+}
+
+# The next candidate in order of exact plan area (then model delay, then the
+# list itself): POOLVAR holds {fingers model area} of those whose exact
+# plan is known, QUEUEVAR the others, by their area bound.  An exact plan is
+# computed only while a queued bound could still undercut the pool's
+# smallest.  Returns {fingers model area}, or "" when both are empty.
+proc ::ushertaper::sizer::next_by_area {poolvar queuevar} {
+    upvar 1 $poolvar pool $queuevar queue
+    while {[llength $queue]} {
+        set best [expr {[llength $pool] ? [lindex [lsort -real -index 2 $pool] 0 2] : ""}]
+        lassign [lindex $queue 0] f m lb
+        if {$best ne "" && $lb > $best + 1e-9} break
+        set queue [lrange $queue 1 end]
+        lassign [plan_size $f] w h
+        lappend pool [list $f $m [expr {$w * $h}]]
     }
-    say "[llength $cands] candidate stage lists for [fmt $c_l F], T = [fmt $t_spec s] at $corner (driver $driver)"
-    # the tiler's exact plan area of the feasible candidates that a quick
-    # estimate puts among the smallest (plan_keep of them)
-    # (of those the model puts inside T, and of those in the margin above it)
-    set keep [expr {[set ::ushertaper::sizer::plan_keep] - 1}]
-    set inside {}; set band {}
-    foreach r $ranked {
-        lassign $r f m
-        if {$m <= $t_spec} { lappend inside [list $f $m [area_estimate $f]] } else { lappend band [list $f $m [area_estimate $f]] }
+    if {![llength $pool]} { return "" }
+    set pool [lsort -dictionary -index 0 $pool]
+    set pool [lsort -real -index 1 $pool]
+    set pool [lsort -real -index 2 $pool]
+    set next [lindex $pool 0]
+    set pool [lrange $pool 1 end]
+    return $next
+}
+
+# The sizer.  Returns a dict: chosen (a judged result), built (every built
+# candidate's judged result, in the order built), in_band (the candidates
+# the model's band admits: {fingers model area_bound}), fastest
+# (the model's fastest path delay among the candidates), candidates (how
+# many), guard, band, edge, t_eff, params.
+#   opts: -corner tt|ss|... -polarity any|inverting|noninverting -cin_max F
+#         -driver CELL (a kit inverter) -params FILE -edge worst|mean
+#         -max_builds N
+proc ::ushertaper::sizer::size {c_l t_spec args} {
+    set o [setup {*}$args]
+    set corner [dict get $o -corner]
+    set edge [dict get $o -edge]
+    set drv [dict get $o -driver]
+    set p [dict get $o p]
+    set t_eff [expr {$t_spec * (1.0 - [guard])}]
+    lassign [in_band $c_l $t_eff $o] inside fastest ncand
+    if {![llength $inside]} {
+        return -code error "T = [fmt $t_spec s] is below the fastest achievable at $corner on the $edge edge, [fmt $fastest s] (calibrated model, driver $drv, guard [format %.1f [expr {100 * [guard]}]] %)"
     }
-    set ranked [concat [lrange [lsort -real -index 2 $inside] 0 $keep] [lrange [lsort -real -index 2 $band] 0 $keep]]
-    set ranked [lmap r $ranked { lassign $r f m; lassign [plan_size $f] w h; list $f $m [expr {$w * $h}] }]
-    set ranked [lsort -real -index 2 $ranked]
-    say "[llength $ranked] within [expr {round($margin * 100)}] % of T by the model; building the smallest"
-    # first the smallest that the model says meet T, until one does; then
-    # the still smaller ones within the margin (the model may be pessimistic)
-    set built {}
+    set n [llength $inside]
+    lassign [band $corner $edge] lo hi
+    say "$ncand candidate stage lists for [fmt $c_l F], T = [fmt $t_spec s] at $corner on the $edge edge (driver $drv)"
+    say "$n within the model's band ([format %+.1f [expr {100 * $lo}]] .. [format %+.1f [expr {100 * $hi}]] %) of T (1 - [format %.1f [expr {100 * [guard]}]] % guard) = [fmt $t_eff s]; building in order of area"
+    set builtl {}
     set chosen ""
-    set tried {}
-    foreach pass {inside band} {
-        foreach r $ranked {
-            if {[llength $built] >= $max_builds} break
-            lassign $r f m a
-            if {$pass eq "inside" && $m > $t_spec} continue
-            if {$pass eq "band" && ($m <= $t_spec || ($chosen ne "" && $a >= [dict get $chosen area] - 1e-9))} continue
-            if {$f in $tried} continue
-            lappend tried $f
-            say "  build [join $f /] ([format %.1f $a] um^2, model [fmt $m s])"
-            set res [ours_result $f $c_l $corner $p $driver]
-            lappend built $res
-            set ok [expr {[dict get $res path] <= $t_spec}]
-            say "    ngspice [fmt [dict get $res path] s][expr {$ok ? ": meets T" : ""}]"
-            if {$ok && ($chosen eq "" || [dict get $res area] < [dict get $chosen area])} { set chosen $res; break }
+    set pool {}
+    set queue $inside
+    set i 0
+    while {[set r [next_by_area pool queue]] ne ""} {
+        incr i
+        lassign $r f m a
+        if {[llength $builtl] >= [dict get $o -max_builds]} {
+            return -code error "the build limit ([dict get $o -max_builds]) bites: [expr {$n - $i + 1}] of $n candidates within the model's band remain unbuilt (the next [join $f /], [format %.1f $a] um^2) and none built meets T = [fmt $t_spec s] at $corner; raise --max-builds"
         }
+        say "  candidate $i of $n: [join $f /] ([format %.1f $a] um^2, model [fmt $m s])"
+        set res [result $f $c_l $corner $p $drv]
+        if {[lindex [::ushertaper::bench::judged $res $edge] 0] <= $t_eff} { set res [with_slow $res $c_l $corner $p $drv] }
+        set res [verdict $res $c_l $t_spec $edge $p $drv $corner]
+        lappend builtl $res
+        set why [expr {[dict get $res path] > $t_eff ? "misses" : "meets"}]
+        say "    ngspice rise [fmt [dict get $res path_rise] s], fall [fmt [dict get $res path_fall] s]: $why[expr {[llength [dict get $res violations]] ? "; breaks [join [dict get $res violations] {; }]" : ""}]"
+        if {[dict get $res meets]} { set chosen $res; break }
     }
     if {$chosen eq ""} {
-        return -code error "no built candidate meets T = [fmt $t_spec s] at $corner (best built: [fmt [tcl::mathfunc::min {*}[lmap b $built {dict get $b path}]] s])"
+        return -code error "none of the $n candidates within the model's band meets T = [fmt $t_spec s] at $corner on the $edge edge within its limits (fastest built: [fmt [tcl::mathfunc::min {*}[lmap b $builtl {dict get $b path}]] s])"
     }
-    return [dict create chosen $chosen built $built fastest $fastest candidates [llength $cands] params $p]
+    return [dict create chosen $chosen built $builtl in_band $inside fastest $fastest candidates $ncand \
+                guard [guard] band [list $lo $hi] edge $edge t_eff $t_eff params $p]
+}
+
+# A given stage list judged on the bench (--stages): the judged result.
+proc ::ushertaper::sizer::judge {c_l t_spec fingers args} {
+    set o [setup {*}$args]
+    foreach k $fingers {
+        if {![string is integer -strict $k] || $k < 1 || $k > 4096} { return -code error "--stages lists whole finger counts from 1, got \"[join $fingers /]\"" }
+    }
+    set res [with_slow [result $fingers $c_l [dict get $o -corner] [dict get $o p] [dict get $o -driver]] $c_l [dict get $o -corner] [dict get $o p] [dict get $o -driver]]
+    return [verdict $res $c_l $t_spec [dict get $o -edge] [dict get $o p] [dict get $o -driver] [dict get $o -corner]]
 }

@@ -5,14 +5,17 @@
 # Units: C_L and C_y in F; every length in um (template units).
 #
 # Stage i (1..N) has the size F^(i-1) in unit inverters (ut_inv_1, whose
-# input capacitance is the model's C_y), rounded to whole fingers; a stage
-# of more than 16 fingers is several slices in parallel.
+# input capacitance is the model's C_y), rounded to whole fingers, and is
+# drawn as one strip of that many fingers (or a stage list given with
+# -stages).
 #
-# The plan's rows are snaked: row 0 runs left to right, row 1 is row 0's
-# layout turned by 180 degrees (mirrored about its VDD rail and sideways),
-# so that each row's end meets the next row's start at one side of the
-# macro ("turn").  Geometry is computed in each row's own coordinates (as if
-# it were row 0) and then mapped to the macro's.
+# The macro is a row of columns that span all its rows: the left end cap,
+# the stages in order, taps wherever the latch-up rules (LU.a, LU.b) need a
+# tie, the right end cap.  A stage's column holds one strip per row that it
+# is split over (stage 1 stays one strip in row 0): the strips' A pins stand
+# at one x and their Y pins are joined on Metal4.  Odd rows are mirrored
+# about their VDD rail, so that two rows share a VDD rail and a VBN track.
+# The row count is the one with the least area within the aspect bound.
 
 package provide ushertaper::tiler 1.0
 package require ushertaper::template

@@ -52,11 +52,12 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `tcl/model.tcl`, `tcl/tables.tcl`, `tcl/units.tcl` | the paper's equations (2)-(11), N_opt tables, unit parsing |
 | `bin/ushertaper` | command-line front end of the model and the tiler (`bin/ushertaper --help`) |
 | `tcl/figures.tcl`, `scripts/unmet.tcl`, `scripts/release.tcl` | measured figures against `reports/goals.md`; the list of figures not yet met; the release gate |
-| `tcl/sizer.tcl`, `scripts/sizing_report.tcl`, `scripts/calibrate.tcl` | the sizer and the kit's smallest solution on the fair bench; reports/sizing.md; the model's calibration and the area model on tiled macros |
+| `tcl/sizer.tcl`, `tcl/bench.tcl`, `tcl/kitsol.tcl`, `tcl/kitlib.tcl`, `scripts/sizing_report.tcl`, `scripts/calibrate.tcl` | the sizer (its guard and the model's band: `params/sizer_band.par`); the fair bench; the kit's solutions (smallest, fastest); the kit's Liberty as OpenSTA reads it; reports/sizing.md; the model's calibration and the area model on tiled macros |
 | `tcl/tiler.tcl`, `tcl/macro.tcl` | the tiler: stages, rounding to fingers, strips, columns, rows, taps, joins (plan); the macro's views (Magic tiling, R+C extraction, ngspice at the six corners, LEF, CDL, Verilog, Liberty) |
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
-| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `sizer/`, `unmet/` (tcltest), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD beside the kit's rows: count, timing, taps and nBuLay taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `mk/sizer.mk` | the Makefile's fragment for the sizer: its answers, its checks, reports/sizing.md |
+| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `unmet/` (tcltest), `sizer/` (the sizer's gates in tcltest; its answers in OpenSTA and on the extraction of their GDS; its planted faults), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD beside the kit's rows: count, timing, taps and nBuLay taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
 | `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `rows.md` (the slices placed and routed by OpenROAD), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
@@ -132,23 +133,53 @@ macro the CLI can make and signs it off; `make macro-picture NAME=my_buf` draws 
 
 ```
 bin/ushertaper macro --cl 3p --tmax 500p --corner tt --name my_buf   # the sizer
-make macro NAME=my_buf CL=3p TMAX=500p CORNER=tt                      # the same, signed off
+bin/ushertaper macro --cl 2p --stages 4/16/60 --tmax 500p --corner tt  # a stage list of yours, judged
+make macro NAME=my_buf CL=3p TMAX=500p CORNER=tt                      # the sizer's answer, signed off
 make sizing-report                                                    # reports/sizing.md
 ```
 
-The spec is on the path a user sees: a kit cell (`--driver`, default `sg13g2_inv_1`, read from the
-kit's GDS and extracted by our Magic R+C flow) fed by a 100 ps ramp drives the macro, which drives
-C_L; T is the driver's input at 50 % to the load at 50 %, mean of rise and fall, at `--corner`
-(default ss). The sizer ranks stage lists (N = 1..6; stage 1 of any size up to 16 fingers or
-`--cin-max`; even tapers to C_L with every stage rounded down or up, and smaller tapers whose last
-stage drives more) by the calibrated model and the tiler's exact plan area, builds, extracts and
-simulates the smallest ones that the model puts within 12 % of T, and keeps the first that meets
-T. The paper's rule (`select`, (3) as printed) is printed beside its answer. A T below the fastest
-achievable is refused, naming both in ps. `reports/sizing.md` compares its answers with the kit's
-smallest solution (any kit inverter or buffer, two in series, or a chain of kit inverters sized
-for the spec) on the same bench, at 225 fF, 1 pF, 3 pF and 10 pF, tt and ss, six specs each;
-`make test` re-runs two of its rows and signs off the sizer's answers to 3 pF / 500 ps and
-1 pF / 400 ps.
+The spec is the path as a user's OpenSTA sees it (tcl/bench.tcl). A kit inverter (`--driver`,
+default `sg13g2_inv_1`) fed by a 100 ps edge (20-80 %, what `set_input_transition 0.1` means with the
+kit's 20/80 % slew thresholds) drives the macro, which drives C_L. T runs from the driver's input at
+50 % to the load at 50 %: the driver's delay is the kit's own Liberty's at the corner (into the
+macro's input capacitance as the driver charges it), the macro's is ngspice's on its Magic R+C
+extraction behind the driver extracted from the kit's GDS (the real edge at A). T is met on the
+**worst edge**, the larger of Y rising and Y falling (`--edge mean` judges the mean of both, the rule
+before issue 18); the CLI and reports/sizing.md say which edge set the answer. Both sides of every
+comparison keep their supply nets' resistance: our macros' VDD, VSS and VBN as the kit's cells' VDD
+and VSS.
+
+A candidate meets T when the bench gives at most T (1 - guard) and it keeps within its own views'
+limits: Y's transition on the bench within max_transition (2.5074 ns) and C_L within
+max_capacitance (Y's transition at C_L behind the slowest input edge of the Liberty grid within
+max_transition, the rule the Liberty's max_capacitance is written by); a broken limit is named.
+**The guard is 1.0 %** (`params/sizer_band.par`): it covers the differences measured between the
+bench and the independent benches of `make test` (OpenSTA on the kit's and the macro's Liberty:
+-1.9 .. +0.4 % of T on the worst edge; ngspice on the extraction of the macro's GDS: within 0.01 %).
+
+The sizer's candidates are N = 1..6 stages, stage 1 of any size up to 16 fingers or `--cin-max`,
+even tapers to C_L with every stage rounded down or up, and smaller tapers whose last stage drives
+more. The calibrated model (the driver's Liberty delay, then k_cal x (3) stage by stage, each edge on
+its own) has a measured error band on the path delay (`params/sizer_band.par`, measured by `make
+sizing-report` over every macro it builds). Every candidate whose model delay is within that band of
+T (1 - guard) is built, extracted and simulated in order of the tiler's exact plan area until one
+meets T, so no smaller candidate of the list within the band meets it; `candidate i of n` counts them.
+At most `--max-builds` (default 40) are built; when the limit bites the error says how many remain
+and which is next. A T below the fastest achievable is refused, naming both in ps. The paper's rule
+(`select`, (3) as printed) is printed beside the answer.
+
+`reports/sizing.md` compares the answers with the kit's smallest solution (any kit inverter or
+buffer, two in series, or a chain of kit inverters sized for the load) on the same bench and rule,
+at 225 fF, 1 pF, 3 pF and 10 pF, tt and ss, six specs each, with the candidates built before each
+answer, probes just outside the band, the fastest of each side per load, and the model's band as
+measured. `make test` re-runs rows of it and holds the sizer against independent benches
+(`tests/sizer`): two rows (3 pF at tt, 1 pF at ss) built with their Liberty must meet T in OpenSTA
+within the guard and keep their Liberty's limits; three loads it does not use
+(`tests/cases/sizer/heldout.txt`) must meet T on the extraction of their GDS (read by Magic with the
+kit's tech less its cifinput PNP rule, which would drop our PMOS), with every smaller candidate
+within the band, and the next two outside it, missing; planted faults (a max_capacitance below C_L,
+ut_inv_1 just past its max_capacitance, a spec 1 % under the worst edge, a netlist with its supplies
+lumped, a guard just below OpenSTA's difference) must each be caught.
 
 The model (tcl/model.tcl `delay_stages`) is (3) taken stage by stage: each stage's input edge
 is the one that drives it (stage 1's the driver's), edges as 20-80 % transitions as in the bench

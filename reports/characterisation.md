@@ -76,7 +76,7 @@ A_OH = 2.346 um^2 per stage, A_ctv = 2.282 um^2 per unit of stage size; worst re
 ## Calibration of delay (3) on chains of slices
 
 Chains of the library's slice sizes, tapered evenly, tiled and extracted like every macro and simulated on
-the fair bench (a kit sg13g2_inv_1, extracted the same way and fed by a 100 ps ramp, drives A; delay A to Y,
+the fair bench (a kit sg13g2_inv_1, extracted the same way and fed by a 100 ps edge, 20-80 %, drives A; delay A to Y,
 50 % to 50 %, mean of rise and fall). (3) is taken in its per-stage form (tcl/model.tcl delay_stages): each
 stage's input edge the one that drives it, edges as 20-80 % transitions (the bench's and the Liberty's
 convention; stage 1's the driver's, from its own ngspice line), currents with the fitted lambda; with
@@ -85,20 +85,20 @@ geometric mean of ngspice over the model on these chains; the calibrated model i
 
 | chain (fingers) | F | C_L fF | corner | ngspice ps | (3) ps | ngspice / (3) |
 |---|---|---|---|---|---|---|
-| 1 / 4 | 4 | 71.2 | tt | 149.7 | 148.1 | 1.011 |
-| 1 / 4 | 4 | 71.2 | ss | 236.2 | 231.2 | 1.021 |
-| 1 / 6 | 6 | 160.3 | tt | 202.4 | 203.1 | 0.997 |
-| 1 / 6 | 6 | 160.3 | ss | 318.9 | 317.6 | 1.004 |
-| 1 / 4 / 16 | 4 | 284.9 | tt | 229.0 | 231.9 | 0.987 |
-| 1 / 4 / 16 | 4 | 284.9 | ss | 359.1 | 360.8 | 0.995 |
-| 2 / 16 | 8 | 569.8 | tt | 260.8 | 262.2 | 0.994 |
-| 2 / 16 | 8 | 569.8 | ss | 410.3 | 410.6 | 0.999 |
-| 1 / 8 | 8 | 284.9 | tt | 255.0 | 258.1 | 0.988 |
-| 1 / 8 | 8 | 284.9 | ss | 401.6 | 403.9 | 0.994 |
+| 1 / 4 | 4 | 71.2 | tt | 153.9 | 149.9 | 1.027 |
+| 1 / 4 | 4 | 71.2 | ss | 237.8 | 232.7 | 1.022 |
+| 1 / 6 | 6 | 160.3 | tt | 207.0 | 204.9 | 1.010 |
+| 1 / 6 | 6 | 160.3 | ss | 321.0 | 319.1 | 1.006 |
+| 1 / 4 / 16 | 4 | 284.9 | tt | 234.2 | 233.8 | 1.002 |
+| 1 / 4 / 16 | 4 | 284.9 | ss | 362.1 | 362.3 | 0.999 |
+| 2 / 16 | 8 | 569.8 | tt | 264.5 | 264.0 | 1.002 |
+| 2 / 16 | 8 | 569.8 | ss | 412.3 | 412.0 | 1.001 |
+| 1 / 8 | 8 | 284.9 | tt | 260.0 | 260.0 | 1.000 |
+| 1 / 8 | 8 | 284.9 | ss | 404.2 | 405.5 | 0.997 |
 
-k_cal (tt) = 0.9954
+k_cal (tt) = 1.0081
 
-k_cal (ss) = 1.0029
+k_cal (ss) = 1.0050
 
 ## C_x and C_y of every inverting slice
 
