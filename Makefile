@@ -34,7 +34,7 @@ DAMAGE_RESULTS := $(addprefix $(B)/damage/,$(addsuffix .result,$(DAMAGES)))
 # The default macros (section 8) and the tiler's sources: defined before any
 # rule names them (make expands a rule's prerequisites where it reads it)
 MACROS := ut_buf_225f ut_buf_3p
-TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl tcl/bench.tcl tcl/kitsol.tcl tcl/kitlib.tcl params/sizer_band.par \
+TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.tcl tcl/model.tcl tcl/units.tcl tcl/sizer.tcl tcl/bench.tcl tcl/kitsol.tcl tcl/kitlib.tcl \
 	tcl/lef.tcl layout/array.tcl layout/magic_batch.tcl layout/slices.tcl tcl/template.tcl params/sg13g2_tt.par lef/ushertaper.lef cdl/ushertaper.cdl \
 	params/vbn_range.par params/sg13g2_ss.par scripts/wells.rb
 

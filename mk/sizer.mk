@@ -2,7 +2,8 @@
 # independent benches, its gates, reports/sizing.md.  Included by the
 # Makefile before MACRO_RESULTS (which takes SIZED and SIZER_RESULTS).
 
-SIZER_SRC := tests/sizer/sizer.test tests/sizer/sta_path.tcl tests/sizer/row_sta.tcl tests/sizer/lib_limits.tcl \
+# (the guard and the model's band are the sizer's alone: not in TILER_SRC)
+SIZER_SRC := params/sizer_band.par tests/sizer/sizer.test tests/sizer/sta_path.tcl tests/sizer/row_sta.tcl tests/sizer/lib_limits.tcl \
 	tests/sizer/indep.tcl tests/sizer/heldout.tcl tests/sizer/damage.tcl tests/verdict.tcl
 
 # Two rows of reports/sizing.md, re-run on the worst edge by `ushertaper
@@ -17,9 +18,9 @@ CORNER_ut_sz_1p_ss := ss
 # (the spec read from reports/sizing.md, in ps; the Liberty at that corner)
 $(foreach m,$(SIZED),$(eval TMAX_$(m) := $(shell $(TCLSH) scripts/sizing_report.tcl spec $(CL_$(m)) $(CORNER_$(m)) 2)p) \
 	$(eval CORNERS_$(m) := $(CORNER_$(m))))
-$(foreach m,$(SIZED),$(B)/macro/$(m)/views.done): reports/sizing.md
+$(foreach m,$(SIZED),$(B)/macro/$(m)/views.done): reports/sizing.md params/sizer_band.par
 
-$(B)/sizer/sta-%.result: $(B)/macro/%/views.done tests/sizer/row_sta.tcl tests/sizer/sta_path.tcl
+$(B)/sizer/sta-%.result: $(B)/macro/%/views.done $(SIZER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 sizer] $* in OpenSTA"
 	@$(TIMED) $@ $(TCLSH) tests/sizer/row_sta.tcl $* $(B)/macro/$* $(CL_$*) $(TMAX_$*) $(CORNER_$*) $(B)/sizer/sta-$*
@@ -30,7 +31,7 @@ $(B)/sizer/limits-%.result: $(B)/macro/%/views.done tests/sizer/lib_limits.tcl
 # Three loads that reports/sizing.md does not use (tests/cases/sizer/heldout.txt):
 # the answer meets T on the extraction of its GDS, the smaller candidates miss
 HELDOUT := $(shell awk '!/^\#/ && NF {print $$1}' tests/cases/sizer/heldout.txt)
-$(B)/sizer/heldout-%.result: tests/cases/sizer/heldout.txt tests/sizer/heldout.tcl tests/sizer/indep.tcl $(TILER_SRC) $(MAGS)
+$(B)/sizer/heldout-%.result: tests/cases/sizer/heldout.txt $(SIZER_SRC) $(TILER_SRC) $(MAGS)
 	@mkdir -p $(@D)
 	@echo "[8 sizer] held-out $*"
 	@$(TIMED) $@ $(TCLSH) tests/sizer/heldout.tcl $* $(B)/sizer/heldout-$*
@@ -56,7 +57,7 @@ $(B)/damage/sizer-edge.result: $(B)/macro/ut_sz_3p_tt/views.done $(SIZER_SRC)
 $(B)/damage/sizer-lumped.result: $(B)/sizer/heldout-$(lastword $(HELDOUT)).result $(SIZER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 damage] sizer-lumped"
-	@$(TIMED) $@ $(TCLSH) tests/sizer/damage.tcl sizer-lumped $(B)/damage/sizer-lumped $(lastword $(HELDOUT))
+	@$(TIMED) $@ $(TCLSH) tests/sizer/damage.tcl sizer-lumped $(B)/damage/sizer-lumped $(lastword $(HELDOUT)) $(B)/sizer/heldout-$(lastword $(HELDOUT)).result
 $(B)/damage/sizer-guard.result: $(B)/macro/ut_sz_3p_tt/views.done $(SIZER_SRC)
 	@mkdir -p $(@D)
 	@echo "[8 damage] sizer-guard"
@@ -66,11 +67,11 @@ SIZER_DAMAGES := sizer-maxcap sizer-inv1 sizer-edge sizer-lumped sizer-guard
 # Rows of reports/sizing.md re-run by make test (the kit's smallest beside):
 # 225 fF at its tightest spec and 3 pF at its second, tt
 SIZING_ROWS := $(B)/sizing/row-225f.result $(B)/sizing/row-3p.result
-$(B)/sizing/row-225f.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md
+$(B)/sizing/row-225f.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md params/sizer_band.par
 	@mkdir -p $(@D)
 	@echo "[8 sizing] 225 fF at its tightest spec, tt"
 	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 225f '#1' tt $(FIGS)
-$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md
+$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md params/sizer_band.par
 	@mkdir -p $(@D)
 	@echo "[8 sizing] 3 pF at its second spec, tt"
 	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 3p '#2' tt $(FIGS)
@@ -83,7 +84,7 @@ SIZER_RESULTS := $(B)/sizer.result $(SIZING_ROWS) \
 # The whole report: one load a job (make -j runs them side by side); the
 # merge also prints the model's band measured over every macro built
 SIZING_LOADS := 225f 1p 3p 10p
-$(B)/sizing/part-%.rows: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl
+$(B)/sizing/part-%.rows: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl params/sizer_band.par
 	@mkdir -p $(@D)
 	@echo "[8 sizing] C_L = $* (log $(@D)/part-$*.log)"
 	@$(TCLSH) scripts/sizing_report.tcl part $* $@ > $(@D)/part-$*.log 2>&1 || { tail -20 $(@D)/part-$*.log; exit 1; }

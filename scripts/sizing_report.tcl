@@ -97,8 +97,13 @@ proc row_figures {r} {
     return $out
 }
 
+# "stages: area, path" of each, and the limits one breaks (it may meet T
+# on the bench and still be refused)
 proc fmt_built {l} {
-    set s [join [lmap b $l { format "%s: %.1f, %s" [join [dict get $b fingers] /] [dict get $b area] [ps [dict get $b path]] }] "; "]
+    set s [join [lmap b $l {
+        set v [lmap x [dict get $b violations] { lindex [split $x :] 0 }]
+        format "%s: %.1f, %s%s" [join [dict get $b fingers] /] [dict get $b area] [ps [dict get $b path]] [expr {[llength $v] ? " (breaks [join $v { and }])" : ""}]
+    }] "; "]
     return [expr {$s eq "" ? "-" : $s}]
 }
 proc kitname {k} { return [string map {kit_ {} __ " / "} [dict get $k name]] }
@@ -149,7 +154,7 @@ switch -- $mode {
         append md "- Ours: the sizer's candidates (N = 1..6, stage 1 of any size, even tapers rounded down or up, and smaller\n"
         append md "  tapers). Every candidate whose calibrated model delay is within the model's band of the spec is built,\n"
         append md "  extracted and simulated in order of the tiler's plan area until one meets; \"built before\" lists those,\n"
-        append md "  each smaller than the answer and missing. Probes: the smallest candidates just outside the band (model\n"
+        append md "  each smaller than the answer and missing the spec or breaking a limit (named). Probes: the smallest candidates just outside the band (model\n"
         append md "  up to 5 points above it) that are smaller than the answer, built to show they miss.\n"
         append md "- The kit's: every kit inverter or buffer alone, every two in series, and chains of kit inverters (2 to 4\n"
         append md "  stages) sized for the load, extracted the same way; cheapest first, those whose estimate from the kit's\n"

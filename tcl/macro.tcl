@@ -161,7 +161,7 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
     variable design_slew
     variable bias_slews
     variable bias_load_factors
-    say "$name: C_L [format %.4g [expr {$c_l * 1e15}]] fF, N = $n, F = [format %.3f [dict get $plan f]], [::ushertaper::tiler::polarity $n]"
+    say "$name: N = $n, [::ushertaper::tiler::describe $plan], [::ushertaper::tiler::polarity $n]"
     say "$name: [llength [dict get $plan rows]] rows, [dict get $plan width] x [dict get $plan height] um"
     write_dict $out/$name.plan $plan
     ::ushertaper::tiler::write_file $out/$name.cdl [::ushertaper::tiler::cdl $plan $cdl]
@@ -203,7 +203,7 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
         set lib ${name}_[::ushertaper::char::corner_tag $corner]
         ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib $corner \
             [::ushertaper::char::corner $corner] [list $ch] [dict create $name [expr {$lw * $lh}]] \
-            "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]], C_L = [format %.6g [expr {$c_l * 1e15}]] fF)" \
+            "ushertaper tapered buffer $name (N = $n, [::ushertaper::tiler::describe $plan])" \
             "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
     }
     # tt at the ends of the VBN range: forward bias (faster), reverse (less leakage)
@@ -217,13 +217,14 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
             set lib ${name}_[::ushertaper::char::corner_tag tt]_$tag
             ::ushertaper::tiler::write_file $out/$lib.lib [::ushertaper::views::liberty $lib tt \
                 [dict merge [::ushertaper::char::corner tt] [dict create vbn $vbn]] [list $ch] [dict create $name [expr {$lw * $lh}]] \
-                "ushertaper tapered buffer $name (N = $n, F = [format %.3f [dict get $plan f]], C_L = [format %.6g [expr {$c_l * 1e15}]] fF) at VBN = [format %+.2f $vbn] V" \
+                "ushertaper tapered buffer $name (N = $n, [::ushertaper::tiler::describe $plan]) at VBN = [format %+.2f $vbn] V" \
                 "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = [format %+.2f $vbn] V, an end of params/vbn_range.par)"]
         }
     }
-    if {[dict exists $chars tt]} {
-        set tt [dict get $chars tt]
+    # the Verilog's specify at tt, or at the first corner characterised
+    if {[dict size $chars]} {
+        set vc [expr {[dict exists $chars tt] ? "tt" : [lindex [dict keys $chars] 0]}]
         ::ushertaper::tiler::write_file $out/$name.v [::ushertaper::tiler::verilog $plan \
-            [::ushertaper::views::delay_at $tt $design_slew $c_l]]
+            [::ushertaper::views::delay_at [dict get $chars $vc] $design_slew $c_l] $vc]
     }
 }

@@ -654,7 +654,7 @@ proc ::ushertaper::tiler::cdl {plan cellcdl} {
         lappend body "Xtie HI LO VDD VSS VBN ut_tie"
         set ports "A Y HI LO VDD VSS VBN"
     }
-    set out "* $name: tapered buffer, N = $n, F = [format %.4f [dict get $plan f]], from the tiler's stage list\n"
+    set out "* $name: tapered buffer, N = $n, [describe $plan], from the tiler's stage list\n"
     foreach cell [lsort -dictionary [dict keys $used]] {
         if {[regexp "(\\.SUBCKT $cell .*?\\.ENDS\n)" $lib -> sub]} {
             append out $sub
@@ -683,20 +683,30 @@ proc ::ushertaper::tiler::strips {plan} {
 proc ::ushertaper::tiler::polarity {n} { return [expr {$n % 2 ? "inverting" : "noninverting"}] }
 
 # Verilog model; DELAYS {rise fall} [s] at the design load (tt).
-proc ::ushertaper::tiler::verilog {plan delays} {
+# What a plan is, for headers: its taper and load, or its given stage list
+# and load, or (a plan with the tie) one of every slice.
+proc ::ushertaper::tiler::describe {plan} {
+    if {[dict exists $plan tie] && [dict get $plan tie]} { return "one of every slice" }
+    set cl "C_L = [format %.6g [expr {[dict get $plan c_l] * 1e15}]] fF"
+    if {[dict get $plan f] > 0} { return "F = [format %.3f [dict get $plan f]], $cl" }
+    return "stages [join [lmap s [dict get $plan stages] {dict get $s fingers}] /], $cl"
+}
+
+# The Verilog model: buf or not by N, the specify delays (DELAYS: rise and
+# fall [s]) at the design load at CORNER.
+proc ::ushertaper::tiler::verilog {plan delays {corner tt}} {
     set name [dict get $plan name]
     set n [dict get $plan n]
     set tie [expr {[dict exists $plan tie] && [dict get $plan tie]}]
     lassign $delays tr tf
     set inv [expr {$n % 2}]
-    set what [expr {[dict get $plan f] > 0 ? "F = [format %.3f [dict get $plan f]], C_L = [format %.4g [expr {[dict get $plan c_l] * 1e15}]] fF" : "one of every slice"}]
-    set v "// $name: ushertaper tapered buffer, N = $n stages, $what, [polarity $n]\n"
+    set v "// $name: ushertaper tapered buffer, N = $n stages, [describe $plan], [polarity $n]\n"
     append v "`celldefine\nmodule $name (Y, A[expr {$tie ? ", HI, LO" : ""}]\n`ifdef USE_POWER_PINS\n  , VDD, VSS, VBN\n`endif\n);\n  output Y;\n  input A;\n"
     if {$tie} { append v "  output HI, LO;\n" }
     append v "`ifdef USE_POWER_PINS\n  inout VDD, VSS, VBN;\n`endif\n"
     append v [expr {$inv ? "  not (Y, A);\n" : "  buf (Y, A);\n"}]
     if {$tie} { append v "  assign HI = 1'b1;\n  assign LO = 1'b0;\n" }
-    append v "  specify\n    // tt, at the design load (rise, fall) ns\n"
+    append v "  specify\n    // $corner, at the design load (rise, fall) ns\n"
     append v "    (A [expr {$inv ? "-=>" : "+=>"}] Y) = ([format %.4f [expr {$tr * 1e9}]], [format %.4f [expr {$tf * 1e9}]]);\n"
     append v "  endspecify\nendmodule\n`endcelldefine\n"
     return $v

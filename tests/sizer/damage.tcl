@@ -8,12 +8,13 @@
 #                   above ut_inv_1's max_capacitance in LIB (tt): the sizer must not
 #                   answer ut_inv_1, and must name max_capacitance for it
 #                   (control: 5 % below it, ut_inv_1 is the answer)
-#   sizer-edge MACRODIR C_L CORNER     a spec 1 % under the answer's worst edge:
-#                   `ushertaper macro --stages` refuses it on the worst edge
-#                   (control: the mean of both edges meets it)
-#   sizer-lumped CASE                  the held-out answer's netlist extracted
+#   sizer-edge MACRODIR C_L CORNER     a spec 1 % under the answer's worst edge
+#                   (T less the guard): `ushertaper macro --stages` refuses it
+#                   on the worst edge (control: the mean of both edges meets it)
+#   sizer-lumped CASE RESULT           the held-out answer's netlist extracted
 #                   with its supply nets lumped: the comparison with the GDS
-#                   extraction fails (control: tests/sizer/heldout.tcl passes)
+#                   extraction fails (control: RESULT, the held-out test's own
+#                   result file, is a PASS)
 #   sizer-guard MACRODIR C_L T CORNER  the OpenSTA cover judged with a guard
 #                   just below the difference measured: it fails (control: the
 #                   stated guard passes)
@@ -72,7 +73,8 @@ switch -- $kind {
         set r [::ushertaper::sizer::judge $c_l 1.0 $fl -corner $corner]
         set w [expr {max([dict get $r path_rise], [dict get $r path_fall])}]
         set m [expr {([dict get $r path_rise] + [dict get $r path_fall]) / 2.0}]
-        set t [format %.2fp [expr {0.99 * $w * 1e12}]]
+        # T (1 - guard), what the sizer judges by, 1 % under the worst edge
+        set t [format %.2fp [expr {0.99 * $w / (1.0 - [::ushertaper::sizer::guard]) * 1e12}]]
         puts "  [join $fl /]: worst edge [format %.1f [expr {$w * 1e12}]] ps, mean [format %.1f [expr {$m * 1e12}]] ps; T = $t"
         set base [list tclsh $top/bin/ushertaper macro --cl $load --stages [join $fl /] --tmax $t --corner $corner --corners $corner --grid design]
         set rw [catch {exec {*}$base --out $work/worst} ow]
@@ -83,9 +85,11 @@ switch -- $kind {
             "a spec 1 % under the worst edge is refused; the mean of both edges would have met it"
     }
     sizer-lumped {
-        lassign $argv case
-        puts "control:"
-        set c [run_check tests/sizer/heldout.tcl $case $work/control]
+        lassign $argv case control
+        # the control: the held-out test itself (make test's result file)
+        set fh [open $control]; set last [lindex [split [string trim [read $fh]] \n] end]; close $fh
+        puts "control:\n  $last"
+        set c [string match PASS* $last]
         puts "supply nets lumped:"
         set l [run_check tests/sizer/heldout.tcl $case $work/lumped -lump]
         result [expr {$c && !$l}] "a netlist with its supply resistance lumped is caught by the comparison with the GDS extraction"

@@ -13,7 +13,7 @@
 # Usage: tclsh tests/sizer/heldout.tcl CASE WORKDIR [-lump]
 #   CASE: a name in tests/cases/sizer/heldout.txt.  -lump: the answer's own
 #   netlist is extracted with its supply nets lumped (the planted fault:
-#   the comparison must catch it).
+#   the comparison must catch it); the smaller candidates are then left out.
 # Ends with one PASS/FAIL line.
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $top tcl]
@@ -89,6 +89,13 @@ foreach e {rise fall} {
 }
 set cover [expr {($iw - [dict get $ch path]) / $t}]
 if {$cover > $g} { lappend bad "the independent worst edge is [format %.2f [expr {100 * $cover}]] % of T above the bench's: more than the guard ([format %.1f [expr {100 * $g}]] %)" }
+
+# (the planted fault judges the comparison alone)
+if {$lump eq "-lump"} {
+    if {[llength $bad]} { fail [join $bad "; "] }
+    puts "PASS sizer held-out $case: the lumped netlist agrees with the GDS extraction within [format %.2f [expr {100 * $worst_diff}]] % of T"
+    exit 0
+}
 
 # ---- the smaller candidates ---------------------------------------------------------
 # the sizer's own list, recomputed: every candidate within the band and the

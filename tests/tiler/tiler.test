@@ -156,7 +156,7 @@ foreach {name args want} {
     cl-above-1u   {--cl 2u --n 2}           {C_L = 2.00 uF is above 1.00 uF*}
     n-too-many    {--cl 3p --n 60}          {N = 60 gives F = 1.11 for C_L = 3.00 pF: below F = 2.0*use N <= 9}
     tmax-no-unit  {--cl 3p --tmax 500}      {--tmax: "500" has no unit*}
-    tmax-too-fast {--cl 3p --tmax 10p}      {T = 10.0 ps is below the fastest achievable at ss, * ps*}
+    tmax-too-fast {--cl 3p --tmax 10p}      {T = 10.0 ps is below the fastest achievable at ss on the worst edge, * ps*}
     unknown-opt   {--cl 225f --n 2 --bogus 1} {unknown option*}
     unknown-unit  {--cl 225fX --n 2}        {--cl: unknown unit*}
 } {

@@ -43,30 +43,30 @@ high; per um^2 is per um^2 of isolated p-well. tt: 1.20 V, 25 C; ss: 1.08 V, 125
 | slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.1 | 0.5384 | 0.411 | 1.16 | 0.1422 | -6.26 | -0.7678 | forward by 0.1 V |
 | slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.2 | 0.5309 | 0.464 | 17.22 | 2.1115 | -5.66 | -0.6938 | forward by 0.2 V |
 | slice bench (ut_inv_1, ut_tap) | 8.2 | ss | +0.3 | 0.5226 | 0.568 | 290.34 | 35.6027 | -5.06 | -0.6199 | forward by 0.3 V (outside the range) |
-| ut_buf_225f | 14.0 | tt | -0.8 | 0.6454 | 0.349 | -0.01 | -0.0010 | -12.00 | -0.8550 | reverse |
-| ut_buf_225f | 14.0 | tt | -0.4 | 0.6276 | 0.356 | -0.01 | -0.0006 | -9.60 | -0.6840 | reverse |
+| ut_buf_225f | 14.0 | tt | -0.8 | 0.6454 | 0.349 | -0.01 | -0.0004 | -12.00 | -0.8550 | reverse |
+| ut_buf_225f | 14.0 | tt | -0.4 | 0.6276 | 0.356 | -0.00 | -0.0003 | -9.60 | -0.6840 | reverse |
 | ut_buf_225f | 14.0 | tt | +0.0 | 0.6056 | 0.402 | -0.00 | -0.0002 | -7.20 | -0.5130 | 0 V |
-| ut_buf_225f | 14.0 | tt | +0.1 | 0.5991 | 0.436 | 0.00 | 0.0001 | -6.60 | -0.4703 | forward by 0.1 V |
-| ut_buf_225f | 14.0 | tt | +0.2 | 0.5921 | 0.496 | 0.03 | 0.0023 | -6.00 | -0.4275 | forward by 0.2 V |
-| ut_buf_225f | 14.0 | tt | +0.3 | 0.5844 | 0.612 | 0.28 | 0.0203 | -5.40 | -0.3848 | forward by 0.3 V (outside the range) |
-| ut_buf_225f | 14.0 | ss | -0.8 | 0.5838 | 1.968 | -5.06 | -0.3608 | -11.94 | -0.8507 | reverse |
+| ut_buf_225f | 14.0 | tt | +0.1 | 0.5991 | 0.436 | 0.00 | 0.0000 | -6.60 | -0.4703 | forward by 0.1 V |
+| ut_buf_225f | 14.0 | tt | +0.2 | 0.5921 | 0.496 | 0.03 | 0.0021 | -6.00 | -0.4275 | forward by 0.2 V |
+| ut_buf_225f | 14.0 | tt | +0.3 | 0.5845 | 0.612 | 0.28 | 0.0202 | -5.40 | -0.3848 | forward by 0.3 V (outside the range) |
+| ut_buf_225f | 14.0 | ss | -0.8 | 0.5838 | 1.968 | -5.05 | -0.3601 | -11.94 | -0.8507 | reverse |
 | ut_buf_225f | 14.0 | ss | -0.4 | 0.5666 | 2.045 | -3.10 | -0.2206 | -9.52 | -0.6781 | reverse |
 | ut_buf_225f | 14.0 | ss | +0.0 | 0.5450 | 2.386 | -0.47 | -0.0332 | -7.10 | -0.5056 | 0 V |
-| ut_buf_225f | 14.0 | ss | +0.1 | 0.5385 | 2.627 | 4.32 | 0.3081 | -6.49 | -0.4626 | forward by 0.1 V |
-| ut_buf_225f | 14.0 | ss | +0.2 | 0.5314 | 3.059 | 63.57 | 4.5293 | -5.89 | -0.4195 | forward by 0.2 V |
-| ut_buf_225f | 14.0 | ss | +0.3 | 0.5236 | 3.895 | 1036.84 | 73.8755 | -5.28 | -0.3764 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 85.4 | tt | -0.8 | 0.6456 | 3.644 | -0.13 | -0.0015 | -12.00 | -0.1405 | reverse |
+| ut_buf_225f | 14.0 | ss | +0.1 | 0.5385 | 2.627 | 4.32 | 0.3080 | -6.49 | -0.4626 | forward by 0.1 V |
+| ut_buf_225f | 14.0 | ss | +0.2 | 0.5315 | 3.059 | 63.57 | 4.5292 | -5.89 | -0.4195 | forward by 0.2 V |
+| ut_buf_225f | 14.0 | ss | +0.3 | 0.5236 | 3.895 | 1036.80 | 73.8727 | -5.28 | -0.3764 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 85.4 | tt | -0.8 | 0.6456 | 3.644 | -0.14 | -0.0016 | -12.00 | -0.1405 | reverse |
 | ut_buf_3p | 85.4 | tt | -0.4 | 0.6277 | 3.751 | -0.08 | -0.0009 | -9.60 | -0.1124 | reverse |
 | ut_buf_3p | 85.4 | tt | +0.0 | 0.6056 | 4.258 | -0.03 | -0.0003 | -7.20 | -0.0843 | 0 V |
 | ut_buf_3p | 85.4 | tt | +0.1 | 0.5991 | 4.624 | 0.02 | 0.0002 | -6.60 | -0.0773 | forward by 0.1 V |
 | ut_buf_3p | 85.4 | tt | +0.2 | 0.5921 | 5.270 | 0.34 | 0.0040 | -6.00 | -0.0702 | forward by 0.2 V |
 | ut_buf_3p | 85.4 | tt | +0.3 | 0.5844 | 6.509 | 2.94 | 0.0344 | -5.40 | -0.0632 | forward by 0.3 V (outside the range) |
-| ut_buf_3p | 85.4 | ss | -0.8 | 0.5841 | 19.990 | -48.76 | -0.5707 | -14.94 | -0.1749 | reverse |
-| ut_buf_3p | 85.4 | ss | -0.4 | 0.5667 | 20.830 | -28.76 | -0.3367 | -12.42 | -0.1454 | reverse |
+| ut_buf_3p | 85.4 | ss | -0.8 | 0.5841 | 19.990 | -48.75 | -0.5706 | -14.94 | -0.1749 | reverse |
+| ut_buf_3p | 85.4 | ss | -0.4 | 0.5667 | 20.830 | -28.77 | -0.3367 | -12.42 | -0.1454 | reverse |
 | ut_buf_3p | 85.4 | ss | +0.0 | 0.5450 | 24.472 | -2.78 | -0.0325 | -9.92 | -0.1161 | 0 V |
 | ut_buf_3p | 85.4 | ss | +0.1 | 0.5385 | 27.042 | 40.14 | 0.4698 | -9.29 | -0.1088 | forward by 0.1 V |
-| ut_buf_3p | 85.4 | ss | +0.2 | 0.5314 | 31.632 | 545.15 | 6.3809 | -8.67 | -0.1015 | forward by 0.2 V |
-| ut_buf_3p | 85.4 | ss | +0.3 | 0.5235 | 40.520 | 8690.93 | 101.7256 | -8.05 | -0.0942 | forward by 0.3 V (outside the range) |
+| ut_buf_3p | 85.4 | ss | +0.2 | 0.5314 | 31.632 | 545.11 | 6.3804 | -8.67 | -0.1015 | forward by 0.2 V |
+| ut_buf_3p | 85.4 | ss | +0.3 | 0.5235 | 40.518 | 8680.70 | 101.6059 | -8.05 | -0.0942 | forward by 0.3 V (outside the range) |
 
 The whole sweep (-1.6 to 0.6 V) is in build/bodybias/.
 
@@ -79,12 +79,12 @@ tests/bodybias/bias_lib.tcl (OpenSTA reads the files; the forward delay and the 
 
 | macro | VBN [V] | Liberty | delay [ps] | vs VBN = 0 | leakage [pW] | vs VBN = 0 |
 |---|---|---|---|---|---|---|
-| ut_buf_225f | +0.00 | ut_buf_225f_typ_1p20V_25C.lib | 256.9 | +0.0 % | 482.4 | +0.0 % |
-| ut_buf_225f | +0.20 | ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | 249.0 | -3.1 % | 596.6 | +23.7 % |
-| ut_buf_225f | -0.80 | ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | 287.4 | +11.9 % | 428.0 | -11.3 % |
-| ut_buf_3p | +0.00 | ut_buf_3p_typ_1p20V_25C.lib | 462.0 | +0.0 % | 5109.7 | +0.0 % |
-| ut_buf_3p | +0.20 | ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | 446.6 | -3.3 % | 6325.0 | +23.8 % |
-| ut_buf_3p | -0.80 | ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | 521.5 | +12.9 % | 4382.1 | -14.2 % |
+| ut_buf_225f | +0.00 | ut_buf_225f_typ_1p20V_25C.lib | 258.4 | +0.0 % | 482.4 | +0.0 % |
+| ut_buf_225f | +0.20 | ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | 250.6 | -3.0 % | 596.6 | +23.7 % |
+| ut_buf_225f | -0.80 | ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | 289.0 | +11.8 % | 428.0 | -11.3 % |
+| ut_buf_3p | +0.00 | ut_buf_3p_typ_1p20V_25C.lib | 469.5 | +0.0 % | 5109.7 | +0.0 % |
+| ut_buf_3p | +0.20 | ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | 453.9 | -3.3 % | 6325.0 | +23.8 % |
+| ut_buf_3p | -0.80 | ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | 529.5 | +12.8 % | 4382.1 | -14.2 % |
 
 Forward bias buys a few per cent of delay at the cost of the source junctions' forward current (above);
 reverse bias trades delay for leakage. OpenSTA: PASS sta: OpenSTA read 6 Liberty files without warnings (read ut_buf_225f_typ_1p20V_25C: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnm0p80: 1 cells;read ut_buf_3p_typ_1p20V_25C: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnm0p80: 1 cells;)

@@ -9,25 +9,25 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 
 | check | result |
 |---|---|
-| drc | PASS drc ut_demo: 0 violations (82.7 s) |
-| lvs | PASS lvs-klayout ut_demo: match (20.2 s) |
-| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.3 s) |
-| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.3 s) |
-| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (24.2 s) |
+| drc | PASS drc ut_demo: 0 violations (137.8 s) |
+| lvs | PASS lvs-klayout ut_demo: match (27.4 s) |
+| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.5 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.5 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (51.5 s) |
 
 ## Timing (OpenSTA, the flow's SPEF)
 
 | corner | macro | arc on the path [ns] | setup slack [ns] |
 |---|---|---|---|
-| tt | u_buf225 | 0.2455 | 8.8852 |
-| tt | u_buf3p | 0.3634 | 7.3579 |
-| tt | u_sampler | 0.3826 | 8.9137 |
-| ss | u_buf225 | 0.3843 | 8.2411 |
-| ss | u_buf3p | 0.5689 | 6.3589 |
-| ss | u_sampler | 0.6037 | 8.2918 |
+| tt | u_buf225 | 0.2454 | 8.8909 |
+| tt | u_buf3p | 0.3631 | 7.5712 |
+| tt | u_sampler | 0.3834 | 8.9235 |
+| ss | u_buf225 | 0.3838 | 8.2503 |
+| ss | u_buf3p | 0.5719 | 6.5762 |
+| ss | u_sampler | 0.6037 | 8.3087 |
 
 The arc is the macro's delay to its own output pin as OpenSTA computes it on the routed RC network
 (an effective capacitance below the 3.66 pF total on y3p); the wire to the far load inverters
 appears in the next stage of the path. Logs: build/demo/sta/sta_{tt,ss}.log.
 
-Flow run time (ORFS's own total): 72 s, peak memory 599 MB.
+Flow run time (ORFS's own total): 86 s, peak memory 661 MB.

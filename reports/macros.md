@@ -55,7 +55,7 @@ taps the latch-up rules need and the fill of its columns, which the model does n
 ### Delay (3) against extracted ngspice, on the fair bench
 
 Each default macro on the bench of every comparison (tcl/char.tcl driven): a kit sg13g2_inv_1, read from
-the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps ramp, drives A; the macro drives
+the kit's GDS and extracted by the same Magic R+C flow, fed by a 100 ps edge (20-80 %), drives A; the macro drives
 C_L. The macro's delay is A at 50 % to Y at 50 % (mean of rise and fall), the edge (3) is calibrated on.
 (3) as printed with the fitted parameters, and calibrated: k_cal x (3), k_cal fitted on chains of
 slices (reports/characterisation.md), none of them these macros. The goal: the calibrated model within
@@ -63,10 +63,10 @@ slices (reports/characterisation.md), none of them these macros. The goal: the c
 
 | macro | corner | (3) [ps] | k_cal x (3) [ps] | ngspice rise / fall [ps] | ngspice mean [ps] | (3) vs ngspice | calibrated vs ngspice |
 |---|---|---|---|---|---|---|---|
-| ut_buf_225f | tt | 233.0 | 232.0 | 224.5 / 237.7 | 231.1 | +0.8 % | +0.4 % |
-| ut_buf_225f | ss | 364.7 | 365.8 | 355.4 / 372.6 | 364.0 | +0.2 % | +0.5 % |
-| ut_buf_3p | tt | 441.9 | 439.9 | 444.7 / 427.7 | 436.2 | +1.3 % | +0.8 % |
-| ut_buf_3p | ss | 687.9 | 689.9 | 689.9 / 670.7 | 680.3 | +1.1 % | +1.4 % |
+| ut_buf_225f | tt | 234.9 | 236.8 | 229.4 / 242.6 | 236.0 | -0.5 % | +0.3 % |
+| ut_buf_225f | ss | 366.2 | 368.1 | 357.6 / 375.4 | 366.5 | -0.1 % | +0.4 % |
+| ut_buf_3p | tt | 443.8 | 447.4 | 455.1 / 438.9 | 447.0 | -0.7 % | +0.1 % |
+| ut_buf_3p | ss | 689.4 | 692.9 | 698.7 / 680.4 | 689.5 | -0.0 % | +0.5 % |
 
 ## Rival N
 
@@ -76,41 +76,41 @@ N's macro achieves (tt, and again at ss). A rival that meets that spec must be a
 the chosen macro; a rival that is smaller must miss it. "holds" is no when a rival meets the spec
 with a smaller macro.
 
-### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 256.9 ps, ss 382.5 ps)
+### C_L = 225 fF (N_opt = 2, tiled N = 2; spec tt 258.5 ps, ss 384.2 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 613.0 | 963.9 | 16.3 | 0.165 | no / no | 0.50 | yes |
-| 2 (chosen) | noninverting | 256.9 | 382.5 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
-| 3 | inverting | 242.8 | 359.2 | 52.6 | 0.244 | yes / yes | 1.61 | yes |
-| 4 | noninverting | 258.7 | 383.8 | 78.0 | 0.296 | no / no | 2.39 | yes |
+| 1 | inverting | 616.0 | 967.1 | 16.3 | 0.165 | no / no | 0.50 | yes |
+| 2 (chosen) | noninverting | 258.5 | 384.2 | 32.7 | 0.200 | yes / yes | 1.00 | yes |
+| 3 | inverting | 244.7 | 361.3 | 52.6 | 0.244 | yes / yes | 1.61 | yes |
+| 4 | noninverting | 260.7 | 386.2 | 78.0 | 0.296 | no / no | 2.39 | yes |
 
-### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 462.0 ps, ss 698.8 ps)
+### C_L = 3000 fF (N_opt = 3, tiled N = 3; spec tt 469.5 ps, ss 707.3 ps)
 
 | N | polarity | delay tt [ps] | delay ss [ps] | area [um^2] | energy tt [pJ] | meets the spec tt / ss | area / chosen area | holds |
 |---|---|---|---|---|---|---|---|---|
-| 1 | inverting | 7479.0 | 12039.3 | 16.3 | 2.163 | no / no | 0.09 | yes |
-| 2 | noninverting | 749.8 | 1157.2 | 67.1 | 2.289 | no / no | 0.36 | yes |
-| 3 (chosen) | inverting | 462.0 | 698.8 | 186.9 | 2.574 | yes / yes | 1.00 | yes |
-| 4 | noninverting | 412.5 | 621.7 | 373.8 | 2.961 | yes / yes | 2.00 | yes |
-| 5 | inverting | 411.0 | 620.0 | 582.4 | 3.378 | yes / yes | 3.12 | yes |
+| 1 | inverting | 7517.4 | 12080.5 | 16.3 | 2.163 | no / no | 0.09 | yes |
+| 2 | noninverting | 756.6 | 1164.4 | 67.1 | 2.289 | no / no | 0.36 | yes |
+| 3 (chosen) | inverting | 469.5 | 707.3 | 186.9 | 2.575 | yes / yes | 1.00 | yes |
+| 4 | noninverting | 418.7 | 628.7 | 373.8 | 2.963 | yes / yes | 2.00 | yes |
+| 5 | inverting | 416.7 | 626.5 | 582.4 | 3.381 | yes / yes | 3.12 | yes |
 
 At both loads and corners, no rival meets the chosen macro's delay with a smaller macro: the chosen N gives the smallest buffer for that delay among N-2 .. N+2.
 
 ## Against the kit, on the fair bench
 
 The spec is each default macro's own path delay on the fair bench at tt (the driver's input at 50 % to the
-load at 50 %, mean of rise and fall). The kit's smallest solution that meets it is found among every kit
+load at 50 %, on the worst edge). The kit's smallest solution that meets it on the same edge is found among every kit
 inverter or buffer alone, every two in series and chains of kit inverters of 2 to 4 stages sized for the spec,
-all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/sizer.tcl;
-candidates whose estimate from the kit's own Liberty is more than 25 % over the spec are not simulated).
+all extracted from the kit's GDS by the same Magic R+C flow and simulated on the same bench (tcl/kitsol.tcl;
+candidates whose estimate from the kit's own Liberty is more than 5 % over the spec are not simulated).
 Areas: ours the LEF SIZE, the kit's its Liberty cell areas. The ratio is the figure kit-ratio-* of reports/goals.md;
 reports/sizing.md compares our sizer's smallest macro with the kit's at many specs.
 
 | C_L | our macro | our path delay tt [ps] | our area [um^2] | kit's smallest that meets it | kit path [ps] | kit area [um^2] | ours / kit |
 |---|---|---|---|---|---|---|---|
-| 225f | ut_buf_225f | 275.5 | 32.7 | inv_4 | 255.3 | 10.9 | 3.00 |
-| 3000f | ut_buf_3p | 480.6 | 186.9 | inv_4+inv_2 / inv_16+inv_16 | 479.5 | 87.1 | 2.15 |
+| 225f | ut_buf_225f | 296.7 | 32.7 | inv_4 | 291.6 | 10.9 | 3.00 |
+| 3000f | ut_buf_3p | 509.2 | 186.9 | inv_2+inv_1 / inv_8 / inv_16+inv_16 | 506.6 | 99.8 | 1.87 |
 
 Our slices carry what the kit's cells do not: an isolated p-well with its own bias VBN (nBuLay,
 the NWell ring, end caps with ties, taps within 20 um). That costs area; the kit's cells tie the NMOS bulk to VSS.

@@ -5,7 +5,7 @@ Each entry is the pair (best inverting N, best non-inverting N) of the product o
 swept at 200 points per decade from 200 fF to 10 nF. The frequency scales power and degradation
 alike for every N, so it does not move N_opt.
 
-## Corner tt (C_x = 4.92 fF, C_y = 4.44 fF, A_OH = 2.1267 um^2, A_ctv = 2.2956 um^2)
+## Corner tt (C_x = 4.94 fF, C_y = 4.45 fF, A_OH = 2.3458 um^2, A_ctv = 2.2819 um^2)
 
 ### delay-area
 
@@ -23,13 +23,13 @@ alike for every N, so it does not move N_opt.
 
 | C_L | N_opt (inverting, non-inverting sorted) |
 |---|---|
-| 200 fF -> 2.02 pF | (2, 3) |
-| 2.02 pF -> 23.7 pF | (3, 4) |
-| 23.7 pF -> 246 pF | (4, 5) |
-| 246 pF -> 2.43 nF | (5, 6) |
-| 2.43 nF -> 10.0 nF | (6, 7) |
+| 200 fF -> 2.00 pF | (2, 3) |
+| 2.00 pF -> 24.0 pF | (3, 4) |
+| 24.0 pF -> 249 pF | (4, 5) |
+| 249 pF -> 2.46 nF | (5, 6) |
+| 2.46 nF -> 10.0 nF | (6, 7) |
 
-## Corner ss (C_x = 4.80 fF, C_y = 4.25 fF, A_OH = 2.1267 um^2, A_ctv = 2.2956 um^2)
+## Corner ss (C_x = 4.82 fF, C_y = 4.27 fF, A_OH = 2.3458 um^2, A_ctv = 2.2819 um^2)
 
 ### delay-area
 
@@ -47,9 +47,9 @@ alike for every N, so it does not move N_opt.
 
 | C_L | N_opt (inverting, non-inverting sorted) |
 |---|---|
-| 200 fF -> 1.98 pF | (2, 3) |
-| 1.98 pF -> 23.5 pF | (3, 4) |
+| 200 fF -> 1.95 pF | (2, 3) |
+| 1.95 pF -> 23.5 pF | (3, 4) |
 | 23.5 pF -> 246 pF | (4, 5) |
-| 246 pF -> 2.43 nF | (5, 6) |
-| 2.43 nF -> 10.0 nF | (6, 7) |
+| 246 pF -> 2.46 nF | (5, 6) |
+| 2.46 nF -> 10.0 nF | (6, 7) |
 
