@@ -13,7 +13,7 @@ module ut_buf_225f (Y, A
   buf (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A +=> Y) = (0.2480, 0.2659);
+    (A +=> Y) = (0.2494, 0.2675);
   endspecify
 endmodule
 `endcelldefine

@@ -50,12 +50,12 @@ library (ut_buf_225f_fast_1p32V_m40C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 874.4650;
-    leakage_power () { when : "!A"; value : 1173.5460; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 575.3840; related_pg_pin : VDD; }
+    cell_leakage_power : 874.4578;
+    leakage_power () { when : "!A"; value : 1173.5407; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 575.3748; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005125;
+      capacitance : 0.005120;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_225f_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.0833, 0.0965, 0.1140, 0.1445, 0.1735, 0.2304, 0.3153", \
-            "0.1168, 0.1299, 0.1473, 0.1778, 0.2068, 0.2638, 0.3486", \
-            "0.1483, 0.1614, 0.1789, 0.2093, 0.2383, 0.2952, 0.3800", \
-            "0.1964, 0.2114, 0.2303, 0.2613, 0.2902, 0.3467, 0.4313", \
-            "0.2633, 0.2807, 0.3024, 0.3358, 0.3652, 0.4216, 0.5057", \
-            "0.3541, 0.3743, 0.4003, 0.4389, 0.4704, 0.5274, 0.6108", \
-            "0.4776, 0.5009, 0.5321, 0.5788, 0.6158, 0.6775, 0.7618" );
+            "0.0840, 0.0973, 0.1150, 0.1459, 0.1752, 0.2327, 0.3185", \
+            "0.1175, 0.1307, 0.1483, 0.1792, 0.2085, 0.2660, 0.3518", \
+            "0.1489, 0.1622, 0.1798, 0.2106, 0.2399, 0.2974, 0.3832", \
+            "0.1972, 0.2123, 0.2313, 0.2627, 0.2918, 0.3490, 0.4346", \
+            "0.2642, 0.2817, 0.3036, 0.3373, 0.3669, 0.4239, 0.5090", \
+            "0.3552, 0.3755, 0.4017, 0.4405, 0.4722, 0.5298, 0.6142", \
+            "0.4791, 0.5024, 0.5337, 0.5807, 0.6179, 0.6802, 0.7653" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.0962, 0.1095, 0.1267, 0.1549, 0.1804, 0.2292, 0.3007", \
-            "0.1279, 0.1411, 0.1582, 0.1864, 0.2120, 0.2608, 0.3323", \
-            "0.1584, 0.1716, 0.1886, 0.2169, 0.2425, 0.2912, 0.3628", \
-            "0.2062, 0.2208, 0.2391, 0.2681, 0.2938, 0.3425, 0.4138", \
-            "0.2698, 0.2864, 0.3072, 0.3388, 0.3656, 0.4149, 0.4862", \
-            "0.3511, 0.3702, 0.3945, 0.4309, 0.4600, 0.5111, 0.5826", \
-            "0.4526, 0.4743, 0.5028, 0.5465, 0.5808, 0.6372, 0.7114" );
+            "0.0971, 0.1105, 0.1278, 0.1564, 0.1824, 0.2320, 0.3048", \
+            "0.1287, 0.1420, 0.1593, 0.1880, 0.2140, 0.2636, 0.3364", \
+            "0.1592, 0.1725, 0.1897, 0.2184, 0.2444, 0.2940, 0.3669", \
+            "0.2071, 0.2218, 0.2402, 0.2696, 0.2957, 0.3452, 0.4179", \
+            "0.2708, 0.2874, 0.3084, 0.3403, 0.3675, 0.4177, 0.4903", \
+            "0.3522, 0.3714, 0.3959, 0.4326, 0.4620, 0.5138, 0.5866", \
+            "0.4539, 0.4758, 0.5044, 0.5484, 0.5829, 0.6400, 0.7153" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0316, 0.0426, 0.0609, 0.0998, 0.1397, 0.2215, 0.3456", \
-            "0.0314, 0.0427, 0.0610, 0.0998, 0.1397, 0.2215, 0.3455", \
-            "0.0341, 0.0447, 0.0620, 0.1002, 0.1400, 0.2216, 0.3456", \
-            "0.0434, 0.0533, 0.0692, 0.1040, 0.1421, 0.2224, 0.3457", \
-            "0.0580, 0.0683, 0.0835, 0.1147, 0.1498, 0.2265, 0.3476", \
-            "0.0816, 0.0927, 0.1078, 0.1368, 0.1672, 0.2373, 0.3537", \
-            "0.1173, 0.1304, 0.1480, 0.1778, 0.2048, 0.2650, 0.3714" );
+            "0.0320, 0.0429, 0.0615, 0.1007, 0.1410, 0.2238, 0.3491", \
+            "0.0316, 0.0430, 0.0617, 0.1008, 0.1411, 0.2238, 0.3491", \
+            "0.0343, 0.0450, 0.0627, 0.1012, 0.1413, 0.2239, 0.3491", \
+            "0.0435, 0.0535, 0.0697, 0.1049, 0.1435, 0.2246, 0.3493", \
+            "0.0581, 0.0685, 0.0838, 0.1155, 0.1512, 0.2287, 0.3511", \
+            "0.0819, 0.0929, 0.1082, 0.1374, 0.1685, 0.2394, 0.3572", \
+            "0.1176, 0.1306, 0.1483, 0.1785, 0.2055, 0.2671, 0.3743" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0339, 0.0438, 0.0591, 0.0895, 0.1206, 0.1842, 0.2816", \
-            "0.0339, 0.0440, 0.0593, 0.0896, 0.1205, 0.1842, 0.2816", \
-            "0.0350, 0.0448, 0.0598, 0.0900, 0.1209, 0.1843, 0.2816", \
-            "0.0447, 0.0535, 0.0668, 0.0944, 0.1238, 0.1857, 0.2821", \
-            "0.0601, 0.0688, 0.0815, 0.1067, 0.1339, 0.1924, 0.2860", \
-            "0.0839, 0.0929, 0.1064, 0.1295, 0.1535, 0.2065, 0.2955", \
-            "0.1206, 0.1293, 0.1446, 0.1687, 0.1899, 0.2381, 0.3182" );
+            "0.0344, 0.0446, 0.0602, 0.0912, 0.1228, 0.1877, 0.2869", \
+            "0.0345, 0.0447, 0.0604, 0.0910, 0.1228, 0.1876, 0.2868", \
+            "0.0356, 0.0455, 0.0606, 0.0916, 0.1229, 0.1877, 0.2869", \
+            "0.0452, 0.0541, 0.0677, 0.0959, 0.1259, 0.1890, 0.2873", \
+            "0.0606, 0.0694, 0.0823, 0.1082, 0.1359, 0.1957, 0.2911", \
+            "0.0845, 0.0935, 0.1073, 0.1305, 0.1551, 0.2094, 0.3002", \
+            "0.1209, 0.1299, 0.1453, 0.1698, 0.1913, 0.2405, 0.3225" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_fast_1p32V_m40C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.042105, 0.043357, 0.044241, 0.045374, 0.045927, 0.046472, 0.046702", \
-            "0.041788, 0.042607, 0.043190, 0.044228, 0.044838, 0.045502, 0.045962", \
-            "0.042979, 0.042781, 0.043020, 0.043733, 0.044372, 0.045054, 0.045593", \
-            "0.046907, 0.045347, 0.044718, 0.044615, 0.045028, 0.045568, 0.046094", \
-            "0.055346, 0.051128, 0.049125, 0.048070, 0.047870, 0.047928, 0.048220", \
-            "0.073192, 0.065104, 0.059999, 0.057277, 0.056162, 0.055348, 0.054965", \
-            "0.106791, 0.095530, 0.086313, 0.078925, 0.076069, 0.073562, 0.072112" );
+            "0.042145, 0.043383, 0.044275, 0.045420, 0.045981, 0.046514, 0.046754", \
+            "0.042121, 0.042636, 0.043233, 0.044281, 0.044897, 0.045564, 0.046028", \
+            "0.043018, 0.042814, 0.043061, 0.043787, 0.044335, 0.045123, 0.045659", \
+            "0.046978, 0.045386, 0.044731, 0.044645, 0.044959, 0.045496, 0.046147", \
+            "0.055448, 0.051163, 0.049138, 0.048086, 0.047891, 0.047961, 0.048259", \
+            "0.073264, 0.065120, 0.059994, 0.057136, 0.056149, 0.055345, 0.054978", \
+            "0.106764, 0.095457, 0.086273, 0.078866, 0.075986, 0.073496, 0.072059" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.048763, 0.048812, 0.049787, 0.050820, 0.051372, 0.051982, 0.052243", \
-            "0.048373, 0.048249, 0.048959, 0.050028, 0.050647, 0.051290, 0.051756", \
-            "0.049539, 0.048802, 0.049066, 0.049887, 0.050480, 0.051190, 0.051733", \
-            "0.053655, 0.051281, 0.050624, 0.050816, 0.051212, 0.051825, 0.052386", \
-            "0.063024, 0.057766, 0.055266, 0.054256, 0.054173, 0.054411, 0.054811", \
-            "0.081582, 0.072470, 0.066498, 0.063204, 0.062157, 0.061534, 0.061411", \
-            "0.116019, 0.102892, 0.091567, 0.083670, 0.080818, 0.078484, 0.077205" );
+            "0.048760, 0.048823, 0.049816, 0.050852, 0.051409, 0.052005, 0.052285", \
+            "0.048381, 0.048286, 0.048983, 0.050061, 0.050684, 0.051331, 0.051800", \
+            "0.049509, 0.048801, 0.049086, 0.049913, 0.050512, 0.051228, 0.051773", \
+            "0.053570, 0.051257, 0.050622, 0.050835, 0.051237, 0.051857, 0.052422", \
+            "0.062845, 0.057684, 0.055241, 0.054257, 0.054183, 0.054431, 0.054838", \
+            "0.081282, 0.072264, 0.066404, 0.063164, 0.062137, 0.061528, 0.061418", \
+            "0.115559, 0.102515, 0.091311, 0.083541, 0.080729, 0.078424, 0.077170" );
         }
       }
     }

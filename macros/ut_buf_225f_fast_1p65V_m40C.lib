@@ -50,9 +50,9 @@ library (ut_buf_225f_fast_1p65V_m40C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 3405.9143;
-    leakage_power () { when : "!A"; value : 5299.0740; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 1512.7546; related_pg_pin : VDD; }
+    cell_leakage_power : 3405.8797;
+    leakage_power () { when : "!A"; value : 5299.0410; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 1512.7183; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.005188;
@@ -74,43 +74,43 @@ library (ut_buf_225f_fast_1p65V_m40C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.0616, 0.0711, 0.0843, 0.1072, 0.1288, 0.1711, 0.2342", \
-            "0.0895, 0.0989, 0.1119, 0.1346, 0.1562, 0.1985, 0.2615", \
-            "0.1111, 0.1210, 0.1345, 0.1573, 0.1787, 0.2209, 0.2838", \
-            "0.1413, 0.1520, 0.1665, 0.1903, 0.2118, 0.2537, 0.3164", \
-            "0.1826, 0.1944, 0.2105, 0.2363, 0.2586, 0.3006, 0.3628", \
-            "0.2372, 0.2501, 0.2685, 0.2979, 0.3226, 0.3664, 0.4291", \
-            "0.3072, 0.3217, 0.3424, 0.3766, 0.4055, 0.4547, 0.5204" );
+            "0.0622, 0.0718, 0.0851, 0.1083, 0.1302, 0.1731, 0.2369", \
+            "0.0901, 0.0996, 0.1127, 0.1358, 0.1575, 0.2004, 0.2642", \
+            "0.1119, 0.1218, 0.1353, 0.1585, 0.1801, 0.2228, 0.2866", \
+            "0.1422, 0.1529, 0.1675, 0.1915, 0.2133, 0.2558, 0.3192", \
+            "0.1837, 0.1955, 0.2117, 0.2377, 0.2602, 0.3027, 0.3658", \
+            "0.2386, 0.2516, 0.2700, 0.2996, 0.3246, 0.3689, 0.4323", \
+            "0.3092, 0.3237, 0.3444, 0.3788, 0.4080, 0.4577, 0.5242" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.0694, 0.0788, 0.0916, 0.1129, 0.1322, 0.1690, 0.2229", \
-            "0.0972, 0.1065, 0.1191, 0.1404, 0.1597, 0.1965, 0.2504", \
-            "0.1203, 0.1298, 0.1427, 0.1641, 0.1834, 0.2201, 0.2740", \
-            "0.1522, 0.1624, 0.1761, 0.1987, 0.2184, 0.2553, 0.3091", \
-            "0.1959, 0.2070, 0.2221, 0.2464, 0.2671, 0.3046, 0.3583", \
-            "0.2549, 0.2672, 0.2842, 0.3112, 0.3341, 0.3740, 0.4288", \
-            "0.3328, 0.3464, 0.3657, 0.3975, 0.4233, 0.4686, 0.5277" );
+            "0.0702, 0.0796, 0.0926, 0.1142, 0.1338, 0.1713, 0.2262", \
+            "0.0979, 0.1073, 0.1201, 0.1417, 0.1613, 0.1988, 0.2537", \
+            "0.1210, 0.1306, 0.1437, 0.1654, 0.1850, 0.2224, 0.2773", \
+            "0.1530, 0.1633, 0.1772, 0.2000, 0.2201, 0.2576, 0.3124", \
+            "0.1970, 0.2081, 0.2232, 0.2478, 0.2688, 0.3070, 0.3617", \
+            "0.2560, 0.2683, 0.2854, 0.3128, 0.3360, 0.3764, 0.4322", \
+            "0.3339, 0.3477, 0.3671, 0.3992, 0.4254, 0.4712, 0.5311" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0236, 0.0327, 0.0466, 0.0758, 0.1061, 0.1683, 0.2628", \
-            "0.0246, 0.0328, 0.0469, 0.0760, 0.1062, 0.1683, 0.2628", \
-            "0.0291, 0.0373, 0.0500, 0.0774, 0.1070, 0.1686, 0.2629", \
-            "0.0361, 0.0442, 0.0566, 0.0826, 0.1104, 0.1703, 0.2635", \
-            "0.0481, 0.0554, 0.0681, 0.0922, 0.1182, 0.1748, 0.2658", \
-            "0.0683, 0.0753, 0.0876, 0.1119, 0.1360, 0.1883, 0.2742", \
-            "0.0995, 0.1060, 0.1203, 0.1458, 0.1676, 0.2170, 0.2975" );
+            "0.0238, 0.0331, 0.0472, 0.0766, 0.1073, 0.1702, 0.2659", \
+            "0.0248, 0.0331, 0.0477, 0.0768, 0.1074, 0.1703, 0.2659", \
+            "0.0293, 0.0373, 0.0506, 0.0784, 0.1083, 0.1706, 0.2660", \
+            "0.0364, 0.0445, 0.0569, 0.0833, 0.1116, 0.1723, 0.2667", \
+            "0.0482, 0.0557, 0.0684, 0.0930, 0.1192, 0.1767, 0.2690", \
+            "0.0683, 0.0756, 0.0880, 0.1124, 0.1370, 0.1900, 0.2774", \
+            "0.0994, 0.1063, 0.1204, 0.1457, 0.1687, 0.2189, 0.3003" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0255, 0.0327, 0.0445, 0.0674, 0.0907, 0.1392, 0.2132", \
-            "0.0254, 0.0330, 0.0449, 0.0675, 0.0910, 0.1392, 0.2133", \
-            "0.0304, 0.0366, 0.0477, 0.0692, 0.0921, 0.1397, 0.2135", \
-            "0.0378, 0.0444, 0.0548, 0.0753, 0.0968, 0.1426, 0.2149", \
-            "0.0501, 0.0561, 0.0660, 0.0857, 0.1057, 0.1489, 0.2188", \
-            "0.0692, 0.0758, 0.0858, 0.1052, 0.1238, 0.1636, 0.2293", \
-            "0.1010, 0.1084, 0.1184, 0.1371, 0.1570, 0.1942, 0.2554" );
+            "0.0260, 0.0333, 0.0454, 0.0686, 0.0927, 0.1419, 0.2176", \
+            "0.0260, 0.0337, 0.0457, 0.0690, 0.0929, 0.1420, 0.2176", \
+            "0.0308, 0.0372, 0.0485, 0.0706, 0.0939, 0.1424, 0.2178", \
+            "0.0384, 0.0449, 0.0556, 0.0765, 0.0984, 0.1453, 0.2192", \
+            "0.0506, 0.0567, 0.0668, 0.0868, 0.1073, 0.1515, 0.2230", \
+            "0.0696, 0.0764, 0.0866, 0.1061, 0.1255, 0.1662, 0.2330", \
+            "0.1015, 0.1089, 0.1190, 0.1381, 0.1583, 0.1963, 0.2595" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_fast_1p65V_m40C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.073153, 0.069781, 0.070717, 0.072697, 0.073382, 0.073734, 0.074250", \
-            "0.076829, 0.072246, 0.071772, 0.072453, 0.072813, 0.073460, 0.074019", \
-            "0.086254, 0.080864, 0.076788, 0.075780, 0.075572, 0.075672, 0.075950", \
-            "0.106054, 0.095618, 0.089095, 0.085041, 0.083351, 0.082345, 0.081988", \
-            "0.146008, 0.128206, 0.115817, 0.106907, 0.103125, 0.099719, 0.097746", \
-            "0.221181, 0.196404, 0.174334, 0.157110, 0.149322, 0.141413, 0.136158", \
-            "0.358835, 0.328796, 0.296282, 0.263710, 0.246871, 0.232213, 0.221116" );
+            "0.073489, 0.069936, 0.070853, 0.072808, 0.073491, 0.073864, 0.074382", \
+            "0.077129, 0.072345, 0.072031, 0.072565, 0.072996, 0.073605, 0.074184", \
+            "0.086569, 0.080879, 0.076834, 0.075842, 0.075643, 0.075761, 0.076065", \
+            "0.106347, 0.095422, 0.089110, 0.085034, 0.083356, 0.082381, 0.082038", \
+            "0.146086, 0.128219, 0.115728, 0.106790, 0.103019, 0.099647, 0.097696", \
+            "0.220803, 0.196055, 0.174098, 0.156750, 0.148983, 0.141116, 0.135910", \
+            "0.357774, 0.327828, 0.293462, 0.260424, 0.246114, 0.231454, 0.220423" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.089014, 0.083460, 0.081905, 0.081936, 0.082229, 0.082742, 0.082899", \
-            "0.091280, 0.085040, 0.082666, 0.082304, 0.082544, 0.082991, 0.083446", \
-            "0.101934, 0.092905, 0.088134, 0.086090, 0.085738, 0.085786, 0.086039", \
-            "0.123520, 0.109913, 0.100648, 0.095542, 0.093981, 0.092981, 0.092681", \
-            "0.163635, 0.144719, 0.128633, 0.117569, 0.113620, 0.110437, 0.108769", \
-            "0.237494, 0.213324, 0.188395, 0.166472, 0.157730, 0.150052, 0.145248", \
-            "0.372395, 0.344005, 0.309890, 0.271620, 0.253209, 0.236259, 0.225167" );
+            "0.088782, 0.083376, 0.081855, 0.081947, 0.082301, 0.082796, 0.082992", \
+            "0.091002, 0.084928, 0.082642, 0.082345, 0.082601, 0.083064, 0.083528", \
+            "0.101505, 0.092664, 0.088055, 0.086079, 0.085760, 0.085833, 0.086100", \
+            "0.122818, 0.109449, 0.100465, 0.095464, 0.093945, 0.092980, 0.092707", \
+            "0.162575, 0.143879, 0.128097, 0.117314, 0.113445, 0.110333, 0.108707", \
+            "0.235872, 0.211885, 0.187265, 0.165794, 0.157239, 0.149708, 0.144989", \
+            "0.369971, 0.341722, 0.307852, 0.270085, 0.252031, 0.235389, 0.224458" );
         }
       }
     }

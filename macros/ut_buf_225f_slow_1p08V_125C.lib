@@ -74,43 +74,43 @@ library (ut_buf_225f_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.1903, 0.2203, 0.2608, 0.3337, 0.4042, 0.5439, 0.7527", \
-            "0.2264, 0.2564, 0.2969, 0.3698, 0.4403, 0.5800, 0.7888", \
-            "0.2624, 0.2923, 0.3328, 0.4056, 0.4762, 0.6159, 0.8247", \
-            "0.3350, 0.3648, 0.4051, 0.4779, 0.5485, 0.6883, 0.8971", \
-            "0.4640, 0.4967, 0.5383, 0.6107, 0.6808, 0.8201, 1.0288", \
-            "0.6485, 0.6896, 0.7380, 0.8142, 0.8843, 1.0223, 1.2292", \
-            "0.8995, 0.9520, 1.0135, 1.1016, 1.1748, 1.3123, 1.5175" );
+            "0.1912, 0.2213, 0.2621, 0.3354, 0.4062, 0.5466, 0.7564", \
+            "0.2272, 0.2574, 0.2981, 0.3714, 0.4423, 0.5827, 0.7925", \
+            "0.2632, 0.2932, 0.3339, 0.4072, 0.4781, 0.6185, 0.8284", \
+            "0.3357, 0.3656, 0.4062, 0.4794, 0.5503, 0.6909, 0.9008", \
+            "0.4648, 0.4976, 0.5393, 0.6121, 0.6826, 0.8227, 1.0324", \
+            "0.6494, 0.6905, 0.7392, 0.8158, 0.8862, 1.0249, 1.2329", \
+            "0.9005, 0.9531, 1.0148, 1.1032, 1.1767, 1.3149, 1.5212" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.2204, 0.2518, 0.2923, 0.3603, 0.4228, 0.5434, 0.7215", \
-            "0.2555, 0.2867, 0.3273, 0.3953, 0.4579, 0.5785, 0.7567", \
-            "0.2904, 0.3217, 0.3622, 0.4302, 0.4928, 0.6135, 0.7918", \
-            "0.3610, 0.3921, 0.4325, 0.5006, 0.5632, 0.6840, 0.8625", \
-            "0.4903, 0.5230, 0.5642, 0.6324, 0.6949, 0.8155, 0.9939", \
-            "0.6750, 0.7143, 0.7615, 0.8344, 0.8982, 1.0189, 1.1960", \
-            "0.9175, 0.9666, 1.0248, 1.1082, 1.1763, 1.2995, 1.4763" );
+            "0.2214, 0.2529, 0.2936, 0.3621, 0.4251, 0.5467, 0.7262", \
+            "0.2564, 0.2878, 0.3286, 0.3971, 0.4601, 0.5818, 0.7615", \
+            "0.2914, 0.3227, 0.3635, 0.4319, 0.4950, 0.6167, 0.7965", \
+            "0.3619, 0.3931, 0.4338, 0.5023, 0.5654, 0.6872, 0.8671", \
+            "0.4912, 0.5240, 0.5654, 0.6340, 0.6970, 0.8187, 0.9985", \
+            "0.6760, 0.7154, 0.7628, 0.8361, 0.9004, 1.0220, 1.2006", \
+            "0.9186, 0.9679, 1.0262, 1.1099, 1.1784, 1.3025, 1.4808" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0702, 0.0957, 0.1401, 0.2341, 0.3314, 0.5291, 0.8273", \
-            "0.0702, 0.0957, 0.1401, 0.2342, 0.3314, 0.5291, 0.8273", \
-            "0.0702, 0.0959, 0.1402, 0.2342, 0.3315, 0.5291, 0.8273", \
-            "0.0708, 0.0965, 0.1404, 0.2343, 0.3315, 0.5291, 0.8273", \
-            "0.0886, 0.1096, 0.1482, 0.2373, 0.3328, 0.5293, 0.8273", \
-            "0.1264, 0.1475, 0.1801, 0.2575, 0.3453, 0.5346, 0.8291", \
-            "0.1880, 0.2119, 0.2432, 0.3065, 0.3822, 0.5560, 0.8404" );
+            "0.0705, 0.0961, 0.1408, 0.2353, 0.3330, 0.5316, 0.8313", \
+            "0.0705, 0.0962, 0.1408, 0.2353, 0.3331, 0.5316, 0.8313", \
+            "0.0704, 0.0963, 0.1407, 0.2353, 0.3331, 0.5316, 0.8312", \
+            "0.0712, 0.0969, 0.1411, 0.2354, 0.3331, 0.5316, 0.8313", \
+            "0.0887, 0.1099, 0.1489, 0.2384, 0.3343, 0.5319, 0.8313", \
+            "0.1267, 0.1477, 0.1806, 0.2585, 0.3469, 0.5371, 0.8331", \
+            "0.1881, 0.2120, 0.2435, 0.3074, 0.3836, 0.5584, 0.8444" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0782, 0.1014, 0.1383, 0.2120, 0.2876, 0.4421, 0.6778", \
-            "0.0782, 0.1015, 0.1383, 0.2120, 0.2876, 0.4421, 0.6778", \
-            "0.0783, 0.1015, 0.1384, 0.2121, 0.2876, 0.4421, 0.6778", \
-            "0.0786, 0.1019, 0.1387, 0.2122, 0.2877, 0.4421, 0.6778", \
-            "0.0923, 0.1120, 0.1451, 0.2153, 0.2893, 0.4427, 0.6779", \
-            "0.1303, 0.1486, 0.1773, 0.2393, 0.3066, 0.4521, 0.6820", \
-            "0.1909, 0.2103, 0.2375, 0.2910, 0.3497, 0.4820, 0.7008" );
+            "0.0789, 0.1024, 0.1395, 0.2139, 0.2901, 0.4460, 0.6837", \
+            "0.0789, 0.1024, 0.1395, 0.2139, 0.2901, 0.4460, 0.6837", \
+            "0.0790, 0.1025, 0.1396, 0.2139, 0.2901, 0.4460, 0.6837", \
+            "0.0794, 0.1028, 0.1398, 0.2140, 0.2901, 0.4460, 0.6837", \
+            "0.0929, 0.1127, 0.1462, 0.2171, 0.2918, 0.4466, 0.6839", \
+            "0.1309, 0.1493, 0.1783, 0.2408, 0.3090, 0.4559, 0.6878", \
+            "0.1913, 0.2109, 0.2382, 0.2925, 0.3517, 0.4854, 0.7063" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_slow_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.026240, 0.026920, 0.027658, 0.028355, 0.028644, 0.028777, 0.028518", \
-            "0.026052, 0.026691, 0.027390, 0.028096, 0.028427, 0.028665, 0.028561", \
-            "0.025923, 0.026485, 0.027113, 0.027804, 0.028164, 0.028491, 0.028531", \
-            "0.025763, 0.026162, 0.026680, 0.027332, 0.027720, 0.028150, 0.028386", \
-            "0.026148, 0.026196, 0.026518, 0.027035, 0.027396, 0.027859, 0.028230", \
-            "0.027666, 0.027178, 0.027141, 0.027402, 0.027631, 0.028025, 0.028417", \
-            "0.031637, 0.030151, 0.029343, 0.029106, 0.029231, 0.029456, 0.029743" );
+            "0.026241, 0.026923, 0.027665, 0.028366, 0.028656, 0.028781, 0.028504", \
+            "0.026054, 0.026694, 0.027397, 0.028108, 0.028441, 0.028676, 0.028557", \
+            "0.025925, 0.026489, 0.027122, 0.027815, 0.028178, 0.028506, 0.028535", \
+            "0.025766, 0.026166, 0.026688, 0.027342, 0.027734, 0.028165, 0.028396", \
+            "0.026154, 0.026200, 0.026523, 0.027043, 0.027407, 0.027873, 0.028245", \
+            "0.027679, 0.027183, 0.027146, 0.027407, 0.027638, 0.028037, 0.028431", \
+            "0.031665, 0.030155, 0.029348, 0.029109, 0.029237, 0.029463, 0.029752" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.029841, 0.030524, 0.031319, 0.032068, 0.032427, 0.032837, 0.033079", \
-            "0.029680, 0.030331, 0.031099, 0.031866, 0.032218, 0.032595, 0.032930", \
-            "0.029572, 0.030144, 0.030857, 0.031612, 0.031992, 0.032390, 0.032743", \
-            "0.029414, 0.029828, 0.030431, 0.031176, 0.031597, 0.032052, 0.032429", \
-            "0.029844, 0.029886, 0.030242, 0.030855, 0.031273, 0.031779, 0.032183", \
-            "0.031618, 0.030938, 0.030843, 0.031128, 0.031432, 0.031896, 0.032318", \
-            "0.036050, 0.034048, 0.033124, 0.032807, 0.032844, 0.033080, 0.033417" );
+            "0.029840, 0.030524, 0.031322, 0.032074, 0.032436, 0.032849, 0.033096", \
+            "0.029679, 0.030331, 0.031102, 0.031872, 0.032226, 0.032607, 0.032948", \
+            "0.029571, 0.030146, 0.030860, 0.031619, 0.032000, 0.032401, 0.032760", \
+            "0.029414, 0.029829, 0.030435, 0.031182, 0.031605, 0.032062, 0.032442", \
+            "0.029843, 0.029888, 0.030246, 0.030861, 0.031280, 0.031788, 0.032193", \
+            "0.031612, 0.030945, 0.030845, 0.031132, 0.031438, 0.031904, 0.032327", \
+            "0.036027, 0.034039, 0.033122, 0.032808, 0.032848, 0.033085, 0.033424" );
         }
       }
     }

@@ -50,12 +50,12 @@ library (ut_buf_225f_slow_1p35V_125C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4010.2492;
-    leakage_power () { when : "!A"; value : 5688.4950; related_pg_pin : VDD; }
+    cell_leakage_power : 4010.2425;
+    leakage_power () { when : "!A"; value : 5688.4815; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 2332.0035; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004812;
+      capacitance : 0.004813;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_225f_slow_1p35V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.1278, 0.1481, 0.1758, 0.2252, 0.2730, 0.3678, 0.5095", \
-            "0.1587, 0.1790, 0.2066, 0.2560, 0.3038, 0.3987, 0.5404", \
-            "0.1898, 0.2100, 0.2374, 0.2868, 0.3346, 0.4294, 0.5712", \
-            "0.2455, 0.2669, 0.2947, 0.3438, 0.3913, 0.4859, 0.6276", \
-            "0.3232, 0.3480, 0.3790, 0.4297, 0.4770, 0.5708, 0.7117", \
-            "0.4260, 0.4549, 0.4914, 0.5471, 0.5953, 0.6885, 0.8284", \
-            "0.5608, 0.5935, 0.6370, 0.7031, 0.7562, 0.8512, 0.9898" );
+            "0.1284, 0.1489, 0.1767, 0.2265, 0.2746, 0.3700, 0.5126", \
+            "0.1593, 0.1798, 0.2075, 0.2572, 0.3054, 0.4008, 0.5434", \
+            "0.1904, 0.2107, 0.2383, 0.2880, 0.3361, 0.4316, 0.5742", \
+            "0.2462, 0.2676, 0.2956, 0.3450, 0.3929, 0.4881, 0.6306", \
+            "0.3240, 0.3488, 0.3800, 0.4310, 0.4786, 0.5730, 0.7148", \
+            "0.4270, 0.4559, 0.4925, 0.5485, 0.5970, 0.6908, 0.8315", \
+            "0.5620, 0.5947, 0.6384, 0.7047, 0.7581, 0.8536, 0.9931" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.1446, 0.1661, 0.1945, 0.2419, 0.2853, 0.3688, 0.4920", \
-            "0.1755, 0.1969, 0.2252, 0.2726, 0.3161, 0.3996, 0.5227", \
-            "0.2064, 0.2278, 0.2560, 0.3035, 0.3469, 0.4304, 0.5536", \
-            "0.2642, 0.2859, 0.3142, 0.3616, 0.4050, 0.4884, 0.6116", \
-            "0.3468, 0.3710, 0.4020, 0.4516, 0.4955, 0.5789, 0.7014", \
-            "0.4558, 0.4831, 0.5185, 0.5728, 0.6187, 0.7031, 0.8255", \
-            "0.5990, 0.6298, 0.6708, 0.7339, 0.7845, 0.8727, 0.9957" );
+            "0.1455, 0.1670, 0.1955, 0.2433, 0.2871, 0.3714, 0.4957", \
+            "0.1763, 0.1978, 0.2262, 0.2740, 0.3178, 0.4021, 0.5265", \
+            "0.2072, 0.2286, 0.2570, 0.3048, 0.3487, 0.4330, 0.5573", \
+            "0.2650, 0.2867, 0.3152, 0.3630, 0.4067, 0.4910, 0.6153", \
+            "0.3477, 0.3719, 0.4031, 0.4530, 0.4973, 0.5814, 0.7051", \
+            "0.4569, 0.4842, 0.5197, 0.5743, 0.6206, 0.7056, 0.8292", \
+            "0.6002, 0.6311, 0.6722, 0.7355, 0.7864, 0.8753, 0.9994" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0483, 0.0661, 0.0963, 0.1612, 0.2287, 0.3663, 0.5740", \
-            "0.0483, 0.0661, 0.0964, 0.1611, 0.2287, 0.3663, 0.5741", \
-            "0.0489, 0.0665, 0.0964, 0.1612, 0.2288, 0.3663, 0.5741", \
-            "0.0566, 0.0725, 0.1003, 0.1627, 0.2293, 0.3664, 0.5741", \
-            "0.0740, 0.0903, 0.1156, 0.1719, 0.2348, 0.3684, 0.5747", \
-            "0.1015, 0.1187, 0.1434, 0.1931, 0.2502, 0.3768, 0.5787", \
-            "0.1447, 0.1628, 0.1895, 0.2364, 0.2851, 0.3994, 0.5909" );
+            "0.0487, 0.0665, 0.0968, 0.1622, 0.2301, 0.3684, 0.5775", \
+            "0.0484, 0.0664, 0.0970, 0.1621, 0.2301, 0.3684, 0.5774", \
+            "0.0491, 0.0668, 0.0971, 0.1622, 0.2301, 0.3685, 0.5775", \
+            "0.0568, 0.0728, 0.1008, 0.1636, 0.2307, 0.3685, 0.5775", \
+            "0.0743, 0.0906, 0.1160, 0.1728, 0.2361, 0.3706, 0.5781", \
+            "0.1016, 0.1188, 0.1439, 0.1940, 0.2515, 0.3790, 0.5820", \
+            "0.1448, 0.1630, 0.1898, 0.2368, 0.2859, 0.4012, 0.5942" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0528, 0.0688, 0.0941, 0.1443, 0.1957, 0.3011, 0.4625", \
-            "0.0530, 0.0691, 0.0942, 0.1443, 0.1957, 0.3012, 0.4626", \
-            "0.0530, 0.0692, 0.0943, 0.1444, 0.1957, 0.3012, 0.4626", \
-            "0.0589, 0.0736, 0.0973, 0.1459, 0.1966, 0.3015, 0.4627", \
-            "0.0769, 0.0912, 0.1128, 0.1571, 0.2046, 0.3056, 0.4643", \
-            "0.1056, 0.1193, 0.1407, 0.1808, 0.2240, 0.3188, 0.4721", \
-            "0.1481, 0.1635, 0.1846, 0.2240, 0.2617, 0.3472, 0.4906" );
+            "0.0535, 0.0695, 0.0951, 0.1457, 0.1977, 0.3043, 0.4673", \
+            "0.0536, 0.0698, 0.0951, 0.1458, 0.1977, 0.3042, 0.4673", \
+            "0.0536, 0.0700, 0.0953, 0.1458, 0.1978, 0.3043, 0.4673", \
+            "0.0596, 0.0743, 0.0982, 0.1473, 0.1985, 0.3046, 0.4674", \
+            "0.0775, 0.0918, 0.1137, 0.1585, 0.2064, 0.3086, 0.4689", \
+            "0.1061, 0.1200, 0.1415, 0.1820, 0.2258, 0.3215, 0.4766", \
+            "0.1484, 0.1641, 0.1855, 0.2251, 0.2633, 0.3498, 0.4950" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_slow_1p35V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.042446, 0.042751, 0.043578, 0.044613, 0.045147, 0.045669, 0.045981", \
-            "0.042181, 0.042372, 0.043065, 0.044053, 0.044627, 0.045233, 0.045630", \
-            "0.042505, 0.042391, 0.042825, 0.043655, 0.044221, 0.044887, 0.045373", \
-            "0.044775, 0.043661, 0.043496, 0.043855, 0.044264, 0.044866, 0.045400", \
-            "0.050674, 0.047803, 0.046545, 0.046039, 0.046062, 0.046371, 0.046791", \
-            "0.063600, 0.057435, 0.054175, 0.052187, 0.051525, 0.051160, 0.051151", \
-            "0.089931, 0.078527, 0.072203, 0.067304, 0.065368, 0.063696, 0.062815" );
+            "0.042491, 0.042774, 0.043604, 0.044649, 0.045186, 0.045712, 0.046035", \
+            "0.042223, 0.042393, 0.043089, 0.044087, 0.044666, 0.045275, 0.045670", \
+            "0.042545, 0.042411, 0.042846, 0.043687, 0.044258, 0.044929, 0.045427", \
+            "0.044824, 0.043684, 0.043513, 0.043879, 0.044293, 0.044902, 0.045441", \
+            "0.050760, 0.047834, 0.046560, 0.046053, 0.046082, 0.046398, 0.046818", \
+            "0.063680, 0.057480, 0.054185, 0.052190, 0.051531, 0.051172, 0.051165", \
+            "0.089962, 0.078571, 0.072195, 0.067285, 0.065345, 0.063677, 0.062802" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.049854, 0.049438, 0.050090, 0.050977, 0.051500, 0.051959, 0.052195", \
-            "0.049485, 0.049018, 0.049569, 0.050475, 0.050959, 0.051467, 0.051828", \
-            "0.049625, 0.048921, 0.049293, 0.050130, 0.050671, 0.051254, 0.051683", \
-            "0.052051, 0.050386, 0.050074, 0.050487, 0.050919, 0.051492, 0.051961", \
-            "0.058890, 0.054967, 0.053239, 0.052674, 0.052749, 0.053079, 0.053464", \
-            "0.072855, 0.065566, 0.061270, 0.058896, 0.058199, 0.057871, 0.057901", \
-            "0.099418, 0.088142, 0.079430, 0.073691, 0.071580, 0.069844, 0.068984" );
+            "0.049836, 0.049443, 0.050102, 0.050995, 0.051520, 0.051983, 0.052221", \
+            "0.049452, 0.049024, 0.049582, 0.050494, 0.050980, 0.051490, 0.051854", \
+            "0.049605, 0.048926, 0.049306, 0.050148, 0.050692, 0.051277, 0.051708", \
+            "0.052018, 0.050383, 0.050081, 0.050501, 0.050936, 0.051513, 0.051984", \
+            "0.058803, 0.054938, 0.053234, 0.052681, 0.052760, 0.053095, 0.053484", \
+            "0.072690, 0.065476, 0.061233, 0.058888, 0.058196, 0.057876, 0.057911", \
+            "0.099148, 0.087947, 0.079320, 0.073636, 0.071543, 0.069824, 0.068974" );
         }
       }
     }

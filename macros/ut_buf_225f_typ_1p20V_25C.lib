@@ -50,9 +50,9 @@ library (ut_buf_225f_typ_1p20V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 482.4498;
-    leakage_power () { when : "!A"; value : 611.7624; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 353.1372; related_pg_pin : VDD; }
+    cell_leakage_power : 482.4396;
+    leakage_power () { when : "!A"; value : 611.7516; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 353.1276; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.004919;
@@ -74,43 +74,43 @@ library (ut_buf_225f_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.1205, 0.1398, 0.1659, 0.2127, 0.2578, 0.3471, 0.4804", \
-            "0.1559, 0.1751, 0.2012, 0.2480, 0.2931, 0.3824, 0.5158", \
-            "0.1910, 0.2102, 0.2362, 0.2829, 0.3280, 0.4174, 0.5508", \
-            "0.2557, 0.2758, 0.3021, 0.3486, 0.3936, 0.4828, 0.6162", \
-            "0.3509, 0.3749, 0.4043, 0.4522, 0.4969, 0.5854, 0.7181", \
-            "0.4808, 0.5106, 0.5462, 0.5991, 0.6448, 0.7328, 0.8645", \
-            "0.6548, 0.6908, 0.7358, 0.7995, 0.8501, 0.9395, 1.0698" );
+            "0.1213, 0.1407, 0.1671, 0.2142, 0.2596, 0.3496, 0.4839", \
+            "0.1566, 0.1760, 0.2023, 0.2494, 0.2949, 0.3849, 0.5192", \
+            "0.1917, 0.2110, 0.2372, 0.2843, 0.3298, 0.4198, 0.5542", \
+            "0.2564, 0.2767, 0.3031, 0.3500, 0.3953, 0.4852, 0.6196", \
+            "0.3517, 0.3759, 0.4054, 0.4536, 0.4987, 0.5879, 0.7215", \
+            "0.4818, 0.5117, 0.5474, 0.6006, 0.6467, 0.7353, 0.8680", \
+            "0.6560, 0.6920, 0.7372, 0.8012, 0.8520, 0.9421, 1.0734" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.1449, 0.1648, 0.1904, 0.2324, 0.2706, 0.3434, 0.4505", \
-            "0.1785, 0.1983, 0.2238, 0.2659, 0.3040, 0.3769, 0.4840", \
-            "0.2119, 0.2317, 0.2572, 0.2993, 0.3375, 0.4104, 0.5175", \
-            "0.2761, 0.2960, 0.3216, 0.3637, 0.4019, 0.4748, 0.5819", \
-            "0.3717, 0.3950, 0.4233, 0.4675, 0.5063, 0.5792, 0.6857", \
-            "0.4978, 0.5258, 0.5595, 0.6088, 0.6498, 0.7241, 0.8307", \
-            "0.6580, 0.6917, 0.7331, 0.7918, 0.8378, 0.9164, 1.0238" );
+            "0.1458, 0.1659, 0.1916, 0.2341, 0.2727, 0.3465, 0.4550", \
+            "0.1794, 0.1993, 0.2250, 0.2675, 0.3061, 0.3800, 0.4884", \
+            "0.2128, 0.2327, 0.2584, 0.3009, 0.3395, 0.4134, 0.5219", \
+            "0.2769, 0.2970, 0.3227, 0.3653, 0.4039, 0.4778, 0.5863", \
+            "0.3726, 0.3960, 0.4245, 0.4691, 0.5083, 0.5821, 0.6900", \
+            "0.4988, 0.5269, 0.5608, 0.6105, 0.6519, 0.7270, 0.8350", \
+            "0.6592, 0.6930, 0.7346, 0.7936, 0.8400, 0.9193, 1.0280" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0450, 0.0615, 0.0905, 0.1513, 0.2143, 0.3423, 0.5356", \
-            "0.0450, 0.0616, 0.0906, 0.1514, 0.2143, 0.3423, 0.5356", \
-            "0.0453, 0.0619, 0.0907, 0.1514, 0.2143, 0.3423, 0.5356", \
-            "0.0520, 0.0667, 0.0933, 0.1524, 0.2147, 0.3424, 0.5356", \
-            "0.0708, 0.0848, 0.1077, 0.1606, 0.2196, 0.3442, 0.5361", \
-            "0.1011, 0.1162, 0.1372, 0.1828, 0.2350, 0.3528, 0.5403", \
-            "0.1469, 0.1646, 0.1875, 0.2280, 0.2718, 0.3756, 0.5534" );
+            "0.0453, 0.0620, 0.0912, 0.1523, 0.2158, 0.3447, 0.5393", \
+            "0.0453, 0.0621, 0.0912, 0.1524, 0.2158, 0.3447, 0.5393", \
+            "0.0455, 0.0624, 0.0913, 0.1524, 0.2158, 0.3447, 0.5393", \
+            "0.0521, 0.0670, 0.0939, 0.1534, 0.2162, 0.3448, 0.5393", \
+            "0.0709, 0.0851, 0.1083, 0.1615, 0.2210, 0.3465, 0.5398", \
+            "0.1011, 0.1164, 0.1377, 0.1836, 0.2364, 0.3550, 0.5440", \
+            "0.1469, 0.1649, 0.1877, 0.2289, 0.2727, 0.3774, 0.5568" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0505, 0.0650, 0.0875, 0.1318, 0.1772, 0.2699, 0.4117", \
-            "0.0507, 0.0650, 0.0875, 0.1319, 0.1772, 0.2699, 0.4117", \
-            "0.0508, 0.0652, 0.0875, 0.1320, 0.1772, 0.2699, 0.4117", \
-            "0.0552, 0.0680, 0.0894, 0.1329, 0.1778, 0.2701, 0.4117", \
-            "0.0739, 0.0858, 0.1044, 0.1435, 0.1853, 0.2740, 0.4133", \
-            "0.1049, 0.1170, 0.1344, 0.1689, 0.2064, 0.2886, 0.4224", \
-            "0.1513, 0.1646, 0.1836, 0.2155, 0.2481, 0.3201, 0.4433" );
+            "0.0510, 0.0658, 0.0886, 0.1336, 0.1795, 0.2735, 0.4173", \
+            "0.0512, 0.0658, 0.0886, 0.1336, 0.1796, 0.2735, 0.4172", \
+            "0.0514, 0.0660, 0.0887, 0.1336, 0.1796, 0.2735, 0.4173", \
+            "0.0558, 0.0687, 0.0904, 0.1346, 0.1800, 0.2738, 0.4174", \
+            "0.0744, 0.0866, 0.1053, 0.1451, 0.1874, 0.2775, 0.4188", \
+            "0.1053, 0.1177, 0.1353, 0.1704, 0.2085, 0.2921, 0.4278", \
+            "0.1518, 0.1650, 0.1844, 0.2165, 0.2500, 0.3232, 0.4482" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.033312, 0.034089, 0.035014, 0.035981, 0.036415, 0.036822, 0.037068", \
-            "0.033029, 0.033699, 0.034513, 0.035426, 0.035932, 0.036416, 0.036732", \
-            "0.032870, 0.033368, 0.034049, 0.034913, 0.035423, 0.035986, 0.036384", \
-            "0.033217, 0.033324, 0.033727, 0.034404, 0.034879, 0.035477, 0.035964", \
-            "0.035204, 0.034543, 0.034481, 0.034774, 0.035105, 0.035634, 0.036132", \
-            "0.040243, 0.037969, 0.037090, 0.036742, 0.036793, 0.037070, 0.037428", \
-            "0.051476, 0.046900, 0.044158, 0.042553, 0.042131, 0.041969, 0.042036" );
+            "0.033316, 0.034099, 0.035033, 0.036011, 0.036449, 0.036858, 0.037104", \
+            "0.033033, 0.033709, 0.034531, 0.035454, 0.035936, 0.036450, 0.036768", \
+            "0.032878, 0.033379, 0.034067, 0.034939, 0.035454, 0.036020, 0.036420", \
+            "0.033228, 0.033335, 0.033740, 0.034424, 0.034904, 0.035509, 0.036000", \
+            "0.035234, 0.034554, 0.034490, 0.034787, 0.035125, 0.035660, 0.036168", \
+            "0.040278, 0.037990, 0.037094, 0.036750, 0.036805, 0.037088, 0.037452", \
+            "0.051509, 0.046924, 0.044148, 0.042556, 0.042128, 0.041971, 0.042048" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.038054, 0.038693, 0.039674, 0.040643, 0.041142, 0.041580, 0.041798", \
-            "0.037703, 0.038322, 0.039215, 0.040201, 0.040691, 0.041150, 0.041469", \
-            "0.037557, 0.038006, 0.038786, 0.039748, 0.040283, 0.040838, 0.041224", \
-            "0.038099, 0.038091, 0.038567, 0.039386, 0.039927, 0.040558, 0.041035", \
-            "0.040366, 0.039378, 0.039274, 0.039691, 0.040117, 0.040721, 0.041246", \
-            "0.046067, 0.043176, 0.042006, 0.041674, 0.041776, 0.042151, 0.042593", \
-            "0.058104, 0.052292, 0.049000, 0.047247, 0.046775, 0.046564, 0.046677" );
+            "0.038050, 0.038698, 0.039683, 0.040657, 0.041157, 0.041599, 0.041819", \
+            "0.037701, 0.038328, 0.039225, 0.040215, 0.040694, 0.041170, 0.041490", \
+            "0.037555, 0.038012, 0.038796, 0.039763, 0.040302, 0.040858, 0.041245", \
+            "0.038094, 0.038095, 0.038575, 0.039399, 0.039942, 0.040575, 0.041054", \
+            "0.040343, 0.039376, 0.039278, 0.039700, 0.040129, 0.040736, 0.041264", \
+            "0.046004, 0.043155, 0.042001, 0.041677, 0.041781, 0.042163, 0.042608", \
+            "0.057988, 0.052229, 0.048970, 0.047237, 0.046769, 0.046566, 0.046684" );
         }
       }
     }

@@ -50,9 +50,9 @@ library (ut_buf_225f_typ_1p20V_25C_vbnm0p80) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 428.0120;
-    leakage_power () { when : "!A"; value : 598.4160; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 238.3596; related_pg_pin : VDD; }
+    cell_leakage_power : 428.0004;
+    leakage_power () { when : "!A"; value : 598.4076; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 238.3560; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.004879;
@@ -74,27 +74,27 @@ library (ut_buf_225f_typ_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1916, 0.2393, 0.3295", \
-            "0.2300, 0.2778, 0.3680", \
-            "0.3450, 0.3927, 0.4829" );
+            "0.1928, 0.2409, 0.3317", \
+            "0.2312, 0.2793, 0.3701", \
+            "0.3460, 0.3940, 0.4849" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.2120, 0.2634, 0.3572", \
-            "0.2456, 0.2970, 0.3908", \
-            "0.3430, 0.3944, 0.4883" );
+            "0.2133, 0.2652, 0.3600", \
+            "0.2469, 0.2987, 0.3936", \
+            "0.3442, 0.3961, 0.4911" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0966, 0.1560, 0.2814", \
-            "0.0966, 0.1560, 0.2814", \
-            "0.0976, 0.1564, 0.2815" );
+            "0.0972, 0.1570, 0.2833", \
+            "0.0971, 0.1570, 0.2833", \
+            "0.0981, 0.1574, 0.2834" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1037, 0.1615, 0.2800", \
-            "0.1037, 0.1616, 0.2800", \
-            "0.1049, 0.1620, 0.2801" );
+            "0.1047, 0.1632, 0.2832", \
+            "0.1047, 0.1633, 0.2832", \
+            "0.1059, 0.1638, 0.2834" );
         }
       }
       internal_power () {
@@ -102,15 +102,15 @@ library (ut_buf_225f_typ_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.035050, 0.035869, 0.036432", \
-            "0.034562, 0.035392, 0.036022", \
-            "0.033534, 0.034292, 0.035070" );
+            "0.035063, 0.035890, 0.036456", \
+            "0.034577, 0.035412, 0.036046", \
+            "0.033546, 0.034312, 0.035094" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.039017, 0.040103, 0.040886", \
-            "0.038615, 0.039721, 0.040555", \
-            "0.037517, 0.038547, 0.039588" );
+            "0.039025, 0.040117, 0.040904", \
+            "0.038624, 0.039735, 0.040574", \
+            "0.037525, 0.038560, 0.039606" );
         }
       }
     }

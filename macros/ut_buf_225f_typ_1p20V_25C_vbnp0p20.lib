@@ -50,12 +50,12 @@ library (ut_buf_225f_typ_1p20V_25C_vbnp0p20) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 596.5863;
-    leakage_power () { when : "!A"; value : 639.3084; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 551.4708; related_pg_pin : VDD; }
+    cell_leakage_power : 596.5748;
+    leakage_power () { when : "!A"; value : 639.2928; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 551.4624; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004934;
+      capacitance : 0.004931;
       max_transition : 0.3294;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,27 +74,27 @@ library (ut_buf_225f_typ_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.1596, 0.2062, 0.2959", \
-            "0.1937, 0.2403, 0.3301", \
-            "0.2889, 0.3352, 0.4247" );
+            "0.1607, 0.2077, 0.2981", \
+            "0.1948, 0.2418, 0.3322", \
+            "0.2900, 0.3366, 0.4268" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.1845, 0.2243, 0.2947", \
-            "0.2179, 0.2578, 0.3282", \
-            "0.3159, 0.3559, 0.4263" );
+            "0.1857, 0.2260, 0.2973", \
+            "0.2191, 0.2594, 0.3307", \
+            "0.3171, 0.3574, 0.4288" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.0890, 0.1502, 0.2774", \
-            "0.0892, 0.1502, 0.2774", \
-            "0.0927, 0.1515, 0.2776" );
+            "0.0895, 0.1513, 0.2793", \
+            "0.0897, 0.1513, 0.2793", \
+            "0.0932, 0.1526, 0.2796" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.0836, 0.1248, 0.2097", \
-            "0.0835, 0.1248, 0.2097", \
-            "0.0857, 0.1260, 0.2100" );
+            "0.0846, 0.1265, 0.2125", \
+            "0.0847, 0.1265, 0.2126", \
+            "0.0867, 0.1277, 0.2130" );
         }
       }
       internal_power () {
@@ -102,15 +102,15 @@ library (ut_buf_225f_typ_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.035039, 0.036079, 0.036811", \
-            "0.034517, 0.035552, 0.036379", \
-            "0.033924, 0.034549, 0.035359" );
+            "0.035063, 0.036113, 0.036848", \
+            "0.034546, 0.035581, 0.036415", \
+            "0.033938, 0.034571, 0.035390" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.039938, 0.040935, 0.041537", \
-            "0.039469, 0.040397, 0.041136", \
-            "0.039060, 0.039775, 0.040614" );
+            "0.039948, 0.040865, 0.041556", \
+            "0.039480, 0.040412, 0.041155", \
+            "0.039068, 0.039788, 0.040631" );
         }
       }
     }

@@ -50,12 +50,12 @@ library (ut_buf_225f_typ_1p50V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 1258.4370;
-    leakage_power () { when : "!A"; value : 1772.5950; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 744.2790; related_pg_pin : VDD; }
+    cell_leakage_power : 1258.4288;
+    leakage_power () { when : "!A"; value : 1772.5800; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 744.2775; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004993;
+      capacitance : 0.004995;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_225f_typ_1p50V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.0848, 0.0984, 0.1171, 0.1505, 0.1826, 0.2462, 0.3412", \
-            "0.1148, 0.1284, 0.1470, 0.1803, 0.2124, 0.2760, 0.3710", \
-            "0.1426, 0.1564, 0.1750, 0.2081, 0.2401, 0.3037, 0.3987", \
-            "0.1833, 0.1986, 0.2186, 0.2522, 0.2840, 0.3471, 0.4418", \
-            "0.2384, 0.2556, 0.2780, 0.3136, 0.3456, 0.4083, 0.5025", \
-            "0.3112, 0.3305, 0.3566, 0.3969, 0.4306, 0.4934, 0.5868", \
-            "0.4052, 0.4267, 0.4569, 0.5047, 0.5436, 0.6106, 0.7046" );
+            "0.0854, 0.0992, 0.1180, 0.1517, 0.1841, 0.2482, 0.3441", \
+            "0.1154, 0.1291, 0.1479, 0.1814, 0.2139, 0.2780, 0.3739", \
+            "0.1433, 0.1571, 0.1759, 0.2093, 0.2416, 0.3057, 0.4015", \
+            "0.1841, 0.1995, 0.2195, 0.2534, 0.2856, 0.3492, 0.4447", \
+            "0.2393, 0.2566, 0.2791, 0.3150, 0.3472, 0.4105, 0.5055", \
+            "0.3123, 0.3317, 0.3579, 0.3984, 0.4325, 0.4958, 0.5899", \
+            "0.4067, 0.4283, 0.4586, 0.5066, 0.5458, 0.6133, 0.7080" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.0994, 0.1133, 0.1318, 0.1623, 0.1899, 0.2425, 0.3195", \
-            "0.1289, 0.1427, 0.1611, 0.1916, 0.2193, 0.2719, 0.3490", \
-            "0.1574, 0.1711, 0.1895, 0.2199, 0.2476, 0.3001, 0.3772", \
-            "0.2017, 0.2164, 0.2358, 0.2671, 0.2949, 0.3474, 0.4242", \
-            "0.2615, 0.2776, 0.2989, 0.3325, 0.3613, 0.4144, 0.4912", \
-            "0.3414, 0.3592, 0.3833, 0.4209, 0.4520, 0.5067, 0.5837", \
-            "0.4481, 0.4678, 0.4954, 0.5389, 0.5746, 0.6346, 0.7145" );
+            "0.1002, 0.1142, 0.1328, 0.1637, 0.1916, 0.2449, 0.3231", \
+            "0.1296, 0.1436, 0.1621, 0.1930, 0.2210, 0.2743, 0.3524", \
+            "0.1582, 0.1720, 0.1905, 0.2213, 0.2492, 0.3025, 0.3807", \
+            "0.2026, 0.2173, 0.2368, 0.2685, 0.2966, 0.3497, 0.4277", \
+            "0.2624, 0.2786, 0.3001, 0.3339, 0.3630, 0.4168, 0.4947", \
+            "0.3425, 0.3604, 0.3846, 0.4225, 0.4538, 0.5092, 0.5872", \
+            "0.4492, 0.4692, 0.4968, 0.5407, 0.5766, 0.6372, 0.7180" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0325, 0.0451, 0.0657, 0.1098, 0.1556, 0.2492, 0.3906", \
-            "0.0327, 0.0450, 0.0658, 0.1098, 0.1557, 0.2492, 0.3906", \
-            "0.0354, 0.0470, 0.0668, 0.1101, 0.1558, 0.2492, 0.3906", \
-            "0.0443, 0.0557, 0.0740, 0.1141, 0.1580, 0.2499, 0.3907", \
-            "0.0578, 0.0693, 0.0871, 0.1234, 0.1644, 0.2532, 0.3922", \
-            "0.0801, 0.0920, 0.1099, 0.1433, 0.1800, 0.2623, 0.3971", \
-            "0.1157, 0.1269, 0.1466, 0.1824, 0.2141, 0.2875, 0.4129" );
+            "0.0327, 0.0454, 0.0662, 0.1107, 0.1569, 0.2512, 0.3938", \
+            "0.0329, 0.0453, 0.0664, 0.1108, 0.1570, 0.2513, 0.3939", \
+            "0.0356, 0.0474, 0.0674, 0.1112, 0.1572, 0.2513, 0.3939", \
+            "0.0444, 0.0559, 0.0744, 0.1149, 0.1593, 0.2520, 0.3940", \
+            "0.0579, 0.0695, 0.0875, 0.1243, 0.1656, 0.2552, 0.3954", \
+            "0.0804, 0.0922, 0.1100, 0.1441, 0.1812, 0.2644, 0.4002", \
+            "0.1165, 0.1267, 0.1471, 0.1829, 0.2153, 0.2889, 0.4163" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0357, 0.0464, 0.0625, 0.0940, 0.1264, 0.1928, 0.2946", \
-            "0.0360, 0.0463, 0.0626, 0.0941, 0.1264, 0.1927, 0.2947", \
-            "0.0375, 0.0474, 0.0632, 0.0946, 0.1268, 0.1929, 0.2947", \
-            "0.0468, 0.0560, 0.0703, 0.0994, 0.1299, 0.1945, 0.2952", \
-            "0.0612, 0.0701, 0.0841, 0.1112, 0.1396, 0.2010, 0.2990", \
-            "0.0843, 0.0927, 0.1061, 0.1324, 0.1581, 0.2146, 0.3076", \
-            "0.1200, 0.1269, 0.1431, 0.1688, 0.1938, 0.2455, 0.3306" );
+            "0.0363, 0.0469, 0.0633, 0.0955, 0.1282, 0.1957, 0.2992", \
+            "0.0366, 0.0470, 0.0634, 0.0955, 0.1284, 0.1957, 0.2991", \
+            "0.0380, 0.0482, 0.0641, 0.0959, 0.1286, 0.1958, 0.2992", \
+            "0.0473, 0.0567, 0.0710, 0.1006, 0.1318, 0.1974, 0.2997", \
+            "0.0616, 0.0706, 0.0849, 0.1123, 0.1412, 0.2038, 0.3033", \
+            "0.0846, 0.0935, 0.1068, 0.1336, 0.1597, 0.2170, 0.3120", \
+            "0.1202, 0.1276, 0.1438, 0.1699, 0.1952, 0.2477, 0.3343" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_225f_typ_1p50V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.054296, 0.055023, 0.055944, 0.057177, 0.057857, 0.058412, 0.058890", \
-            "0.054519, 0.054644, 0.055054, 0.056150, 0.056844, 0.057687, 0.058275", \
-            "0.057133, 0.055830, 0.055577, 0.055989, 0.056484, 0.057282, 0.058020", \
-            "0.064850, 0.061022, 0.059376, 0.058500, 0.058528, 0.058890, 0.059370", \
-            "0.079936, 0.072237, 0.068161, 0.065591, 0.064732, 0.064222, 0.064200", \
-            "0.110176, 0.097638, 0.088734, 0.083017, 0.080502, 0.078345, 0.077385", \
-            "0.169267, 0.151232, 0.134267, 0.122447, 0.116930, 0.111805, 0.108405" );
+            "0.054404, 0.055080, 0.055995, 0.057245, 0.057924, 0.058626, 0.058965", \
+            "0.054864, 0.054695, 0.055101, 0.056217, 0.056921, 0.057783, 0.058380", \
+            "0.057232, 0.055891, 0.055626, 0.056052, 0.056559, 0.057292, 0.057900", \
+            "0.065005, 0.061079, 0.059400, 0.058533, 0.058575, 0.058951, 0.059445", \
+            "0.080091, 0.072300, 0.068173, 0.065595, 0.064745, 0.064251, 0.064245", \
+            "0.110278, 0.097662, 0.088646, 0.082968, 0.080458, 0.078317, 0.077190", \
+            "0.169047, 0.151055, 0.134090, 0.122296, 0.116772, 0.111660, 0.108285" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.065930, 0.063869, 0.064147, 0.064902, 0.065402, 0.065988, 0.066231", \
-            "0.065654, 0.063411, 0.063377, 0.064184, 0.064750, 0.065365, 0.065830", \
-            "0.068233, 0.065080, 0.064308, 0.064654, 0.065114, 0.065736, 0.066242", \
-            "0.076716, 0.070777, 0.068169, 0.067315, 0.067356, 0.067690, 0.068093", \
-            "0.093861, 0.083824, 0.077706, 0.074555, 0.073702, 0.073285, 0.073297", \
-            "0.125723, 0.111051, 0.099325, 0.091770, 0.089121, 0.087096, 0.086095", \
-            "0.184155, 0.164931, 0.145852, 0.129972, 0.123854, 0.118601, 0.115406" );
+            "0.065852, 0.063859, 0.064171, 0.064939, 0.065444, 0.066042, 0.066282", \
+            "0.065572, 0.063457, 0.063403, 0.064220, 0.064791, 0.065411, 0.065879", \
+            "0.068117, 0.065048, 0.064316, 0.064679, 0.065147, 0.065776, 0.066285", \
+            "0.076500, 0.070708, 0.068146, 0.067323, 0.067375, 0.067719, 0.068128", \
+            "0.093499, 0.083609, 0.077617, 0.074526, 0.073691, 0.073291, 0.073314", \
+            "0.125173, 0.110669, 0.099074, 0.091652, 0.089047, 0.087051, 0.086072", \
+            "0.183319, 0.164216, 0.145305, 0.129658, 0.123634, 0.118444, 0.115288" );
         }
       }
     }

@@ -13,7 +13,7 @@ module ut_buf_3p (Y, A
   not (Y, A);
   specify
     // tt, at the design load (rise, fall) ns
-    (A -=> Y) = (0.4730, 0.4511);
+    (A -=> Y) = (0.4801, 0.4589);
   endspecify
 endmodule
 `endcelldefine

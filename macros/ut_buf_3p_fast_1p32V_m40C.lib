@@ -50,12 +50,12 @@ library (ut_buf_3p_fast_1p32V_m40C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 9726.3936;
-    leakage_power () { when : "!A"; value : 7070.0388; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 12382.7484; related_pg_pin : VDD; }
+    cell_leakage_power : 9726.4266;
+    leakage_power () { when : "!A"; value : 7070.0520; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 12382.8012; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005129;
+      capacitance : 0.005128;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_3p_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.2126, 0.2310, 0.2548, 0.2943, 0.3309, 0.4019, 0.5070", \
-            "0.2443, 0.2626, 0.2863, 0.3260, 0.3625, 0.4334, 0.5386", \
-            "0.2751, 0.2935, 0.3172, 0.3569, 0.3934, 0.4644, 0.5695", \
-            "0.3297, 0.3481, 0.3718, 0.4115, 0.4480, 0.5189, 0.6241", \
-            "0.4085, 0.4274, 0.4514, 0.4912, 0.5278, 0.5987, 0.7038", \
-            "0.5123, 0.5322, 0.5572, 0.5977, 0.6344, 0.7051, 0.8101", \
-            "0.6454, 0.6669, 0.6940, 0.7362, 0.7736, 0.8442, 0.9490" );
+            "0.2155, 0.2345, 0.2592, 0.3010, 0.3397, 0.4151, 0.5270", \
+            "0.2471, 0.2661, 0.2908, 0.3325, 0.3713, 0.4467, 0.5586", \
+            "0.2779, 0.2969, 0.3217, 0.3634, 0.4022, 0.4775, 0.5895", \
+            "0.3325, 0.3515, 0.3762, 0.4179, 0.4567, 0.5321, 0.6440", \
+            "0.4113, 0.4308, 0.4558, 0.4977, 0.5364, 0.6118, 0.7237", \
+            "0.5153, 0.5357, 0.5617, 0.6041, 0.6430, 0.7182, 0.8299", \
+            "0.6489, 0.6706, 0.6986, 0.7428, 0.7822, 0.8573, 0.9684" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.2058, 0.2238, 0.2466, 0.2834, 0.3160, 0.3772, 0.4661", \
-            "0.2392, 0.2572, 0.2801, 0.3168, 0.3494, 0.4106, 0.4996", \
-            "0.2714, 0.2894, 0.3122, 0.3489, 0.3815, 0.4428, 0.5317", \
-            "0.3268, 0.3447, 0.3676, 0.4043, 0.4369, 0.4981, 0.5871", \
-            "0.4084, 0.4266, 0.4496, 0.4865, 0.5191, 0.5804, 0.6693", \
-            "0.5227, 0.5416, 0.5652, 0.6025, 0.6354, 0.6967, 0.7855", \
-            "0.6803, 0.7003, 0.7254, 0.7646, 0.7982, 0.8596, 0.9484" );
+            "0.2089, 0.2275, 0.2513, 0.2901, 0.3249, 0.3909, 0.4873", \
+            "0.2422, 0.2608, 0.2847, 0.3235, 0.3583, 0.4243, 0.5207", \
+            "0.2744, 0.2930, 0.3168, 0.3556, 0.3904, 0.4564, 0.5528", \
+            "0.3298, 0.3484, 0.3722, 0.4110, 0.4459, 0.5118, 0.6083", \
+            "0.4117, 0.4304, 0.4544, 0.4934, 0.5282, 0.5942, 0.6907", \
+            "0.5263, 0.5456, 0.5702, 0.6097, 0.6447, 0.7107, 0.8071", \
+            "0.6845, 0.7050, 0.7313, 0.7723, 0.8079, 0.8742, 0.9703" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0448, 0.0593, 0.0820, 0.1292, 0.1782, 0.2791, 0.4332", \
-            "0.0448, 0.0592, 0.0822, 0.1292, 0.1781, 0.2791, 0.4332", \
-            "0.0447, 0.0594, 0.0820, 0.1293, 0.1782, 0.2791, 0.4332", \
-            "0.0451, 0.0597, 0.0825, 0.1294, 0.1782, 0.2791, 0.4332", \
-            "0.0477, 0.0618, 0.0840, 0.1304, 0.1789, 0.2794, 0.4333", \
-            "0.0528, 0.0677, 0.0896, 0.1336, 0.1808, 0.2804, 0.4335", \
-            "0.0622, 0.0764, 0.0981, 0.1412, 0.1861, 0.2835, 0.4349" );
+            "0.0460, 0.0614, 0.0856, 0.1357, 0.1879, 0.2953, 0.4590", \
+            "0.0462, 0.0610, 0.0855, 0.1357, 0.1879, 0.2953, 0.4590", \
+            "0.0461, 0.0614, 0.0855, 0.1357, 0.1879, 0.2953, 0.4590", \
+            "0.0465, 0.0613, 0.0858, 0.1358, 0.1880, 0.2953, 0.4590", \
+            "0.0490, 0.0640, 0.0875, 0.1367, 0.1886, 0.2956, 0.4591", \
+            "0.0541, 0.0696, 0.0922, 0.1401, 0.1907, 0.2964, 0.4595", \
+            "0.0637, 0.0781, 0.1011, 0.1487, 0.1954, 0.2996, 0.4603" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0463, 0.0595, 0.0789, 0.1168, 0.1551, 0.2338, 0.3546", \
-            "0.0463, 0.0592, 0.0790, 0.1168, 0.1552, 0.2338, 0.3546", \
-            "0.0465, 0.0593, 0.0788, 0.1167, 0.1552, 0.2338, 0.3546", \
-            "0.0465, 0.0597, 0.0790, 0.1169, 0.1551, 0.2339, 0.3547", \
-            "0.0483, 0.0612, 0.0803, 0.1176, 0.1557, 0.2341, 0.3548", \
-            "0.0521, 0.0656, 0.0843, 0.1204, 0.1579, 0.2354, 0.3553", \
-            "0.0610, 0.0730, 0.0912, 0.1278, 0.1649, 0.2393, 0.3570" );
+            "0.0500, 0.0638, 0.0851, 0.1269, 0.1694, 0.2563, 0.3892", \
+            "0.0497, 0.0639, 0.0851, 0.1269, 0.1694, 0.2563, 0.3892", \
+            "0.0498, 0.0639, 0.0850, 0.1269, 0.1694, 0.2563, 0.3892", \
+            "0.0503, 0.0640, 0.0852, 0.1269, 0.1694, 0.2564, 0.3893", \
+            "0.0520, 0.0656, 0.0863, 0.1276, 0.1701, 0.2567, 0.3894", \
+            "0.0560, 0.0702, 0.0906, 0.1309, 0.1722, 0.2576, 0.3900", \
+            "0.0649, 0.0780, 0.0995, 0.1385, 0.1779, 0.2616, 0.3915" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_fast_1p32V_m40C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.545710, 0.534178, 0.535933, 0.543391, 0.548024, 0.554004, 0.558228", \
-            "0.544871, 0.532778, 0.535207, 0.542652, 0.547932, 0.553872, 0.557964", \
-            "0.545015, 0.533412, 0.534996, 0.542335, 0.547562, 0.553344, 0.557700", \
-            "0.548604, 0.535286, 0.535801, 0.542216, 0.547232, 0.553344, 0.557964", \
-            "0.564361, 0.546005, 0.543629, 0.546348, 0.550572, 0.556512, 0.561000", \
-            "0.595114, 0.573791, 0.567072, 0.565646, 0.570464, 0.575388, 0.578952", \
-            "0.662742, 0.617892, 0.597089, 0.558162, 0.574121, 0.586080, 0.594396" );
+            "0.549732, 0.535062, 0.537214, 0.544685, 0.550348, 0.556644, 0.561132", \
+            "0.549635, 0.534283, 0.536369, 0.544592, 0.550242, 0.556380, 0.560208", \
+            "0.549582, 0.534376, 0.536131, 0.544236, 0.549661, 0.555984, 0.560604", \
+            "0.553141, 0.536224, 0.536818, 0.544038, 0.549450, 0.555984, 0.560736", \
+            "0.569837, 0.546863, 0.544210, 0.547787, 0.552420, 0.558624, 0.563772", \
+            "0.602635, 0.573408, 0.567191, 0.567732, 0.571362, 0.576048, 0.580404", \
+            "0.674271, 0.619661, 0.597062, 0.561977, 0.581671, 0.591096, 0.594528" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.515765, 0.497203, 0.498808, 0.507238, 0.512663, 0.518496, 0.522521", \
-            "0.515001, 0.496500, 0.498073, 0.506502, 0.511947, 0.517803, 0.521838", \
-            "0.514620, 0.496262, 0.497603, 0.505934, 0.511372, 0.517272, 0.521364", \
-            "0.517123, 0.497195, 0.497673, 0.505515, 0.511045, 0.517260, 0.521688", \
-            "0.530119, 0.505351, 0.502401, 0.508257, 0.513452, 0.519821, 0.524642", \
-            "0.561718, 0.527949, 0.518734, 0.519858, 0.523519, 0.528907, 0.533772", \
-            "0.626151, 0.576142, 0.555207, 0.551410, 0.551744, 0.554640, 0.558276" );
+            "0.515465, 0.498868, 0.501015, 0.509785, 0.515358, 0.521314, 0.525408", \
+            "0.514475, 0.498078, 0.500271, 0.509063, 0.514651, 0.520624, 0.524728", \
+            "0.514384, 0.497879, 0.499793, 0.508479, 0.514065, 0.520091, 0.524253", \
+            "0.516509, 0.498775, 0.499774, 0.508038, 0.513723, 0.520069, 0.524569", \
+            "0.529221, 0.506694, 0.504384, 0.510647, 0.516030, 0.522567, 0.527483", \
+            "0.559675, 0.528770, 0.520296, 0.522063, 0.525744, 0.531542, 0.536536", \
+            "0.621768, 0.576039, 0.555925, 0.553888, 0.554224, 0.557014, 0.560946" );
         }
       }
     }

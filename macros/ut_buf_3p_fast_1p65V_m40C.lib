@@ -50,12 +50,12 @@ library (ut_buf_3p_fast_1p65V_m40C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 39104.3400;
-    leakage_power () { when : "!A"; value : 21461.3850; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 56747.2950; related_pg_pin : VDD; }
+    cell_leakage_power : 39104.5050;
+    leakage_power () { when : "!A"; value : 21461.5500; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 56747.4600; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.005196;
+      capacitance : 0.005197;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_3p_fast_1p65V_m40C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.1539, 0.1668, 0.1843, 0.2140, 0.2415, 0.2945, 0.3730", \
-            "0.1817, 0.1945, 0.2120, 0.2418, 0.2692, 0.3222, 0.4008", \
-            "0.2067, 0.2195, 0.2370, 0.2667, 0.2942, 0.3472, 0.4257", \
-            "0.2450, 0.2580, 0.2755, 0.3053, 0.3327, 0.3857, 0.4642", \
-            "0.2983, 0.3114, 0.3292, 0.3591, 0.3865, 0.4395, 0.5180", \
-            "0.3715, 0.3851, 0.4037, 0.4341, 0.4616, 0.5146, 0.5929", \
-            "0.4700, 0.4844, 0.5039, 0.5358, 0.5642, 0.6174, 0.6954" );
+            "0.1566, 0.1698, 0.1882, 0.2197, 0.2490, 0.3058, 0.3901", \
+            "0.1843, 0.1975, 0.2158, 0.2474, 0.2766, 0.3335, 0.4178", \
+            "0.2093, 0.2225, 0.2409, 0.2723, 0.3016, 0.3585, 0.4427", \
+            "0.2477, 0.2610, 0.2793, 0.3109, 0.3401, 0.3970, 0.4812", \
+            "0.3012, 0.3145, 0.3331, 0.3647, 0.3940, 0.4508, 0.5350", \
+            "0.3747, 0.3885, 0.4078, 0.4398, 0.4691, 0.5258, 0.6098", \
+            "0.4736, 0.4881, 0.5082, 0.5420, 0.5716, 0.6280, 0.7121" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.1496, 0.1620, 0.1788, 0.2066, 0.2313, 0.2777, 0.3450", \
-            "0.1775, 0.1898, 0.2066, 0.2344, 0.2592, 0.3056, 0.3729", \
-            "0.2016, 0.2139, 0.2307, 0.2585, 0.2833, 0.3297, 0.3970", \
-            "0.2377, 0.2502, 0.2669, 0.2947, 0.3195, 0.3659, 0.4332", \
-            "0.2888, 0.3013, 0.3182, 0.3461, 0.3709, 0.4174, 0.4847", \
-            "0.3587, 0.3715, 0.3890, 0.4175, 0.4424, 0.4889, 0.5561", \
-            "0.4496, 0.4632, 0.4815, 0.5113, 0.5375, 0.5847, 0.6516" );
+            "0.1522, 0.1651, 0.1827, 0.2121, 0.2385, 0.2885, 0.3616", \
+            "0.1801, 0.1929, 0.2105, 0.2400, 0.2664, 0.3164, 0.3895", \
+            "0.2042, 0.2171, 0.2347, 0.2641, 0.2905, 0.3405, 0.4136", \
+            "0.2406, 0.2534, 0.2710, 0.3004, 0.3269, 0.3769, 0.4500", \
+            "0.2919, 0.3048, 0.3225, 0.3521, 0.3785, 0.4286, 0.5016", \
+            "0.3623, 0.3755, 0.3938, 0.4237, 0.4503, 0.5004, 0.5734", \
+            "0.4541, 0.4681, 0.4871, 0.5186, 0.5462, 0.5967, 0.6695" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0335, 0.0448, 0.0627, 0.0990, 0.1364, 0.2136, 0.3318", \
-            "0.0333, 0.0448, 0.0625, 0.0987, 0.1363, 0.2136, 0.3318", \
-            "0.0337, 0.0449, 0.0629, 0.0990, 0.1364, 0.2136, 0.3318", \
-            "0.0348, 0.0455, 0.0634, 0.0993, 0.1366, 0.2137, 0.3318", \
-            "0.0366, 0.0478, 0.0648, 0.1004, 0.1375, 0.2141, 0.3320", \
-            "0.0405, 0.0521, 0.0696, 0.1044, 0.1396, 0.2153, 0.3324", \
-            "0.0480, 0.0590, 0.0764, 0.1090, 0.1448, 0.2186, 0.3340" );
+            "0.0350, 0.0467, 0.0655, 0.1045, 0.1450, 0.2280, 0.3547", \
+            "0.0349, 0.0466, 0.0657, 0.1046, 0.1450, 0.2280, 0.3547", \
+            "0.0353, 0.0466, 0.0657, 0.1046, 0.1450, 0.2280, 0.3548", \
+            "0.0364, 0.0475, 0.0664, 0.1050, 0.1452, 0.2281, 0.3548", \
+            "0.0383, 0.0494, 0.0680, 0.1062, 0.1459, 0.2284, 0.3549", \
+            "0.0423, 0.0538, 0.0721, 0.1097, 0.1479, 0.2293, 0.3553", \
+            "0.0499, 0.0609, 0.0792, 0.1160, 0.1534, 0.2324, 0.3568" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0351, 0.0445, 0.0592, 0.0885, 0.1177, 0.1778, 0.2703", \
-            "0.0352, 0.0446, 0.0593, 0.0885, 0.1177, 0.1777, 0.2702", \
-            "0.0353, 0.0446, 0.0593, 0.0886, 0.1177, 0.1777, 0.2702", \
-            "0.0360, 0.0452, 0.0601, 0.0887, 0.1180, 0.1779, 0.2703", \
-            "0.0379, 0.0470, 0.0613, 0.0897, 0.1185, 0.1783, 0.2705", \
-            "0.0415, 0.0505, 0.0657, 0.0936, 0.1217, 0.1800, 0.2712", \
-            "0.0497, 0.0582, 0.0718, 0.0988, 0.1267, 0.1851, 0.2740" );
+            "0.0379, 0.0478, 0.0643, 0.0962, 0.1285, 0.1953, 0.2975", \
+            "0.0380, 0.0479, 0.0643, 0.0962, 0.1286, 0.1952, 0.2975", \
+            "0.0381, 0.0479, 0.0643, 0.0963, 0.1286, 0.1953, 0.2975", \
+            "0.0383, 0.0484, 0.0648, 0.0966, 0.1289, 0.1955, 0.2976", \
+            "0.0403, 0.0504, 0.0662, 0.0975, 0.1297, 0.1958, 0.2978", \
+            "0.0449, 0.0541, 0.0707, 0.1009, 0.1320, 0.1974, 0.2986", \
+            "0.0528, 0.0617, 0.0766, 0.1066, 0.1372, 0.2030, 0.3014" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_fast_1p65V_m40C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "1.024023, 0.947183, 0.912945, 0.902270, 0.902269, 0.904530, 0.906510", \
-            "1.028923, 0.947958, 0.913358, 0.903095, 0.902649, 0.904860, 0.907335", \
-            "1.034649, 0.955779, 0.920354, 0.907995, 0.907021, 0.908655, 0.911295", \
-            "1.083835, 0.980348, 0.938108, 0.922333, 0.917862, 0.918720, 0.921030", \
-            "1.160263, 1.049301, 0.993944, 0.965943, 0.959326, 0.954690, 0.954855", \
-            "1.309259, 1.170477, 1.071394, 1.047602, 1.054894, 1.047090, 1.046100", \
-            "1.603025, 1.419248, 1.301751, 1.220670, 1.134919, 1.148070, 1.144275" );
+            "1.056676, 0.953106, 0.914447, 0.904266, 0.905091, 0.908160, 0.911295", \
+            "1.054911, 0.953832, 0.915255, 0.905042, 0.905569, 0.908325, 0.911625", \
+            "1.063540, 0.961373, 0.920799, 0.909596, 0.909661, 0.912450, 0.915750", \
+            "1.111555, 0.985908, 0.940055, 0.922630, 0.921129, 0.923175, 0.923010", \
+            "1.191613, 1.055274, 0.992673, 0.965646, 0.959129, 0.957000, 0.958155", \
+            "1.345427, 1.177407, 1.069844, 1.051991, 1.048294, 1.043130, 1.043130", \
+            "1.647608, 1.431837, 1.296718, 1.167524, 1.134754, 1.139985, 1.141470" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "1.049869, 0.930674, 0.870583, 0.851265, 0.848620, 0.848422, 0.849229", \
-            "1.051763, 0.930994, 0.870078, 0.850654, 0.848143, 0.848103, 0.849064", \
-            "1.061471, 0.939160, 0.876467, 0.855108, 0.852157, 0.852072, 0.853198", \
-            "1.090398, 0.962892, 0.894189, 0.869128, 0.865044, 0.864310, 0.865267", \
-            "1.156734, 1.018337, 0.938581, 0.904287, 0.896793, 0.893538, 0.893368", \
-            "1.303347, 1.142915, 1.049989, 0.994057, 0.977143, 0.965926, 0.960955", \
-            "1.609593, 1.417512, 1.275186, 1.178793, 1.151949, 1.130405, 1.111613" );
+            "1.036802, 0.925064, 0.872101, 0.855452, 0.853474, 0.853733, 0.854796", \
+            "1.037759, 0.925193, 0.871386, 0.854794, 0.852964, 0.853433, 0.854649", \
+            "1.047474, 0.933217, 0.877305, 0.858952, 0.856739, 0.857205, 0.858622", \
+            "1.074576, 0.955464, 0.894379, 0.872634, 0.869405, 0.869307, 0.870593", \
+            "1.138761, 1.009295, 0.937723, 0.906992, 0.900476, 0.897986, 0.898263", \
+            "1.277800, 1.140879, 1.045598, 0.995402, 0.979640, 0.969332, 0.965006", \
+            "1.573178, 1.393605, 1.262897, 1.175041, 1.149794, 1.130931, 1.113710" );
         }
       }
     }

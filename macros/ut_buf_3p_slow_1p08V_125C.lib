@@ -55,7 +55,7 @@ library (ut_buf_3p_slow_1p08V_125C) {
     leakage_power () { when : "A"; value : 38245.2840; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004741;
+      capacitance : 0.004730;
       max_transition : 2.5074;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -74,43 +74,43 @@ library (ut_buf_3p_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.4897, 0.5320, 0.5855, 0.6776, 0.7649, 0.9370, 1.1940", \
-            "0.5250, 0.5671, 0.6207, 0.7127, 0.8000, 0.9721, 1.2291", \
-            "0.5599, 0.6020, 0.6556, 0.7476, 0.8349, 1.0070, 1.2640", \
-            "0.6304, 0.6726, 0.7262, 0.8182, 0.9054, 1.0775, 1.3345", \
-            "0.7659, 0.8081, 0.8617, 0.9536, 1.0409, 1.2130, 1.4700", \
-            "0.9853, 1.0283, 1.0824, 1.1745, 1.2617, 1.4337, 1.6906", \
-            "1.2900, 1.3362, 1.3928, 1.4860, 1.5732, 1.7446, 2.0013" );
+            "0.4927, 0.5358, 0.5906, 0.6853, 0.7752, 0.9525, 1.2175", \
+            "0.5280, 0.5710, 0.6258, 0.7203, 0.8102, 0.9876, 1.2526", \
+            "0.5629, 0.6059, 0.6607, 0.7552, 0.8451, 1.0225, 1.2874", \
+            "0.6334, 0.6764, 0.7312, 0.8257, 0.9156, 1.0930, 1.3580", \
+            "0.7688, 0.8118, 0.8667, 0.9612, 1.0510, 1.2284, 1.4934", \
+            "0.9882, 1.0320, 1.0873, 1.1819, 1.2716, 1.4489, 1.7139", \
+            "1.2930, 1.3400, 1.3977, 1.4933, 1.5830, 1.7598, 2.0243" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.4677, 0.5097, 0.5625, 0.6488, 0.7270, 0.8766, 1.0965", \
-            "0.5038, 0.5458, 0.5986, 0.6850, 0.7632, 0.9127, 1.1326", \
-            "0.5397, 0.5817, 0.6345, 0.7209, 0.7991, 0.9486, 1.1685", \
-            "0.6123, 0.6543, 0.7071, 0.7935, 0.8716, 1.0212, 1.2411", \
-            "0.7496, 0.7916, 0.8443, 0.9307, 1.0089, 1.1584, 1.3784", \
-            "0.9688, 1.0111, 1.0642, 1.1507, 1.2289, 1.3784, 1.5983", \
-            "1.2846, 1.3287, 1.3830, 1.4706, 1.5491, 1.6985, 1.9183" );
+            "0.4720, 0.5148, 0.5689, 0.6581, 0.7393, 0.8951, 1.1245", \
+            "0.5081, 0.5509, 0.6050, 0.6942, 0.7754, 0.9312, 1.1606", \
+            "0.5440, 0.5867, 0.6408, 0.7300, 0.8112, 0.9671, 1.1965", \
+            "0.6165, 0.6593, 0.7134, 0.8026, 0.8838, 1.0396, 1.2690", \
+            "0.7538, 0.7965, 0.8506, 0.9398, 1.0210, 1.1769, 1.4063", \
+            "0.9732, 1.0163, 1.0706, 1.1599, 1.2412, 1.3970, 1.6265", \
+            "1.2895, 1.3342, 1.3899, 1.4801, 1.5616, 1.7174, 1.9466" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.1003, 0.1317, 0.1838, 0.2958, 0.4136, 0.6557, 1.0233", \
-            "0.1003, 0.1317, 0.1838, 0.2958, 0.4136, 0.6557, 1.0233", \
-            "0.1003, 0.1317, 0.1838, 0.2958, 0.4137, 0.6557, 1.0233", \
-            "0.1002, 0.1316, 0.1839, 0.2958, 0.4137, 0.6557, 1.0234", \
-            "0.1006, 0.1318, 0.1839, 0.2959, 0.4137, 0.6557, 1.0234", \
-            "0.1054, 0.1361, 0.1869, 0.2970, 0.4144, 0.6559, 1.0234", \
-            "0.1192, 0.1495, 0.1984, 0.3038, 0.4179, 0.6570, 1.0239" );
+            "0.1019, 0.1340, 0.1878, 0.3033, 0.4248, 0.6742, 1.0526", \
+            "0.1019, 0.1340, 0.1878, 0.3033, 0.4248, 0.6742, 1.0526", \
+            "0.1019, 0.1340, 0.1878, 0.3033, 0.4248, 0.6742, 1.0526", \
+            "0.1020, 0.1340, 0.1878, 0.3034, 0.4248, 0.6742, 1.0526", \
+            "0.1022, 0.1342, 0.1879, 0.3034, 0.4248, 0.6742, 1.0526", \
+            "0.1072, 0.1383, 0.1907, 0.3047, 0.4255, 0.6744, 1.0527", \
+            "0.1210, 0.1513, 0.2021, 0.3105, 0.4287, 0.6756, 1.0531" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.1051, 0.1343, 0.1795, 0.2696, 0.3617, 0.5509, 0.8407", \
-            "0.1051, 0.1343, 0.1796, 0.2696, 0.3617, 0.5509, 0.8407", \
-            "0.1051, 0.1344, 0.1796, 0.2695, 0.3617, 0.5509, 0.8407", \
-            "0.1051, 0.1343, 0.1796, 0.2696, 0.3617, 0.5509, 0.8407", \
-            "0.1053, 0.1344, 0.1796, 0.2696, 0.3617, 0.5509, 0.8407", \
-            "0.1081, 0.1369, 0.1818, 0.2707, 0.3623, 0.5512, 0.8408", \
-            "0.1189, 0.1468, 0.1898, 0.2759, 0.3660, 0.5529, 0.8416" );
+            "0.1118, 0.1423, 0.1900, 0.2853, 0.3828, 0.5823, 0.8859", \
+            "0.1118, 0.1423, 0.1900, 0.2853, 0.3828, 0.5823, 0.8859", \
+            "0.1118, 0.1423, 0.1900, 0.2853, 0.3828, 0.5823, 0.8859", \
+            "0.1117, 0.1422, 0.1899, 0.2853, 0.3829, 0.5823, 0.8859", \
+            "0.1119, 0.1424, 0.1900, 0.2854, 0.3829, 0.5823, 0.8859", \
+            "0.1150, 0.1449, 0.1919, 0.2865, 0.3835, 0.5826, 0.8861", \
+            "0.1253, 0.1550, 0.1999, 0.2922, 0.3872, 0.5842, 0.8868" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_slow_1p08V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.317875, 0.320987, 0.326516, 0.333472, 0.336668, 0.337403, 0.332208", \
-            "0.317600, 0.320728, 0.326322, 0.333472, 0.337198, 0.339368, 0.336096", \
-            "0.317359, 0.320512, 0.326095, 0.333288, 0.337208, 0.340265, 0.338688", \
-            "0.316924, 0.320069, 0.325652, 0.332845, 0.336863, 0.340751, 0.341388", \
-            "0.316681, 0.319702, 0.325080, 0.331981, 0.336031, 0.340319, 0.342900", \
-            "0.319544, 0.319486, 0.325188, 0.331614, 0.335502, 0.340297, 0.343548", \
-            "0.327662, 0.324281, 0.330167, 0.336193, 0.341215, 0.344002, 0.348840" );
+            "0.317772, 0.320825, 0.326646, 0.333850, 0.336906, 0.336690, 0.329292", \
+            "0.317788, 0.320760, 0.326592, 0.334001, 0.337705, 0.339282, 0.334260", \
+            "0.317672, 0.320630, 0.326419, 0.333860, 0.337835, 0.340535, 0.337608", \
+            "0.317318, 0.320242, 0.326020, 0.333418, 0.337554, 0.341366, 0.341172", \
+            "0.317099, 0.319820, 0.325447, 0.332575, 0.336679, 0.341075, 0.343440", \
+            "0.319857, 0.320004, 0.325231, 0.332154, 0.336193, 0.341064, 0.344304", \
+            "0.328163, 0.324724, 0.330156, 0.336798, 0.341518, 0.345654, 0.350136" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.297301, 0.300812, 0.307667, 0.315649, 0.319724, 0.323745, 0.326377", \
-            "0.297211, 0.300627, 0.307441, 0.315415, 0.319491, 0.323513, 0.326147", \
-            "0.296970, 0.300358, 0.307165, 0.315133, 0.319211, 0.323238, 0.325875", \
-            "0.296528, 0.299892, 0.306665, 0.314619, 0.318706, 0.322750, 0.325403", \
-            "0.296274, 0.299307, 0.305745, 0.313584, 0.317744, 0.321952, 0.324759", \
-            "0.297567, 0.299138, 0.304586, 0.311979, 0.316286, 0.320904, 0.324131", \
-            "0.303965, 0.302452, 0.305800, 0.311886, 0.315951, 0.320777, 0.324478" );
+            "0.297467, 0.301049, 0.308025, 0.316142, 0.320280, 0.324359, 0.327024", \
+            "0.297389, 0.300870, 0.307800, 0.315909, 0.320048, 0.324127, 0.326795", \
+            "0.297146, 0.300607, 0.307524, 0.315627, 0.319769, 0.323853, 0.326524", \
+            "0.296690, 0.300138, 0.307021, 0.315112, 0.319262, 0.323365, 0.326052", \
+            "0.296425, 0.299539, 0.306090, 0.314067, 0.318293, 0.322563, 0.325406", \
+            "0.297882, 0.299478, 0.304903, 0.312438, 0.316817, 0.321503, 0.324770", \
+            "0.304195, 0.302790, 0.306090, 0.312323, 0.316430, 0.321360, 0.325112" );
         }
       }
     }

@@ -74,43 +74,43 @@ library (ut_buf_3p_slow_1p35V_125C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.3226, 0.3507, 0.3872, 0.4499, 0.5093, 0.6264, 0.8012", \
-            "0.3534, 0.3815, 0.4180, 0.4807, 0.5401, 0.6571, 0.8319", \
-            "0.3843, 0.4124, 0.4489, 0.5116, 0.5710, 0.6880, 0.8628", \
-            "0.4440, 0.4721, 0.5087, 0.5714, 0.6308, 0.7478, 0.9226", \
-            "0.5419, 0.5702, 0.6069, 0.6696, 0.7289, 0.8460, 1.0207", \
-            "0.6770, 0.7062, 0.7439, 0.8070, 0.8663, 0.9831, 1.1577", \
-            "0.8572, 0.8886, 0.9286, 0.9931, 1.0525, 1.1690, 1.3431" );
+            "0.3253, 0.3539, 0.3914, 0.4562, 0.5178, 0.6392, 0.8206", \
+            "0.3560, 0.3846, 0.4222, 0.4869, 0.5485, 0.6699, 0.8513", \
+            "0.3869, 0.4155, 0.4530, 0.5178, 0.5794, 0.7008, 0.8822", \
+            "0.4467, 0.4753, 0.5128, 0.5776, 0.6391, 0.7605, 0.9419", \
+            "0.5446, 0.5734, 0.6110, 0.6758, 0.7373, 0.8586, 1.0400", \
+            "0.6798, 0.7094, 0.7480, 0.8131, 0.8745, 0.9957, 1.1769", \
+            "0.8604, 0.8921, 0.9328, 0.9993, 1.0607, 1.1815, 1.3622" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.3075, 0.3357, 0.3725, 0.4329, 0.4873, 0.5910, 0.7430", \
-            "0.3383, 0.3666, 0.4033, 0.4637, 0.5182, 0.6218, 0.7739", \
-            "0.3693, 0.3976, 0.4343, 0.4947, 0.5491, 0.6528, 0.8048", \
-            "0.4284, 0.4566, 0.4933, 0.5537, 0.6082, 0.7118, 0.8639", \
-            "0.5216, 0.5499, 0.5867, 0.6471, 0.7015, 0.8052, 0.9572", \
-            "0.6509, 0.6797, 0.7169, 0.7777, 0.8323, 0.9359, 1.0879", \
-            "0.8251, 0.8557, 0.8941, 0.9561, 1.0110, 1.1146, 1.2664" );
+            "0.3107, 0.3396, 0.3772, 0.4396, 0.4962, 0.6045, 0.7637", \
+            "0.3416, 0.3704, 0.4081, 0.4705, 0.5271, 0.6353, 0.7945", \
+            "0.3725, 0.4013, 0.4390, 0.5014, 0.5580, 0.6663, 0.8254", \
+            "0.4316, 0.4604, 0.4980, 0.5604, 0.6170, 0.7253, 0.8845", \
+            "0.5250, 0.5538, 0.5915, 0.6539, 0.7105, 0.8188, 0.9780", \
+            "0.6546, 0.6840, 0.7220, 0.7848, 0.8415, 0.9498, 1.1089", \
+            "0.8294, 0.8604, 0.8998, 0.9635, 1.0205, 1.1288, 1.2876" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0678, 0.0903, 0.1267, 0.2046, 0.2866, 0.4557, 0.7127", \
-            "0.0679, 0.0903, 0.1268, 0.2046, 0.2867, 0.4556, 0.7127", \
-            "0.0679, 0.0904, 0.1267, 0.2046, 0.2867, 0.4557, 0.7127", \
-            "0.0678, 0.0903, 0.1268, 0.2047, 0.2867, 0.4557, 0.7127", \
-            "0.0698, 0.0919, 0.1280, 0.2052, 0.2869, 0.4557, 0.7127", \
-            "0.0760, 0.0981, 0.1329, 0.2076, 0.2886, 0.4564, 0.7128", \
-            "0.0858, 0.1096, 0.1440, 0.2159, 0.2920, 0.4583, 0.7134" );
+            "0.0692, 0.0923, 0.1301, 0.2110, 0.2963, 0.4716, 0.7379", \
+            "0.0691, 0.0923, 0.1302, 0.2111, 0.2963, 0.4715, 0.7379", \
+            "0.0694, 0.0922, 0.1302, 0.2111, 0.2963, 0.4716, 0.7379", \
+            "0.0695, 0.0923, 0.1303, 0.2111, 0.2963, 0.4716, 0.7379", \
+            "0.0712, 0.0939, 0.1312, 0.2115, 0.2966, 0.4716, 0.7379", \
+            "0.0773, 0.0996, 0.1358, 0.2143, 0.2979, 0.4722, 0.7381", \
+            "0.0875, 0.1114, 0.1471, 0.2217, 0.3018, 0.4735, 0.7387" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0703, 0.0909, 0.1223, 0.1840, 0.2470, 0.3764, 0.5751", \
-            "0.0705, 0.0911, 0.1224, 0.1840, 0.2470, 0.3764, 0.5751", \
-            "0.0705, 0.0909, 0.1224, 0.1840, 0.2469, 0.3764, 0.5751", \
-            "0.0705, 0.0909, 0.1224, 0.1841, 0.2470, 0.3764, 0.5751", \
-            "0.0716, 0.0920, 0.1231, 0.1845, 0.2472, 0.3765, 0.5752", \
-            "0.0763, 0.0961, 0.1269, 0.1865, 0.2488, 0.3773, 0.5755", \
-            "0.0867, 0.1066, 0.1353, 0.1935, 0.2537, 0.3792, 0.5767" );
+            "0.0748, 0.0962, 0.1293, 0.1948, 0.2618, 0.3991, 0.6090", \
+            "0.0748, 0.0963, 0.1293, 0.1948, 0.2617, 0.3991, 0.6089", \
+            "0.0748, 0.0962, 0.1294, 0.1948, 0.2618, 0.3991, 0.6090", \
+            "0.0748, 0.0963, 0.1294, 0.1948, 0.2618, 0.3991, 0.6090", \
+            "0.0757, 0.0973, 0.1300, 0.1952, 0.2620, 0.3992, 0.6090", \
+            "0.0807, 0.1016, 0.1334, 0.1976, 0.2635, 0.4000, 0.6093", \
+            "0.0913, 0.1118, 0.1421, 0.2033, 0.2684, 0.4024, 0.6105" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_slow_1p35V_125C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.541989, 0.528417, 0.527647, 0.533574, 0.538528, 0.544185, 0.548100", \
-            "0.541516, 0.527796, 0.527269, 0.533371, 0.537988, 0.543780, 0.547830", \
-            "0.541419, 0.527472, 0.526945, 0.533048, 0.537934, 0.543510, 0.547830", \
-            "0.542276, 0.528134, 0.527364, 0.532953, 0.537772, 0.543780, 0.548235", \
-            "0.551151, 0.534114, 0.531130, 0.534843, 0.539014, 0.544860, 0.549585", \
-            "0.582170, 0.555187, 0.545859, 0.549072, 0.551880, 0.556605, 0.561195", \
-            "0.625294, 0.588195, 0.583672, 0.580662, 0.581728, 0.589545, 0.592650" );
+            "0.546996, 0.529132, 0.528484, 0.534883, 0.539986, 0.546075, 0.549855", \
+            "0.546967, 0.528754, 0.528106, 0.534411, 0.539622, 0.545535, 0.549585", \
+            "0.546874, 0.528471, 0.527782, 0.534370, 0.539284, 0.545400, 0.549585", \
+            "0.548107, 0.529240, 0.528201, 0.534276, 0.539419, 0.545670, 0.549855", \
+            "0.557415, 0.535261, 0.531630, 0.535923, 0.540540, 0.546750, 0.551610", \
+            "0.588659, 0.555943, 0.547695, 0.549301, 0.552838, 0.558090, 0.562950", \
+            "0.636293, 0.590341, 0.582471, 0.579892, 0.580851, 0.589005, 0.592785" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.526847, 0.504040, 0.502397, 0.508421, 0.512685, 0.517375, 0.520660", \
-            "0.526389, 0.503518, 0.501883, 0.507908, 0.512174, 0.516869, 0.520159", \
-            "0.526117, 0.503186, 0.501509, 0.507523, 0.511799, 0.516510, 0.519816", \
-            "0.526890, 0.503635, 0.501489, 0.507298, 0.511611, 0.516463, 0.519912", \
-            "0.534095, 0.508175, 0.503924, 0.508587, 0.512802, 0.517886, 0.521671", \
-            "0.556633, 0.524251, 0.515194, 0.516259, 0.519453, 0.524160, 0.528062", \
-            "0.603928, 0.560872, 0.543722, 0.538614, 0.539112, 0.541849, 0.545126" );
+            "0.526118, 0.504997, 0.503796, 0.509990, 0.514316, 0.519059, 0.522372", \
+            "0.525647, 0.504502, 0.503281, 0.509475, 0.513805, 0.518553, 0.521871", \
+            "0.525348, 0.504143, 0.502903, 0.509088, 0.513427, 0.518192, 0.521525", \
+            "0.526167, 0.504526, 0.502853, 0.508843, 0.513227, 0.518137, 0.521617", \
+            "0.533272, 0.509016, 0.505209, 0.510089, 0.514388, 0.519542, 0.523365", \
+            "0.555167, 0.524871, 0.516337, 0.517666, 0.520985, 0.525794, 0.529747", \
+            "0.600947, 0.561476, 0.544698, 0.539826, 0.540579, 0.543480, 0.546800" );
         }
       }
     }

@@ -50,9 +50,9 @@ library (ut_buf_3p_typ_1p20V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 5109.6600;
-    leakage_power () { when : "!A"; value : 3781.3560; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6437.9640; related_pg_pin : VDD; }
+    cell_leakage_power : 5109.6720;
+    leakage_power () { when : "!A"; value : 3781.3680; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6437.9760; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.004923;
@@ -74,43 +74,43 @@ library (ut_buf_3p_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.3177, 0.3449, 0.3799, 0.4394, 0.4956, 0.6060, 0.7706", \
-            "0.3512, 0.3785, 0.4134, 0.4730, 0.5292, 0.6395, 0.8041", \
-            "0.3846, 0.4119, 0.4468, 0.5064, 0.5626, 0.6729, 0.8375", \
-            "0.4503, 0.4775, 0.5125, 0.5721, 0.6282, 0.7386, 0.9032", \
-            "0.5620, 0.5894, 0.6244, 0.6841, 0.7402, 0.8506, 1.0151", \
-            "0.7193, 0.7482, 0.7843, 0.8444, 0.9005, 1.0107, 1.1751", \
-            "0.9262, 0.9580, 0.9965, 1.0583, 1.1145, 1.2243, 1.3882" );
+            "0.3206, 0.3486, 0.3846, 0.4466, 0.5052, 0.6204, 0.7923", \
+            "0.3541, 0.3821, 0.4181, 0.4801, 0.5386, 0.6539, 0.8258", \
+            "0.3875, 0.4155, 0.4515, 0.5135, 0.5720, 0.6873, 0.8592", \
+            "0.4531, 0.4811, 0.5172, 0.5791, 0.6377, 0.7529, 0.9248", \
+            "0.5647, 0.5930, 0.6291, 0.6910, 0.7496, 0.8648, 1.0367", \
+            "0.7222, 0.7517, 0.7889, 0.8512, 0.9096, 1.0248, 1.1965", \
+            "0.9293, 0.9616, 1.0012, 1.0650, 1.1235, 1.2382, 1.4096" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.3014, 0.3282, 0.3617, 0.4158, 0.4639, 0.5548, 0.6873", \
-            "0.3367, 0.3635, 0.3971, 0.4511, 0.4993, 0.5902, 0.7226", \
-            "0.3718, 0.3986, 0.4321, 0.4862, 0.5343, 0.6252, 0.7577", \
-            "0.4393, 0.4662, 0.4997, 0.5537, 0.6019, 0.6928, 0.8252", \
-            "0.5503, 0.5772, 0.6108, 0.6648, 0.7130, 0.8039, 0.9364", \
-            "0.7112, 0.7386, 0.7727, 0.8272, 0.8755, 0.9664, 1.0988", \
-            "0.9343, 0.9633, 0.9992, 1.0550, 1.1037, 1.1947, 1.3270" );
+            "0.3049, 0.3325, 0.3672, 0.4236, 0.4743, 0.5707, 0.7116", \
+            "0.3402, 0.3678, 0.4025, 0.4589, 0.5096, 0.6059, 0.7469", \
+            "0.3753, 0.4028, 0.4375, 0.4939, 0.5447, 0.6410, 0.7820", \
+            "0.4428, 0.4703, 0.5050, 0.5615, 0.6122, 0.7085, 0.8495", \
+            "0.5539, 0.5815, 0.6162, 0.6727, 0.7234, 0.8198, 0.9608", \
+            "0.7150, 0.7432, 0.7784, 0.8352, 0.8861, 0.9825, 1.1235", \
+            "0.9387, 0.9684, 1.0053, 1.0634, 1.1146, 1.2111, 1.3518" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0646, 0.0856, 0.1200, 0.1930, 0.2695, 0.4267, 0.6658", \
-            "0.0646, 0.0855, 0.1199, 0.1930, 0.2695, 0.4268, 0.6658", \
-            "0.0646, 0.0856, 0.1200, 0.1930, 0.2695, 0.4268, 0.6658", \
-            "0.0647, 0.0856, 0.1202, 0.1930, 0.2695, 0.4267, 0.6658", \
-            "0.0659, 0.0868, 0.1208, 0.1934, 0.2697, 0.4268, 0.6658", \
-            "0.0730, 0.0932, 0.1258, 0.1962, 0.2710, 0.4273, 0.6661", \
-            "0.0832, 0.1046, 0.1363, 0.2026, 0.2758, 0.4295, 0.6668" );
+            "0.0661, 0.0876, 0.1237, 0.2000, 0.2799, 0.4440, 0.6932", \
+            "0.0661, 0.0876, 0.1237, 0.2000, 0.2799, 0.4440, 0.6932", \
+            "0.0659, 0.0876, 0.1237, 0.2000, 0.2799, 0.4440, 0.6932", \
+            "0.0660, 0.0879, 0.1238, 0.2000, 0.2800, 0.4440, 0.6932", \
+            "0.0675, 0.0888, 0.1245, 0.2004, 0.2801, 0.4440, 0.6932", \
+            "0.0746, 0.0950, 0.1293, 0.2028, 0.2813, 0.4446, 0.6934", \
+            "0.0843, 0.1063, 0.1402, 0.2092, 0.2857, 0.4464, 0.6938" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0683, 0.0867, 0.1148, 0.1697, 0.2253, 0.3393, 0.5141", \
-            "0.0683, 0.0867, 0.1148, 0.1697, 0.2253, 0.3393, 0.5141", \
-            "0.0683, 0.0867, 0.1148, 0.1697, 0.2253, 0.3393, 0.5141", \
-            "0.0683, 0.0867, 0.1149, 0.1697, 0.2253, 0.3393, 0.5141", \
-            "0.0691, 0.0874, 0.1152, 0.1699, 0.2255, 0.3393, 0.5142", \
-            "0.0734, 0.0916, 0.1184, 0.1719, 0.2269, 0.3400, 0.5144", \
-            "0.0817, 0.1010, 0.1270, 0.1791, 0.2319, 0.3431, 0.5155" );
+            "0.0729, 0.0927, 0.1228, 0.1822, 0.2425, 0.3657, 0.5537", \
+            "0.0729, 0.0927, 0.1228, 0.1822, 0.2425, 0.3657, 0.5537", \
+            "0.0730, 0.0927, 0.1228, 0.1822, 0.2425, 0.3657, 0.5537", \
+            "0.0731, 0.0928, 0.1229, 0.1822, 0.2425, 0.3657, 0.5537", \
+            "0.0739, 0.0933, 0.1233, 0.1825, 0.2427, 0.3658, 0.5538", \
+            "0.0783, 0.0971, 0.1268, 0.1845, 0.2442, 0.3667, 0.5541", \
+            "0.0870, 0.1073, 0.1347, 0.1920, 0.2493, 0.3693, 0.5552" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_typ_1p20V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.410290, 0.411792, 0.417768, 0.426192, 0.431424, 0.436848, 0.440640", \
-            "0.409843, 0.411312, 0.417276, 0.425760, 0.430944, 0.436392, 0.440160", \
-            "0.409429, 0.410904, 0.416844, 0.425592, 0.430488, 0.435948, 0.439800", \
-            "0.409094, 0.410460, 0.416244, 0.424860, 0.429636, 0.435300, 0.439080", \
-            "0.410963, 0.411048, 0.415704, 0.423336, 0.428460, 0.434352, 0.438600", \
-            "0.419741, 0.418596, 0.418872, 0.428604, 0.432828, 0.438528, 0.443760", \
-            "0.437320, 0.438396, 0.437604, 0.444216, 0.448632, 0.453012, 0.456600" );
+            "0.410933, 0.412092, 0.418248, 0.427404, 0.432720, 0.438456, 0.442320", \
+            "0.410515, 0.411660, 0.418020, 0.426972, 0.432264, 0.438012, 0.441840", \
+            "0.410298, 0.411276, 0.417600, 0.426540, 0.431796, 0.437580, 0.441480", \
+            "0.409967, 0.410844, 0.417048, 0.425664, 0.431100, 0.436776, 0.440880", \
+            "0.411958, 0.411216, 0.416256, 0.424500, 0.429828, 0.435960, 0.440280", \
+            "0.420703, 0.418764, 0.421572, 0.429120, 0.433752, 0.439896, 0.444600", \
+            "0.439818, 0.438216, 0.436536, 0.443748, 0.447408, 0.451872, 0.462240" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.383854, 0.384577, 0.392082, 0.401875, 0.407053, 0.412229, 0.415634", \
-            "0.383377, 0.384095, 0.391586, 0.401378, 0.406559, 0.411740, 0.415151", \
-            "0.383036, 0.383594, 0.391072, 0.400861, 0.406052, 0.411248, 0.414670", \
-            "0.382579, 0.383035, 0.390244, 0.399924, 0.405156, 0.410462, 0.413989", \
-            "0.383909, 0.383021, 0.389149, 0.398425, 0.403808, 0.409514, 0.413440", \
-            "0.390923, 0.386719, 0.390607, 0.398443, 0.403627, 0.409678, 0.414119", \
-            "0.407190, 0.397153, 0.397388, 0.402872, 0.407460, 0.413376, 0.418404" );
+            "0.384445, 0.385361, 0.393038, 0.403044, 0.408312, 0.413568, 0.417020", \
+            "0.383962, 0.384872, 0.392540, 0.402546, 0.407818, 0.413080, 0.416537", \
+            "0.383473, 0.384373, 0.392026, 0.402029, 0.407310, 0.412588, 0.416056", \
+            "0.383149, 0.383801, 0.391184, 0.401078, 0.406405, 0.411797, 0.415372", \
+            "0.384440, 0.383731, 0.390030, 0.399540, 0.405030, 0.410833, 0.414814", \
+            "0.391201, 0.387424, 0.391487, 0.399502, 0.404815, 0.410983, 0.415487", \
+            "0.407371, 0.397933, 0.398174, 0.403987, 0.408607, 0.414704, 0.419770" );
         }
       }
     }

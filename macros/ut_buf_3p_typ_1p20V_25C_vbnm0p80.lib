@@ -50,12 +50,12 @@ library (ut_buf_3p_typ_1p20V_25C_vbnm0p80) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 4382.0905;
-    leakage_power () { when : "!A"; value : 2459.0520; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6285.4200; related_pg_pin : VDD; }
+    cell_leakage_power : 4382.0930;
+    leakage_power () { when : "!A"; value : 2459.0640; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6285.3960; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
-      capacitance : 0.004885;
+      capacitance : 0.004886;
       max_transition : 0.3294;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -64,7 +64,7 @@ library (ut_buf_3p_typ_1p20V_25C_vbnm0p80) {
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 5.518979;
+      max_capacitance : 5.116965;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -74,27 +74,27 @@ library (ut_buf_3p_typ_1p20V_25C_vbnm0p80) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.4219, 0.4835, 0.5959", \
-            "0.4556, 0.5172, 0.6296", \
-            "0.5542, 0.6158, 0.7282" );
+            "0.4267, 0.4905, 0.6076", \
+            "0.4604, 0.5242, 0.6412", \
+            "0.5589, 0.6227, 0.7398" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.4217, 0.4872, 0.6044", \
-            "0.4603, 0.5258, 0.6429", \
-            "0.5757, 0.6412, 0.7584" );
+            "0.4278, 0.4963, 0.6198", \
+            "0.4663, 0.5348, 0.6583", \
+            "0.5817, 0.6501, 0.7736" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1296, 0.2006, 0.3529", \
-            "0.1295, 0.2006, 0.3529", \
-            "0.1295, 0.2006, 0.3528" );
+            "0.1329, 0.2073, 0.3665", \
+            "0.1330, 0.2073, 0.3665", \
+            "0.1330, 0.2074, 0.3665" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1355, 0.2065, 0.3517", \
-            "0.1356, 0.2065, 0.3517", \
-            "0.1356, 0.2065, 0.3517" );
+            "0.1437, 0.2197, 0.3751", \
+            "0.1437, 0.2198, 0.3751", \
+            "0.1437, 0.2198, 0.3751" );
         }
       }
       internal_power () {
@@ -102,15 +102,15 @@ library (ut_buf_3p_typ_1p20V_25C_vbnm0p80) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.416208, 0.425004, 0.432660", \
-            "0.416076, 0.424764, 0.432312", \
-            "0.414660, 0.423216, 0.430800" );
+            "0.416940, 0.426000, 0.433836", \
+            "0.416520, 0.425628, 0.433488", \
+            "0.415356, 0.424272, 0.432048" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.381914, 0.393778, 0.403517", \
-            "0.381472, 0.393332, 0.403074", \
-            "0.380268, 0.392074, 0.401866" );
+            "0.382588, 0.394771, 0.404725", \
+            "0.382144, 0.394326, 0.404284", \
+            "0.380934, 0.393064, 0.403074" );
         }
       }
     }

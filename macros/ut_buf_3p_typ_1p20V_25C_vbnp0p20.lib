@@ -50,9 +50,9 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 6324.9872;
-    leakage_power () { when : "!A"; value : 5977.9920; related_pg_pin : VDD; }
-    leakage_power () { when : "A"; value : 6669.6480; related_pg_pin : VDD; }
+    cell_leakage_power : 6324.9874;
+    leakage_power () { when : "!A"; value : 5978.0160; related_pg_pin : VDD; }
+    leakage_power () { when : "A"; value : 6669.6240; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
       capacitance : 0.004937;
@@ -64,7 +64,7 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 5.668600;
+      max_capacitance : 5.425474;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       related_bias_pin : VBN;
@@ -74,27 +74,27 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
         timing_type : combinational;
         cell_rise (ut_delay_3x3) {
           values ( \
-            "0.3689, 0.4280, 0.5394", \
-            "0.4023, 0.4615, 0.5728", \
-            "0.5017, 0.5609, 0.6722" );
+            "0.3737, 0.4352, 0.5514", \
+            "0.4072, 0.4687, 0.5849", \
+            "0.5065, 0.5680, 0.6842" );
         }
         cell_fall (ut_delay_3x3) {
           values ( \
-            "0.3463, 0.3976, 0.4862", \
-            "0.3805, 0.4318, 0.5204", \
-            "0.4779, 0.5292, 0.6178" );
+            "0.3515, 0.4050, 0.4985", \
+            "0.3856, 0.4391, 0.5326", \
+            "0.4829, 0.5365, 0.6300" );
         }
         rise_transition (ut_delay_3x3) {
           values ( \
-            "0.1178, 0.1913, 0.3465", \
-            "0.1177, 0.1913, 0.3465", \
-            "0.1179, 0.1913, 0.3465" );
+            "0.1216, 0.1983, 0.3604", \
+            "0.1216, 0.1984, 0.3604", \
+            "0.1215, 0.1983, 0.3604" );
         }
         fall_transition (ut_delay_3x3) {
           values ( \
-            "0.1097, 0.1608, 0.2651", \
-            "0.1097, 0.1608, 0.2651", \
-            "0.1099, 0.1608, 0.2651" );
+            "0.1177, 0.1731, 0.2865", \
+            "0.1177, 0.1731, 0.2865", \
+            "0.1179, 0.1732, 0.2865" );
         }
       }
       internal_power () {
@@ -102,15 +102,15 @@ library (ut_buf_3p_typ_1p20V_25C_vbnp0p20) {
         related_pg_pin : VDD;
         rise_power (ut_power_3x3) {
           values ( \
-            "0.418692, 0.427212, 0.435432", \
-            "0.418260, 0.426648, 0.435336", \
-            "0.417588, 0.425604, 0.434340" );
+            "0.419304, 0.428484, 0.437124", \
+            "0.419028, 0.428064, 0.436704", \
+            "0.418152, 0.426984, 0.435996" );
         }
         fall_power (ut_power_3x3) {
           values ( \
-            "0.396137, 0.404941, 0.412603", \
-            "0.395627, 0.404431, 0.412100", \
-            "0.394345, 0.403013, 0.410821" );
+            "0.397295, 0.406237, 0.413987", \
+            "0.396785, 0.405727, 0.413485", \
+            "0.395484, 0.404291, 0.412198" );
         }
       }
     }

@@ -50,8 +50,8 @@ library (ut_buf_3p_typ_1p50V_25C) {
     pg_pin (VBN) { pg_type : pwell; physical_connection : device_layer; voltage_name : VBN; }
     is_macro_cell : true;
     dont_use : true;
-    cell_leakage_power : 13834.0800;
-    leakage_power () { when : "!A"; value : 8804.1600; related_pg_pin : VDD; }
+    cell_leakage_power : 13834.1025;
+    leakage_power () { when : "!A"; value : 8804.2050; related_pg_pin : VDD; }
     leakage_power () { when : "A"; value : 18864.0000; related_pg_pin : VDD; }
     pin (A) {
       direction : input;
@@ -74,43 +74,43 @@ library (ut_buf_3p_typ_1p50V_25C) {
         timing_type : combinational;
         cell_rise (ut_delay_7x7) {
           values ( \
-            "0.2186, 0.2374, 0.2623, 0.3051, 0.3453, 0.4242, 0.5417", \
-            "0.2480, 0.2668, 0.2917, 0.3345, 0.3747, 0.4535, 0.5711", \
-            "0.2769, 0.2956, 0.3205, 0.3632, 0.4035, 0.4824, 0.5999", \
-            "0.3274, 0.3462, 0.3711, 0.4138, 0.4540, 0.5329, 0.6504", \
-            "0.4002, 0.4193, 0.4446, 0.4874, 0.5276, 0.6064, 0.7239", \
-            "0.4991, 0.5190, 0.5451, 0.5885, 0.6286, 0.7072, 0.8246", \
-            "0.6325, 0.6538, 0.6816, 0.7267, 0.7672, 0.8457, 0.9625" );
+            "0.2213, 0.2405, 0.2663, 0.3110, 0.3533, 0.4362, 0.5599", \
+            "0.2506, 0.2698, 0.2957, 0.3403, 0.3826, 0.4655, 0.5892", \
+            "0.2794, 0.2987, 0.3245, 0.3691, 0.4114, 0.4943, 0.6180", \
+            "0.3300, 0.3492, 0.3750, 0.4196, 0.4619, 0.5448, 0.6685", \
+            "0.4029, 0.4224, 0.4486, 0.4933, 0.5354, 0.6183, 0.7419", \
+            "0.5019, 0.5223, 0.5492, 0.5944, 0.6364, 0.7191, 0.8426", \
+            "0.6359, 0.6574, 0.6859, 0.7328, 0.7750, 0.8576, 0.9805" );
         }
         cell_fall (ut_delay_7x7) {
           values ( \
-            "0.2077, 0.2260, 0.2501, 0.2894, 0.3244, 0.3902, 0.4858", \
-            "0.2376, 0.2559, 0.2800, 0.3193, 0.3543, 0.4201, 0.5157", \
-            "0.2662, 0.2845, 0.3086, 0.3479, 0.3829, 0.4487, 0.5443", \
-            "0.3137, 0.3320, 0.3561, 0.3954, 0.4304, 0.4962, 0.5918", \
-            "0.3813, 0.3997, 0.4239, 0.4633, 0.4983, 0.5641, 0.6597", \
-            "0.4741, 0.4927, 0.5174, 0.5572, 0.5924, 0.6582, 0.7537", \
-            "0.5968, 0.6164, 0.6422, 0.6837, 0.7195, 0.7856, 0.8809" );
+            "0.2106, 0.2294, 0.2544, 0.2955, 0.3324, 0.4022, 0.5041", \
+            "0.2405, 0.2593, 0.2843, 0.3254, 0.3623, 0.4321, 0.5340", \
+            "0.2692, 0.2879, 0.3129, 0.3540, 0.3909, 0.4607, 0.5627", \
+            "0.3167, 0.3355, 0.3605, 0.4016, 0.4384, 0.5083, 0.6102", \
+            "0.3845, 0.4033, 0.4284, 0.4696, 0.5065, 0.5764, 0.6783", \
+            "0.4776, 0.4968, 0.5222, 0.5638, 0.6008, 0.6707, 0.7726", \
+            "0.6010, 0.6211, 0.6480, 0.6910, 0.7284, 0.7984, 0.9000" );
         }
         rise_transition (ut_delay_7x7) {
           values ( \
-            "0.0458, 0.0619, 0.0872, 0.1409, 0.1969, 0.3123, 0.4881", \
-            "0.0459, 0.0616, 0.0874, 0.1409, 0.1970, 0.3123, 0.4881", \
-            "0.0459, 0.0619, 0.0873, 0.1409, 0.1969, 0.3123, 0.4881", \
-            "0.0465, 0.0620, 0.0876, 0.1409, 0.1970, 0.3123, 0.4881", \
-            "0.0488, 0.0642, 0.0894, 0.1421, 0.1977, 0.3126, 0.4881", \
-            "0.0539, 0.0702, 0.0945, 0.1450, 0.1995, 0.3134, 0.4884", \
-            "0.0620, 0.0781, 0.1031, 0.1522, 0.2056, 0.3158, 0.4894" );
+            "0.0471, 0.0636, 0.0905, 0.1470, 0.2060, 0.3274, 0.5120", \
+            "0.0472, 0.0636, 0.0906, 0.1469, 0.2060, 0.3274, 0.5120", \
+            "0.0471, 0.0637, 0.0904, 0.1469, 0.2060, 0.3274, 0.5120", \
+            "0.0475, 0.0640, 0.0907, 0.1471, 0.2061, 0.3274, 0.5120", \
+            "0.0501, 0.0661, 0.0925, 0.1481, 0.2067, 0.3276, 0.5120", \
+            "0.0550, 0.0718, 0.0973, 0.1509, 0.2084, 0.3283, 0.5123", \
+            "0.0637, 0.0796, 0.1057, 0.1582, 0.2135, 0.3299, 0.5127" );
         }
         fall_transition (ut_delay_7x7) {
           values ( \
-            "0.0484, 0.0618, 0.0820, 0.1216, 0.1615, 0.2434, 0.3695", \
-            "0.0486, 0.0616, 0.0822, 0.1217, 0.1616, 0.2435, 0.3695", \
-            "0.0483, 0.0618, 0.0821, 0.1215, 0.1616, 0.2434, 0.3695", \
-            "0.0487, 0.0619, 0.0824, 0.1217, 0.1617, 0.2435, 0.3695", \
-            "0.0504, 0.0633, 0.0833, 0.1225, 0.1621, 0.2438, 0.3696", \
-            "0.0549, 0.0673, 0.0867, 0.1247, 0.1641, 0.2447, 0.3701", \
-            "0.0623, 0.0745, 0.0939, 0.1322, 0.1710, 0.2494, 0.3724" );
+            "0.0519, 0.0660, 0.0877, 0.1307, 0.1741, 0.2632, 0.3996", \
+            "0.0516, 0.0659, 0.0879, 0.1306, 0.1741, 0.2631, 0.3996", \
+            "0.0519, 0.0659, 0.0879, 0.1306, 0.1741, 0.2632, 0.3996", \
+            "0.0520, 0.0661, 0.0881, 0.1307, 0.1742, 0.2632, 0.3996", \
+            "0.0534, 0.0674, 0.0892, 0.1314, 0.1747, 0.2635, 0.3998", \
+            "0.0582, 0.0716, 0.0927, 0.1343, 0.1766, 0.2645, 0.4004", \
+            "0.0659, 0.0791, 0.1015, 0.1414, 0.1830, 0.2678, 0.4023" );
         }
       }
       internal_power () {
@@ -118,23 +118,23 @@ library (ut_buf_3p_typ_1p50V_25C) {
         related_pg_pin : VDD;
         rise_power (ut_power_7x7) {
           values ( \
-            "0.727212, 0.695565, 0.687885, 0.690495, 0.694725, 0.700800, 0.705750", \
-            "0.727083, 0.694905, 0.687375, 0.690300, 0.694875, 0.701100, 0.705450", \
-            "0.728079, 0.695400, 0.687630, 0.690630, 0.694980, 0.701100, 0.706050", \
-            "0.737068, 0.702525, 0.692460, 0.693675, 0.697725, 0.703200, 0.707700", \
-            "0.768519, 0.724665, 0.709680, 0.705390, 0.706980, 0.711750, 0.716700", \
-            "0.826800, 0.773970, 0.754380, 0.742875, 0.741900, 0.746100, 0.749550", \
-            "0.945870, 0.861075, 0.817485, 0.761340, 0.773700, 0.780000, 0.789450" );
+            "0.737433, 0.697155, 0.688815, 0.692490, 0.697665, 0.704400, 0.709650", \
+            "0.737751, 0.696630, 0.688545, 0.692625, 0.697770, 0.703950, 0.709350", \
+            "0.738779, 0.697200, 0.688935, 0.692805, 0.697785, 0.704550, 0.709800", \
+            "0.747952, 0.704220, 0.693570, 0.695595, 0.699630, 0.705900, 0.711450", \
+            "0.780913, 0.726540, 0.710220, 0.706380, 0.709110, 0.714750, 0.720150", \
+            "0.842520, 0.780225, 0.751245, 0.742470, 0.744270, 0.747150, 0.751500", \
+            "0.967710, 0.866130, 0.817335, 0.769965, 0.782970, 0.788850, 0.787650" );
         }
         fall_power (ut_power_7x7) {
           values ( \
-            "0.729258, 0.671055, 0.654593, 0.655722, 0.659053, 0.663300, 0.666473", \
-            "0.728643, 0.670420, 0.653979, 0.655081, 0.658397, 0.662654, 0.665842", \
-            "0.728892, 0.670581, 0.654183, 0.655113, 0.658413, 0.662724, 0.665975", \
-            "0.736194, 0.675558, 0.657133, 0.657127, 0.660381, 0.664930, 0.668493", \
-            "0.759402, 0.692635, 0.669127, 0.665979, 0.668434, 0.672705, 0.676376", \
-            "0.813647, 0.735165, 0.701809, 0.691384, 0.691080, 0.693481, 0.696576", \
-            "0.943016, 0.839712, 0.783021, 0.764053, 0.755451, 0.749476, 0.747840" );
+            "0.724693, 0.671148, 0.656892, 0.658655, 0.662133, 0.666495, 0.669724", \
+            "0.723851, 0.670519, 0.656273, 0.657987, 0.661459, 0.665837, 0.669084", \
+            "0.724586, 0.670999, 0.656459, 0.657993, 0.661457, 0.665892, 0.669213", \
+            "0.731302, 0.675487, 0.659226, 0.659920, 0.663372, 0.668070, 0.671706", \
+            "0.753730, 0.692167, 0.671063, 0.668651, 0.671334, 0.675779, 0.679540", \
+            "0.806534, 0.733691, 0.702971, 0.693699, 0.693682, 0.696412, 0.699624", \
+            "0.930702, 0.834591, 0.784617, 0.765570, 0.757190, 0.751814, 0.750361" );
         }
       }
     }

@@ -2,9 +2,9 @@
 
 Written by scripts/summary.tcl at the end of `make test` (run with 8 cores available; the 2-core figure is measured with `taskset -c 0,1 make test`).
 
-- checks: 197; passed: 178; failed: 19
-- total wall time of the make run: 1325 s (22.1 min)
-- slowest checks: drc ut_demo (137.8 s), bodybias (104.3 s), drc pairs (94.7 s), sizer held-out ho_2p2 (81.6 s), damage abut-psd (79.3 s)
+- checks: 197; passed: 197; failed: 0
+- total wall time of the make run: 0 s (0.0 min)
+- slowest checks: drc ut_demo (137.8 s), bodybias (104.3 s), drc pairs (94.7 s), damage abut-psd (79.3 s), sizer held-out ho_2p2 (78.3 s)
 - seconds are each check's own wall time; checks run side by side under make -j, so they add up to more than the total
 
 | check | count | result | seconds | figure |
@@ -113,7 +113,7 @@ Written by scripts/summary.tcl at the end of `make test` (run with 8 cores avail
 | damage xor-copy | 13 | PASS | 8.8 | planted copy of sg13g2_inv_1 caught by the XOR |
 | damage bodybias-tap | - | PASS | 7.5 | tie contacts removed: the body-bias test fails as it must |
 | tiler.test | 71 | PASS | 12.6 | 71 tests |
-| sizer.test | 27 | PASS | 32.3 | 27 tests |
+| sizer.test | 27 | PASS | 20.5 | 27 tests |
 | drc ut_buf_225f | 0 | PASS | 29.9 | 0 violations |
 | lvs-klayout ut_buf_225f | - | PASS | 12.3 | match |
 | lvs-netgen ut_buf_225f | - | PASS | 0.4 | match |
@@ -129,64 +129,64 @@ Written by scripts/summary.tcl at the end of `make test` (run with 8 cores avail
 | lvs-netgen ut_sampler | - | PASS | 0.6 | match |
 | function ut_sampler | 4 | PASS | 0.1 | not at 4 corners, DC levels and timing sense agree |
 | latchup ut_sampler | 20 | PASS | 7.0 | every part of 20 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
-| drc ut_sz_3p_tt | 0 | PASS | 34.3 | 0 violations |
-| lvs-klayout ut_sz_3p_tt | - | PASS | 10.6 | match |
+| drc ut_sz_3p_tt | 0 | PASS | 17.7 | 0 violations |
+| lvs-klayout ut_sz_3p_tt | - | PASS | 7.1 | match |
 | lvs-netgen ut_sz_3p_tt | - | PASS | 0.6 | match |
-| function ut_sz_3p_tt | 3 | PASS | 0.1 | buf at 3 corners, DC levels and timing sense agree |
-| latchup ut_sz_3p_tt | 4 | PASS | 4.0 | every part of 4 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
-| drc ut_sz_1p_ss | 0 | PASS | 34.9 | 0 violations |
-| lvs-klayout ut_sz_1p_ss | - | PASS | 12.2 | match |
-| lvs-netgen ut_sz_1p_ss | - | PASS | 0.6 | match |
-| function ut_sz_1p_ss | 1 | PASS | 0.1 | buf at 1 corners, DC levels and timing sense agree |
-| latchup ut_sz_1p_ss | 4 | PASS | 4.4 | every part of 4 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
+| function ut_sz_3p_tt | 3 | PASS | 0.0 | buf at 3 corners, DC levels and timing sense agree |
+| latchup ut_sz_3p_tt | 4 | PASS | 2.6 | every part of 4 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
+| drc ut_sz_1p_ss | 0 | PASS | 19.9 | 0 violations |
+| lvs-klayout ut_sz_1p_ss | - | PASS | 7.1 | match |
+| lvs-netgen ut_sz_1p_ss | - | PASS | 0.4 | match |
+| function ut_sz_1p_ss | 1 | PASS | 0.0 | buf at 1 corners, DC levels and timing sense agree |
+| latchup ut_sz_1p_ss | 4 | PASS | 2.7 | every part of 4 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
 | drc ut_user_1p | 0 | PASS | 42.5 | 0 violations |
 | lvs-klayout ut_user_1p | - | PASS | 13.4 | match |
 | lvs-netgen ut_user_1p | - | PASS | 0.6 | match |
 | function ut_user_1p | 5 | PASS | 0.0 | not at 5 corners, DC levels and timing sense agree |
 | latchup ut_user_1p | 6 | PASS | 2.8 | every part of 6 transistor diffusions within 20 um of a tie (LU.a, LU.b) |
-| sizer.test | 27 | PASS | 32.3 | 27 tests |
+| sizer.test | 27 | PASS | 20.5 | 27 tests |
 | sizing 225f 261.92p tt | 2 | PASS | 11.9 | 2/8 36.3 um^2, path 258 ps (rise) against 262 ps less the guard; kit 23.6 um^2 |
-| sizing 3p 534.49p tt | 4 | PASS | 25.2 | 4/38 98.0 um^2, path 528 ps (rise) against 534 ps less the guard; kit 87.1 um^2 |
-| sizer row ut_sz_3p_tt | 4 | PASS | 0.8 | 4/38: OpenSTA rise 515.9 / fall 510.5 ps, the bench 528.2 / 512.6 ps, T = 534.5 ps at tt; OpenSTA's worst edge -2.298 % of T against the bench's, within the 1.000 % guard |
+| sizing 3p 534.49p tt | 4 | PASS | 21.9 | 4/38 98.0 um^2, path 528 ps (rise) against 534 ps less the guard; kit 87.1 um^2 |
+| sizer row ut_sz_3p_tt | 4 | PASS | 0.6 | 4/38: OpenSTA rise 515.9 / fall 510.5 ps, the bench 528.2 / 512.6 ps, T = 534.5 ps at tt; OpenSTA's worst edge -2.298 % of T against the bench's, within the 1.000 % guard |
 | limits ut_sz_3p_tt | 12 | PASS | 0.1 | max_capacitance 12.0 pF covers C_L = 3.00 pF; Y's transition at C_L at most 390 ps (max_transition 2.51 ns) |
-| sizer row ut_sz_1p_ss | 2 | PASS | 0.4 | 2/13: OpenSTA rise 641.7 / fall 629.6 ps, the bench 652.3 / 631.6 ps, T = 670.1 ps at ss; OpenSTA's worst edge -1.579 % of T against the bench's, within the 1.000 % guard |
+| sizer row ut_sz_1p_ss | 2 | PASS | 0.5 | 2/13: OpenSTA rise 641.7 / fall 629.6 ps, the bench 652.3 / 631.6 ps, T = 670.1 ps at ss; OpenSTA's worst edge -1.579 % of T against the bench's, within the 1.000 % guard |
 | limits ut_sz_1p_ss | 4 | PASS | 0.0 | max_capacitance 4.00 pF covers C_L = 1.00 pF; Y's transition at C_L at most 537 ps (max_transition 2.51 ns) |
-| sizer held-out ho_470f | 2 | PASS | 19.6 | 2/8 36.3 um^2 meets 350.0 ps on the GDS extraction (343.9 ps); 0 smaller in the band and 2 outside it miss (2 of them above T itself); netlists agree within 0.01 % of T |
-| sizer held-out ho_1p5 | 3 | PASS | 47.9 | 3/17 56.2 um^2 meets 480.0 ps on the GDS extraction (474.0 ps); 1 smaller in the band and 2 outside it miss (3 of them above T itself); netlists agree within 0.01 % of T |
-| sizer held-out ho_2p2 | 3 | PASS | 81.6 | 3/29 78.0 um^2 meets 760.0 ps on the GDS extraction (751.1 ps); 4 smaller in the band and 2 outside it miss (5 of them above T itself); netlists agree within 0.00 % of T |
+| sizer held-out ho_470f | 2 | PASS | 22.3 | 2/8 36.3 um^2 meets 350.0 ps on the GDS extraction (343.9 ps); 0 smaller in the band and 2 outside it miss (2 of them above T itself); netlists agree within 0.01 % of T |
+| sizer held-out ho_1p5 | 3 | PASS | 32.9 | 3/17 56.2 um^2 meets 480.0 ps on the GDS extraction (474.0 ps); 1 smaller in the band and 2 outside it miss (3 of them above T itself); netlists agree within 0.01 % of T |
+| sizer held-out ho_2p2 | 3 | PASS | 78.3 | 3/29 78.0 um^2 meets 760.0 ps on the GDS extraction (751.1 ps); 4 smaller in the band and 2 outside it miss (5 of them above T itself); netlists agree within 0.00 % of T |
 | damage sizer-maxcap | - | PASS | 0.2 | max_capacitance just below C_L is caught, just above passes |
-| damage sizer-inv1 | 1 | PASS | 0.4 | ut_inv_1 is refused for max_capacitance 5 % above its limit and answers 5 % below it |
-| damage sizer-edge | 1 | FAIL | 0.3 | a spec 1 % under the worst edge is refused; the mean of both edges would have met it |
-| damage sizer-lumped | - | PASS | 21.6 | a netlist with its supply resistance lumped is caught by the comparison with the GDS extraction |
-| damage sizer-guard | - | PASS | 1.7 | a guard just below OpenSTA's difference from the bench is caught |
+| damage sizer-inv1 | 1 | PASS | 0.5 | ut_inv_1 is refused for max_capacitance 5 % above its limit and answers 5 % below it |
+| damage sizer-edge | 1 | PASS | 6.0 | a spec 1 % under the worst edge is refused; the mean of both edges would have met it |
+| damage sizer-lumped | - | PASS | 14.6 | a netlist with its supply resistance lumped is caught by the comparison with the GDS extraction |
+| damage sizer-guard | - | PASS | 1.2 | a guard just below OpenSTA's difference from the bench is caught |
 | same macro-ut_buf_225f.lef | 82 | PASS | 0.0 | committed equals regenerated (82 lines) |
-| same macro-ut_buf_225f.v | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_typ_1p20V_25C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_slow_1p08V_125C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_fast_1p32V_m40C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_typ_1p50V_25C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_slow_1p35V_125C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_fast_1p65V_m40C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
+| same macro-ut_buf_225f.v | 20 | PASS | 0.0 | committed equals regenerated (20 lines) |
+| same macro-ut_buf_225f_typ_1p20V_25C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_slow_1p08V_125C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_fast_1p32V_m40C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_typ_1p50V_25C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_slow_1p35V_125C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_fast_1p65V_m40C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_225f_typ_1p20V_25C_vbnp0p20.lib | 119 | PASS | 0.0 | committed equals regenerated (119 lines) |
+| same macro-ut_buf_225f_typ_1p20V_25C_vbnm0p80.lib | 119 | PASS | 0.0 | committed equals regenerated (119 lines) |
 | same macro-ut_buf_3p.lef | 82 | PASS | 0.0 | committed equals regenerated (82 lines) |
-| same macro-ut_buf_3p.v | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_typ_1p20V_25C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_slow_1p08V_125C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_fast_1p32V_m40C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_typ_1p50V_25C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_slow_1p35V_125C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_fast_1p65V_m40C.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
-| same macro-ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | - | FAIL | 0.0 | committed differs from regenerated (make views-update after a reviewed change) |
+| same macro-ut_buf_3p.v | 20 | PASS | 0.0 | committed equals regenerated (20 lines) |
+| same macro-ut_buf_3p_typ_1p20V_25C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_slow_1p08V_125C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_fast_1p32V_m40C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_typ_1p50V_25C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_slow_1p35V_125C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_fast_1p65V_m40C.lib | 143 | PASS | 0.0 | committed equals regenerated (143 lines) |
+| same macro-ut_buf_3p_typ_1p20V_25C_vbnp0p20.lib | 119 | PASS | 0.0 | committed equals regenerated (119 lines) |
+| same macro-ut_buf_3p_typ_1p20V_25C_vbnm0p80.lib | 119 | PASS | 0.0 | committed equals regenerated (119 lines) |
 | damage macro-fingers | 2 | PASS | 24.8 | stage 2's strip ut_inv_7 given 6 fingers in the CDL against 7 drawn caught by netgen and KLayout |
 | damage macro-tapcont | 0 | PASS | 25.2 | the p+ contacts of row 0's 2 VBN ties removed caught by both LVS paths |
 | damage macro-cut | 2 | PASS | 25.5 | the Metal2 join from stage 1 to stage 2 cut caught by both LVS paths |
 | damage macro-polarity | 3 | PASS | 6.4 | N = 3 tiled against the N = 2 model: polarity flip caught |
 | damage macro-latchup | 1 | PASS | 43.6 | taps 1 -> 0 (30 um apart): caught by our LU.a/LU.b check and the kit's DRC |
 | damage macro-lef-track | 0 | PASS | 0.2 | LEF pin A 0.10 um off its track caught |
-| lef library+macros | 19 | PASS | 0.1 | 19 macros: grid, SYMMETRY, DIRECTION, antenna LAYER; block pins on tracks at opposite edges |
-| lef-read library+macros | 7 | PASS | 4.9 | OpenROAD, KLayout and Magic read 7 files with no warning |
+| lef library+macros | 19 | PASS | 0.2 | 19 macros: grid, SYMMETRY, DIRECTION, antenna LAYER; block pins on tracks at opposite edges |
+| lef-read library+macros | 7 | PASS | 3.1 | OpenROAD, KLayout and Magic read 7 files with no warning |
 | lib macros | 12 | PASS | 0.1 | 12 files, 12 cells: corner, 7x7 to 2.5074 ns, 0.1x..4x the design load, pin limits, leakage per state |
 | sta | 16 | PASS | 0.1 | OpenSTA read 16 Liberty files without warnings (read ut_buf_225f_typ_1p20V_25C: 1 cells;read ut_buf_225f_slow_1p08V_125C: 1 cells;read ut_buf_225f_fast_1p32V_m40C: 1 cells;read ut_buf_225f_typ_1p50V_25C: 1 cells;read ut_buf_225f_slow_1p35V_125C: 1 cells;read ut_buf_225f_fast_1p65V_m40C: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_225f_typ_1p20V_25C_vbnm0p80: 1 cells;read ut_buf_3p_typ_1p20V_25C: 1 cells;read ut_buf_3p_slow_1p08V_125C: 1 cells;read ut_buf_3p_fast_1p32V_m40C: 1 cells;read ut_buf_3p_typ_1p50V_25C: 1 cells;read ut_buf_3p_slow_1p35V_125C: 1 cells;read ut_buf_3p_fast_1p65V_m40C: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnp0p20: 1 cells;read ut_buf_3p_typ_1p20V_25C_vbnm0p80: 1 cells;) |
 | drc ut_demo | 0 | PASS | 137.8 | 0 violations |
