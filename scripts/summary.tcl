@@ -10,7 +10,8 @@
 #                 then scripts/unmet.tcl judges them against reports/goals.md,
 #                 rewrites reports/figures.md and reports/unmet.md and prints
 #                 the figures not yet met (last)
-# Ends with "N passed, N failed" (then the list of figures not yet met) and
+# Ends with "N passed, N failed" (then the list of figures not yet met; the
+# markdown too ends with that line) and
 # exits non-zero when a check failed.
 set md ""; set start ""; set cores ""; set figdir ""
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -65,6 +66,8 @@ if {$md ne ""} {
         lassign $row name count verdict sec figure
         append t "| $name | $count | $verdict | $sec | [string map {| /} $figure] |\n"
     }
+    # the closing line, as make test prints it
+    append t "\n$pass passed, $fail failed\n"
     set fh [open $md.tmp w]; puts -nonewline $fh $t; close $fh
     file rename -force $md.tmp $md
 }

@@ -5,7 +5,7 @@ The unmet ones are listed again in reports/unmet.md.
 
 | id | figure | goal | measured | met | where measured |
 |---|---|---|---|---|---|
-| ci-time | `make test` wall time on 2 cores | <= 30 min | 24.3 | yes | reports/ci.md (make test on 2 cores, 2026-12-16) (carried from an earlier run: this run could not measure it) |
+| ci-time | `make test` wall time on 2 cores | <= 30 min | 37.6 | no | reports/ci.md (make test on 2 cores, 2026-12-17) |
 | kit-ratio-225f-default-tt | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.00 | no | reports/macros.md |
 | kit-ratio-225f-ss-387ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.62 | yes | reports/sizing.md |
 | kit-ratio-225f-ss-483ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |
@@ -13,7 +13,7 @@ The unmet ones are listed again in reports/unmet.md.
 | kit-ratio-225f-ss-749ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
 | kit-ratio-225f-ss-933ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
 | kit-ratio-225f-ss-1162ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.0 | no | reports/sizing.md |
-| kit-ratio-225f-tt-262ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.54 | yes | reports/sizing.md row re-run by make test |
+| kit-ratio-225f-tt-262ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.54 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-326ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-406ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.83 | yes | reports/sizing.md |
 | kit-ratio-225f-tt-506ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.5 | no | reports/sizing.md |
@@ -39,7 +39,7 @@ The unmet ones are listed again in reports/unmet.md.
 | kit-ratio-3000f-ss-1553ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.05 | no | reports/sizing.md |
 | kit-ratio-3000f-ss-1935ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.31 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-429ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.76 | no | reports/sizing.md |
-| kit-ratio-3000f-tt-534ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.13 | no | reports/sizing.md row re-run by make test |
+| kit-ratio-3000f-tt-534ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.13 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-666ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.06 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-829ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.17 | no | reports/sizing.md |
 | kit-ratio-3000f-tt-1033ps | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | <= 1.0 ratio | 1.0 | yes | reports/sizing.md |
@@ -73,8 +73,8 @@ The unmet ones are listed again in reports/unmet.md.
 | model-delay-sz-225f-ss-6 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -7.8 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-1 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.5 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-2 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.2 | yes | reports/sizing.md |
-| model-delay-sz-225f-tt-2_7 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.0 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-225f-tt-2_8 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md row re-run by make test |
+| model-delay-sz-225f-tt-2_7 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.0 | yes | reports/sizing.md |
+| model-delay-sz-225f-tt-2_8 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-3 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.8 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-4 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.3 | yes | reports/sizing.md |
 | model-delay-sz-225f-tt-6 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -7.5 | yes | reports/sizing.md |
@@ -182,17 +182,17 @@ The unmet ones are listed again in reports/unmet.md.
 | model-delay-sz-3000f-tt-4_19_90 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.6 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_20_105 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.3 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-4_28 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.6 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-4_33 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-4_35 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-4_38 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.6 | yes | reports/sizing.md row re-run by make test |
+| model-delay-sz-3000f-tt-4_33 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md |
+| model-delay-sz-3000f-tt-4_35 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.7 | yes | reports/sizing.md |
+| model-delay-sz-3000f-tt-4_38 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.6 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-5_20_83 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.9 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-5_22_97 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.3 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-5_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.6 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-5_37 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.7 | yes | reports/sizing.md row re-run by make test |
+| model-delay-sz-3000f-tt-5_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.6 | yes | reports/sizing.md |
+| model-delay-sz-3000f-tt-5_37 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -3.7 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-6_23_88 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.7 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-6_25_103 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.1 | yes | reports/sizing.md |
-| model-delay-sz-3000f-tt-6_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.6 | yes | reports/sizing.md row re-run by make test |
-| model-delay-sz-3000f-tt-7_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.0 | yes | reports/sizing.md row re-run by make test |
+| model-delay-sz-3000f-tt-6_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -4.6 | yes | reports/sizing.md |
+| model-delay-sz-3000f-tt-7_34 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -5.0 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-8 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -0.9 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-10 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -1.7 | yes | reports/sizing.md |
 | model-delay-sz-3000f-tt-11 | model (3) delay against extracted ngspice, per macro and corner | \|x\| <= 10 % | -2.0 | yes | reports/sizing.md |

@@ -6,6 +6,7 @@ is met; `make release` refuses while this list holds a row.
 
 | figure | id | goal | measured | where measured |
 |---|---|---|---|---|
+| `make test` wall time on 2 cores | ci-time | <= 30 min | 37.6 | reports/ci.md (make test on 2 cores, 2026-12-17) |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-default-tt | <= 2.0 ratio | 3.00 | reports/macros.md |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-ss-749ps | <= 2.0 ratio | 2.5 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-ss-933ps | <= 2.0 ratio | 2.5 | reports/sizing.md |
@@ -33,7 +34,7 @@ is met; `make release` refuses while this list holds a row.
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-ss-1553ps | <= 1.0 ratio | 1.05 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-ss-1935ps | <= 1.0 ratio | 1.31 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-429ps | <= 1.0 ratio | 1.76 | reports/sizing.md |
-| our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-534ps | <= 1.0 ratio | 1.13 | reports/sizing.md row re-run by make test |
+| our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-534ps | <= 1.0 ratio | 1.13 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-666ps | <= 1.0 ratio | 1.06 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-829ps | <= 1.0 ratio | 1.17 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, loads >= 1 pF | kit-ratio-3000f-tt-1287ps | <= 1.0 ratio | 1.6 | reports/sizing.md |
