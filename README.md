@@ -155,7 +155,7 @@ max_capacitance (Y's transition at C_L behind the slowest input edge of the Libe
 max_transition, the rule the Liberty's max_capacitance is written by); a broken limit is named.
 **The guard is 1.0 %** (`params/sizer_band.par`): it covers the differences measured between the
 bench and the independent benches of `make test` (OpenSTA on the kit's and the macro's Liberty:
--1.9 .. +0.4 % of T on the worst edge; ngspice on the extraction of the macro's GDS: within 0.01 %).
+-2.3 .. +0.4 % of T on the worst edge; ngspice on the extraction of the macro's GDS: within 0.01 %).
 
 The sizer's candidates are N = 1..6 stages, stage 1 of any size up to 16 fingers or `--cin-max`,
 even tapers to C_L with every stage rounded down or up, and smaller tapers whose last stage drives
