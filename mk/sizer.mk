@@ -71,7 +71,8 @@ $(B)/sizing/row-225f.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl repo
 	@mkdir -p $(@D)
 	@echo "[8 sizing] 225 fF at its tightest spec, tt"
 	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 225f '#1' tt $(FIGS)
-$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md params/sizer_band.par
+# (3 pF at tt is ut_sz_3p_tt's row: re-run after it, from its cache)
+$(B)/sizing/row-3p.result: $(TILER_SRC) $(MAGS) scripts/sizing_report.tcl reports/sizing.md params/sizer_band.par $(B)/macro/ut_sz_3p_tt/views.done
 	@mkdir -p $(@D)
 	@echo "[8 sizing] 3 pF at its second spec, tt"
 	@$(TIMED) $@ $(TCLSH) scripts/sizing_report.tcl row 3p '#2' tt $(FIGS)

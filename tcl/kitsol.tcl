@@ -143,8 +143,10 @@ proc ::ushertaper::kitsol::result {cand c_l corner window drv} {
     if {$c ne "" && [dict get $c window] >= $window} { return $c }
     set sp [netlist [dict get $cand name] [dict get $cand stages]]
     # the driver inverts: the bench's "sense" is the solution's own
-    set r [::ushertaper::bench::run $sp [file dirname $sp]/sim_${corner}_$tag $corner $c_l \
-               [expr {[dict get $cand inverting] ? "negative" : "positive"}] $window $drv]
+    # (a simulation folder of this process's: kit solutions of one load may be simulated side by side)
+    set sd [file dirname $sp]/sim_${corner}_$tag.[pid]
+    set r [::ushertaper::bench::run $sp $sd $corner $c_l [expr {[dict get $cand inverting] ? "negative" : "positive"}] $window $drv]
+    file delete -force $sd
     set d [dict merge $cand [dict create window $window path_rise "" path_fall "" dut "" energy ""]]
     if {$r ne ""} { set d [dict merge $d [dict filter $r key path_rise path_fall spice_rise spice_fall a_cin dut energy]] }
     return [::ushertaper::bench::cache $f $d]

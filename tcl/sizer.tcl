@@ -166,19 +166,26 @@ proc ::ushertaper::sizer::model_path {p fingers c_l drvcell corner {edge worst}}
 }
 
 # The tiled and extracted stage list at C_L (cached by stage list and load):
-# its folder, holding NAME.rc.spice.
+# its folder, holding NAME.rc.spice.  Built in a folder of this process's
+# and renamed into place unless another process got there first (sizers of
+# the same load may run side by side); once in place it is only read.
 proc ::ushertaper::sizer::built {fingers c_l p} {
     variable top
     set name ut_sz_[join $fingers _]
-    # one build per load (a job per load may run beside another)
     set d [file join [::ushertaper::bench::root] macros [format %.4gf [expr {$c_l * 1e15}]] $name]
     if {![file exists $d/$name.rc.spice]} {
         set st [lmap k $fingers { dict create target $k fingers $k slices [list $k] error 0.0 }]
-        ::ushertaper::macro::build $name $c_l [llength $fingers] $p $d $top/build/mag $top/lef/ushertaper.lef \
+        set mine $d.[pid]
+        ::ushertaper::macro::build $name $c_l [llength $fingers] $p $mine $top/build/mag $top/lef/ushertaper.lef \
             $top/cdl/ushertaper.cdl {} design [list -stages $st]
+        if {[file exists $d/$name.rc.spice] || [catch {file rename $mine $d}]} { file delete -force $mine }
     }
     return $d
 }
+
+# A simulation folder of this process's under DIR (removed by done_sim once
+# its results are read): benches of one macro may run side by side.
+proc ::ushertaper::sizer::sim_dir {dir what} { return [file join $dir $what.[pid]] }
 
 # The largest output transition a macro's views allow [s]: the Liberty's
 # max_transition, the slowest input edge of its grid.
@@ -198,8 +205,10 @@ proc ::ushertaper::sizer::result {fingers c_l corner p drvcell} {
     set n [llength $fingers]
     set sense [::ushertaper::macro::sense $n]
     set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $c_l $drvcell $corner] + 1e-9)}]
-    set r [::ushertaper::bench::run $d/$name.rc.spice $d/sim_${corner}_$tag $corner $c_l $sense $window [::ushertaper::bench::kit_cell $drvcell]]
+    set sd [sim_dir $d sim_${corner}_$tag]
+    set r [::ushertaper::bench::run $d/$name.rc.spice $sd $corner $c_l $sense $window [::ushertaper::bench::kit_cell $drvcell]]
     if {$r eq ""} { return -code error "$name did not settle on the bench at [fmt $c_l F], $corner" }
+    file delete -force $sd
     lassign [plan_size $fingers] w h rows
     set res [dict create name $name fingers $fingers area [expr {$w * $h}] width $w height $h rows $rows]
     foreach k {path_rise path_fall spice_rise spice_fall drv_rise drv_fall a_cin dut_rise dut_fall dut y_slew_rise y_slew_fall energy} { dict set res $k [dict get $r $k] }
@@ -224,8 +233,10 @@ proc ::ushertaper::sizer::with_slow {res c_l corner p drvcell} {
     set tag [format %.4gf [expr {$c_l * 1e15}]]
     set d [built $fingers $c_l $p]
     set n [llength $fingers]
-    set slow [lindex [::ushertaper::char::timing $d/$name.rc.spice $d/slow_${corner}_$tag $corner [lindex $fingers end] \
+    set sd [sim_dir $d slow_${corner}_$tag]
+    set slow [lindex [::ushertaper::char::timing $d/$name.rc.spice $sd $corner [lindex $fingers end] \
                           [list [max_transition]] [list $c_l] [::ushertaper::macro::sense $n] [expr {0.3e-9 * ($n - 1)}] 10e-12] 0]
+    file delete -force $sd
     dict set res slow_slew [expr {max([lindex $slow 4], [lindex $slow 5])}]
     return [::ushertaper::bench::cache [res_file $name $c_l $corner $drvcell] $res]
 }

@@ -713,9 +713,11 @@ proc ::ushertaper::tiler::verilog {plan delays {corner tt}} {
 }
 
 # Write TEXT to FILE through a temporary file (never a half-written view).
+# (the temporary file is this process's: two writers of one file, e.g. two
+# sizers writing the same kit solution's netlist, never share it)
 proc ::ushertaper::tiler::write_file {file text} {
-    set fh [open $file.tmp w]
+    set fh [open $file.[pid].tmp w]
     puts -nonewline $fh $text
     close $fh
-    file rename -force $file.tmp $file
+    file rename -force $file.[pid].tmp $file
 }
