@@ -88,40 +88,35 @@ proc ::ushertaper::bench::cache {file d} {
 # ---- the driver ---------------------------------------------------------------
 
 # The driver into a capacitance, each output edge on its own: lines of its
-# delay and of its 20-80 % transition over 2..80 fF, from ngspice (cached
-# per corner and driver): {a b} pairs [s, s/F] in the order delay_fall
-# delay_rise slew_fall slew_rise (the driver's output edges).
+# output's 20-80 % transition over 2..80 fF, from ngspice on its extraction
+# (cached per corner and driver): {a b} pairs [s, s/F], the falling edge's,
+# then the rising edge's.  (The driver's delay on the bench is its Liberty's:
+# driver_lib.)
 proc ::ushertaper::bench::driver_line {drvcell corner} {
-    set f [file join [root] driver $drvcell.$corner.edges]
+    set f [file join [root] driver $drvcell.$corner.slews]
     set c [cached $f]
-    if {$c ne "" && [llength $c] == 8} { return $c }
+    if {$c ne "" && [llength $c] == 4} { return $c }
     set d [file join [root] driver $drvcell.$corner.[pid]]
     file mkdir $d
-    set xs {}
-    set cols {{} {} {} {}}
+    set xs {}; set sf {}; set sr {}
     foreach cin {2e-15 10e-15 30e-15 80e-15} {
-        set r [::ushertaper::char::drive_cap [kit_cell $drvcell] $d $corner $cin [ramp]]
-        lappend xs $cin
-        set cols [lmap col $cols v $r { concat $col $v }]
+        lassign [::ushertaper::char::drive_cap [kit_cell $drvcell] $d $corner $cin [ramp]] - - slew_f slew_r
+        lappend xs $cin; lappend sf $slew_f; lappend sr $slew_r
     }
-    set out {}
-    foreach col $cols { lappend out {*}[lrange [::ushertaper::fit::line $xs $col] 0 1] }
+    set out [concat [lrange [::ushertaper::fit::line $xs $sf] 0 1] [lrange [::ushertaper::fit::line $xs $sr] 0 1]]
     file delete -force $d
     return [cache $f $out]
 }
 
-# The driver's delay and its output's 20-80 % transition into CIN, for its
-# output EDGE (rise or fall): {delay slew} [s].
-proc ::ushertaper::bench::driver_edge {drvcell corner cin edge} {
-    lassign [driver_line $drvcell $corner] adf bdf adr bdr asf bsf asr bsr
-    if {$edge eq "fall"} { return [list [expr {$adf + $bdf * $cin}] [expr {$asf + $bsf * $cin}]] }
-    return [list [expr {$adr + $bdr * $cin}] [expr {$asr + $bsr * $cin}]]
+# The 20-80 % transition of the driver's output EDGE (rise or fall) into
+# CIN [s].
+proc ::ushertaper::bench::driver_slew {drvcell corner cin edge} {
+    lassign [driver_line $drvcell $corner] asf bsf asr bsr
+    return [expr {$edge eq "fall" ? $asf + $bsf * $cin : $asr + $bsr * $cin}]
 }
 # The mean of both edges' transitions [s].
 proc ::ushertaper::bench::driver_tau {drvcell corner cin} {
-    lassign [driver_edge $drvcell $corner $cin fall] - sf
-    lassign [driver_edge $drvcell $corner $cin rise] - sr
-    return [expr {($sf + $sr) / 2.0}]
+    return [expr {([driver_slew $drvcell $corner $cin fall] + [driver_slew $drvcell $corner $cin rise]) / 2.0}]
 }
 
 # ---- the bench ----------------------------------------------------------------

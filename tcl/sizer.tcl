@@ -150,8 +150,8 @@ proc ::ushertaper::sizer::plan_size {fingers} {
 # driver inverts: Y rises on A falling for an odd stage count.
 proc ::ushertaper::sizer::model_edges {p fingers c_l drvcell corner} {
     set cin [expr {[lindex $fingers 0] * [dict get $p cy]}]
-    lassign [::ushertaper::bench::driver_edge $drvcell $corner $cin rise] - s_ar
-    lassign [::ushertaper::bench::driver_edge $drvcell $corner $cin fall] - s_af
+    set s_ar [::ushertaper::bench::driver_slew $drvcell $corner $cin rise]
+    set s_af [::ushertaper::bench::driver_slew $drvcell $corner $cin fall]
     set d_ar [::ushertaper::bench::driver_lib $drvcell $corner $cin rise]
     set d_af [::ushertaper::bench::driver_lib $drvcell $corner $cin fall]
     lassign [::ushertaper::model::delay_edges $p $fingers $c_l $s_ar $s_af] m_ar m_af
