@@ -41,7 +41,7 @@ TILER_SRC := bin/ushertaper tcl/tiler.tcl tcl/macro.tcl tcl/char.tcl tcl/views.t
 LAYOUT_SRC := layout/slices.tcl layout/array.tcl layout/magic_batch.tcl tcl/template.tcl
 MAGS := $(foreach c,$(ALL_CELLS),$(B)/mag/$(c).mag)
 
-.PHONY: sizing-report release demo user-block rows-block rows-picture macro-picture demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
+.PHONY: spine-block macro-verify sizing-report release demo user-block rows-block rows-picture macro-picture demo-picture sampler macro macros macros-update macros-report macro-checks all test paper nopt plots characterise library-report pictures test-model cells arrays lef char verilog liberty libcheck views views-update drc lvs signoff damage report check-env clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -525,6 +525,10 @@ demo-picture: $(DEMO)/flow.done scripts/picture.rb
 	@mkdir -p $(B)/png
 	klayout -zz -r scripts/picture.rb -rd gds=$(DEMO_RES)/6_final.gds -rd png=$(B)/png/ut_demo.png -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# ---- 12. a resistive load net (tests/cases/ut_spine): the sizer on the
+# routed SPEF, the closed loop (make macro-verify), the Pi bench, OpenSTA
+include mk/spine.mk
+
 # ---- library report and pictures ---------------------------------------------
 KIT_LIB_TT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 library-report: reports/library.md
@@ -553,8 +557,8 @@ report: reports/signoff.md
 reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
-ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS)
-test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/rows.md reports/bodybias.md reports/library.md
+ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) $(SPINE_RESULTS)
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) $(SPINE_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/rows.md reports/bodybias.md reports/library.md reports/spine.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 

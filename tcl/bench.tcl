@@ -137,7 +137,8 @@ proc ::ushertaper::bench::driver_lib {drvcell corner cin edge} {
     return [::ushertaper::kitlib::lookup $drvcell cell_$edge $corner $slew_in $cin]
 }
 
-# One DUT netlist on the bench at (C_L, corner), DRV the driver's R+C
+# One DUT netlist on the bench at (load, corner) (C_L a capacitance or a
+# load dict of tcl/load.tcl), DRV the driver's R+C
 # netlist (its subcircuit named as the kit cell).  Returns char::driven's
 # dict (dut_rise dut_fall a_slew a_cin y_slew_rise y_slew_fall e_rise
 # e_fall) with spice_rise spice_fall (ngspice's path through the extracted

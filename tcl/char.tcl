@@ -441,24 +441,34 @@ proc ::ushertaper::char::extract_kit {cell dir} {
 # The fair bench of the sizer and of every comparison with the kit: a
 # driving cell (DRV, an R+C netlist of a kit cell read from the kit's GDS,
 # e.g. sg13g2_inv_1) fed by a ramp of RAMP [s] (0 to 100 %) drives the DUT's
-# A; the DUT's Y drives CL.  The driver has a supply of its own, so that the
-# DUT's energy is read alone.  SENSE is the DUT's (A to Y).  Returns a dict
-# [s, J, F]:
-#   path_rise path_fall  the driver's input at 50 % to Y at 50 % (Y rising, falling)
-#   dut_rise dut_fall    A at 50 % to Y at 50 % (the DUT alone, on its real input edge)
+# A; the DUT's Y drives LOAD: a capacitance [F] or a load dict of
+# tcl/load.tcl (a Pi model, or a routed net with its load pins).  The driver
+# has a supply of its own, so that the DUT's energy is read alone.  SENSE is
+# the DUT's (A to Y).  Returns a dict [s, J, F]:
+#   path_rise path_fall  the driver's input at 50 % to the judged pin at 50 %
+#                        (Y rising, falling): the load's judged pin, or the
+#                        latest of its pins on each edge (Y for a capacitance)
+#   pin_rise pin_fall    the label of that pin, each edge
+#   dut_rise dut_fall    A at 50 % to that pin at 50 % (the DUT and the wire,
+#                        on the DUT's real input edge)
+#   arc_rise arc_fall    A at 50 % to Y at 50 % (the DUT's own arc)
 #   a_slew               the 20-80 % transition of A (mean of both edges)
 #   y_slew_rise y_slew_fall  the 20-80 % transitions of Y
+#   pin_slew_rise pin_slew_fall  the 20-80 % transitions at the judged pin
 #   a_cin                the DUT's input capacitance: the charge the driver
 #                        gives A over a swing, over VDD (mean of both edges)
 #   e_rise e_fall        the DUT's supply energy over the edge that makes Y rise, fall
 # The driver must invert (a kit inverter): A falls when the ramp rises.
-proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12} {window 2e-9} {step 2e-12} {vbn 0}} {
+proc ::ushertaper::char::driven {spice dir cornername drv load sense {ramp 100e-12} {window 2e-9} {step 2e-12} {vbn 0}} {
+    package require ushertaper::load
+    if {[string is double -strict $load]} { set load [::ushertaper::load::lumped $load] }
     set vdd [dict get [corner $cornername] vdd]
     set deck [header $spice $cornername $vbn]
     lassign [ports_of $drv] dname dports
     set dmap [dict create A in Y ad VDD vddd VSS vss sub 0]
     set dn [lmap p $dports { if {![dict exists $dmap $p]} { return -code error "driver $dname: unknown port $p" }; dict get $dmap $p }]
-    append deck ".include [file normalize $drv]\nVDDD vddd 0 $vdd\nXdrv $dn $dname\nVAM ad a 0\nCL y 0 $cl\n"
+    append deck ".include [file normalize $drv]\nVDDD vddd 0 $vdd\nXdrv $dn $dname\nVAM ad a 0\n"
+    append deck [join [dict get $load lines] \n] \n
     set t1 [expr {0.1e-9 + $window}]
     set t2 [expr {0.1e-9 + 2.0 * $window}]
     append deck "VIN in 0 PWL(0 0 0.1n 0 [expr {0.1e-9 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0)\n"
@@ -471,8 +481,8 @@ proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12
     set in_for_yfall [expr {$sense eq "positive" ? "rise" : "fall"}]
     set a_for_yrise [expr {$sense eq "positive" ? "rise" : "fall"}]
     set a_for_yfall [expr {$sense eq "positive" ? "fall" : "rise"}]
-    append deck "meas tran pr trig v(in) val=$h $in_for_yrise=1 targ v(y) val=$h rise=1\n"
-    append deck "meas tran pf trig v(in) val=$h $in_for_yfall=1 targ v(y) val=$h fall=1\n"
+    append deck "meas tran ir trig v(in) val=$h $in_for_yrise=1 targ v(a) val=$h $a_for_yrise=1\n"
+    append deck "meas tran if trig v(in) val=$h $in_for_yfall=1 targ v(a) val=$h $a_for_yfall=1\n"
     append deck "meas tran dr trig v(a) val=$h $a_for_yrise=1 targ v(y) val=$h rise=1\n"
     append deck "meas tran df trig v(a) val=$h $a_for_yfall=1 targ v(y) val=$h fall=1\n"
     append deck "meas tran ar trig v(a) val=$lo rise=1 targ v(a) val=$hi rise=1\n"
@@ -481,20 +491,46 @@ proc ::ushertaper::char::driven {spice dir cornername drv cl sense {ramp 100e-12
     append deck "meas tran yf trig v(y) val=$hi fall=1 targ v(y) val=$lo fall=1\n"
     append deck "meas tran q1 integ i(vdd) from=0 to=$t1\nmeas tran q2 integ i(vdd) from=$t1 to=$t2\n"
     append deck "meas tran qm1 integ i(vam) from=0 to=$t1\nmeas tran qm2 integ i(vam) from=$t1 to=$t2\n"
-    append deck "echo DRIVEN \$&pr \$&pf \$&dr \$&df \$&ar \$&af \$&q1 \$&q2 \$&yr \$&yf \$&qm1 \$&qm2\nquit\n.endc\n.end\n"
+    append deck "echo DRIVEN \$&ir \$&if \$&dr \$&df \$&ar \$&af \$&q1 \$&q2 \$&yr \$&yf \$&qm1 \$&qm2\n"
+    # every pin where T may be judged: its path delay and transition, each edge
+    set i 0
+    foreach {label nd} [dict get $load pins] {
+        incr i
+        append deck "meas tran pr$i trig v(in) val=$h $in_for_yrise=1 targ v($nd) val=$h rise=1\n"
+        append deck "meas tran pf$i trig v(in) val=$h $in_for_yfall=1 targ v($nd) val=$h fall=1\n"
+        append deck "meas tran sr$i trig v($nd) val=$lo rise=1 targ v($nd) val=$hi rise=1\n"
+        append deck "meas tran sf$i trig v($nd) val=$hi fall=1 targ v($nd) val=$lo fall=1\n"
+        append deck "echo PIN $i \$&pr$i \$&pf$i \$&sr$i \$&sf$i\n"
+    }
+    append deck "quit\n.endc\n.end\n"
     set out [ngspice $dir driven_${cornername}.spice $deck]
-    if {![regexp -line {^DRIVEN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $out -> pr pf dr df ar af q1 q2 yr yf qm1 qm2]} {
-        if {[regexp {meas tran (pr|pf|dr|df) .* failed} $out]} {
-            return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log"
-        }
+    set unsettled "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log"
+    if {![regexp -line {^DRIVEN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $out -> ir if dr df ar af q1 q2 yr yf qm1 qm2]} {
+        if {[regexp {meas tran (ir|if|dr|df|p[rf]\d+) .* failed} $out]} { return -code error $unsettled }
         return -code error "ngspice gave no driven timing; see $dir/driven_$cornername.spice.log"
     }
-    foreach v [list $pr $pf $dr $df $yr $yf] { if {![string is double -strict $v]} { return -code error "ngspice: a delay did not settle within [expr {$window * 1e9}] ns; see $dir/driven_$cornername.spice.log" } }
+    foreach v [list $ir $if $dr $df $yr $yf] { if {![string is double -strict $v]} { return -code error $unsettled } }
+    # the judged pin: the named one, else the latest of each edge
+    set pr -1; set pf -1; set pin_r ""; set pin_f ""
+    set i 0
+    foreach {label nd} [dict get $load pins] {
+        incr i
+        if {![regexp -line "^PIN $i (\\S+) (\\S+) (\\S+) (\\S+)\\s*$" $out -> r f sr sf]} { return -code error "ngspice gave no delay to $label; see $dir/driven_$cornername.spice.log" }
+        foreach v [list $r $f $sr $sf] { if {![string is double -strict $v]} { return -code error $unsettled } }
+        if {[dict get $load judged] ne "" && [dict get $load judged] ne $label} continue
+        if {$r > $pr} { set pr $r; set pin_r $label; set psr $sr; set node_r $nd }
+        if {$f > $pf} { set pf $f; set pin_f $label; set psf $sf; set node_f $nd }
+    }
     # Y rises in the first half for an inverting DUT (in rises first)
     set qr [expr {$sense eq "positive" ? $q2 : $q1}]
     set qf [expr {$sense eq "positive" ? $q1 : $q2}]
-    return [dict create path_rise $pr path_fall $pf dut_rise $dr dut_fall $df a_slew [expr {($ar + $af) / 2.0}] \
-                y_slew_rise $yr y_slew_fall $yf a_cin [expr {(abs($qm1) + abs($qm2)) / 2.0 / $vdd}] e_rise [expr {-$qr * $vdd}] e_fall [expr {-$qf * $vdd}]]
+    # A to the pin: the arc itself when the pin is Y
+    set dut_r [expr {$node_r eq "y" ? $dr : $pr - $ir}]
+    set dut_f [expr {$node_f eq "y" ? $df : $pf - $if}]
+    return [dict create path_rise $pr path_fall $pf pin_rise $pin_r pin_fall $pin_f \
+                dut_rise $dut_r dut_fall $dut_f arc_rise $dr arc_fall $df a_slew [expr {($ar + $af) / 2.0}] \
+                y_slew_rise $yr y_slew_fall $yf pin_slew_rise $psr pin_slew_fall $psf a_cin [expr {(abs($qm1) + abs($qm2)) / 2.0 / $vdd}] \
+                e_rise [expr {-$qr * $vdd}] e_fall [expr {-$qf * $vdd}]]
 }
 
 # The delay [s] of an inverting driving cell DRV (R+C netlist) into a

@@ -37,9 +37,13 @@ proc ::ushertaper::kitlib::area {cell} {
 }
 
 # The A pin capacitance of a kit cell [F].
-proc ::ushertaper::kitlib::cin {cell {corner tt}} {
-    if {![regexp {pin \(A\) \{[^\}]*?capacitance : ([0-9.eE+-]+);} [body $cell $corner] -> c]} {
-        return -code error "no pin A capacitance of $cell in the kit's Liberty"
+proc ::ushertaper::kitlib::cin {cell {corner tt}} { return [pin_cap $cell A $corner] }
+
+# The input capacitance of PIN of a kit cell at CORNER, as OpenSTA takes it
+# (the pin's capacitance) [F].
+proc ::ushertaper::kitlib::pin_cap {cell pin {corner tt}} {
+    if {![regexp "pin \\($pin\\) \\{\[^\\}\]*?\\scapacitance : (\[0-9.eE+-\]+);" [body $cell $corner] -> c]} {
+        return -code error "no pin $pin capacitance of $cell in the kit's Liberty at $corner"
     }
     return [expr {$c * 1e-12}]
 }

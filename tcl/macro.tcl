@@ -4,6 +4,7 @@
 #   Magic R+C extraction -> NAME.rc.spice
 #   ngspice at tt and ss -> NAME.<corner>.char (NLDM grid around C_L, DC levels)
 #   views -> NAME.v (specify at C_L, tt), NAME_<corner lib>.lib, NAME.stages.md
+#   the spec it was sized for, if any -> NAME.spec
 # Every file goes through a temporary name; on an error the files this run
 # made are removed, so that no half-set of views is left behind.
 # Units: F, s internally; um for lengths.
@@ -29,6 +30,13 @@ namespace eval ::ushertaper::macro {
     # (the slews' first, second and fourth points: 18.6, 96.6 and 329.4 ps)
     variable bias_slews [lmap i {0 1 3} { lindex $slews $i }]
     variable bias_load_factors {0.5 1.0 2.0}
+    # the block grid (--grid block): a macro for one block's own timing,
+    # driven by a kit inverter (input edges to 329.4 ps, the same three
+    # slews) into a routed net whose effective capacitance OpenSTA takes
+    # between a tenth of the net's and all of it (C_L the net's at the
+    # sizing corner; 1.5x for the other corners' pins): 3x5 points, under a
+    # third of the full grid's ngspice time
+    variable block_load_factors {0.1 0.25 0.5 1.0 1.5}
     # the Verilog specify and the reports use this input transition [s]
     variable design_slew 96.6e-12
     # transient step [s]: delays of buffers are hundreds of ps
@@ -106,12 +114,15 @@ proc ::ushertaper::macro::stage_table {plan} {
 # process parameters (C_y); MAGDIR: the drawn slices; LEF, CDL: the library's
 # LEF and hand-written CDL.  CORNERS: the corners to characterise (all: the
 # six; an empty list: none, the extraction only).  GRID:
-# full (the NLDM grid) or design (the design point only: no Liberty, for
-# comparisons).
+# full (the NLDM grid), block (3x5 up to C_L, its Liberty for one block's
+# timing; no body-bias Liberty) or design (the design point only: no
+# Liberty, for comparisons).
 # PLANOPTS: options of ::ushertaper::tiler::plan (-stages, -rows, -tie, -apin).
+# SPEC: the delay spec the macro was sized for (a dict: tmax corner edge
+# driver load total), written to NAME.spec for make macro-verify; {} none.
 # The macro is built in a temporary folder (work_dir) and renamed to OUT
 # only when every view is written: an interrupted run leaves no file in OUT.
-proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners all} {grid full} {planopts {}}} {
+proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners all} {grid full} {planopts {}} {spec {}}} {
     if {$corners eq "all"} { set corners [::ushertaper::char::corner_names] }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} { return -code error "macro name \"$name\" is not a plain identifier" }
     set final [file normalize $out]
@@ -128,6 +139,7 @@ proc ::ushertaper::macro::build {name c_l n p out magdir lef cdl {corners all} {
     set work [work_dir $name]
     try {
         build_in $plan $name $c_l $n $work $magdir $lef $cdl $corners $grid
+        if {[dict size $spec]} { write_dict $work/$name.spec $spec }
         # the finished set replaces OUT in one rename (same file system as
         # TMPDIR on this machine; across file systems Tcl copies, then deletes)
         file delete -force $final
@@ -185,9 +197,13 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
     set sp [::ushertaper::char::extract_macro $name $out [file normalize $magdir]]
     set chars {}
     foreach corner $corners {
-        say "$name: \[3/4\] ngspice at $corner ([expr {$grid eq "design" ? "design point" : "[llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points"}])"
+        set gs [dict create design "design point" block "[llength $bias_slews]x[llength $::ushertaper::macro::block_load_factors] points" \
+                    full "[llength $::ushertaper::macro::slews]x[llength $::ushertaper::macro::load_factors] points"]
+        say "$name: \[3/4\] ngspice at $corner ([dict get $gs $grid])"
         if {$grid eq "design"} {
             set ch [characterise $plan $sp $out/sim $corner [list $design_slew] [list $c_l]]
+        } elseif {$grid eq "block"} {
+            set ch [characterise $plan $sp $out/sim $corner $bias_slews [lmap k $::ushertaper::macro::block_load_factors { expr {$k * $c_l} }]]
         } else {
             set ch [characterise $plan $sp $out/sim $corner]
         }
@@ -207,7 +223,7 @@ proc ::ushertaper::macro::build_in {plan name c_l n out magdir lef cdl corners g
             "by ushertaper macro from the project's own ngspice runs on the macro's\n   Magic R+C extraction (VBN = 0 V)"]
     }
     # tt at the ends of the VBN range: forward bias (faster), reverse (less leakage)
-    if {$grid ne "design" && "tt" in $corners} {
+    if {$grid eq "full" && "tt" in $corners} {
         foreach vbn [bias_points] {
             set tag [bias_tag $vbn]
             say "$name: \[4/4\] ngspice at tt, VBN = [format %+.2f $vbn] V"

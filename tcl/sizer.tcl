@@ -35,6 +35,7 @@ package require ushertaper::units
 package require ushertaper::template
 package require ushertaper::bench
 package require ushertaper::kitsol
+package require ushertaper::load
 
 namespace eval ::ushertaper::sizer {
     namespace export *
@@ -53,7 +54,8 @@ proc ::ushertaper::sizer::say {msg} { puts "ushertaper sizer: $msg"; flush stdou
 proc ::ushertaper::sizer::fmt {v unit} { return [::ushertaper::units::format_value $v $unit] }
 
 # ---- the band and the guard ------------------------------------------------------
-# params/sizer_band.par: "guard G" and "band CORNER EDGE LO HI" lines.
+# params/sizer_band.par: "guard G", "guard_net CORNER G" and "band CORNER
+# EDGE LO HI" lines (EDGE worst, mean, worst-net, mean-net).
 proc ::ushertaper::sizer::band_params {} {
     variable band_file
     variable bands
@@ -65,17 +67,30 @@ proc ::ushertaper::sizer::band_params {} {
         if {$line eq "" || [string match #* $line]} continue
         switch -- [lindex $line 0] {
             guard { dict set bands guard [lindex $line 1] }
+            guard_net { dict set bands guard_net [lindex $line 1] [lindex $line 2] }
             band  { dict set bands [lindex $line 1] [lindex $line 2] [lrange $line 3 4] }
             default { return -code error "$band_file: unknown line \"$line\"" }
         }
     }
     return $bands
 }
-# The sizer's margin to T (a fraction).
-proc ::ushertaper::sizer::guard {} { return [dict get [band_params] guard] }
+# The sizer's margin to T (a fraction) for a load LD: a capacitance or a
+# Pi (judged at Y, as OpenSTA's arc), guard; a routed net (judged at a load
+# pin, where OpenSTA adds the wire by Elmore's delay, above ngspice's),
+# guard_net at the net's corner.
+proc ::ushertaper::sizer::guard {{ld ""}} {
+    if {$ld ne "" && ![string is double -strict $ld] && [dict get $ld kind] eq "spef"} {
+        set c [dict get $ld corner]
+        if {![dict exists [band_params] guard_net $c]} { return -code error "no guard on a routed net at $c in [set ::ushertaper::sizer::band_file] (guard_net $c G)" }
+        return [dict get [band_params] guard_net $c]
+    }
+    return [dict get [band_params] guard]
+}
 # The model's measured error band at CORNER on EDGE: {lo hi}, model over
-# ngspice less one.
-proc ::ushertaper::sizer::band {corner edge} {
+# ngspice less one; for a routed net (LD a spef load), the band measured on
+# nets (EDGE-net).
+proc ::ushertaper::sizer::band {corner edge {ld ""}} {
+    if {$ld ne "" && ![string is double -strict $ld] && [dict get $ld kind] eq "spef"} { set edge $edge-net }
     set b [band_params]
     if {![dict exists $b $corner $edge]} { return -code error "no model error band for $corner, $edge edge in [set ::ushertaper::sizer::band_file]" }
     return [dict get $b $corner $edge]
@@ -160,9 +175,44 @@ proc ::ushertaper::sizer::model_edges {p fingers c_l drvcell corner} {
     }
     return [dict create path_rise [expr {$d_ar + $m_ar}] path_fall [expr {$d_af + $m_af}] dut_rise $m_ar dut_fall $m_af]
 }
-# The model's path delay judged on EDGE (worst or mean) [s].
-proc ::ushertaper::sizer::model_path {p fingers c_l drvcell corner {edge worst}} {
-    return [lindex [::ushertaper::bench::judged [model_edges $p $fingers $c_l $drvcell $corner] $edge] 0]
+# The same for a load dict of tcl/load.tcl: the model at the net's whole
+# capacitance, plus the wire's own delay to the judged pin (its step
+# response, wire_delay in the dict; 0 for a capacitance or a Pi).
+proc ::ushertaper::sizer::model_load_edges {p fingers ld drvcell corner} {
+    set m [model_edges $p $fingers [dict get $ld total] $drvcell $corner]
+    set w [expr {[dict exists $ld wire_delay] ? [lindex [dict get $ld wire_delay] 1] : 0.0}]
+    foreach k {path_rise path_fall dut_rise dut_fall} { dict set m $k [expr {[dict get $m $k] + $w}] }
+    return $m
+}
+# The model's path delay judged on EDGE (worst or mean) [s]; LD a
+# capacitance or a load dict.
+proc ::ushertaper::sizer::model_path {p fingers ld drvcell corner {edge worst}} {
+    if {[string is double -strict $ld]} { set ld [::ushertaper::load::lumped $ld] }
+    return [lindex [::ushertaper::bench::judged [model_load_edges $p $fingers $ld $drvcell $corner] $edge] 0]
+}
+
+# The load of a spec at CORNER: a capacitance [F], or {pi R C_NEAR C_FAR},
+# or {spef FILE NET PIN NETLIST} (PIN, NETLIST may be ""): a load dict
+# with wire_delay {pin delay} (the wire's step response to the judged pin,
+# cached under build/sizing/wire).
+proc ::ushertaper::sizer::load_at {spec corner} {
+    if {[string is double -strict $spec]} { return [::ushertaper::load::lumped $spec] }
+    switch -- [lindex $spec 0] {
+        pi   { return [::ushertaper::load::pi {*}[lrange $spec 1 3]] }
+        spef {
+            lassign $spec - file net pin netlist
+            set ld [::ushertaper::load::spef $file $net $corner $pin [expr {$netlist eq "" ? {} : [::ushertaper::load::read_netlist $netlist]}]]
+            set f [file join [::ushertaper::bench::root] wire $corner [dict get $ld tag].wire]
+            set w [::ushertaper::bench::cached $f]
+            if {$w eq ""} {
+                set d [sim_dir [file dirname $f] [dict get $ld tag]]
+                set w [::ushertaper::bench::cache $f [::ushertaper::load::wire_delay $ld $d]]
+                file delete -force $d
+            }
+            return [dict set ld wire_delay $w]
+        }
+        default { return -code error "unknown load \"$spec\" (a capacitance, pi R C_near C_far, or spef FILE NET PIN NETLIST)" }
+    }
 }
 
 # The tiled and extracted stage list at C_L (cached by stage list and load):
@@ -191,46 +241,56 @@ proc ::ushertaper::sizer::sim_dir {dir what} { return [file join $dir $what.[pid
 # max_transition, the slowest input edge of its grid.
 proc ::ushertaper::sizer::max_transition {} { return [lindex $::ushertaper::char::slews end] }
 
-# Build and simulate one of our stage lists at (C_L, corner): its result
+# Build and simulate one of our stage lists at (load, corner): its result
 # dict (cached): name fingers area width height rows, the bench's
 # path_rise path_fall spice_rise spice_fall drv_rise drv_fall a_cin
-# dut_rise dut_fall dut y_slew_rise y_slew_fall energy [s, um^2, J].
-proc ::ushertaper::sizer::result {fingers c_l corner p drvcell} {
+# dut_rise dut_fall dut y_slew_rise y_slew_fall energy [s, um^2, J], and
+# for a net pin_rise pin_fall (the judged pins), arc_rise arc_fall (A to
+# Y), pin_slew_rise pin_slew_fall.  LD: a capacitance or a load dict.
+proc ::ushertaper::sizer::result {fingers ld corner p drvcell} {
+    if {[string is double -strict $ld]} { set ld [::ushertaper::load::lumped $ld] }
+    set c_l [dict get $ld total]
     set name ut_sz_[join $fingers _]
-    set tag [format %.4gf [expr {$c_l * 1e15}]]
-    set f [res_file $name $c_l $corner $drvcell]
+    set tag [dict get $ld tag]
+    set f [res_file $name $tag $corner $drvcell]
     set c [::ushertaper::bench::cached $f]
     if {$c ne ""} { return $c }
     set d [built $fingers $c_l $p]
     set n [llength $fingers]
     set sense [::ushertaper::macro::sense $n]
-    set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $c_l $drvcell $corner] + 1e-9)}]
+    set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $ld $drvcell $corner] + 1e-9)}]
     set sd [sim_dir $d sim_${corner}_$tag]
-    set r [::ushertaper::bench::run $d/$name.rc.spice $sd $corner $c_l $sense $window [::ushertaper::bench::kit_cell $drvcell]]
-    if {$r eq ""} { return -code error "$name did not settle on the bench at [fmt $c_l F], $corner" }
+    set r [::ushertaper::bench::run $d/$name.rc.spice $sd $corner $ld $sense $window [::ushertaper::bench::kit_cell $drvcell]]
+    if {$r eq ""} { return -code error "$name did not settle on the bench with [dict get $ld desc], $corner" }
     file delete -force $sd
     lassign [plan_size $fingers] w h rows
     set res [dict create name $name fingers $fingers area [expr {$w * $h}] width $w height $h rows $rows]
     foreach k {path_rise path_fall spice_rise spice_fall drv_rise drv_fall a_cin dut_rise dut_fall dut y_slew_rise y_slew_fall energy} { dict set res $k [dict get $r $k] }
+    if {[dict get $ld kind] ne "lumped"} {
+        foreach k {pin_rise pin_fall arc_rise arc_fall pin_slew_rise pin_slew_fall} { dict set res $k [dict get $r $k] }
+    }
     return [::ushertaper::bench::cache $f $res]
 }
 
-# The cache file of a result (a driver other than sg13g2_inv_1 has a folder
-# of its own).
-proc ::ushertaper::sizer::res_file {name c_l corner drvcell} {
-    set tag [format %.4gf [expr {$c_l * 1e15}]]
+# The cache file of a result on the load tagged TAG (a driver other than
+# sg13g2_inv_1 has a folder of its own).
+proc ::ushertaper::sizer::res_file {name tag corner drvcell} {
     return [file join [::ushertaper::bench::root] results $corner $tag [expr {$drvcell eq "sg13g2_inv_1" ? "" : $drvcell}] $name.res]
 }
 
 # The result with slow_slew added (cached with it): Y's worst transition at
 # C_L behind the slowest input edge of the Liberty grid, what sets the
-# macro's max_capacitance [s].  Simulated only for a candidate that meets
-# T on the bench: the others are refused whatever their limits.
-proc ::ushertaper::sizer::with_slow {res c_l corner p drvcell} {
+# macro's max_capacitance [s] (C_L: the load's whole capacitance, as
+# OpenSTA holds a net's capacitance against max_capacitance).  Simulated
+# only for a candidate that meets T on the bench: the others are refused
+# whatever their limits.  LD: a capacitance or a load dict.
+proc ::ushertaper::sizer::with_slow {res ld corner p drvcell} {
     if {[dict exists $res slow_slew]} { return $res }
+    if {[string is double -strict $ld]} { set ld [::ushertaper::load::lumped $ld] }
+    set c_l [dict get $ld total]
     set fingers [dict get $res fingers]
     set name [dict get $res name]
-    set tag [format %.4gf [expr {$c_l * 1e15}]]
+    set tag [dict get $ld tag]
     set d [built $fingers $c_l $p]
     set n [llength $fingers]
     set sd [sim_dir $d slow_${corner}_$tag]
@@ -238,7 +298,7 @@ proc ::ushertaper::sizer::with_slow {res c_l corner p drvcell} {
                           [list [max_transition]] [list $c_l] [::ushertaper::macro::sense $n] [expr {0.3e-9 * ($n - 1)}] 10e-12] 0]
     file delete -force $sd
     dict set res slow_slew [expr {max([lindex $slow 4], [lindex $slow 5])}]
-    return [::ushertaper::bench::cache [res_file $name $c_l $corner $drvcell] $res]
+    return [::ushertaper::bench::cache [res_file $name $tag $corner $drvcell] $res]
 }
 
 # The limits of its own views that a result breaks: a list of sentences
@@ -261,11 +321,12 @@ proc ::ushertaper::sizer::violations {res c_l} {
 # path (the judged delay), edge_set (rise, fall or mean), model_path (on
 # EDGE), model_rise, model_fall, model_dut, t_eff, violations and meets (1
 # when the path is within T (1 - guard) and no limit is broken) added.
-proc ::ushertaper::sizer::verdict {res c_l t_spec edge p drvcell corner} {
-    set t_eff [expr {$t_spec * (1.0 - [guard])}]
+proc ::ushertaper::sizer::verdict {res ld t_spec edge p drvcell corner} {
+    if {[string is double -strict $ld]} { set ld [::ushertaper::load::lumped $ld] }
+    set t_eff [expr {$t_spec * (1.0 - [guard $ld])}]
     lassign [::ushertaper::bench::judged $res $edge] path which
-    set m [model_edges $p [dict get $res fingers] $c_l $drvcell $corner]
-    set v [violations $res $c_l]
+    set m [model_load_edges $p [dict get $res fingers] $ld $drvcell $corner]
+    set v [violations $res [dict get $ld total]]
     return [dict merge $res [dict create path $path edge_set $which t_eff $t_eff violations $v \
         model_path [lindex [::ushertaper::bench::judged $m $edge] 0] \
         model_rise [dict get $m path_rise] model_fall [dict get $m path_fall] \
@@ -303,17 +364,19 @@ proc ::ushertaper::sizer::area_bound {fingers} {
 
 # The candidates within the model's band of T: a list of {fingers
 # model_delay area_bound}; the model's fastest delay; how many candidates.
-proc ::ushertaper::sizer::in_band {c_l t_eff o} {
+proc ::ushertaper::sizer::in_band {ld t_eff o} {
+    if {[string is double -strict $ld]} { set ld [::ushertaper::load::lumped $ld] }
     set p [dict get $o p]
     set corner [dict get $o -corner]
     set edge [dict get $o -edge]
-    lassign [band $corner $edge] lo hi
+    set c_l [dict get $ld total]
+    lassign [band $corner $edge $ld] lo hi
     set cands [candidates $c_l $p [dict get $o -cin_max] [dict get $o -polarity]]
     if {![llength $cands]} { return -code error "no candidate stage list for C_L = [fmt $c_l F] within --cin-max [fmt [dict get $o -cin_max] F]" }
     set fastest ""
     set inside {}
     foreach f $cands {
-        set m [model_path $p $f $c_l [dict get $o -driver] $corner $edge]
+        set m [model_path $p $f $ld [dict get $o -driver] $corner $edge]
         if {$fastest eq "" || $m < $fastest} { set fastest $m }
         if {$m <= (1.0 + $hi) * $t_eff} { lappend inside [list $f $m [area_bound $f]] }
     }
@@ -344,29 +407,48 @@ proc ::ushertaper::sizer::next_by_area {poolvar queuevar} {
     return $next
 }
 
-# The sizer.  Returns a dict: chosen (a judged result), built (every built
-# candidate's judged result, in the order built), in_band (the candidates
-# the model's band admits: {fingers model area_bound}), fastest
-# (the model's fastest path delay among the candidates), candidates (how
-# many), guard, band, edge, t_eff, params.
+# The wire's share of the path, in words: "" for a capacitance.
+proc ::ushertaper::sizer::wire_words {ld t} {
+    if {[dict get $ld kind] ne "spef"} { return "" }
+    lassign [dict get $ld wire_delay] pin w
+    return "the wire alone (an ideal step at Y) takes [fmt $w s] to $pin, [format %.0f [expr {100.0 * $w / $t}]] % of [fmt $t s]"
+}
+
+# The sizer.  LOAD: a capacitance [F] or a load spec of load_at (a Pi or a
+# routed net); T is judged at the load's judged pin.  Returns a dict:
+# chosen (a judged result), built (every built candidate's judged result,
+# in the order built), in_band (the candidates the model's band admits:
+# {fingers model area_bound}), fastest (the model's fastest path delay
+# among the candidates), candidates (how many), guard, band, edge, t_eff,
+# params, load (the load dict at the corner).
 #   opts: -corner tt|ss|... -polarity any|inverting|noninverting -cin_max F
 #         -driver CELL (a kit inverter) -params FILE -edge worst|mean
 #         -max_builds N
-proc ::ushertaper::sizer::size {c_l t_spec args} {
+# A net whose wire alone (its step response from Y to the judged pin)
+# reaches T (1 - guard) is refused before any build: no buffer meets T
+# there, whatever its size.
+proc ::ushertaper::sizer::size {load t_spec args} {
     set o [setup {*}$args]
     set corner [dict get $o -corner]
     set edge [dict get $o -edge]
     set drv [dict get $o -driver]
     set p [dict get $o p]
-    set t_eff [expr {$t_spec * (1.0 - [guard])}]
-    lassign [in_band $c_l $t_eff $o] inside fastest ncand
+    set ld [load_at $load $corner]
+    set t_eff [expr {$t_spec * (1.0 - [guard $ld])}]
+    set c_l [dict get $ld total]
+    lassign [dict get $ld wire_delay] wpin wire
+    if {$wire >= $t_eff} {
+        return -code error "the wire forbids T = [fmt $t_spec s] at $corner: [wire_words $ld $t_spec] (T less the [format %.1f [expr {100 * [guard $ld]}]] % guard is [fmt $t_eff s]); a larger buffer cannot fix a resistive net: shorten or widen it, or move the macro to its centre (README, Large load nets)"
+    }
+    lassign [in_band $ld $t_eff $o] inside fastest ncand
     if {![llength $inside]} {
-        return -code error "T = [fmt $t_spec s] is below the fastest achievable at $corner on the $edge edge, [fmt $fastest s] (calibrated model, driver $drv, guard [format %.1f [expr {100 * [guard]}]] %)"
+        return -code error "T = [fmt $t_spec s] is below the fastest achievable at $corner on the $edge edge, [fmt $fastest s] (calibrated model, driver $drv, guard [format %.1f [expr {100 * [guard $ld]}]] %)[expr {$wire > 0 ? "; [wire_words $ld $fastest]" : ""}]"
     }
     set n [llength $inside]
-    lassign [band $corner $edge] lo hi
-    say "$ncand candidate stage lists for [fmt $c_l F], T = [fmt $t_spec s] at $corner on the $edge edge (driver $drv)"
-    say "$n within the model's band ([format %+.1f [expr {100 * $lo}]] .. [format %+.1f [expr {100 * $hi}]] %) of T (1 - [format %.1f [expr {100 * [guard]}]] % guard) = [fmt $t_eff s]; building in order of area"
+    lassign [band $corner $edge $ld] lo hi
+    say "$ncand candidate stage lists for [dict get $ld desc] ([fmt $c_l F] in all), T = [fmt $t_spec s] at $corner on the $edge edge (driver $drv)"
+    if {$wire > 0} { say "[wire_words $ld $t_spec]" }
+    say "$n within the model's band ([format %+.1f [expr {100 * $lo}]] .. [format %+.1f [expr {100 * $hi}]] %) of T (1 - [format %.1f [expr {100 * [guard $ld]}]] % guard) = [fmt $t_eff s]; building in order of area"
     set builtl {}
     set chosen ""
     set pool {}
@@ -379,9 +461,9 @@ proc ::ushertaper::sizer::size {c_l t_spec args} {
             return -code error "the build limit ([dict get $o -max_builds]) bites: [expr {$n - $i + 1}] of $n candidates within the model's band remain unbuilt (the next [join $f /], [format %.1f $a] um^2) and none built meets T = [fmt $t_spec s] at $corner; raise --max-builds"
         }
         say "  candidate $i of $n: [join $f /] ([format %.1f $a] um^2, model [fmt $m s])"
-        set res [result $f $c_l $corner $p $drv]
-        if {[lindex [::ushertaper::bench::judged $res $edge] 0] <= $t_eff} { set res [with_slow $res $c_l $corner $p $drv] }
-        set res [verdict $res $c_l $t_spec $edge $p $drv $corner]
+        set res [result $f $ld $corner $p $drv]
+        if {[lindex [::ushertaper::bench::judged $res $edge] 0] <= $t_eff} { set res [with_slow $res $ld $corner $p $drv] }
+        set res [verdict $res $ld $t_spec $edge $p $drv $corner]
         lappend builtl $res
         set why [expr {[dict get $res path] > $t_eff ? "misses" : "meets"}]
         say "    ngspice rise [fmt [dict get $res path_rise] s], fall [fmt [dict get $res path_fall] s]: $why[expr {[llength [dict get $res violations]] ? "; breaks [join [dict get $res violations] {; }]" : ""}]"
@@ -391,15 +473,19 @@ proc ::ushertaper::sizer::size {c_l t_spec args} {
         return -code error "none of the $n candidates within the model's band meets T = [fmt $t_spec s] at $corner on the $edge edge within its limits (fastest built: [fmt [tcl::mathfunc::min {*}[lmap b $builtl {dict get $b path}]] s])"
     }
     return [dict create chosen $chosen built $builtl in_band $inside fastest $fastest candidates $ncand \
-                guard [guard] band [list $lo $hi] edge $edge t_eff $t_eff params $p]
+                guard [guard $ld] band [list $lo $hi] edge $edge t_eff $t_eff params $p load $ld]
 }
 
 # A given stage list judged on the bench (--stages): the judged result.
-proc ::ushertaper::sizer::judge {c_l t_spec fingers args} {
+# LOAD as for size.
+proc ::ushertaper::sizer::judge {load t_spec fingers args} {
     set o [setup {*}$args]
     foreach k $fingers {
         if {![string is integer -strict $k] || $k < 1 || $k > 4096} { return -code error "--stages lists whole finger counts from 1, got \"[join $fingers /]\"" }
     }
-    set res [with_slow [result $fingers $c_l [dict get $o -corner] [dict get $o p] [dict get $o -driver]] $c_l [dict get $o -corner] [dict get $o p] [dict get $o -driver]]
-    return [verdict $res $c_l $t_spec [dict get $o -edge] [dict get $o p] [dict get $o -driver] [dict get $o -corner]]
+    set ld [load_at $load [dict get $o -corner]]
+    set res [with_slow [result $fingers $ld [dict get $o -corner] [dict get $o p] [dict get $o -driver]] $ld [dict get $o -corner] [dict get $o p] [dict get $o -driver]]
+    set v [verdict $res $ld $t_spec [dict get $o -edge] [dict get $o p] [dict get $o -driver] [dict get $o -corner]]
+    dict set v load $ld
+    return $v
 }

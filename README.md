@@ -57,8 +57,9 @@ is safe. CI (`.ci/run`) runs `make test` and nothing else.
 | `macros/` | the default macros' LEF, Verilog and Liberty (committed; checked against a fresh build) |
 | `scripts/check.tcl` | the sign-off checks on one GDS: kit DRC, KLayout LVS, Magic+netgen LVS |
 | `mk/sizer.mk` | the Makefile's fragment for the sizer: its answers, its checks, reports/sizing.md |
-| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `unmet/` (tcltest), `sizer/` (the sizer's gates in tcltest; its answers in OpenSTA and on the extraction of their GDS; its planted faults), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD beside the kit's rows: count, timing, taps and nBuLay taken out), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
-| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `rows.md` (the slices placed and routed by OpenROAD), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
+| `tcl/load.tcl`, `scripts/macro_verify.tcl`, `mk/spine.mk` | the loads the bench drives (a capacitance, a Pi, a routed net from SPEF with its pins' capacitances, the wire's own delay); `make macro-verify` (a built macro on a routed net at every corner); the spine block's fragment (see "Large load nets") |
+| `tests/` | `abut/` (slices abutted by KLayout from their own GDS),  `model/`, `fit/`, `tiler/`, `unmet/` (tcltest), `sizer/` (the sizer's gates in tcltest; its answers in OpenSTA and on the extraction of their GDS; its planted faults), `macro/` (a macro's function against its Verilog; the tiler's planted faults), `signoff/` (test arrays), `function/` (extracted ngspice against Verilog), `arc/` (Liberty arc re-simulated), `sta/` (OpenSTA reads the Liberty), `lib/` (the Liberty rules: corner, 7x7, axes, pin limits), `lef/` (the LEF rules, and OpenROAD, KLayout and Magic reading it with no warning), `user/` (the user's block: no warning about our views), `rows/` (the slices placed by OpenROAD beside the kit's rows: count, timing, taps and nBuLay taken out), `spine/` (the loads in tcltest; the spine block: OpenSTA against T, macro-verify and the Pi bench against OpenSTA, the macro at its net's centre, the SDC against this README, the net's model band, planted faults), `xor/` (no cell equals a kit cell), `bodybias/` (the VBN range and the body-bias Liberty), `damage/` (planted faults that must be caught), `cases/` (inputs the project wrote) |
+| `reports/` | `signoff.md` (per cell and array), `library.md` (beside the kit's inverters), `characterisation.md`, `bodybias.md`, `nopt_sg13g2.md` (N_opt tables for our slices), `paper.md` (the paper's tables recomputed), `template.md`, `macros.md` (model checks, area by part, rival N, the kit on the fair bench), `sizing.md` (the sizer against the kit's smallest, spec by spec), `rows.md` (the slices placed and routed by OpenROAD), `spine.md` (the sizer on a routed net: block ut_spine), `goals.md`, `figures.md`, `unmet.md` (the figures and the ones not yet met), `ci.md` (the last `make test` summary) |
 
 ### Slices
 `ut_inv_1`, `_2`, `_3`, `_4`, `_6`, `_8`, `_12`, `_16` (inverters of n fingers, Wn 0.74 um and
@@ -86,7 +87,7 @@ caps' ties do not reach (`scripts/latchup.rb` checks every portion of every diff
 `reports/characterisation.md`, `nopt` `reports/nopt_sg13g2.md`, `paper` `reports/paper.md`;
 `macros`, `macro-checks`, `macros-report` and `macros-update` do the same for the
 default macros (see Macros); `macro NAME= CL= [N= | TMAX= CORNER= POLARITY=]` tiles and signs off
-any macro, `sizing-report` writes `reports/sizing.md`, `rows-block` places and routes the slices as row cells (`reports/rows.md`), `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
+any macro, `sizing-report` writes `reports/sizing.md`, `rows-block` places and routes the slices as row cells (`reports/rows.md`), `spine-block` sizes for a routed net and closes the loop on `tests/cases/ut_spine` (`reports/spine.md`), `macro-verify NAME= SPEF= NET=` re-simulates a built macro on a routed net, `release VERSION=` cuts a release. `pictures` draws the test arrays with KLayout and `plots` the fits with gnuplot (Debian's
 `gnuplot-nox`; `make plots` stops at once, before any work, when gnuplot is missing), both into
 `build/png/`. `views-update` refreshes the committed `mag/`, `lef/`,
 `verilog/` and `lib/` after a reviewed change. Logs sit beside each artifact under `build/`.
@@ -110,7 +111,10 @@ load), `NAME_<corner>.lib` at the kit's six corners (7x7 NLDM: the kit's input t
 junctions) and `NAME.stages.md` (each stage's F^(i-1), fingers, strips and rounding error), and
 the typical Liberty again at both ends of the VBN range, 3x3 around C_L (`NAME_typ_1p20V_25C_vbnp0p20.lib`,
 forward bias, faster; `..._vbnm0p80.lib`, reverse bias, less leakage; reports/bodybias.md gives
-the amounts). `--corners "tt ss"` limits the corners (tt, ss, ff, tt150, ss135, ff165). Every view
+the amounts). `--corners "tt ss"` limits the corners (tt, ss, ff, tt150, ss135, ff165); `--grid block`
+writes each corner's Liberty on a 3x5 grid (the kit's first, second and fourth input transitions,
+0.1x .. 1.5x C_L), enough for one block's own timing behind a kit inverter, with no body-bias
+Liberty, in a third of the full grid's time. Every view
 is written in a temporary folder under `$TMPDIR` that replaces DIR only when the macro is
 complete: a run that fails or is killed leaves no file in DIR. N is bounded so that F stays at or
 above 2 (a smaller step costs delay and area); C_L must carry a unit and stay at or below 1 uF.
@@ -188,6 +192,103 @@ transitions and an even taper it is (3) as printed. Its calibration factor k_cal
 fitted per corner on chains of library slices (scripts/calibrate.tcl), none of them a macro it is
 judged on; reports/characterisation.md lists the fits, the chains and the area model (8) fitted on
 tiled macros with its residuals.
+
+## Large load nets: size for the routed net
+
+A clock spine or a wide bus is a resistive net, not a capacitor at the macro's pin. `--cl C`
+assumes the capacitor: T is judged at Y, where OpenSTA puts the macro's own arc. On a routed net
+the farthest load sees Y's edge through the wire's resistance, and that delay belongs to the net,
+not to the buffer. Give the sizer the load as the block has it:
+
+```
+bin/ushertaper macro --spef 6_final.spef --net y --tmax 1200p --corner ss --polarity noninverting --name my_buf
+bin/ushertaper macro --load-pi 220 0.26p 2.09p --tmax 600p --corner tt      # OpenSTA's Pi model of the net
+make macro-verify NAME=my_buf SPEF=6_final.spef NET=y [PIN=ld/A] [TMAX=1200p] [CORNERS="tt ss"] [JUDGE="tt ss"]
+```
+
+- **`--spef FILE --net NET`** reads the net from OpenROAD's SPEF (OpenRCX, `6_final.spef`): every
+  resistor and capacitor of it (coupling capacitance grounded at its full value, as OpenSTA does by
+  default), each load pin's input capacitance from the kit's Liberty at the corner (the SPEF's `*D`
+  names the cell; `--netlist 6_final.v` when it does not; a port adds nothing). The bench drives that
+  network and T is judged at the **latest load pin of each edge** (the reports name it), or at
+  `--pin inst/pin`. A pin that is not on the net, or a net that is not in the file, is one error
+  line. The macro's views are made for the net's whole capacitance at the corner.
+- **`--load-pi R C_NEAR C_FAR`** is OpenSTA's reduction of the net at its driver (`report_dcalc`
+  prints it as `Pi model C2 (near) Rpi C1 (far)`). T is judged at Y, as OpenSTA's arc: the Pi stands
+  for the net as the driver sees it, not for any load pin, so the wire's delay to the loads is not in
+  it; use `--spef` for that.
+- **The wire alone.** Before any build the sizer simulates the net with an ideal step at Y: the
+  delay to the judged pin is what no buffer can remove. When it reaches T (1 - guard) the sizer stops
+  with one line, e.g. on the spine block below `the wire forbids T = 420 ps at ss: the wire alone (an
+  ideal step at Y) takes 388 ps to ld[6].u:A, 92 % of 420 ps (T less the 9.0 % guard is 382 ps); a
+  larger buffer cannot fix a resistive net ...`, exit 1 and no file. Otherwise it
+  prints the wire's share and goes on; a T below the fastest achievable names the wire's share too.
+- **The guard on a net is 9 % at ss** (`guard_net`, `params/sizer_band.par`): OpenSTA adds each load's
+  wire delay by Elmore's delay, an upper bound of the RC tree's 50 % delay, and takes the macro's arc at
+  an effective capacitance: on the spine block below its path to the farthest load comes out 6.5 to
+  8.7 % longer than ngspice's on the same net at ss (8.7 to 12.7 % at tt, where the guard is 13 %);
+  an answer that meets T (1 - guard) on the bench also meets T in the user's OpenSTA. The model on a net
+  is (3) at the net's whole capacitance plus the wire's own delay; its measured band there is wider
+  (`band ... worst-net`, up to +12 %: lumping the net's capacitance at Y ignores the wire's
+  shielding), so more candidates are built.
+- **One RC corner.** The platform's OpenRCX rules hold one process corner (`rcx_patterns.rules`,
+  `DensityRate 1`): every PVT corner is timed on the one SPEF; only the pins' capacitances and the
+  transistors follow the corner.
+
+**The closed loop.** Size on the lumped guess, place and route, size again on the routed net's SPEF
+(the macro's footprint changes, so its net does a little), route again, and check the new net:
+`make macro-verify` re-simulates the built macro (its R+C extraction, the kit inverter in front) on
+the routed net at every corner (`CORNERS`, default the six), prints the path and the slack to T per
+corner and edge, writes `build/verify/NAME.md`, and exits 1 when a corner of `JUDGE` (default the
+corner the macro was sized at; T from the macro's own `NAME.spec`, or `TMAX=`) misses. `MACRO_DIR=`
+points it at a macro built elsewhere than `build/macro/NAME`.
+
+**Measured on the block** `tests/cases/ut_spine` (`make spine-block`, reports/spine.md): a kit flop
+and `sg13g2_inv_1` drive a noninverting macro; its net `y` goes to 44 kit `sg13g2_inv_16` spread
+over 186 um of a 240 um die (their ports in groups along three edges); the macro's centre at 20 %,
+15 % of the core, towards the south-west corner where OpenROAD's macro placer put it. T = 1200 ps at
+ss:
+
+- sized for the lumped guess C_L = 2 pF, the sizer answers 2/10 (39.9 um^2, 1.16 ns at Y on the
+  bench). Routed, that net has 2.08 kOhm of wire and 75 fF, and OpenSTA's path to the farthest load
+  is 1491 ps at ss (1140 ps at tt): the lumped answer misses T by 291 ps, and the wire is why;
+- sized on that block's SPEF, the sizer answers 3/18 (58.1 um^2, 1.08 ns on the bench at ss, 3
+  candidates built): the wire alone takes 388 ps of it (32 % of T), the macro's own arc about
+  430 ps. Routed again with it (its net: 2.18 kOhm), OpenSTA gives 938 ps at tt and 1156 ps at ss:
+  it meets T, and `make macro-verify` on that new net closes the loop (met at tt and ss, 1085 ps at
+  ss, OpenSTA 6.5 to 12.7 % above it);
+- what to change when the wire dominates: **put the macro at its net's centre.** The same 3/18 at
+  the core's centre cuts the wire alone from 378 to 144 ps and OpenSTA's path from 1156 to 985 ps
+  at ss. A larger buffer does less: the fastest of the sizer's candidates where the macro was
+  (3/10/31/101, by the model) gives 926 ps on the bench at ss, the 58 um^2 answer at the centre
+  897 ps. When even the centre is too far, split the loads among macros, each at the centre of its
+  group, or give the net a wider, higher route; neither is measured here yet.
+
+The spine block (tests/spine/sdc.tcl compares these with the block's SDC and mk/spine.mk):
+
+| item | value |
+|---|---|
+| clock period | 10.0 ns |
+| input transition | 0.1 ns |
+| output delay | 1.0 ns |
+| output load | 0.01 pF |
+| derate | none |
+| limits | the Liberty files' |
+| T | 1200p |
+| sizing corner | ss |
+| lumped guess | 2p |
+| corner to RC | tt: 6_final.spef, ss: 6_final.spef |
+
+The checks (`make test`): OpenSTA on both blocks at tt and ss (the routed answer must meet T);
+`make macro-verify` on the routed block against OpenSTA there, the path to the farthest load within
+-3 .. +15 % (OpenSTA longer, by Elmore) and the macro's arc within 15 % (OpenSTA's at an effective
+capacitance, the bench's on the net's every R and C); the sizer's Pi bench on OpenSTA's own Pi of
+that net within 8 % of OpenSTA's arc; the net's model band against every candidate built; the macro
+at the centre; the routed block's kit DRC, KLayout LVS and power grid; the block's shape (>= 40 kit
+loads over >= 150 um, a kit flop in front); and planted faults: one segment's resistance x10 in the
+SPEF turns macro-verify's verdict, a pin not on the net is one error line, T just past the wire
+alone is refused on one side and not on the other, each tolerance 2 % past its measured difference
+fails on one side and passes on the other, and the SDC or README off by a value is caught.
 
 ## The model on the command line
 
