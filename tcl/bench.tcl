@@ -1,10 +1,13 @@
 # bench.tcl -- the fair bench of the sizer and of every comparison with the
 # kit: a kit inverter (default sg13g2_inv_1, read from the kit's GDS and
 # extracted by our Magic R+C flow, supply resistance kept as in our macros)
-# fed by an input edge of slew_in drives the solution's A; its Y drives C_L.
+# fed by an input edge of slew_in drives the solution's A; its Y drives the
+# load: C_L, or a load of tcl/load.tcl (OpenSTA's Pi, or a routed net from
+# SPEF with its load pins).
 #
-# The path delay is the driver's input at 50 % to Y at 50 %, each edge of Y
-# on its own, as OpenSTA sees it: the driver's delay is the kit's Liberty's
+# The path delay is the driver's input at 50 % to Y at 50 % (for a routed
+# net: to the judged load pin, the latest of each edge or a named one),
+# each edge of Y on its own, as OpenSTA sees it: the driver's delay is the kit's Liberty's
 # at the corner (the input edge, and the solution's input capacitance as
 # the driver charges it on the bench), the solution's is ngspice's from A at
 # 50 % to Y at 50 % on its R+C extraction behind the extracted driver (the

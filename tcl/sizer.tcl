@@ -3,14 +3,19 @@
 #
 # The spec T is on the path, the driver's input at 50 % to the load at
 # 50 %, judged on the worst edge of Y (as OpenSTA reports it) or, with
-# -edge mean, on the mean of both.  A candidate meets T when its bench delay
-# is at most T (1 - guard): the guard, stated in params/sizer_band.par,
-# covers the measured difference between this bench and the independent
-# ones (OpenSTA on the macro's Liberty, ngspice on the extraction of the
-# macro's GDS; tests/sizer), and when it breaks none of its own views'
-# limits: Y's transition on the bench within max_transition, and C_L within
-# max_capacitance (Y's transition at C_L behind the slowest input edge of
-# the Liberty within max_transition, the rule views.tcl writes the limit by).
+# -edge mean, on the mean of both.  The load is C_L at Y, OpenSTA's Pi
+# (judged at Y) or a routed net from SPEF (judged at its latest load pin,
+# or a named one; a net whose wire alone reaches T is refused before any
+# build: tcl/load.tcl).  A candidate meets T when its bench delay is at
+# most T (1 - guard): the guard, stated in params/sizer_band.par, covers
+# the measured difference between this bench and the independent ones
+# (OpenSTA on the macro's Liberty, ngspice on the extraction of the
+# macro's GDS; tests/sizer; on a routed net OpenSTA's Elmore wire,
+# tests/spine), and when it breaks none of its own views' limits: Y's
+# transition on the bench within max_transition, and C_L (a net's whole
+# capacitance) within max_capacitance (Y's transition at C_L behind the
+# slowest input edge of the Liberty within max_transition, the rule
+# views.tcl writes the limit by).
 #
 # Our candidates: N = 1..6 stages, stage 1 of any size s (s C_y within
 # --cin-max), a geometric taper F = (C_L / (s C_y))^(1/N) >= 2 from it, each

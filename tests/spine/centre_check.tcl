@@ -14,11 +14,9 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set ::top $top
 source [file join $top tests spine paths.tcl]
-lappend auto_path [file join $top tcl]
 package require ushertaper::sizer
 set argv [lassign $argv tspec md logdir mdir]
 set t [::ushertaper::units::parse_value $tspec s -strict]
-proc ps {v} { format %.1f [expr {$v * 1e12}] }
 set bad {}
 set fig [dict create]
 set t_md "| macro placed | corner | wire alone to the farthest load (ps) | wire R (Ohm), C (fF) | OpenSTA worst path (ps) | T (ps) |\n|---|---|---|---|---|---|\n"

@@ -2,8 +2,13 @@
 # path T is judged on, the driver's input (u_drv/A) at 50 % to each load
 # pin of net y at 50 %, each edge at the pin; the worst pin of each edge;
 # the macro's own arc A -> Y on that path; OpenSTA's Pi model of the net.
-# Shared by tests/spine (sta_check, verify_check, pi_check).  Needs ::top.
+# Shared by tests/spine (sta_check, verify_check, pi_check, centre_check).
+# Needs ::top; puts the project's packages on auto_path.
 source [file join $::top tests sta block.tcl]
+lappend auto_path [file join $::top tcl]
+
+# A time [s] in ps, one decimal.
+proc ps {v} { format %.1f [expr {$v * 1e12}] }
 
 # spine_paths RES LOGDIR CORNER LIBS -> dict: loads (how many), pins {pin
 # {rise PATH fall PATH}} [s], worst {rise {pin path arc slew} fall {...}}

@@ -10,7 +10,6 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set ::top $top
 source [file join $top tests spine paths.tcl]
-lappend auto_path [file join $top tcl]
 package require ushertaper::sizer
 lassign $argv dir res logdir tt ss tol
 if {$tol eq ""} { set tol 0.08 }

@@ -8,11 +8,9 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set ::top $top
 source [file join $top tests spine paths.tcl]
-lappend auto_path [file join $top tcl]
 package require ushertaper::units
 set argv [lassign $argv tspec md logdir]
 set t [::ushertaper::units::parse_value $tspec s -strict]
-proc ps {v} { format %.1f [expr {$v * 1e12}] }
 set bad {}
 set rows {}
 set verdict [dict create]

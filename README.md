@@ -142,7 +142,8 @@ make macro NAME=my_buf CL=3p TMAX=500p CORNER=tt                      # the size
 make sizing-report                                                    # reports/sizing.md
 ```
 
-The spec is the path as a user's OpenSTA sees it (tcl/bench.tcl). A kit inverter (`--driver`,
+The spec is the path as a user's OpenSTA sees it (tcl/bench.tcl). `--cl` is a capacitor at the
+macro's output; for a routed net (a clock spine, a wide bus) see "Large load nets" below. A kit inverter (`--driver`,
 default `sg13g2_inv_1`) fed by a 100 ps edge (20-80 %, what `set_input_transition 0.1` means with the
 kit's 20/80 % slew thresholds) drives the macro, which drives C_L. T runs from the driver's input at
 50 % to the load at 50 %: the driver's delay is the kit's own Liberty's at the corner (into the
