@@ -124,6 +124,11 @@ test cli-2 {--load-pi takes three values with units; a load for the sizer only (
                       {1 1 0 {ushertaper: error: --load-pi C_near: "1" has no unit: give a prefix or a unit (e.g. 1p or 1pF)}} \
                       {1 1 0 {ushertaper: error: --n with --load-pi: give --tmax T or --stages A/B/C (the load is judged on the bench)}} \
                       {1 1 0 {ushertaper: error: --spef is a load for the sizer: give --tmax T or --stages A/B/C}}] \n]
+test cli-3 {a routed net without the kit: one error line, no file} -body {
+    set out $work/cli
+    set rc [catch {exec env PDK_ROOT=$top/nokit tclsh $top/bin/ushertaper macro --spef $spef --net y --tmax 1n --out $out 2>@1} msg]
+    list $rc [regsub {\nchild process exited abnormally$} $msg ""] [file exists $out]
+} -result {1 {ushertaper: error: the SG13G2 kit is missing (set PDK_ROOT to the folder holding ihp-sg13g2)} 0}
 
 file delete -force $work
 cleanupTests
