@@ -21,7 +21,8 @@ foreach corner {tt ss} libs [list $tt $ss] {
     set d [spine_paths $res $logdir $corner $libs]
     if {[dict get $d problem] ne "" || [dict get $d pi] eq ""} { lappend bad "$corner: no Pi model from OpenSTA [dict get $d problem]"; continue }
     lassign [dict get $d pi] c2 rpi c1
-    set r [::ushertaper::sizer::judge [list pi $rpi $c2 $c1] 1.0 $fingers -corner $corner]
+    set o [::ushertaper::sizer::setup -corner $corner]
+    set r [::ushertaper::sizer::result $fingers [::ushertaper::sizer::load_at [list pi $rpi $c2 $c1] $corner] $corner [dict get $o p] sg13g2_inv_1]
     foreach edge {rise fall} {
         set sarc [lindex [dict get $d worst $edge] 2]
         set barc [dict get $r dut_$edge]
