@@ -558,9 +558,7 @@ reports/signoff.md: $(RESULTS) scripts/signoff_report.tcl
 	$(TCLSH) scripts/signoff_report.tcl $@ $(B)/arr $(ARRAYS)
 
 ALL_RESULTS = $(B)/model.result $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) $(SPINE_RESULTS)
-# (the long chains first: make -j starts prerequisites in the order listed,
-# and the spine's sizer, block, sizer, block, checks is the longest)
-test: check-env $(SPINE_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/rows.md reports/bodybias.md reports/library.md reports/spine.md
+test: check-env test-model $(B)/unmet.result $(RESULTS) $(VIEW_RESULTS) $(PARAM_RESULTS) $(LIBCHECK_RESULTS) $(DAMAGE_RESULTS) $(MACRO_RESULTS) $(DEMO_RESULTS) $(USER_RESULTS) $(ROWS_RESULTS) $(SPINE_RESULTS) reports/signoff.md reports/macros.md reports/demo.md reports/rows.md reports/bodybias.md reports/library.md reports/spine.md
 	@sed -n '/^## Model checks/,/^## Rival N/p' reports/macros.md | grep '^|' || true
 	@$(TCLSH) scripts/summary.tcl -md reports/ci.md -start $(TEST_START) -cores "$$(nproc)" -figures $(FIGS) $(ALL_RESULTS)
 

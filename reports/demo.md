@@ -9,11 +9,11 @@ to the block pin VBN on the west edge (demo/vbn.tcl), a net of its own. Written 
 
 | check | result |
 |---|---|
-| drc | PASS drc ut_demo: 0 violations (134.1 s) |
-| lvs | PASS lvs-klayout ut_demo: match (22.9 s) |
-| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.4 s) |
-| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.6 s) |
-| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (46.4 s) |
+| drc | PASS drc ut_demo: 0 violations (200.4 s) |
+| lvs | PASS lvs-klayout ut_demo: match (34.2 s) |
+| sta | PASS sta-demo: tt and ss read and timed, 3 macro arcs on paths, no negative slack (0.5 s) |
+| pgrid | PASS pgrid-demo: VDD, VSS and VBN each one connected grid; VBN on 3 macros and the block pin (0.7 s) |
+| demo-swap | PASS damage demo-swap: ut_buf_225f with A and Y swapped in its CDL caught by the block's LVS (68.9 s) |
 
 ## Timing (OpenSTA, the flow's SPEF)
 
@@ -30,4 +30,4 @@ The arc is the macro's delay to its own output pin as OpenSTA computes it on the
 (an effective capacitance below the 3.66 pF total on y3p); the wire to the far load inverters
 appears in the next stage of the path. Logs: build/demo/sta/sta_{tt,ss}.log.
 
-Flow run time (ORFS's own total): 96 s, peak memory 598 MB.
+Flow run time (ORFS's own total): 186 s, peak memory 598 MB.

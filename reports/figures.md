@@ -5,7 +5,7 @@ The unmet ones are listed again in reports/unmet.md.
 
 | id | figure | goal | measured | met | where measured |
 |---|---|---|---|---|---|
-| ci-time | `make test` wall time on 2 cores | <= 30 min | 37.6 | no | reports/ci.md (make test on 2 cores, 2026-12-17) |
+| ci-time | `make test` wall time on 2 cores | <= 30 min | 64.6 | no | reports/ci.md (make test on 2 cores, 2026-12-17) |
 | kit-ratio-225f-default-tt | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 3.00 | no | reports/macros.md |
 | kit-ratio-225f-ss-387ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 1.62 | yes | reports/sizing.md |
 | kit-ratio-225f-ss-483ps | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | <= 2.0 ratio | 2.0 | yes | reports/sizing.md |

@@ -63,24 +63,24 @@ A larger buffer instead, on the bench at ss: the model's fastest candidate 3/10/
 | check | result |
 |---|---|
 | band | PASS spine-band: 3 candidates built on the routed net at ss, the model +8.4 .. +8.5 % off ngspice, within the net band -2 .. +12 % (0.2 s) |
-| load | PASS load.test: 16 tests (1.4 s) |
+| load | PASS load.test: 16 tests (3.1 s) |
 | sdc | PASS spine-sdc: the spine block's SDC, spec and corner-to-RC pairs are the README's (11 rows) (0.0 s) |
 | spread | PASS spine-block: a kit flop and inv_1 drive ut_spine_buf; net y reaches 44 kit cells over 186 um (0.3 s) |
-| sta | PASS spine-sta: routed answer meets T = 1200.0 ps at tt (937.7 ps) and ss (1155.7 ps) in OpenSTA; the lumped answer gives 1140.1 / 1491.4 ps (1.3 s) |
-| verify | PASS spine-verify: macro-verify meets T on the routed net at tt and ss; OpenSTA's path at most +12.684 % of it (stated -3 .. +15 %), its arc within +12.586 % (stated 15 %) (0.8 s) |
-| pi | PASS spine-pi: the sizer's Pi bench gives the macro's arc within -6.407 % of OpenSTA on the routed net at tt and ss (tolerance 8 %) (0.8 s) |
-| centre | PASS spine-centre: at the net's centre the wire alone drops from 378.3 to 143.5 ps and OpenSTA's path from 1155.7 to 985.0 ps at ss; the answer there (896.6 ps on the bench) beats the fastest candidate where it was (3/10/31/101, 925.5 ps) (36.8 s) |
-| drc | PASS drc ut_spine: 0 violations (159.0 s) |
-| lvs | PASS lvs-klayout ut_spine: match (25.8 s) |
-| pgrid | PASS pgrid-spine: VDD, VSS and VBN each one connected grid; VBN on 1 macros and the block pin (1.9 s) |
-| spine-r10 | PASS damage spine-r10: one segment of y (the largest R x C behind it, 43.8 Ohm) x10: macro-verify's verdict at ss turns from met to missed (6.1 s) |
-| spine-pin | PASS damage spine-pin: a pin not on net y is one clear error (sizer and macro-verify, no file); a pin on it is taken (0.8 s) |
-| spine-wire | PASS damage spine-wire: T 0.1 % below the wire alone (378.3 ps to ld[10].u:A over 1 - 9 %) refused by the wire's rule; 0.1 % above, not (0.5 s) |
+| sta | PASS spine-sta: routed answer meets T = 1200.0 ps at tt (937.7 ps) and ss (1155.7 ps) in OpenSTA; the lumped answer gives 1140.1 / 1491.4 ps (2.0 s) |
+| verify | PASS spine-verify: macro-verify meets T on the routed net at tt and ss; OpenSTA's path at most +12.684 % of it (stated -3 .. +15 %), its arc within +12.586 % (stated 15 %) (0.9 s) |
+| pi | PASS spine-pi: the sizer's Pi bench gives the macro's arc within -6.407 % of OpenSTA on the routed net at tt and ss (tolerance 8 %) (20.6 s) |
+| centre | PASS spine-centre: at the net's centre the wire alone drops from 378.3 to 143.5 ps and OpenSTA's path from 1155.7 to 985.0 ps at ss; the answer there (896.6 ps on the bench) beats the fastest candidate where it was (3/10/31/101, 925.5 ps) (44.0 s) |
+| drc | PASS drc ut_spine: 0 violations (148.9 s) |
+| lvs | PASS lvs-klayout ut_spine: match (24.8 s) |
+| pgrid | PASS pgrid-spine: VDD, VSS and VBN each one connected grid; VBN on 1 macros and the block pin (2.1 s) |
+| spine-r10 | PASS damage spine-r10: one segment of y (the largest R x C behind it, 43.8 Ohm) x10: macro-verify's verdict at ss turns from met to missed (8.3 s) |
+| spine-pin | PASS damage spine-pin: a pin not on net y is one clear error (sizer and macro-verify, no file); a pin on it is taken (2.2 s) |
+| spine-wire | PASS damage spine-wire: T 0.1 % below the wire alone (378.3 ps to ld[10].u:A over 1 - 9 %) refused by the wire's rule; 0.1 % above, not (0.7 s) |
 | spine-sdc | PASS damage spine-sdc: a README period 0.1 ns off and an SDC derate the README does not state are each caught (the true files pass) (0.1 s) |
-| spine-gates | PASS damage spine-gates: macro-verify's path and arc tolerances and the Pi bench's, 2 % under their measured differences, fail and 2 % over pass; T 0.1 % under OpenSTA's routed path fails, 0.1 % over passes (7.3 s) |
+| spine-gates | PASS damage spine-gates: macro-verify's path and arc tolerances and the Pi bench's, 2 % under their measured differences, fail and 2 % over pass; T 0.1 % under OpenSTA's routed path fails, 0.1 % over passes (5.8 s) |
 
-lumped: Flow run time (ORFS's own total): 33 s, peak memory 619 MB.
+lumped: Flow run time (ORFS's own total): 101 s, peak memory 590 MB.
 
-routed: Flow run time (ORFS's own total): 45 s, peak memory 620 MB.
+routed: Flow run time (ORFS's own total): 107 s, peak memory 589 MB.
 
-centre: Flow run time (ORFS's own total): 41 s, peak memory 623 MB.
+centre: Flow run time (ORFS's own total): 101 s, peak memory 590 MB.

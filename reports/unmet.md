@@ -6,7 +6,7 @@ is met; `make release` refuses while this list holds a row.
 
 | figure | id | goal | measured | where measured |
 |---|---|---|---|---|
-| `make test` wall time on 2 cores | ci-time | <= 30 min | 37.6 | reports/ci.md (make test on 2 cores, 2026-12-17) |
+| `make test` wall time on 2 cores | ci-time | <= 30 min | 64.6 | reports/ci.md (make test on 2 cores, 2026-12-17) |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-default-tt | <= 2.0 ratio | 3.00 | reports/macros.md |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-ss-749ps | <= 2.0 ratio | 2.5 | reports/sizing.md |
 | our macro's area over the kit's smallest solution that meets the same delay, 225 fF | kit-ratio-225f-ss-933ps | <= 2.0 ratio | 2.5 | reports/sizing.md |
