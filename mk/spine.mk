@@ -100,7 +100,7 @@ $(SPINE)/sdc.result: README.md tests/cases/ut_spine/constraint.sdc mk/spine.mk t
 	@mkdir -p $(@D)
 	@$(TIMED) $@ $(TCLSH) tests/spine/sdc.tcl README.md tests/cases/ut_spine/constraint.sdc mk/spine.mk
 # tcltest of the loads (tcl/load.tcl) and the wire's gate
-$(SPINE)/load.result: tests/spine/load.test tcl/load.tcl tcl/sizer.tcl tcl/kitlib.tcl $(wildcard tests/cases/ut_spine/small.*) $(MAGS)
+$(SPINE)/load.result: tests/spine/load.test tcl/load.tcl tcl/sizer.tcl tcl/kitlib.tcl tests/cases/ut_spine/small_net.tcl tests/cases/ut_spine/small.v $(MAGS)
 	@mkdir -p $(@D)
 	@$(TIMED) $@ sh tests/tcltest.sh tests/spine/load.test $(SPINE)/load.log
 # planted faults: one segment's resistance x10 (the verdict changes), a pin

@@ -1,6 +1,6 @@
 # load.test -- tcltest of the loads the sizer's bench drives (tcl/load.tcl):
 # a capacitance, OpenSTA's Pi model, and a routed net read from SPEF (a
-# SPEF written by hand, tests/cases/ut_spine/small.spef: units fF and kOhm,
+# small SPEF that tests/cases/ut_spine/small_net.tcl writes under build/: units fF and kOhm,
 # a name map with escaped names, a coupling capacitor, a port, a load pin
 # whose cell only the netlist names), the wire's own delay against RC
 # theory, and the bad input refused in one line.
@@ -12,12 +12,14 @@ lappend auto_path [file join $top tcl]
 package require ushertaper::load
 package require ushertaper::char
 package require ushertaper::sizer
-set spef $top/tests/cases/ut_spine/small.spef
 set cells [::ushertaper::load::read_netlist $top/tests/cases/ut_spine/small.v]
 set inv16_tt [::ushertaper::kitlib::pin_cap sg13g2_inv_16 A tt]
 set inv16_ss [::ushertaper::kitlib::pin_cap sg13g2_inv_16 A ss]
 set work [file join $top build spine load.test]
 file delete -force $work
+# the SPEF, written into the build folder by its generator
+set spef $work/small.spef
+exec tclsh $top/tests/cases/ut_spine/small_net.tcl $spef
 proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
 
 test lumped-1 {a capacitance: one capacitor at Y, judged at Y} {

@@ -1,4 +1,4 @@
-// the cells of small.spef's instances (tests/spine/load.test): the netlist
+// the cells of the small SPEF's instances (small_net.tcl, tests/spine/load.test): the netlist
 // the sizer reads with --netlist when a SPEF line names no cell
 module small (input a, output p);
   wire y, x;
