@@ -168,7 +168,7 @@ proc ::ushertaper::load::spef_net {file net} {
                 } elseif {[llength $w] == 4} {
                     # coupling: grounded on this net's node
                     lassign $w - n1 n2 c
-                    set n [expr {[on_net $map $delim $n1 $want] ? $n1 : $n2}]
+                    set n [expr {[on_net $map $delim $n1 $want $driver $loads] ? $n1 : $n2}]
                 } else { return -code error "$file: net $net: a *CAP line I cannot read: \"$line\"" }
                 dict set caps $n [expr {([dict exists $caps $n] ? [dict get $caps $n] : 0.0) + $c * $cs}]
             }
@@ -186,12 +186,15 @@ proc ::ushertaper::load::spef_net {file net} {
     return $nets($key)
 }
 
-# Whether SPEF node N belongs to net NET (its owner is the net, or an
-# instance pin listed on it: the caller only asks for a coupling line's
-# two nodes, one of which is on the net).
-proc ::ushertaper::load::on_net {map delim n net} {
+# Whether SPEF node N belongs to net NET: one of its own nodes (*net:k), or
+# a pin its *CONN lists (DRIVER, LOADS as spef_net keeps them, the SPEF
+# name last).  The caller asks for a coupling line's two nodes, one of
+# which is on the net.
+proc ::ushertaper::load::on_net {map delim n net driver loads} {
     lassign [node_parts $map $delim $n] owner pin
-    return [expr {$owner eq $net}]
+    if {$owner eq $net} { return 1 }
+    foreach c [concat [list $driver] $loads] { if {[lindex $c 2] eq $n} { return 1 } }
+    return 0
 }
 
 # The cell of an instance pin: the SPEF's *D, else the netlist's (CELLS: a

@@ -67,6 +67,10 @@ test guard-1 {a routed net takes the net's guard (OpenSTA's Elmore wire), a capa
     set p [::ushertaper::sizer::guard [::ushertaper::load::pi 100 1e-13 1e-12]]
     list [expr {$n > $c}] [expr {$c == $p}] [expr {$c == [::ushertaper::sizer::guard]}]
 } {1 1 1}
+test spef-7 {a coupling capacitor's node on the net: the net's own node or a pin its *CONN lists, not the other net's} {
+    set n [::ushertaper::load::spef_net $spef y]
+    lmap node {*1:2 *4:A *3:Y *2:1 *8:Y} { ::ushertaper::load::on_net [dict get $n map] : $node y [dict get $n driver] [dict get $n loads] }
+} {1 1 1 0 0}
 test spef-6 {the tag follows the net's text and the judged pin, not the corner} {
     set a [dict get [::ushertaper::load::spef $spef y tt "" $cells] tag]
     set b [dict get [::ushertaper::load::spef $spef y ss "" $cells] tag]
