@@ -16,7 +16,6 @@ set top [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $top tcl]
 package require ushertaper::sizer
 package require ushertaper::units
-namespace import ::ushertaper::units::format_value
 
 proc fail {msg} { puts stderr "ushertaper macro-verify: error: $msg"; exit 1 }
 proc ps {v} { format %.1f [expr {$v * 1e12}] }
@@ -44,14 +43,17 @@ if {$judge eq ""} { set judge [expr {[dict exists $spec corner] ? [dict get $spe
 foreach c $judge { if {$c ni $corners} { fail "JUDGE corner $c is not among the corners simulated ($corners)" } }
 set drv [expr {[dict exists $spec driver] ? [dict get $spec driver] : "sg13g2_inv_1"}]
 set fh [open $dir/$name.plan]; set plan [read $fh]; close $fh
-set n [dict get $plan n]
-set sense [::ushertaper::macro::sense $n]
 set p [::ushertaper::model::load_params $top/params/sg13g2_tt.par]
 set fingers [lmap s [dict get $plan stages] { dict get $s fingers }]
 
-# the net, checked before any simulation: a macro's Y drives it
+# the net at each corner, read and checked before any simulation (the pin
+# on it, a macro's Y driving it)
 set lspec [list spef $spef $net $pin $netlist]
-if {[catch {::ushertaper::sizer::load_at $lspec [lindex $corners 0]} ld]} { fail $ld }
+set lds [dict create]
+foreach corner $corners {
+    if {[catch {::ushertaper::sizer::load_at $lspec $corner} ld]} { fail $ld }
+    dict set lds $corner $ld
+}
 set drvpin [lindex [dict get [::ushertaper::load::spef_net $spef $net] driver] 0]
 if {![string match *:Y $drvpin]} { fail "net $net in $spef is driven by $drvpin, not by a macro's Y" }
 
@@ -59,12 +61,9 @@ set rows {}
 set bad {}
 set work [file join $top build verify $name.[pid]]
 file delete -force $work
-foreach corner $corners {
-    set ld [::ushertaper::sizer::load_at $lspec $corner]
+dict for {corner ld} $lds {
     lassign [dict get $ld wire_delay] wpin wire
-    set window [expr {max(2e-9, 3.0 * [::ushertaper::sizer::model_path $p $fingers $ld $drv $corner] + 1e-9)}]
-    set r [::ushertaper::bench::run $dir/$name.rc.spice $work/$corner $corner $ld $sense $window [::ushertaper::bench::kit_cell $drv]]
-    if {$r eq ""} { fail "$name did not settle on the net at $corner within [format_value $window s]" }
+    if {[catch {::ushertaper::sizer::on_bench $dir/$name.rc.spice $work/$corner $fingers $ld $corner $p $drv} r]} { fail $r }
     foreach edge {rise fall} {
         set path [dict get $r path_$edge]
         set slack [expr {$t - $path}]

@@ -79,12 +79,17 @@ proc ::ushertaper::sizer::band_params {} {
     }
     return $bands
 }
+# Whether LD is a routed net (a spef load dict), not a capacitance or a Pi.
+proc ::ushertaper::sizer::is_net {ld} {
+    return [expr {$ld ne "" && ![string is double -strict $ld] && [dict get $ld kind] eq "spef"}]
+}
+
 # The sizer's margin to T (a fraction) for a load LD: a capacitance or a
 # Pi (judged at Y, as OpenSTA's arc), guard; a routed net (judged at a load
 # pin, where OpenSTA adds the wire by Elmore's delay, above ngspice's),
 # guard_net at the net's corner.
 proc ::ushertaper::sizer::guard {{ld ""}} {
-    if {$ld ne "" && ![string is double -strict $ld] && [dict get $ld kind] eq "spef"} {
+    if {[is_net $ld]} {
         set c [dict get $ld corner]
         if {![dict exists [band_params] guard_net $c]} { return -code error "no guard on a routed net at $c in [set ::ushertaper::sizer::band_file] (guard_net $c G)" }
         return [dict get [band_params] guard_net $c]
@@ -95,7 +100,7 @@ proc ::ushertaper::sizer::guard {{ld ""}} {
 # ngspice less one; for a routed net (LD a spef load), the band measured on
 # nets (EDGE-net).
 proc ::ushertaper::sizer::band {corner edge {ld ""}} {
-    if {$ld ne "" && ![string is double -strict $ld] && [dict get $ld kind] eq "spef"} { set edge $edge-net }
+    if {[is_net $ld]} { set edge $edge-net }
     set b [band_params]
     if {![dict exists $b $corner $edge]} { return -code error "no model error band for $corner, $edge edge in [set ::ushertaper::sizer::band_file]" }
     return [dict get $b $corner $edge]
@@ -261,12 +266,8 @@ proc ::ushertaper::sizer::result {fingers ld corner p drvcell} {
     set c [::ushertaper::bench::cached $f]
     if {$c ne ""} { return $c }
     set d [built $fingers $c_l $p]
-    set n [llength $fingers]
-    set sense [::ushertaper::macro::sense $n]
-    set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $ld $drvcell $corner] + 1e-9)}]
     set sd [sim_dir $d sim_${corner}_$tag]
-    set r [::ushertaper::bench::run $d/$name.rc.spice $sd $corner $ld $sense $window [::ushertaper::bench::kit_cell $drvcell]]
-    if {$r eq ""} { return -code error "$name did not settle on the bench with [dict get $ld desc], $corner" }
+    set r [on_bench $d/$name.rc.spice $sd $fingers $ld $corner $p $drvcell]
     file delete -force $sd
     lassign [plan_size $fingers] w h rows
     set res [dict create name $name fingers $fingers area [expr {$w * $h}] width $w height $h rows $rows]
@@ -275,6 +276,21 @@ proc ::ushertaper::sizer::result {fingers ld corner p drvcell} {
         foreach k {pin_rise pin_fall arc_rise arc_fall pin_slew_rise pin_slew_fall} { dict set res $k [dict get $r $k] }
     }
     return [::ushertaper::bench::cache $f $res]
+}
+
+# An extracted netlist SPICE of stage list FINGERS on the bench at (load
+# LD, CORNER), simulated in DIR: bench::run's dict, its settling window from
+# the model (three times its path and 1 ns, at least 2 ns); an error when a
+# delay does not settle.  (The sizer's candidates and make macro-verify's
+# built macros alike.)
+proc ::ushertaper::sizer::on_bench {spice dir fingers ld corner p drvcell} {
+    set window [expr {max(2e-9, 3.0 * [model_path $p $fingers $ld $drvcell $corner] + 1e-9)}]
+    set r [::ushertaper::bench::run $spice $dir $corner $ld [::ushertaper::macro::sense [llength $fingers]] $window \
+               [::ushertaper::bench::kit_cell $drvcell]]
+    if {$r eq ""} {
+        return -code error "[file rootname [file rootname [file tail $spice]]] did not settle on the bench with [dict get $ld desc] at $corner within [fmt $window s]"
+    }
+    return $r
 }
 
 # The cache file of a result on the load tagged TAG (a driver other than

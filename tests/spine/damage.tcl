@@ -24,14 +24,13 @@
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set ::top $top
 source [file join $top tests verdict.tcl]
-lappend auto_path [file join $top tcl]
+source [file join $top tests spine paths.tcl]
 package require ushertaper::sizer
 lassign $argv kind work dir spef net tspec corner
 set ::kind $kind
 file delete -force $work
 file mkdir $work
 set t [::ushertaper::units::parse_value $tspec s -strict]
-proc ps {v} { format %.1f [expr {$v * 1e12}] }
 
 # macro-verify at CORNER on a SPEF: {exit-code output}
 proc verify {spef corner {pin ""}} {
